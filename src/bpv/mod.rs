@@ -1,0 +1,3 @@
+pub mod sensitivity;
+pub mod targets;
+pub mod spreads;

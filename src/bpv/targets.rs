@@ -1,0 +1,99 @@
+use std::path::Path;
+
+use anyhow::{bail, Result};
+
+use crate::device::{Bench, MEASURE_NAMES};
+use crate::kit::subset::write_subset;
+use crate::process::{Corner, Device, Process};
+use crate::spice::Session;
+
+/// Target sigma(e) of one device from the kit's own process Monte Carlo.
+#[derive(Debug, Clone)]
+pub struct Targets {
+    pub device: String,
+    pub samples: usize,
+    pub first_seed: u64,
+    /// Sample mean and standard deviation per measure, in the units of `Measures::e`.
+    pub mean: [f64; 4],
+    pub sigma: [f64; 4],
+}
+
+/// Loads the `mc` deck once per sample after `setseed S`, so that the kit draws its own
+/// AGAUSS values, and measures e each time. The same seeds serve every device type.
+pub fn kit_targets(
+    session: &mut Session,
+    process: &Process,
+    device: &Device,
+    corner: &Corner,
+    folder: &Path,
+    samples: usize,
+    first_seed: u64,
+) -> Result<Targets> {
+    let subset = write_subset(process, &process.target_section)?;
+    let bench = Bench::write(process, device, corner, &subset, folder)?;
+    let mut values: [Vec<f64>; 4] = Default::default();
+    let mut failures: [Vec<String>; 4] = Default::default();
+
+    for seed in first_seed..first_seed + samples as u64 {
+        session.command(&format!("setseed {seed}"))?;
+        session.load(&bench.deck)?;
+        let measures = bench.measure_each(session, process, process.measure.gate_step)?;
+        for (index, measure) in measures.into_iter().enumerate() {
+            match measure {
+                Ok(value) => values[index].push(if index < 2 { value * 1e3 } else { value.ln() }),
+                Err(error) => failures[index].push(format!("seed {seed}: {error:#}")),
+            }
+        }
+    }
+
+    let mut mean = [0.0; 4];
+    let mut sigma = [0.0; 4];
+    for index in 0..4 {
+        if !failures[index].is_empty() {
+            bail!(
+                "target sigma({}) of {}: the measure could not be taken in {} of {} samples, first {}",
+                MEASURE_NAMES[index],
+                device.name,
+                failures[index].len(),
+                samples,
+                failures[index][0]
+            );
+        }
+        let (m, s) = mean_and_sigma(&values[index])?;
+        mean[index] = m;
+        sigma[index] = s;
+    }
+    Ok(Targets { device: device.name.clone(), samples, first_seed, mean, sigma })
+}
+
+/// Sample mean and standard deviation (n - 1).
+pub fn mean_and_sigma(values: &[f64]) -> Result<(f64, f64)> {
+    if values.len() < 2 {
+        bail!("a standard deviation needs two values, got {}", values.len());
+    }
+    if let Some(value) = values.iter().find(|v| !v.is_finite()) {
+        bail!("a sample holds the non-finite value {value}");
+    }
+    let count = values.len() as f64;
+    let mean = values.iter().sum::<f64>() / count;
+    let variance = values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (count - 1.0);
+    Ok((mean, variance.sqrt()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn sigma_of_a_known_set() {
+        let (mean, sigma) = mean_and_sigma(&[1.0, 2.0, 3.0, 4.0]).unwrap();
+        assert!((mean - 2.5).abs() < 1e-12);
+        assert!((sigma - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
+    }
+
+    #[test]
+    fn too_few_or_broken_values_fail() {
+        assert!(mean_and_sigma(&[1.0]).is_err());
+        assert!(mean_and_sigma(&[1.0, f64::NAN]).is_err());
+    }
+}

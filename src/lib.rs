@@ -1,0 +1,6 @@
+pub mod bpv;
+pub mod device;
+pub mod kit;
+pub mod process;
+pub mod spice;
+pub mod units;

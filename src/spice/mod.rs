@@ -1,0 +1,5 @@
+pub mod deck;
+mod ffi;
+mod session;
+
+pub use session::{session, Alter, Session};

@@ -1,0 +1,410 @@
+use std::ffi::{CStr, CString};
+use std::os::raw::{c_char, c_int, c_void};
+use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::{Mutex, MutexGuard, OnceLock};
+
+use anyhow::{anyhow, bail, Context, Result};
+
+use super::ffi;
+
+// CALLBACK STATE
+
+static LOG: Mutex<Vec<String>> = Mutex::new(Vec::new());
+static EXITED: AtomicBool = AtomicBool::new(false);
+static DATA_POINTS: AtomicUsize = AtomicUsize::new(0);
+static PLOT_VECTORS: Mutex<Vec<String>> = Mutex::new(Vec::new());
+
+extern "C" fn on_output(text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    if !text.is_null() {
+        let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
+        let line = line
+            .strip_prefix("stdout ")
+            .or_else(|| line.strip_prefix("stderr "))
+            .unwrap_or(&line)
+            .to_string();
+        lock(&LOG).push(line);
+    }
+    0
+}
+
+extern "C" fn on_status(_text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
+    0
+}
+
+extern "C" fn on_exit(status: c_int, _unload: bool, on_quit: bool, _id: c_int, _user: *mut c_void) -> c_int {
+    EXITED.store(true, Ordering::SeqCst);
+    lock(&LOG).push(format!("ngspice exited with status {status} (quit: {on_quit})"));
+    0
+}
+
+extern "C" fn on_data(_values: *mut ffi::VecValuesAll, _count: c_int, _id: c_int, _user: *mut c_void) -> c_int {
+    DATA_POINTS.fetch_add(1, Ordering::Relaxed);
+    0
+}
+
+extern "C" fn on_init_data(info: *mut ffi::VecInfoAll, _id: c_int, _user: *mut c_void) -> c_int {
+    let mut names = Vec::new();
+    if !info.is_null() {
+        let info = unsafe { &*info };
+        for index in 0..info.count.max(0) as usize {
+            let vector = unsafe { *info.vectors.add(index) };
+            if !vector.is_null() && !unsafe { (*vector).name }.is_null() {
+                names.push(unsafe { CStr::from_ptr((*vector).name) }.to_string_lossy().into_owned());
+            }
+        }
+    }
+    *lock(&PLOT_VECTORS) = names;
+    DATA_POINTS.store(0, Ordering::Relaxed);
+    0
+}
+
+fn lock<T>(mutex: &Mutex<T>) -> MutexGuard<'_, T> {
+    mutex.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
+}
+
+// SESSION
+
+/// One alter applied to an instance, kept so that it survives `reset`.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Alter {
+    pub instance: String,
+    pub parameter: String,
+    pub value: f64,
+}
+
+#[derive(Debug)]
+struct LengthAlter {
+    instance: String,
+    length_um: f64,
+    model_before: String,
+}
+
+pub struct Session {
+    deck: Option<PathBuf>,
+    alters: Vec<Alter>,
+    nominal: Vec<Alter>,
+    length_alters: Vec<LengthAlter>,
+    log_mark: usize,
+    set_up: bool,
+}
+
+static SESSION: OnceLock<Mutex<Session>> = OnceLock::new();
+
+/// The process's one ngspice instance. libngspice keeps global state, so every
+/// caller shares it through this lock.
+pub fn session() -> Result<MutexGuard<'static, Session>> {
+    let cell = SESSION.get_or_init(|| Mutex::new(Session::start()));
+    let guard = lock(cell);
+    guard.check_alive()?;
+    Ok(guard)
+}
+
+impl Session {
+    fn start() -> Session {
+        unsafe {
+            ffi::ngSpice_Init(
+                Some(on_output),
+                Some(on_status),
+                Some(on_exit),
+                Some(on_data),
+                Some(on_init_data),
+                None,
+                std::ptr::null_mut(),
+            );
+        }
+        let mut session = Session { deck: None, alters: Vec::new(), nominal: Vec::new(), length_alters: Vec::new(), log_mark: 0, set_up: false };
+        for setting in ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"] {
+            session.raw(setting);
+        }
+        session.log_mark = lock(&LOG).len();
+        session
+    }
+
+    fn check_alive(&self) -> Result<()> {
+        if EXITED.load(Ordering::SeqCst) {
+            bail!("ngspice has exited in this process; {}", self.tail(20));
+        }
+        Ok(())
+    }
+
+    fn raw(&mut self, command: &str) -> i32 {
+        let text = CString::new(command).expect("command without NUL");
+        unsafe { ffi::ngSpice_Command(text.as_ptr() as *mut c_char) }
+    }
+
+    /// Log lines since the last command.
+    fn fresh_lines(&mut self) -> Vec<String> {
+        let log = lock(&LOG);
+        let lines = log[self.log_mark.min(log.len())..].to_vec();
+        self.log_mark = log.len();
+        lines
+    }
+
+    /// The last lines of the log, for error messages.
+    pub fn tail(&self, count: usize) -> String {
+        let log = lock(&LOG);
+        let start = log.len().saturating_sub(count);
+        format!("log tail:\n{}", log[start..].join("\n"))
+    }
+
+    pub fn deck(&self) -> Option<&Path> {
+        self.deck.as_deref()
+    }
+
+    fn describe(&self) -> String {
+        match &self.deck {
+            Some(deck) => format!("deck {}", deck.display()),
+            None => "no deck loaded".to_string(),
+        }
+    }
+
+    /// Runs one command and fails on an error line, a refused command or an exit.
+    pub fn command(&mut self, command: &str) -> Result<Vec<String>> {
+        self.check_alive()?;
+        let status = self.raw(command);
+        let lines = self.fresh_lines();
+        self.check_alive().with_context(|| format!("command `{command}` on {}", self.describe()))?;
+
+        let mut errors = Vec::new();
+        for line in &lines {
+            if !line.to_ascii_lowercase().contains("error") {
+                continue;
+            }
+            if self.accepts_bin_message(line) {
+                continue;
+            }
+            errors.push(line.clone());
+        }
+        if status != 0 || !errors.is_empty() {
+            bail!(
+                "ngspice command `{command}` failed on {} (status {status}): {}\n{}",
+                self.describe(),
+                errors.join(" | "),
+                self.tail(15)
+            );
+        }
+        Ok(lines)
+    }
+
+    /// Accepts `Error: no model available for w= ... l= ...` for a length altered
+    /// since the last analysis. ngspice looks for a bin at the unscaled length and
+    /// prints it even inside the bin (DR-2); the bin is checked after the analysis.
+    fn accepts_bin_message(&self, line: &str) -> bool {
+        let Some(rest) = line.split("Error: no model available for w=").nth(1) else {
+            return false;
+        };
+        let Some(length_text) = rest.split("l=").nth(1) else {
+            return false;
+        };
+        let length_text = length_text.trim().trim_end_matches('.');
+        let Ok(length) = length_text.parse::<f64>() else {
+            return false;
+        };
+        self.length_alters
+            .iter()
+            .any(|altered| ((length - altered.length_um) / altered.length_um).abs() < 1e-6)
+    }
+
+    /// Loads a deck, dropping the earlier circuit first so that reloads keep no memory (DR-13).
+    pub fn load(&mut self, deck: &Path) -> Result<()> {
+        if self.deck.is_some() {
+            self.command("destroy all")?;
+            self.command("remcirc")?;
+        }
+        self.deck = None;
+        self.alters.clear();
+        self.nominal.clear();
+        self.length_alters.clear();
+        let path = deck.canonicalize().with_context(|| format!("deck {} is missing", deck.display()))?;
+        self.command(&format!("source {}", path.display()))
+            .with_context(|| format!("loading deck {}", path.display()))?;
+        self.deck = Some(path);
+        self.set_up = false;
+        Ok(())
+    }
+
+    /// Runs one analysis (`op`, `dc ...`, `tran ...`) and checks every length altered before it.
+    pub fn analyse(&mut self, analysis: &str) -> Result<()> {
+        if self.deck.is_none() {
+            bail!("analysis `{analysis}` with no deck loaded");
+        }
+        self.command(analysis)?;
+        self.set_up = true;
+        if DATA_POINTS.load(Ordering::Relaxed) == 0 && !analysis.starts_with("op") {
+            bail!("analysis `{analysis}` on {} produced no data points\n{}", self.describe(), self.tail(15));
+        }
+        self.confirm_lengths()
+    }
+
+    /// Reads back every altered length and its model; the length must have moved and the bin must not.
+    fn confirm_lengths(&mut self) -> Result<()> {
+        let pending = std::mem::take(&mut self.length_alters);
+        for altered in &pending {
+            let length = self.instance_value(&altered.instance, "l")?;
+            if ((length - altered.length_um * 1e-6) / (altered.length_um * 1e-6)).abs() > 1e-9 {
+                bail!(
+                    "alter of {}[l] to {} um did not hold: read back {} m",
+                    altered.instance,
+                    altered.length_um,
+                    length
+                );
+            }
+            let model = self.model_name(&altered.instance)?;
+            if model != altered.model_before {
+                bail!(
+                    "alter of {}[l] to {} um moved the bin from {} to {}",
+                    altered.instance,
+                    altered.length_um,
+                    altered.model_before,
+                    model
+                );
+            }
+        }
+        Ok(())
+    }
+
+    /// The model (bin) of a device instance, from `show`.
+    pub fn model_name(&mut self, instance: &str) -> Result<String> {
+        let lines = self.command(&format!("show {instance} : model"))?;
+        lines
+            .iter()
+            .filter_map(|line| line.trim().strip_prefix("model"))
+            .map(str::trim)
+            .find(|name| !name.is_empty() && !name.contains('?'))
+            .map(str::to_string)
+            .ok_or_else(|| anyhow!("no model name for instance {instance} in `show`"))
+    }
+
+    /// An instance parameter in SI units, through a `let` vector. Some parameters (mulu0)
+    /// read zero until the circuit is set up, so an operating point is run first where needed.
+    pub fn instance_value(&mut self, instance: &str, parameter: &str) -> Result<f64> {
+        if !self.set_up {
+            self.analyse("op")?;
+        }
+        self.command(&format!("let upkeep_readback = @{instance}[{parameter}]"))?;
+        let values = self.vector("upkeep_readback")?;
+        values
+            .first()
+            .copied()
+            .ok_or_else(|| anyhow!("instance value {instance}[{parameter}] is empty"))
+    }
+
+    /// Alters one instance parameter and keeps it in the list that `reset` re-applies.
+    /// Lengths are given in the kit's scaled unit (um).
+    pub fn alter(&mut self, instance: &str, parameter: &str, value: f64) -> Result<()> {
+        if !self.nominal.iter().any(|a| a.instance == instance && a.parameter == parameter) {
+            let nominal = self.instance_value(instance, parameter)?;
+            let nominal = if parameter == "l" || parameter == "w" { nominal * 1e6 } else { nominal };
+            self.nominal.push(Alter { instance: instance.into(), parameter: parameter.into(), value: nominal });
+        }
+        if parameter == "l" {
+            let model_before = self.model_name(instance)?;
+            self.length_alters.push(LengthAlter { instance: instance.into(), length_um: value, model_before });
+        }
+        self.command(&format!("alter @{instance}[{parameter}] = {value:.12e}"))?;
+        let entry = Alter { instance: instance.into(), parameter: parameter.into(), value };
+        match self.alters.iter_mut().find(|a| a.instance == instance && a.parameter == parameter) {
+            Some(existing) => *existing = entry,
+            None => self.alters.push(entry),
+        }
+        Ok(())
+    }
+
+    /// The value an instance parameter had before the first alter of this load.
+    pub fn nominal(&mut self, instance: &str, parameter: &str) -> Result<f64> {
+        if let Some(found) = self.nominal.iter().find(|a| a.instance == instance && a.parameter == parameter) {
+            return Ok(found.value);
+        }
+        let value = self.instance_value(instance, parameter)?;
+        Ok(if parameter == "l" || parameter == "w" { value * 1e6 } else { value })
+    }
+
+    /// Puts every altered parameter back to its value at load.
+    pub fn restore(&mut self) -> Result<()> {
+        let nominal = self.nominal.clone();
+        for alter in nominal {
+            if self.alters.iter().any(|a| a.instance == alter.instance && a.parameter == alter.parameter) {
+                if alter.parameter == "l" {
+                    let model_before = self.model_name(&alter.instance)?;
+                    self.length_alters.push(LengthAlter {
+                        instance: alter.instance.clone(),
+                        length_um: alter.value,
+                        model_before,
+                    });
+                }
+                self.command(&format!("alter @{}[{}] = {:.12e}", alter.instance, alter.parameter, alter.value))?;
+            }
+        }
+        self.alters.clear();
+        Ok(())
+    }
+
+    pub fn alters(&self) -> &[Alter] {
+        &self.alters
+    }
+
+    /// Sets a deck parameter and rebuilds the circuit. `reset` drops every alter (DR-4),
+    /// so the kept list is applied again.
+    pub fn alterparam(&mut self, name: &str, value: f64) -> Result<()> {
+        self.command(&format!("alterparam {name} = {value:.12e}"))?;
+        self.reset()
+    }
+
+    pub fn reset(&mut self) -> Result<()> {
+        self.command("reset")?;
+        self.set_up = false;
+        let alters = self.alters.clone();
+        for alter in alters {
+            if alter.parameter == "l" {
+                let model_before = self.model_name(&alter.instance)?;
+                self.length_alters.push(LengthAlter {
+                    instance: alter.instance.clone(),
+                    length_um: alter.value,
+                    model_before,
+                });
+            }
+            self.command(&format!("alter @{}[{}] = {:.12e}", alter.instance, alter.parameter, alter.value))?;
+        }
+        Ok(())
+    }
+
+    /// A vector of the current plot; missing or non-finite values fail.
+    pub fn vector(&mut self, name: &str) -> Result<Vec<f64>> {
+        self.check_alive()?;
+        let text = CString::new(name).expect("vector name without NUL");
+        let info = unsafe { ffi::ngGet_Vec_Info(text.as_ptr() as *mut c_char) };
+        self.fresh_lines();
+        if info.is_null() {
+            bail!("vector `{name}` is missing on {}", self.describe());
+        }
+        let info = unsafe { &*info };
+        if info.real_data.is_null() || info.length <= 0 {
+            bail!("vector `{name}` has no real data on {}", self.describe());
+        }
+        let values = unsafe { std::slice::from_raw_parts(info.real_data, info.length as usize) }.to_vec();
+        if let Some(position) = values.iter().position(|v| !v.is_finite()) {
+            bail!("vector `{name}` holds a non-finite value at index {position} on {}", self.describe());
+        }
+        Ok(values)
+    }
+
+    /// One scalar from a `meas` or `let`, failing where the measure failed.
+    pub fn scalar(&mut self, name: &str) -> Result<f64> {
+        let values = self.vector(name)?;
+        if values.len() != 1 {
+            bail!("`{name}` holds {} values where one was expected", values.len());
+        }
+        Ok(values[0])
+    }
+
+    /// Names of the vectors in the last analysis's plot, from the init-data callback.
+    pub fn plot_vectors(&self) -> Vec<String> {
+        lock(&PLOT_VECTORS).clone()
+    }
+
+    /// Lines logged since the process started, for memory and log tests.
+    pub fn log_length(&self) -> usize {
+        lock(&LOG).len()
+    }
+}
