@@ -67,6 +67,8 @@ struct RawParameter {
     kind: String,
     floor: String,
     reference_length: Option<String>,
+    #[serde(default)]
+    shared: bool,
 }
 
 #[derive(Debug, Deserialize)]
@@ -155,6 +157,8 @@ pub struct Parameter {
     pub kind: ParameterKind,
     pub floor: f64,
     pub reference_length_um: Option<f64>,
+    /// One draw serves every device type.
+    pub shared: bool,
 }
 
 #[derive(Debug, Clone)]
@@ -282,7 +286,14 @@ impl Process {
                     Some(text) => Some(units::parse(text, Dimension::Length)?.in_unit("um")?),
                     None => None,
                 };
-                Ok(Parameter { name: parameter.name.clone(), unit: parameter.unit.clone(), kind, floor, reference_length_um })
+                Ok(Parameter {
+                    name: parameter.name.clone(),
+                    unit: parameter.unit.clone(),
+                    kind,
+                    floor,
+                    reference_length_um,
+                    shared: parameter.shared,
+                })
             })
             .collect::<Result<Vec<_>>>()?;
 

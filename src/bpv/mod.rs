@@ -1,3 +1,8 @@
+pub mod case;
+pub mod device_solve;
+pub mod proof;
+pub mod sampling;
 pub mod sensitivity;
-pub mod targets;
+pub mod solve;
 pub mod spreads;
+pub mod targets;

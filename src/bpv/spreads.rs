@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 
+use crate::device::{MEASURE_NAMES, MEASURE_UNITS};
 use crate::process::Process;
 use crate::units;
 
@@ -16,6 +17,10 @@ pub struct Spreads {
     pub oxide_sigma_ln: f64,
     /// Per device name, sigma of each process parameter in its unit, in the order of the process file.
     pub devices: BTreeMap<String, Vec<f64>>,
+    /// Per device name, the kit's target sigma(e) in the units of `Measures::e`.
+    pub targets: BTreeMap<String, [f64; 4]>,
+    /// Per device name, the solve's own miss on each row: fitted sigma over target, less one.
+    pub fit_errors: BTreeMap<String, [f64; 4]>,
 }
 
 #[derive(Debug, Serialize, Deserialize)]
@@ -33,6 +38,8 @@ struct RawSpreads {
 struct RawDevice {
     name: String,
     sigma: BTreeMap<String, String>,
+    target: BTreeMap<String, String>,
+    fit_error: BTreeMap<String, String>,
 }
 
 /// `build/bpv/025C.toml`, `build/bpv/n40C.toml`.
@@ -55,6 +62,8 @@ impl Spreads {
                     .zip(sigmas)
                     .map(|(parameter, sigma)| (parameter.name.clone(), format!("{sigma:.9e} {}", parameter.unit)))
                     .collect(),
+                target: measure_table(&self.targets, name, |value, unit| format!("{value:.9e} {unit}")),
+                fit_error: measure_table(&self.fit_errors, name, |value, _| format!("{:.6e} %", value * 100.0)),
             })
             .collect();
         let raw = RawSpreads {
@@ -70,6 +79,8 @@ impl Spreads {
     pub fn parse(text: &str, process: &Process) -> Result<Spreads> {
         let raw: RawSpreads = toml::from_str(text)?;
         let mut devices = BTreeMap::new();
+        let mut targets = BTreeMap::new();
+        let mut fit_errors = BTreeMap::new();
         for device in &raw.device {
             let mut sigmas = Vec::new();
             for parameter in &process.parameters {
@@ -88,12 +99,16 @@ impl Spreads {
                 bail!("device {} names a parameter the process file does not have", device.name);
             }
             devices.insert(device.name.clone(), sigmas);
+            targets.insert(device.name.clone(), read_measures(&device.target, &device.name, false)?);
+            fit_errors.insert(device.name.clone(), read_measures(&device.fit_error, &device.name, true)?);
         }
         Ok(Spreads {
             temperature: units::parse(&raw.temperature, units::Dimension::Temperature)?.si,
             corner: raw.corner,
             oxide_sigma_ln: units::parse(&raw.oxide_sigma, units::Dimension::Ratio)?.in_unit("ln")?,
             devices,
+            targets,
+            fit_errors,
         })
     }
 
@@ -108,6 +123,35 @@ impl Spreads {
     }
 }
 
+fn measure_table(
+    values: &BTreeMap<String, [f64; 4]>,
+    device: &str,
+    format: impl Fn(f64, &str) -> String,
+) -> BTreeMap<String, String> {
+    match values.get(device) {
+        Some(row) => MEASURE_NAMES
+            .iter()
+            .zip(MEASURE_UNITS)
+            .zip(row)
+            .map(|((name, unit), value)| (name.to_string(), format(*value, unit)))
+            .collect(),
+        None => BTreeMap::new(),
+    }
+}
+
+fn read_measures(table: &BTreeMap<String, String>, device: &str, percent: bool) -> Result<[f64; 4]> {
+    let mut values = [0.0; 4];
+    for (index, (name, unit)) in MEASURE_NAMES.iter().zip(MEASURE_UNITS).enumerate() {
+        let text = table.get(*name).with_context(|| format!("device {device} has no entry for {name}"))?;
+        let quantity = units::parse_any(text)?;
+        values[index] = if percent { quantity.in_unit("ln")? } else { quantity.in_unit(unit)? };
+    }
+    if table.len() != MEASURE_NAMES.len() {
+        bail!("device {device} names a measure that is not one of {}", MEASURE_NAMES.join(", "));
+    }
+    Ok(values)
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -117,7 +161,13 @@ mod tests {
         let mut devices = BTreeMap::new();
         devices.insert("nfet_01v8".to_string(), vec![0.0, 3.01, 0.0012, 2.5]);
         devices.insert("pfet_01v8_hvt".to_string(), vec![0.5, 2.9, 0.002, 3.5]);
-        Spreads { temperature: 25.0, corner: "tt_025C_1v80".into(), oxide_sigma_ln: 0.00904, devices }
+        let mut targets = BTreeMap::new();
+        let mut fit_errors = BTreeMap::new();
+        for name in devices.keys() {
+            targets.insert(name.clone(), [0.05, 1.4, 0.0011, 0.0068]);
+            fit_errors.insert(name.clone(), [-0.001, 0.0, 0.0, 0.002]);
+        }
+        Spreads { temperature: 25.0, corner: "tt_025C_1v80".into(), oxide_sigma_ln: 0.00904, devices, targets, fit_errors }
     }
 
     #[test]
@@ -129,6 +179,12 @@ mod tests {
         for (name, sigmas) in &spreads.devices {
             for (a, b) in sigmas.iter().zip(back.device(name).unwrap()) {
                 assert!((a - b).abs() <= 1e-8 * a.abs());
+            }
+            for (a, b) in spreads.targets[name].iter().zip(back.targets[name].iter()) {
+                assert!((a - b).abs() <= 1e-8 * a.abs());
+            }
+            for (a, b) in spreads.fit_errors[name].iter().zip(back.fit_errors[name].iter()) {
+                assert!((a - b).abs() <= 1e-8);
             }
         }
         assert_eq!(path_for(Path::new("b"), -40.0), Path::new("b/n40C.toml"));

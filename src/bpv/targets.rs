@@ -2,6 +2,7 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
+use super::sampling::sample_sigma;
 use crate::device::{Bench, MEASURE_NAMES};
 use crate::kit::subset::write_subset;
 use crate::process::{Corner, Device, Process};
@@ -59,41 +60,8 @@ pub fn kit_targets(
                 failures[index][0]
             );
         }
-        let (m, s) = mean_and_sigma(&values[index])?;
-        mean[index] = m;
-        sigma[index] = s;
+        sigma[index] = sample_sigma(&values[index])?;
+        mean[index] = values[index].iter().sum::<f64>() / values[index].len() as f64;
     }
     Ok(Targets { device: device.name.clone(), samples, first_seed, mean, sigma })
-}
-
-/// Sample mean and standard deviation (n - 1).
-pub fn mean_and_sigma(values: &[f64]) -> Result<(f64, f64)> {
-    if values.len() < 2 {
-        bail!("a standard deviation needs two values, got {}", values.len());
-    }
-    if let Some(value) = values.iter().find(|v| !v.is_finite()) {
-        bail!("a sample holds the non-finite value {value}");
-    }
-    let count = values.len() as f64;
-    let mean = values.iter().sum::<f64>() / count;
-    let variance = values.iter().map(|v| (v - mean).powi(2)).sum::<f64>() / (count - 1.0);
-    Ok((mean, variance.sqrt()))
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn sigma_of_a_known_set() {
-        let (mean, sigma) = mean_and_sigma(&[1.0, 2.0, 3.0, 4.0]).unwrap();
-        assert!((mean - 2.5).abs() < 1e-12);
-        assert!((sigma - (5.0f64 / 3.0).sqrt()).abs() < 1e-12);
-    }
-
-    #[test]
-    fn too_few_or_broken_values_fail() {
-        assert!(mean_and_sigma(&[1.0]).is_err());
-        assert!(mean_and_sigma(&[1.0, f64::NAN]).is_err());
-    }
 }

@@ -1,0 +1,47 @@
+# upkeep-sigma
+
+upkeep-sigma is a regression bench for the statistical timing of the sky130 high-density cells. It turns the kit's own process statistics into process-parameter spreads by backward propagation of variance (BPV), propagates those spreads through the kit's cells into Liberty variation tables (LVF) beside nominal NLDM tables, and is meant to say when a model file, an ngspice option or a corner moves the statistical timing that goes to sign-off, and why. Every number it writes comes from its own ngspice runs.
+
+The method follows "Statistical Circuit Modeling" (McAndrew), sections 3 to 5.
+
+## Design
+
+We go from devices to cells.
+
+- Device benches measure Vtr, Vts, Idr and Ids of nfet_01v8, pfet_01v8 and pfet_01v8_hvt on a wide/long and a wide/short device.
+- Target spreads sigma(e) come from the kit's `mc` section, 200 samples with fixed seeds.
+- Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
+- The quadratic variance model is solved for sigma(p) by non-negative least squares, iterated until the spreads hold to 1 %.
+- A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %.
+- Cells are simulated from the plain kit netlists at every point of the kit's index grids, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late.
+
+ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
+
+## Running
+
+On a fresh machine with the kit in `$PDK_ROOT`, ngspice with libngspice, and Rust (an empty `HOME` needs `RUSTUP_HOME=/root/.rustup`):
+
+```sh
+bash .ci/setup && cargo run --release -- sample
+cargo test --release
+```
+
+The first command installs what the build needs, solves the spreads at tt and 25 C, runs the device-sigma proof and writes the sample library to `build/sample/`. The main job of the design, `upkeep-sigma bench`, is not built yet, so `sample` runs it as far as it is built today. The second command runs the tests.
+
+The steps can also be run one at a time.
+
+| command | writes |
+|---|---|
+| `upkeep-sigma devices --corner tt_025C_1v80` | nominal device measures on stdout |
+| `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
+| `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
+| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` |
+| `upkeep-sigma pending signoff/pending` | the open items, failing when an accuracy check stands on the list |
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool on this machine. `signoff run signoff/sample.toml` judges the sample library against fresh ngspice runs, and only a last line reading SIGNOFF PASS is signed off. `.ci/run` runs it whole on every landing. What it does not judge (sigma tables, device sigma, and the later cases, paths and bench) is the project's own to prove, and `signoff/pending` lists every part that is not met or not built yet.
+
+## Dependencies
+
+The crates named by the design are all served by crates.io and used as named: clap, nalgebra, serde with toml and serde_json, sha2, rand_chacha with rand_distr, and liberty-db, which reads the kit's Liberty headers and index grids cleanly. libngspice is linked from the machine through pkg-config. The Liberty writer is our own.
