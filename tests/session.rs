@@ -167,3 +167,22 @@ fn reloads_keep_memory_flat() {
     let after_hundred = rss_kib();
     assert!(after_hundred < 2 * after_one, "{after_hundred} KiB after 100 reloads, {after_one} KiB after one");
 }
+
+// NARROWED THRESHOLD SWEEP
+
+#[test]
+fn narrowed_sweep_gives_the_full_sweep_thresholds() {
+    let process = process();
+    let subset = write_subset(&process, "tt").unwrap();
+    let mut session = session().unwrap();
+    let mut bench = nfet_bench(&process, &subset, "narrow");
+    session.load(&bench.deck).unwrap();
+    let full = bench.measure(&mut session, &process, process.measure.gate_step).unwrap();
+    bench.narrow_sweep(&full, 0.25, process.measure.gate_step);
+    let narrow = bench.measure(&mut session, &process, process.measure.gate_step).unwrap();
+    assert!((full.vtr - narrow.vtr).abs() < 1e-9, "Vtr {} against {}", full.vtr, narrow.vtr);
+    assert!((full.vts - narrow.vts).abs() < 1e-9, "Vts {} against {}", full.vts, narrow.vts);
+
+    bench.window = Some([0.0, 0.3]);
+    assert!(bench.measure(&mut session, &process, process.measure.gate_step).is_err());
+}

@@ -10,6 +10,9 @@ use crate::kit::subset::write_subset;
 use crate::process::Process;
 use crate::spice::Session;
 
+/// Half-width of the threshold sweep around the nominal thresholds, in V.
+pub const SWEEP_MARGIN: f64 = 0.25;
+
 /// Monte Carlo sigma of one measure against the kit's target.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ProofLine {
@@ -71,8 +74,10 @@ pub fn device_proof(session: &mut Session, process: &Process, spreads: &Spreads,
     let mut lines = Vec::new();
     for (device_index, device) in process.devices.iter().enumerate() {
         let sigmas = spreads.device(&device.name)?;
-        let bench = Bench::write(process, device, &corner, &subset, folder)?;
+        let mut bench = Bench::write(process, device, &corner, &subset, folder)?;
         session.load(&bench.deck)?;
+        let nominal = bench.measure(session, process, process.measure.gate_step)?;
+        bench.narrow_sweep(&nominal, SWEEP_MARGIN, process.measure.gate_step);
         let mut perturber = Perturber::new();
         let mut values: [Vec<f64>; 4] = Default::default();
         let mut failures = [0usize; 4];

@@ -3,7 +3,8 @@ use std::path::Path;
 use anyhow::{bail, Result};
 
 use super::sampling::sample_sigma;
-use crate::device::{Bench, MEASURE_NAMES};
+use super::proof::SWEEP_MARGIN;
+use crate::device::{Bench, Measures, MEASURE_NAMES};
 use crate::kit::subset::write_subset;
 use crate::process::{Corner, Device, Process};
 use crate::spice::Session;
@@ -31,7 +32,7 @@ pub fn kit_targets(
     first_seed: u64,
 ) -> Result<Targets> {
     let subset = write_subset(process, &process.target_section)?;
-    let bench = Bench::write(process, device, corner, &subset, folder)?;
+    let mut bench = Bench::write(process, device, corner, &subset, folder)?;
     let mut values: [Vec<f64>; 4] = Default::default();
     let mut failures: [Vec<String>; 4] = Default::default();
 
@@ -39,6 +40,12 @@ pub fn kit_targets(
         session.command(&format!("setseed {seed}"))?;
         session.load(&bench.deck)?;
         let measures = bench.measure_each(session, process, process.measure.gate_step)?;
+        if bench.window.is_none() {
+            if let [Ok(vtr), Ok(vts), _, _] = &measures {
+                let first = Measures { vtr: *vtr, vts: *vts, idr: 0.0, ids: 0.0 };
+                bench.narrow_sweep(&first, SWEEP_MARGIN, process.measure.gate_step);
+            }
+        }
         for (index, measure) in measures.into_iter().enumerate() {
             match measure {
                 Ok(value) => values[index].push(if index < 2 { value * 1e3 } else { value.ln() }),

@@ -65,6 +65,8 @@ pub struct Bench {
     pub long: Geometry,
     pub short: Geometry,
     pub deck: PathBuf,
+    /// Gate range of the threshold sweep, as magnitudes in V; the full supply range when unset.
+    pub window: Option<[f64; 2]>,
 }
 
 impl Bench {
@@ -86,7 +88,17 @@ impl Bench {
         values.insert("drain", format!("{}", sign * process.measure.threshold_drain));
         let name = format!("device_{}_{}.sp", device.name, subset.section);
         let deck = deck::write_deck("device.sp", &values, folder, &name)?;
-        Ok(Bench { device: device.clone(), corner: corner.clone(), long, short, deck })
+        Ok(Bench { device: device.clone(), corner: corner.clone(), long, short, deck, window: None })
+    }
+
+    /// Narrows the threshold sweep to `margin` (V) around the given thresholds, on the same
+    /// grid of gate steps as the full sweep so that interpolation points do not move. Spreads
+    /// of a few mV leave the crossing far inside, and a crossing outside fails the measure.
+    pub fn narrow_sweep(&mut self, measures: &Measures, margin: f64, gate_step: f64) {
+        let low = (measures.vtr.min(measures.vts) - margin).max(0.0);
+        let high = (measures.vtr.max(measures.vts) + margin).min(self.corner.supply);
+        let low = (low / gate_step).floor() * gate_step;
+        self.window = Some([low, high]);
     }
 
     /// The BSIM4 instance inside the kit's subcircuit, for `alter`.
@@ -114,7 +126,8 @@ impl Bench {
         let drain = sign * process.measure.threshold_drain;
         session.command(&format!("alter vlong dc = {drain}"))?;
         session.command(&format!("alter vshort dc = {drain}"))?;
-        session.analyse(&format!("dc vgate 0 {} {}", sign * supply, sign * gate_step))?;
+        let [low, high] = self.window.unwrap_or([0.0, supply]);
+        session.analyse(&format!("dc vgate {} {} {}", sign * low, sign * high, sign * gate_step))?;
         let gate = session.vector("v-sweep")?;
         let long_current = session.vector("vlong#branch")?;
         let short_current = session.vector("vshort#branch")?;

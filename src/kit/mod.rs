@@ -1,1 +1,3 @@
+pub mod lef;
+pub mod liberty;
 pub mod subset;

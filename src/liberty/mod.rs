@@ -151,3 +151,10 @@ pub struct Library {
     pub voltages: Vec<(String, f64)>,
     pub cells: Vec<Cell>,
 }
+
+pub mod interpolate;
+pub mod reader;
+pub mod writer;
+
+#[cfg(test)]
+mod sample;

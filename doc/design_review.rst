@@ -1,0 +1,129 @@
+Design review table
+===================
+
+The plan was reviewed before any design work, and the fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 26 30
+
+   * - id
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - DR-1
+     - Vts is not linear in dL at L = 0.15 um. Its extremum lies inside one sigma, so a linear solve books the curvature to Vtl and the Monte Carlo on the solved spreads misses the 10 % bound on a correct build.
+     - high
+     - The wide/short device sits at L = 0.25 um, and the quadratic term stays in the variance model with each row's curvature share reported.
+     - ``tests/cases/bpv_quadratic.toml`` in the ``bpv::case`` tests, where the solve returns a purely quadratic spread exactly. The device proof ``upkeep-sigma check device --temp 25`` at 25 C, worst error -4.74 % (pfet_01v8 ln Idr). The proofs at -40 and 125 C belong to the issue on every temperature and are not built yet.
+   * - DR-2
+     - Every ``alter`` of an instance's ``l`` prints ``Error: no model available``, even inside the bin, so a rule that fails every error line voids every dL run.
+     - high
+     - The session accepts exactly this message for a length altered since the last analysis, then reads back ``l`` and the model name to confirm that the length moved and the bin did not.
+     - ``altered_length_in_bin_matches_fresh_load`` and ``other_error_lines_fail_the_run`` in ``tests/session.rs``.
+   * - DR-3
+     - Case decks written with a shifted instance ``l`` fail to load on every fast case, because no bin lies below 0.15 um.
+     - high
+     - Case decks shift the length through a parameter subtracted from each model card's ``lint``.
+     - Step 4 is not built yet. Its playback run and the ``lint`` against ``alter l`` test come with it.
+   * - DR-4
+     - ``reset``, which the Tox step needs after ``alterparam``, drops every earlier ``alter``.
+     - high
+     - The session keeps the list of applied alters and applies it again after every ``reset``.
+     - ``alters_survive_an_oxide_step`` in ``tests/session.rs`` reads back ``l``, ``delvto`` and ``mulu0`` after a Tox step.
+   * - DR-5
+     - The cell-sigma bound of 20 % plus 0.5 ps can't fail at small points, where a zero or a doubled table both pass.
+     - medium
+     - Each arc gets a proof point in the last interval of both axes, and the ratio is reported at every point.
+     - The cell-sigma proof is not built yet. It comes with the issue on the six cells at tt_025C_1v80.
+   * - DR-6
+     - The planted fault "a step given in mV read as V" ended in a failed measurement, not in a failed figure.
+     - medium
+     - The fault hits the 0.5 mV gate step, and its figure is Vtr against a second measurement on a fixed 0.1 mV sweep. A sample whose measure can't be taken fails its figure with a count.
+     - The second measurement is built: ``thresholds_agree_with_ngspice_meas`` in ``tests/session.rs`` holds Vtr and Vts of the three devices within 0.05 mV of ngspice's ``meas``. The fault entry is not built yet.
+   * - DR-7
+     - The cache key left out the measuring code, so a planted fault built in a copy could read the clean build's figures.
+     - medium
+     - The key includes the hash of the running executable.
+     - The result cache is not built yet.
+   * - DR-8
+     - With a baseline per corner, a tt to ss swap compared ss with its own baseline and reported held.
+     - medium
+     - One baseline for the sign-off slot with its descriptor.
+     - The bench is not built yet.
+   * - DR-9
+     - The CI table did not fit in 60 minutes on two cores.
+     - high
+     - A new table of 50 minutes, with the bench proofs on the CI figure set at 25 C.
+     - ``.ci/run`` prints each step's time. Only this slice's steps run so far.
+   * - DR-10
+     - A fixed 10 ps step moved transitions past the bench's bounds between trap and gear.
+     - high
+     - The maximum step is at most 1/20 of the smaller of input slew and output transition, with the window scaled to the point.
+     - The tied step is built in the cell characterisation. The bench proof runs for reltol and gear are not built yet.
+   * - DR-11
+     - Comparing late sigma with the spread above the median doubles the sampling error.
+     - high
+     - Early and late are each compared with the two-sided Monte Carlo sigma, and their difference is proved by a second simulation within 0.5 %.
+     - The second simulation of the sigma entries at one point is a test in ``tests/cell.rs``. The two-sided cell-sigma proof is not built yet.
+   * - DR-12
+     - Two independent 200-sample estimates against a 10 % bound over 36 rows make a false miss likely.
+     - medium
+     - 1000 Latin hypercube samples on a loaded deck, and the solve's own residual reported where a spread is held at zero.
+     - ``upkeep-sigma check device --temp 25`` prints the solve miss beside each Monte Carlo figure.
+   * - DR-13
+     - Reloading a deck for every kit sample keeps about 6 MB each time.
+     - medium
+     - ``destroy all`` and ``remcirc`` after every load.
+     - ``reloads_keep_memory_flat`` in ``tests/session.rs``.
+
+Second review
+-------------
+
+A second reading of the plan raised six cases. We ran the shortest ngspice simulation that shows each one, with the decks in ``tests/cases/review2`` (``python3 models.py && python3 run.py`` there, after ``upkeep-sigma subsets``), and list the cases that hold on ``signoff/pending``. The figures below come from that run, 100 or 200 kit samples at tt, 25 C and 1.8 V.
+
+The runs also showed how ngspice evaluates the kit's ``mc`` section. A ``.param`` whose expression calls AGAUSS is drawn anew at every use, so each model card of each instance gets its own ``sw_polycd`` and ``sw_activecd``. Two equal nfets in one netlist correlate at 0.08, and an nfet with a pfet at -0.08. The kit's targets are still right as marginal spreads, which is all the solve uses, but the kit's ``mc`` section under ngspice does not give the die-wide correlation that the plan gives dL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - case
+     - holds
+     - measured
+     - state
+   * - R2-1
+     - LVF sigma is built from die-wide process spreads, while STA adds ocv_sigma along a path as if each cell varied alone.
+     - yes
+     - Eight inv_1 in a chain with one draw per die. The path sigma is 0.99 of the sum of stage sigmas and 2.79 times sqrt(8) times the stage sigma, so root-sum-square addition reports about a third of it.
+     - Still open and listed. Within-die spreads from the kit's mismatch statistics are not solved.
+   * - R2-2
+     - The bench watches one corner, so a changed ss model file is reported as held.
+     - yes
+     - A +10 mV nfet vth0 change in a copy of the ss parameter file moves clkinv_1 cell_fall at ss by +5.8 % and leaves tt unchanged.
+     - Not built yet. The bench row on the pending list carries the rule, a baseline per sign-off corner and a proof run that changes only an ss model file.
+   * - R2-3
+     - The cell-sigma gate draws from the same solved spreads that made the tables, and those miss the width spread of narrow devices.
+     - yes
+     - Freezing the kit's width draw ``sw_activecd`` removes 83 % of the a2bb2o_1 fall delay variance and 68 % of the clkinv_8 fall delay variance. The four solved parameters can't carry it.
+     - Still open and listed. No width parameter or narrow device is in the solve yet.
+   * - R2-4
+     - One timing group per sense keeps only the slowest side state, so the early delay is too slow for hold.
+     - yes
+     - o311ai_2 C1 to Y fall with B1 high spans 69.2 ps (A1 A2 A3 all high) to 97.5 ps (A1 alone), a ratio of 1.41.
+     - Not built yet. The o311ai_2 row on the pending list carries the rule, one timing group with its own ``when`` and sigma tables per side state.
+   * - R2-5
+     - CI never checks the sigma tables of the delivered library.
+     - not run
+     - No simulation is possible before the library exists.
+     - Not built yet. The nine-corner row on the pending list carries the rule, one fixed sigma point per cell and corner re-simulated in CI.
+   * - R2-6
+     - An unrelated random draw added to the kit shifts the AGAUSS stream, so the bench would report moved sigma.
+     - yes, for a draw that is used
+     - An unreferenced AGAUSS parameter changes nothing, because ngspice never draws it. One that a parameter refers to changes all 200 samples and moves sigma(ln Id) by +13 % and sigma(Vt) by +15 %.
+     - Still open and listed. Targets still come from the kit's own AGAUSS stream.
