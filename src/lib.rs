@@ -1,4 +1,5 @@
 pub mod bpv;
+pub mod cell;
 pub mod device;
 pub mod kit;
 pub mod liberty;

@@ -8,8 +8,13 @@ use clap::{Parser, Subcommand};
 use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
 use upkeep_sigma::bpv::spreads::{path_for, Spreads};
+use upkeep_sigma::cell::{characterise, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
+use upkeep_sigma::kit::lef::cell_area;
+use upkeep_sigma::kit::liberty::{pick_shipped, ShippedLiberty};
 use upkeep_sigma::kit::subset::write_subset;
+use upkeep_sigma::liberty::writer::write_library;
+use upkeep_sigma::liberty::{Conditions, Library};
 use upkeep_sigma::pending;
 use upkeep_sigma::process::{default_path, Process};
 use upkeep_sigma::spice::session;
@@ -43,6 +48,17 @@ enum Command {
         #[command(subcommand)]
         check: Check,
     },
+    /// Characterises cells at one corner into a Liberty file with sigma tables
+    Cells {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, required = true)]
+        cell: Vec<String>,
+        #[arg(long)]
+        out: PathBuf,
+    },
+    /// The main job as far as it is built: solve and device proof at 25 C, then the sample library
+    Sample,
     /// Prints the pending list and fails when an accuracy check stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -60,6 +76,9 @@ enum Check {
 }
 
 const BPV_FOLDER: &str = "build/bpv";
+const SAMPLE_CORNER: &str = "tt_025C_1v80";
+const SAMPLE_CELLS: &[&str] = &["sky130_fd_sc_hd__clkinv_8"];
+const SAMPLE_FOLDER: &str = "build/sample";
 const REPORT_FOLDER: &str = "reports";
 
 fn run_folder() -> PathBuf {
@@ -113,37 +132,27 @@ fn run() -> Result<ExitCode> {
             }
         }
 
-        Command::Solve { temp } => {
-            let command = command_line();
-            let mut session = session()?;
-            let (spreads, solves) = solve_temperature(&mut session, &process, temp, &run_folder())?;
-            let spreads_path = path_for(Path::new(BPV_FOLDER), temp);
-            write(&spreads_path, &spreads.to_toml(&process, &command)?)?;
-            let text = report(&process, &spreads, &solves, &command);
-            let report_name = spreads_path.file_stem().and_then(|n| n.to_str()).unwrap_or("solve");
-            write(&Path::new(REPORT_FOLDER).join(format!("solve_{report_name}.md")), &text)?;
-            println!("{text}");
-            println!("wrote {}", spreads_path.display());
-        }
+        Command::Solve { temp } => solve(&process, temp, &command_line())?,
 
         Command::Check { check: Check::Device { temp } } => {
-            let spreads = Spreads::load(&path_for(Path::new(BPV_FOLDER), temp), &process)?;
-            let mut session = session()?;
-            let lines = device_proof(&mut session, &process, &spreads, &run_folder())?;
-            println!(
-                "device sigma at {}: {} Latin hypercube samples on the solved spreads against the kit's {} samples",
-                spreads.corner, process.montecarlo_samples, process.target_samples
-            );
-            for line in &lines {
-                println!("{}", line.describe());
-            }
-            if let Some(line) = worst(&lines) {
-                println!("worst {}", line.describe());
-            }
-            if let Err(error) = gate(&lines, process.montecarlo_bound) {
-                eprintln!("error: {error:#}");
+            if !check_device(&process, temp)? {
                 return Ok(ExitCode::FAILURE);
             }
+        }
+
+        Command::Cells { corner, cell, out } => cells(&process, &corner, &cell, &out, &command_line())?,
+
+        Command::Sample => {
+            solve(&process, 25.0, "upkeep-sigma solve --temp 25")?;
+            if !check_device(&process, 25.0)? {
+                return Ok(ExitCode::FAILURE);
+            }
+            let cells_named: Vec<String> = SAMPLE_CELLS.iter().map(|c| c.to_string()).collect();
+            let command = format!(
+                "upkeep-sigma cells --corner {SAMPLE_CORNER} {} --out {SAMPLE_FOLDER}",
+                SAMPLE_CELLS.iter().map(|c| format!("--cell {c}")).collect::<Vec<_>>().join(" ")
+            );
+            cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &command)?;
         }
 
         Command::Pending { file } => {
@@ -162,4 +171,95 @@ fn run() -> Result<ExitCode> {
         }
     }
     Ok(ExitCode::SUCCESS)
+}
+
+fn solve(process: &Process, temperature: f64, command: &str) -> Result<()> {
+    let mut session = session()?;
+    let (spreads, solves) = solve_temperature(&mut session, process, temperature, &run_folder())?;
+    let spreads_path = path_for(Path::new(BPV_FOLDER), temperature);
+    write(&spreads_path, &spreads.to_toml(process, command)?)?;
+    let text = report(process, &spreads, &solves, command);
+    let report_name = spreads_path.file_stem().and_then(|n| n.to_str()).unwrap_or("solve");
+    write(&Path::new(REPORT_FOLDER).join(format!("solve_{report_name}.md")), &text)?;
+    println!("{text}");
+    println!("wrote {}", spreads_path.display());
+    Ok(())
+}
+
+/// The device-sigma proof; false when it misses its bound.
+fn check_device(process: &Process, temperature: f64) -> Result<bool> {
+    let spreads = Spreads::load(&path_for(Path::new(BPV_FOLDER), temperature), process)?;
+    let mut session = session()?;
+    let lines = device_proof(&mut session, process, &spreads, &run_folder())?;
+    println!(
+        "device sigma at {}: {} Latin hypercube samples on the solved spreads against the kit's {} samples",
+        spreads.corner, process.montecarlo_samples, process.target_samples
+    );
+    for line in &lines {
+        println!("{}", line.describe());
+    }
+    if let Some(line) = worst(&lines) {
+        println!("worst {}", line.describe());
+    }
+    if let Err(error) = gate(&lines, process.montecarlo_bound) {
+        eprintln!("error: {error:#}");
+        return Ok(false);
+    }
+    Ok(true)
+}
+
+fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, command: &str) -> Result<()> {
+    let corner = process.corner(corner_name)?.clone();
+    let spreads_path = path_for(Path::new(BPV_FOLDER), corner.temperature);
+    let spreads = Spreads::load(&spreads_path, process)?;
+    let subset = write_subset(process, &corner.process)?;
+    let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
+    let kit_liberty = ShippedLiberty::open(&shipped.path)?;
+    let header = kit_liberty.header()?;
+    let setup = Setup { process, corner: &corner, subset: &subset, header: &header, spreads: &spreads, folder: run_folder() };
+
+    let mut session = session()?;
+    let mut library_cells = Vec::new();
+    for name in names {
+        let grids = kit_liberty.grids(name)?;
+        let area = cell_area(&process.cell_lef, name)?;
+        let found = characterise(&mut session, &setup, name, &grids, area)?;
+        let report = &found.report;
+        println!(
+            "{name}: {} transients, {} deck loads, {} retries; sigma from {}; skipped for zero spread: {}",
+            report.transients,
+            report.loads,
+            report.retries,
+            report.parameters.join(", "),
+            if report.skipped.is_empty() { "none".to_string() } else { report.skipped.join(", ") }
+        );
+        library_cells.push(found.cell);
+    }
+
+    let grid_source = if shipped.substitute {
+        format!("the kit has no Liberty at {}, so thresholds, units and grids come from its {} file", corner.name, shipped.corner)
+    } else {
+        format!("thresholds, units and index grids from the kit's {} Liberty", shipped.corner)
+    };
+    let library = Library {
+        name: format!("upkeep_sigma__{}", corner.name),
+        comments: vec![
+            format!("Generated by `{command}`; every table comes from upkeep-sigma's own ngspice runs."),
+            format!("Sigma tables from the spreads in {}, solved at {}.", spreads_path.display(), spreads.corner),
+            format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name),
+        ],
+        header,
+        conditions: Conditions { name: corner.name.clone(), process: 1.0, voltage: corner.supply, temperature: corner.temperature },
+        voltages: vec![
+            ("VPWR".into(), corner.supply),
+            ("VPB".into(), corner.supply),
+            ("VGND".into(), 0.0),
+            ("VNB".into(), 0.0),
+        ],
+        cells: library_cells,
+    };
+    let path = out.join(format!("upkeep_sigma__{}.lib", corner.name));
+    write(&path, &write_library(&library)?)?;
+    println!("wrote {}", path.display());
+    Ok(())
 }

@@ -415,10 +415,16 @@ mod tests {
         assert!(error.contains("fall_power") && error.contains("NaN"), "{error}");
     }
 
+    /// The committed sample must be what the writer writes now. Set UPKEEP_WRITE_SAMPLE=1
+    /// to write it again after changing the writer or the sample.
     #[test]
-    #[ignore = "rewrites tests/cases/liberty/sample.lib; run it by name after changing the writer or the sample"]
-    fn write_sample_file() {
-        std::fs::write(sample_path(), write_library(&sample_library()).unwrap()).unwrap();
+    fn committed_sample_is_current() {
+        let written = write_library(&sample_library()).unwrap();
+        if std::env::var_os("UPKEEP_WRITE_SAMPLE").is_some() {
+            std::fs::write(sample_path(), &written).unwrap();
+        }
+        let committed = std::fs::read_to_string(sample_path()).unwrap();
+        assert!(committed == written, "tests/cases/liberty/sample.lib is stale; run this test with UPKEEP_WRITE_SAMPLE=1");
     }
 
     #[test]

@@ -168,7 +168,9 @@ impl Session {
 
         let mut errors = Vec::new();
         for line in &lines {
-            if !line.to_ascii_lowercase().contains("error") {
+            let lower = line.to_ascii_lowercase();
+            let failed = lower.contains("error") || lower.contains("simulation(s) aborted") || lower.contains("timestep too small");
+            if !failed {
                 continue;
             }
             if self.accepts_bin_message(line) {
@@ -300,7 +302,7 @@ impl Session {
         }
         if parameter == "l" {
             let model_before = self.model_name(instance)?;
-            self.length_alters.push(LengthAlter { instance: instance.into(), length_um: value, model_before });
+            self.expect_length(instance, value, model_before);
         }
         self.command(&format!("alter @{instance}[{parameter}] = {value:.12e}"))?;
         let entry = Alter { instance: instance.into(), parameter: parameter.into(), value };
@@ -309,6 +311,13 @@ impl Session {
             None => self.alters.push(entry),
         }
         Ok(())
+    }
+
+    /// Marks a length to confirm after the next analysis; a later alter of the same
+    /// instance replaces the earlier one.
+    fn expect_length(&mut self, instance: &str, length_um: f64, model_before: String) {
+        self.length_alters.retain(|pending| pending.instance != instance);
+        self.length_alters.push(LengthAlter { instance: instance.into(), length_um, model_before });
     }
 
     /// The value an instance parameter had before the first alter of this load.
@@ -327,11 +336,7 @@ impl Session {
             if self.alters.iter().any(|a| a.instance == alter.instance && a.parameter == alter.parameter) {
                 if alter.parameter == "l" {
                     let model_before = self.model_name(&alter.instance)?;
-                    self.length_alters.push(LengthAlter {
-                        instance: alter.instance.clone(),
-                        length_um: alter.value,
-                        model_before,
-                    });
+                    self.expect_length(&alter.instance, alter.value, model_before);
                 }
                 self.command(&format!("alter @{}[{}] = {:.12e}", alter.instance, alter.parameter, alter.value))?;
             }
@@ -358,11 +363,7 @@ impl Session {
         for alter in alters {
             if alter.parameter == "l" {
                 let model_before = self.model_name(&alter.instance)?;
-                self.length_alters.push(LengthAlter {
-                    instance: alter.instance.clone(),
-                    length_um: alter.value,
-                    model_before,
-                });
+                self.expect_length(&alter.instance, alter.value, model_before);
             }
             self.command(&format!("alter @{}[{}] = {:.12e}", alter.instance, alter.parameter, alter.value))?;
         }

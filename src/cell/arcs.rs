@@ -1,0 +1,164 @@
+use super::function::{bit, when_text, TruthTable};
+use crate::liberty::TimingSense;
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Sense {
+    Positive,
+    Negative,
+}
+
+impl Sense {
+    pub fn timing_sense(&self) -> TimingSense {
+        match self {
+            Sense::Positive => TimingSense::PositiveUnate,
+            Sense::Negative => TimingSense::NegativeUnate,
+        }
+    }
+}
+
+/// One timing group, an input that controls an output with one sense in the side
+/// states listed. States are whole input vectors with the related pin low.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Arc {
+    pub output: String,
+    pub related_pin: String,
+    pub sense: Sense,
+    pub when: Option<String>,
+    pub states: Vec<usize>,
+}
+
+impl Arc {
+    pub fn label(&self) -> String {
+        format!("{}->{}", self.related_pin, self.output)
+    }
+
+    /// The arc and one of its side states for messages, as "A->Y (!B)".
+    pub fn state_label(&self, inputs: &[String], state: usize) -> String {
+        let related = inputs.iter().position(|i| *i == self.related_pin).expect("related pin is an input");
+        let side: Vec<String> = inputs
+            .iter()
+            .enumerate()
+            .filter(|(index, _)| *index != related)
+            .map(|(index, name)| if bit(state, index, inputs.len()) { name.clone() } else { format!("!{name}") })
+            .collect();
+        if side.is_empty() {
+            self.label()
+        } else {
+            format!("{} ({})", self.label(), side.join("&"))
+        }
+    }
+}
+
+/// Every output and input pair whose input controls the output in some side state.
+/// A pin that controls with both senses gets one group per sense, each with its `when`.
+pub fn find_arcs(table: &TruthTable) -> Vec<Arc> {
+    let count = table.inputs.len();
+    let mut arcs = Vec::new();
+    for (output_index, output) in table.outputs.iter().enumerate() {
+        for (input_index, input) in table.inputs.iter().enumerate() {
+            let related_bit = 1usize << (count - 1 - input_index);
+            let mut positive = Vec::new();
+            let mut negative = Vec::new();
+            for state in (0..1usize << count).filter(|v| v & related_bit == 0) {
+                let low = table.values[state][output_index];
+                let high = table.values[state | related_bit][output_index];
+                match (low, high) {
+                    (false, true) => positive.push(state),
+                    (true, false) => negative.push(state),
+                    _ => {}
+                }
+            }
+            let both = !positive.is_empty() && !negative.is_empty();
+            for (sense, states) in [(Sense::Positive, positive), (Sense::Negative, negative)] {
+                if states.is_empty() {
+                    continue;
+                }
+                let when = both.then(|| side_when(&table.inputs, input_index, &states));
+                arcs.push(Arc { output: output.clone(), related_pin: input.clone(), sense, when, states });
+            }
+        }
+    }
+    arcs
+}
+
+fn side_when(inputs: &[String], related: usize, states: &[usize]) -> String {
+    let count = inputs.len();
+    let side_names: Vec<String> = inputs.iter().enumerate().filter(|(i, _)| *i != related).map(|(_, n)| n.clone()).collect();
+    let side_states: Vec<usize> = states
+        .iter()
+        .map(|&state| (0..count).filter(|&i| i != related).fold(0usize, |side, i| (side << 1) | usize::from(bit(state, i, count))))
+        .collect();
+    when_text(&side_names, &side_states)
+}
+
+/// The index of the slowest (largest) value. The first one wins a tie.
+pub fn slowest(values: &[f64]) -> usize {
+    let mut best = 0;
+    for (index, value) in values.iter().enumerate() {
+        if *value > values[best] {
+            best = index;
+        }
+    }
+    best
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table(inputs: &[&str], function: impl Fn(usize) -> bool) -> TruthTable {
+        let count = inputs.len();
+        TruthTable {
+            inputs: inputs.iter().map(|s| s.to_string()).collect(),
+            outputs: vec!["Y".to_string()],
+            values: (0..1usize << count).map(|v| vec![function(v)]).collect(),
+            leakage: vec![0.0; 1 << count],
+        }
+    }
+
+    #[test]
+    fn inverter_has_one_negative_arc() {
+        let arcs = find_arcs(&table(&["A"], |v| v == 0));
+        assert_eq!(arcs.len(), 1);
+        assert_eq!(arcs[0].sense, Sense::Negative);
+        assert_eq!(arcs[0].when, None);
+        assert_eq!(arcs[0].states, [0]);
+        assert_eq!(arcs[0].state_label(&["A".to_string()], 0), "A->Y");
+    }
+
+    #[test]
+    fn nand_arc_holds_only_the_controlling_state() {
+        let arcs = find_arcs(&table(&["A", "B"], |v| v != 3));
+        assert_eq!(arcs.len(), 2);
+        assert_eq!((arcs[0].related_pin.as_str(), arcs[0].sense, arcs[0].states.clone()), ("A", Sense::Negative, vec![1]));
+        assert_eq!((arcs[1].related_pin.as_str(), arcs[1].sense, arcs[1].states.clone()), ("B", Sense::Negative, vec![2]));
+        assert_eq!(arcs[0].when, None);
+    }
+
+    #[test]
+    fn xnor_gets_one_group_per_sense() {
+        let arcs = find_arcs(&table(&["A", "B"], |v| v == 0 || v == 3));
+        let from_a: Vec<&Arc> = arcs.iter().filter(|a| a.related_pin == "A").collect();
+        assert_eq!(from_a.len(), 2);
+        assert_eq!((from_a[0].sense, from_a[0].when.as_deref()), (Sense::Positive, Some("B")));
+        assert_eq!((from_a[1].sense, from_a[1].when.as_deref()), (Sense::Negative, Some("!B")));
+        let inputs = ["A".to_string(), "B".to_string()];
+        assert_eq!(from_a[0].state_label(&inputs, from_a[0].states[0]), "A->Y (B)");
+    }
+
+    #[test]
+    fn three_input_xor_lists_two_side_states_per_sense() {
+        let arcs = find_arcs(&table(&["A", "B", "C"], |v| v.count_ones() % 2 == 1));
+        let positive = arcs.iter().find(|a| a.related_pin == "A" && a.sense == Sense::Positive).unwrap();
+        assert_eq!(positive.states, [0, 3]);
+        assert_eq!(positive.when.as_deref(), Some("(!B&!C) | (B&C)"));
+    }
+
+    #[test]
+    fn slowest_is_picked_in_both_orders() {
+        assert_eq!(slowest(&[0.120, 0.135]), 1);
+        assert_eq!(slowest(&[0.135, 0.120]), 0);
+        assert_eq!(slowest(&[0.1, 0.3, 0.2]), 1);
+        assert_eq!(slowest(&[0.2, 0.2]), 0);
+    }
+}

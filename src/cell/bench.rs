@@ -1,0 +1,337 @@
+use std::path::PathBuf;
+
+use anyhow::{bail, Result};
+
+use super::arcs::{Arc, Sense};
+use super::function::bit;
+use super::measure::{crossing, integral, levels, ramp_time, value_at, Direction};
+use super::netlist::{self, Netlist, SUPPLY_SOURCE};
+use super::{index_text, Setup};
+use crate::liberty::Header;
+use crate::spice::Session;
+
+// QUANTITIES
+
+pub const CELL_RISE: usize = 0;
+pub const CELL_FALL: usize = 1;
+pub const RISE_TRANSITION: usize = 2;
+pub const FALL_TRANSITION: usize = 3;
+pub const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
+
+/// What one transient gives, delays and transitions in s, internal energy of the
+/// output's rising and falling edge in J, and the charge into the input on its rising
+/// and falling edge in C.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Measured {
+    pub timing: [f64; 4],
+    pub energy: [f64; 2],
+    pub charge: [f64; 2],
+}
+
+// PLAN
+
+/// What we expect of a point before running it, in s. The step follows the low
+/// transition and the window the high one, so an estimate from a smaller neighbour
+/// errs on the safe side of both.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Estimate {
+    pub delay: f64,
+    pub transition_low: f64,
+    pub transition_high: f64,
+}
+
+impl Estimate {
+    /// The first guess where no neighbour has been run, with delay and transition equal to the slew.
+    pub fn guess(slew_ns: f64) -> Estimate {
+        let slew = slew_ns * 1e-9;
+        Estimate { delay: slew, transition_low: slew, transition_high: slew }
+    }
+
+    pub fn from_measured(measured: &Measured) -> Estimate {
+        let timing = measured.timing;
+        Estimate {
+            delay: timing[CELL_RISE].max(timing[CELL_FALL]),
+            transition_low: timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]),
+            transition_high: timing[RISE_TRANSITION].max(timing[FALL_TRANSITION]),
+        }
+    }
+
+    /// The estimate of a neighbour at a smaller load, scaled up for the window only.
+    pub fn scaled(&self, load_ratio: f64) -> Estimate {
+        Estimate { delay: self.delay * load_ratio, transition_low: self.transition_low, transition_high: self.transition_high * load_ratio }
+    }
+
+    /// The estimate for the next attempt after a run fell short. A run that measured
+    /// nothing gets a window four times as long.
+    pub fn widened(&self, measured: Option<&Estimate>) -> Estimate {
+        match measured {
+            Some(measured) => Estimate {
+                delay: self.delay.max(measured.delay),
+                transition_low: self.transition_low.min(measured.transition_low),
+                transition_high: measured.transition_high.max(1.5 * self.transition_high),
+            },
+            None => Estimate { delay: 4.0 * self.delay, transition_low: self.transition_low, transition_high: 4.0 * self.transition_high },
+        }
+    }
+}
+
+/// The plan's step is 1/25 of the smaller of slew and expected transition, so that a run
+/// still meets the bound of 1/20 of the measured ones (DR-10) when the estimate is 20 % high.
+const STEP_DIVISOR: f64 = 25.0;
+const STEP_LIMIT_DIVISOR: f64 = 20.0;
+/// Window of each edge after its ramp, in expected delays and output transitions.
+const WINDOW_DELAYS: f64 = 2.0;
+const WINDOW_TRANSITIONS: f64 = 6.0;
+/// The flat start before the first edge, in steps.
+const START_STEPS: f64 = 10.0;
+/// Largest transient we run, in time steps.
+const MAX_STEPS: f64 = 400_000.0;
+/// An output is settled within this fraction of the supply from its rail.
+const SETTLE_FRACTION: f64 = 0.005;
+
+/// Time settings of one table point, shared by every run of that point so that the
+/// numerical floor cancels in the differences. Slew and load are the table's indices
+/// in ns and pF, and the times are in s.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Plan {
+    pub slew: f64,
+    pub load: f64,
+    pub step: f64,
+    pub start: f64,
+    /// Length of each of the two edge windows.
+    pub edge: f64,
+}
+
+impl Plan {
+    pub fn new(header: &Header, slew: f64, load: f64, estimate: &Estimate) -> Result<Plan> {
+        let slew_time = slew * 1e-9;
+        let step = slew_time.min(estimate.transition_low) / STEP_DIVISOR;
+        let ramp = ramp_time(header, slew_time, Direction::Rise).max(ramp_time(header, slew_time, Direction::Fall));
+        let edge = ramp + WINDOW_DELAYS * estimate.delay.max(0.0) + WINDOW_TRANSITIONS * estimate.transition_high;
+        let plan = Plan { slew, load, step, start: START_STEPS * step, edge };
+        let steps = plan.stop() / step;
+        if !(step > 0.0 && steps.is_finite()) {
+            bail!("the plan has a step of {step:.3e} s");
+        }
+        if steps > MAX_STEPS {
+            bail!("the plan needs {steps:.3e} time steps, more than the limit of {MAX_STEPS:.0}");
+        }
+        Ok(plan)
+    }
+
+    pub fn stop(&self) -> f64 {
+        self.start + 2.0 * self.edge
+    }
+
+    pub fn analysis(&self) -> String {
+        format!("tran {:.9e} {:.9e} 0 {:.9e}", self.step, self.stop(), self.step)
+    }
+}
+
+// DECK
+
+/// One side state of one arc, with the related pin rising and then falling in one transient.
+pub struct StateBench<'a> {
+    pub setup: &'a Setup<'a>,
+    pub netlist: &'a Netlist,
+    pub arc: &'a Arc,
+    pub state: usize,
+}
+
+/// The waveforms of one transient.
+pub struct Waveforms {
+    pub time: Vec<f64>,
+    pub input: Vec<f64>,
+    pub output: Vec<f64>,
+    pub supply_current: Vec<f64>,
+    pub input_current: Vec<f64>,
+}
+
+/// Why a run can't be used with its plan, and what it measured, for the next attempt.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Shortfall {
+    pub reason: String,
+    pub measured: Option<Estimate>,
+}
+
+impl StateBench<'_> {
+    pub fn label(&self) -> String {
+        self.arc.state_label(&self.netlist.inputs(), self.state)
+    }
+
+    pub fn write(&self, plan: &Plan) -> Result<PathBuf> {
+        let supply = self.setup.corner.supply;
+        let inputs = self.netlist.inputs();
+        let rise = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Rise);
+        let fall = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Fall);
+        let mut sources = Vec::new();
+        for (index, input) in inputs.iter().enumerate() {
+            let name = netlist::source(input).to_ascii_uppercase();
+            let node = netlist::node(input);
+            if *input == self.arc.related_pin {
+                let times = [plan.start, plan.start + rise, plan.start + plan.edge, plan.start + plan.edge + fall];
+                sources.push(format!(
+                    "{name} {node} 0 PWL(0 0 {:.9e} 0 {:.9e} {supply} {:.9e} {supply} {:.9e} 0)",
+                    times[0], times[1], times[2], times[3]
+                ));
+            } else {
+                let level = if bit(self.state, index, inputs.len()) { supply } else { 0.0 };
+                sources.push(format!("{name} {node} 0 {level}"));
+            }
+        }
+        let load = format!("CLOAD {} 0 {:.9e}", netlist::node(&self.arc.output), plan.load * 1e-12);
+        let title = format!("{} at slew {} ns, load {} pF", self.label(), index_text(plan.slew), index_text(plan.load));
+        self.setup.write_timing_deck(self.netlist, &title, &sources.join("\n"), &load)
+    }
+
+    /// Runs the transient of the loaded deck and reads its waveforms.
+    pub fn transient(&self, session: &mut Session, plan: &Plan) -> Result<Waveforms> {
+        session.analyse(&plan.analysis())?;
+        Ok(Waveforms {
+            time: session.vector("time")?,
+            input: session.vector(&netlist::node(&self.arc.related_pin))?,
+            output: session.vector(&netlist::node(&self.arc.output))?,
+            supply_current: session.vector(&format!("{SUPPLY_SOURCE}#branch"))?,
+            input_current: session.vector(&format!("{}#branch", netlist::source(&self.arc.related_pin)))?,
+        })
+    }
+
+    /// Delays, transitions, energies and input charges of both edges. A run whose
+    /// output does not cross, does not settle in its window or is too fast for the
+    /// step falls short, and anything else wrong fails.
+    pub fn measure(&self, waveforms: &Waveforms, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
+        let header = self.setup.header;
+        let supply = self.setup.corner.supply;
+        let time = &waveforms.time;
+        let first_output = match self.arc.sense {
+            Sense::Positive => Direction::Rise,
+            Sense::Negative => Direction::Fall,
+        };
+        let rail = |direction: Direction| if direction == Direction::Rise { supply } else { 0.0 };
+
+        let end = time.last().copied().unwrap_or(0.0);
+        if end < plan.stop() - plan.step {
+            bail!("the transient ends at {end:.4e} s, before its stop time {:.4e} s", plan.stop());
+        }
+        let before = value_at(time, &waveforms.output, plan.start).ok_or_else(|| anyhow::anyhow!("the run ends before its first edge"))?;
+        if (before - rail(first_output.opposite())).abs() > SETTLE_FRACTION * supply {
+            bail!("the output sits at {before:.4} V before the first edge, off its {} rail", first_output.opposite().name());
+        }
+
+        let mut timing = [0.0; 4];
+        let mut energy = [0.0; 2];
+        let mut charge = [0.0; 2];
+        let mut seen = Vec::new();
+        for (edge, input_direction) in [Direction::Rise, Direction::Fall].into_iter().enumerate() {
+            let output_direction = if edge == 0 { first_output } else { first_output.opposite() };
+            let from = plan.start + edge as f64 * plan.edge;
+            let to = (from + plan.edge).min(end);
+            let input_levels = levels(header, supply, input_direction);
+            let output_levels = levels(header, supply, output_direction);
+            let edge_name = format!("output {} edge", output_direction.name());
+
+            let Some(input_time) = crossing(time, &waveforms.input, input_levels.input, input_direction, from, to) else {
+                bail!("the input does not cross {:.4} V on its {} edge", input_levels.input, input_direction.name());
+            };
+            let found = [output_levels.output, output_levels.lower, output_levels.upper]
+                .map(|level| crossing(time, &waveforms.output, level, output_direction, from, to));
+            let [Some(output_time), Some(lower_time), Some(upper_time)] = found else {
+                let estimate = (!seen.is_empty()).then(|| summary(&seen));
+                return Ok(Err(Shortfall {
+                    reason: format!("the {edge_name} does not cross its trip points in the window"),
+                    measured: estimate,
+                }));
+            };
+            let delay = output_time - input_time;
+            let transition = match output_direction {
+                Direction::Rise => upper_time - lower_time,
+                Direction::Fall => lower_time - upper_time,
+            } / header.slew_derate_from_library;
+            if transition <= 0.0 {
+                bail!("the {edge_name} has a transition of {transition:.4e} s");
+            }
+            seen.push((delay, transition));
+
+            let (delay_index, transition_index, energy_index) = match output_direction {
+                Direction::Rise => (CELL_RISE, RISE_TRANSITION, 0),
+                Direction::Fall => (CELL_FALL, FALL_TRANSITION, 1),
+            };
+            timing[delay_index] = delay;
+            timing[transition_index] = transition;
+
+            let Some(settled) = value_at(time, &waveforms.output, to) else {
+                bail!("the run ends before the window of the {edge_name} does");
+            };
+            if (settled - rail(output_direction)).abs() > SETTLE_FRACTION * supply {
+                return Ok(Err(Shortfall {
+                    reason: format!("the {edge_name} ends at {settled:.4} V, not settled at its rail"),
+                    measured: Some(summary(&seen)),
+                }));
+            }
+
+            let drawn = integral(time, &waveforms.supply_current, from, to).unwrap_or(f64::NAN) * -supply;
+            let static_power = [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
+            let leakage = 0.5 * (static_power[0] + static_power[1]) * (to - from);
+            let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
+            energy[energy_index] = drawn - leakage - load_energy;
+
+            let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
+            charge[edge] = if input_direction == Direction::Rise { -into_input } else { into_input };
+        }
+        if energy.iter().chain(&charge).any(|v| !v.is_finite()) {
+            bail!("energy or input charge is not finite");
+        }
+
+        let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]).min(plan.slew * 1e-9);
+        if plan.step > fastest / STEP_LIMIT_DIVISOR {
+            return Ok(Err(Shortfall {
+                reason: format!("the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s", plan.step),
+                measured: Some(summary(&seen)),
+            }));
+        }
+        Ok(Ok(Measured { timing, energy, charge }))
+    }
+}
+
+fn summary(seen: &[(f64, f64)]) -> Estimate {
+    Estimate {
+        delay: seen.iter().map(|s| s.0).fold(f64::MIN, f64::max),
+        transition_low: seen.iter().map(|s| s.1).fold(f64::MAX, f64::min),
+        transition_high: seen.iter().map(|s| s.1).fold(f64::MIN, f64::max),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::test_header as header;
+
+    #[test]
+    fn step_follows_the_smaller_of_slew_and_transition() {
+        let estimate = Estimate { delay: 50e-12, transition_low: 40e-12, transition_high: 60e-12 };
+        let plan = Plan::new(&header(), 0.1, 0.01, &estimate).unwrap();
+        assert!((plan.step - 40e-12 / 25.0).abs() < 1e-24);
+        assert!((plan.edge - (0.1e-9 / 0.6 + 100e-12 + 360e-12)).abs() < 1e-21);
+        let plan = Plan::new(&header(), 0.01, 0.01, &estimate).unwrap();
+        assert!((plan.step - 0.01e-9 / 25.0).abs() < 1e-24);
+        assert!(plan.analysis().starts_with("tran 4.000000000e-13 "));
+    }
+
+    #[test]
+    fn plan_past_the_step_limit_fails() {
+        let slow = Estimate { delay: 1e-6, transition_low: 1e-12, transition_high: 1e-6 };
+        let error = Plan::new(&header(), 0.01, 1.0, &slow).unwrap_err().to_string();
+        assert!(error.contains("time steps"), "{error}");
+        let zero = Estimate { delay: 0.0, transition_low: 0.0, transition_high: 0.0 };
+        assert!(Plan::new(&header(), 0.01, 1.0, &zero).is_err());
+    }
+
+    #[test]
+    fn neighbour_estimates_scale_only_the_window() {
+        let estimate = Estimate { delay: 10.0, transition_low: 4.0, transition_high: 5.0 };
+        assert_eq!(estimate.scaled(3.0), Estimate { delay: 30.0, transition_low: 4.0, transition_high: 15.0 });
+        let measured = Estimate { delay: 12.0, transition_low: 3.0, transition_high: 6.0 };
+        assert_eq!(estimate.widened(Some(&measured)), Estimate { delay: 12.0, transition_low: 3.0, transition_high: 7.5 });
+        assert_eq!(estimate.widened(None), Estimate { delay: 40.0, transition_low: 4.0, transition_high: 20.0 });
+    }
+}

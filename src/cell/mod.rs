@@ -1,0 +1,598 @@
+use std::collections::btree_map::Entry;
+use std::collections::BTreeMap;
+use std::path::PathBuf;
+
+use anyhow::{bail, Context, Result};
+
+use crate::bpv::spreads::Spreads;
+use crate::kit::subset::Subset;
+use crate::liberty::{self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing};
+use crate::process::{Corner, Process};
+use crate::spice::{deck, Session};
+
+pub mod arcs;
+pub mod bench;
+pub mod function;
+pub mod grids;
+pub mod measure;
+pub mod netlist;
+pub mod sigma;
+
+use arcs::{find_arcs, slowest, Arc, Sense};
+use bench::{Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, RISE_TRANSITION};
+use function::{vector_when, TruthTable};
+use grids::{CellGrids, Grid};
+use netlist::{Netlist, PortKind};
+use sigma::{cell_parameters, late_early, CellParameter, Perturber};
+
+/// Attempts per table point before its plan is given up.
+const MAX_ATTEMPTS: usize = 4;
+/// A power grid within this relative difference of the delay grid reuses the delay runs.
+const GRID_TOLERANCE: f64 = 1e-5;
+/// Sigma multiple of the finite differences.
+const MULTIPLE: f64 = 3.0;
+
+// SETUP
+
+/// What a characterisation reads, the corner, its model subset, the header of the
+/// shipped Liberty, the solved spreads, and the folder its decks are written to.
+pub struct Setup<'a> {
+    pub process: &'a Process,
+    pub corner: &'a Corner,
+    pub subset: &'a Subset,
+    pub header: &'a Header,
+    pub spreads: &'a Spreads,
+    pub folder: PathBuf,
+}
+
+impl Setup<'_> {
+    fn deck_values(&self, netlist: &Netlist) -> BTreeMap<&'static str, String> {
+        let mut values = BTreeMap::new();
+        values.insert("cell", netlist.cell.clone());
+        values.insert("corner", self.corner.name.clone());
+        values.insert("subset", self.subset.path.display().to_string());
+        values.insert("section", self.subset.section.clone());
+        values.insert("temperature", format!("{}", self.corner.temperature));
+        values.insert("supply", format!("{}", self.corner.supply));
+        values.insert("subcircuit", netlist.block.clone());
+        values.insert("instance", netlist.instance_line());
+        values
+    }
+
+    pub(crate) fn write_static_deck(&self, netlist: &Netlist) -> Result<PathBuf> {
+        let mut values = self.deck_values(netlist);
+        let sources: Vec<String> = netlist
+            .inputs()
+            .iter()
+            .map(|input| format!("{} {} 0 0", netlist::source(input).to_ascii_uppercase(), netlist::node(input)))
+            .collect();
+        values.insert("sources", sources.join("\n"));
+        deck::write_deck("cell_static.sp", &values, &self.folder, &format!("cell_static_{}.sp", netlist.cell))
+    }
+
+    pub(crate) fn write_timing_deck(&self, netlist: &Netlist, point: &str, sources: &str, load: &str) -> Result<PathBuf> {
+        let mut values = self.deck_values(netlist);
+        values.insert("point", point.to_string());
+        values.insert("sources", sources.to_string());
+        values.insert("load", load.to_string());
+        deck::write_deck("cell_timing.sp", &values, &self.folder, &format!("cell_timing_{}.sp", netlist.cell))
+    }
+
+    fn check_units(&self) -> Result<()> {
+        let header = self.header;
+        let (scale, unit) = &header.capacitive_load_unit;
+        let expected = [
+            ("time_unit", header.time_unit.as_str(), "1ns"),
+            ("voltage_unit", header.voltage_unit.as_str(), "1V"),
+            ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
+        ];
+        for (name, found, wanted) in expected {
+            if !found.eq_ignore_ascii_case(wanted) {
+                bail!("the header's {name} is {found}, where the cell tables are written in {wanted}");
+            }
+        }
+        if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+            bail!("the header's capacitive_load_unit is ({scale}, {unit}), where the cell tables are written in pF");
+        }
+        Ok(())
+    }
+}
+
+// RESULTS
+
+/// One table point of one side state, with its plan, the nominal run, and per cell-level
+/// parameter the changes (up, down) of the four timing quantities at +3 and -3 sigma.
+#[derive(Debug, Clone, PartialEq)]
+pub struct PointResult {
+    pub plan: Plan,
+    pub nominal: Measured,
+    pub changes: Vec<[(f64, f64); 4]>,
+}
+
+impl PointResult {
+    /// Late and early sigma of one quantity, in s.
+    pub fn late_early(&self, quantity: usize) -> (f64, f64) {
+        let changes: Vec<(f64, f64)> = self.changes.iter().map(|change| change[quantity]).collect();
+        late_early(&changes)
+    }
+}
+
+/// The tables of one side state of one arc. `power` is None where the power grid is
+/// the delay grid, whose runs then serve both.
+#[derive(Debug, Clone)]
+pub struct StateTable {
+    pub arc: usize,
+    pub state: usize,
+    pub label: String,
+    pub delay: Vec<Vec<PointResult>>,
+    pub power: Option<Vec<Vec<PointResult>>>,
+}
+
+#[derive(Debug, Clone)]
+pub struct Report {
+    pub cell: String,
+    pub parameters: Vec<String>,
+    pub skipped: Vec<String>,
+    pub truth: TruthTable,
+    pub arcs: Vec<Arc>,
+    pub states: Vec<StateTable>,
+    pub transients: usize,
+    pub loads: usize,
+    pub retries: usize,
+}
+
+pub struct Characterisation {
+    pub cell: liberty::Cell,
+    pub report: Report,
+}
+
+/// Early and late sigma of the four timing quantities at one point, in ns.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct SigmaEntries {
+    pub late: [f64; 4],
+    pub early: [f64; 4],
+}
+
+// RUNNER
+
+struct Runner<'a> {
+    session: &'a mut Session,
+    setup: &'a Setup<'a>,
+    netlist: &'a Netlist,
+    parameters: &'a [CellParameter],
+    /// The first point of the last table, the estimate for the next table's first point.
+    first: Option<(f64, f64, Estimate)>,
+    transients: usize,
+    loads: usize,
+    retries: usize,
+}
+
+impl Runner<'_> {
+    fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
+        format!("cell {} arc {} at slew {} ns, load {} pF", self.netlist.cell, bench.label(), index_text(slew), index_text(load))
+    }
+
+    fn table(&mut self, bench: &StateBench, grid: &Grid, with_sigma: bool) -> Result<Vec<Vec<PointResult>>> {
+        let mut rows: Vec<Vec<PointResult>> = Vec::new();
+        for (i, &slew) in grid.index_1.iter().enumerate() {
+            let mut row: Vec<PointResult> = Vec::new();
+            for (j, &load) in grid.index_2.iter().enumerate() {
+                let estimate = if i > 0 {
+                    Estimate::from_measured(&rows[i - 1][j].nominal)
+                } else if j > 0 {
+                    Estimate::from_measured(&row[j - 1].nominal).scaled(load / grid.index_2[j - 1])
+                } else {
+                    match self.first {
+                        Some((at_slew, at_load, estimate)) if at_slew == slew && at_load == load => estimate,
+                        _ => Estimate::guess(slew),
+                    }
+                };
+                row.push(self.point(bench, slew, load, estimate, with_sigma)?);
+            }
+            rows.push(row);
+        }
+        self.first = Some((grid.index_1[0], grid.index_2[0], Estimate::from_measured(&rows[0][0].nominal)));
+        Ok(rows)
+    }
+
+    /// One table point, run again with a wider plan while a run falls short.
+    fn point(&mut self, bench: &StateBench, slew: f64, load: f64, first: Estimate, with_sigma: bool) -> Result<PointResult> {
+        let name = self.point_name(bench, slew, load);
+        let mut estimate = first;
+        let mut reason = String::new();
+        for _ in 0..MAX_ATTEMPTS {
+            let plan = Plan::new(self.setup.header, slew, load, &estimate).with_context(|| name.clone())?;
+            match self.attempt(bench, &plan, with_sigma).with_context(|| name.clone())? {
+                Ok(result) => return Ok(result),
+                Err(shortfall) => {
+                    self.retries += 1;
+                    estimate = estimate.widened(shortfall.measured.as_ref());
+                    reason = shortfall.reason;
+                }
+            }
+        }
+        bail!("{name}: no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
+    }
+
+    /// Loads the point's deck and runs nominal, then +3 and -3 sigma of every parameter.
+    fn attempt(&mut self, bench: &StateBench, plan: &Plan, with_sigma: bool) -> Result<std::result::Result<PointResult, Shortfall>> {
+        let deck = bench.write(plan)?;
+        self.session.load(&deck)?;
+        self.loads += 1;
+        let mut perturber = Perturber::new(self.setup.process, self.netlist)?;
+
+        let nominal = match self.run(bench, plan).context("nominal run")? {
+            Ok(measured) => measured,
+            Err(shortfall) => return Ok(Err(shortfall)),
+        };
+        let mut changes = Vec::new();
+        if with_sigma {
+            for parameter in self.parameters {
+                let mut moved = [[0.0; 4]; 2];
+                for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
+                    let run_name = format!("{} at {multiple:+} sigma", parameter.name);
+                    perturber.apply(self.session, parameter, multiple).with_context(|| run_name.clone())?;
+                    match self.run(bench, plan).with_context(|| run_name.clone())? {
+                        Ok(measured) => moved[side] = measured.timing,
+                        Err(shortfall) => {
+                            return Ok(Err(Shortfall {
+                                reason: format!("{run_name}: {}", shortfall.reason),
+                                measured: shortfall.measured,
+                            }));
+                        }
+                    }
+                }
+                changes.push(std::array::from_fn(|quantity| {
+                    (moved[0][quantity] - nominal.timing[quantity], moved[1][quantity] - nominal.timing[quantity])
+                }));
+            }
+        }
+        Ok(Ok(PointResult { plan: *plan, nominal, changes }))
+    }
+
+    fn run(&mut self, bench: &StateBench, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
+        self.transients += 1;
+        let waveforms = bench.transient(self.session, plan)?;
+        bench.measure(&waveforms, plan)
+    }
+}
+
+/// An index as written in messages, in plain notation unless it is far from the grid.
+pub(crate) fn index_text(value: f64) -> String {
+    if (1e-4..1e6).contains(&value.abs()) {
+        format!("{value}")
+    } else {
+        format!("{value:e}")
+    }
+}
+
+// CHARACTERISATION
+
+/// Characterises one combinational cell of the kit at the setup's corner, with its
+/// function, arcs, nominal and sigma timing tables on the given grids, pin capacitance,
+/// leakage and internal power. Area comes from the caller.
+pub fn characterise(session: &mut Session, setup: &Setup, cell: &str, grids: &CellGrids, area: f64) -> Result<Characterisation> {
+    setup.check_units()?;
+    let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
+    let mut devices = netlist.device_names(setup.process)?;
+    devices.sort();
+    devices.dedup();
+    let (parameters, skipped) = cell_parameters(setup.process, setup.spreads, &devices)?;
+
+    let truth = TruthTable::simulate(session, setup, &netlist)?;
+    let arcs = find_arcs(&truth);
+    for output in netlist.outputs() {
+        if !arcs.iter().any(|arc| arc.output == output) {
+            bail!("output {output} of {cell} depends on no input");
+        }
+    }
+
+    let mut runner =
+        Runner { session, setup, netlist: &netlist, parameters: &parameters, first: None, transients: 0, loads: 0, retries: 0 };
+    let mut states = Vec::new();
+    for (index, arc) in arcs.iter().enumerate() {
+        let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
+        grids::check(&arc_grids.delay).with_context(|| format!("delay grid of {}", arc.label()))?;
+        grids::check(&arc_grids.power).with_context(|| format!("power grid of {}", arc.label()))?;
+        for &state in &arc.states {
+            let bench = StateBench { setup, netlist: &netlist, arc, state };
+            let delay = runner.table(&bench, &arc_grids.delay, true)?;
+            let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
+                None
+            } else {
+                Some(runner.table(&bench, &arc_grids.power, false)?)
+            };
+            states.push(StateTable { arc: index, state, label: bench.label(), delay, power });
+        }
+    }
+    let (transients, loads, retries) = (runner.transients, runner.loads, runner.retries);
+
+    let report = Report {
+        cell: cell.to_string(),
+        parameters: parameters.iter().map(|p| p.name.clone()).collect(),
+        skipped,
+        truth,
+        arcs,
+        states,
+        transients,
+        loads,
+        retries,
+    };
+    let cell = assemble(setup, &netlist, &report, grids, area)?;
+    Ok(Characterisation { cell, report })
+}
+
+// LIBERTY CELL
+
+fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids, area: f64) -> Result<liberty::Cell> {
+    let supply = setup.corner.supply;
+    let mut pg_pins = Vec::new();
+    for (port, kind) in netlist.ports.iter().zip(&netlist.kinds) {
+        let pg_type = match (kind, port.as_str()) {
+            (PortKind::Power, "VPWR") => PgType::PrimaryPower,
+            (PortKind::Power, _) => PgType::Nwell,
+            (PortKind::Ground, "VGND") => PgType::PrimaryGround,
+            (PortKind::Ground, _) => PgType::Pwell,
+            _ => continue,
+        };
+        pg_pins.push(PgPin { name: port.clone(), pg_type, voltage_name: port.clone() });
+    }
+
+    let mut pins = Vec::new();
+    for input in netlist.inputs() {
+        let first_points: Vec<&PointResult> =
+            report.states.iter().filter(|s| report.arcs[s.arc].related_pin == input).map(|s| &s.delay[0][0]).collect();
+        if first_points.is_empty() {
+            bail!("input {input} of {} controls no output, so its capacitance is not measured", netlist.cell);
+        }
+        let [rise, fall] = [0, 1].map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
+        let max_transition = grids.inputs.iter().find(|limits| limits.name == input).map(|limits| limits.max_transition);
+        pins.push(Pin {
+            name: input,
+            direction: PinDirection::Input,
+            capacitance: Some(0.5 * (rise + fall)),
+            rise_capacitance: Some(rise),
+            fall_capacitance: Some(fall),
+            max_transition,
+            max_capacitance: None,
+            function: None,
+            timings: Vec::new(),
+            internal_power: Vec::new(),
+        });
+    }
+
+    for (output_index, output) in netlist.outputs().into_iter().enumerate() {
+        let output_grids = grids.output(&output)?;
+        let mut timings = Vec::new();
+        let mut internal_power = Vec::new();
+        for (arc_index, arc) in report.arcs.iter().enumerate().filter(|(_, a)| a.output == output) {
+            let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
+            let arc_grids = output_grids.arc(&arc.related_pin)?;
+            timings.push(timing_group(arc, &states, &arc_grids.delay));
+            internal_power.push(power_group(arc, &states, &arc_grids.power));
+        }
+        pins.push(Pin {
+            name: output.clone(),
+            direction: PinDirection::Output,
+            capacitance: None,
+            rise_capacitance: None,
+            fall_capacitance: None,
+            max_transition: Some(output_grids.max_transition),
+            max_capacitance: Some(output_grids.max_capacitance),
+            function: Some(report.truth.function(output_index)),
+            timings,
+            internal_power,
+        });
+    }
+
+    let leakage = report
+        .truth
+        .leakage
+        .iter()
+        .enumerate()
+        .map(|(vector, &value)| Leakage { when: vector_when(&report.truth.inputs, vector), value })
+        .collect();
+    Ok(liberty::Cell { name: netlist.cell.clone(), area, pg_pins, pins, leakage })
+}
+
+/// Each entry holds the slowest side state at that point, and its sigma entries
+/// come from that same state.
+fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Timing {
+    let table = |values: Vec<Vec<f64>>| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+    let build = |quantity: usize| -> (Table, SigmaPair) {
+        let mut nominal = Vec::new();
+        let mut late = Vec::new();
+        let mut early = Vec::new();
+        for i in 0..grid.index_1.len() {
+            let mut rows = (Vec::new(), Vec::new(), Vec::new());
+            for j in 0..grid.index_2.len() {
+                let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
+                let point = &states[slowest(&candidates)].delay[i][j];
+                let (point_late, point_early) = point.late_early(quantity);
+                rows.0.push(point.nominal.timing[quantity] * 1e9);
+                rows.1.push(point_late * 1e9);
+                rows.2.push(point_early * 1e9);
+            }
+            nominal.push(rows.0);
+            late.push(rows.1);
+            early.push(rows.2);
+        }
+        (table(nominal), SigmaPair { early: table(early), late: table(late) })
+    };
+    let (cell_rise, sigma_cell_rise) = build(CELL_RISE);
+    let (cell_fall, sigma_cell_fall) = build(CELL_FALL);
+    let (rise_transition, sigma_rise_transition) = build(RISE_TRANSITION);
+    let (fall_transition, sigma_fall_transition) = build(FALL_TRANSITION);
+    Timing {
+        related_pin: arc.related_pin.clone(),
+        timing_sense: arc.sense.timing_sense(),
+        when: arc.when.clone(),
+        cell_rise,
+        cell_fall,
+        rise_transition,
+        fall_transition,
+        sigma_cell_rise,
+        sigma_cell_fall,
+        sigma_rise_transition,
+        sigma_fall_transition,
+    }
+}
+
+/// Internal energy per edge in pJ, the largest of the group's side states.
+fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> InternalPower {
+    let table = |edge: usize| {
+        let values = (0..grid.index_1.len())
+            .map(|i| {
+                (0..grid.index_2.len())
+                    .map(|j| {
+                        states
+                            .iter()
+                            .map(|s| s.power.as_ref().unwrap_or(&s.delay)[i][j].nominal.energy[edge] * 1e12)
+                            .fold(f64::MIN, f64::max)
+                    })
+                    .collect()
+            })
+            .collect();
+        Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
+    };
+    InternalPower { related_pin: arc.related_pin.clone(), when: arc.when.clone(), rise_power: table(0), fall_power: table(1) }
+}
+
+// SECOND SIMULATION
+
+/// One point of one timing group, the group by output, related pin and sense, and the
+/// point by its index_1 (slew) and index_2 (load) positions.
+#[derive(Debug, Clone, Copy)]
+pub struct GroupPoint<'a> {
+    pub output: &'a str,
+    pub related_pin: &'a str,
+    pub sense: Sense,
+    pub slew_index: usize,
+    pub load_index: usize,
+}
+
+/// The early and late entries of one point of one timing group, recomputed from a
+/// fresh load and fresh +3 and -3 sigma runs with the point's own plan. Early and late
+/// are formed here on their own, so that a mix-up in the table code can't pass both.
+pub fn recompute(session: &mut Session, setup: &Setup, characterisation: &Characterisation, point: GroupPoint) -> Result<SigmaEntries> {
+    let GroupPoint { output, related_pin, sense, slew_index: i, load_index: j } = point;
+    let report = &characterisation.report;
+    let arc_index = report
+        .arcs
+        .iter()
+        .position(|a| a.output == output && a.related_pin == related_pin && a.sense == sense)
+        .with_context(|| format!("cell {} has no {sense:?} arc {related_pin}->{output}", report.cell))?;
+    let arc = &report.arcs[arc_index];
+    let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
+    let first = &states[0].delay;
+    if i >= first.len() || j >= first[0].len() {
+        bail!("point ({i}, {j}) is outside the {} by {} table of {}", first.len(), first[0].len(), arc.label());
+    }
+
+    let netlist = Netlist::read(&setup.process.cell_netlists, &report.cell)?;
+    let mut devices = netlist.device_names(setup.process)?;
+    devices.sort();
+    devices.dedup();
+    let (parameters, _) = cell_parameters(setup.process, setup.spreads, &devices)?;
+    let mut runner =
+        Runner { session, setup, netlist: &netlist, parameters: &parameters, first: None, transients: 0, loads: 0, retries: 0 };
+
+    let mut late = [0.0; 4];
+    let mut early = [0.0; 4];
+    let mut fresh: BTreeMap<usize, PointResult> = BTreeMap::new();
+    for quantity in 0..4 {
+        let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
+        let picked = slowest(&candidates);
+        if let Entry::Vacant(slot) = fresh.entry(picked) {
+            let bench = StateBench { setup, netlist: &netlist, arc, state: states[picked].state };
+            let plan = states[picked].delay[i][j].plan;
+            let name = runner.point_name(&bench, plan.slew, plan.load);
+            let result = match runner.attempt(&bench, &plan, true).with_context(|| name.clone())? {
+                Ok(result) => result,
+                Err(shortfall) => bail!("{name}: the second simulation fell short with the table's plan because {}", shortfall.reason),
+            };
+            slot.insert(result);
+        }
+        let mut late_sum = 0.0;
+        let mut early_sum = 0.0;
+        for change in &fresh[&picked].changes {
+            let (up, down) = change[quantity];
+            let (lowest, highest) = if up < down { (up, down) } else { (down, up) };
+            if highest > 0.0 {
+                late_sum += (highest / MULTIPLE).powi(2);
+            }
+            if lowest < 0.0 {
+                early_sum += (lowest / MULTIPLE).powi(2);
+            }
+        }
+        late[quantity] = late_sum.sqrt() * 1e9;
+        early[quantity] = early_sum.sqrt() * 1e9;
+    }
+    Ok(SigmaEntries { late, early })
+}
+
+#[cfg(test)]
+pub(crate) fn test_header() -> Header {
+    Header {
+        time_unit: "1ns".into(),
+        voltage_unit: "1V".into(),
+        current_unit: "1mA".into(),
+        leakage_power_unit: "1nW".into(),
+        pulling_resistance_unit: "1kohm".into(),
+        capacitive_load_unit: (1.0, "pf".into()),
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+        default_max_transition: 1.5,
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(cell_rise: f64, cell_fall: f64, rise_change: f64, fall_change: f64) -> PointResult {
+        let plan = Plan { slew: 0.01, load: 0.0005, step: 1e-13, start: 1e-12, edge: 1e-10 };
+        let nominal = Measured { timing: [cell_rise, cell_fall, 20e-12, 20e-12], energy: [0.0; 2], charge: [0.0; 2] };
+        PointResult {
+            plan,
+            nominal,
+            changes: vec![[(rise_change, -rise_change / 2.0), (fall_change, -fall_change / 2.0), (0.0, 0.0), (0.0, 0.0)]],
+        }
+    }
+
+    fn state(index: usize, result: PointResult) -> StateTable {
+        StateTable { arc: 0, state: index, label: format!("state {index}"), delay: vec![vec![result]], power: None }
+    }
+
+    #[test]
+    fn each_entry_and_its_sigma_come_from_the_slowest_state() {
+        let arc = Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
+        let first = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
+        let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));
+
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let timing = timing_group(&arc, &states, &grid);
+            assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
+            assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
+            assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
+            assert!((timing.cell_fall.values[0][0] - 0.130).abs() < 1e-12);
+            assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
+            assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn far_indices_are_written_in_exponent_form() {
+        assert_eq!(index_text(0.0005), "0.0005");
+        assert_eq!(index_text(1.38154), "1.38154");
+        assert_eq!(index_text(1e308), "1e308");
+    }
+}

@@ -1,0 +1,418 @@
+use std::collections::BTreeMap;
+use std::fs;
+use std::path::PathBuf;
+use std::process::Command;
+
+use upkeep_sigma::bpv::spreads::Spreads;
+use upkeep_sigma::cell::arcs::{find_arcs, Arc, Sense};
+use upkeep_sigma::cell::bench::{Estimate, Plan, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES, RISE_TRANSITION};
+use upkeep_sigma::cell::function::{bit, TruthTable};
+use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
+use upkeep_sigma::cell::netlist::Netlist;
+use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
+use upkeep_sigma::kit::subset::{write_subset, Subset};
+use upkeep_sigma::liberty::{Header, TimingSense};
+use upkeep_sigma::process::{default_path, Process};
+use upkeep_sigma::spice::session;
+
+const CLKINV: &str = "sky130_fd_sc_hd__clkinv_8";
+const XNOR: &str = "sky130_fd_sc_hd__xnor2_1";
+const CORNER: &str = "tt_025C_1v80";
+
+// FIXTURES
+
+fn process() -> Process {
+    Process::load(&default_path()).unwrap()
+}
+
+fn folder(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cell").join(name);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// The thresholds and units of the kit's Liberty at the corner, read from its
+/// library-level attributes. A missing one fails.
+fn kit_header(process: &Process) -> Header {
+    let path = process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library));
+    let text = fs::read_to_string(&path).unwrap();
+    let top = &text[..text.find("cell (").unwrap()];
+    let attribute = |name: &str| -> String {
+        let line = top.lines().find(|line| line.trim_start().starts_with(&format!("{name} :"))).unwrap_or_else(|| panic!("no {name}"));
+        line.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim().trim_matches('"').to_string()
+    };
+    let number = |name: &str| -> f64 { attribute(name).parse().unwrap() };
+    let load_unit = top.lines().find_map(|line| line.trim_start().strip_prefix("capacitive_load_unit(")).expect("no capacitive_load_unit");
+    let (scale, unit) = load_unit.trim_end().trim_end_matches(");").split_once(',').unwrap();
+    Header {
+        time_unit: attribute("time_unit"),
+        voltage_unit: attribute("voltage_unit"),
+        current_unit: attribute("current_unit"),
+        leakage_power_unit: attribute("leakage_power_unit"),
+        pulling_resistance_unit: attribute("pulling_resistance_unit"),
+        capacitive_load_unit: (scale.trim().parse().unwrap(), unit.trim().trim_matches('"').to_string()),
+        input_threshold_pct_rise: number("input_threshold_pct_rise"),
+        input_threshold_pct_fall: number("input_threshold_pct_fall"),
+        output_threshold_pct_rise: number("output_threshold_pct_rise"),
+        output_threshold_pct_fall: number("output_threshold_pct_fall"),
+        slew_lower_threshold_pct_rise: number("slew_lower_threshold_pct_rise"),
+        slew_lower_threshold_pct_fall: number("slew_lower_threshold_pct_fall"),
+        slew_upper_threshold_pct_rise: number("slew_upper_threshold_pct_rise"),
+        slew_upper_threshold_pct_fall: number("slew_upper_threshold_pct_fall"),
+        slew_derate_from_library: number("slew_derate_from_library"),
+        default_max_transition: number("default_max_transition"),
+    }
+}
+
+/// Made-up spreads for the tests, not solved ones.
+fn test_spreads() -> Spreads {
+    let mut devices = BTreeMap::new();
+    devices.insert("nfet_01v8".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
+    devices.insert("pfet_01v8_hvt".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
+    Spreads {
+        temperature: 25.0,
+        corner: CORNER.to_string(),
+        oxide_sigma_ln: 0.009,
+        devices,
+        targets: Default::default(),
+        fit_errors: Default::default(),
+    }
+}
+
+fn inverter_grids(slews: &[f64], loads: &[f64]) -> CellGrids {
+    let grid = Grid { index_1: slews.to_vec(), index_2: loads.to_vec() };
+    CellGrids {
+        cell: CLKINV.to_string(),
+        inputs: vec![InputLimits { name: "A".to_string(), max_transition: 1.5 }],
+        outputs: vec![OutputGrids {
+            name: "Y".to_string(),
+            max_capacitance: 1.38,
+            max_transition: 1.5,
+            arcs: vec![ArcGrids { related_pin: "A".to_string(), delay: grid.clone(), power: grid }],
+        }],
+    }
+}
+
+struct Kit {
+    process: Process,
+    subset: Subset,
+    header: Header,
+    spreads: Spreads,
+}
+
+impl Kit {
+    fn new() -> Kit {
+        let process = process();
+        let subset = write_subset(&process, "tt").unwrap();
+        let header = kit_header(&process);
+        Kit { process, subset, header, spreads: test_spreads() }
+    }
+
+    fn setup(&self, name: &str) -> Setup<'_> {
+        Setup {
+            process: &self.process,
+            corner: self.process.corner(CORNER).unwrap(),
+            subset: &self.subset,
+            header: &self.header,
+            spreads: &self.spreads,
+            folder: folder(name),
+        }
+    }
+}
+
+// FUNCTION AGAINST THE KIT'S VERILOG
+
+/// The output of the kit's functional Verilog at every input vector, from iverilog.
+fn verilog_table(process: &Process, netlist: &Netlist) -> Vec<Vec<bool>> {
+    let inputs = netlist.inputs();
+    let outputs = netlist.outputs();
+    let mut bench = String::from("module upkeep_truth;\n");
+    bench.push_str(&format!("reg {};\n", inputs.join(", ")));
+    bench.push_str(&format!("wire {};\n", outputs.join(", ")));
+    let connections: Vec<String> = inputs.iter().chain(&outputs).map(|p| format!(".{p}({p})")).collect();
+    bench.push_str(&format!("{} dut ({});\n", netlist.cell, connections.join(", ")));
+    bench.push_str("integer v;\ninitial begin\n");
+    bench.push_str(&format!("  for (v = 0; v < {}; v = v + 1) begin\n", 1 << inputs.len()));
+    bench.push_str(&format!(
+        "    {{{}}} = v;\n    #1 $display(\"%0d{}\", v, {});\n",
+        inputs.join(", "),
+        " %b".repeat(outputs.len()),
+        outputs.join(", ")
+    ));
+    bench.push_str("  end\nend\nendmodule\n");
+
+    let work = folder("verilog");
+    let source = work.join(format!("{}_truth.v", netlist.cell));
+    let compiled = work.join(format!("{}_truth.vvp", netlist.cell));
+    fs::write(&source, bench).unwrap();
+    let primitives = process.cell_verilog.with_file_name("primitives.v");
+    let compile = Command::new("iverilog")
+        .args(["-DFUNCTIONAL", "-DUNIT_DELAY=", "-o"])
+        .arg(&compiled)
+        .arg(&primitives)
+        .arg(&process.cell_verilog)
+        .arg(&source)
+        .output()
+        .expect("iverilog must be on PATH for this test");
+    assert!(compile.status.success(), "iverilog failed: {}", String::from_utf8_lossy(&compile.stderr));
+    let run = Command::new("vvp").arg(&compiled).output().expect("vvp must be on PATH for this test");
+    assert!(run.status.success(), "vvp failed: {}", String::from_utf8_lossy(&run.stderr));
+
+    let text = String::from_utf8(run.stdout).unwrap();
+    let rows: Vec<Vec<bool>> = text
+        .lines()
+        .filter(|line| !line.trim().is_empty())
+        .enumerate()
+        .map(|(index, line)| {
+            let words: Vec<&str> = line.split_whitespace().collect();
+            assert_eq!(words[0].parse::<usize>().unwrap(), index, "line `{line}`");
+            words[1..]
+                .iter()
+                .map(|w| match *w {
+                    "0" => false,
+                    "1" => true,
+                    other => panic!("Verilog output `{other}` at vector {index} is not 0 or 1"),
+                })
+                .collect()
+        })
+        .collect();
+    assert_eq!(rows.len(), 1 << inputs.len(), "Verilog printed {} vectors", rows.len());
+    rows
+}
+
+/// Evaluates a Liberty function of the form the cell module writes.
+fn evaluate(function: &str, inputs: &[String], vector: usize) -> bool {
+    match function {
+        "0" => return false,
+        "1" => return true,
+        _ => {}
+    }
+    function.split(" | ").any(|term| {
+        let term = term.strip_prefix('(').and_then(|t| t.strip_suffix(')')).unwrap_or_else(|| panic!("term `{term}`"));
+        term.split('&').all(|literal| {
+            let (name, wanted) = match literal.strip_prefix('!') {
+                Some(name) => (name, false),
+                None => (literal, true),
+            };
+            let index = inputs.iter().position(|i| i == name).unwrap_or_else(|| panic!("literal `{literal}`"));
+            bit(vector, index, inputs.len()) == wanted
+        })
+    })
+}
+
+#[test]
+fn function_matches_kit_verilog() {
+    let kit = Kit::new();
+    let setup = kit.setup("function");
+    let mut session = session().unwrap();
+    let cells = [
+        (CLKINV, Some("(!A)")),
+        (XNOR, Some("(!A&!B) | (A&B)")),
+        ("sky130_fd_sc_hd__a2bb2o_1", None),
+        ("sky130_fd_sc_hd__mux2i_2", None),
+        ("sky130_fd_sc_hd__fa_1", None),
+        ("sky130_fd_sc_hd__o311ai_2", None),
+    ];
+    for (cell, expected) in cells {
+        let netlist = Netlist::read(&kit.process.cell_netlists, cell).unwrap();
+        let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+        let verilog = verilog_table(&kit.process, &netlist);
+        for (output_index, output) in truth.outputs.iter().enumerate() {
+            let function = truth.function(output_index);
+            if let Some(expected) = expected {
+                assert_eq!(function, expected, "{cell} {output}");
+            }
+            for (vector, row) in verilog.iter().enumerate() {
+                assert_eq!(truth.values[vector][output_index], row[output_index], "{cell} {output} netlist at vector {vector}");
+                assert_eq!(evaluate(&function, &truth.inputs, vector), row[output_index], "{cell} {function} at vector {vector}");
+            }
+        }
+        assert!(truth.leakage.iter().all(|&p| p > 0.0), "{cell} leakage {:?}", truth.leakage);
+    }
+}
+
+#[test]
+fn xnor_arcs_split_by_sense() {
+    let kit = Kit::new();
+    let setup = kit.setup("xnor_arcs");
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&kit.process.cell_netlists, XNOR).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arcs = find_arcs(&truth);
+    let found: Vec<(&str, Sense, Option<&str>)> = arcs.iter().map(|a| (a.related_pin.as_str(), a.sense, a.when.as_deref())).collect();
+    assert_eq!(
+        found,
+        [
+            ("A", Sense::Positive, Some("B")),
+            ("A", Sense::Negative, Some("!B")),
+            ("B", Sense::Positive, Some("A")),
+            ("B", Sense::Negative, Some("!A")),
+        ]
+    );
+}
+
+// HAND CHECK OF ONE NOMINAL POINT
+
+/// The delays and transitions of one run against ngspice's own `meas` on the same
+/// waveform, with each edge named in the `meas` line itself. The input rises first,
+/// so the output of the inverter falls first.
+#[test]
+fn nominal_point_matches_ngspice_meas() {
+    let kit = Kit::new();
+    let setup = kit.setup("meas");
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arcs = find_arcs(&truth);
+    let arc: &Arc = &arcs[0];
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc, state: arc.states[0] };
+
+    let estimate = Estimate { delay: 100e-12, transition_low: 30e-12, transition_high: 200e-12 };
+    let plan = Plan::new(&kit.header, 0.0531329, 0.0262825, &estimate).unwrap();
+    session.load(&bench.write(&plan).unwrap()).unwrap();
+    let waveforms = bench.transient(&mut session, &plan).unwrap();
+    let measured = bench.measure(&waveforms, &plan).unwrap().unwrap();
+
+    let supply = setup.corner.supply;
+    let header = &kit.header;
+    let level = |percent: f64| percent / 100.0 * supply;
+    let commands = [
+        (
+            CELL_FALL,
+            format!(
+                "meas tran upkeep_fall trig v(a) val={} rise=1 targ v(y) val={} fall=1",
+                level(header.input_threshold_pct_rise),
+                level(header.output_threshold_pct_fall)
+            ),
+        ),
+        (
+            CELL_RISE,
+            format!(
+                "meas tran upkeep_rise trig v(a) val={} fall=1 targ v(y) val={} rise=1",
+                level(header.input_threshold_pct_fall),
+                level(header.output_threshold_pct_rise)
+            ),
+        ),
+        (
+            FALL_TRANSITION,
+            format!(
+                "meas tran upkeep_falling trig v(y) val={} fall=1 targ v(y) val={} fall=1",
+                level(header.slew_upper_threshold_pct_fall),
+                level(header.slew_lower_threshold_pct_fall)
+            ),
+        ),
+        (
+            RISE_TRANSITION,
+            format!(
+                "meas tran upkeep_rising trig v(y) val={} rise=1 targ v(y) val={} rise=1",
+                level(header.slew_lower_threshold_pct_rise),
+                level(header.slew_upper_threshold_pct_rise)
+            ),
+        ),
+    ];
+    for (quantity, command) in commands {
+        session.command(&command).unwrap();
+        let name = command.split_whitespace().nth(2).unwrap();
+        let mut reference = session.scalar(name).unwrap();
+        if quantity == RISE_TRANSITION || quantity == FALL_TRANSITION {
+            reference /= header.slew_derate_from_library;
+        }
+        let ours = measured.timing[quantity];
+        assert!(ours > 5e-12, "{} {ours}", QUANTITY_NAMES[quantity]);
+        assert!(((ours - reference) / reference).abs() < 1e-5, "{} {ours:.6e} against meas {reference:.6e}", QUANTITY_NAMES[quantity]);
+    }
+}
+
+// SIGMA TABLES AGAINST THE SECOND SIMULATION
+
+#[test]
+fn sigma_entries_match_second_simulation() {
+    let kit = Kit::new();
+    let setup = kit.setup("second");
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.650743, 1.5], &[0.368806, 1.38154]);
+    let result = characterise(&mut session, &setup, CLKINV, &grids, 16.2656).unwrap();
+
+    let cell = &result.cell;
+    let output = cell.pins.iter().find(|p| p.name == "Y").unwrap();
+    assert_eq!(output.function.as_deref(), Some("(!A)"));
+    assert_eq!(output.timings.len(), 1);
+    let timing = &output.timings[0];
+    assert_eq!((timing.related_pin.as_str(), timing.timing_sense, timing.when.clone()), ("A", TimingSense::NegativeUnate, None));
+    assert_eq!(cell.leakage.iter().map(|l| l.when.as_str()).collect::<Vec<_>>(), ["!A", "A"]);
+    let input = cell.pins.iter().find(|p| p.name == "A").unwrap();
+    assert!(input.rise_capacitance.unwrap() > 0.0 && input.fall_capacitance.unwrap() > 0.0);
+    assert_eq!(result.report.skipped, ["Vfb nfet_01v8", "Vfb pfet_01v8_hvt"]);
+    assert_eq!(result.report.parameters.len(), 6);
+    assert!(result.report.transients >= 4 * 13, "{} transients", result.report.transients);
+
+    let tables = [&timing.sigma_cell_rise, &timing.sigma_cell_fall, &timing.sigma_rise_transition, &timing.sigma_fall_transition];
+    let (i, j, quantity) = (0..2)
+        .flat_map(|i| (0..2).flat_map(move |j| (0..4).map(move |quantity| (i, j, quantity))))
+        .find(|&(i, j, quantity)| {
+            let (late, early) = (tables[quantity].late.values[i][j], tables[quantity].early.values[i][j]);
+            (late - early).abs() > 0.02 * late.max(early)
+        })
+        .expect("a point where early and late differ by more than 2 %");
+
+    let point = GroupPoint { output: "Y", related_pin: "A", sense: Sense::Negative, slew_index: i, load_index: j };
+    let second = recompute(&mut session, &setup, &result, point).unwrap();
+    for (quantity, table) in tables.iter().enumerate() {
+        let pairs = [("late", table.late.values[i][j], second.late[quantity]), ("early", table.early.values[i][j], second.early[quantity])];
+        for (name, tabled, fresh) in pairs {
+            assert!(
+                ((tabled - fresh) / fresh).abs() < 0.005,
+                "{} {name} at ({i}, {j}): table {tabled:.6e} ns, second simulation {fresh:.6e} ns",
+                QUANTITY_NAMES[quantity]
+            );
+        }
+    }
+    let (late, early) = (tables[quantity].late.values[i][j], tables[quantity].early.values[i][j]);
+    assert!(late > 0.0 && early > 0.0, "{} late {late} early {early}", QUANTITY_NAMES[quantity]);
+}
+
+// FAILURES
+
+#[test]
+fn impossible_load_in_the_middle_fails_the_table() {
+    let kit = Kit::new();
+    let setup = kit.setup("impossible");
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01, 0.0230506], &[0.0005, 1e6]);
+    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail"));
+    for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e6 pF"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
+}
+
+#[test]
+fn failed_transient_fails_the_table() {
+    let kit = Kit::new();
+    let setup = kit.setup("failed_transient");
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01], &[1e308]);
+    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail"));
+    for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e308 pF", "nominal run", "tran"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
+}
+
+#[test]
+fn unknown_cell_missing_arc_or_wrong_units_fail() {
+    let kit = Kit::new();
+    let setup = kit.setup("garbled");
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01], &[0.0005]);
+    assert!(characterise(&mut session, &setup, "sky130_fd_sc_hd__nocell_1", &grids, 1.0).is_err());
+
+    let mut renamed = grids.clone();
+    renamed.outputs[0].arcs[0].related_pin = "B".to_string();
+    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &renamed, 16.2656).err().unwrap());
+    assert!(error.contains("no arc from A"), "{error}");
+
+    let mut header = kit.header.clone();
+    header.time_unit = "1ps".to_string();
+    let setup = Setup { header: &header, ..kit.setup("garbled") };
+    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().unwrap());
+    assert!(error.contains("time_unit"), "{error}");
+}
