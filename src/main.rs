@@ -164,7 +164,10 @@ fn run() -> Result<ExitCode> {
             let forbidden = pending::forbidden(&rows);
             if !forbidden.is_empty() {
                 for row in &forbidden {
-                    eprintln!("error: line {} names an accuracy check, which may not stand on the list: {}", row.line, row.key);
+                    eprintln!(
+                        "error: line {} names an accuracy check, which may not stand on the list: {}",
+                        row.line, row.key
+                    );
                 }
                 return Ok(ExitCode::FAILURE);
             }
@@ -216,7 +219,8 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
     let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
     let kit_liberty = ShippedLiberty::open(&shipped.path)?;
     let header = kit_liberty.header()?;
-    let setup = Setup { process, corner: &corner, subset: &subset, header: &header, spreads: &spreads, folder: run_folder() };
+    let setup =
+        Setup { process, corner: &corner, subset: &subset, header: &header, spreads: &spreads, folder: run_folder() };
 
     let mut session = session()?;
     let mut library_cells = Vec::new();
@@ -237,7 +241,10 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
     }
 
     let grid_source = if shipped.substitute {
-        format!("the kit has no Liberty at {}, so thresholds, units and grids come from its {} file", corner.name, shipped.corner)
+        format!(
+            "the kit has no Liberty at {}, so thresholds, units and grids come from its {} file",
+            corner.name, shipped.corner
+        )
     } else {
         format!("thresholds, units and index grids from the kit's {} Liberty", shipped.corner)
     };
@@ -249,7 +256,12 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
             format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name),
         ],
         header,
-        conditions: Conditions { name: corner.name.clone(), process: 1.0, voltage: corner.supply, temperature: corner.temperature },
+        conditions: Conditions {
+            name: corner.name.clone(),
+            process: 1.0,
+            voltage: corner.supply,
+            temperature: corner.temperature,
+        },
         voltages: vec![
             ("VPWR".into(), corner.supply),
             ("VPB".into(), corner.supply),

@@ -11,8 +11,10 @@ pub struct Row {
 }
 
 /// Accuracy checks that may never stand on the list, by key word and by phrase.
-const ACCURACY_KEYS: &[&str] = &["arcs", "reference", "device-sigma", "cell-sigma", "timed-paths", "kit-median", "unseen-points"];
-const ACCURACY_PHRASES: &[&str] = &["kit median", "unseen point", "timed path", "device sigma", "cell sigma", "arc error"];
+const ACCURACY_KEYS: &[&str] =
+    &["arcs", "reference", "device-sigma", "cell-sigma", "timed-paths", "kit-median", "unseen-points"];
+const ACCURACY_PHRASES: &[&str] =
+    &["kit median", "unseen point", "timed path", "device sigma", "cell sigma", "arc error"];
 
 pub fn parse(text: &str) -> Result<Vec<Row>> {
     let mut rows = Vec::new();
@@ -36,7 +38,8 @@ pub fn parse(text: &str) -> Result<Vec<Row>> {
 }
 
 pub fn load(path: &Path) -> Result<Vec<Row>> {
-    let text = std::fs::read_to_string(path).with_context(|| format!("pending list {} can't be read", path.display()))?;
+    let text =
+        std::fs::read_to_string(path).with_context(|| format!("pending list {} can't be read", path.display()))?;
     parse(&text).with_context(|| format!("pending list {}", path.display()))
 }
 
@@ -47,10 +50,8 @@ impl Row {
 
     /// A row that names an accuracy check by a word of its key or a phrase of its reason.
     pub fn names_accuracy_check(&self) -> bool {
-        let key_hit = self
-            .key
-            .split([':', '/'])
-            .any(|part| ACCURACY_KEYS.iter().any(|word| part.eq_ignore_ascii_case(word)));
+        let key_hit =
+            self.key.split([':', '/']).any(|part| ACCURACY_KEYS.iter().any(|word| part.eq_ignore_ascii_case(word)));
         let reason = self.reason.to_ascii_lowercase();
         key_hit || ACCURACY_PHRASES.iter().any(|phrase| reason.contains(phrase))
     }

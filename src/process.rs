@@ -218,13 +218,15 @@ pub fn default_path() -> PathBuf {
 
 /// The kit folder, from $PDK_ROOT.
 pub fn pdk_root() -> Result<PathBuf> {
-    let root = std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; it must name the folder that holds the kit")?;
+    let root =
+        std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; it must name the folder that holds the kit")?;
     Ok(PathBuf::from(root))
 }
 
 impl Process {
     pub fn load(path: &Path) -> Result<Process> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("process file {} can't be read", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("process file {} can't be read", path.display()))?;
         Process::parse(&text, &pdk_root()?).with_context(|| format!("process file {}", path.display()))
     }
 
@@ -261,7 +263,8 @@ impl Process {
             .collect::<Result<Vec<_>>>()?;
 
         let measure = Measure {
-            threshold_current_per_square: units::parse(&raw.measure.threshold_current_per_square, Dimension::Current)?.si,
+            threshold_current_per_square: units::parse(&raw.measure.threshold_current_per_square, Dimension::Current)?
+                .si,
             threshold_drain: units::parse(&raw.measure.threshold_drain, Dimension::Voltage)?.si,
             gate_step: units::parse(&raw.measure.gate_step, Dimension::Voltage)?.si,
             check_gate_step: units::parse(&raw.measure.check_gate_step, Dimension::Voltage)?.si,

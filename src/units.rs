@@ -70,11 +70,7 @@ impl Quantity {
 }
 
 fn lookup(unit: &str) -> Result<(&'static str, Dimension, f64)> {
-    UNITS
-        .iter()
-        .find(|(name, _, _)| *name == unit)
-        .copied()
-        .ok_or_else(|| anyhow::anyhow!("unknown unit `{unit}`"))
+    UNITS.iter().find(|(name, _, _)| *name == unit).copied().ok_or_else(|| anyhow::anyhow!("unknown unit `{unit}`"))
 }
 
 /// Parses "0.5 mV", "-40 C" or "2 %" and checks the dimension.

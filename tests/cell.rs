@@ -5,7 +5,9 @@ use std::process::Command;
 
 use upkeep_sigma::bpv::spreads::Spreads;
 use upkeep_sigma::cell::arcs::{find_arcs, Arc, Sense};
-use upkeep_sigma::cell::bench::{Estimate, Plan, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES, RISE_TRANSITION};
+use upkeep_sigma::cell::bench::{
+    Estimate, Plan, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES, RISE_TRANSITION,
+};
 use upkeep_sigma::cell::function::{bit, TruthTable};
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
@@ -38,11 +40,17 @@ fn kit_header(process: &Process) -> Header {
     let text = fs::read_to_string(&path).unwrap();
     let top = &text[..text.find("cell (").unwrap()];
     let attribute = |name: &str| -> String {
-        let line = top.lines().find(|line| line.trim_start().starts_with(&format!("{name} :"))).unwrap_or_else(|| panic!("no {name}"));
+        let line = top
+            .lines()
+            .find(|line| line.trim_start().starts_with(&format!("{name} :")))
+            .unwrap_or_else(|| panic!("no {name}"));
         line.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim().trim_matches('"').to_string()
     };
     let number = |name: &str| -> f64 { attribute(name).parse().unwrap() };
-    let load_unit = top.lines().find_map(|line| line.trim_start().strip_prefix("capacitive_load_unit(")).expect("no capacitive_load_unit");
+    let load_unit = top
+        .lines()
+        .find_map(|line| line.trim_start().strip_prefix("capacitive_load_unit("))
+        .expect("no capacitive_load_unit");
     let (scale, unit) = load_unit.trim_end().trim_end_matches(");").split_once(',').unwrap();
     Header {
         time_unit: attribute("time_unit"),
@@ -223,8 +231,15 @@ fn function_matches_kit_verilog() {
                 assert_eq!(function, expected, "{cell} {output}");
             }
             for (vector, row) in verilog.iter().enumerate() {
-                assert_eq!(truth.values[vector][output_index], row[output_index], "{cell} {output} netlist at vector {vector}");
-                assert_eq!(evaluate(&function, &truth.inputs, vector), row[output_index], "{cell} {function} at vector {vector}");
+                assert_eq!(
+                    truth.values[vector][output_index], row[output_index],
+                    "{cell} {output} netlist at vector {vector}"
+                );
+                assert_eq!(
+                    evaluate(&function, &truth.inputs, vector),
+                    row[output_index],
+                    "{cell} {function} at vector {vector}"
+                );
             }
         }
         assert!(truth.leakage.iter().all(|&p| p > 0.0), "{cell} leakage {:?}", truth.leakage);
@@ -239,7 +254,8 @@ fn xnor_arcs_split_by_sense() {
     let netlist = Netlist::read(&kit.process.cell_netlists, XNOR).unwrap();
     let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
     let arcs = find_arcs(&truth);
-    let found: Vec<(&str, Sense, Option<&str>)> = arcs.iter().map(|a| (a.related_pin.as_str(), a.sense, a.when.as_deref())).collect();
+    let found: Vec<(&str, Sense, Option<&str>)> =
+        arcs.iter().map(|a| (a.related_pin.as_str(), a.sense, a.when.as_deref())).collect();
     assert_eq!(
         found,
         [
@@ -319,7 +335,11 @@ fn nominal_point_matches_ngspice_meas() {
         }
         let ours = measured.timing[quantity];
         assert!(ours > 5e-12, "{} {ours}", QUANTITY_NAMES[quantity]);
-        assert!(((ours - reference) / reference).abs() < 1e-5, "{} {ours:.6e} against meas {reference:.6e}", QUANTITY_NAMES[quantity]);
+        assert!(
+            ((ours - reference) / reference).abs() < 1e-5,
+            "{} {ours:.6e} against meas {reference:.6e}",
+            QUANTITY_NAMES[quantity]
+        );
     }
 }
 
@@ -338,7 +358,10 @@ fn sigma_entries_match_second_simulation() {
     assert_eq!(output.function.as_deref(), Some("(!A)"));
     assert_eq!(output.timings.len(), 1);
     let timing = &output.timings[0];
-    assert_eq!((timing.related_pin.as_str(), timing.timing_sense, timing.when.clone()), ("A", TimingSense::NegativeUnate, None));
+    assert_eq!(
+        (timing.related_pin.as_str(), timing.timing_sense, timing.when.clone()),
+        ("A", TimingSense::NegativeUnate, None)
+    );
     assert_eq!(cell.leakage.iter().map(|l| l.when.as_str()).collect::<Vec<_>>(), ["!A", "A"]);
     let input = cell.pins.iter().find(|p| p.name == "A").unwrap();
     assert!(input.rise_capacitance.unwrap() > 0.0 && input.fall_capacitance.unwrap() > 0.0);
@@ -346,7 +369,12 @@ fn sigma_entries_match_second_simulation() {
     assert_eq!(result.report.parameters.len(), 6);
     assert!(result.report.transients >= 4 * 13, "{} transients", result.report.transients);
 
-    let tables = [&timing.sigma_cell_rise, &timing.sigma_cell_fall, &timing.sigma_rise_transition, &timing.sigma_fall_transition];
+    let tables = [
+        &timing.sigma_cell_rise,
+        &timing.sigma_cell_fall,
+        &timing.sigma_rise_transition,
+        &timing.sigma_fall_transition,
+    ];
     let (i, j, quantity) = (0..2)
         .flat_map(|i| (0..2).flat_map(move |j| (0..4).map(move |quantity| (i, j, quantity))))
         .find(|&(i, j, quantity)| {
@@ -358,7 +386,10 @@ fn sigma_entries_match_second_simulation() {
     let point = GroupPoint { output: "Y", related_pin: "A", sense: Sense::Negative, slew_index: i, load_index: j };
     let second = recompute(&mut session, &setup, &result, point).unwrap();
     for (quantity, table) in tables.iter().enumerate() {
-        let pairs = [("late", table.late.values[i][j], second.late[quantity]), ("early", table.early.values[i][j], second.early[quantity])];
+        let pairs = [
+            ("late", table.late.values[i][j], second.late[quantity]),
+            ("early", table.early.values[i][j], second.early[quantity]),
+        ];
         for (name, tabled, fresh) in pairs {
             assert!(
                 ((tabled - fresh) / fresh).abs() < 0.005,
@@ -379,7 +410,10 @@ fn impossible_load_in_the_middle_fails_the_table() {
     let setup = kit.setup("impossible");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01, 0.0230506], &[0.0005, 1e6]);
-    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail"));
+    let error = format!(
+        "{:#}",
+        characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail")
+    );
     for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e6 pF"] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
@@ -391,7 +425,10 @@ fn failed_transient_fails_the_table() {
     let setup = kit.setup("failed_transient");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01], &[1e308]);
-    let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail"));
+    let error = format!(
+        "{:#}",
+        characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail")
+    );
     for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e308 pF", "nominal run", "tran"] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }

@@ -67,8 +67,20 @@ fn thresholds_agree_with_ngspice_meas() {
         session.load(&bench.deck).unwrap();
         let measures = bench.measure(&mut session, &process, process.measure.gate_step).unwrap();
         let (vtr, vts) = meas_thresholds(&bench, &mut session, &process, process.measure.check_gate_step).unwrap();
-        assert!((measures.vtr - vtr).abs() < process.measure.check_bound, "{} Vtr {} against {}", device.name, measures.vtr, vtr);
-        assert!((measures.vts - vts).abs() < process.measure.check_bound, "{} Vts {} against {}", device.name, measures.vts, vts);
+        assert!(
+            (measures.vtr - vtr).abs() < process.measure.check_bound,
+            "{} Vtr {} against {}",
+            device.name,
+            measures.vtr,
+            vtr
+        );
+        assert!(
+            (measures.vts - vts).abs() < process.measure.check_bound,
+            "{} Vts {} against {}",
+            device.name,
+            measures.vts,
+            vts
+        );
     }
 }
 

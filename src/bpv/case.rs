@@ -76,7 +76,8 @@ pub struct Case {
 
 impl Case {
     pub fn load(path: &Path) -> Result<Case> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("case file {} can't be read", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("case file {} can't be read", path.display()))?;
         Case::parse(&text).with_context(|| format!("case file {}", path.display()))
     }
 
@@ -125,7 +126,11 @@ impl Case {
                     quadratic.push(response.quadratic);
                 }
                 if let Some(stray) = row.response.iter().find(|response| !names.contains(response.parameter.as_str())) {
-                    bail!("row {} has a response to {}, which is not a parameter of the case", row.name, stray.parameter);
+                    bail!(
+                        "row {} has a response to {}, which is not a parameter of the case",
+                        row.name,
+                        stray.parameter
+                    );
                 }
                 Ok(CaseRow {
                     name: row.name.clone(),

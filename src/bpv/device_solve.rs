@@ -82,7 +82,12 @@ pub fn solve_device(
 }
 
 /// Solves every device type at the tt corner of one temperature.
-pub fn solve_temperature(session: &mut Session, process: &Process, temperature: f64, folder: &Path) -> Result<(Spreads, Vec<DeviceSolve>)> {
+pub fn solve_temperature(
+    session: &mut Session,
+    process: &Process,
+    temperature: f64,
+    folder: &Path,
+) -> Result<(Spreads, Vec<DeviceSolve>)> {
     let corner = process.typical_at(temperature)?.clone();
     let mut solves = Vec::new();
     for device in &process.devices {

@@ -62,7 +62,12 @@ pub fn gate(lines: &[ProofLine], bound: f64) -> Result<()> {
 /// Draws p from the solved spreads by Latin hypercube, applies them with `alter` on a
 /// deck loaded once per device type, and measures e again. A shared parameter (dL) takes
 /// one draw for every device type; the others are independent between types.
-pub fn device_proof(session: &mut Session, process: &Process, spreads: &Spreads, folder: &Path) -> Result<Vec<ProofLine>> {
+pub fn device_proof(
+    session: &mut Session,
+    process: &Process,
+    spreads: &Spreads,
+    folder: &Path,
+) -> Result<Vec<ProofLine>> {
     let corner = process.typical_at(spreads.temperature)?.clone();
     let subset = write_subset(process, &corner.process)?;
 

@@ -62,12 +62,8 @@ mod tests {
     fn slope_and_curvature_of_a_quadratic() {
         // e = 2 p + 3 p^2 around e0 = 1, step 0.5
         let e = |p: f64| 1.0 + 2.0 * p + 3.0 * p * p;
-        let differences = Differences {
-            nominal: [e(0.0); 4],
-            steps: vec![0.5],
-            up: vec![[e(0.5); 4]],
-            down: vec![[e(-0.5); 4]],
-        };
+        let differences =
+            Differences { nominal: [e(0.0); 4], steps: vec![0.5], up: vec![[e(0.5); 4]], down: vec![[e(-0.5); 4]] };
         assert!((differences.slope(0, 0) - 2.0).abs() < 1e-12);
         assert!((differences.curvature(0, 0) - 3.0).abs() < 1e-12);
     }

@@ -287,7 +287,8 @@ fn solve_pass(
     }
 
     // SOLVES
-    let unconstrained = decomposition.solve(&right, 0.0).map_err(|error| anyhow!("least-squares solve failed: {error}"))?;
+    let unconstrained =
+        decomposition.solve(&right, 0.0).map_err(|error| anyhow!("least-squares solve failed: {error}"))?;
     let constrained = non_negative_least_squares(&matrix, &right)?;
     let sigma = constrained.iter().zip(steps).map(|(scaled, step)| step * scaled.sqrt()).collect();
 
@@ -604,11 +605,7 @@ mod tests {
     fn wrong_shape_or_non_finite_responses_fail() {
         let rows = [row("Vtr", 1.0, 0.0), row("Vts", 1.0, 0.0)];
         let parameters = [parameter("Vfb", 1.0), parameter("Vtl", 1.0)];
-        let tables = [
-            linear(&[&[1.0, 0.0]]),
-            linear(&[&[1.0, 0.0], &[1.0]]),
-            linear(&[&[1.0, 0.0], &[0.0, f64::NAN]]),
-        ];
+        let tables = [linear(&[&[1.0, 0.0]]), linear(&[&[1.0, 0.0], &[1.0]]), linear(&[&[1.0, 0.0], &[0.0, f64::NAN]])];
         for table in tables {
             let mut responses = |_: &[f64]| Ok(table.clone());
             assert!(solve(&rows, &parameters, &settings(), &mut responses).is_err());

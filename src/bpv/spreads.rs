@@ -113,8 +113,9 @@ impl Spreads {
     }
 
     pub fn load(path: &Path, process: &Process) -> Result<Spreads> {
-        let text = std::fs::read_to_string(path)
-            .with_context(|| format!("solved spreads {} can't be read; run `upkeep-sigma solve` first", path.display()))?;
+        let text = std::fs::read_to_string(path).with_context(|| {
+            format!("solved spreads {} can't be read; run `upkeep-sigma solve` first", path.display())
+        })?;
         Spreads::parse(&text, process).with_context(|| format!("solved spreads {}", path.display()))
     }
 
@@ -167,7 +168,14 @@ mod tests {
             targets.insert(name.clone(), [0.05, 1.4, 0.0011, 0.0068]);
             fit_errors.insert(name.clone(), [-0.001, 0.0, 0.0, 0.002]);
         }
-        Spreads { temperature: 25.0, corner: "tt_025C_1v80".into(), oxide_sigma_ln: 0.00904, devices, targets, fit_errors }
+        Spreads {
+            temperature: 25.0,
+            corner: "tt_025C_1v80".into(),
+            oxide_sigma_ln: 0.00904,
+            devices,
+            targets,
+            fit_errors,
+        }
     }
 
     #[test]

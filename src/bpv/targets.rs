@@ -2,8 +2,8 @@ use std::path::Path;
 
 use anyhow::{bail, Result};
 
-use super::sampling::sample_sigma;
 use super::proof::SWEEP_MARGIN;
+use super::sampling::sample_sigma;
 use crate::device::{Bench, Measures, MEASURE_NAMES};
 use crate::kit::subset::write_subset;
 use crate::process::{Corner, Device, Process};

@@ -83,10 +83,13 @@ pub fn find_arcs(table: &TruthTable) -> Vec<Arc> {
 
 fn side_when(inputs: &[String], related: usize, states: &[usize]) -> String {
     let count = inputs.len();
-    let side_names: Vec<String> = inputs.iter().enumerate().filter(|(i, _)| *i != related).map(|(_, n)| n.clone()).collect();
+    let side_names: Vec<String> =
+        inputs.iter().enumerate().filter(|(i, _)| *i != related).map(|(_, n)| n.clone()).collect();
     let side_states: Vec<usize> = states
         .iter()
-        .map(|&state| (0..count).filter(|&i| i != related).fold(0usize, |side, i| (side << 1) | usize::from(bit(state, i, count))))
+        .map(|&state| {
+            (0..count).filter(|&i| i != related).fold(0usize, |side, i| (side << 1) | usize::from(bit(state, i, count)))
+        })
         .collect();
     when_text(&side_names, &side_states)
 }
@@ -130,8 +133,14 @@ mod tests {
     fn nand_arc_holds_only_the_controlling_state() {
         let arcs = find_arcs(&table(&["A", "B"], |v| v != 3));
         assert_eq!(arcs.len(), 2);
-        assert_eq!((arcs[0].related_pin.as_str(), arcs[0].sense, arcs[0].states.clone()), ("A", Sense::Negative, vec![1]));
-        assert_eq!((arcs[1].related_pin.as_str(), arcs[1].sense, arcs[1].states.clone()), ("B", Sense::Negative, vec![2]));
+        assert_eq!(
+            (arcs[0].related_pin.as_str(), arcs[0].sense, arcs[0].states.clone()),
+            ("A", Sense::Negative, vec![1])
+        );
+        assert_eq!(
+            (arcs[1].related_pin.as_str(), arcs[1].sense, arcs[1].states.clone()),
+            ("B", Sense::Negative, vec![2])
+        );
         assert_eq!(arcs[0].when, None);
     }
 

@@ -58,7 +58,11 @@ impl Estimate {
 
     /// The estimate of a neighbour at a smaller load, scaled up for the window only.
     pub fn scaled(&self, load_ratio: f64) -> Estimate {
-        Estimate { delay: self.delay * load_ratio, transition_low: self.transition_low, transition_high: self.transition_high * load_ratio }
+        Estimate {
+            delay: self.delay * load_ratio,
+            transition_low: self.transition_low,
+            transition_high: self.transition_high * load_ratio,
+        }
     }
 
     /// The estimate for the next attempt after a run fell short. A run that measured
@@ -70,7 +74,11 @@ impl Estimate {
                 transition_low: self.transition_low.min(measured.transition_low),
                 transition_high: measured.transition_high.max(1.5 * self.transition_high),
             },
-            None => Estimate { delay: 4.0 * self.delay, transition_low: self.transition_low, transition_high: 4.0 * self.transition_high },
+            None => Estimate {
+                delay: 4.0 * self.delay,
+                transition_low: self.transition_low,
+                transition_high: 4.0 * self.transition_high,
+            },
         }
     }
 }
@@ -213,9 +221,13 @@ impl StateBench<'_> {
         if end < plan.stop() - plan.step {
             bail!("the transient ends at {end:.4e} s, before its stop time {:.4e} s", plan.stop());
         }
-        let before = value_at(time, &waveforms.output, plan.start).ok_or_else(|| anyhow::anyhow!("the run ends before its first edge"))?;
+        let before = value_at(time, &waveforms.output, plan.start)
+            .ok_or_else(|| anyhow::anyhow!("the run ends before its first edge"))?;
         if (before - rail(first_output.opposite())).abs() > SETTLE_FRACTION * supply {
-            bail!("the output sits at {before:.4} V before the first edge, off its {} rail", first_output.opposite().name());
+            bail!(
+                "the output sits at {before:.4} V before the first edge, off its {} rail",
+                first_output.opposite().name()
+            );
         }
 
         let mut timing = [0.0; 4];
@@ -230,7 +242,8 @@ impl StateBench<'_> {
             let output_levels = levels(header, supply, output_direction);
             let edge_name = format!("output {} edge", output_direction.name());
 
-            let Some(input_time) = crossing(time, &waveforms.input, input_levels.input, input_direction, from, to) else {
+            let Some(input_time) = crossing(time, &waveforms.input, input_levels.input, input_direction, from, to)
+            else {
                 bail!("the input does not cross {:.4} V on its {} edge", input_levels.input, input_direction.name());
             };
             let found = [output_levels.output, output_levels.lower, output_levels.upper]
@@ -270,9 +283,11 @@ impl StateBench<'_> {
             }
 
             let drawn = integral(time, &waveforms.supply_current, from, to).unwrap_or(f64::NAN) * -supply;
-            let static_power = [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
+            let static_power =
+                [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
             let leakage = 0.5 * (static_power[0] + static_power[1]) * (to - from);
-            let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
+            let load_energy =
+                if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
             energy[energy_index] = drawn - leakage - load_energy;
 
             let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
@@ -285,7 +300,10 @@ impl StateBench<'_> {
         let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]).min(plan.slew * 1e-9);
         if plan.step > fastest / STEP_LIMIT_DIVISOR {
             return Ok(Err(Shortfall {
-                reason: format!("the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s", plan.step),
+                reason: format!(
+                    "the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s",
+                    plan.step
+                ),
                 measured: Some(summary(&seen)),
             }));
         }
@@ -304,7 +322,7 @@ fn summary(seen: &[(f64, f64)]) -> Estimate {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::test_header as header;
+    use crate::liberty::sample::sample_header as header;
 
     #[test]
     fn step_follows_the_smaller_of_slew_and_transition() {
@@ -331,7 +349,10 @@ mod tests {
         let estimate = Estimate { delay: 10.0, transition_low: 4.0, transition_high: 5.0 };
         assert_eq!(estimate.scaled(3.0), Estimate { delay: 30.0, transition_low: 4.0, transition_high: 15.0 });
         let measured = Estimate { delay: 12.0, transition_low: 3.0, transition_high: 6.0 };
-        assert_eq!(estimate.widened(Some(&measured)), Estimate { delay: 12.0, transition_low: 3.0, transition_high: 7.5 });
+        assert_eq!(
+            estimate.widened(Some(&measured)),
+            Estimate { delay: 12.0, transition_low: 3.0, transition_high: 7.5 }
+        );
         assert_eq!(estimate.widened(None), Estimate { delay: 40.0, transition_low: 4.0, transition_high: 20.0 });
     }
 }

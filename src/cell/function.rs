@@ -43,9 +43,13 @@ impl TruthTable {
             let label = vector_when(&inputs, vector);
             let mut row = Vec::new();
             for output in &outputs {
-                let voltage = session.scalar(&netlist::node(output)).with_context(|| format!("{} at {label}", netlist.cell))?;
+                let voltage =
+                    session.scalar(&netlist::node(output)).with_context(|| format!("{} at {label}", netlist.cell))?;
                 if voltage.min(supply - voltage) > RAIL_MARGIN * supply {
-                    bail!("output {output} of {} sits at {voltage:.4} V at {label}, away from both rails", netlist.cell);
+                    bail!(
+                        "output {output} of {} sits at {voltage:.4} V at {label}, away from both rails",
+                        netlist.cell
+                    );
                 }
                 row.push(voltage > 0.5 * supply);
             }
@@ -202,8 +206,9 @@ mod tests {
     #[test]
     fn cover_holds_every_minterm_and_no_other() {
         let five = names(&["A1", "A2", "A3", "B1", "C1"]);
-        let ones: Vec<usize> =
-            (0..32).filter(|&v| !((bit(v, 0, 5) || bit(v, 1, 5) || bit(v, 2, 5)) && bit(v, 3, 5) && bit(v, 4, 5))).collect();
+        let ones: Vec<usize> = (0..32)
+            .filter(|&v| !((bit(v, 0, 5) || bit(v, 1, 5) || bit(v, 2, 5)) && bit(v, 3, 5) && bit(v, 4, 5)))
+            .collect();
         let text = function_text(&five, &ones);
         for vector in 0..32 {
             let value = text.split(" | ").any(|term| {

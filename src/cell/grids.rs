@@ -20,7 +20,8 @@ pub fn check(grid: &Grid) -> Result<()> {
 
 /// The same grid to within a relative difference of `tolerance` at every index.
 pub fn matches(grid: &Grid, other: &Grid, tolerance: f64) -> bool {
-    let same = |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| ((x - y) / y).abs() <= tolerance);
+    let same =
+        |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| ((x - y) / y).abs() <= tolerance);
     same(&grid.index_1, &other.index_1) && same(&grid.index_2, &other.index_2)
 }
 

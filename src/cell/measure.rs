@@ -48,7 +48,12 @@ pub fn levels(header: &Header, supply: f64, direction: Direction) -> Levels {
             header.slew_upper_threshold_pct_fall,
         ),
     };
-    Levels { input: input / 100.0 * supply, output: output / 100.0 * supply, lower: lower / 100.0 * supply, upper: upper / 100.0 * supply }
+    Levels {
+        input: input / 100.0 * supply,
+        output: output / 100.0 * supply,
+        lower: lower / 100.0 * supply,
+        upper: upper / 100.0 * supply,
+    }
 }
 
 /// The full swing time of a linear ramp whose threshold-to-threshold time is the
@@ -119,7 +124,7 @@ pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Option<f64>
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::cell::test_header as header;
+    use crate::liberty::sample::sample_header as header;
 
     #[test]
     fn ramp_spans_slew_over_the_threshold_band() {

@@ -6,7 +6,9 @@ use anyhow::{bail, Context, Result};
 
 use crate::bpv::spreads::Spreads;
 use crate::kit::subset::Subset;
-use crate::liberty::{self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing};
+use crate::liberty::{
+    self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
+};
 use crate::process::{Corner, Process};
 use crate::spice::{deck, Session};
 
@@ -70,7 +72,13 @@ impl Setup<'_> {
         deck::write_deck("cell_static.sp", &values, &self.folder, &format!("cell_static_{}.sp", netlist.cell))
     }
 
-    pub(crate) fn write_timing_deck(&self, netlist: &Netlist, point: &str, sources: &str, load: &str) -> Result<PathBuf> {
+    pub(crate) fn write_timing_deck(
+        &self,
+        netlist: &Netlist,
+        point: &str,
+        sources: &str,
+        load: &str,
+    ) -> Result<PathBuf> {
         let mut values = self.deck_values(netlist);
         values.insert("point", point.to_string());
         values.insert("sources", sources.to_string());
@@ -169,7 +177,13 @@ struct Runner<'a> {
 
 impl Runner<'_> {
     fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
-        format!("cell {} arc {} at slew {} ns, load {} pF", self.netlist.cell, bench.label(), index_text(slew), index_text(load))
+        format!(
+            "cell {} arc {} at slew {} ns, load {} pF",
+            self.netlist.cell,
+            bench.label(),
+            index_text(slew),
+            index_text(load)
+        )
     }
 
     fn table(&mut self, bench: &StateBench, grid: &Grid, with_sigma: bool) -> Result<Vec<Vec<PointResult>>> {
@@ -196,7 +210,14 @@ impl Runner<'_> {
     }
 
     /// One table point, run again with a wider plan while a run falls short.
-    fn point(&mut self, bench: &StateBench, slew: f64, load: f64, first: Estimate, with_sigma: bool) -> Result<PointResult> {
+    fn point(
+        &mut self,
+        bench: &StateBench,
+        slew: f64,
+        load: f64,
+        first: Estimate,
+        with_sigma: bool,
+    ) -> Result<PointResult> {
         let name = self.point_name(bench, slew, load);
         let mut estimate = first;
         let mut reason = String::new();
@@ -215,7 +236,12 @@ impl Runner<'_> {
     }
 
     /// Loads the point's deck and runs nominal, then +3 and -3 sigma of every parameter.
-    fn attempt(&mut self, bench: &StateBench, plan: &Plan, with_sigma: bool) -> Result<std::result::Result<PointResult, Shortfall>> {
+    fn attempt(
+        &mut self,
+        bench: &StateBench,
+        plan: &Plan,
+        with_sigma: bool,
+    ) -> Result<std::result::Result<PointResult, Shortfall>> {
         let deck = bench.write(plan)?;
         self.session.load(&deck)?;
         self.loads += 1;
@@ -271,7 +297,13 @@ pub(crate) fn index_text(value: f64) -> String {
 /// Characterises one combinational cell of the kit at the setup's corner, with its
 /// function, arcs, nominal and sigma timing tables on the given grids, pin capacitance,
 /// leakage and internal power. Area comes from the caller.
-pub fn characterise(session: &mut Session, setup: &Setup, cell: &str, grids: &CellGrids, area: f64) -> Result<Characterisation> {
+pub fn characterise(
+    session: &mut Session,
+    setup: &Setup,
+    cell: &str,
+    grids: &CellGrids,
+    area: f64,
+) -> Result<Characterisation> {
     setup.check_units()?;
     let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
     let mut devices = netlist.device_names(setup.process)?;
@@ -287,8 +319,16 @@ pub fn characterise(session: &mut Session, setup: &Setup, cell: &str, grids: &Ce
         }
     }
 
-    let mut runner =
-        Runner { session, setup, netlist: &netlist, parameters: &parameters, first: None, transients: 0, loads: 0, retries: 0 };
+    let mut runner = Runner {
+        session,
+        setup,
+        netlist: &netlist,
+        parameters: &parameters,
+        first: None,
+        transients: 0,
+        loads: 0,
+        retries: 0,
+    };
     let mut states = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
@@ -345,8 +385,10 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         if first_points.is_empty() {
             bail!("input {input} of {} controls no output, so its capacitance is not measured", netlist.cell);
         }
-        let [rise, fall] = [0, 1].map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
-        let max_transition = grids.inputs.iter().find(|limits| limits.name == input).map(|limits| limits.max_transition);
+        let [rise, fall] = [0, 1]
+            .map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
+        let max_transition =
+            grids.inputs.iter().find(|limits| limits.name == input).map(|limits| limits.max_transition);
         pins.push(Pin {
             name: input,
             direction: PinDirection::Input,
@@ -455,7 +497,12 @@ fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> InternalPower 
             .collect();
         Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
     };
-    InternalPower { related_pin: arc.related_pin.clone(), when: arc.when.clone(), rise_power: table(0), fall_power: table(1) }
+    InternalPower {
+        related_pin: arc.related_pin.clone(),
+        when: arc.when.clone(),
+        rise_power: table(0),
+        fall_power: table(1),
+    }
 }
 
 // SECOND SIMULATION
@@ -474,7 +521,12 @@ pub struct GroupPoint<'a> {
 /// The early and late entries of one point of one timing group, recomputed from a
 /// fresh load and fresh +3 and -3 sigma runs with the point's own plan. Early and late
 /// are formed here on their own, so that a mix-up in the table code can't pass both.
-pub fn recompute(session: &mut Session, setup: &Setup, characterisation: &Characterisation, point: GroupPoint) -> Result<SigmaEntries> {
+pub fn recompute(
+    session: &mut Session,
+    setup: &Setup,
+    characterisation: &Characterisation,
+    point: GroupPoint,
+) -> Result<SigmaEntries> {
     let GroupPoint { output, related_pin, sense, slew_index: i, load_index: j } = point;
     let report = &characterisation.report;
     let arc_index = report
@@ -494,8 +546,16 @@ pub fn recompute(session: &mut Session, setup: &Setup, characterisation: &Charac
     devices.sort();
     devices.dedup();
     let (parameters, _) = cell_parameters(setup.process, setup.spreads, &devices)?;
-    let mut runner =
-        Runner { session, setup, netlist: &netlist, parameters: &parameters, first: None, transients: 0, loads: 0, retries: 0 };
+    let mut runner = Runner {
+        session,
+        setup,
+        netlist: &netlist,
+        parameters: &parameters,
+        first: None,
+        transients: 0,
+        loads: 0,
+        retries: 0,
+    };
 
     let mut late = [0.0; 4];
     let mut early = [0.0; 4];
@@ -509,7 +569,9 @@ pub fn recompute(session: &mut Session, setup: &Setup, characterisation: &Charac
             let name = runner.point_name(&bench, plan.slew, plan.load);
             let result = match runner.attempt(&bench, &plan, true).with_context(|| name.clone())? {
                 Ok(result) => result,
-                Err(shortfall) => bail!("{name}: the second simulation fell short with the table's plan because {}", shortfall.reason),
+                Err(shortfall) => {
+                    bail!("{name}: the second simulation fell short with the table's plan because {}", shortfall.reason)
+                }
             };
             slot.insert(result);
         }
@@ -532,28 +594,6 @@ pub fn recompute(session: &mut Session, setup: &Setup, characterisation: &Charac
 }
 
 #[cfg(test)]
-pub(crate) fn test_header() -> Header {
-    Header {
-        time_unit: "1ns".into(),
-        voltage_unit: "1V".into(),
-        current_unit: "1mA".into(),
-        leakage_power_unit: "1nW".into(),
-        pulling_resistance_unit: "1kohm".into(),
-        capacitive_load_unit: (1.0, "pf".into()),
-        input_threshold_pct_rise: 50.0,
-        input_threshold_pct_fall: 50.0,
-        output_threshold_pct_rise: 50.0,
-        output_threshold_pct_fall: 50.0,
-        slew_lower_threshold_pct_rise: 20.0,
-        slew_lower_threshold_pct_fall: 20.0,
-        slew_upper_threshold_pct_rise: 80.0,
-        slew_upper_threshold_pct_fall: 80.0,
-        slew_derate_from_library: 1.0,
-        default_max_transition: 1.5,
-    }
-}
-
-#[cfg(test)]
 mod tests {
     use super::*;
 
@@ -563,7 +603,12 @@ mod tests {
         PointResult {
             plan,
             nominal,
-            changes: vec![[(rise_change, -rise_change / 2.0), (fall_change, -fall_change / 2.0), (0.0, 0.0), (0.0, 0.0)]],
+            changes: vec![[
+                (rise_change, -rise_change / 2.0),
+                (fall_change, -fall_change / 2.0),
+                (0.0, 0.0),
+                (0.0, 0.0),
+            ]],
         }
     }
 
@@ -573,7 +618,8 @@ mod tests {
 
     #[test]
     fn each_entry_and_its_sigma_come_from_the_slowest_state() {
-        let arc = Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
+        let arc =
+            Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
         let first = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
         let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));

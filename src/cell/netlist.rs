@@ -51,7 +51,8 @@ pub struct Netlist {
 
 impl Netlist {
     pub fn read(path: &Path, cell: &str) -> Result<Netlist> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("cell netlists {} can't be read", path.display()))?;
+        let text =
+            std::fs::read_to_string(path).with_context(|| format!("cell netlists {} can't be read", path.display()))?;
         Netlist::parse(&text, cell).with_context(|| format!("cell netlists {}", path.display()))
     }
 
@@ -143,7 +144,12 @@ impl Netlist {
                     .iter()
                     .find(|device| device.subcircuit == transistor.model)
                     .map(|device| device.name.clone())
-                    .with_context(|| format!("cell {} uses {}, which the process file has no device for", self.cell, transistor.model))
+                    .with_context(|| {
+                        format!(
+                            "cell {} uses {}, which the process file has no device for",
+                            self.cell, transistor.model
+                        )
+                    })
             })
             .collect()
     }

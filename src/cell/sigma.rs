@@ -24,7 +24,11 @@ pub struct CellParameter {
 /// dL moves every device type together, each by its own sigma, with the same sign.
 /// Every other process parameter moves one device type. Tox comes last. Parameters
 /// whose spread is zero on every device they move are skipped and returned by name.
-pub fn cell_parameters(process: &Process, spreads: &Spreads, devices: &[String]) -> Result<(Vec<CellParameter>, Vec<String>)> {
+pub fn cell_parameters(
+    process: &Process,
+    spreads: &Spreads,
+    devices: &[String],
+) -> Result<(Vec<CellParameter>, Vec<String>)> {
     let mut parameters = Vec::new();
     let mut skipped = Vec::new();
     let zero = vec![0.0; process.parameters.len()];
@@ -52,7 +56,11 @@ pub fn cell_parameters(process: &Process, spreads: &Spreads, devices: &[String])
     if spreads.oxide_sigma_ln == 0.0 {
         skipped.push("Tox".to_string());
     } else {
-        parameters.push(CellParameter { name: "Tox".to_string(), sigmas: BTreeMap::new(), oxide_ln: spreads.oxide_sigma_ln });
+        parameters.push(CellParameter {
+            name: "Tox".to_string(),
+            sigmas: BTreeMap::new(),
+            oxide_ln: spreads.oxide_sigma_ln,
+        });
     }
     Ok((parameters, skipped))
 }
@@ -106,10 +114,18 @@ impl Perturber {
             .transistors
             .iter()
             .zip(devices)
-            .map(|(transistor, device)| Instance { path: netlist.device_path(transistor), device, length_um: transistor.length_um })
+            .map(|(transistor, device)| Instance {
+                path: netlist.device_path(transistor),
+                device,
+                length_um: transistor.length_um,
+            })
             .collect();
         let position = |name: &str| -> Result<usize> {
-            process.parameters.iter().position(|p| p.name == name).with_context(|| format!("process file has no parameter {name}"))
+            process
+                .parameters
+                .iter()
+                .position(|p| p.name == name)
+                .with_context(|| format!("process file has no parameter {name}"))
         };
         Ok(Perturber {
             instances,
@@ -144,7 +160,8 @@ impl Perturber {
             }
         }
 
-        let returning: Vec<(usize, &'static str)> = self.moved.keys().filter(|key| !targets.contains_key(key)).copied().collect();
+        let returning: Vec<(usize, &'static str)> =
+            self.moved.keys().filter(|key| !targets.contains_key(key)).copied().collect();
         for (index, name) in returning {
             let instance = &self.instances[index];
             let nominal = if name == "l" { instance.length_um } else { session.nominal(&instance.path, name)? };

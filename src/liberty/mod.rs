@@ -157,4 +157,4 @@ pub mod reader;
 pub mod writer;
 
 #[cfg(test)]
-mod sample;
+pub(crate) mod sample;

@@ -89,6 +89,28 @@ fn power_pins() -> Vec<PgPin> {
 
 /// The library of tests/cases/liberty/sample.lib. Its values are made up from the formulas
 /// above and come from no simulation or shipped file.
+/// The kit's tt_025C_1v80 header values, written out for tests that need no kit file.
+pub fn sample_header() -> Header {
+    Header {
+        time_unit: "1ns".to_string(),
+        voltage_unit: "1V".to_string(),
+        current_unit: "1mA".to_string(),
+        leakage_power_unit: "1nW".to_string(),
+        pulling_resistance_unit: "1kohm".to_string(),
+        capacitive_load_unit: (1.0, "pf".to_string()),
+        input_threshold_pct_rise: 50.0,
+        input_threshold_pct_fall: 50.0,
+        output_threshold_pct_rise: 50.0,
+        output_threshold_pct_fall: 50.0,
+        slew_lower_threshold_pct_rise: 20.0,
+        slew_lower_threshold_pct_fall: 20.0,
+        slew_upper_threshold_pct_rise: 80.0,
+        slew_upper_threshold_pct_fall: 80.0,
+        slew_derate_from_library: 1.0,
+        default_max_transition: 1.5,
+    }
+}
+
 pub fn sample_library() -> Library {
     let inverter = Cell {
         name: "sample_clkinv".to_string(),
@@ -140,24 +162,7 @@ pub fn sample_library() -> Library {
             "Made-up values for the writer and reader tests, from no simulation".to_string(),
             "Written by write_library from sample_library in src/liberty/sample.rs".to_string(),
         ],
-        header: Header {
-            time_unit: "1ns".to_string(),
-            voltage_unit: "1V".to_string(),
-            current_unit: "1mA".to_string(),
-            leakage_power_unit: "1nW".to_string(),
-            pulling_resistance_unit: "1kohm".to_string(),
-            capacitive_load_unit: (1.0, "pf".to_string()),
-            input_threshold_pct_rise: 50.0,
-            input_threshold_pct_fall: 50.0,
-            output_threshold_pct_rise: 50.0,
-            output_threshold_pct_fall: 50.0,
-            slew_lower_threshold_pct_rise: 20.0,
-            slew_lower_threshold_pct_fall: 20.0,
-            slew_upper_threshold_pct_rise: 80.0,
-            slew_upper_threshold_pct_fall: 80.0,
-            slew_derate_from_library: 1.0,
-            default_max_transition: 1.5,
-        },
+        header: sample_header(),
         conditions: Conditions { name: "tt_025C_1v80".to_string(), process: 1.0, voltage: 1.8, temperature: 25.0 },
         voltages: vec![
             ("VPWR".to_string(), 1.8),

@@ -424,7 +424,10 @@ mod tests {
             std::fs::write(sample_path(), &written).unwrap();
         }
         let committed = std::fs::read_to_string(sample_path()).unwrap();
-        assert!(committed == written, "tests/cases/liberty/sample.lib is stale; run this test with UPKEEP_WRITE_SAMPLE=1");
+        assert!(
+            committed == written,
+            "tests/cases/liberty/sample.lib is stale; run this test with UPKEEP_WRITE_SAMPLE=1"
+        );
     }
 
     #[test]

@@ -18,11 +18,7 @@ static PLOT_VECTORS: Mutex<Vec<String>> = Mutex::new(Vec::new());
 extern "C" fn on_output(text: *mut c_char, _id: c_int, _user: *mut c_void) -> c_int {
     if !text.is_null() {
         let line = unsafe { CStr::from_ptr(text) }.to_string_lossy().into_owned();
-        let line = line
-            .strip_prefix("stdout ")
-            .or_else(|| line.strip_prefix("stderr "))
-            .unwrap_or(&line)
-            .to_string();
+        let line = line.strip_prefix("stdout ").or_else(|| line.strip_prefix("stderr ")).unwrap_or(&line).to_string();
         lock(&LOG).push(line);
     }
     0
@@ -113,7 +109,14 @@ impl Session {
                 std::ptr::null_mut(),
             );
         }
-        let mut session = Session { deck: None, alters: Vec::new(), nominal: Vec::new(), length_alters: Vec::new(), log_mark: 0, set_up: false };
+        let mut session = Session {
+            deck: None,
+            alters: Vec::new(),
+            nominal: Vec::new(),
+            length_alters: Vec::new(),
+            log_mark: 0,
+            set_up: false,
+        };
         for setting in ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"] {
             session.raw(setting);
         }
@@ -169,7 +172,9 @@ impl Session {
         let mut errors = Vec::new();
         for line in &lines {
             let lower = line.to_ascii_lowercase();
-            let failed = lower.contains("error") || lower.contains("simulation(s) aborted") || lower.contains("timestep too small");
+            let failed = lower.contains("error")
+                || lower.contains("simulation(s) aborted")
+                || lower.contains("timestep too small");
             if !failed {
                 continue;
             }
@@ -203,9 +208,7 @@ impl Session {
         let Ok(length) = length_text.parse::<f64>() else {
             return false;
         };
-        self.length_alters
-            .iter()
-            .any(|altered| ((length - altered.length_um) / altered.length_um).abs() < 1e-6)
+        self.length_alters.iter().any(|altered| ((length - altered.length_um) / altered.length_um).abs() < 1e-6)
     }
 
     /// Loads a deck, dropping the earlier circuit first so that reloads keep no memory (DR-13).
@@ -286,10 +289,7 @@ impl Session {
         }
         self.command(&format!("let upkeep_readback = @{instance}[{parameter}]"))?;
         let values = self.vector("upkeep_readback")?;
-        values
-            .first()
-            .copied()
-            .ok_or_else(|| anyhow!("instance value {instance}[{parameter}] is empty"))
+        values.first().copied().ok_or_else(|| anyhow!("instance value {instance}[{parameter}] is empty"))
     }
 
     /// Alters one instance parameter and keeps it in the list that `reset` re-applies.

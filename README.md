@@ -44,4 +44,4 @@ The project needs `signoff`, the sign-off tool on this machine. `signoff run sig
 
 ## Dependencies
 
-The crates named by the design are all served by crates.io and used as named: clap, nalgebra, serde with toml and serde_json, sha2, rand_chacha with rand_distr, and liberty-db, which reads the kit's Liberty headers and index grids cleanly. libngspice is linked from the machine through pkg-config. The Liberty writer is our own.
+Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db, which reads the kit's Liberty headers and index grids cleanly. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer and the reader of our own files are ours.
