@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The plan was reviewed before any design work, and the fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
+A design review of the plan, held before any design work, found the faults below, and their fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
 
 First review
 ------------

@@ -175,7 +175,16 @@ struct Runner<'a> {
     retries: usize,
 }
 
-impl Runner<'_> {
+impl<'a> Runner<'a> {
+    fn new(
+        session: &'a mut Session,
+        setup: &'a Setup<'a>,
+        netlist: &'a Netlist,
+        parameters: &'a [CellParameter],
+    ) -> Self {
+        Runner { session, setup, netlist, parameters, first: None, transients: 0, loads: 0, retries: 0 }
+    }
+
     fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
         format!(
             "cell {} arc {} at slew {} ns, load {} pF",
@@ -319,16 +328,7 @@ pub fn characterise(
         }
     }
 
-    let mut runner = Runner {
-        session,
-        setup,
-        netlist: &netlist,
-        parameters: &parameters,
-        first: None,
-        transients: 0,
-        loads: 0,
-        retries: 0,
-    };
+    let mut runner = Runner::new(session, setup, &netlist, &parameters);
     let mut states = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
@@ -546,16 +546,7 @@ pub fn recompute(
     devices.sort();
     devices.dedup();
     let (parameters, _) = cell_parameters(setup.process, setup.spreads, &devices)?;
-    let mut runner = Runner {
-        session,
-        setup,
-        netlist: &netlist,
-        parameters: &parameters,
-        first: None,
-        transients: 0,
-        loads: 0,
-        retries: 0,
-    };
+    let mut runner = Runner::new(session, setup, &netlist, &parameters);
 
     let mut late = [0.0; 4];
     let mut early = [0.0; 4];

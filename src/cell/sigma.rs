@@ -94,9 +94,8 @@ struct Instance {
 /// definitions of the device benches, delvto += Vfb + Vtl x (reference length / L),
 /// l += dL, mulu0 x= exp(mu0) and the kit's oxide parameter through `alterparam`.
 ///
-/// Values moved by the previous run are put back with a plain `alter` and not with
-/// `Session::restore`, because a restored length followed by a new length on the same
-/// instance leaves the restored one pending in the session's check, which then fails.
+/// Only values that change between runs are altered: those the previous run moved and
+/// this one does not are put back to nominal, and the new ones are set.
 pub struct Perturber {
     instances: Vec<Instance>,
     oxide: Oxide,

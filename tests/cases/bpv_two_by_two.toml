@@ -1,4 +1,4 @@
-# Two linear rows in two parameters with unequal spreads, solved by hand.
+# Two linear rows in two parameters with unequal spreads, with the expected answer worked out below.
 #
 # Forward, from the spreads 2 mV and 0.5 nm:
 #   var(Vtr) = 1^2 * 2^2 + 4^2 * 0.5^2 = 4 + 4 = 8 mV^2
