@@ -362,6 +362,12 @@ impl Process {
             .with_context(|| format!("no tt corner at {temperature} C in the process file"))
     }
 
+    /// The length at which Vtl moves the threshold one for one (0.15 um); a shift of
+    /// Vtl x (reference / L) reaches a device of length L.
+    pub fn rolloff_reference_um(&self) -> Result<f64> {
+        self.parameter("Vtl")?.reference_length_um.context("parameter Vtl has no reference_length in the process file")
+    }
+
     pub fn parameter(&self, name: &str) -> Result<&Parameter> {
         self.parameters.iter().find(|p| p.name == name).with_context(|| format!("no process parameter {name}"))
     }
@@ -390,6 +396,15 @@ mod tests {
         let text = shipped().replace("name = \"sky130A\"", "name = \"nokit\"");
         let error = Process::parse(&text, &pdk_root().unwrap()).unwrap_err().to_string();
         assert!(error.contains("kit nokit is not in"), "{error}");
+    }
+
+    #[test]
+    fn rolloff_without_reference_length_fails() {
+        let text = shipped().replace("reference_length = \"0.15 um\"\n", "");
+        let process = Process::parse(&text, &pdk_root().unwrap()).unwrap();
+        assert!(process.rolloff_reference_um().is_err());
+        let shipped = Process::parse(&shipped(), &pdk_root().unwrap()).unwrap();
+        assert!((shipped.rolloff_reference_um().unwrap() - 0.15).abs() < 1e-12);
     }
 
     #[test]

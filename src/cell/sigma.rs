@@ -4,6 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use super::netlist::Netlist;
 use crate::bpv::spreads::Spreads;
+use crate::device::perturb::threshold_shift_mv;
 use crate::process::{Oxide, Process};
 use crate::spice::Session;
 
@@ -129,7 +130,7 @@ impl Perturber {
         Ok(Perturber {
             instances,
             oxide: process.oxide.clone(),
-            reference_length_um: process.parameter("Vtl")?.reference_length_um.unwrap_or(0.15),
+            reference_length_um: process.rolloff_reference_um()?,
             positions: [position("Vfb")?, position("dL")?, position("mu0")?, position("Vtl")?],
             oxide_applied: 0.0,
             moved: BTreeMap::new(),
@@ -147,7 +148,7 @@ impl Perturber {
                 bail!("parameter {} holds {} sigmas", parameter.name, sigma.len());
             }
             let [flatband, length, mobility, rolloff] = self.positions.map(|p| sigma[p] * multiple);
-            let shift_mv = flatband + rolloff * self.reference_length_um / instance.length_um;
+            let shift_mv = threshold_shift_mv(flatband, rolloff, self.reference_length_um, instance.length_um);
             if shift_mv != 0.0 {
                 targets.insert((index, "delvto"), session.nominal(&instance.path, "delvto")? + shift_mv * 1e-3);
             }

@@ -29,6 +29,11 @@ impl Point {
     }
 }
 
+/// The delvto shift in mV that Vfb and Vtl give a device of drawn length L (um).
+pub fn threshold_shift_mv(flatband_mv: f64, rolloff_mv: f64, reference_um: f64, length_um: f64) -> f64 {
+    flatband_mv + rolloff_mv * reference_um / length_um
+}
+
 /// Applies process parameters to a loaded bench through instance alters on the BSIM4
 /// devices and the kit's oxide parameter. Shifts add to the kit's own values, read back first.
 pub struct Perturber {
@@ -55,7 +60,7 @@ impl Perturber {
         let length_nm = value("dL")?;
         let mobility_ln = value("mu0")?;
         let rolloff_mv = value("Vtl")?;
-        let reference_length = process.parameter("Vtl")?.reference_length_um.unwrap_or(0.15);
+        let reference_length = process.rolloff_reference_um()?;
 
         if point.ln_oxide != self.oxide_applied {
             let oxide = &process.oxide;
@@ -66,7 +71,7 @@ impl Perturber {
         for geometry in bench.geometries() {
             let instance = bench.instance(geometry);
             let delvto = session.nominal(&instance, "delvto")?;
-            let shift_mv = flatband_mv + rolloff_mv * reference_length / geometry.length_um;
+            let shift_mv = threshold_shift_mv(flatband_mv, rolloff_mv, reference_length, geometry.length_um);
             session.alter(&instance, "delvto", delvto + shift_mv * 1e-3)?;
             session.alter(&instance, "l", geometry.length_um + length_nm * 1e-3)?;
             let mulu0 = session.nominal(&instance, "mulu0")?;
