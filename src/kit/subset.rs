@@ -1,5 +1,6 @@
 use std::fs;
 use std::path::{Path, PathBuf};
+use std::sync::atomic::{AtomicUsize, Ordering};
 
 use anyhow::{bail, Context, Result};
 
@@ -143,13 +144,17 @@ pub fn write_subset(process: &Process, section: &str) -> Result<Subset> {
     Ok(Subset { path: absolute(&path)?, section: section.to_string() })
 }
 
+static WRITE_SERIAL: AtomicUsize = AtomicUsize::new(0);
+
 /// Writes through a temporary file and a rename, so that a deck being read by another
-/// process or test never sees a half-written subset.
+/// process or test never sees a half-written subset. Each write takes its own temporary
+/// name, because test threads of one process write the same subset at once.
 fn write_if_changed(path: &Path, text: &str) -> Result<()> {
     if fs::read_to_string(path).map(|old| old == text).unwrap_or(false) {
         return Ok(());
     }
-    let temporary = path.with_extension(format!("tmp{}", std::process::id()));
+    let serial = WRITE_SERIAL.fetch_add(1, Ordering::Relaxed);
+    let temporary = path.with_extension(format!("tmp{}_{serial}", std::process::id()));
     fs::write(&temporary, text).with_context(|| format!("{} can't be written", temporary.display()))?;
     fs::rename(&temporary, path).with_context(|| format!("{} can't be written", path.display()))?;
     Ok(())
@@ -157,4 +162,35 @@ fn write_if_changed(path: &Path, text: &str) -> Result<()> {
 
 fn absolute(path: &Path) -> Result<PathBuf> {
     path.canonicalize().with_context(|| format!("{} can't be resolved", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn concurrent_first_writes_all_succeed() {
+        let folder = std::env::temp_dir().join(format!("upkeep_subset_concurrent_{}", std::process::id()));
+        let _ = fs::remove_dir_all(&folder);
+        fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("subset.spice");
+        let text = "* subset line\n".repeat(200_000);
+
+        // A barrier starts every writer at once, so their temporary files overlap in time.
+        let barrier = std::sync::Arc::new(std::sync::Barrier::new(16));
+        let writers: Vec<_> = (0..16)
+            .map(|_| {
+                let (path, text, barrier) = (path.clone(), text.clone(), barrier.clone());
+                std::thread::spawn(move || {
+                    barrier.wait();
+                    write_if_changed(&path, &text)
+                })
+            })
+            .collect();
+        for writer in writers {
+            writer.join().unwrap().unwrap();
+        }
+        assert_eq!(fs::read_to_string(&path).unwrap(), text);
+        fs::remove_dir_all(&folder).unwrap();
+    }
 }
