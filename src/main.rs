@@ -59,7 +59,7 @@ enum Command {
     },
     /// The main job as far as it is built: solve and device proof at 25 C, then the sample library
     Sample,
-    /// Prints the pending list and fails when an accuracy check stands on it
+    /// Prints the pending list and fails on a key that may not stand on it
     Pending {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
@@ -157,17 +157,16 @@ fn run() -> Result<ExitCode> {
 
         Command::Pending { file } => {
             let rows = pending::load(&file)?;
+            let folder = file.parent().filter(|folder| !folder.as_os_str().is_empty()).unwrap_or(Path::new("."));
+            let configurations = pending::configurations(folder)?;
             println!("{} open rows in {}", rows.len(), file.display());
             for row in &rows {
                 println!("{:<62} {}", row.key, row.reason);
             }
-            let forbidden = pending::forbidden(&rows);
-            if !forbidden.is_empty() {
-                for row in &forbidden {
-                    eprintln!(
-                        "error: line {} names an accuracy check, which may not stand on the list: {}",
-                        row.line, row.key
-                    );
+            let faults = pending::faults(&rows, &configurations);
+            if !faults.is_empty() {
+                for (row, reason) in &faults {
+                    eprintln!("error: line {} of {}, {}: {reason}", row.line, file.display(), row.key);
                 }
                 return Ok(ExitCode::FAILURE);
             }
