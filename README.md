@@ -36,11 +36,19 @@ The steps can also be run one at a time.
 | `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
 | `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` |
-| `upkeep-sigma pending signoff/pending` | the open items, failing when an accuracy check stands on the list |
+| `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool on this machine. `signoff run signoff/sample.toml` judges the sample library against fresh ngspice runs, and only a last line reading SIGNOFF PASS is signed off. `.ci/run` runs it whole on every landing. What it does not judge (sigma tables, device sigma, and the later cases, paths and bench) is the project's own to prove, and `signoff/pending` lists every part that is not met or not built yet.
+
+Each row of `signoff/pending` has a key and a reason, and the key decides what the row may be.
+
+- `unbuilt:AREA:ITEM` is a part of the design that is not built yet.
+- `miss:AREA:ITEM` is a failing case of our own or a finding, with its measured figure. AREA names the project's check that it concerns, as in `miss:step5:review2-early-side-state`.
+- `NAME:CHECK:ITEM`, with NAME a configuration in `signoff/`, is an item that signoff prints. Where signoff itself is wrong, the reason starts with `tool:` and the row keeps signoff's key.
+
+The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sigma`, `proof:cell-sigma`, `proof:path-sigma` and `ci:timed-paths`) may stand on the list only as `unbuilt:`. `upkeep-sigma pending` fails on such a row under any other prefix, on an unknown prefix, and on a `miss:` or `unbuilt:` key that names no check.
 
 ## Dependencies
 
