@@ -125,7 +125,6 @@ pub struct Device {
     pub polarity: Polarity,
 }
 
-/// Widths and lengths in um, the kit's scaled unit.
 #[derive(Debug, Clone)]
 pub struct Geometry {
     pub name: String,
@@ -133,7 +132,7 @@ pub struct Geometry {
     pub length_um: f64,
 }
 
-/// Measure settings in SI units.
+// SI units
 #[derive(Debug, Clone)]
 pub struct Measure {
     pub threshold_current_per_square: f64,
@@ -149,7 +148,7 @@ pub enum ParameterKind {
     Ratio,
 }
 
-/// A process parameter. Values of it are held in `unit` (mV, nm or ln).
+// Values are held in `unit`, which is mV, nm or ln.
 #[derive(Debug, Clone)]
 pub struct Parameter {
     pub name: String,
@@ -157,7 +156,7 @@ pub struct Parameter {
     pub kind: ParameterKind,
     pub floor: f64,
     pub reference_length_um: Option<f64>,
-    /// One draw serves every device type.
+    // One draw for every device type
     pub shared: bool,
 }
 
@@ -169,7 +168,7 @@ pub struct Oxide {
 }
 
 impl Oxide {
-    /// sigma(ln Tox).
+    // sigma(ln Tox)
     pub fn sigma_ln(&self) -> f64 {
         self.sigma_m / self.nominal_m
     }
@@ -211,12 +210,10 @@ pub struct Process {
     pub corners: Vec<Corner>,
 }
 
-/// The process file shipped with the project.
 pub fn default_path() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("process/sky130.toml")
 }
 
-/// The kit folder, from $PDK_ROOT.
 pub fn pdk_root() -> Result<PathBuf> {
     let root =
         std::env::var_os("PDK_ROOT").context("PDK_ROOT is not set; it must name the folder that holds the kit")?;
@@ -354,7 +351,6 @@ impl Process {
             .with_context(|| format!("corner {name} is not in the process file"))
     }
 
-    /// The tt corner at a temperature, for the solve.
     pub fn typical_at(&self, temperature: f64) -> Result<&Corner> {
         self.corners
             .iter()
@@ -362,8 +358,7 @@ impl Process {
             .with_context(|| format!("no tt corner at {temperature} C in the process file"))
     }
 
-    /// The length at which Vtl moves the threshold one for one (0.15 um); a shift of
-    /// Vtl x (reference / L) reaches a device of length L.
+    // Vtl moves the threshold one for one at this length (0.15 um), and by Vtl x reference / L at length L.
     pub fn rolloff_reference_um(&self) -> Result<f64> {
         self.parameter("Vtl")?.reference_length_um.context("parameter Vtl has no reference_length in the process file")
     }

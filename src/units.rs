@@ -28,7 +28,7 @@ impl fmt::Display for Dimension {
     }
 }
 
-/// Every unit a configured quantity may carry, with its SI factor.
+// Unit, dimension and SI factor
 const UNITS: &[(&str, Dimension, f64)] = &[
     ("V", Dimension::Voltage, 1.0),
     ("mV", Dimension::Voltage, 1e-3),
@@ -51,7 +51,7 @@ const UNITS: &[(&str, Dimension, f64)] = &[
     ("ln", Dimension::Ratio, 1.0),
 ];
 
-/// A configured quantity in SI units (temperatures in degrees Celsius, ratios as fractions).
+// Temperatures stay in degrees Celsius, not kelvin, and ratios are fractions.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Quantity {
     pub si: f64,
@@ -59,7 +59,6 @@ pub struct Quantity {
 }
 
 impl Quantity {
-    /// The value in the given unit, which must be of the same dimension.
     pub fn in_unit(&self, unit: &str) -> Result<f64> {
         let (_, dimension, factor) = lookup(unit)?;
         if dimension != self.dimension {
@@ -73,7 +72,6 @@ fn lookup(unit: &str) -> Result<(&'static str, Dimension, f64)> {
     UNITS.iter().find(|(name, _, _)| *name == unit).copied().ok_or_else(|| anyhow::anyhow!("unknown unit `{unit}`"))
 }
 
-/// Parses "0.5 mV", "-40 C" or "2 %" and checks the dimension.
 pub fn parse(text: &str, expected: Dimension) -> Result<Quantity> {
     let quantity = parse_any(text)?;
     if quantity.dimension != expected {

@@ -33,6 +33,15 @@ fn relative(a: f64, b: f64) -> f64 {
     ((a - b) / b).abs()
 }
 
+// START-UP SETTINGS
+
+#[test]
+fn live_session_runs_one_thread() {
+    let mut session = session().unwrap();
+    assert_eq!(session.command("echo $num_threads").unwrap(), ["1"]);
+    session.confirm_one_thread().unwrap();
+}
+
 // SUBSET AGAINST THE FULL SECTION
 
 #[test]
@@ -119,6 +128,7 @@ fn other_error_lines_fail_the_run() {
     let instance = bench.instance(&bench.short);
     session.alter(&instance, "l", 0.253).unwrap();
     assert!(session.command("let upkeep_missing = no_such_vector").is_err());
+    assert!(session.command("no_such_command").is_err());
     assert!(session.vector("no_such_vector").is_err());
 }
 

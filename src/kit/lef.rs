@@ -3,7 +3,7 @@ use std::path::Path;
 
 use anyhow::{bail, Context, Result};
 
-/// Area in um^2 of a cell, from the SIZE of its MACRO in the kit LEF.
+// Area in um^2
 pub fn cell_area(lef_path: &Path, cell: &str) -> Result<f64> {
     let text =
         fs::read_to_string(lef_path).with_context(|| format!("LEF file {} can't be read", lef_path.display()))?;
@@ -11,7 +11,7 @@ pub fn cell_area(lef_path: &Path, cell: &str) -> Result<f64> {
     Ok(width * height)
 }
 
-/// Width and height in um of the SIZE statement of one MACRO.
+// Width and height in um
 pub fn macro_size(text: &str, cell: &str) -> Result<(f64, f64)> {
     let words: Vec<&str> = text
         .lines()

@@ -4,12 +4,10 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-/// The project's deck templates.
 pub fn template_folder() -> PathBuf {
     Path::new(env!("CARGO_MANIFEST_DIR")).join("templates")
 }
 
-/// Fills `{{name}}` fields of a template; a field left unfilled or a value not used fails.
 pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String> {
     let mut text = String::new();
     let mut rest = template;
@@ -37,7 +35,6 @@ pub fn render(template: &str, values: &BTreeMap<&str, String>) -> Result<String>
     Ok(text)
 }
 
-/// Renders a template of `templates/` into a deck file in `folder`.
 pub fn write_deck(template: &str, values: &BTreeMap<&str, String>, folder: &Path, name: &str) -> Result<PathBuf> {
     let path = template_folder().join(template);
     let text = fs::read_to_string(&path).with_context(|| format!("deck template {} can't be read", path.display()))?;

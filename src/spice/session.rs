@@ -59,9 +59,27 @@ fn lock<T>(mutex: &Mutex<T>) -> MutexGuard<'_, T> {
     mutex.lock().unwrap_or_else(|poisoned| poisoned.into_inner())
 }
 
+// THREAD READ-BACK
+
+const THREAD_ECHO: &str = "echo num_threads $num_threads";
+
+fn one_thread(lines: &[String]) -> Result<()> {
+    let [line] = lines else {
+        bail!("`{THREAD_ECHO}` printed {} lines, not one: {lines:?}", lines.len());
+    };
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let ["num_threads", value] = words[..] else {
+        bail!("`{THREAD_ECHO}` printed `{line}`");
+    };
+    let threads: u32 = value.parse().with_context(|| format!("`{THREAD_ECHO}` printed `{line}`"))?;
+    if threads != 1 {
+        bail!("ngspice holds num_threads = {threads}, and every run must be one thread");
+    }
+    Ok(())
+}
+
 // SESSION
 
-/// One alter applied to an instance, kept so that it survives `reset`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Alter {
     pub instance: String,
@@ -85,20 +103,20 @@ pub struct Session {
     set_up: bool,
 }
 
-static SESSION: OnceLock<Mutex<Session>> = OnceLock::new();
+// libngspice keeps global state, so one instance serves the process and a failed start fails every later caller.
+static SESSION: OnceLock<std::result::Result<Mutex<Session>, String>> = OnceLock::new();
 
-/// The process's one ngspice instance. libngspice keeps global state, so every
-/// caller shares it through this lock.
 pub fn session() -> Result<MutexGuard<'static, Session>> {
-    let cell = SESSION.get_or_init(|| Mutex::new(Session::start()));
+    let started = SESSION.get_or_init(|| Session::start().map(Mutex::new).map_err(|error| format!("{error:#}")));
+    let cell = started.as_ref().map_err(|error| anyhow!("the ngspice session did not start: {error}"))?;
     let guard = lock(cell);
     guard.check_alive()?;
     Ok(guard)
 }
 
 impl Session {
-    fn start() -> Session {
-        unsafe {
+    fn start() -> Result<Session> {
+        let status = unsafe {
             ffi::ngSpice_Init(
                 Some(on_output),
                 Some(on_status),
@@ -107,21 +125,30 @@ impl Session {
                 Some(on_init_data),
                 None,
                 std::ptr::null_mut(),
-            );
-        }
+            )
+        };
         let mut session = Session {
             deck: None,
             alters: Vec::new(),
             nominal: Vec::new(),
             length_alters: Vec::new(),
-            log_mark: 0,
+            log_mark: lock(&LOG).len(),
             set_up: false,
         };
-        for setting in ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"] {
-            session.raw(setting);
+        if status != 0 {
+            bail!("ngSpice_Init returned status {status}\n{}", session.tail(15));
         }
-        session.log_mark = lock(&LOG).len();
-        session
+
+        for setting in ["set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck"] {
+            session.command(setting).context("ngspice start-up setting")?;
+        }
+        session.confirm_one_thread()?;
+        Ok(session)
+    }
+
+    pub fn confirm_one_thread(&mut self) -> Result<()> {
+        let lines = self.command(THREAD_ECHO)?;
+        one_thread(&lines)
     }
 
     fn check_alive(&self) -> Result<()> {
@@ -136,7 +163,6 @@ impl Session {
         unsafe { ffi::ngSpice_Command(text.as_ptr() as *mut c_char) }
     }
 
-    /// Log lines since the last command.
     fn fresh_lines(&mut self) -> Vec<String> {
         let log = lock(&LOG);
         let lines = log[self.log_mark.min(log.len())..].to_vec();
@@ -144,7 +170,6 @@ impl Session {
         lines
     }
 
-    /// The last lines of the log, for error messages.
     pub fn tail(&self, count: usize) -> String {
         let log = lock(&LOG);
         let start = log.len().saturating_sub(count);
@@ -162,17 +187,18 @@ impl Session {
         }
     }
 
-    /// Runs one command and fails on an error line, a refused command or an exit.
     pub fn command(&mut self, command: &str) -> Result<Vec<String>> {
         self.check_alive()?;
         let status = self.raw(command);
         let lines = self.fresh_lines();
         self.check_alive().with_context(|| format!("command `{command}` on {}", self.describe()))?;
 
+        // ngSpice_Command returns 0 for most refused commands, so the printed lines are checked as well.
         let mut errors = Vec::new();
         for line in &lines {
             let lower = line.to_ascii_lowercase();
             let failed = lower.contains("error")
+                || lower.contains("no such command")
                 || lower.contains("simulation(s) aborted")
                 || lower.contains("timestep too small");
             if !failed {
@@ -194,9 +220,8 @@ impl Session {
         Ok(lines)
     }
 
-    /// Accepts `Error: no model available for w= ... l= ...` for a length altered
-    /// since the last analysis. ngspice looks for a bin at the unscaled length and
-    /// prints it even inside the bin (DR-2); the bin is checked after the analysis.
+    // ngspice prints `Error: no model available` after an alter of `l` even inside the bin (DR-2), so we accept it
+    // for a length altered since the last analysis and check the bin after that analysis.
     fn accepts_bin_message(&self, line: &str) -> bool {
         let Some(rest) = line.split("Error: no model available for w=").nth(1) else {
             return false;
@@ -211,12 +236,13 @@ impl Session {
         self.length_alters.iter().any(|altered| ((length - altered.length_um) / altered.length_um).abs() < 1e-6)
     }
 
-    /// Loads a deck, dropping the earlier circuit first so that reloads keep no memory (DR-13).
     pub fn load(&mut self, deck: &Path) -> Result<()> {
+        // Drop the earlier circuit first, because each reload keeps about 6 MB otherwise (DR-13).
         if self.deck.is_some() {
             self.command("destroy all")?;
             self.command("remcirc")?;
         }
+
         self.deck = None;
         self.alters.clear();
         self.nominal.clear();
@@ -229,7 +255,6 @@ impl Session {
         Ok(())
     }
 
-    /// Runs one analysis (`op`, `dc ...`, `tran ...`) and checks every length altered before it.
     pub fn analyse(&mut self, analysis: &str) -> Result<()> {
         if self.deck.is_none() {
             bail!("analysis `{analysis}` with no deck loaded");
@@ -242,7 +267,6 @@ impl Session {
         self.confirm_lengths()
     }
 
-    /// Reads back every altered length and its model; the length must have moved and the bin must not.
     fn confirm_lengths(&mut self) -> Result<()> {
         let pending = std::mem::take(&mut self.length_alters);
         for altered in &pending {
@@ -269,7 +293,6 @@ impl Session {
         Ok(())
     }
 
-    /// The model (bin) of a device instance, from `show`.
     pub fn model_name(&mut self, instance: &str) -> Result<String> {
         let lines = self.command(&format!("show {instance} : model"))?;
         lines
@@ -281,9 +304,8 @@ impl Session {
             .ok_or_else(|| anyhow!("no model name for instance {instance} in `show`"))
     }
 
-    /// An instance parameter in SI units, through a `let` vector. Some parameters (mulu0)
-    /// read zero until the circuit is set up, so an operating point is run first where needed.
     pub fn instance_value(&mut self, instance: &str, parameter: &str) -> Result<f64> {
+        // Run an operating point first, because mulu0 and some other parameters read zero until the circuit is set up.
         if !self.set_up {
             self.analyse("op")?;
         }
@@ -292,8 +314,7 @@ impl Session {
         values.first().copied().ok_or_else(|| anyhow!("instance value {instance}[{parameter}] is empty"))
     }
 
-    /// Alters one instance parameter and keeps it in the list that `reset` re-applies.
-    /// Lengths are given in the kit's scaled unit (um).
+    // Lengths and widths go in um, the kit's scaled unit, and read back in metres.
     pub fn alter(&mut self, instance: &str, parameter: &str, value: f64) -> Result<()> {
         if !self.nominal.iter().any(|a| a.instance == instance && a.parameter == parameter) {
             let nominal = self.instance_value(instance, parameter)?;
@@ -313,14 +334,11 @@ impl Session {
         Ok(())
     }
 
-    /// Marks a length to confirm after the next analysis; a later alter of the same
-    /// instance replaces the earlier one.
     fn expect_length(&mut self, instance: &str, length_um: f64, model_before: String) {
         self.length_alters.retain(|pending| pending.instance != instance);
         self.length_alters.push(LengthAlter { instance: instance.into(), length_um, model_before });
     }
 
-    /// The value an instance parameter had before the first alter of this load.
     pub fn nominal(&mut self, instance: &str, parameter: &str) -> Result<f64> {
         if let Some(found) = self.nominal.iter().find(|a| a.instance == instance && a.parameter == parameter) {
             return Ok(found.value);
@@ -329,7 +347,6 @@ impl Session {
         Ok(if parameter == "l" || parameter == "w" { value * 1e6 } else { value })
     }
 
-    /// Puts every altered parameter back to its value at load.
     pub fn restore(&mut self) -> Result<()> {
         let nominal = self.nominal.clone();
         for alter in nominal {
@@ -349,8 +366,6 @@ impl Session {
         &self.alters
     }
 
-    /// Sets a deck parameter and rebuilds the circuit. `reset` drops every alter (DR-4),
-    /// so the kept list is applied again.
     pub fn alterparam(&mut self, name: &str, value: f64) -> Result<()> {
         self.command(&format!("alterparam {name} = {value:.12e}"))?;
         self.reset()
@@ -359,6 +374,8 @@ impl Session {
     pub fn reset(&mut self) -> Result<()> {
         self.command("reset")?;
         self.set_up = false;
+
+        // Apply the kept alters again, because `reset` drops every alter (DR-4).
         let alters = self.alters.clone();
         for alter in alters {
             if alter.parameter == "l" {
@@ -370,7 +387,6 @@ impl Session {
         Ok(())
     }
 
-    /// A vector of the current plot; missing or non-finite values fail.
     pub fn vector(&mut self, name: &str) -> Result<Vec<f64>> {
         self.check_alive()?;
         let text = CString::new(name).expect("vector name without NUL");
@@ -390,7 +406,6 @@ impl Session {
         Ok(values)
     }
 
-    /// One scalar from a `meas` or `let`, failing where the measure failed.
     pub fn scalar(&mut self, name: &str) -> Result<f64> {
         let values = self.vector(name)?;
         if values.len() != 1 {
@@ -399,13 +414,39 @@ impl Session {
         Ok(values[0])
     }
 
-    /// Names of the vectors in the last analysis's plot, from the init-data callback.
     pub fn plot_vectors(&self) -> Vec<String> {
         lock(&PLOT_VECTORS).clone()
     }
 
-    /// Lines logged since the process started, for memory and log tests.
     pub fn log_length(&self) -> usize {
         lock(&LOG).len()
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn lines(texts: &[&str]) -> Vec<String> {
+        texts.iter().map(|text| text.to_string()).collect()
+    }
+
+    #[test]
+    fn thread_read_back_takes_one_and_refuses_the_rest() {
+        one_thread(&lines(&["num_threads 1"])).unwrap();
+        let refused: [&[&str]; 9] = [
+            &["num_threads 0"],
+            &["num_threads 2"],
+            &[],
+            &["num_threads"],
+            &["num_threads one"],
+            &["num_threads 1.5"],
+            &["threads 1"],
+            &["num_threads 1 1"],
+            &["num_threads 1", "num_threads 1"],
+        ];
+        for texts in refused {
+            assert!(one_thread(&lines(texts)).is_err(), "{texts:?} was accepted");
+        }
     }
 }
