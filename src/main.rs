@@ -181,7 +181,7 @@ fn solve(process: &Process, temperature: f64, command: &str) -> Result<()> {
     let (spreads, solves) = solve_temperature(&mut session, process, temperature, &run_folder())?;
     let spreads_path = path_for(Path::new(BPV_FOLDER), temperature);
     write(&spreads_path, &spreads.to_toml(process, command)?)?;
-    let text = report(process, &spreads, &solves, command);
+    let text = report(process, &spreads, &solves, command)?;
     let report_name = spreads_path.file_stem().and_then(|n| n.to_str()).unwrap_or("solve");
     write(&Path::new(REPORT_FOLDER).join(format!("solve_{report_name}.md")), &text)?;
     println!("{text}");

@@ -47,15 +47,13 @@ struct RawResponse {
     quadratic: f64,
 }
 
-/// A parameter of a synthetic case with its true spread, which the solve must return.
 #[derive(Debug, Clone)]
 pub struct CaseParameter {
     pub spec: ParameterSpec,
     pub sigma: f64,
 }
 
-/// A row whose response is sum_k (linear_k p_k + quadratic_k p_k^2), in the row's unit per
-/// parameter unit and per parameter unit squared, in the order of the case's parameters.
+/// Response sum_k (linear_k p_k + quadratic_k p_k^2), in the order of the case's parameters.
 #[derive(Debug, Clone)]
 pub struct CaseRow {
     pub name: String,
@@ -65,8 +63,6 @@ pub struct CaseRow {
     pub quadratic: Vec<f64>,
 }
 
-/// A synthetic solve with a known answer. The committed cases also give the condition number
-/// of the scaled matrix at convergence.
 #[derive(Debug, Clone)]
 pub struct Case {
     pub parameters: Vec<CaseParameter>,
@@ -153,7 +149,7 @@ impl Case {
         self.parameters.iter().map(|parameter| parameter.sigma).collect()
     }
 
-    /// Targets from the true spreads, var(e) = oxide + sum_k a_k^2 sigma_k^2 + 2 b_k^2 sigma_k^4.
+    /// var(e) = oxide + sum_k a_k^2 sigma_k^2 + 2 b_k^2 sigma_k^4
     pub fn target_rows(&self) -> Vec<Row> {
         self.rows
             .iter()
@@ -168,7 +164,7 @@ impl Case {
             .collect()
     }
 
-    /// Central differences of each row's polynomial at plus and minus the steps, as the device bench takes them.
+    /// Central differences, as the device bench takes them
     pub fn responses(&self, steps: &[f64]) -> Result<ResponseTable> {
         if steps.len() != self.parameters.len() {
             bail!("{} steps for {} parameters", steps.len(), self.parameters.len());
@@ -232,12 +228,27 @@ mod tests {
     #[test]
     fn purely_quadratic_response_is_solved_exactly() {
         let case = committed("bpv_quadratic.toml");
+        assert!(case.parameters.len() >= 2);
+        let purely_quadratic =
+            |row: &CaseRow| row.linear.iter().zip(&row.quadratic).any(|(a, b)| *a == 0.0 && *b != 0.0);
+        assert!(case.rows.iter().any(purely_quadratic));
+
         let solution = case.solve(&settings()).unwrap();
-        let expected = case.true_sigma()[0];
-        assert!(relative(solution.sigma[0], expected) <= 1e-6, "sigma {}, expected {expected}", solution.sigma[0]);
-        assert!(relative(solution.condition_number, case.expected_condition_number.unwrap()) <= 1e-9);
-        assert!(relative(solution.rows[0].curvature_share, 1.0) <= 1e-12);
-        assert!(solution.rows[0].residual.abs() <= 1e-9 * solution.rows[0].left_hand_side);
+        for (sigma, expected) in solution.sigma.iter().zip(case.true_sigma()) {
+            assert!(relative(*sigma, expected) <= 1e-9, "sigma {sigma}, expected {expected}");
+        }
+        let expected = case.expected_condition_number.unwrap();
+        assert!(
+            relative(solution.condition_number, expected) <= 1e-9,
+            "condition number {}, expected {expected}",
+            solution.condition_number
+        );
+        assert_eq!(solution.rows[0].curvature_share, 0.0);
+        assert!(relative(solution.rows[1].curvature_share, 40.5 / 42.75) <= 1e-9, "{:?}", solution.rows[1]);
+        for row in &solution.rows {
+            assert!(row.residual.abs() <= 1e-9 * row.left_hand_side, "{row:?}");
+        }
+        assert!(solution.held_at_zero.is_empty());
     }
 
     #[test]

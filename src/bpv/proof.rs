@@ -10,17 +10,16 @@ use crate::kit::subset::write_subset;
 use crate::process::Process;
 use crate::spice::Session;
 
-/// Half-width of the threshold sweep around the nominal thresholds, in V.
+/// Half-width of the threshold sweep around nominal, in V
 pub const SWEEP_MARGIN: f64 = 0.25;
 
-/// Monte Carlo sigma of one measure against the kit's target.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ProofLine {
     pub device: String,
     pub measure: usize,
     pub target: f64,
     pub monte_carlo: f64,
-    /// The solve's own miss on the row, which a spread held at zero leaves (DR-12).
+    /// Fitted sigma over target, less one (design review DR-12)
     pub solve_miss: f64,
 }
 
@@ -43,25 +42,45 @@ impl ProofLine {
     }
 }
 
-/// The line with the largest error in magnitude.
+/// Lines whose error is not finite are left out, and `gate` fails on them.
 pub fn worst(lines: &[ProofLine]) -> Option<&ProofLine> {
-    lines.iter().max_by(|a, b| a.error().abs().total_cmp(&b.error().abs()))
+    lines.iter().filter(|line| line.error().is_finite()).max_by(|a, b| a.error().abs().total_cmp(&b.error().abs()))
 }
 
-/// Fails when the worst line is past the bound, or when there is no line at all.
 pub fn gate(lines: &[ProofLine], bound: f64) -> Result<()> {
-    let Some(worst) = worst(lines) else {
-        bail!("the device proof has no lines");
-    };
-    if worst.error().abs() > bound {
-        bail!("device sigma misses the {:.0} % bound: {}", bound * 100.0, worst.describe());
+    if !(bound.is_finite() && bound > 0.0) {
+        bail!("the device proof bound {bound} must be finite and above zero");
     }
-    Ok(())
+    if lines.is_empty() {
+        bail!("the device proof has no lines");
+    }
+
+    let miss = worst(lines).filter(|line| line.error().abs() > bound);
+    let broken: Vec<String> =
+        lines.iter().filter(|line| !line.error().is_finite()).map(|line| line.describe()).collect();
+    if broken.is_empty() {
+        if let Some(line) = miss {
+            bail!("device sigma misses the {:.0} % bound: {}", bound * 100.0, line.describe());
+        }
+        return Ok(());
+    }
+
+    let finite = match (worst(lines), miss) {
+        (_, Some(line)) => {
+            format!("the worst finite line misses the {:.0} % bound, {}", bound * 100.0, line.describe())
+        }
+        (Some(line), None) => format!("the worst finite line is inside the bound, {}", line.describe()),
+        (None, None) => "no line has a finite error".to_string(),
+    };
+    bail!(
+        "device sigma has an error that is not finite in {} of {} lines, {}, and {finite}",
+        broken.len(),
+        lines.len(),
+        broken.join(" and ")
+    )
 }
 
-/// Draws p from the solved spreads by Latin hypercube, applies them with `alter` on a
-/// deck loaded once per device type, and measures e again. A shared parameter (dL) takes
-/// one draw for every device type; the others are independent between types.
+/// A shared parameter takes one draw for every device type, and the others draw independently per type.
 pub fn device_proof(
     session: &mut Session,
     process: &Process,
@@ -145,6 +164,10 @@ mod tests {
         ProofLine { device: device.into(), measure: 0, target: 1.0, monte_carlo, solve_miss: 0.0 }
     }
 
+    fn names(error: &str, device: &str) -> bool {
+        error.contains(&format!("{device:<14} Vtr"))
+    }
+
     #[test]
     fn worst_is_the_largest_magnitude_in_either_order() {
         let lines = [line("a", 1.05), line("b", 0.93)];
@@ -157,10 +180,55 @@ mod tests {
     }
 
     #[test]
+    fn worst_passes_over_non_finite_errors_in_either_order() {
+        for broken in [f64::NAN, f64::INFINITY, -f64::NAN] {
+            let lines = [line("a", 1.05), line("b", broken)];
+            assert_eq!(worst(&lines).unwrap().device, "a");
+            let lines = [line("b", broken), line("a", 1.05)];
+            assert_eq!(worst(&lines).unwrap().device, "a");
+            assert!(worst(&[line("b", broken)]).is_none());
+        }
+    }
+
+    #[test]
     fn gate_fails_just_past_the_bound() {
         assert!(gate(&[line("a", 1.0999), line("b", 0.95)], 0.10).is_ok());
         assert!(gate(&[line("a", 1.1001), line("b", 0.95)], 0.10).is_err());
         assert!(gate(&[line("a", 1.0), line("b", 0.8999)], 0.10).is_err());
         assert!(gate(&[], 0.10).is_err());
+    }
+
+    #[test]
+    fn non_finite_error_fails_and_keeps_the_real_miss_in_either_order() {
+        for broken in [f64::NAN, f64::INFINITY] {
+            for lines in [[line("a", 1.2), line("b", broken)], [line("b", broken), line("a", 1.2)]] {
+                let error = gate(&lines, 0.10).unwrap_err().to_string();
+                assert!(error.contains("1 of 2 lines") && names(&error, "b"), "{error}");
+                assert!(error.contains("misses the 10 % bound") && names(&error, "a"), "{error}");
+            }
+        }
+    }
+
+    #[test]
+    fn non_finite_error_fails_beside_lines_inside_the_bound() {
+        let mut zero_target = line("c", 1.0);
+        zero_target.target = 0.0;
+        for lines in [
+            vec![line("a", 1.01), line("b", f64::NAN), zero_target.clone()],
+            vec![zero_target, line("b", f64::NAN), line("a", 1.01)],
+        ] {
+            let error = gate(&lines, 0.10).unwrap_err().to_string();
+            assert!(error.contains("2 of 3 lines") && names(&error, "b") && names(&error, "c"), "{error}");
+            assert!(error.contains("inside the bound") && names(&error, "a"), "{error}");
+        }
+        let error = gate(&[line("b", f64::NAN)], 0.10).unwrap_err().to_string();
+        assert!(error.contains("no line has a finite error"), "{error}");
+    }
+
+    #[test]
+    fn bound_that_is_not_a_positive_number_fails() {
+        for bound in [f64::NAN, f64::INFINITY, 0.0, -0.1] {
+            assert!(gate(&[line("a", 1.0)], bound).is_err(), "bound {bound}");
+        }
     }
 }

@@ -4,9 +4,7 @@ use rand::seq::SliceRandom;
 use rand::{Rng, SeedableRng};
 use rand_chacha::ChaCha20Rng;
 
-/// Standard normal draws indexed [sample][dimension]. Each dimension is split into `samples`
-/// strata of equal probability with one uniform draw in each, and the strata are shuffled
-/// independently per dimension.
+/// Standard normal draws indexed by sample, then dimension
 pub fn latin_hypercube(samples: usize, dimensions: usize, seed: u64) -> Vec<Vec<f64>> {
     let mut generator = ChaCha20Rng::seed_from_u64(seed);
     let columns: Vec<Vec<f64>> = (0..dimensions)
@@ -19,8 +17,7 @@ pub fn latin_hypercube(samples: usize, dimensions: usize, seed: u64) -> Vec<Vec<
     (0..samples).map(|sample| columns.iter().map(|column| column[sample]).collect()).collect()
 }
 
-/// The normal value at probability (stratum + uniform) / samples. Upper strata go through the
-/// complement, because (stratum + uniform) / samples can round to 1 in the last stratum.
+/// Upper strata go through the complement, because (stratum + uniform) / samples can round to 1 in the last one.
 fn stratum_value(stratum: usize, samples: usize, uniform: f64) -> f64 {
     let count = samples as f64;
     if 2 * stratum < samples {
@@ -30,9 +27,8 @@ fn stratum_value(stratum: usize, samples: usize, uniform: f64) -> f64 {
     }
 }
 
-/// The standard normal quantile by Wichura's algorithm AS 241 (PPND16), accurate to about 1e-16.
-/// Gives minus and plus infinity at 0 and 1, and NaN outside [0, 1].
-// Keep the coefficients as published, so that they can be checked digit by digit against AS 241.
+/// Wichura's algorithm AS 241 (PPND16), which gives NaN outside [0, 1].
+// We keep the coefficients as published, so that they can be checked digit by digit against AS 241.
 #[allow(clippy::excessive_precision)]
 pub fn inverse_normal(probability: f64) -> f64 {
     const CENTRAL_NUMERATOR: [f64; 8] = [
@@ -126,12 +122,12 @@ pub fn inverse_normal(probability: f64) -> f64 {
     }
 }
 
-/// Coefficients from the constant term up, by Horner's rule.
+/// Horner's rule, constant term first
 fn polynomial(coefficients: &[f64], x: f64) -> f64 {
     coefficients.iter().rev().fold(0.0, |sum, coefficient| sum * x + coefficient)
 }
 
-/// Sample standard deviation with the n - 1 denominator.
+/// Denominator n - 1
 pub fn sample_sigma(values: &[f64]) -> Result<f64> {
     if values.len() < 2 {
         bail!("a sample sigma needs at least two values, not {}", values.len());

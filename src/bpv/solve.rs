@@ -3,9 +3,10 @@ use nalgebra::{DMatrix, DVector};
 
 use crate::process::{Parameter, Process};
 
-/// One measure e_i. `target_sigma` is sigma(e_i) in the row's unit (mV or ln), and
-/// `oxide_variance` is the forward-propagated Tox term, its linear and quadratic parts,
-/// in that unit squared.
+/// Differencing step in sigmas
+pub const STEP_MULTIPLE: f64 = 3.0;
+
+/// Target sigma in the row's unit (mV or ln), oxide variance in that unit squared.
 #[derive(Debug, Clone)]
 pub struct Row {
     pub name: String,
@@ -13,7 +14,6 @@ pub struct Row {
     pub oxide_variance: f64,
 }
 
-/// A process parameter to solve for. `floor` is the smallest differencing step, in `unit`.
 #[derive(Debug, Clone)]
 pub struct ParameterSpec {
     pub name: String,
@@ -27,14 +27,14 @@ impl ParameterSpec {
     }
 }
 
-/// Slope s_ik and curvature c_ik = (up + down - 2 e0) / (2 h^2) of one row to one parameter.
+/// The curvature is (up + down - 2 e0) / (2 h^2), half the second derivative.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Response {
     pub slope: f64,
     pub curvature: f64,
 }
 
-/// Responses indexed [row][parameter].
+/// Indexed by row, then parameter
 pub type ResponseTable = Vec<Vec<Response>>;
 
 #[derive(Debug, Clone, Copy)]
@@ -54,9 +54,8 @@ impl Settings {
     }
 }
 
-/// A parameter the non-negative solve holds at zero. The unconstrained variance comes from the
-/// plain least-squares solve of the same scaled system, in the parameter's unit squared, and
-/// may be negative. `unconstrained_sigma` is its root with the variance's sign.
+/// The unconstrained variance comes from plain least squares on the same scaled system, so it may be
+/// negative, and its root keeps its sign.
 #[derive(Debug, Clone)]
 pub struct HeldAtZero {
     pub name: String,
@@ -65,8 +64,7 @@ pub struct HeldAtZero {
     pub unconstrained_sigma: f64,
 }
 
-/// The fit of one row in the row's unit squared. `residual` is the left-hand side minus the
-/// fitted variance, and `curvature_share` the part of the fitted variance that comes from 2 c^2 sigma^4.
+/// Variances in the row's unit squared, without the oxide term.
 #[derive(Debug, Clone)]
 pub struct RowFit {
     pub name: String,
@@ -76,7 +74,6 @@ pub struct RowFit {
     pub curvature_share: f64,
 }
 
-/// Spreads in the order of the parameters given, each in its parameter's unit.
 /// `steps` and `responses` are those of the last pass.
 #[derive(Debug, Clone)]
 pub struct Solution {
@@ -96,7 +93,6 @@ struct Pass {
 }
 
 /// Solves sum_k (s_ik^2 + 2 c_ik^2 sigma_k^2) sigma_k^2 = sigma^2(e_i) - oxide_i for sigma_k >= 0.
-/// `responses` gets one step h_k per parameter and returns rows by parameters of slope and curvature.
 pub fn solve(
     rows: &[Row],
     parameters: &[ParameterSpec],
@@ -116,13 +112,15 @@ pub fn solve(
 
     let floors: Vec<f64> = parameters.iter().map(|parameter| parameter.floor).collect();
     let mut previous: Option<Vec<f64>> = None;
-    let mut factor: Vec<f64> = floors.iter().map(|floor| floor / 3.0).collect();
+    let mut factor: Vec<f64> = floors.iter().map(|floor| floor / STEP_MULTIPLE).collect();
     let mut last_move = (0, f64::INFINITY);
 
     for iteration in 1..=settings.max_iterations {
         let steps: Vec<f64> = match &previous {
             None => floors.clone(),
-            Some(sigma) => sigma.iter().zip(&floors).map(|(sigma, floor)| (3.0 * sigma).max(*floor)).collect(),
+            Some(sigma) => {
+                sigma.iter().zip(&floors).map(|(sigma, floor)| (STEP_MULTIPLE * sigma).max(*floor)).collect()
+            }
         };
         let context = || format!("sensitivities for pass {iteration} of the solve");
         let table = responses(&steps).with_context(context)?;
@@ -131,10 +129,9 @@ pub fn solve(
         let pass = solve_pass(rows, &left_hand_sides, settings, &steps, &table, &factor)
             .with_context(|| format!("pass {iteration} of the solve"))?;
 
-        // The quadratic factor takes the geometric mean of its last value and the new sigma.
-        // A purely quadratic row gives new sigma times factor = constant, which the plain update
-        // flips back and forth for ever, while the mean lands on the fixed point in one pass.
-        // A factor at zero takes the new sigma as it is, since the mean would keep it at zero.
+        // We damp the quadratic factor with the geometric mean of its last value and the new sigma,
+        // because on a purely quadratic row the plain update flips between two values for ever.
+        // A factor at zero takes the new sigma, since the mean would hold it at zero.
         factor = factor
             .iter()
             .zip(&pass.sigma)
@@ -199,7 +196,6 @@ fn check_parameters(parameters: &[ParameterSpec]) -> Result<()> {
     Ok(())
 }
 
-/// sigma^2(e_i) minus the oxide term, checked for every row before any solve.
 fn left_hand_sides(rows: &[Row]) -> Result<Vec<f64>> {
     for row in rows {
         if !(row.target_sigma.is_finite() && row.target_sigma > 0.0) {
@@ -295,7 +291,7 @@ fn solve_pass(
     Ok(Pass { sigma, unconstrained: unconstrained.iter().copied().collect(), condition_number: largest / smallest })
 }
 
-/// Lawson and Hanson's active-set method for the least-squares solution with x >= 0.
+/// Lawson and Hanson's active-set method
 fn non_negative_least_squares(matrix: &DMatrix<f64>, right: &DVector<f64>) -> Result<DVector<f64>> {
     let columns = matrix.ncols();
     let tolerance = 10.0 * f64::EPSILON * (matrix.nrows().max(columns) as f64) * matrix.norm() * right.norm();
@@ -338,7 +334,6 @@ fn non_negative_least_squares(matrix: &DMatrix<f64>, right: &DVector<f64>) -> Re
     bail!("non-negative least squares did not settle in {limit} steps")
 }
 
-/// The least-squares solution over the passive columns, zero elsewhere.
 fn passive_least_squares(matrix: &DMatrix<f64>, right: &DVector<f64>, passive: &[bool]) -> Result<DVector<f64>> {
     let chosen: Vec<usize> = (0..passive.len()).filter(|&k| passive[k]).collect();
     let mut full = DVector::zeros(passive.len());
@@ -356,7 +351,7 @@ fn passive_least_squares(matrix: &DMatrix<f64>, right: &DVector<f64>, passive: &
     Ok(full)
 }
 
-/// The parameter with the largest relative move, and that move. A move away from zero is infinite.
+/// A move away from zero is infinite.
 fn largest_move(before: &[f64], after: &[f64]) -> (usize, f64) {
     let mut largest = (0, 0.0);
     for (index, (old, new)) in before.iter().zip(after).enumerate() {
@@ -492,8 +487,7 @@ mod tests {
         assert!(error.contains("singular") && error.contains("of the largest"), "{error}");
     }
 
-    /// Unit slopes and spreads with floors above 3 sigma, so every pass uses the floors and the
-    /// scaled matrix is diag(9, floor^2) whatever the iterate, with singular value ratio 9 / floor^2.
+    // Floors at or above 3 sigma fix the scaled matrix at diagonal 9 and wide^2 whatever the iterate.
     fn diagonal_case(ratio: f64, small_first: bool) -> Result<Solution> {
         let wide = (9.0 / ratio).sqrt();
         let floors = if small_first { [wide, 3.0] } else { [3.0, wide] };
@@ -515,8 +509,7 @@ mod tests {
         }
     }
 
-    /// Slope 1, 2, 3 ... on successive passes up to `settled_from`, then constant, with target 1,
-    /// so sigma stops moving on pass settled_from + 1.
+    // The slope counts the passes up to `settled_from`, so sigma stops moving on the pass after.
     fn settling_case(settled_from: usize, max_iterations: usize) -> Result<Solution> {
         let rows = [row("Vtr", 1.0, 0.0)];
         let parameters = [parameter("Vfb", 1.0)];
@@ -573,9 +566,8 @@ mod tests {
         }
     }
 
-    /// Rows e1 = p1 + p2 with variance 1 and e2 = p1 + 2 p2 with variance 0.5. The exact solution
-    /// is var(p1) = 7/6 and var(p2) = -1/6. Held at zero, p1 minimises (v - 1)^2 + (2 v - 1)^2
-    /// in the row-scaled system, so var(p1) = 0.6.
+    // Rows e1 = p1 + p2 with variance 1 and e2 = p1 + 2 p2 with variance 0.5 give var(p1) = 7/6 and
+    // var(p2) = -1/6. With p2 held at zero, p1 minimises (v - 1)^2 + (2 v - 1)^2, so var(p1) = 0.6.
     #[test]
     fn parameter_held_at_zero_reports_its_unconstrained_value() {
         for held in [1, 0] {

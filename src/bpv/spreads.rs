@@ -8,18 +8,16 @@ use crate::device::{MEASURE_NAMES, MEASURE_UNITS};
 use crate::process::Process;
 use crate::units;
 
-/// Solved sigma(p) of every device type at one temperature, as written by `upkeep-sigma solve`.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Spreads {
     pub temperature: f64,
     pub corner: String,
-    /// sigma(ln Tox), forward-propagated.
     pub oxide_sigma_ln: f64,
-    /// Per device name, sigma of each process parameter in its unit, in the order of the process file.
+    /// In the order and units of the process file's parameters
     pub devices: BTreeMap<String, Vec<f64>>,
-    /// Per device name, the kit's target sigma(e) in the units of `Measures::e`.
+    /// In the units of `Measures::e`
     pub targets: BTreeMap<String, [f64; 4]>,
-    /// Per device name, the solve's own miss on each row: fitted sigma over target, less one.
+    /// Fitted sigma over target, less one
     pub fit_errors: BTreeMap<String, [f64; 4]>,
 }
 
@@ -42,7 +40,7 @@ struct RawDevice {
     fit_error: BTreeMap<String, String>,
 }
 
-/// `build/bpv/025C.toml`, `build/bpv/n40C.toml`.
+/// `build/bpv/025C.toml`, `build/bpv/n40C.toml`
 pub fn path_for(folder: &Path, temperature: f64) -> PathBuf {
     let whole = temperature.round() as i64;
     let name = if whole < 0 { format!("n{:02}C.toml", -whole) } else { format!("{whole:03}C.toml") };
@@ -88,10 +86,15 @@ impl Spreads {
                     .sigma
                     .get(&parameter.name)
                     .with_context(|| format!("device {} has no sigma of {}", device.name, parameter.name))?;
-                let quantity = units::parse_any(text)?;
-                let value = quantity.in_unit(&parameter.unit)?;
-                if value < 0.0 {
-                    bail!("sigma of {} of device {} is negative", parameter.name, device.name);
+                let value = units::parse_any(text)
+                    .and_then(|quantity| quantity.in_unit(&parameter.unit))
+                    .with_context(|| format!("sigma of {} of device {}", parameter.name, device.name))?;
+                if !(value.is_finite() && value >= 0.0) {
+                    bail!(
+                        "sigma of {} of device {} is {value}, which must be finite and not negative",
+                        parameter.name,
+                        device.name
+                    );
                 }
                 sigmas.push(value);
             }
@@ -99,8 +102,14 @@ impl Spreads {
                 bail!("device {} names a parameter the process file does not have", device.name);
             }
             devices.insert(device.name.clone(), sigmas);
-            targets.insert(device.name.clone(), read_measures(&device.target, &device.name, false)?);
-            fit_errors.insert(device.name.clone(), read_measures(&device.fit_error, &device.name, true)?);
+            let target = read_measures(&device.target, &device.name, "target")?;
+            for ((value, name), unit) in target.iter().zip(MEASURE_NAMES).zip(MEASURE_UNITS) {
+                if *value <= 0.0 {
+                    bail!("device {} has target sigma({name}) {value} {unit}, which must be above zero", device.name);
+                }
+            }
+            targets.insert(device.name.clone(), target);
+            fit_errors.insert(device.name.clone(), read_measures(&device.fit_error, &device.name, "fit error")?);
         }
         Ok(Spreads {
             temperature: units::parse(&raw.temperature, units::Dimension::Temperature)?.si,
@@ -140,12 +149,17 @@ fn measure_table(
     }
 }
 
-fn read_measures(table: &BTreeMap<String, String>, device: &str, percent: bool) -> Result<[f64; 4]> {
+fn read_measures(table: &BTreeMap<String, String>, device: &str, kind: &str) -> Result<[f64; 4]> {
     let mut values = [0.0; 4];
     for (index, (name, unit)) in MEASURE_NAMES.iter().zip(MEASURE_UNITS).enumerate() {
         let text = table.get(*name).with_context(|| format!("device {device} has no entry for {name}"))?;
-        let quantity = units::parse_any(text)?;
-        values[index] = if percent { quantity.in_unit("ln")? } else { quantity.in_unit(unit)? };
+        let value = units::parse_any(text)
+            .and_then(|quantity| quantity.in_unit(if kind == "fit error" { "ln" } else { unit }))
+            .with_context(|| format!("{kind} of {name} of device {device}"))?;
+        if !value.is_finite() {
+            bail!("device {device} has {kind} {value} for {name}, which must be finite");
+        }
+        values[index] = value;
     }
     if table.len() != MEASURE_NAMES.len() {
         bail!("device {device} names a measure that is not one of {}", MEASURE_NAMES.join(", "));
@@ -206,5 +220,53 @@ mod tests {
         assert!(Spreads::parse(&text.replace(" nm\"", "\""), &process).is_err());
         assert!(Spreads::parse(&text.replace("dL = ", "dW = "), &process).is_err());
         assert!(Spreads::load(Path::new("no/such/file.toml"), &process).is_err());
+    }
+
+    #[test]
+    fn target_just_above_zero_is_read_and_zero_negative_or_non_finite_fails() {
+        let process = Process::load(&default_path()).unwrap();
+        let text = sample().to_toml(&process, "x").unwrap();
+        let target = "Vts = \"1.400000000e0 mV\"";
+        assert!(text.contains(target), "{text}");
+
+        let tiny = Spreads::parse(&text.replacen(target, "Vts = \"1e-300 mV\"", 1), &process).unwrap();
+        assert_eq!(tiny.targets["nfet_01v8"][1], 1e-300);
+
+        for bad in ["0 mV", "-0 mV", "-1.4 mV", "NaN mV", "inf mV", "1e400 mV"] {
+            let broken = text.replacen(target, &format!("Vts = \"{bad}\""), 1);
+            let error = format!("{:#}", Spreads::parse(&broken, &process).unwrap_err());
+            assert!(error.contains("nfet_01v8") && error.contains("Vts"), "{bad}: {error}");
+        }
+    }
+
+    #[test]
+    fn non_finite_fit_error_fails() {
+        let process = Process::load(&default_path()).unwrap();
+        let text = sample().to_toml(&process, "x").unwrap();
+        let fit = "Vts = \"0.000000e0 %\"";
+        assert!(text.contains(fit), "{text}");
+        assert!(Spreads::parse(&text.replacen(fit, "Vts = \"-99.9 %\"", 1), &process).is_ok());
+        for bad in ["NaN %", "inf %", "-inf %"] {
+            let broken = text.replacen(fit, &format!("Vts = \"{bad}\""), 1);
+            let error = format!("{:#}", Spreads::parse(&broken, &process).unwrap_err());
+            assert!(
+                error.contains("fit error") && error.contains("nfet_01v8") && error.contains("Vts"),
+                "{bad}: {error}"
+            );
+        }
+    }
+
+    #[test]
+    fn non_finite_or_negative_spread_fails() {
+        let process = Process::load(&default_path()).unwrap();
+        let text = sample().to_toml(&process, "x").unwrap();
+        let spread = "dL = \"3.010000000e0 nm\"";
+        assert!(text.contains(spread), "{text}");
+        assert!(Spreads::parse(&text.replacen(spread, "dL = \"0 nm\"", 1), &process).is_ok());
+        for bad in ["-0.001 nm", "NaN nm", "inf nm"] {
+            let broken = text.replacen(spread, &format!("dL = \"{bad}\""), 1);
+            let error = format!("{:#}", Spreads::parse(&broken, &process).unwrap_err());
+            assert!(error.contains("dL") && error.contains("nfet_01v8"), "{bad}: {error}");
+        }
     }
 }

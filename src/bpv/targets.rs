@@ -9,19 +9,17 @@ use crate::kit::subset::write_subset;
 use crate::process::{Corner, Device, Process};
 use crate::spice::Session;
 
-/// Target sigma(e) of one device from the kit's own process Monte Carlo.
 #[derive(Debug, Clone)]
 pub struct Targets {
     pub device: String,
     pub samples: usize,
     pub first_seed: u64,
-    /// Sample mean and standard deviation per measure, in the units of `Measures::e`.
+    /// In the units of `Measures::e`
     pub mean: [f64; 4],
     pub sigma: [f64; 4],
 }
 
-/// Loads the `mc` deck once per sample after `setseed S`, so that the kit draws its own
-/// AGAUSS values, and measures e each time. The same seeds serve every device type.
+/// The kit draws its AGAUSS values at load, so each sample sets its seed and loads the deck again.
 pub fn kit_targets(
     session: &mut Session,
     process: &Process,
