@@ -7,3 +7,4 @@ pub mod pending;
 pub mod process;
 pub mod spice;
 pub mod units;
+pub mod variation;

@@ -11,11 +11,13 @@ use upkeep_sigma::cell::bench::{
 use upkeep_sigma::cell::function::{bit, TruthTable};
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
+use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
 use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::{Header, TimingSense};
 use upkeep_sigma::process::{default_path, Process};
 use upkeep_sigma::spice::session;
+use upkeep_sigma::variation::Perturber;
 
 const CLKINV: &str = "sky130_fd_sc_hd__clkinv_8";
 const XNOR: &str = "sky130_fd_sc_hd__xnor2_1";
@@ -33,8 +35,7 @@ fn folder(name: &str) -> PathBuf {
     folder
 }
 
-/// The thresholds and units of the kit's Liberty at the corner, read from its
-/// library-level attributes. A missing one fails.
+/// From the library-level attributes of the kit's Liberty at the corner
 fn kit_header(process: &Process) -> Header {
     let path = process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library));
     let text = fs::read_to_string(&path).unwrap();
@@ -72,15 +73,19 @@ fn kit_header(process: &Process) -> Header {
     }
 }
 
-/// Made-up spreads for the tests, not solved ones.
+/// Made up, not solved
 fn test_spreads() -> Spreads {
+    spreads(vec![0.0, 3.0, 0.01, 3.0], 0.009)
+}
+
+fn spreads(sigmas: Vec<f64>, oxide_sigma_ln: f64) -> Spreads {
     let mut devices = BTreeMap::new();
-    devices.insert("nfet_01v8".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
-    devices.insert("pfet_01v8_hvt".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
+    devices.insert("nfet_01v8".to_string(), sigmas.clone());
+    devices.insert("pfet_01v8_hvt".to_string(), sigmas);
     Spreads {
         temperature: 25.0,
         corner: CORNER.to_string(),
-        oxide_sigma_ln: 0.009,
+        oxide_sigma_ln,
         devices,
         targets: Default::default(),
         fit_errors: Default::default(),
@@ -130,7 +135,6 @@ impl Kit {
 
 // FUNCTION AGAINST THE KIT'S VERILOG
 
-/// The output of the kit's functional Verilog at every input vector, from iverilog.
 fn verilog_table(process: &Process, netlist: &Netlist) -> Vec<Vec<bool>> {
     let inputs = netlist.inputs();
     let outputs = netlist.outputs();
@@ -188,7 +192,7 @@ fn verilog_table(process: &Process, netlist: &Netlist) -> Vec<Vec<bool>> {
     rows
 }
 
-/// Evaluates a Liberty function of the form the cell module writes.
+/// Only the form the cell module writes
 fn evaluate(function: &str, inputs: &[String], vector: usize) -> bool {
     match function {
         "0" => return false,
@@ -269,9 +273,8 @@ fn xnor_arcs_split_by_sense() {
 
 // HAND CHECK OF ONE NOMINAL POINT
 
-/// The delays and transitions of one run against ngspice's own `meas` on the same
-/// waveform, with each edge named in the `meas` line itself. The input rises first,
-/// so the output of the inverter falls first.
+/// Each edge is named in the `meas` line itself. The input rises first, so the output of the
+/// inverter falls first.
 #[test]
 fn nominal_point_matches_ngspice_meas() {
     let kit = Kit::new();
@@ -400,6 +403,11 @@ fn sigma_entries_match_second_simulation() {
     }
     let (late, early) = (tables[quantity].late.values[i][j], tables[quantity].early.values[i][j]);
     assert!(late > 0.0 && early > 0.0, "{} late {late} early {early}", QUANTITY_NAMES[quantity]);
+
+    let zero = spreads(vec![0.0; 4], 0.0);
+    let setup = Setup { spreads: &zero, ..kit.setup("second") };
+    let error = format!("{:#}", recompute(&mut session, &setup, &result, point).unwrap_err());
+    assert!(error.contains("all have a zero spread") && error.contains("Tox"), "{error}");
 }
 
 // FAILURES
@@ -452,4 +460,79 @@ fn unknown_cell_missing_arc_or_wrong_units_fail() {
     let setup = Setup { header: &header, ..kit.setup("garbled") };
     let error = format!("{:#}", characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().unwrap());
     assert!(error.contains("time_unit"), "{error}");
+}
+
+#[test]
+fn cell_with_zero_spreads_fails() {
+    let kit = Kit::new();
+    let zero = spreads(vec![0.0; 4], 0.0);
+    let setup = Setup { spreads: &zero, ..kit.setup("zero_spreads") };
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01], &[0.0005]);
+    let error = format!(
+        "{:#}",
+        characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("zero spreads must fail")
+    );
+    for part in [CLKINV, "Vfb nfet_01v8", "dL", "mu0 pfet_01v8_hvt", "Vtl nfet_01v8", "Tox"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
+
+    let only_oxide = spreads(vec![0.0; 4], 0.009);
+    let (parameters, skipped) = cell_parameters(&kit.process, &only_oxide, &devices(&kit.process)).unwrap();
+    assert_eq!((parameters.len(), skipped.len()), (1, 7));
+}
+
+fn devices(process: &Process) -> Vec<String> {
+    let netlist = Netlist::read(&process.cell_netlists, CLKINV).unwrap();
+    let mut devices = netlist.device_names(process).unwrap();
+    devices.sort();
+    devices.dedup();
+    devices
+}
+
+// PERTURBATION OF A CELL
+
+#[test]
+fn cell_perturber_moves_each_parameter_and_puts_it_back() {
+    let kit = Kit::new();
+    let setup = kit.setup("perturber");
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let instances = netlist.instances(&kit.process).unwrap();
+    let (parameters, _) = cell_parameters(&kit.process, &kit.spreads, &devices(&kit.process)).unwrap();
+    let parameter = |name: &str| parameters.iter().find(|p| p.name == name).unwrap().clone();
+    let nominal: Vec<[f64; 3]> = instances
+        .iter()
+        .map(|instance| ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance.path, name).unwrap()))
+        .collect();
+    let mut perturber = Perturber::new(&kit.process, instances.clone()).unwrap();
+
+    perturber.apply(&mut session, &parameter("dL").point(-MULTIPLE)).unwrap();
+    session.analyse("op").unwrap();
+    for (instance, nominal) in instances.iter().zip(&nominal) {
+        let length = session.instance_value(&instance.path, "l").unwrap();
+        let expected = (instance.length_um - MULTIPLE * 3.0e-3) * 1e-6;
+        assert!(((length - expected) / expected).abs() < 1e-12, "{} l {length}", instance.path);
+        assert_eq!(session.instance_value(&instance.path, "mulu0").unwrap(), nominal[2]);
+    }
+
+    perturber.apply(&mut session, &parameter("mu0 nfet_01v8").point(MULTIPLE)).unwrap();
+    session.analyse("op").unwrap();
+    for (instance, nominal) in instances.iter().zip(&nominal) {
+        let [length, threshold, mobility] =
+            ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance.path, name).unwrap());
+        assert!(((length - nominal[0]) / nominal[0]).abs() < 1e-12, "{} l {length}", instance.path);
+        assert!((threshold - nominal[1]).abs() < 1e-15, "{} delvto {threshold}", instance.path);
+        let factor = if instance.device == "nfet_01v8" { (MULTIPLE * 0.01f64).exp() } else { 1.0 };
+        assert!(((mobility - nominal[2] * factor) / mobility).abs() < 1e-12, "{} mulu0 {mobility}", instance.path);
+    }
+
+    let mut garbled = parameter("dL").point(MULTIPLE);
+    garbled.devices.get_mut("nfet_01v8").unwrap().pop();
+    assert!(perturber.apply(&mut session, &garbled).is_err());
+    let mut unknown = parameter("dL").point(MULTIPLE);
+    unknown.devices.insert("pfet_01v8".to_string(), vec![0.0; 4]);
+    let error = perturber.apply(&mut session, &unknown).unwrap_err().to_string();
+    assert!(error.contains("pfet_01v8,"), "{error}");
 }

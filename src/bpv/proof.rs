@@ -4,11 +4,11 @@ use anyhow::{bail, Result};
 
 use super::sampling::{latin_hypercube, sample_sigma};
 use super::spreads::Spreads;
-use crate::device::perturb::{Perturber, Point};
 use crate::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use crate::kit::subset::write_subset;
 use crate::process::Process;
 use crate::spice::Session;
+use crate::variation::{Perturber, Point};
 
 /// Half-width of the threshold sweep around the nominal thresholds, in V.
 pub const SWEEP_MARGIN: f64 = 0.25;
@@ -83,20 +83,20 @@ pub fn device_proof(
         session.load(&bench.deck)?;
         let nominal = bench.measure(session, process, process.measure.gate_step)?;
         bench.narrow_sweep(&nominal, SWEEP_MARGIN, process.measure.gate_step);
-        let mut perturber = Perturber::new();
+        let mut perturber = Perturber::new(process, bench.instances())?;
         let mut values: [Vec<f64>; 4] = Default::default();
         let mut failures = [0usize; 4];
         let mut first_failure: [Option<String>; 4] = Default::default();
 
         for draw in &draws {
-            let mut point = Point::nominal(process);
+            let mut shifts = vec![0.0; process.parameters.len()];
             for (slot, &k) in shared.iter().enumerate() {
-                point.values[k] = draw[slot] * sigmas[k];
+                shifts[k] = draw[slot] * sigmas[k];
             }
             for (slot, &k) in own.iter().enumerate() {
-                point.values[k] = draw[shared.len() + device_index * own.len() + slot] * sigmas[k];
+                shifts[k] = draw[shared.len() + device_index * own.len() + slot] * sigmas[k];
             }
-            perturber.apply(session, &bench, process, &point)?;
+            perturber.apply(session, &Point::device(&device.name, shifts, 0.0))?;
             let measures = bench.measure_each(session, process, process.measure.gate_step)?;
             for (index, measure) in measures.into_iter().enumerate() {
                 match measure {

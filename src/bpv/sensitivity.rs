@@ -1,11 +1,11 @@
 use anyhow::{bail, Result};
 
-use crate::device::perturb::{Perturber, Point};
 use crate::device::Bench;
 use crate::process::Process;
 use crate::spice::Session;
+use crate::variation::{Perturber, Point};
 
-/// e at nominal and at plus and minus one step of each parameter, the oxide last.
+/// The oxide is the last parameter.
 #[derive(Debug, Clone)]
 pub struct Differences {
     pub nominal: [f64; 4],
@@ -15,20 +15,17 @@ pub struct Differences {
 }
 
 impl Differences {
-    /// Central difference de_i/dp_k.
     pub fn slope(&self, row: usize, parameter: usize) -> f64 {
         (self.up[parameter][row] - self.down[parameter][row]) / (2.0 * self.steps[parameter])
     }
 
-    /// c_ik = (up + down - 2 e0) / (2 h^2), the quadratic coefficient of e_i in p_k.
     pub fn curvature(&self, row: usize, parameter: usize) -> f64 {
         let step = self.steps[parameter];
         (self.up[parameter][row] + self.down[parameter][row] - 2.0 * self.nominal[row]) / (2.0 * step * step)
     }
 }
 
-/// Runs the differencing on a loaded bench. `steps` holds one step per process parameter
-/// and the oxide step last, each in the parameter's unit.
+/// Steps are in each parameter's unit, the oxide last.
 pub fn differences(session: &mut Session, process: &Process, bench: &Bench, steps: &[f64]) -> Result<Differences> {
     let count = process.parameters.len() + 1;
     if steps.len() != count {
@@ -37,20 +34,21 @@ pub fn differences(session: &mut Session, process: &Process, bench: &Bench, step
     if let Some(step) = steps.iter().find(|step| !(step.is_finite() && **step > 0.0)) {
         bail!("differencing step {step} is not a positive number");
     }
-    let mut perturber = Perturber::new();
+    let device = &bench.device.name;
+    let mut perturber = Perturber::new(process, bench.instances())?;
     let mut measure = |point: &Point, session: &mut Session| -> Result<[f64; 4]> {
-        perturber.apply(session, bench, process, point)?;
+        perturber.apply(session, point)?;
         Ok(bench.measure(session, process, process.measure.gate_step)?.e())
     };
 
-    let nominal = measure(&Point::nominal(process), session)?;
+    let nominal = measure(&Point::nominal(), session)?;
     let mut up = Vec::new();
     let mut down = Vec::new();
     for (index, step) in steps.iter().enumerate() {
-        up.push(measure(&Point::single(process, index, *step), session)?);
-        down.push(measure(&Point::single(process, index, -step), session)?);
+        up.push(measure(&Point::single(process, device, index, *step), session)?);
+        down.push(measure(&Point::single(process, device, index, -step), session)?);
     }
-    measure(&Point::nominal(process), session)?;
+    measure(&Point::nominal(), session)?;
     Ok(Differences { nominal, steps: steps.to_vec(), up, down })
 }
 

@@ -16,8 +16,7 @@ impl Sense {
     }
 }
 
-/// One timing group, an input that controls an output with one sense in the side
-/// states listed. States are whole input vectors with the related pin low.
+/// States are whole input vectors with the related pin low.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Arc {
     pub output: String,
@@ -32,7 +31,7 @@ impl Arc {
         format!("{}->{}", self.related_pin, self.output)
     }
 
-    /// The arc and one of its side states for messages, as "A->Y (!B)".
+    /// As "A->Y (!B)"
     pub fn state_label(&self, inputs: &[String], state: usize) -> String {
         let related = inputs.iter().position(|i| *i == self.related_pin).expect("related pin is an input");
         let side: Vec<String> = inputs
@@ -49,7 +48,6 @@ impl Arc {
     }
 }
 
-/// Every output and input pair whose input controls the output in some side state.
 /// A pin that controls with both senses gets one group per sense, each with its `when`.
 pub fn find_arcs(table: &TruthTable) -> Vec<Arc> {
     let count = table.inputs.len();
@@ -94,7 +92,7 @@ fn side_when(inputs: &[String], related: usize, states: &[usize]) -> String {
     when_text(&side_names, &side_states)
 }
 
-/// The index of the slowest (largest) value. The first one wins a tie.
+/// The first one wins a tie.
 pub fn slowest(values: &[f64]) -> usize {
     let mut best = 0;
     for (index, value) in values.iter().enumerate() {

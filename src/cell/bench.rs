@@ -18,9 +18,7 @@ pub const RISE_TRANSITION: usize = 2;
 pub const FALL_TRANSITION: usize = 3;
 pub const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-/// What one transient gives, delays and transitions in s, internal energy of the
-/// output's rising and falling edge in J, and the charge into the input on its rising
-/// and falling edge in C.
+/// Delays and transitions in s, energy per output edge in J and charge per input edge in C.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Measured {
     pub timing: [f64; 4],
@@ -30,9 +28,8 @@ pub struct Measured {
 
 // PLAN
 
-/// What we expect of a point before running it, in s. The step follows the low
-/// transition and the window the high one, so an estimate from a smaller neighbour
-/// errs on the safe side of both.
+/// In s. The step follows the low transition and the window the high one, so an estimate
+/// from a smaller neighbour errs on the safe side of both.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Estimate {
     pub delay: f64,
@@ -41,7 +38,6 @@ pub struct Estimate {
 }
 
 impl Estimate {
-    /// The first guess where no neighbour has been run, with delay and transition equal to the slew.
     pub fn guess(slew_ns: f64) -> Estimate {
         let slew = slew_ns * 1e-9;
         Estimate { delay: slew, transition_low: slew, transition_high: slew }
@@ -56,7 +52,7 @@ impl Estimate {
         }
     }
 
-    /// The estimate of a neighbour at a smaller load, scaled up for the window only.
+    /// Scales the window only.
     pub fn scaled(&self, load_ratio: f64) -> Estimate {
         Estimate {
             delay: self.delay * load_ratio,
@@ -65,8 +61,7 @@ impl Estimate {
         }
     }
 
-    /// The estimate for the next attempt after a run fell short. A run that measured
-    /// nothing gets a window four times as long.
+    /// A run that measured nothing gets a window four times as long.
     pub fn widened(&self, measured: Option<&Estimate>) -> Estimate {
         match measured {
             Some(measured) => Estimate {
@@ -87,26 +82,24 @@ impl Estimate {
 /// still meets the bound of 1/20 of the measured ones (DR-10) when the estimate is 20 % high.
 const STEP_DIVISOR: f64 = 25.0;
 const STEP_LIMIT_DIVISOR: f64 = 20.0;
-/// Window of each edge after its ramp, in expected delays and output transitions.
+/// Edge window after the ramp, in expected delays and output transitions
 const WINDOW_DELAYS: f64 = 2.0;
 const WINDOW_TRANSITIONS: f64 = 6.0;
-/// The flat start before the first edge, in steps.
+/// In steps
 const START_STEPS: f64 = 10.0;
-/// Largest transient we run, in time steps.
+/// In steps
 const MAX_STEPS: f64 = 400_000.0;
-/// An output is settled within this fraction of the supply from its rail.
+/// Of the supply, from the rail
 const SETTLE_FRACTION: f64 = 0.005;
 
-/// Time settings of one table point, shared by every run of that point so that the
-/// numerical floor cancels in the differences. Slew and load are the table's indices
-/// in ns and pF, and the times are in s.
+/// Every run of a point shares its plan, so that the numerical floor cancels in the
+/// differences. Slew and load are in ns and pF, the times in s.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Plan {
     pub slew: f64,
     pub load: f64,
     pub step: f64,
     pub start: f64,
-    /// Length of each of the two edge windows.
     pub edge: f64,
 }
 
@@ -138,7 +131,7 @@ impl Plan {
 
 // DECK
 
-/// One side state of one arc, with the related pin rising and then falling in one transient.
+/// The related pin rises and then falls in one transient.
 pub struct StateBench<'a> {
     pub setup: &'a Setup<'a>,
     pub netlist: &'a Netlist,
@@ -146,7 +139,6 @@ pub struct StateBench<'a> {
     pub state: usize,
 }
 
-/// The waveforms of one transient.
 pub struct Waveforms {
     pub time: Vec<f64>,
     pub input: Vec<f64>,
@@ -155,7 +147,6 @@ pub struct Waveforms {
     pub input_current: Vec<f64>,
 }
 
-/// Why a run can't be used with its plan, and what it measured, for the next attempt.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Shortfall {
     pub reason: String,
@@ -192,7 +183,6 @@ impl StateBench<'_> {
         self.setup.write_timing_deck(self.netlist, &title, &sources.join("\n"), &load)
     }
 
-    /// Runs the transient of the loaded deck and reads its waveforms.
     pub fn transient(&self, session: &mut Session, plan: &Plan) -> Result<Waveforms> {
         session.analyse(&plan.analysis())?;
         Ok(Waveforms {
@@ -204,111 +194,122 @@ impl StateBench<'_> {
         })
     }
 
-    /// Delays, transitions, energies and input charges of both edges. A run whose
-    /// output does not cross, does not settle in its window or is too fast for the
-    /// step falls short, and anything else wrong fails.
     pub fn measure(&self, waveforms: &Waveforms, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
-        let header = self.setup.header;
-        let supply = self.setup.corner.supply;
-        let time = &waveforms.time;
-        let first_output = match self.arc.sense {
-            Sense::Positive => Direction::Rise,
-            Sense::Negative => Direction::Fall,
+        measure_waveforms(self.setup.header, self.setup.corner.supply, self.arc.sense, waveforms, plan)
+    }
+}
+
+// MEASUREMENT
+
+/// A run whose output does not cross, does not settle in its window or is too fast for the
+/// step falls short, and anything else wrong fails.
+pub fn measure_waveforms(
+    header: &Header,
+    supply: f64,
+    sense: Sense,
+    waveforms: &Waveforms,
+    plan: &Plan,
+) -> Result<std::result::Result<Measured, Shortfall>> {
+    let time = &waveforms.time;
+    let first_output = match sense {
+        Sense::Positive => Direction::Rise,
+        Sense::Negative => Direction::Fall,
+    };
+    let rail = |direction: Direction| if direction == Direction::Rise { supply } else { 0.0 };
+
+    let end = time.last().copied().unwrap_or(0.0);
+    if end < plan.stop() - plan.step {
+        bail!("the transient ends at {end:.4e} s, before its stop time {:.4e} s", plan.stop());
+    }
+    let before = value_at(time, &waveforms.output, plan.start)
+        .ok_or_else(|| anyhow::anyhow!("the run ends before its first edge"))?;
+    if !settled(before, rail(first_output.opposite()), supply) {
+        bail!(
+            "the output sits at {before:.4} V before the first edge, off its {} rail",
+            first_output.opposite().name()
+        );
+    }
+
+    let mut timing = [0.0; 4];
+    let mut energy = [0.0; 2];
+    let mut charge = [0.0; 2];
+    let mut seen = Vec::new();
+    for (edge, input_direction) in [Direction::Rise, Direction::Fall].into_iter().enumerate() {
+        let output_direction = if edge == 0 { first_output } else { first_output.opposite() };
+        let from = plan.start + edge as f64 * plan.edge;
+        let to = (from + plan.edge).min(end);
+        let input_levels = levels(header, supply, input_direction);
+        let output_levels = levels(header, supply, output_direction);
+        let edge_name = format!("output {} edge", output_direction.name());
+
+        let Some(input_time) = crossing(time, &waveforms.input, input_levels.input, input_direction, from, to) else {
+            bail!("the input does not cross {:.4} V on its {} edge", input_levels.input, input_direction.name());
         };
-        let rail = |direction: Direction| if direction == Direction::Rise { supply } else { 0.0 };
-
-        let end = time.last().copied().unwrap_or(0.0);
-        if end < plan.stop() - plan.step {
-            bail!("the transient ends at {end:.4e} s, before its stop time {:.4e} s", plan.stop());
-        }
-        let before = value_at(time, &waveforms.output, plan.start)
-            .ok_or_else(|| anyhow::anyhow!("the run ends before its first edge"))?;
-        if (before - rail(first_output.opposite())).abs() > SETTLE_FRACTION * supply {
-            bail!(
-                "the output sits at {before:.4} V before the first edge, off its {} rail",
-                first_output.opposite().name()
-            );
-        }
-
-        let mut timing = [0.0; 4];
-        let mut energy = [0.0; 2];
-        let mut charge = [0.0; 2];
-        let mut seen = Vec::new();
-        for (edge, input_direction) in [Direction::Rise, Direction::Fall].into_iter().enumerate() {
-            let output_direction = if edge == 0 { first_output } else { first_output.opposite() };
-            let from = plan.start + edge as f64 * plan.edge;
-            let to = (from + plan.edge).min(end);
-            let input_levels = levels(header, supply, input_direction);
-            let output_levels = levels(header, supply, output_direction);
-            let edge_name = format!("output {} edge", output_direction.name());
-
-            let Some(input_time) = crossing(time, &waveforms.input, input_levels.input, input_direction, from, to)
-            else {
-                bail!("the input does not cross {:.4} V on its {} edge", input_levels.input, input_direction.name());
-            };
-            let found = [output_levels.output, output_levels.lower, output_levels.upper]
-                .map(|level| crossing(time, &waveforms.output, level, output_direction, from, to));
-            let [Some(output_time), Some(lower_time), Some(upper_time)] = found else {
-                let estimate = (!seen.is_empty()).then(|| summary(&seen));
-                return Ok(Err(Shortfall {
-                    reason: format!("the {edge_name} does not cross its trip points in the window"),
-                    measured: estimate,
-                }));
-            };
-            let delay = output_time - input_time;
-            let transition = match output_direction {
-                Direction::Rise => upper_time - lower_time,
-                Direction::Fall => lower_time - upper_time,
-            } / header.slew_derate_from_library;
-            if transition <= 0.0 {
-                bail!("the {edge_name} has a transition of {transition:.4e} s");
-            }
-            seen.push((delay, transition));
-
-            let (delay_index, transition_index, energy_index) = match output_direction {
-                Direction::Rise => (CELL_RISE, RISE_TRANSITION, 0),
-                Direction::Fall => (CELL_FALL, FALL_TRANSITION, 1),
-            };
-            timing[delay_index] = delay;
-            timing[transition_index] = transition;
-
-            let Some(settled) = value_at(time, &waveforms.output, to) else {
-                bail!("the run ends before the window of the {edge_name} does");
-            };
-            if (settled - rail(output_direction)).abs() > SETTLE_FRACTION * supply {
-                return Ok(Err(Shortfall {
-                    reason: format!("the {edge_name} ends at {settled:.4} V, not settled at its rail"),
-                    measured: Some(summary(&seen)),
-                }));
-            }
-
-            let drawn = integral(time, &waveforms.supply_current, from, to).unwrap_or(f64::NAN) * -supply;
-            let static_power =
-                [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
-            let leakage = 0.5 * (static_power[0] + static_power[1]) * (to - from);
-            let load_energy =
-                if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
-            energy[energy_index] = drawn - leakage - load_energy;
-
-            let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
-            charge[edge] = if input_direction == Direction::Rise { -into_input } else { into_input };
-        }
-        if energy.iter().chain(&charge).any(|v| !v.is_finite()) {
-            bail!("energy or input charge is not finite");
-        }
-
-        let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]).min(plan.slew * 1e-9);
-        if plan.step > fastest / STEP_LIMIT_DIVISOR {
+        let found = [output_levels.output, output_levels.lower, output_levels.upper]
+            .map(|level| crossing(time, &waveforms.output, level, output_direction, from, to));
+        let [Some(output_time), Some(lower_time), Some(upper_time)] = found else {
+            let estimate = (!seen.is_empty()).then(|| summary(&seen));
             return Ok(Err(Shortfall {
-                reason: format!(
-                    "the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s",
-                    plan.step
-                ),
+                reason: format!("the {edge_name} does not cross its trip points in the window"),
+                measured: estimate,
+            }));
+        };
+        let delay = output_time - input_time;
+        let transition = match output_direction {
+            Direction::Rise => upper_time - lower_time,
+            Direction::Fall => lower_time - upper_time,
+        } / header.slew_derate_from_library;
+        if transition <= 0.0 {
+            bail!("the {edge_name} has a transition of {transition:.4e} s");
+        }
+        seen.push((delay, transition));
+
+        let (delay_index, transition_index, energy_index) = match output_direction {
+            Direction::Rise => (CELL_RISE, RISE_TRANSITION, 0),
+            Direction::Fall => (CELL_FALL, FALL_TRANSITION, 1),
+        };
+        timing[delay_index] = delay;
+        timing[transition_index] = transition;
+
+        let Some(last) = value_at(time, &waveforms.output, to) else {
+            bail!("the run ends before the window of the {edge_name} does");
+        };
+        if !settled(last, rail(output_direction), supply) {
+            return Ok(Err(Shortfall {
+                reason: format!("the {edge_name} ends at {last:.4} V, not settled at its rail"),
                 measured: Some(summary(&seen)),
             }));
         }
-        Ok(Ok(Measured { timing, energy, charge }))
+
+        let drawn = integral(time, &waveforms.supply_current, from, to).unwrap_or(f64::NAN) * -supply;
+        let static_power =
+            [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
+        let leakage = 0.5 * (static_power[0] + static_power[1]) * (to - from);
+        let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
+        energy[energy_index] = drawn - leakage - load_energy;
+
+        let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
+        charge[edge] = if input_direction == Direction::Rise { -into_input } else { into_input };
     }
+    if energy.iter().chain(&charge).any(|v| !v.is_finite()) {
+        bail!("energy or input charge is not finite");
+    }
+
+    let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]).min(plan.slew * 1e-9);
+    if plan.step > fastest / STEP_LIMIT_DIVISOR {
+        return Ok(Err(Shortfall {
+            reason: format!(
+                "the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s",
+                plan.step
+            ),
+            measured: Some(summary(&seen)),
+        }));
+    }
+    Ok(Ok(Measured { timing, energy, charge }))
+}
+
+fn settled(value: f64, rail: f64, supply: f64) -> bool {
+    (value - rail).abs() <= SETTLE_FRACTION * supply
 }
 
 fn summary(seen: &[(f64, f64)]) -> Estimate {
@@ -354,5 +355,120 @@ mod tests {
             Estimate { delay: 12.0, transition_low: 3.0, transition_high: 7.5 }
         );
         assert_eq!(estimate.widened(None), Estimate { delay: 40.0, transition_low: 4.0, transition_high: 20.0 });
+    }
+
+    #[test]
+    fn plan_just_past_the_step_count_fails() {
+        let header = header();
+        let slew = 0.01;
+        let step = slew * 1e-9 / STEP_DIVISOR;
+        let ramp = ramp_time(&header, slew * 1e-9, Direction::Rise);
+        let estimate = |steps: f64| {
+            let edge = 0.5 * (steps - START_STEPS) * step;
+            Estimate { delay: 0.0, transition_low: slew * 1e-9, transition_high: (edge - ramp) / WINDOW_TRANSITIONS }
+        };
+        assert!(Plan::new(&header, slew, 0.01, &estimate(MAX_STEPS * (1.0 - 1e-6))).is_ok());
+        let error = Plan::new(&header, slew, 0.01, &estimate(MAX_STEPS * (1.0 + 1e-6))).unwrap_err().to_string();
+        assert!(error.contains("time steps"), "{error}");
+    }
+
+    // SYNTHETIC WAVEFORMS
+
+    const SUPPLY: f64 = 1.8;
+
+    fn synthetic_plan(step: f64) -> Plan {
+        Plan { slew: 0.3, load: 0.01, step, start: 100e-12, edge: 1000e-12 }
+    }
+
+    fn linear(points: &[(f64, f64)], at: f64) -> f64 {
+        let index = points.partition_point(|point| point.0 <= at);
+        if index == 0 {
+            return points[0].1;
+        }
+        if index == points.len() {
+            return points[index - 1].1;
+        }
+        let ((t0, v0), (t1, v1)) = (points[index - 1], points[index]);
+        v0 + (v1 - v0) * (at - t0) / (t1 - t0)
+    }
+
+    /// An inverter on a 1 ps grid whose output starts at `start`, falls to `low` and rises to
+    /// `high`, each edge 200 ps long and starting at the input's 50 % crossing.
+    fn inverter(plan: &Plan, start: f64, low: f64, high: f64) -> Waveforms {
+        let ramp = ramp_time(&header(), plan.slew * 1e-9, Direction::Rise);
+        let (rise, fall) = (plan.start, plan.start + plan.edge);
+        let (rise_crossing, fall_crossing) = (rise + 0.5 * ramp, fall + 0.5 * ramp);
+        let input = [(0.0, 0.0), (rise, 0.0), (rise + ramp, SUPPLY), (fall, SUPPLY), (fall + ramp, 0.0)];
+        let output = [
+            (0.0, start),
+            (rise_crossing, start),
+            (rise_crossing + 200e-12, low),
+            (fall_crossing, low),
+            (fall_crossing + 200e-12, high),
+        ];
+        let time: Vec<f64> = (0..=2100).map(|k| k as f64 * 1e-12).collect();
+        Waveforms {
+            input: time.iter().map(|&t| linear(&input, t)).collect(),
+            output: time.iter().map(|&t| linear(&output, t)).collect(),
+            supply_current: vec![0.0; time.len()],
+            input_current: vec![0.0; time.len()],
+            time,
+        }
+    }
+
+    fn measure(plan: &Plan, waveforms: &Waveforms) -> Result<std::result::Result<Measured, Shortfall>> {
+        measure_waveforms(&header(), SUPPLY, Sense::Negative, waveforms, plan)
+    }
+
+    #[test]
+    fn synthetic_inverter_gives_its_delays_and_transitions() {
+        let plan = synthetic_plan(1e-12);
+        let measured = measure(&plan, &inverter(&plan, SUPPLY, 0.0, SUPPLY)).unwrap().unwrap();
+        for (quantity, expected) in [(CELL_FALL, 100e-12), (CELL_RISE, 100e-12), (FALL_TRANSITION, 120e-12)] {
+            assert!((measured.timing[quantity] - expected).abs() < 1e-15, "{}", QUANTITY_NAMES[quantity]);
+        }
+        assert!((measured.timing[RISE_TRANSITION] - 120e-12).abs() < 1e-15);
+    }
+
+    #[test]
+    fn output_just_off_its_rail_falls_short() {
+        let plan = synthetic_plan(1e-12);
+        let margin = SETTLE_FRACTION * SUPPLY;
+        let inside = [(0.99 * margin, SUPPLY), (0.0, SUPPLY - 0.99 * margin)];
+        for (low, high) in inside {
+            assert!(measure(&plan, &inverter(&plan, SUPPLY, low, high)).unwrap().is_ok(), "{low} {high}");
+        }
+        let outside = [(1.01 * margin, SUPPLY, "output fall edge"), (0.0, SUPPLY - 1.01 * margin, "output rise edge")];
+        for (low, high, edge) in outside {
+            let shortfall = measure(&plan, &inverter(&plan, SUPPLY, low, high)).unwrap().unwrap_err();
+            assert!(
+                shortfall.reason.contains(edge) && shortfall.reason.contains("not settled"),
+                "{}",
+                shortfall.reason
+            );
+        }
+    }
+
+    #[test]
+    fn output_just_off_its_rail_before_the_first_edge_fails() {
+        let plan = synthetic_plan(1e-12);
+        let margin = SETTLE_FRACTION * SUPPLY;
+        assert!(measure(&plan, &inverter(&plan, SUPPLY - 0.99 * margin, 0.0, SUPPLY)).unwrap().is_ok());
+        let error = measure(&plan, &inverter(&plan, SUPPLY - 1.01 * margin, 0.0, SUPPLY)).unwrap_err().to_string();
+        assert!(error.contains("before the first edge"), "{error}");
+    }
+
+    #[test]
+    fn step_just_past_the_limit_falls_short() {
+        let waveforms = inverter(&synthetic_plan(1e-12), SUPPLY, 0.0, SUPPLY);
+        let measured = measure(&synthetic_plan(1e-12), &waveforms).unwrap().unwrap();
+        let fastest = measured.timing[RISE_TRANSITION].min(measured.timing[FALL_TRANSITION]);
+        assert!(fastest < 0.3e-9);
+        let limit = fastest / STEP_LIMIT_DIVISOR;
+
+        assert!(measure(&synthetic_plan(limit * (1.0 - 1e-9)), &waveforms).unwrap().is_ok());
+        let shortfall = measure(&synthetic_plan(limit * (1.0 + 1e-9)), &waveforms).unwrap().unwrap_err();
+        assert!(shortfall.reason.contains("fastest edge"), "{}", shortfall.reason);
+        assert!(shortfall.measured.is_some());
     }
 }

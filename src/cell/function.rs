@@ -8,23 +8,21 @@ use crate::spice::Session;
 
 // TRUTH TABLE
 
-/// Output values and leakage of a cell at every input vector. Vector v sets input k
-/// (in port order) to bit n-1-k of v, so the first input is the most significant.
+/// Vector v sets input k (in port order) to bit n-1-k of v, so the first input is the most significant.
 #[derive(Debug, Clone, PartialEq)]
 pub struct TruthTable {
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
     /// values[vector][output]
     pub values: Vec<Vec<bool>>,
-    /// Power drawn from VPWR at each vector, in nW.
+    /// Drawn from VPWR, in nW
     pub leakage: Vec<f64>,
 }
 
-/// An output must sit within this fraction of the supply from a rail at every vector.
+/// Of the supply
 const RAIL_MARGIN: f64 = 0.1;
 
 impl TruthTable {
-    /// One operating point per input vector on the static deck.
     pub fn simulate(session: &mut Session, setup: &Setup, netlist: &Netlist) -> Result<TruthTable> {
         let inputs = netlist.inputs();
         let outputs = netlist.outputs();
@@ -45,37 +43,45 @@ impl TruthTable {
             for output in &outputs {
                 let voltage =
                     session.scalar(&netlist::node(output)).with_context(|| format!("{} at {label}", netlist.cell))?;
-                if voltage.min(supply - voltage) > RAIL_MARGIN * supply {
-                    bail!(
-                        "output {output} of {} sits at {voltage:.4} V at {label}, away from both rails",
-                        netlist.cell
-                    );
-                }
-                row.push(voltage > 0.5 * supply);
+                row.push(
+                    logic_level(voltage, supply)
+                        .with_context(|| format!("output {output} of {} at {label}", netlist.cell))?,
+                );
             }
             values.push(row);
             let current = session.scalar(&format!("{SUPPLY_SOURCE}#branch"))?;
-            let power = -supply * current * 1e9;
-            if power < 0.0 {
-                bail!("{} draws {power:.4e} nW from VPWR at {label}, a negative leakage", netlist.cell);
-            }
-            leakage.push(power);
+            leakage.push(leakage_nw(current, supply).with_context(|| format!("{} at {label}", netlist.cell))?);
         }
         Ok(TruthTable { inputs, outputs, values, leakage })
     }
 
-    /// The Liberty `function` of one output.
     pub fn function(&self, output: usize) -> String {
         let ones: Vec<usize> = (0..self.values.len()).filter(|&v| self.values[v][output]).collect();
         function_text(&self.inputs, &ones)
     }
 }
 
+fn logic_level(voltage: f64, supply: f64) -> Result<bool> {
+    if !(voltage.is_finite() && voltage.min(supply - voltage) <= RAIL_MARGIN * supply) {
+        bail!("the output sits at {voltage:.4} V, away from both rails");
+    }
+    Ok(voltage > 0.5 * supply)
+}
+
+/// `current` is the supply source's branch current in A, negative while the cell draws.
+fn leakage_nw(current: f64, supply: f64) -> Result<f64> {
+    let power = -supply * current * 1e9;
+    if !(power >= 0.0 && power.is_finite()) {
+        bail!("the cell draws {power:.4e} nW from VPWR, a negative leakage");
+    }
+    Ok(power)
+}
+
 pub fn bit(vector: usize, index: usize, count: usize) -> bool {
     (vector >> (count - 1 - index)) & 1 == 1
 }
 
-/// One input vector as a Liberty condition, "!A&B".
+/// As "!A&B"
 pub fn vector_when(names: &[String], vector: usize) -> String {
     names
         .iter()
@@ -87,7 +93,7 @@ pub fn vector_when(names: &[String], vector: usize) -> String {
 
 // SUM OF PRODUCTS
 
-/// A function as written in Liberty, with every product in parentheses, as "(!A&!B) | (A&B)".
+/// As "(!A&!B) | (A&B)", every product in parentheses
 pub fn function_text(names: &[String], ones: &[usize]) -> String {
     let terms = cover(names, ones);
     match terms.as_slice() {
@@ -97,7 +103,7 @@ pub fn function_text(names: &[String], ones: &[usize]) -> String {
     }
 }
 
-/// A condition as written in a `when`, parentheses only around products of a sum.
+/// Parentheses only around the products of a sum
 pub fn when_text(names: &[String], ones: &[usize]) -> String {
     let terms = cover(names, ones);
     match terms.as_slice() {
@@ -108,9 +114,8 @@ pub fn when_text(names: &[String], ones: &[usize]) -> String {
     }
 }
 
-/// Products of a cover built from the prime implicants (Quine-McCluskey), with the
-/// essential primes first, then the prime that covers the most minterms left, until none is left.
-/// The cover is small, though not always the smallest.
+/// Quine-McCluskey primes, the essential ones first and then greedy. The cover is small,
+/// though not always the smallest.
 fn cover(names: &[String], ones: &[usize]) -> Vec<String> {
     let count = names.len();
     let minterms: BTreeSet<usize> = ones.iter().copied().collect();
@@ -231,5 +236,25 @@ mod tests {
         let ab = names(&["A", "B"]);
         assert_eq!(vector_when(&ab, 1), "!A&B");
         assert_eq!(vector_when(&ab, 2), "A&!B");
+    }
+
+    #[test]
+    fn output_just_past_the_rail_margin_fails() {
+        let supply = 1.8;
+        let margin = RAIL_MARGIN * supply;
+        assert!(!logic_level(0.99 * margin, supply).unwrap());
+        assert!(logic_level(supply - 0.99 * margin, supply).unwrap());
+        assert!(!logic_level(-0.01, supply).unwrap());
+        assert!(logic_level(1.01 * margin, supply).is_err());
+        assert!(logic_level(supply - 1.01 * margin, supply).is_err());
+        assert!(logic_level(f64::NAN, supply).is_err());
+    }
+
+    #[test]
+    fn negative_leakage_fails() {
+        assert!((leakage_nw(-1e-15, 1.8).unwrap() - 1.8e-6).abs() < 1e-18);
+        let error = leakage_nw(1e-15, 1.8).unwrap_err().to_string();
+        assert!(error.contains("negative leakage"), "{error}");
+        assert!(leakage_nw(f64::NAN, 1.8).is_err());
     }
 }

@@ -2,7 +2,6 @@ use anyhow::{bail, Result};
 
 pub use crate::kit::liberty::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
 
-/// Both axes must be non-empty, positive, finite and increasing.
 pub fn check(grid: &Grid) -> Result<()> {
     for (name, axis) in [("index_1", &grid.index_1), ("index_2", &grid.index_2)] {
         if axis.is_empty() {
@@ -18,7 +17,6 @@ pub fn check(grid: &Grid) -> Result<()> {
     Ok(())
 }
 
-/// The same grid to within a relative difference of `tolerance` at every index.
 pub fn matches(grid: &Grid, other: &Grid, tolerance: f64) -> bool {
     let same =
         |a: &[f64], b: &[f64]| a.len() == b.len() && a.iter().zip(b).all(|(x, y)| ((x - y) / y).abs() <= tolerance);

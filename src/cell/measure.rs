@@ -24,7 +24,7 @@ impl Direction {
 
 // THRESHOLDS
 
-/// Trip points of one edge in volts, from the header's percentages of the supply.
+/// In V
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Levels {
     pub input: f64,
@@ -56,8 +56,8 @@ pub fn levels(header: &Header, supply: f64, direction: Direction) -> Levels {
     }
 }
 
-/// The full swing time of a linear ramp whose threshold-to-threshold time is the
-/// slew index times the slew derate, in seconds.
+/// Full swing of a linear ramp whose threshold-to-threshold time is the slew times the
+/// slew derate, in s.
 pub fn ramp_time(header: &Header, slew: f64, direction: Direction) -> f64 {
     let levels = levels(header, 1.0, direction);
     slew * header.slew_derate_from_library / (levels.upper - levels.lower)
@@ -65,8 +65,7 @@ pub fn ramp_time(header: &Header, slew: f64, direction: Direction) -> f64 {
 
 // WAVEFORMS
 
-/// The last time in [from, to] at which the values cross the level in the given
-/// direction, interpolated linearly between time points.
+/// The last crossing in [from, to], interpolated linearly.
 pub fn crossing(time: &[f64], values: &[f64], level: f64, direction: Direction, from: f64, to: f64) -> Option<f64> {
     let mut found = None;
     for index in 1..time.len().min(values.len()) {
@@ -90,7 +89,6 @@ pub fn crossing(time: &[f64], values: &[f64], level: f64, direction: Direction, 
     found
 }
 
-/// The value at a time inside the waveform, interpolated linearly.
 pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Option<f64> {
     let last = time.len().min(values.len());
     if last == 0 || at < time[0] || at > time[last - 1] {
@@ -104,7 +102,7 @@ pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Option<f64> {
     Some(values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0))
 }
 
-/// The trapezoidal integral over [from, to], with the ends interpolated.
+/// Trapezoidal, with the ends interpolated.
 pub fn integral(time: &[f64], values: &[f64], from: f64, to: f64) -> Option<f64> {
     let start = value_at(time, values, from)?;
     let end = value_at(time, values, to)?;

@@ -11,6 +11,7 @@ use crate::liberty::{
 };
 use crate::process::{Corner, Process};
 use crate::spice::{deck, Session};
+use crate::variation::Perturber;
 
 pub mod arcs;
 pub mod bench;
@@ -21,23 +22,21 @@ pub mod netlist;
 pub mod sigma;
 
 use arcs::{find_arcs, slowest, Arc, Sense};
-use bench::{Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, RISE_TRANSITION};
+use bench::{
+    Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES,
+    RISE_TRANSITION,
+};
 use function::{vector_when, TruthTable};
 use grids::{CellGrids, Grid};
 use netlist::{Netlist, PortKind};
-use sigma::{cell_parameters, late_early, CellParameter, Perturber};
+use sigma::{cell_parameters, late_early, CellParameter, MULTIPLE};
 
-/// Attempts per table point before its plan is given up.
 const MAX_ATTEMPTS: usize = 4;
 /// A power grid within this relative difference of the delay grid reuses the delay runs.
 const GRID_TOLERANCE: f64 = 1e-5;
-/// Sigma multiple of the finite differences.
-const MULTIPLE: f64 = 3.0;
 
 // SETUP
 
-/// What a characterisation reads, the corner, its model subset, the header of the
-/// shipped Liberty, the solved spreads, and the folder its decks are written to.
 pub struct Setup<'a> {
     pub process: &'a Process,
     pub corner: &'a Corner,
@@ -108,8 +107,7 @@ impl Setup<'_> {
 
 // RESULTS
 
-/// One table point of one side state, with its plan, the nominal run, and per cell-level
-/// parameter the changes (up, down) of the four timing quantities at +3 and -3 sigma.
+/// Changes (up, down) are per cell-level parameter, at plus and minus MULTIPLE sigma, in s.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PointResult {
     pub plan: Plan,
@@ -118,15 +116,13 @@ pub struct PointResult {
 }
 
 impl PointResult {
-    /// Late and early sigma of one quantity, in s.
-    pub fn late_early(&self, quantity: usize) -> (f64, f64) {
+    pub fn late_early(&self, quantity: usize) -> Result<(f64, f64)> {
         let changes: Vec<(f64, f64)> = self.changes.iter().map(|change| change[quantity]).collect();
         late_early(&changes)
     }
 }
 
-/// The tables of one side state of one arc. `power` is None where the power grid is
-/// the delay grid, whose runs then serve both.
+/// `power` is None where the power grid is the delay grid, whose runs then serve both.
 #[derive(Debug, Clone)]
 pub struct StateTable {
     pub arc: usize,
@@ -154,7 +150,7 @@ pub struct Characterisation {
     pub report: Report,
 }
 
-/// Early and late sigma of the four timing quantities at one point, in ns.
+/// In ns
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct SigmaEntries {
     pub late: [f64; 4],
@@ -168,7 +164,7 @@ struct Runner<'a> {
     setup: &'a Setup<'a>,
     netlist: &'a Netlist,
     parameters: &'a [CellParameter],
-    /// The first point of the last table, the estimate for the next table's first point.
+    /// Estimate of the next table's first point
     first: Option<(f64, f64, Estimate)>,
     transients: usize,
     loads: usize,
@@ -218,7 +214,6 @@ impl<'a> Runner<'a> {
         Ok(rows)
     }
 
-    /// One table point, run again with a wider plan while a run falls short.
     fn point(
         &mut self,
         bench: &StateBench,
@@ -228,23 +223,16 @@ impl<'a> Runner<'a> {
         with_sigma: bool,
     ) -> Result<PointResult> {
         let name = self.point_name(bench, slew, load);
-        let mut estimate = first;
-        let mut reason = String::new();
-        for _ in 0..MAX_ATTEMPTS {
-            let plan = Plan::new(self.setup.header, slew, load, &estimate).with_context(|| name.clone())?;
-            match self.attempt(bench, &plan, with_sigma).with_context(|| name.clone())? {
-                Ok(result) => return Ok(result),
-                Err(shortfall) => {
-                    self.retries += 1;
-                    estimate = estimate.widened(shortfall.measured.as_ref());
-                    reason = shortfall.reason;
-                }
-            }
-        }
-        bail!("{name}: no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
+        let header = self.setup.header;
+        let (result, retries) = retried(first, |estimate| {
+            let plan = Plan::new(header, slew, load, estimate)?;
+            self.attempt(bench, &plan, with_sigma)
+        })
+        .with_context(|| name.clone())?;
+        self.retries += retries;
+        Ok(result)
     }
 
-    /// Loads the point's deck and runs nominal, then +3 and -3 sigma of every parameter.
     fn attempt(
         &mut self,
         bench: &StateBench,
@@ -254,7 +242,7 @@ impl<'a> Runner<'a> {
         let deck = bench.write(plan)?;
         self.session.load(&deck)?;
         self.loads += 1;
-        let mut perturber = Perturber::new(self.setup.process, self.netlist)?;
+        let mut perturber = Perturber::new(self.setup.process, self.netlist.instances(self.setup.process)?)?;
 
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
@@ -266,7 +254,7 @@ impl<'a> Runner<'a> {
                 let mut moved = [[0.0; 4]; 2];
                 for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
                     let run_name = format!("{} at {multiple:+} sigma", parameter.name);
-                    perturber.apply(self.session, parameter, multiple).with_context(|| run_name.clone())?;
+                    perturber.apply(self.session, &parameter.point(multiple)).with_context(|| run_name.clone())?;
                     match self.run(bench, plan).with_context(|| run_name.clone())? {
                         Ok(measured) => moved[side] = measured.timing,
                         Err(shortfall) => {
@@ -292,7 +280,26 @@ impl<'a> Runner<'a> {
     }
 }
 
-/// An index as written in messages, in plain notation unless it is far from the grid.
+/// Gives the result and the number of retries.
+fn retried<T>(
+    first: Estimate,
+    mut attempt: impl FnMut(&Estimate) -> Result<std::result::Result<T, Shortfall>>,
+) -> Result<(T, usize)> {
+    let mut estimate = first;
+    let mut reason = String::new();
+    for retries in 0..MAX_ATTEMPTS {
+        match attempt(&estimate)? {
+            Ok(result) => return Ok((result, retries)),
+            Err(shortfall) => {
+                estimate = estimate.widened(shortfall.measured.as_ref());
+                reason = shortfall.reason;
+            }
+        }
+    }
+    bail!("no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
+}
+
+/// Plain notation unless the value is far from any grid.
 pub(crate) fn index_text(value: f64) -> String {
     if (1e-4..1e6).contains(&value.abs()) {
         format!("{value}")
@@ -303,9 +310,6 @@ pub(crate) fn index_text(value: f64) -> String {
 
 // CHARACTERISATION
 
-/// Characterises one combinational cell of the kit at the setup's corner, with its
-/// function, arcs, nominal and sigma timing tables on the given grids, pin capacitance,
-/// leakage and internal power. Area comes from the caller.
 pub fn characterise(
     session: &mut Session,
     setup: &Setup,
@@ -318,7 +322,8 @@ pub fn characterise(
     let mut devices = netlist.device_names(setup.process)?;
     devices.sort();
     devices.dedup();
-    let (parameters, skipped) = cell_parameters(setup.process, setup.spreads, &devices)?;
+    let (parameters, skipped) =
+        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {cell}"))?;
 
     let truth = TruthTable::simulate(session, setup, &netlist)?;
     let arcs = find_arcs(&truth);
@@ -410,7 +415,7 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         for (arc_index, arc) in report.arcs.iter().enumerate().filter(|(_, a)| a.output == output) {
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
-            timings.push(timing_group(arc, &states, &arc_grids.delay));
+            timings.push(timing_group(arc, &states, &arc_grids.delay)?);
             internal_power.push(power_group(arc, &states, &arc_grids.power));
         }
         pins.push(Pin {
@@ -437,11 +442,10 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
     Ok(liberty::Cell { name: netlist.cell.clone(), area, pg_pins, pins, leakage })
 }
 
-/// Each entry holds the slowest side state at that point, and its sigma entries
-/// come from that same state.
-fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Timing {
+/// The sigma entries of a point come from the same side state as its nominal entry.
+fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
     let table = |values: Vec<Vec<f64>>| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
-    let build = |quantity: usize| -> (Table, SigmaPair) {
+    let build = |quantity: usize| -> Result<(Table, SigmaPair)> {
         let mut nominal = Vec::new();
         let mut late = Vec::new();
         let mut early = Vec::new();
@@ -450,7 +454,9 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Timing {
             for j in 0..grid.index_2.len() {
                 let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
                 let point = &states[slowest(&candidates)].delay[i][j];
-                let (point_late, point_early) = point.late_early(quantity);
+                let (point_late, point_early) = point
+                    .late_early(quantity)
+                    .with_context(|| format!("{} of {} at ({i}, {j})", QUANTITY_NAMES[quantity], arc.label()))?;
                 rows.0.push(point.nominal.timing[quantity] * 1e9);
                 rows.1.push(point_late * 1e9);
                 rows.2.push(point_early * 1e9);
@@ -459,13 +465,13 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Timing {
             late.push(rows.1);
             early.push(rows.2);
         }
-        (table(nominal), SigmaPair { early: table(early), late: table(late) })
+        Ok((table(nominal), SigmaPair { early: table(early), late: table(late) }))
     };
-    let (cell_rise, sigma_cell_rise) = build(CELL_RISE);
-    let (cell_fall, sigma_cell_fall) = build(CELL_FALL);
-    let (rise_transition, sigma_rise_transition) = build(RISE_TRANSITION);
-    let (fall_transition, sigma_fall_transition) = build(FALL_TRANSITION);
-    Timing {
+    let (cell_rise, sigma_cell_rise) = build(CELL_RISE)?;
+    let (cell_fall, sigma_cell_fall) = build(CELL_FALL)?;
+    let (rise_transition, sigma_rise_transition) = build(RISE_TRANSITION)?;
+    let (fall_transition, sigma_fall_transition) = build(FALL_TRANSITION)?;
+    Ok(Timing {
         related_pin: arc.related_pin.clone(),
         timing_sense: arc.sense.timing_sense(),
         when: arc.when.clone(),
@@ -477,10 +483,10 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Timing {
         sigma_cell_fall,
         sigma_rise_transition,
         sigma_fall_transition,
-    }
+    })
 }
 
-/// Internal energy per edge in pJ, the largest of the group's side states.
+/// In pJ, the largest of the group's side states.
 fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> InternalPower {
     let table = |edge: usize| {
         let values = (0..grid.index_1.len())
@@ -507,8 +513,6 @@ fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> InternalPower 
 
 // SECOND SIMULATION
 
-/// One point of one timing group, the group by output, related pin and sense, and the
-/// point by its index_1 (slew) and index_2 (load) positions.
 #[derive(Debug, Clone, Copy)]
 pub struct GroupPoint<'a> {
     pub output: &'a str,
@@ -518,9 +522,7 @@ pub struct GroupPoint<'a> {
     pub load_index: usize,
 }
 
-/// The early and late entries of one point of one timing group, recomputed from a
-/// fresh load and fresh +3 and -3 sigma runs with the point's own plan. Early and late
-/// are formed here on their own, so that a mix-up in the table code can't pass both.
+/// Forms early and late on its own, so that a mix-up in the table code can't pass both.
 pub fn recompute(
     session: &mut Session,
     setup: &Setup,
@@ -545,7 +547,8 @@ pub fn recompute(
     let mut devices = netlist.device_names(setup.process)?;
     devices.sort();
     devices.dedup();
-    let (parameters, _) = cell_parameters(setup.process, setup.spreads, &devices)?;
+    let (parameters, _) =
+        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {}", report.cell))?;
     let mut runner = Runner::new(session, setup, &netlist, &parameters);
 
     let mut late = [0.0; 4];
@@ -616,7 +619,7 @@ mod tests {
         let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, &states, &grid);
+            let timing = timing_group(&arc, &states, &grid).unwrap();
             assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
@@ -624,6 +627,49 @@ mod tests {
             assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
             assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
         }
+    }
+
+    fn falls_short(times: usize) -> (Result<(usize, usize)>, Vec<Estimate>) {
+        let first = Estimate { delay: 1.0, transition_low: 1.0, transition_high: 1.0 };
+        let mut seen = Vec::new();
+        let outcome = retried(first, |estimate| {
+            seen.push(*estimate);
+            if seen.len() <= times {
+                Ok(Err(Shortfall { reason: format!("run {} fell short", seen.len()), measured: None }))
+            } else {
+                Ok(Ok(seen.len()))
+            }
+        });
+        (outcome, seen)
+    }
+
+    #[test]
+    fn retries_stop_at_the_attempt_limit() {
+        let (outcome, seen) = falls_short(MAX_ATTEMPTS - 1);
+        assert_eq!(outcome.unwrap(), (MAX_ATTEMPTS, MAX_ATTEMPTS - 1));
+        for pair in seen.windows(2) {
+            assert_eq!(pair[1], pair[0].widened(None));
+        }
+
+        let (outcome, seen) = falls_short(MAX_ATTEMPTS);
+        let error = outcome.unwrap_err().to_string();
+        assert!(error.contains(&format!("run {MAX_ATTEMPTS} fell short")), "{error}");
+        assert_eq!(seen.len(), MAX_ATTEMPTS);
+
+        let (outcome, _) = falls_short(0);
+        assert_eq!(outcome.unwrap(), (1, 0));
+    }
+
+    #[test]
+    fn failed_attempt_is_not_retried() {
+        let first = Estimate { delay: 1.0, transition_low: 1.0, transition_high: 1.0 };
+        let mut calls = 0;
+        let outcome: Result<(usize, usize)> = retried(first, |_| {
+            calls += 1;
+            Err(anyhow::anyhow!("the transient failed"))
+        });
+        assert!(outcome.is_err());
+        assert_eq!(calls, 1);
     }
 
     #[test]

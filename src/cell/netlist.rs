@@ -3,6 +3,7 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 
 use crate::process::Process;
+use crate::variation::Instance;
 
 // PORTS
 
@@ -14,18 +15,16 @@ pub enum PortKind {
     Output,
 }
 
-/// Supply ports and the node each one is tied to in the decks.
 const SUPPLY_PORTS: [(&str, PortKind); 4] =
     [("VPWR", PortKind::Power), ("VPB", PortKind::Power), ("VGND", PortKind::Ground), ("VNB", PortKind::Ground)];
 
-/// The supply line of both cell templates names this node and source.
+/// Both cell templates name this supply node and source.
 pub const SUPPLY_NODE: &str = "vpwr";
 pub const SUPPLY_SOURCE: &str = "vsupply";
 pub const TOP_INSTANCE: &str = "xdut";
 
 // TRANSISTORS
 
-/// One transistor of a cell, a call of one of the kit's device subcircuits.
 /// Widths and lengths are in um, the kit's scaled unit.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Transistor {
@@ -39,7 +38,6 @@ pub struct Transistor {
     pub length_um: f64,
 }
 
-/// A cell's subcircuit from the kit's plain netlist, with its ports in the `.subckt` order.
 #[derive(Debug, Clone)]
 pub struct Netlist {
     pub cell: String,
@@ -113,7 +111,6 @@ impl Netlist {
         self.ports.iter().zip(&self.kinds).filter(|(_, k)| **k == kind).map(|(p, _)| p.clone()).collect()
     }
 
-    /// The instance of the cell in a deck, supply ports tied to the supply node and ground.
     pub fn instance_line(&self) -> String {
         let mut line = TOP_INSTANCE.to_ascii_uppercase();
         for (port, kind) in self.ports.iter().zip(&self.kinds) {
@@ -129,12 +126,10 @@ impl Netlist {
         line
     }
 
-    /// The BSIM4 instance inside the kit's device subcircuit, for `alter`.
     pub fn device_path(&self, transistor: &Transistor) -> String {
         format!("m.{TOP_INSTANCE}.{}.m{}", transistor.name.to_ascii_lowercase(), transistor.model.to_ascii_lowercase())
     }
 
-    /// The process device of each transistor, in transistor order.
     pub fn device_names(&self, process: &Process) -> Result<Vec<String>> {
         self.transistors
             .iter()
@@ -153,14 +148,26 @@ impl Netlist {
             })
             .collect()
     }
+
+    pub fn instances(&self, process: &Process) -> Result<Vec<Instance>> {
+        let devices = self.device_names(process)?;
+        Ok(self
+            .transistors
+            .iter()
+            .zip(devices)
+            .map(|(transistor, device)| Instance {
+                path: self.device_path(transistor),
+                device,
+                length_um: transistor.length_um,
+            })
+            .collect())
+    }
 }
 
-/// The deck node of a signal port.
 pub fn node(port: &str) -> String {
     port.to_ascii_lowercase()
 }
 
-/// The deck source that drives an input port.
 pub fn source(port: &str) -> String {
     format!("v{}", port.to_ascii_lowercase())
 }
@@ -211,8 +218,7 @@ fn transistor(line: &str) -> Result<Transistor> {
     })
 }
 
-/// A SPICE number with its scale suffix. The kit writes geometry as `420000u`, which
-/// under the kit's `scale=1.0u` is 0.42 um.
+/// The kit writes geometry as `420000u`, which under its `scale=1.0u` is 0.42 um.
 pub fn spice_number(text: &str) -> Result<f64> {
     let lower = text.to_ascii_lowercase();
     let split = lower.find(|c: char| c.is_ascii_alphabetic() && c != 'e').unwrap_or(lower.len());
@@ -233,8 +239,8 @@ pub fn spice_number(text: &str) -> Result<f64> {
     Ok(value * factor)
 }
 
-/// Inputs reach only gates and outputs reach a drain or source. A signal port that
-/// reaches both, or neither, can't be told from the netlist and fails.
+/// A signal port that reaches both gates and diffusions, or neither, can't be told from the
+/// netlist and fails.
 fn port_kind(port: &str, transistors: &[Transistor]) -> Result<PortKind> {
     if let Some((_, kind)) = SUPPLY_PORTS.iter().find(|(name, _)| *name == port) {
         return Ok(*kind);

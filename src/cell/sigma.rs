@@ -1,20 +1,18 @@
 use std::collections::BTreeMap;
 
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 
-use super::netlist::Netlist;
 use crate::bpv::spreads::Spreads;
-use crate::device::perturb::threshold_shift_mv;
-use crate::process::{Oxide, Process};
-use crate::spice::Session;
+use crate::process::Process;
+use crate::variation::Point;
 
-/// The process parameter that is one poly CD, shared by every device type of a cell.
-const SHARED_PARAMETER: &str = "dL";
+/// Cells are differenced at plus and minus this many sigma.
+pub const MULTIPLE: f64 = 3.0;
 
 // CELL-LEVEL PARAMETERS
 
-/// One cell-level parameter, with the sigma it moves on each device type in the process
-/// file's order and units (Vfb mV, dL nm, mu0 ln, Vtl mV), and sigma(ln Tox).
+/// Sigmas per device type in the process file's order and units, with every entry but the
+/// parameter's own at zero.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellParameter {
     pub name: String,
@@ -22,9 +20,20 @@ pub struct CellParameter {
     pub oxide_ln: f64,
 }
 
-/// dL moves every device type together, each by its own sigma, with the same sign.
-/// Every other process parameter moves one device type. Tox comes last. Parameters
-/// whose spread is zero on every device they move are skipped and returned by name.
+impl CellParameter {
+    pub fn point(&self, multiple: f64) -> Point {
+        let devices = self
+            .sigmas
+            .iter()
+            .map(|(device, sigma)| (device.clone(), sigma.iter().map(|value| value * multiple).collect()))
+            .collect();
+        Point { devices, ln_oxide: self.oxide_ln * multiple }
+    }
+}
+
+/// A shared parameter moves every device type together, each by its own sigma. Parameters
+/// with a zero spread on every device they move are skipped and returned by name, and a cell
+/// left with none fails.
 pub fn cell_parameters(
     process: &Process,
     spreads: &Spreads,
@@ -34,7 +43,7 @@ pub fn cell_parameters(
     let mut skipped = Vec::new();
     let zero = vec![0.0; process.parameters.len()];
     for (index, parameter) in process.parameters.iter().enumerate() {
-        let groups: Vec<(String, Vec<&String>)> = if parameter.name == SHARED_PARAMETER {
+        let groups: Vec<(String, Vec<&String>)> = if parameter.shared {
             vec![(parameter.name.clone(), devices.iter().collect())]
         } else {
             devices.iter().map(|device| (format!("{} {device}", parameter.name), vec![device])).collect()
@@ -54,6 +63,7 @@ pub fn cell_parameters(
             }
         }
     }
+
     if spreads.oxide_sigma_ln == 0.0 {
         skipped.push("Tox".to_string());
     } else {
@@ -63,125 +73,32 @@ pub fn cell_parameters(
             oxide_ln: spreads.oxide_sigma_ln,
         });
     }
+    if parameters.is_empty() {
+        bail!("no process parameter varies on {}, all have a zero spread ({})", devices.join(", "), skipped.join(", "));
+    }
     Ok((parameters, skipped))
 }
 
 // EARLY AND LATE
 
-/// Late and early sigma from the changes (up, down) at +3 and -3 sigma of each parameter:
-/// late_k = max(up, down, 0) / 3, early_k = max(-up, -down, 0) / 3, each summed in quadrature.
-pub fn late_early(changes: &[(f64, f64)]) -> (f64, f64) {
+/// Changes (up, down) are at plus and minus MULTIPLE sigma of each parameter, and each
+/// parameter's late and early sigma add in quadrature.
+pub fn late_early(changes: &[(f64, f64)]) -> Result<(f64, f64)> {
+    if changes.is_empty() {
+        bail!("no parameter was varied, so there is no late or early sigma");
+    }
+    if let Some((up, down)) = changes.iter().find(|(up, down)| !(up.is_finite() && down.is_finite())) {
+        bail!("a change of {up} up and {down} down is not finite");
+    }
     let mut late = 0.0;
     let mut early = 0.0;
     for &(up, down) in changes {
-        let late_k = up.max(down).max(0.0) / 3.0;
-        let early_k = (-up).max(-down).max(0.0) / 3.0;
+        let late_k = up.max(down).max(0.0) / MULTIPLE;
+        let early_k = (-up).max(-down).max(0.0) / MULTIPLE;
         late += late_k * late_k;
         early += early_k * early_k;
     }
-    (late.sqrt(), early.sqrt())
-}
-
-// PERTURBATION
-
-#[derive(Debug, Clone)]
-struct Instance {
-    path: String,
-    device: String,
-    length_um: f64,
-}
-
-/// Applies cell-level parameters to every transistor of a loaded cell deck with the
-/// definitions of the device benches, delvto += Vfb + Vtl x (reference length / L),
-/// l += dL, mulu0 x= exp(mu0) and the kit's oxide parameter through `alterparam`.
-///
-/// Only values that change between runs are altered: those the previous run moved and
-/// this one does not are put back to nominal, and the new ones are set.
-pub struct Perturber {
-    instances: Vec<Instance>,
-    oxide: Oxide,
-    reference_length_um: f64,
-    positions: [usize; 4],
-    oxide_applied: f64,
-    moved: BTreeMap<(usize, &'static str), f64>,
-}
-
-impl Perturber {
-    /// For a freshly loaded deck, with every value taken to be at its nominal.
-    pub fn new(process: &Process, netlist: &Netlist) -> Result<Perturber> {
-        let devices = netlist.device_names(process)?;
-        let instances = netlist
-            .transistors
-            .iter()
-            .zip(devices)
-            .map(|(transistor, device)| Instance {
-                path: netlist.device_path(transistor),
-                device,
-                length_um: transistor.length_um,
-            })
-            .collect();
-        let position = |name: &str| -> Result<usize> {
-            process
-                .parameters
-                .iter()
-                .position(|p| p.name == name)
-                .with_context(|| format!("process file has no parameter {name}"))
-        };
-        Ok(Perturber {
-            instances,
-            oxide: process.oxide.clone(),
-            reference_length_um: process.rolloff_reference_um()?,
-            positions: [position("Vfb")?, position("dL")?, position("mu0")?, position("Vtl")?],
-            oxide_applied: 0.0,
-            moved: BTreeMap::new(),
-        })
-    }
-
-    /// Moves one parameter by `multiple` sigma, with everything else at nominal.
-    pub fn apply(&mut self, session: &mut Session, parameter: &CellParameter, multiple: f64) -> Result<()> {
-        let mut targets: BTreeMap<(usize, &'static str), f64> = BTreeMap::new();
-        for (index, instance) in self.instances.iter().enumerate() {
-            let Some(sigma) = parameter.sigmas.get(&instance.device) else {
-                continue;
-            };
-            if sigma.len() <= self.positions.iter().copied().max().unwrap_or(0) {
-                bail!("parameter {} holds {} sigmas", parameter.name, sigma.len());
-            }
-            let [flatband, length, mobility, rolloff] = self.positions.map(|p| sigma[p] * multiple);
-            let shift_mv = threshold_shift_mv(flatband, rolloff, self.reference_length_um, instance.length_um);
-            if shift_mv != 0.0 {
-                targets.insert((index, "delvto"), session.nominal(&instance.path, "delvto")? + shift_mv * 1e-3);
-            }
-            if length != 0.0 {
-                targets.insert((index, "l"), instance.length_um + length * 1e-3);
-            }
-            if mobility != 0.0 {
-                targets.insert((index, "mulu0"), session.nominal(&instance.path, "mulu0")? * mobility.exp());
-            }
-        }
-
-        let returning: Vec<(usize, &'static str)> =
-            self.moved.keys().filter(|key| !targets.contains_key(key)).copied().collect();
-        for (index, name) in returning {
-            let instance = &self.instances[index];
-            let nominal = if name == "l" { instance.length_um } else { session.nominal(&instance.path, name)? };
-            session.alter(&instance.path, name, nominal)?;
-        }
-        self.set_oxide(session, parameter.oxide_ln * multiple)?;
-        for (&(index, name), &value) in &targets {
-            session.alter(&self.instances[index].path, name, value)?;
-        }
-        self.moved = targets;
-        Ok(())
-    }
-
-    fn set_oxide(&mut self, session: &mut Session, ln_oxide: f64) -> Result<()> {
-        if ln_oxide != self.oxide_applied {
-            session.alterparam(&self.oxide.parameter, self.oxide.nominal_m * (ln_oxide.exp() - 1.0))?;
-            self.oxide_applied = ln_oxide;
-        }
-        Ok(())
-    }
+    Ok((late.sqrt(), early.sqrt()))
 }
 
 #[cfg(test)]
@@ -209,21 +126,46 @@ mod tests {
 
     #[test]
     fn late_and_early_take_each_sign() {
-        let (late, early) = late_early(&[(3.0, -1.5)]);
+        let (late, early) = late_early(&[(MULTIPLE, -0.5 * MULTIPLE)]).unwrap();
         assert!((late - 1.0).abs() < 1e-12 && (early - 0.5).abs() < 1e-12);
-        let (late, early) = late_early(&[(-1.5, 3.0)]);
+        let (late, early) = late_early(&[(-0.5 * MULTIPLE, MULTIPLE)]).unwrap();
         assert!((late - 1.0).abs() < 1e-12 && (early - 0.5).abs() < 1e-12);
-        let (late, early) = late_early(&[(-6.0, -3.0)]);
+        let (late, early) = late_early(&[(-2.0 * MULTIPLE, -MULTIPLE)]).unwrap();
         assert!(late == 0.0 && (early - 2.0).abs() < 1e-12);
-        let (late, early) = late_early(&[(0.9, 0.3)]);
+        let (late, early) = late_early(&[(0.3 * MULTIPLE, 0.1 * MULTIPLE)]).unwrap();
         assert!((late - 0.3).abs() < 1e-12 && early == 0.0);
     }
 
     #[test]
     fn late_and_early_add_in_quadrature() {
-        let (late, early) = late_early(&[(9.0, -3.0), (-6.0, 12.0), (0.0, 0.0)]);
+        let changes = [(3.0 * MULTIPLE, -MULTIPLE), (-2.0 * MULTIPLE, 4.0 * MULTIPLE), (0.0, 0.0)];
+        let (late, early) = late_early(&changes).unwrap();
         assert!((late - 5.0).abs() < 1e-12, "{late}");
         assert!((early - 5f64.sqrt()).abs() < 1e-12, "{early}");
+    }
+
+    #[test]
+    fn late_and_early_refuse_no_parameter_or_a_nan() {
+        assert!(late_early(&[]).is_err());
+        assert!(late_early(&[(0.0, 0.0)]).is_ok());
+        assert!(late_early(&[(f64::NAN, 1.0)]).is_err());
+        assert!(late_early(&[(1.0, f64::INFINITY)]).is_err());
+    }
+
+    #[test]
+    fn point_scales_every_sigma_and_the_oxide() {
+        let mut sigmas = BTreeMap::new();
+        sigmas.insert("nfet_01v8".to_string(), vec![0.0, 3.0, 0.0, 0.0]);
+        sigmas.insert("pfet_01v8_hvt".to_string(), vec![0.0, 2.5, 0.0, 0.0]);
+        let parameter = CellParameter { name: "dL".into(), sigmas, oxide_ln: 0.0 };
+        let point = parameter.point(-MULTIPLE);
+        assert_eq!(point.devices["nfet_01v8"], [0.0, -3.0 * MULTIPLE, 0.0, 0.0]);
+        assert_eq!(point.devices["pfet_01v8_hvt"], [0.0, -2.5 * MULTIPLE, 0.0, 0.0]);
+        assert_eq!(point.ln_oxide, 0.0);
+        let oxide = CellParameter { name: "Tox".into(), sigmas: BTreeMap::new(), oxide_ln: 0.009 };
+        let point = oxide.point(MULTIPLE);
+        assert!(point.devices.is_empty());
+        assert!((point.ln_oxide - 0.009 * MULTIPLE).abs() < 1e-15);
     }
 
     #[test]
@@ -251,5 +193,36 @@ mod tests {
         let mut solved = spreads(vec![0.0, 3.0, 0.01, 3.0], vec![0.0, 2.5, 0.0, 3.0], 0.009);
         solved.devices.remove("pfet_01v8_hvt");
         assert!(cell_parameters(&process, &solved, &cell_devices()).is_err());
+    }
+
+    #[test]
+    fn shared_flag_picks_the_parameter_moved_together() {
+        let mut process = Process::load(&default_path()).unwrap();
+        let solved = spreads(vec![1.0, 3.0, 0.01, 3.0], vec![1.0, 2.5, 0.01, 3.0], 0.009);
+        for (index, parameter) in process.parameters.iter_mut().enumerate() {
+            parameter.shared = index == 0;
+        }
+        let (parameters, _) = cell_parameters(&process, &solved, &cell_devices()).unwrap();
+        let names: Vec<&str> = parameters.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names[..3], ["Vfb", "dL nfet_01v8", "dL pfet_01v8_hvt"]);
+        assert_eq!(parameters[0].sigmas["pfet_01v8_hvt"], [1.0, 0.0, 0.0, 0.0]);
+    }
+
+    #[test]
+    fn cell_with_no_varied_parameter_fails_with_the_skipped_names() {
+        let process = Process::load(&default_path()).unwrap();
+        let zero = spreads(vec![0.0; 4], vec![0.0; 4], 0.0);
+        let error = cell_parameters(&process, &zero, &cell_devices()).unwrap_err().to_string();
+        for name in ["Vfb nfet_01v8", "dL", "mu0 pfet_01v8_hvt", "Vtl nfet_01v8", "Tox"] {
+            assert!(error.contains(name), "`{name}` is not in: {error}");
+        }
+
+        let only_oxide = spreads(vec![0.0; 4], vec![0.0; 4], 1e-6);
+        let (parameters, skipped) = cell_parameters(&process, &only_oxide, &cell_devices()).unwrap();
+        assert_eq!(parameters.len(), 1);
+        assert_eq!(skipped.len(), 7);
+        let only_mobility = spreads(vec![0.0; 4], vec![0.0, 0.0, 1e-6, 0.0], 0.0);
+        let (parameters, _) = cell_parameters(&process, &only_mobility, &cell_devices()).unwrap();
+        assert_eq!(parameters[0].name, "mu0 pfet_01v8_hvt");
     }
 }

@@ -6,15 +6,14 @@ use anyhow::{bail, Context, Result};
 use crate::kit::subset::Subset;
 use crate::process::{Corner, Device, Geometry, Polarity, Process};
 use crate::spice::{deck, Session};
-
-pub mod perturb;
+use crate::variation::Instance;
 
 // MEASURES
 
 pub const MEASURE_NAMES: [&str; 4] = ["Vtr", "Vts", "ln Idr", "ln Ids"];
 pub const MEASURE_UNITS: [&str; 4] = ["mV", "mV", "ln", "ln"];
 
-/// The four device measures: thresholds in V, currents in A, all as magnitudes.
+/// Thresholds in V and currents in A, all as magnitudes.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Measures {
     pub vtr: f64,
@@ -24,14 +23,13 @@ pub struct Measures {
 }
 
 impl Measures {
-    /// The e vector of the solve: (Vtr, Vts) in mV, (ln Idr, ln Ids).
+    /// Thresholds in mV.
     pub fn e(&self) -> [f64; 4] {
         [self.vtr * 1e3, self.vts * 1e3, self.idr.ln(), self.ids.ln()]
     }
 }
 
-/// Constant-current threshold: abs(Vgs) where abs(Id) crosses the target, with ln(Id)
-/// interpolated linearly between the two sweep points around the crossing.
+/// Interpolates ln(Id) between the two sweep points around the crossing.
 pub fn threshold(gate: &[f64], current: &[f64], target: f64) -> Result<f64> {
     if gate.len() != current.len() || gate.len() < 2 {
         bail!("threshold sweep has {} gate and {} current points", gate.len(), current.len());
@@ -58,14 +56,13 @@ pub fn threshold(gate: &[f64], current: &[f64], target: f64) -> Result<f64> {
 
 // BENCH
 
-/// One device type's bench: both geometries in one deck, so one session gives all four measures.
 pub struct Bench {
     pub device: Device,
     pub corner: Corner,
     pub long: Geometry,
     pub short: Geometry,
     pub deck: PathBuf,
-    /// Gate range of the threshold sweep, as magnitudes in V; the full supply range when unset.
+    /// Magnitudes in V, the full supply range when unset.
     pub window: Option<[f64; 2]>,
 }
 
@@ -91,9 +88,7 @@ impl Bench {
         Ok(Bench { device: device.clone(), corner: corner.clone(), long, short, deck, window: None })
     }
 
-    /// Narrows the threshold sweep to `margin` (V) around the given thresholds, on the same
-    /// grid of gate steps as the full sweep so that interpolation points do not move. Spreads
-    /// of a few mV leave the crossing far inside, and a crossing outside fails the measure.
+    /// Keeps the full sweep's grid of gate steps, so that the interpolation points don't move.
     pub fn narrow_sweep(&mut self, measures: &Measures, margin: f64, gate_step: f64) {
         let low = (measures.vtr.min(measures.vts) - margin).max(0.0);
         let high = (measures.vtr.max(measures.vts) + margin).min(self.corner.supply);
@@ -101,7 +96,6 @@ impl Bench {
         self.window = Some([low, high]);
     }
 
-    /// The BSIM4 instance inside the kit's subcircuit, for `alter`.
     pub fn instance(&self, geometry: &Geometry) -> String {
         let top = if geometry.name == self.long.name { "xlong" } else { "xshort" };
         format!("m.{top}.m{}", self.device.subcircuit.to_ascii_lowercase())
@@ -111,14 +105,22 @@ impl Bench {
         [&self.long, &self.short]
     }
 
-    /// Takes the four measures on the loaded deck with the given gate step (V).
+    pub fn instances(&self) -> Vec<Instance> {
+        self.geometries()
+            .map(|geometry| Instance {
+                path: self.instance(geometry),
+                device: self.device.name.clone(),
+                length_um: geometry.length_um,
+            })
+            .to_vec()
+    }
+
     pub fn measure(&self, session: &mut Session, process: &Process, gate_step: f64) -> Result<Measures> {
         let [vtr, vts, idr, ids] = self.measure_each(session, process, gate_step)?;
         Ok(Measures { vtr: vtr?, vts: vts?, idr: idr?, ids: ids? })
     }
 
-    /// The four measures each on its own, so that a sample in which one measure can't be
-    /// taken fails only that measure's figure. A failed simulation fails all four.
+    /// A measure that can't be taken fails only its own figure, and a failed simulation fails all four.
     pub fn measure_each(&self, session: &mut Session, process: &Process, gate_step: f64) -> Result<[Result<f64>; 4]> {
         let sign = polarity_sign(self.device.polarity);
         let supply = self.corner.supply;
@@ -155,9 +157,8 @@ impl Bench {
     }
 }
 
-/// Vtr and Vts from ngspice's own `meas` on a sweep of the given step (V), the second
-/// measurement of the thresholds. `meas` interpolates the current linearly, which at a
-/// step of 0.1 mV differs from the log interpolation by far less than the bound.
+/// `meas` interpolates the current linearly, which at a step of 0.1 mV differs from the log
+/// interpolation by far less than the bound.
 pub fn meas_thresholds(bench: &Bench, session: &mut Session, process: &Process, step: f64) -> Result<(f64, f64)> {
     let sign = polarity_sign(bench.device.polarity);
     let drain = sign * process.measure.threshold_drain;
