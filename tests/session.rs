@@ -2,11 +2,11 @@ use std::collections::BTreeMap;
 use std::fs;
 use std::path::PathBuf;
 
-use upkeep_sigma::device::perturb::{Perturber, Point};
 use upkeep_sigma::device::{meas_thresholds, Bench};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::process::{default_path, Process};
 use upkeep_sigma::spice::{deck, session};
+use upkeep_sigma::variation::{Perturber, Point};
 
 fn process() -> Process {
     Process::load(&default_path()).unwrap()
@@ -153,14 +153,14 @@ fn alters_survive_an_oxide_step() {
     let mut session = session().unwrap();
     let bench = nfet_bench(&process, &subset, "oxide_step");
     session.load(&bench.deck).unwrap();
-    let mut perturber = Perturber::new();
-    let point = Point { values: vec![5.0, 3.0, 0.02, 4.0], ln_oxide: 0.0 };
-    perturber.apply(&mut session, &bench, &process, &point).unwrap();
+    let mut perturber = Perturber::new(&process, bench.instances()).unwrap();
+    let point = Point::device(&bench.device.name, vec![5.0, 3.0, 0.02, 4.0], 0.0);
+    perturber.apply(&mut session, &point).unwrap();
     let instance = bench.instance(&bench.short);
     let before = ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance, name).unwrap());
 
     let oxide_point = Point { ln_oxide: 0.03, ..point };
-    perturber.apply(&mut session, &bench, &process, &oxide_point).unwrap();
+    perturber.apply(&mut session, &oxide_point).unwrap();
     bench.measure(&mut session, &process, process.measure.gate_step).unwrap();
     let after = ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance, name).unwrap());
 

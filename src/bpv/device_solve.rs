@@ -381,7 +381,7 @@ pub fn kit_draw(process: &Process, section: &str, name: &str) -> Result<KitDraw>
     let library = std::fs::read_to_string(combined)
         .with_context(|| format!("combined library {} can't be read", combined.display()))?;
     let folder = combined.parent().context("combined library has no folder")?;
-    let lines = section_lines(&library, section)?;
+    let lines = section_lines(combined, &library, section)?;
     let switches: BTreeMap<String, f64> = lines.iter().filter_map(|line| section_switch(line)).collect();
 
     let mut found = Vec::new();

@@ -71,8 +71,8 @@ fn logic_level(voltage: f64, supply: f64) -> Result<bool> {
 /// `current` is the supply source's branch current in A, negative while the cell draws.
 fn leakage_nw(current: f64, supply: f64) -> Result<f64> {
     let power = -supply * current * 1e9;
-    if !(power >= 0.0 && power.is_finite()) {
-        bail!("the cell draws {power:.4e} nW from VPWR, a negative leakage");
+    if !(power > 0.0 && power.is_finite()) {
+        bail!("the cell draws {power:.4e} nW from VPWR, where a leakage must be above zero");
     }
     Ok(power)
 }
@@ -251,10 +251,11 @@ mod tests {
     }
 
     #[test]
-    fn negative_leakage_fails() {
+    fn leakage_of_zero_or_below_fails() {
         assert!((leakage_nw(-1e-15, 1.8).unwrap() - 1.8e-6).abs() < 1e-18);
         let error = leakage_nw(1e-15, 1.8).unwrap_err().to_string();
-        assert!(error.contains("negative leakage"), "{error}");
+        assert!(error.contains("above zero"), "{error}");
+        assert!(leakage_nw(0.0, 1.8).is_err());
         assert!(leakage_nw(f64::NAN, 1.8).is_err());
     }
 }

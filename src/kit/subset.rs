@@ -120,6 +120,10 @@ fn read_section(path: &Path, library: &str, section: &str) -> Result<Section> {
     found.with_context(|| format!("{}: the file ends with no section {section}", located(path, last)))
 }
 
+pub fn section_lines(path: &Path, library: &str, section: &str) -> Result<Vec<String>> {
+    Ok(read_section(path, library, section)?.lines.into_iter().map(|(_, line)| line).collect())
+}
+
 // SUBCIRCUIT SEARCH
 
 struct Block {
