@@ -13,6 +13,7 @@ use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
 use upkeep_sigma::kit::liberty::{pick_shipped, ShippedLiberty};
 use upkeep_sigma::kit::subset::write_subset;
+use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Library};
 use upkeep_sigma::pending;
@@ -59,6 +60,11 @@ enum Command {
     },
     /// The main job as far as it is built: solve and device proof at 25 C, then the sample library
     Sample,
+    /// Writes the writer tests' made-up sample library
+    WriterSample {
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// Prints the pending list and fails when an accuracy check stands on it
     Pending {
         #[arg(default_value = "signoff/pending")]
@@ -153,6 +159,11 @@ fn run() -> Result<ExitCode> {
                 SAMPLE_CELLS.iter().map(|c| format!("--cell {c}")).collect::<Vec<_>>().join(" ")
             );
             cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &command)?;
+        }
+
+        Command::WriterSample { out } => {
+            write(&out, &write_library(&sample_library())?)?;
+            println!("wrote {}", out.display());
         }
 
         Command::Pending { file } => {

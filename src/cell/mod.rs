@@ -387,16 +387,12 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         }
         let [rise, fall] = [0, 1]
             .map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
-        let max_transition =
-            grids.inputs.iter().find(|limits| limits.name == input).map(|limits| limits.max_transition);
         pins.push(Pin {
             name: input,
             direction: PinDirection::Input,
             capacitance: Some(0.5 * (rise + fall)),
             rise_capacitance: Some(rise),
             fall_capacitance: Some(fall),
-            max_transition,
-            max_capacitance: None,
             function: None,
             timings: Vec::new(),
             internal_power: Vec::new(),
@@ -419,8 +415,6 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             capacitance: None,
             rise_capacitance: None,
             fall_capacitance: None,
-            max_transition: Some(output_grids.max_transition),
-            max_capacitance: Some(output_grids.max_capacitance),
             function: Some(report.truth.function(output_index)),
             timings,
             internal_power,

@@ -7,7 +7,6 @@ use liberty_db::DefaultCtx;
 
 use crate::liberty::Header;
 
-/// The corner whose grids serve every corner at which the kit ships no Liberty.
 pub const TYPICAL_CORNER: &str = "tt_025C_1v80";
 
 const HEADER_KEYS: [&str; 16] = [
@@ -33,16 +32,13 @@ pub fn shipped_path(liberty_folder: &Path, library: &str, corner: &str) -> PathB
     liberty_folder.join(format!("{library}__{corner}.lib"))
 }
 
-/// The shipped file that serves a corner, and the corner it belongs to.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ShippedFile {
     pub path: PathBuf,
     pub corner: String,
-    /// True when the kit has no file at the requested corner and the typical one stands in.
     pub substitute: bool,
 }
 
-/// The corner's own file, or else the typical corner's file.
 pub fn pick_shipped(liberty_folder: &Path, library: &str, corner: &str) -> Result<ShippedFile> {
     if !liberty_folder.is_dir() {
         bail!("the kit's Liberty folder {} does not exist", liberty_folder.display());
@@ -64,15 +60,12 @@ pub fn pick_shipped(liberty_folder: &Path, library: &str, corner: &str) -> Resul
     )
 }
 
-/// Index grids of one table, index_1 input transition and index_2 output load.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
 }
 
-/// Grids of one output pin against one related pin. Every delay and transition table
-/// of the arc shares the delay grid, and both internal power tables share the power grid.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcGrids {
     pub related_pin: String,
@@ -119,7 +112,6 @@ impl CellGrids {
     }
 }
 
-/// A shipped Liberty file, parsed once for its header and any number of cells.
 pub struct ShippedLiberty {
     pub path: PathBuf,
     library: liberty_db::Library<DefaultCtx>,
@@ -130,9 +122,18 @@ impl ShippedLiberty {
     pub fn open(path: &Path) -> Result<ShippedLiberty> {
         let text =
             fs::read_to_string(path).with_context(|| format!("Liberty file {} can't be read", path.display()))?;
-        let library = liberty_db::Library::<DefaultCtx>::parse_lib(&text, None)
+        ShippedLiberty::parse(&text, path)
+    }
+
+    /// The path only names the text in messages.
+    pub fn parse(text: &str, path: &Path) -> Result<ShippedLiberty> {
+        let library = liberty_db::Library::<DefaultCtx>::parse_lib(text, None)
             .map_err(|error| anyhow::anyhow!("Liberty file {} is garbled: {error}", path.display()))?;
-        Ok(ShippedLiberty { path: path.to_path_buf(), library, library_keys: library_keys(&text) })
+        Ok(ShippedLiberty { path: path.to_path_buf(), library, library_keys: library_keys(text) })
+    }
+
+    pub fn library(&self) -> &liberty_db::Library<DefaultCtx> {
+        &self.library
     }
 
     pub fn header(&self) -> Result<Header> {
@@ -178,7 +179,7 @@ impl ShippedLiberty {
         })
     }
 
-    /// Grids and limits of one cell. Table values are never read.
+    /// Table values are never read.
     pub fn grids(&self, cell_name: &str) -> Result<CellGrids> {
         let file = self.path.display();
         let cell =
@@ -271,7 +272,7 @@ pub fn read_grids(path: &Path, cell: &str) -> Result<CellGrids> {
     ShippedLiberty::open(path)?.grids(cell)
 }
 
-/// Adds one table's grid to its arc, which every other table of the arc must share.
+/// Every other table of the arc must have the same grid.
 fn merge_grid(grids: &mut Vec<(String, Grid)>, related_pin: &str, table: Indices<'_>, kind: &str) -> Result<()> {
     let (index_1, index_2) = table.with_context(|| format!("a group has no {kind}"))?;
     if index_1.is_empty() || index_2.is_empty() {
@@ -288,9 +289,8 @@ fn merge_grid(grids: &mut Vec<(String, Grid)>, related_pin: &str, table: Indices
     }
 }
 
-/// Names of the attributes written directly in the library group, before its first cell.
-/// liberty-db fills an absent threshold with Liberty's default, so we check each header
-/// attribute against the text to refuse a file that lacks one.
+/// liberty-db fills an absent threshold with Liberty's default, so we look for each header
+/// attribute in the text before the first cell to refuse a file that lacks one.
 fn library_keys(text: &str) -> HashSet<String> {
     let mut keys = HashSet::new();
     for line in text.lines() {
@@ -321,7 +321,6 @@ mod tests {
         shipped_path(&liberty_folder(), LIBRARY, TYPICAL_CORNER)
     }
 
-    /// A file in the temporary folder, removed when dropped.
     struct Scratch(PathBuf);
 
     impl Drop for Scratch {

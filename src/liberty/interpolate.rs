@@ -2,7 +2,6 @@ use anyhow::{bail, Result};
 
 use super::Table;
 
-/// The interval of an index that holds a point, and the point's fraction along it.
 fn interval(index: &[f64], point: f64, axis: &str) -> Result<(usize, f64)> {
     if index.len() < 2 {
         bail!("{axis} has {} entries, and interpolation needs two", index.len());
@@ -19,7 +18,7 @@ fn interval(index: &[f64], point: f64, axis: &str) -> Result<(usize, f64)> {
     Ok((lower, fraction))
 }
 
-/// Bilinear interpolation inside the grid, as STA does. Points outside are refused.
+/// Points outside the grid are refused.
 pub fn bilinear(table: &Table, x1: f64, x2: f64) -> Result<f64> {
     let (row, t) = interval(&table.index_1, x1, "index_1")?;
     let (column, u) = interval(&table.index_2, x2, "index_2")?;

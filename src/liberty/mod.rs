@@ -1,8 +1,3 @@
-// LIBRARY MODEL
-// Times are in the library's time unit (ns) and capacitances in its load unit (pF).
-// Internal energies are in voltage unit times load unit (pJ), leakage in the leakage unit (nW).
-
-/// What the writer takes from the shipped Liberty of the corner, written back unchanged.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Header {
     pub time_unit: String,
@@ -10,7 +5,7 @@ pub struct Header {
     pub current_unit: String,
     pub leakage_power_unit: String,
     pub pulling_resistance_unit: String,
-    /// Scale and unit of `capacitive_load_unit`, as (1.0, "pf").
+    /// Scale and unit, as (1.0, "pf").
     pub capacitive_load_unit: (f64, String),
     pub input_threshold_pct_rise: f64,
     pub input_threshold_pct_fall: f64,
@@ -24,7 +19,6 @@ pub struct Header {
     pub default_max_transition: f64,
 }
 
-/// The corner as written in `operating_conditions` and the `nom_` attributes.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Conditions {
     pub name: String,
@@ -33,12 +27,11 @@ pub struct Conditions {
     pub temperature: f64,
 }
 
-/// A two-dimensional table, index_1 input transition, index_2 output load.
+/// Times in ns, loads in pF and internal energy in pJ, which the header's units must match.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Table {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
-    /// values[i][j] at index_1[i], index_2[j].
     pub values: Vec<Vec<f64>>,
 }
 
@@ -59,7 +52,6 @@ impl TimingSense {
     }
 }
 
-/// Early and late sigma tables of one quantity.
 #[derive(Debug, Clone, PartialEq)]
 pub struct SigmaPair {
     pub early: Table,
@@ -99,17 +91,15 @@ pub enum Direction {
 pub struct Pin {
     pub name: String,
     pub direction: Direction,
-    /// Input pins: rise and fall capacitance in the load unit; `capacitance` is their mean.
     pub capacitance: Option<f64>,
     pub rise_capacitance: Option<f64>,
     pub fall_capacitance: Option<f64>,
-    pub max_transition: Option<f64>,
-    pub max_capacitance: Option<f64>,
     pub function: Option<String>,
     pub timings: Vec<Timing>,
     pub internal_power: Vec<InternalPower>,
 }
 
+/// In nW.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Leakage {
     pub when: String,
@@ -143,18 +133,16 @@ pub struct Cell {
 #[derive(Debug, Clone, PartialEq)]
 pub struct Library {
     pub name: String,
-    /// Lines written at the top as comments, such as the generating command.
     pub comments: Vec<String>,
     pub header: Header,
     pub conditions: Conditions,
-    /// Supply voltages by name, for `voltage_map`.
     pub voltages: Vec<(String, f64)>,
     pub cells: Vec<Cell>,
 }
 
 pub mod interpolate;
-pub mod reader;
+pub mod sample;
 pub mod writer;
 
 #[cfg(test)]
-pub(crate) mod sample;
+mod readback;

@@ -9,7 +9,10 @@ const INDENT: &str = "    ";
 
 type TemplateSizes = BTreeSet<(usize, usize)>;
 
-/// A number with ten significant digits, so a value read back is within 5e-10 relative.
+pub const LIMITS_COMMENT: &str =
+    "max_capacitance and max_transition are the largest load and input slew of the timing tables of each pin's arcs";
+
+/// Ten significant digits, so a value read back is within 5e-10 relative.
 pub fn number(value: f64) -> String {
     if value == 0.0 {
         return "0".to_string();
@@ -31,7 +34,6 @@ pub fn power_template(table: &Table) -> String {
     format!("power_template_{}x{}", table.index_1.len(), table.index_2.len())
 }
 
-/// The SDF condition written beside a `when`, in Verilog operators.
 pub fn sdf_condition(when: &str) -> Result<String> {
     let mut condition = String::new();
     for character in when.chars() {
@@ -58,6 +60,7 @@ pub fn write_library(library: &Library) -> Result<String> {
         }
         line(out, 0, &format!("/* {comment} */"));
     }
+    line(out, 0, &format!("/* {LIMITS_COMMENT} */"));
 
     // HEADER
     let header = &library.header;
@@ -149,25 +152,29 @@ fn write_cell(out: &mut String, library: &Library, cell: &Cell) -> Result<()> {
 
     // PINS
     for pin in &cell.pins {
-        write_pin(out, pin, power_pin, ground_pin).with_context(|| format!("pin {}", pin.name))?;
+        write_pin(out, cell, pin, power_pin, ground_pin).with_context(|| format!("pin {}", pin.name))?;
     }
     line(out, 1, "}");
     Ok(())
 }
 
-fn write_pin(out: &mut String, pin: &Pin, power_pin: &str, ground_pin: &str) -> Result<()> {
+fn write_pin(out: &mut String, cell: &Cell, pin: &Pin, power_pin: &str, ground_pin: &str) -> Result<()> {
     line(out, 2, &format!("pin ({}) {{", quoted(&pin.name)?));
     let direction = match pin.direction {
         Direction::Input => "input",
         Direction::Output => "output",
     };
     simple(out, 3, "direction", direction);
+
+    // An output's limits are the largest load and input slew of its own tables and an input's the
+    // largest slew of the tables related to it, so STA keeps every net inside the simulated grid.
+    let limits = pin_limits(cell, pin);
     let optional = [
         ("capacitance", pin.capacitance),
         ("rise_capacitance", pin.rise_capacitance),
         ("fall_capacitance", pin.fall_capacitance),
-        ("max_transition", pin.max_transition),
-        ("max_capacitance", pin.max_capacitance),
+        ("max_transition", limits.max_transition),
+        ("max_capacitance", limits.max_capacitance),
     ];
     for (name, value) in optional {
         if let Some(value) = value {
@@ -287,6 +294,35 @@ fn check_shape(table: &Table) -> Result<()> {
     Ok(())
 }
 
+// PIN LIMITS
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Limits {
+    pub max_transition: Option<f64>,
+    pub max_capacitance: Option<f64>,
+}
+
+pub fn pin_limits(cell: &Cell, pin: &Pin) -> Limits {
+    let timings: Vec<&Timing> = match pin.direction {
+        Direction::Output => pin.timings.iter().collect(),
+        Direction::Input => {
+            cell.pins.iter().flat_map(|other| &other.timings).filter(|timing| timing.related_pin == pin.name).collect()
+        }
+    };
+    let tables: Vec<&Table> = timings
+        .iter()
+        .flat_map(|timing| [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition])
+        .collect();
+    let largest = |index: fn(&Table) -> &[f64]| tables.iter().flat_map(|table| index(table)).copied().reduce(f64::max);
+    Limits {
+        max_transition: largest(|table| &table.index_1),
+        max_capacitance: match pin.direction {
+            Direction::Output => largest(|table| &table.index_2),
+            Direction::Input => None,
+        },
+    }
+}
+
 fn template_sizes(library: &Library) -> (TemplateSizes, TemplateSizes) {
     let mut delay = BTreeSet::new();
     let mut power = BTreeSet::new();
@@ -370,18 +406,18 @@ mod tests {
     use std::process::Command;
 
     use crate::liberty::interpolate::bilinear;
-    use crate::liberty::sample::{sample_library, sample_path};
+    use crate::liberty::sample::{sample_library, sample_path, SAMPLE_COMMAND};
 
     #[test]
     fn numbers_keep_ten_digits() {
-        for value in [1.0 / 3.0, -2.0 / 3.0, 1.38154, 0.0230506, 4.43982e-5, 1e-17, 123456.789012, 9.9999999999, 0.001]
+        for value in [1.0 / 3.0, -2.0 / 3.0, 1.23456, 0.0234567, 4.56789e-5, 1e-17, 123456.789012, 9.9999999999, 0.001]
         {
             let read: f64 = number(value).parse().unwrap();
             assert!((read - value).abs() <= 5e-10 * value.abs(), "{value} written as {}", number(value));
         }
         assert_eq!(number(0.0), "0");
         assert_eq!(number(1.8), "1.800000000");
-        assert_eq!(number(0.0192440), "0.01924400000");
+        assert_eq!(number(0.0123450), "0.01234500000");
     }
 
     #[test]
@@ -415,19 +451,86 @@ mod tests {
         assert!(error.contains("fall_power") && error.contains("NaN"), "{error}");
     }
 
-    /// The committed sample must be what the writer writes now. Set UPKEEP_WRITE_SAMPLE=1
-    /// to write it again after changing the writer or the sample.
     #[test]
     fn committed_sample_is_current() {
         let written = write_library(&sample_library()).unwrap();
-        if std::env::var_os("UPKEEP_WRITE_SAMPLE").is_some() {
-            std::fs::write(sample_path(), &written).unwrap();
-        }
         let committed = std::fs::read_to_string(sample_path()).unwrap();
         assert!(
             committed == written,
-            "tests/cases/liberty/sample.lib is stale; run this test with UPKEEP_WRITE_SAMPLE=1"
+            "tests/cases/liberty/sample.lib is stale, write it again with `{SAMPLE_COMMAND}`"
         );
+    }
+
+    fn regridded(timing: &Timing, slews: &[f64], loads: &[f64]) -> Timing {
+        let mut timing = timing.clone();
+        let grid = |table: &mut Table| {
+            table.index_1 = slews.to_vec();
+            table.index_2 = loads.to_vec();
+        };
+        for table in
+            [&mut timing.cell_rise, &mut timing.cell_fall, &mut timing.rise_transition, &mut timing.fall_transition]
+        {
+            grid(table);
+        }
+        timing
+    }
+
+    #[test]
+    fn output_limits_are_the_largest_of_its_timing_groups() {
+        let mut cell = sample_library().cells[1].clone();
+        let first = regridded(&cell.pins[2].timings[0], &[0.01, 0.2, 0.4], &[0.001, 0.01, 0.05, 0.07]);
+        let second = regridded(&cell.pins[2].timings[1], &[0.01, 0.2, 0.3], &[0.001, 0.01, 0.05, 0.08]);
+        for order in [[&first, &second], [&second, &first]] {
+            cell.pins[2].timings = order.map(Timing::clone).to_vec();
+            let limits = pin_limits(&cell, &cell.pins[2]);
+            assert_eq!(limits, Limits { max_transition: Some(0.4), max_capacitance: Some(0.08) });
+        }
+    }
+
+    #[test]
+    fn input_limit_is_the_largest_slew_of_its_arcs() {
+        let mut cell = sample_library().cells[1].clone();
+        let mut second_output = cell.pins[2].clone();
+        second_output.name = "Z".to_string();
+        let from_a = |timing: &Timing, slews: &[f64]| {
+            let mut timing = regridded(timing, slews, &[0.001, 0.01, 0.05, 0.08]);
+            timing.related_pin = "A".to_string();
+            timing
+        };
+        let narrow = from_a(&cell.pins[2].timings[0], &[0.01, 0.2, 0.3]);
+        let wide = from_a(&cell.pins[2].timings[0], &[0.01, 0.2, 0.5]);
+        for (on_y, on_z) in [(&narrow, &wide), (&wide, &narrow)] {
+            cell.pins[2].timings = vec![on_y.clone()];
+            second_output.timings = vec![on_z.clone()];
+            let mut both = cell.clone();
+            both.pins.push(second_output.clone());
+            let limits = pin_limits(&both, &both.pins[0]);
+            assert_eq!(limits, Limits { max_transition: Some(0.5), max_capacitance: None });
+            assert_eq!(pin_limits(&both, &both.pins[1]), Limits { max_transition: None, max_capacitance: None });
+        }
+    }
+
+    #[test]
+    fn pins_without_arcs_get_no_limits() {
+        let mut cell = sample_library().cells[0].clone();
+        cell.pins[1].timings.clear();
+        for pin in &cell.pins {
+            assert_eq!(pin_limits(&cell, pin), Limits { max_transition: None, max_capacitance: None });
+        }
+    }
+
+    #[test]
+    fn limits_and_their_comment_are_written() {
+        let library = sample_library();
+        let text = write_library(&library).unwrap();
+        assert!(text.contains(&format!("/* {LIMITS_COMMENT} */\nlibrary (")), "{text}");
+        let inverter = &library.cells[0];
+        let output = pin_limits(inverter, &inverter.pins[1]);
+        let input = pin_limits(inverter, &inverter.pins[0]);
+        let slew = number(output.max_transition.unwrap());
+        let load = number(output.max_capacitance.unwrap());
+        assert_eq!(input.max_transition, output.max_transition);
+        assert!(text.contains(&format!("max_transition : {slew};\n            max_capacitance : {load};")), "{text}");
     }
 
     #[test]
@@ -451,7 +554,6 @@ mod tests {
         text
     }
 
-    /// The inverter's delay in the report of one path type, the first figure of its line.
     fn inverter_delay(report: &str, path_type: &str) -> f64 {
         let section =
             report.split("Path Type: ").find(|section| section.starts_with(path_type)).expect("path type missing");
