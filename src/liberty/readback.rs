@@ -118,10 +118,12 @@ fn read_cell(cell: &liberty_db::Cell<DefaultCtx>, library: &liberty_db::Library<
         let when = expression(&state.when).context("a leakage_power group has no when")?;
         leakage.push(Leakage { when, value: state.value });
     }
-    let mean = leakage.iter().map(|state| state.value).sum::<f64>() / leakage.len() as f64;
-    match cell.cell_leakage_power {
-        Some(found) if (found - mean).abs() <= 1e-9 * mean.abs() => {}
-        found => bail!("cell_leakage_power is {found:?}, not the mean {mean} of the states"),
+    let mean =
+        (!leakage.is_empty()).then(|| leakage.iter().map(|state| state.value).sum::<f64>() / leakage.len() as f64);
+    match (cell.cell_leakage_power, mean) {
+        (None, None) => {}
+        (Some(found), Some(mean)) if (found - mean).abs() <= 1e-9 * mean.abs() => {}
+        (found, mean) => bail!("cell_leakage_power is {found:?}, not the mean {mean:?} of the states"),
     }
 
     let pins = cell
@@ -428,6 +430,15 @@ mod tests {
         library.cells[0].area = std::f64::consts::PI;
         let read = read_back(&write_library(&library).unwrap(), "awkward.lib").unwrap();
         assert_close(&library, &read);
+    }
+
+    #[test]
+    fn cell_without_leakage_reads_back() {
+        let mut library = sample_library();
+        library.cells[0].leakage.clear();
+        let text = write_library(&library).unwrap();
+        assert!(!text.contains("cell_leakage_power : 0.01500000000;"));
+        assert_close(&library, &read_back(&text, "no_leakage.lib").unwrap());
     }
 
     #[test]

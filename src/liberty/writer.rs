@@ -166,8 +166,8 @@ fn write_pin(out: &mut String, cell: &Cell, pin: &Pin, power_pin: &str, ground_p
     };
     simple(out, 3, "direction", direction);
 
-    // An output's limits are the largest load and input slew of its own tables and an input's the
-    // largest slew of the tables related to it, so STA keeps every net inside the simulated grid.
+    // An output's limits are the largest load and input slew of its own tables, and an input's the
+    // largest slew of the tables related to it, so STA flags any net that leaves the simulated grid.
     let limits = pin_limits(cell, pin);
     let optional = [
         ("capacitance", pin.capacitance),
