@@ -9,7 +9,7 @@ use upkeep_sigma::cell::bench::{
     Estimate, Plan, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES, RISE_TRANSITION,
 };
 use upkeep_sigma::cell::function::{bit, TruthTable};
-use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
+use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
 use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
@@ -96,11 +96,8 @@ fn inverter_grids(slews: &[f64], loads: &[f64]) -> CellGrids {
     let grid = Grid { index_1: slews.to_vec(), index_2: loads.to_vec() };
     CellGrids {
         cell: CLKINV.to_string(),
-        inputs: vec![InputLimits { name: "A".to_string(), max_transition: 1.5 }],
         outputs: vec![OutputGrids {
             name: "Y".to_string(),
-            max_capacitance: 1.38,
-            max_transition: 1.5,
             arcs: vec![ArcGrids { related_pin: "A".to_string(), delay: grid.clone(), power: grid }],
         }],
     }

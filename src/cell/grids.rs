@@ -1,6 +1,6 @@
 use anyhow::{bail, Result};
 
-pub use crate::kit::liberty::{ArcGrids, CellGrids, Grid, InputLimits, OutputGrids};
+pub use crate::kit::liberty::{ArcGrids, CellGrids, Grid, OutputGrids};
 
 pub fn check(grid: &Grid) -> Result<()> {
     for (name, axis) in [("index_1", &grid.index_1), ("index_2", &grid.index_2)] {
@@ -43,8 +43,8 @@ mod tests {
 
     #[test]
     fn rounded_power_grid_matches_within_tolerance() {
-        let delay = Grid { index_1: vec![0.01, 0.0230506], index_2: vec![0.0005] };
-        let power = Grid { index_1: vec![0.01, 0.02305058], index_2: vec![0.0005] };
+        let delay = Grid { index_1: vec![0.01, 0.0234567], index_2: vec![0.0005] };
+        let power = Grid { index_1: vec![0.01, 0.02345672], index_2: vec![0.0005] };
         assert!(matches(&delay, &power, 1e-5));
         assert!(!matches(&delay, &power, 1e-7));
         assert!(!matches(&delay, &Grid { index_1: vec![0.01], index_2: vec![0.0005] }, 1e-5));

@@ -392,16 +392,12 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         }
         let [rise, fall] = [0, 1]
             .map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
-        let max_transition =
-            grids.inputs.iter().find(|limits| limits.name == input).map(|limits| limits.max_transition);
         pins.push(Pin {
             name: input,
             direction: PinDirection::Input,
             capacitance: Some(0.5 * (rise + fall)),
             rise_capacitance: Some(rise),
             fall_capacitance: Some(fall),
-            max_transition,
-            max_capacitance: None,
             function: None,
             timings: Vec::new(),
             internal_power: Vec::new(),
@@ -424,8 +420,6 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             capacitance: None,
             rise_capacitance: None,
             fall_capacitance: None,
-            max_transition: Some(output_grids.max_transition),
-            max_capacitance: Some(output_grids.max_capacitance),
             function: Some(report.truth.function(output_index)),
             timings,
             internal_power,
@@ -675,7 +669,7 @@ mod tests {
     #[test]
     fn far_indices_are_written_in_exponent_form() {
         assert_eq!(index_text(0.0005), "0.0005");
-        assert_eq!(index_text(1.38154), "1.38154");
+        assert_eq!(index_text(1.23456), "1.23456");
         assert_eq!(index_text(1e308), "1e308");
     }
 }

@@ -7,7 +7,6 @@ use liberty_db::DefaultCtx;
 
 use crate::liberty::Header;
 
-/// The corner whose grids serve every corner at which the kit ships no Liberty.
 pub const TYPICAL_CORNER: &str = "tt_025C_1v80";
 
 const HEADER_KEYS: [&str; 16] = [
@@ -33,16 +32,13 @@ pub fn shipped_path(liberty_folder: &Path, library: &str, corner: &str) -> PathB
     liberty_folder.join(format!("{library}__{corner}.lib"))
 }
 
-/// The shipped file that serves a corner, and the corner it belongs to.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ShippedFile {
     pub path: PathBuf,
     pub corner: String,
-    /// True when the kit has no file at the requested corner and the typical one stands in.
     pub substitute: bool,
 }
 
-/// The corner's own file, or else the typical corner's file.
 pub fn pick_shipped(liberty_folder: &Path, library: &str, corner: &str) -> Result<ShippedFile> {
     if !liberty_folder.is_dir() {
         bail!("the kit's Liberty folder {} does not exist", liberty_folder.display());
@@ -64,15 +60,12 @@ pub fn pick_shipped(liberty_folder: &Path, library: &str, corner: &str) -> Resul
     )
 }
 
-/// Index grids of one table, index_1 input transition and index_2 output load.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
 }
 
-/// Grids of one output pin against one related pin. Every delay and transition table
-/// of the arc shares the delay grid, and both internal power tables share the power grid.
 #[derive(Debug, Clone, PartialEq)]
 pub struct ArcGrids {
     pub related_pin: String,
@@ -81,23 +74,14 @@ pub struct ArcGrids {
 }
 
 #[derive(Debug, Clone, PartialEq)]
-pub struct InputLimits {
-    pub name: String,
-    pub max_transition: f64,
-}
-
-#[derive(Debug, Clone, PartialEq)]
 pub struct OutputGrids {
     pub name: String,
-    pub max_capacitance: f64,
-    pub max_transition: f64,
     pub arcs: Vec<ArcGrids>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct CellGrids {
     pub cell: String,
-    pub inputs: Vec<InputLimits>,
     pub outputs: Vec<OutputGrids>,
 }
 
@@ -119,7 +103,6 @@ impl CellGrids {
     }
 }
 
-/// A shipped Liberty file, parsed once for its header and any number of cells.
 pub struct ShippedLiberty {
     pub path: PathBuf,
     library: liberty_db::Library<DefaultCtx>,
@@ -130,9 +113,18 @@ impl ShippedLiberty {
     pub fn open(path: &Path) -> Result<ShippedLiberty> {
         let text =
             fs::read_to_string(path).with_context(|| format!("Liberty file {} can't be read", path.display()))?;
-        let library = liberty_db::Library::<DefaultCtx>::parse_lib(&text, None)
+        ShippedLiberty::parse(&text, path)
+    }
+
+    /// The path only names the text in messages.
+    pub fn parse(text: &str, path: &Path) -> Result<ShippedLiberty> {
+        let library = liberty_db::Library::<DefaultCtx>::parse_lib(text, None)
             .map_err(|error| anyhow::anyhow!("Liberty file {} is garbled: {error}", path.display()))?;
-        Ok(ShippedLiberty { path: path.to_path_buf(), library, library_keys: library_keys(&text) })
+        Ok(ShippedLiberty { path: path.to_path_buf(), library, library_keys: library_keys(text) })
+    }
+
+    pub fn library(&self) -> &liberty_db::Library<DefaultCtx> {
+        &self.library
     }
 
     pub fn header(&self) -> Result<Header> {
@@ -178,21 +170,17 @@ impl ShippedLiberty {
         })
     }
 
-    /// Grids and limits of one cell. Table values are never read.
+    /// Table values are never read.
     pub fn grids(&self, cell_name: &str) -> Result<CellGrids> {
         let file = self.path.display();
         let cell =
             self.library.cell.get(cell_name).with_context(|| format!("Liberty file {file} has no cell {cell_name}"))?;
 
-        let mut inputs = Vec::new();
         let mut outputs = Vec::new();
         for pin in cell.pin.iter() {
             let place = format!("pin {} of cell {cell_name} in {file}", pin.name);
             match pin.direction {
-                Some(liberty_db::pin::Direction::Input) => inputs.push(InputLimits {
-                    name: pin.name.clone(),
-                    max_transition: pin.max_transition.with_context(|| format!("{place} has no max_transition"))?,
-                }),
+                Some(liberty_db::pin::Direction::Input) => {}
                 Some(liberty_db::pin::Direction::Output) => outputs.push(output_grids(pin, &place)?),
                 _ => bail!("{place} is neither input nor output"),
             }
@@ -200,7 +188,7 @@ impl ShippedLiberty {
         if outputs.is_empty() {
             bail!("cell {cell_name} in {file} has no output pin");
         }
-        Ok(CellGrids { cell: cell_name.to_string(), inputs, outputs })
+        Ok(CellGrids { cell: cell_name.to_string(), outputs })
     }
 }
 
@@ -255,12 +243,7 @@ fn output_grids(pin: &liberty_db::pin::Pin<DefaultCtx>, place: &str) -> Result<O
             .with_context(|| format!("{place} has no internal_power from {related_pin}"))?;
         arcs.push(ArcGrids { related_pin, delay, power });
     }
-    Ok(OutputGrids {
-        name: pin.name.clone(),
-        max_capacitance: pin.max_capacitance.with_context(|| format!("{place} has no max_capacitance"))?,
-        max_transition: pin.max_transition.with_context(|| format!("{place} has no max_transition"))?,
-        arcs,
-    })
+    Ok(OutputGrids { name: pin.name.clone(), arcs })
 }
 
 pub fn read_header(path: &Path) -> Result<Header> {
@@ -271,7 +254,7 @@ pub fn read_grids(path: &Path, cell: &str) -> Result<CellGrids> {
     ShippedLiberty::open(path)?.grids(cell)
 }
 
-/// Adds one table's grid to its arc, which every other table of the arc must share.
+/// Every other table of the arc must have the same grid.
 fn merge_grid(grids: &mut Vec<(String, Grid)>, related_pin: &str, table: Indices<'_>, kind: &str) -> Result<()> {
     let (index_1, index_2) = table.with_context(|| format!("a group has no {kind}"))?;
     if index_1.is_empty() || index_2.is_empty() {
@@ -288,9 +271,8 @@ fn merge_grid(grids: &mut Vec<(String, Grid)>, related_pin: &str, table: Indices
     }
 }
 
-/// Names of the attributes written directly in the library group, before its first cell.
-/// liberty-db fills an absent threshold with Liberty's default, so we check each header
-/// attribute against the text to refuse a file that lacks one.
+/// liberty-db fills an absent threshold with Liberty's default, so we look for each header
+/// attribute in the text before the first cell to refuse a file that lacks one.
 fn library_keys(text: &str) -> HashSet<String> {
     let mut keys = HashSet::new();
     for line in text.lines() {
@@ -321,7 +303,6 @@ mod tests {
         shipped_path(&liberty_folder(), LIBRARY, TYPICAL_CORNER)
     }
 
-    /// A file in the temporary folder, removed when dropped.
     struct Scratch(PathBuf);
 
     impl Drop for Scratch {
@@ -360,11 +341,7 @@ mod tests {
     #[test]
     fn grids_of_clkinv_8() {
         let grids = read_grids(&typical(), "sky130_fd_sc_hd__clkinv_8").unwrap();
-        assert_eq!(grids.inputs, vec![InputLimits { name: "A".into(), max_transition: 1.5 }]);
-
         let output = grids.output("Y").unwrap();
-        assert_eq!(output.max_capacitance, 1.38154);
-        assert_eq!(output.max_transition, 1.499877);
         assert_eq!(output.arcs.len(), 1);
 
         let arc = output.arc("A").unwrap();

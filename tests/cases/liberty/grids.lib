@@ -8,13 +8,10 @@ library ("scratch_grids") {
     cell ("scratch_inv") {
         pin ("A") {
             direction : input;
-            max_transition : 1.5;
         }
         pin ("Y") {
             direction : output;
             function : "(!A)";
-            max_capacitance : 0.1;
-            max_transition : 1.5;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
@@ -57,13 +54,10 @@ library ("scratch_grids") {
     cell ("scratch_two_grids") {
         pin ("A") {
             direction : input;
-            max_transition : 1.5;
         }
         pin ("Y") {
             direction : output;
             function : "(!A)";
-            max_capacitance : 0.1;
-            max_transition : 1.5;
             timing () {
                 related_pin : "A";
                 timing_sense : negative_unate;
