@@ -13,7 +13,7 @@ We go from devices to cells.
 - Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
 - The quadratic variance model is solved for sigma(p) by non-negative least squares, iterated until the spreads hold to 1 %.
 - A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %.
-- Cells are simulated from the plain kit netlists at every point of the kit's index grids, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late.
+- Cells are simulated from the plain kit netlists at every point of the kit's index grids, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
 
@@ -36,6 +36,7 @@ The steps can also be run one at a time.
 | `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
 | `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` |
+| `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
 ## Sign-off
@@ -52,4 +53,4 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## Dependencies
 
-Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db, which reads the kit's Liberty headers and index grids cleanly. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer and the reader of our own files are ours.
+Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db. liberty-db reads the kit's Liberty headers and index grids, and in the tests it reads our own libraries back, `ocv_sigma` tables and `when` groups included, so we keep no Liberty parser of our own. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer is ours.
