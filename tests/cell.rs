@@ -13,6 +13,7 @@ use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
 use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
+use upkeep_sigma::kit::liberty::read_header;
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::{Header, TimingSense};
 use upkeep_sigma::process::{default_path, Process};
@@ -35,42 +36,8 @@ fn folder(name: &str) -> PathBuf {
     folder
 }
 
-/// From the library-level attributes of the kit's Liberty at the corner
 fn kit_header(process: &Process) -> Header {
-    let path = process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library));
-    let text = fs::read_to_string(&path).unwrap();
-    let top = &text[..text.find("cell (").unwrap()];
-    let attribute = |name: &str| -> String {
-        let line = top
-            .lines()
-            .find(|line| line.trim_start().starts_with(&format!("{name} :")))
-            .unwrap_or_else(|| panic!("no {name}"));
-        line.split(':').nth(1).unwrap().trim().trim_end_matches(';').trim().trim_matches('"').to_string()
-    };
-    let number = |name: &str| -> f64 { attribute(name).parse().unwrap() };
-    let load_unit = top
-        .lines()
-        .find_map(|line| line.trim_start().strip_prefix("capacitive_load_unit("))
-        .expect("no capacitive_load_unit");
-    let (scale, unit) = load_unit.trim_end().trim_end_matches(");").split_once(',').unwrap();
-    Header {
-        time_unit: attribute("time_unit"),
-        voltage_unit: attribute("voltage_unit"),
-        current_unit: attribute("current_unit"),
-        leakage_power_unit: attribute("leakage_power_unit"),
-        pulling_resistance_unit: attribute("pulling_resistance_unit"),
-        capacitive_load_unit: (scale.trim().parse().unwrap(), unit.trim().trim_matches('"').to_string()),
-        input_threshold_pct_rise: number("input_threshold_pct_rise"),
-        input_threshold_pct_fall: number("input_threshold_pct_fall"),
-        output_threshold_pct_rise: number("output_threshold_pct_rise"),
-        output_threshold_pct_fall: number("output_threshold_pct_fall"),
-        slew_lower_threshold_pct_rise: number("slew_lower_threshold_pct_rise"),
-        slew_lower_threshold_pct_fall: number("slew_lower_threshold_pct_fall"),
-        slew_upper_threshold_pct_rise: number("slew_upper_threshold_pct_rise"),
-        slew_upper_threshold_pct_fall: number("slew_upper_threshold_pct_fall"),
-        slew_derate_from_library: number("slew_derate_from_library"),
-        default_max_transition: number("default_max_transition"),
-    }
+    read_header(&process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library))).unwrap()
 }
 
 /// Made up, not solved
