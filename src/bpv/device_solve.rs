@@ -9,7 +9,7 @@ use super::solve::{solve, ParameterSpec, Response, ResponseTable, Row, Settings,
 use super::spreads::Spreads;
 use super::targets::{kit_targets, Targets};
 use crate::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
-use crate::kit::subset::{section_lines, write_subset};
+use crate::kit::subset::{section_text, write_subset};
 use crate::process::{Corner, Device, Process};
 use crate::spice::Session;
 
@@ -378,21 +378,13 @@ fn length_sentences(process: &Process, solves: &[Checked], length: usize, poly_c
 /// The sigma of a kit parameter drawn by AGAUSS in one section of the combined library
 pub fn kit_draw(process: &Process, section: &str, name: &str) -> Result<KitDraw> {
     let combined = &process.combined;
-    let library = std::fs::read_to_string(combined)
-        .with_context(|| format!("combined library {} can't be read", combined.display()))?;
-    let folder = combined.parent().context("combined library has no folder")?;
-    let lines = section_lines(combined, &library, section)?;
-    let switches: BTreeMap<String, f64> = lines.iter().filter_map(|line| section_switch(line)).collect();
+    let text = section_text(combined, section)?;
+    let switches: BTreeMap<String, f64> = text.lines.iter().filter_map(|line| section_switch(line)).collect();
 
     let mut found = Vec::new();
-    for line in &lines {
-        let Some(target) = include_target(line) else {
-            continue;
-        };
-        let path = folder.join(target);
-        let text = std::fs::read_to_string(&path).with_context(|| format!("{} can't be read", path.display()))?;
-        for (number, text_line) in text.lines().enumerate() {
-            if let Some(expression) = parameter_expression(text_line, name) {
+    for (path, included) in &text.included {
+        for (number, line) in included.lines().enumerate() {
+            if let Some(expression) = parameter_expression(line, name) {
                 found.push((path.clone(), number + 1, expression.to_string()));
             }
         }
@@ -414,11 +406,6 @@ fn section_switch(line: &str) -> Option<(String, f64)> {
     let rest = strip_keyword(line, ".param")?;
     let (name, value) = rest.split_once('=')?;
     Some((name.trim().to_ascii_lowercase(), value.trim().parse().ok()?))
-}
-
-fn include_target(line: &str) -> Option<&str> {
-    let rest = strip_keyword(line, ".include")?;
-    Some(rest.trim().trim_matches(|c| c == '"' || c == '\''))
 }
 
 fn parameter_expression<'a>(line: &'a str, name: &str) -> Option<&'a str> {

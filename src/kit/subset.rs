@@ -120,8 +120,26 @@ fn read_section(path: &Path, library: &str, section: &str) -> Result<Section> {
     found.with_context(|| format!("{}: the file ends with no section {section}", located(path, last)))
 }
 
-pub fn section_lines(path: &Path, library: &str, section: &str) -> Result<Vec<String>> {
-    Ok(read_section(path, library, section)?.lines.into_iter().map(|(_, line)| line).collect())
+pub struct SectionText {
+    pub lines: Vec<String>,
+    pub included: Vec<(PathBuf, String)>,
+}
+
+// The section's own lines and the files it includes directly, read with the same checks as a subset
+pub fn section_text(combined: &Path, section: &str) -> Result<SectionText> {
+    let library = fs::read_to_string(combined)
+        .with_context(|| format!("combined library {} can't be read", combined.display()))?;
+    let folder = combined.parent().context("combined library has no folder")?;
+    let found = read_section(combined, &library, section)?;
+    let mut included = Vec::new();
+    for (number, line) in &found.lines {
+        if keyword(line) == ".include" {
+            let path = folder.join(include_target(combined, *number, line)?);
+            let text = read_included(combined, *number, &path)?;
+            included.push((path, text));
+        }
+    }
+    Ok(SectionText { lines: found.lines.into_iter().map(|(_, line)| line).collect(), included })
 }
 
 // SUBCIRCUIT SEARCH
