@@ -8,6 +8,7 @@ use clap::{Parser, Subcommand};
 use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
 use upkeep_sigma::bpv::spreads::{path_for, Spreads};
+use upkeep_sigma::cell::report::cells_report;
 use upkeep_sigma::cell::{characterise, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
@@ -234,20 +235,21 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
 
     let mut session = session()?;
     let mut library_cells = Vec::new();
+    let mut reports = Vec::new();
     for name in names {
         let grids = kit_liberty.grids(name)?;
         let area = cell_area(&process.cell_lef, name)?;
         let found = characterise(&mut session, &setup, name, &grids, area)?;
         let report = &found.report;
         println!(
-            "{name}: {} transients, {} deck loads, {} retries; sigma from {}; skipped for zero spread: {}",
+            "{name}: {} transients, {} deck loads, {} retries, sigma from {}",
             report.transients,
             report.loads,
             report.retries,
-            report.parameters.join(", "),
-            if report.skipped.is_empty() { "none".to_string() } else { report.skipped.join(", ") }
+            report.parameters.join(", ")
         );
         library_cells.push(found.cell);
+        reports.push(found.report);
     }
 
     let grid_source = if shipped.substitute {
@@ -283,5 +285,11 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
     let path = out.join(format!("upkeep_sigma__{}.lib", corner.name));
     write(&path, &write_library(&library)?)?;
     println!("wrote {}", path.display());
+
+    let text = cells_report(&corner.name, command, &reports.iter().collect::<Vec<_>>());
+    let report_path = path.with_extension("md");
+    write(&report_path, &text)?;
+    println!("{text}");
+    println!("wrote {}", report_path.display());
     Ok(())
 }

@@ -19,6 +19,8 @@ pub mod function;
 pub mod grids;
 pub mod measure;
 pub mod netlist;
+pub mod refine;
+pub mod report;
 pub mod sigma;
 
 use arcs::{find_arcs, slowest, Arc, Sense};
@@ -29,6 +31,7 @@ use bench::{
 use function::{vector_when, TruthTable};
 use grids::{CellGrids, Grid};
 use netlist::{Netlist, PortKind};
+use refine::{refine, Probe, Refinement};
 use sigma::{cell_parameters, late_early, CellParameter, MULTIPLE};
 
 const MAX_ATTEMPTS: usize = 4;
@@ -122,7 +125,8 @@ impl PointResult {
     }
 }
 
-/// `power` is None where the power grid is the delay grid, whose runs then serve both.
+/// `delay` is on the arc's refined grid. `power` is None where the power grid is the kit's
+/// delay grid, whose points the refined runs then serve.
 #[derive(Debug, Clone)]
 pub struct StateTable {
     pub arc: usize,
@@ -139,6 +143,8 @@ pub struct Report {
     pub skipped: Vec<String>,
     pub truth: TruthTable,
     pub arcs: Vec<Arc>,
+    /// One for each arc, shared by its side states
+    pub refinements: Vec<Refinement>,
     pub states: Vec<StateTable>,
     pub transients: usize,
     pub loads: usize,
@@ -214,6 +220,49 @@ impl<'a> Runner<'a> {
         Ok(rows)
     }
 
+    /// The four nominal responses of every side state decide together, so that the states of
+    /// an arc share one grid.
+    fn refine(&mut self, benches: &[StateBench], grid: &Grid) -> Result<Refinement> {
+        let mut measured: BTreeMap<(u64, u64), Vec<Measured>> = BTreeMap::new();
+        let mut base_values = vec![vec![Vec::new(); grid.index_2.len()]; grid.index_1.len()];
+        for bench in benches {
+            let rows = self.table(bench, grid, false)?;
+            for (i, &slew) in grid.index_1.iter().enumerate() {
+                for (j, &load) in grid.index_2.iter().enumerate() {
+                    let nominal = rows[i][j].nominal;
+                    base_values[i][j].extend(nominal.timing);
+                    measured.entry(point_key(slew, load)).or_default().push(nominal);
+                }
+            }
+        }
+        let names: Vec<String> = benches
+            .iter()
+            .flat_map(|bench| QUANTITY_NAMES.iter().map(move |quantity| format!("{quantity} of {}", bench.label())))
+            .collect();
+
+        refine(grid, &base_values, &names, |probe: &Probe| {
+            let mut values = Vec::new();
+            let mut results = Vec::new();
+            for (index, bench) in benches.iter().enumerate() {
+                let around = probe
+                    .bracket
+                    .iter()
+                    .map(|&(slew, load)| {
+                        measured
+                            .get(&point_key(slew, load))
+                            .map(|states| &states[index])
+                            .with_context(|| format!("no run at slew {}, load {}", index_text(slew), index_text(load)))
+                    })
+                    .collect::<Result<Vec<&Measured>>>()?;
+                let result = self.point(bench, probe.slew, probe.load, spanning(&around), false)?;
+                values.extend(result.nominal.timing);
+                results.push(result.nominal);
+            }
+            measured.insert(point_key(probe.slew, probe.load), results);
+            Ok(values)
+        })
+    }
+
     fn point(
         &mut self,
         bench: &StateBench,
@@ -280,6 +329,20 @@ impl<'a> Runner<'a> {
     }
 }
 
+fn point_key(slew: f64, load: f64) -> (u64, u64) {
+    (slew.to_bits(), load.to_bits())
+}
+
+/// A probe between grid points lies between its neighbours' delays and transitions.
+fn spanning(around: &[&Measured]) -> Estimate {
+    let estimates: Vec<Estimate> = around.iter().map(|measured| Estimate::from_measured(measured)).collect();
+    Estimate {
+        delay: estimates.iter().map(|e| e.delay).fold(f64::MIN, f64::max),
+        transition_low: estimates.iter().map(|e| e.transition_low).fold(f64::MAX, f64::min),
+        transition_high: estimates.iter().map(|e| e.transition_high).fold(f64::MIN, f64::max),
+    }
+}
+
 /// Gives the result and the number of retries.
 fn retried<T>(
     first: Estimate,
@@ -334,21 +397,27 @@ pub fn characterise(
     }
 
     let mut runner = Runner::new(session, setup, &netlist, &parameters);
+    let mut refinements = Vec::new();
     let mut states = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
         let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
         grids::check(&arc_grids.delay).with_context(|| format!("delay grid of {}", arc.label()))?;
         grids::check(&arc_grids.power).with_context(|| format!("power grid of {}", arc.label()))?;
-        for &state in &arc.states {
-            let bench = StateBench { setup, netlist: &netlist, arc, state };
-            let delay = runner.table(&bench, &arc_grids.delay, true)?;
+        let benches: Vec<StateBench> =
+            arc.states.iter().map(|&state| StateBench { setup, netlist: &netlist, arc, state }).collect();
+        let refinement = runner
+            .refine(&benches, &arc_grids.delay)
+            .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
+        for bench in &benches {
+            let delay = runner.table(bench, &refinement.grid, true)?;
             let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
                 None
             } else {
-                Some(runner.table(&bench, &arc_grids.power, false)?)
+                Some(runner.table(bench, &arc_grids.power, false)?)
             };
-            states.push(StateTable { arc: index, state, label: bench.label(), delay, power });
+            states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
         }
+        refinements.push(refinement);
     }
     let (transients, loads, retries) = (runner.transients, runner.loads, runner.retries);
 
@@ -358,6 +427,7 @@ pub fn characterise(
         skipped,
         truth,
         arcs,
+        refinements,
         states,
         transients,
         loads,
@@ -385,13 +455,8 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
 
     let mut pins = Vec::new();
     for input in netlist.inputs() {
-        let first_points: Vec<&PointResult> =
-            report.states.iter().filter(|s| report.arcs[s.arc].related_pin == input).map(|s| &s.delay[0][0]).collect();
-        if first_points.is_empty() {
-            bail!("input {input} of {} controls no output, so its capacitance is not measured", netlist.cell);
-        }
-        let [rise, fall] = [0, 1]
-            .map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12);
+        let [rise, fall] =
+            input_capacitance(report, &input, supply).with_context(|| format!("input {input} of {}", netlist.cell))?;
         pins.push(Pin {
             name: input,
             direction: PinDirection::Input,
@@ -411,8 +476,9 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         for (arc_index, arc) in report.arcs.iter().enumerate().filter(|(_, a)| a.output == output) {
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
-            timings.push(timing_group(arc, &states, &arc_grids.delay)?);
-            internal_power.push(power_group(arc, &states, &arc_grids.power));
+            let refined = &report.refinements[arc_index].grid;
+            timings.push(timing_group(arc, &states, refined)?);
+            internal_power.push(power_group(arc, &states, &arc_grids.power, refined)?);
         }
         pins.push(Pin {
             name: output.clone(),
@@ -434,6 +500,16 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
         .map(|(vector, &value)| Leakage { when: vector_when(&report.truth.inputs, vector), value })
         .collect();
     Ok(liberty::Cell { name: netlist.cell.clone(), area, pg_pins, pins, leakage })
+}
+
+/// Rise and fall in pF, each the largest over the pin's side states at the first table point
+fn input_capacitance(report: &Report, input: &str, supply: f64) -> Result<[f64; 2]> {
+    let first_points: Vec<&PointResult> =
+        report.states.iter().filter(|s| report.arcs[s.arc].related_pin == input).map(|s| &s.delay[0][0]).collect();
+    if first_points.is_empty() {
+        bail!("the pin controls no output, so its capacitance is not measured");
+    }
+    Ok([0, 1].map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12))
 }
 
 /// The sigma entries of a point come from the same side state as its nominal entry.
@@ -480,29 +556,52 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing
     })
 }
 
-/// In pJ, the largest of the group's side states.
-fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> InternalPower {
+/// In pJ, the largest of the group's side states. A state without power runs takes its
+/// points from the refined delay runs, whose grid holds every point of the power grid.
+fn power_group(arc: &Arc, states: &[&StateTable], grid: &Grid, refined: &Grid) -> Result<InternalPower> {
+    let (rows, columns) = if states.iter().any(|s| s.power.is_none()) {
+        (
+            positions(&refined.index_1, &grid.index_1, GRID_TOLERANCE)?,
+            positions(&refined.index_2, &grid.index_2, GRID_TOLERANCE)?,
+        )
+    } else {
+        ((0..grid.index_1.len()).collect(), (0..grid.index_2.len()).collect())
+    };
     let table = |edge: usize| {
         let values = (0..grid.index_1.len())
             .map(|i| {
                 (0..grid.index_2.len())
                     .map(|j| {
-                        states
-                            .iter()
-                            .map(|s| s.power.as_ref().unwrap_or(&s.delay)[i][j].nominal.energy[edge] * 1e12)
-                            .fold(f64::MIN, f64::max)
+                        let entries = states.iter().map(|s| match &s.power {
+                            Some(power) => power[i][j].nominal.energy[edge],
+                            None => s.delay[rows[i]][columns[j]].nominal.energy[edge],
+                        });
+                        entries.fold(f64::MIN, f64::max) * 1e12
                     })
                     .collect()
             })
             .collect();
         Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values }
     };
-    InternalPower {
+    Ok(InternalPower {
         related_pin: arc.related_pin.clone(),
         when: arc.when.clone(),
         rise_power: table(0),
         fall_power: table(1),
-    }
+    })
+}
+
+/// Where each entry of `index` sits in `refined`, within a relative tolerance
+fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize>> {
+    index
+        .iter()
+        .map(|&value| {
+            refined
+                .iter()
+                .position(|&entry| ((entry - value) / value).abs() <= tolerance)
+                .with_context(|| format!("{} is not an entry of the refined index {refined:?}", index_text(value)))
+        })
+        .collect()
 }
 
 // SECOND SIMULATION
@@ -621,6 +720,86 @@ mod tests {
             assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
             assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
         }
+    }
+
+    fn charged(rise: f64, fall: f64, energy: [f64; 2]) -> PointResult {
+        let mut result = point(100e-12, 100e-12, 0.0, 0.0);
+        result.nominal.charge = [rise, fall];
+        result.nominal.energy = energy;
+        result
+    }
+
+    fn report_of(states: Vec<StateTable>) -> Report {
+        let arc = Arc {
+            output: "Y".into(),
+            related_pin: "A".into(),
+            sense: Sense::Negative,
+            when: None,
+            states: states.iter().map(|s| s.state).collect(),
+        };
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
+        Report {
+            cell: "cell".into(),
+            parameters: Vec::new(),
+            skipped: Vec::new(),
+            truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },
+            arcs: vec![arc],
+            refinements: vec![Refinement {
+                base: grid.clone(),
+                grid,
+                gained: [0, 0],
+                rounds: [0, 0],
+                probes: 0,
+                worst: None,
+            }],
+            states,
+            transients: 0,
+            loads: 0,
+            retries: 0,
+        }
+    }
+
+    #[test]
+    fn capacitance_is_the_greatest_over_side_states_in_either_order() {
+        let first = state(0, charged(2e-15, 5e-15, [0.0; 2]));
+        let second = state(1, charged(4e-15, 3e-15, [0.0; 2]));
+        for states in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let [rise, fall] = input_capacitance(&report_of(states), "A", 2.0).unwrap();
+            assert!((rise - 0.002).abs() < 1e-12 && (fall - 0.0025).abs() < 1e-12, "{rise} {fall}");
+        }
+        assert!(input_capacitance(&report_of(vec![first]), "B", 2.0).is_err());
+    }
+
+    #[test]
+    fn power_is_the_greatest_over_side_states_in_either_order() {
+        let arc =
+            Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
+        let first = state(0, charged(0.0, 0.0, [3e-15, -1e-15]));
+        let second = state(1, charged(0.0, 0.0, [2e-15, -0.5e-15]));
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let power = power_group(&arc, &states, &grid, &grid).unwrap();
+            assert!((power.rise_power.values[0][0] - 0.003).abs() < 1e-12);
+            assert!((power.fall_power.values[0][0] + 0.0005).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn power_points_are_found_in_the_refined_delay_grid() {
+        let arc =
+            Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0] };
+        let power_grid = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.001] };
+        let refined = Grid { index_1: vec![0.01, 0.015, 0.0200000001], index_2: vec![0.001] };
+        let rows: Vec<Vec<PointResult>> =
+            [1e-15, 2e-15, 3e-15].iter().map(|&energy| vec![charged(0.0, 0.0, [energy, 0.0])]).collect();
+        let table = StateTable { arc: 0, state: 0, label: "A->Y".into(), delay: rows, power: None };
+        let power = power_group(&arc, &[&table], &power_grid, &refined).unwrap();
+        assert_eq!(power.rise_power.index_1, power_grid.index_1);
+        assert!((power.rise_power.values[0][0] - 0.001).abs() < 1e-12);
+        assert!((power.rise_power.values[1][0] - 0.003).abs() < 1e-12);
+
+        let missing = Grid { index_1: vec![0.01, 0.025], index_2: vec![0.001] };
+        assert!(power_group(&arc, &[&table], &missing, &refined).is_err());
     }
 
     fn falls_short(times: usize) -> (Result<(usize, usize)>, Vec<Estimate>) {

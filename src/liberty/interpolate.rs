@@ -76,6 +76,34 @@ mod tests {
         assert_near(bilinear(&corners_differ(), 0.2, 0.002).unwrap(), 2.5);
     }
 
+    /// As refinement leaves a table, with midpoints 0.175 in index_1 and 0.055 in index_2
+    fn refined() -> Table {
+        Table {
+            index_1: vec![0.01, 0.05, 0.175, 0.3],
+            index_2: vec![0.001, 0.02, 0.055, 0.09],
+            values: vec![
+                vec![1.0, 4.5, 6.0, 9.0],
+                vec![1.5, 5.0, 7.5, 11.0],
+                vec![2.0, 6.5, 10.0, 13.0],
+                vec![2.5, 7.0, 12.0, 16.0],
+            ],
+        }
+    }
+
+    #[test]
+    fn refined_table_off_the_grid_in_its_last_interval_of_both_axes() {
+        // t = (0.25 - 0.175) / 0.125 = 0.6, u = (0.062 - 0.055) / 0.035 = 0.2
+        // 0.4 * 0.8 * 10.0 + 0.6 * 0.8 * 12.0 + 0.4 * 0.2 * 13.0 + 0.6 * 0.2 * 16.0 = 11.92
+        assert_near(bilinear(&refined(), 0.25, 0.062).unwrap(), 11.92);
+    }
+
+    #[test]
+    fn refined_table_off_the_grid_in_its_first_interval_of_both_axes() {
+        // t = (0.02 - 0.01) / 0.04 = 0.25, u = (0.0048 - 0.001) / 0.019 = 0.2
+        // 0.75 * 0.8 * 1.0 + 0.25 * 0.8 * 1.5 + 0.75 * 0.2 * 4.5 + 0.25 * 0.2 * 5.0 = 1.825
+        assert_near(bilinear(&refined(), 0.02, 0.0048).unwrap(), 1.825);
+    }
+
     #[test]
     fn grid_points_return_their_entries() {
         let table = corners_differ();

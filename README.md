@@ -13,7 +13,8 @@ We go from devices to cells.
 - Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
 - The quadratic variance model is solved for sigma(p) by non-negative least squares, iterated until the spreads hold to 1 %.
 - A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %.
-- Cells are simulated from the plain kit netlists at every point of the kit's index grids, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Cells are simulated from the plain kit netlists, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The whole table is then simulated on the refined grid, and each table carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
 
@@ -35,7 +36,7 @@ The steps can also be run one at a time.
 | `upkeep-sigma devices --corner tt_025C_1v80` | nominal device measures on stdout |
 | `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
 | `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
-| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` |
+| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib`, and beside it a report of the runs and of the points each grid gained |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
