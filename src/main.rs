@@ -79,6 +79,15 @@ enum Check {
         #[arg(long, allow_negative_numbers = true)]
         temp: f64,
     },
+    /// Pin capacitance, leakage and internal energy of a built library against second simulations
+    Nominal {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, required = true)]
+        cell: Vec<String>,
+        #[arg(long)]
+        library: PathBuf,
+    },
 }
 
 const BPV_FOLDER: &str = "build/bpv";
@@ -142,6 +151,12 @@ fn run() -> Result<ExitCode> {
 
         Command::Check { check: Check::Device { temp } } => {
             if !check_device(&process, temp)? {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+
+        Command::Check { check: Check::Nominal { corner, cell, library } } => {
+            if !check_nominal(&process, &corner, &cell, &library)? {
                 return Ok(ExitCode::FAILURE);
             }
         }
@@ -284,4 +299,24 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
     write(&path, &write_library(&library)?)?;
     println!("wrote {}", path.display());
     Ok(())
+}
+
+/// The nominal check of a built library; false when a figure misses its bound.
+fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Path) -> Result<bool> {
+    use upkeep_sigma::cell::nominal;
+
+    let outcome = nominal::run(process, corner, cells, library, run_folder())?;
+    let text = nominal::report(&outcome, library, &command_line());
+    write(&Path::new(REPORT_FOLDER).join(format!("nominal_{corner}.md")), &text)?;
+    for line in &outcome.lines {
+        println!("{}", line.describe());
+    }
+    if let Some(line) = nominal::worst(&outcome.lines) {
+        println!("worst {}", line.describe());
+    }
+    if let Err(error) = nominal::gate(&outcome.lines) {
+        eprintln!("error: {error:#}");
+        return Ok(false);
+    }
+    Ok(true)
 }

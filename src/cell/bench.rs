@@ -18,7 +18,7 @@ pub const RISE_TRANSITION: usize = 2;
 pub const FALL_TRANSITION: usize = 3;
 pub const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-/// Delays and transitions in s, energy per output edge in J and charge per input edge in C.
+/// Delays and transitions in s, energy per output edge in J and charge into the input over its ramp in C.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Measured {
     pub timing: [f64; 4],
@@ -288,7 +288,10 @@ pub fn measure_waveforms(
         let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
         energy[energy_index] = drawn - leakage - load_energy;
 
-        let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
+        // Take the input charge over the ramp alone, because a window that runs on until the
+        // output settles holds the difference of two DC states, the same for rise and fall.
+        let ramp_end = from + ramp_time(header, plan.slew * 1e-9, input_direction);
+        let into_input = integral(time, &waveforms.input_current, from, ramp_end).unwrap_or(f64::NAN);
         charge[edge] = if input_direction == Direction::Rise { -into_input } else { into_input };
     }
     if energy.iter().chain(&charge).any(|v| !v.is_finite()) {
@@ -456,6 +459,53 @@ mod tests {
         assert!(measure(&plan, &inverter(&plan, SUPPLY - 0.99 * margin, 0.0, SUPPLY)).unwrap().is_ok());
         let error = measure(&plan, &inverter(&plan, SUPPLY - 1.01 * margin, 0.0, SUPPLY)).unwrap_err().to_string();
         assert!(error.contains("before the first edge"), "{error}");
+    }
+
+    /// Input current in A as rectangles of (from, to, current) in s, each edge 1 ps long.
+    fn pulses(time: &[f64], rectangles: &[(f64, f64, f64)]) -> Vec<f64> {
+        time.iter()
+            .map(|&t| {
+                rectangles
+                    .iter()
+                    .map(|&(from, to, current)| {
+                        linear(&[(from - 1e-12, 0.0), (from, current), (to, current), (to + 1e-12, 0.0)], t)
+                    })
+                    .sum()
+            })
+            .collect()
+    }
+
+    /// The ramps of the synthetic plan run from 100 to 600 ps and from 1100 to 1600 ps.
+    fn charges(rectangles: &[(f64, f64, f64)]) -> [f64; 2] {
+        let plan = synthetic_plan(1e-12);
+        let mut waveforms = inverter(&plan, SUPPLY, 0.0, SUPPLY);
+        waveforms.input_current = pulses(&waveforms.time, rectangles);
+        measure(&plan, &waveforms).unwrap().unwrap().charge
+    }
+
+    #[test]
+    fn input_charge_inside_the_ramp_is_counted() {
+        let [rise, fall] = charges(&[(200e-12, 400e-12, -1e-4), (1300e-12, 1400e-12, 2e-4)]);
+        assert!((rise - 1e-4 * 201e-12).abs() < 1e-20, "{rise:e}");
+        assert!((fall - 2e-4 * 101e-12).abs() < 1e-20, "{fall:e}");
+    }
+
+    #[test]
+    fn input_charge_after_the_ramp_is_not_counted() {
+        let inside = [(200e-12, 400e-12, -1e-4), (1300e-12, 1400e-12, 1e-4)];
+        let after = [(650e-12, 900e-12, -3e-4), (1650e-12, 2000e-12, 3e-4)];
+        let both: Vec<_> = inside.iter().chain(&after).copied().collect();
+        let [rise, fall] = charges(&both);
+        assert!((rise - 1e-4 * 201e-12).abs() < 1e-20, "{rise:e}");
+        assert!((fall - 1e-4 * 101e-12).abs() < 1e-20, "{fall:e}");
+    }
+
+    #[test]
+    fn rise_and_fall_charge_differ_in_their_order() {
+        let [rise, fall] = charges(&[(200e-12, 400e-12, -2e-4), (1200e-12, 1400e-12, 1e-4)]);
+        assert!(rise > 1.9 * fall && fall > 0.0, "rise {rise:e} fall {fall:e}");
+        let [rise, fall] = charges(&[(200e-12, 400e-12, -1e-4), (1200e-12, 1400e-12, 2e-4)]);
+        assert!(fall > 1.9 * rise && rise > 0.0, "rise {rise:e} fall {fall:e}");
     }
 
     #[test]

@@ -19,6 +19,7 @@ pub mod function;
 pub mod grids;
 pub mod measure;
 pub mod netlist;
+pub mod nominal;
 pub mod sigma;
 
 use arcs::{find_arcs, slowest, Arc, Sense};

@@ -141,8 +141,6 @@ pub struct Library {
 }
 
 pub mod interpolate;
+pub mod readback;
 pub mod sample;
 pub mod writer;
-
-#[cfg(test)]
-mod readback;

@@ -1,0 +1,1187 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use super::arcs::{find_arcs, Arc, Sense};
+use super::function::{bit, vector_when, TruthTable};
+use super::netlist::{self, Netlist};
+use super::Setup;
+use crate::bpv::spreads::Spreads;
+use crate::kit::subset::write_subset;
+use crate::liberty::readback::{expression_text, read_back};
+use crate::liberty::{Cell, Direction as PinDirection, Header, InternalPower, Library, Pin, Table, Timing};
+use crate::process::{Corner, Process};
+use crate::spice::{deck, session, Session};
+
+// BOUNDS
+
+/// Relative, for rise_capacitance and fall_capacitance against `meas` over the same ramp
+pub const CAPACITANCE_BOUND: f64 = 0.02;
+/// Relative, for each leakage state against the current returned through the ground sources
+pub const LEAKAGE_BOUND: f64 = 0.01;
+/// Relative, for rise_power and fall_power against `meas` over the same edge windows
+pub const ENERGY_BOUND: f64 = 0.02;
+/// Relative, for the rise_power entry plus C V^2 against C V^2 at the largest load
+pub const LOAD_ENERGY_BOUND: f64 = 0.03;
+
+/// Of the supply, from the rail
+const SETTLE_FRACTION: f64 = 0.005;
+/// Window after the ramp, in the library's delay plus transition at the point
+const WINDOW_SCALE: f64 = 20.0;
+/// Time step, as a share of the shorter of the ramp and the library's transition at the point
+const STEP_DIVISOR: f64 = 50.0;
+const MAX_STEPS: f64 = 1_000_000.0;
+
+// LINES
+
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub enum Rule {
+    /// The ratio lies within the bound of 1, which also needs equal signs.
+    Within(f64),
+    /// The ratio is below 1 and the reference above zero.
+    Below,
+    /// The ratio lies further than the bound from 1.
+    Apart(f64),
+}
+
+impl Rule {
+    pub fn text(&self) -> String {
+        match self {
+            Rule::Within(bound) => format!("within {} %", bound * 100.0),
+            Rule::Below => "below 1".to_string(),
+            Rule::Apart(bound) => format!("apart by over {} %", bound * 100.0),
+        }
+    }
+}
+
+/// One compared figure, the value named by `figure` against the reference named by `against`
+#[derive(Debug, Clone, PartialEq)]
+pub struct Line {
+    pub cell: String,
+    pub figure: String,
+    pub against: String,
+    pub unit: &'static str,
+    pub value: f64,
+    pub reference: f64,
+    pub rule: Rule,
+}
+
+impl Line {
+    pub fn ratio(&self) -> f64 {
+        self.value / self.reference
+    }
+
+    /// The share of its bound that the line takes, above 1 past the bound. A ratio that
+    /// can't be formed counts as infinite.
+    pub fn used(&self) -> f64 {
+        let ratio = self.ratio();
+        let used = match self.rule {
+            Rule::Within(bound) => (ratio - 1.0).abs() / bound,
+            Rule::Below if self.reference > 0.0 => ratio,
+            Rule::Below => f64::INFINITY,
+            Rule::Apart(bound) => bound / (ratio - 1.0).abs(),
+        };
+        if used.is_nan() {
+            f64::INFINITY
+        } else {
+            used
+        }
+    }
+
+    pub fn passed(&self) -> bool {
+        let ratio = self.ratio();
+        if !(ratio.is_finite() && self.value.is_finite() && self.reference.is_finite()) {
+            return false;
+        }
+        match self.rule {
+            Rule::Within(bound) => (ratio - 1.0).abs() <= bound,
+            Rule::Below => self.reference > 0.0 && ratio < 1.0,
+            Rule::Apart(bound) => (ratio - 1.0).abs() > bound,
+        }
+    }
+
+    pub fn verdict(&self) -> &'static str {
+        if self.passed() {
+            "pass"
+        } else if matches!(self.rule, Rule::Within(_)) && self.value * self.reference < 0.0 {
+            "FAIL, signs differ"
+        } else {
+            "FAIL"
+        }
+    }
+
+    pub fn describe(&self) -> String {
+        format!(
+            "{} {} {:.6e} {unit} against {} {:.6e} {unit}: ratio {:.5}, {}, {}",
+            self.cell,
+            self.figure,
+            self.value,
+            self.against,
+            self.reference,
+            self.ratio(),
+            self.rule.text(),
+            self.verdict(),
+            unit = self.unit
+        )
+    }
+}
+
+/// The first of the lines that take the largest share of their bound
+pub fn worst(lines: &[Line]) -> Option<&Line> {
+    let mut found: Option<&Line> = None;
+    for line in lines {
+        if found.is_none_or(|best| line.used() > best.used()) {
+            found = Some(line);
+        }
+    }
+    found
+}
+
+pub fn gate(lines: &[Line]) -> Result<()> {
+    if lines.is_empty() {
+        bail!("the nominal check has no lines");
+    }
+    let failed: Vec<String> = lines.iter().filter(|line| !line.passed()).map(Line::describe).collect();
+    if !failed.is_empty() {
+        bail!("{} of {} nominal figures miss their bound:\n{}", failed.len(), lines.len(), failed.join("\n"));
+    }
+    Ok(())
+}
+
+/// The index of the first greatest value
+fn greatest(values: &[f64]) -> Result<usize> {
+    if let Some(index) = values.iter().position(|value| value.is_nan()) {
+        bail!("value {index} of {values:?} is not a number");
+    }
+    let mut best: Option<usize> = None;
+    for (index, value) in values.iter().enumerate() {
+        if best.is_none_or(|best| *value > values[best]) {
+            best = Some(index);
+        }
+    }
+    best.context("there are no values to pick the greatest from")
+}
+
+// LIBRARY
+
+pub fn read_library(path: &Path) -> Result<Library> {
+    let text = std::fs::read_to_string(path).with_context(|| format!("library {} can't be read", path.display()))?;
+    read_back(&text, &path.display().to_string())
+}
+
+fn check_library(library: &Library, corner: &Corner) -> Result<()> {
+    let header = &library.header;
+    let expected = [
+        ("time_unit", header.time_unit.as_str(), "1ns"),
+        ("voltage_unit", header.voltage_unit.as_str(), "1V"),
+        ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
+    ];
+    for (name, found, wanted) in expected {
+        if !found.eq_ignore_ascii_case(wanted) {
+            bail!("library {} has {name} {found}, where the check reads {wanted}", library.name);
+        }
+    }
+    let (scale, unit) = &header.capacitive_load_unit;
+    if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+        bail!("library {} has capacitive_load_unit ({scale}, {unit}), where the check reads pF", library.name);
+    }
+    let conditions = &library.conditions;
+    if conditions.voltage != corner.supply || conditions.temperature != corner.temperature {
+        bail!(
+            "library {} is at {} V and {} C, where corner {} is at {} V and {} C",
+            library.name,
+            conditions.voltage,
+            conditions.temperature,
+            corner.name,
+            corner.supply,
+            corner.temperature
+        );
+    }
+    Ok(())
+}
+
+fn library_cell<'a>(library: &'a Library, name: &str) -> Result<&'a Cell> {
+    library
+        .cells
+        .iter()
+        .find(|cell| cell.name == name)
+        .with_context(|| format!("library {} holds no cell {name}", library.name))
+}
+
+fn library_pin<'a>(cell: &'a Cell, name: &str) -> Result<&'a Pin> {
+    cell.pins.iter().find(|pin| pin.name == name).with_context(|| format!("cell {} has no pin {name}", cell.name))
+}
+
+/// Rise and fall, in pF
+fn input_capacitance(cell: &Cell, name: &str) -> Result<[f64; 2]> {
+    let pin = library_pin(cell, name)?;
+    if pin.direction != PinDirection::Input {
+        bail!("pin {name} of {} is not an input", cell.name);
+    }
+    let rise = pin.rise_capacitance.with_context(|| format!("pin {name} of {} has no rise_capacitance", cell.name))?;
+    let fall = pin.fall_capacitance.with_context(|| format!("pin {name} of {} has no fall_capacitance", cell.name))?;
+    Ok([rise, fall])
+}
+
+/// The input vector of a `when` that is one product of every input, as "!A&B", in the bit
+/// order of `vector_when`
+fn when_vector(when: &str, inputs: &[String]) -> Result<usize> {
+    let mut text = when.trim();
+    while let Some(inner) = text.strip_prefix('(').and_then(|rest| rest.strip_suffix(')')) {
+        text = inner.trim();
+    }
+    let mut levels: Vec<Option<bool>> = vec![None; inputs.len()];
+    for literal in text.split(['&', '*']).map(str::trim) {
+        let (name, level) = match (literal.strip_prefix('!'), literal.strip_suffix('\'')) {
+            (Some(name), _) | (None, Some(name)) => (name.trim(), false),
+            (None, None) => (literal, true),
+        };
+        let Some(index) = inputs.iter().position(|input| input == name) else {
+            bail!("when {when} is not one input vector, because `{literal}` names no input");
+        };
+        if levels[index].replace(level).is_some() {
+            bail!("when {when} names input {name} twice");
+        }
+    }
+    let mut vector = 0;
+    for (index, level) in levels.iter().enumerate() {
+        match level {
+            Some(true) => vector |= 1 << (inputs.len() - 1 - index),
+            Some(false) => {}
+            None => bail!("when {when} is not one input vector, because it leaves out input {}", inputs[index]),
+        }
+    }
+    Ok(vector)
+}
+
+/// The library's leakage of every input vector, in nW. A state that the library lacks, or a
+/// `when` that is not exactly one vector, fails.
+fn leakage_states(cell: &Cell, inputs: &[String]) -> Result<Vec<f64>> {
+    let mut found: Vec<Vec<f64>> = vec![Vec::new(); 1 << inputs.len()];
+    for state in &cell.leakage {
+        let vector = when_vector(&state.when, inputs).with_context(|| format!("leakage_power of {}", cell.name))?;
+        found[vector].push(state.value);
+    }
+    let mut states = Vec::new();
+    for (vector, values) in found.iter().enumerate() {
+        let when = vector_when(inputs, vector);
+        match values[..] {
+            [value] => states.push(value),
+            [] => bail!("cell {} has no leakage_power for when {when}", cell.name),
+            _ => bail!("cell {} has {} leakage_power groups for when {when}", cell.name, values.len()),
+        }
+    }
+    Ok(states)
+}
+
+fn same_when(arc: &Arc, when: &Option<String>) -> Result<bool> {
+    let arc_when = arc.when.as_deref().map(expression_text).transpose()?;
+    let library_when = when.as_deref().map(expression_text).transpose()?;
+    Ok(arc_when == library_when)
+}
+
+fn arc_timing<'a>(cell: &'a Cell, arc: &Arc) -> Result<&'a Timing> {
+    let pin = library_pin(cell, &arc.output)?;
+    let mut found = None;
+    for timing in &pin.timings {
+        if timing.related_pin == arc.related_pin
+            && timing.timing_sense == arc.sense.timing_sense()
+            && same_when(arc, &timing.when)?
+        {
+            found = Some(timing);
+        }
+    }
+    found.with_context(|| {
+        format!("cell {} has no timing group for arc {}{}", cell.name, arc.label(), when_label(&arc.when))
+    })
+}
+
+fn arc_power<'a>(cell: &'a Cell, arc: &Arc) -> Result<&'a InternalPower> {
+    let pin = library_pin(cell, &arc.output)?;
+    let mut found = None;
+    for power in &pin.internal_power {
+        if power.related_pin == arc.related_pin && same_when(arc, &power.when)? {
+            found = Some(power);
+        }
+    }
+    found.with_context(|| {
+        format!("cell {} has no internal_power group for arc {}{}", cell.name, arc.label(), when_label(&arc.when))
+    })
+}
+
+fn when_label(when: &Option<String>) -> String {
+    when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default()
+}
+
+fn first_entry(table: &Table, name: &str) -> Result<(f64, f64, f64)> {
+    let value = table.values.first().and_then(|row| row.first()).copied();
+    match (table.index_1.first(), table.index_2.first(), value) {
+        (Some(&slew), Some(&load), Some(value)) => Ok((slew, load, value)),
+        _ => bail!("{name} has no first entry"),
+    }
+}
+
+fn last_load_entry(table: &Table, name: &str) -> Result<(f64, f64, f64)> {
+    let value = table.values.first().and_then(|row| row.last()).copied();
+    match (table.index_1.first(), table.index_2.last(), value) {
+        (Some(&slew), Some(&load), Some(value)) => Ok((slew, load, value)),
+        _ => bail!("{name} has no entry at the first slew and the last load"),
+    }
+}
+
+/// The entry at the grid point nearest to (slew, load), in ns
+fn nearest(table: &Table, slew: f64, load: f64) -> Result<f64> {
+    let closest = |index: &[f64], at: f64| {
+        (0..index.len()).min_by(|&a, &b| (index[a] - at).abs().total_cmp(&(index[b] - at).abs()))
+    };
+    let (Some(i), Some(j)) = (closest(&table.index_1, slew), closest(&table.index_2, load)) else {
+        bail!("a timing table has an empty index");
+    };
+    table.values.get(i).and_then(|row| row.get(j)).copied().context("a timing table is shorter than its index")
+}
+
+// SECOND SIMULATION
+
+/// Full swing of the ramp whose threshold-to-threshold time is the slew, in s
+fn ramp_time(header: &Header, slew_ns: f64, rising: bool) -> f64 {
+    let (lower, upper) = if rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    };
+    slew_ns * 1e-9 * header.slew_derate_from_library / ((upper - lower) / 100.0)
+}
+
+fn deck_values(setup: &Setup, netlist: &Netlist, point: &str) -> BTreeMap<&'static str, String> {
+    let mut instance = netlist::TOP_INSTANCE.to_ascii_uppercase();
+    for port in &netlist.ports {
+        instance.push(' ');
+        instance.push_str(&netlist::node(port));
+    }
+    instance.push(' ');
+    instance.push_str(&netlist.cell);
+
+    let mut values = BTreeMap::new();
+    values.insert("cell", netlist.cell.clone());
+    values.insert("point", point.to_string());
+    values.insert("corner", setup.corner.name.clone());
+    values.insert("subset", setup.subset.path.display().to_string());
+    values.insert("section", setup.subset.section.clone());
+    values.insert("temperature", format!("{}", setup.corner.temperature));
+    values.insert("supply", format!("{}", setup.corner.supply));
+    values.insert("subcircuit", netlist.block.clone());
+    values.insert("instance", instance);
+    values
+}
+
+fn level_sources(netlist: &Netlist, vector: usize, supply: f64, skip: Option<&str>) -> Vec<String> {
+    let inputs = netlist.inputs();
+    inputs
+        .iter()
+        .enumerate()
+        .filter(|(_, input)| Some(input.as_str()) != skip)
+        .map(|(index, input)| {
+            let level = if bit(vector, index, inputs.len()) { supply } else { 0.0 };
+            format!("{} {} 0 {level}", netlist::source(input).to_ascii_uppercase(), netlist::node(input))
+        })
+        .collect()
+}
+
+/// Leakage in nW from an `op` of a fresh deck, read as the current returned through VGND and VNB.
+fn ground_leakage(session: &mut Session, setup: &Setup, netlist: &Netlist, vector: usize) -> Result<f64> {
+    let supply = setup.corner.supply;
+    let when = vector_when(&netlist.inputs(), vector);
+    let mut values = deck_values(setup, netlist, &format!("state {when}"));
+    values.insert("sources", level_sources(netlist, vector, supply, None).join("\n"));
+    let name = format!("check_leakage_{}_{vector}.sp", netlist.cell);
+    let path = deck::write_deck("check_leakage.sp", &values, &setup.folder, &name)?;
+    session.load(&path)?;
+    session.analyse("op")?;
+    let ground = session.scalar("vgnd#branch")?;
+    let well = session.scalar("vnb#branch")?;
+    Ok(supply * (ground + well) * 1e9)
+}
+
+/// ngspice's own `meas` over the last transient, each stored under `check_NAME`.
+pub struct Measures<'a> {
+    session: &'a mut Session,
+    end: f64,
+}
+
+impl<'a> Measures<'a> {
+    pub fn new(session: &'a mut Session) -> Result<Measures<'a>> {
+        let time = session.vector("time")?;
+        let end = time.last().copied().context("the transient has no time points")?;
+        Ok(Measures { session, end })
+    }
+
+    // ngspice clips an integral's window to the run and returns 0 for a window past its end,
+    // so each window is checked against the run before it is measured.
+    fn inside(&self, vector: &str, from: f64, to: f64) -> Result<()> {
+        if !(from >= 0.0 && from <= to && to <= self.end) {
+            bail!("meas {vector} spans {from:.6e} s to {to:.6e} s, outside the run, which ends at {:.6e} s", self.end);
+        }
+        Ok(())
+    }
+
+    fn read(&mut self, vector: &str, expression: &str) -> Result<f64> {
+        self.session
+            .command(&format!("meas tran {vector} {expression}"))
+            .with_context(|| format!("meas {vector} failed"))?;
+        self.session.scalar(vector).with_context(|| format!("meas {vector} left no result"))
+    }
+
+    /// Of a signal such as `i(vpwr)` from `from` to `to`, in s
+    pub fn integral(&mut self, name: &str, signal: &str, from: f64, to: f64) -> Result<f64> {
+        let vector = format!("check_{name}");
+        self.inside(&vector, from, to)?;
+        self.read(&vector, &format!("integ {signal} from={from:e} to={to:e}"))
+    }
+
+    pub fn value(&mut self, name: &str, signal: &str, at: f64) -> Result<f64> {
+        let vector = format!("check_{name}");
+        self.inside(&vector, at, at)?;
+        self.read(&vector, &format!("find {signal} at={at:e}"))
+    }
+}
+
+/// One transient of an arc's side state with the related pin rising and then falling, read
+/// through `meas` alone. Charges are in C, energies in J.
+#[derive(Debug, Clone, Copy, PartialEq)]
+struct EdgeRun {
+    /// Into the related pin over its rise ramp and over its fall ramp
+    ramp_charge: [f64; 2],
+    /// Into the related pin over the window of each input edge
+    window_charge: [f64; 2],
+    /// Drawn from VPWR and VPB over the window of each input edge
+    supply_charge: [f64; 2],
+    /// Per output edge, rise then fall, less leakage and, on the rise, the load's C V^2
+    energy: [f64; 2],
+}
+
+struct EdgePoint<'a> {
+    arc: &'a Arc,
+    state: usize,
+    slew: f64,
+    load: f64,
+    timing: &'a Timing,
+}
+
+fn edge_run(session: &mut Session, setup: &Setup, netlist: &Netlist, point: &EdgePoint) -> Result<EdgeRun> {
+    let EdgePoint { arc, state, slew, load, timing } = *point;
+    let header = setup.header;
+    let supply = setup.corner.supply;
+
+    // PLAN
+    let delay = nearest(&timing.cell_rise, slew, load)?.max(nearest(&timing.cell_fall, slew, load)?) * 1e-9;
+    let transitions = [nearest(&timing.rise_transition, slew, load)?, nearest(&timing.fall_transition, slew, load)?];
+    let transition_high = transitions[0].max(transitions[1]) * 1e-9;
+    let transition_low = transitions[0].min(transitions[1]) * 1e-9;
+    let ramps = [ramp_time(header, slew, true), ramp_time(header, slew, false)];
+    let ramp = ramps[0].max(ramps[1]);
+    let window = ramp + WINDOW_SCALE * (delay + transition_high);
+    let step = ramp.min(transition_low) / STEP_DIVISOR;
+    let start = ramp;
+    let ends = [start + window, start + window + window];
+    let stop = ends[1];
+    if !(step > 0.0 && stop / step <= MAX_STEPS) {
+        bail!("the second simulation of {} needs a step of {step:.3e} s over {stop:.3e} s", arc.label());
+    }
+
+    // DECK
+    let pin = &arc.related_pin;
+    let times = [start, start + ramps[0], ends[0], ends[0] + ramps[1]];
+    let mut sources = level_sources(netlist, state, supply, Some(pin));
+    sources.push(format!(
+        "{} {} 0 PWL(0 0 {:e} 0 {:e} {supply} {:e} {supply} {:e} 0)",
+        netlist::source(pin).to_ascii_uppercase(),
+        netlist::node(pin),
+        times[0],
+        times[1],
+        times[2],
+        times[3]
+    ));
+    let point_name = format!("{} at slew {slew} ns, load {load} pF", arc.state_label(&netlist.inputs(), state));
+    let mut values = deck_values(setup, netlist, &point_name);
+    values.insert("sources", sources.join("\n"));
+    values.insert("load", format!("CLOAD {} 0 {:.9e}", netlist::node(&arc.output), load * 1e-12));
+    let name = format!("check_edge_{}.sp", netlist.cell);
+    let path = deck::write_deck("check_edge.sp", &values, &setup.folder, &name)?;
+    session.load(&path)?;
+    // Write the stop time in full, because a window that ends past the run's last point fails.
+    session.analyse(&format!("tran {step:e} {stop:e} 0 {step:e}"))?;
+
+    // MEASURES
+    let input_current = format!("i({})", netlist::source(pin));
+    let output = format!("v({})", netlist::node(&arc.output));
+    let first_high = arc.sense == Sense::Negative;
+    let mut measures = Measures::new(session)?;
+    let before = measures.value("before", &output, start)?;
+    check_rail(before, first_high, supply, &format!("{point_name}: output {} before the first edge", arc.output))?;
+
+    let mut run = EdgeRun { ramp_charge: [0.0; 2], window_charge: [0.0; 2], supply_charge: [0.0; 2], energy: [0.0; 2] };
+    for edge in 0..2 {
+        let from = if edge == 0 { start } else { ends[0] };
+        let to = ends[edge];
+        let ramp_end = times[2 * edge + 1];
+        run.ramp_charge[edge] = -measures.integral(&format!("ramp_{edge}"), &input_current, from, ramp_end)?;
+        run.window_charge[edge] = -measures.integral(&format!("input_{edge}"), &input_current, from, to)?;
+        let drawn = -measures.integral(&format!("power_{edge}"), "i(vpwr)", from, to)?
+            - measures.integral(&format!("well_{edge}"), "i(vpb)", from, to)?;
+        run.supply_charge[edge] = drawn;
+
+        let mut static_power = [0.0; 2];
+        for (end, at) in [from, to].into_iter().enumerate() {
+            let current = measures.value(&format!("power_{edge}_{end}"), "i(vpwr)", at)?
+                + measures.value(&format!("well_{edge}_{end}"), "i(vpb)", at)?;
+            static_power[end] = -supply * current;
+        }
+        let leakage = 0.5 * (static_power[0] + static_power[1]) * window;
+
+        let output_high = first_high == (edge == 1);
+        let settled = measures.value(&format!("output_{edge}"), &output, to)?;
+        let place = format!("{point_name}: output {} at the end of edge {edge}", arc.output);
+        check_rail(settled, output_high, supply, &place)?;
+        let load_energy = if output_high { load * 1e-12 * supply * supply } else { 0.0 };
+        run.energy[if output_high { 0 } else { 1 }] = supply * drawn - leakage - load_energy;
+    }
+    Ok(run)
+}
+
+fn check_rail(value: f64, high: bool, supply: f64, place: &str) -> Result<()> {
+    let rail = if high { supply } else { 0.0 };
+    if (value - rail).abs() > SETTLE_FRACTION * supply {
+        bail!("{place} sits at {value:.4} V, off its rail at {rail} V");
+    }
+    Ok(())
+}
+
+// CHECK
+
+/// Figures of the second simulation that the report lists beside the lines
+#[derive(Debug, Clone, PartialEq)]
+pub struct EdgeNote {
+    pub cell: String,
+    pub arc: String,
+    pub slew: f64,
+    pub load: f64,
+    /// Per output edge, rise then fall: charge into the input and drawn from the supply, in C,
+    /// and energy in J
+    pub input_charge: [f64; 2],
+    pub supply_charge: [f64; 2],
+    pub energy: [f64; 2],
+}
+
+#[derive(Debug, Clone, Default)]
+pub struct Outcome {
+    pub lines: Vec<Line>,
+    pub edges: Vec<EdgeNote>,
+    /// The library's comments that name the command which made it
+    pub made_by: Vec<String>,
+}
+
+/// Every figure of each named cell against its second simulation. A missing cell, pin,
+/// table, state or `meas` result fails with its name.
+pub fn check(session: &mut Session, setup: &Setup, library: &Library, cells: &[String]) -> Result<Outcome> {
+    check_library(library, setup.corner)?;
+    if cells.is_empty() {
+        bail!("no cell is named for the nominal check");
+    }
+    let made_by = library.comments.iter().filter(|comment| comment.starts_with("Generated by")).cloned().collect();
+    let mut outcome = Outcome { made_by, ..Outcome::default() };
+    for name in cells {
+        check_cell(session, setup, library, name, &mut outcome).with_context(|| format!("cell {name}"))?;
+    }
+    Ok(outcome)
+}
+
+fn check_cell(
+    session: &mut Session,
+    setup: &Setup,
+    library: &Library,
+    name: &str,
+    outcome: &mut Outcome,
+) -> Result<()> {
+    let supply = setup.corner.supply;
+    let cell = library_cell(library, name)?;
+    let netlist = Netlist::read(&setup.process.cell_netlists, name)?;
+    let inputs = netlist.inputs();
+    for input in &inputs {
+        input_capacitance(cell, input)?;
+    }
+    let leakage = leakage_states(cell, &inputs)?;
+    let truth = TruthTable::simulate(session, setup, &netlist)?;
+    let arcs = find_arcs(&truth);
+    let line = |figure: String, against: &str, unit: &'static str, value: f64, reference: f64, rule: Rule| Line {
+        cell: name.to_string(),
+        figure,
+        against: against.to_string(),
+        unit,
+        value,
+        reference,
+        rule,
+    };
+
+    // PIN CAPACITANCE
+    for input in &inputs {
+        let library_values = input_capacitance(cell, input)?;
+        let mut measured: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        for arc in arcs.iter().filter(|arc| arc.related_pin == *input) {
+            let timing = arc_timing(cell, arc)?;
+            let (slew, load, _) = first_entry(&timing.cell_rise, "cell_rise")?;
+            for &state in &arc.states {
+                let point = EdgePoint { arc, state, slew, load, timing };
+                let run = edge_run(session, setup, &netlist, &point)?;
+                measured[0].push(run.ramp_charge[0] / supply * 1e12);
+                measured[1].push(-run.ramp_charge[1] / supply * 1e12);
+            }
+        }
+        if measured[0].is_empty() {
+            bail!("input {input} controls no output, so its capacitance has no second simulation");
+        }
+        let picked = [measured[0][greatest(&measured[0])?], measured[1][greatest(&measured[1])?]];
+        for (edge, attribute) in ["rise_capacitance", "fall_capacitance"].into_iter().enumerate() {
+            let rule = Rule::Within(CAPACITANCE_BOUND);
+            let figure = format!("{input} {attribute}");
+            outcome.lines.push(line(figure, "meas over the ramp", "pF", library_values[edge], picked[edge], rule));
+        }
+        // A swap of rise and fall is caught only where the two differ by more than both errors.
+        let rule = Rule::Apart(2.0 * CAPACITANCE_BOUND);
+        let figure = format!("{input} rise from meas");
+        outcome.lines.push(line(figure, "fall from meas", "pF", picked[0], picked[1], rule));
+    }
+
+    // LEAKAGE
+    // In these models the gates draw no current (the input sources read 0 A in both states
+    // of clkinv_8), so the ground return differs from the library's supply draw only by the
+    // numerical error of the two operating points: 0.13 % at !A on clkinv_8, where the
+    // leakage is 0.3 pA, and 0.002 % at A.
+    for (vector, &value) in leakage.iter().enumerate() {
+        let ground = ground_leakage(session, setup, &netlist, vector)?;
+        let figure = format!("leakage_power {}", vector_when(&inputs, vector));
+        outcome.lines.push(line(figure, "ground return", "nW", value, ground, Rule::Within(LEAKAGE_BOUND)));
+    }
+
+    // INTERNAL ENERGY
+    for arc in &arcs {
+        let power = arc_power(cell, arc)?;
+        let timing = arc_timing(cell, arc)?;
+        let group = format!("{} from {}{}", arc.output, arc.related_pin, when_label(&arc.when));
+
+        // Hand calculation at the largest load, where the load's C V^2 is nearly all of it
+        let (slew, load, rise) = last_load_entry(&power.rise_power, "rise_power")?;
+        let load_energy = load * supply * supply;
+        let figure = format!("{group} rise_power plus C V^2 at {slew} ns, {load} pF");
+        let rule = Rule::Within(LOAD_ENERGY_BOUND);
+        outcome.lines.push(line(figure, "C V^2", "pJ", rise + load_energy, load_energy, rule));
+
+        // Second simulation at the smallest load
+        let (slew, load, rise) = first_entry(&power.rise_power, "rise_power")?;
+        let (_, _, fall) = first_entry(&power.fall_power, "fall_power")?;
+        let mut runs = Vec::new();
+        for &state in &arc.states {
+            runs.push(edge_run(session, setup, &netlist, &EdgePoint { arc, state, slew, load, timing })?);
+        }
+        let input_edge = |output_edge: usize| usize::from((arc.sense == Sense::Positive) != (output_edge == 0));
+        for (edge, (attribute, value)) in [("rise_power", rise), ("fall_power", fall)].into_iter().enumerate() {
+            let energies: Vec<f64> = runs.iter().map(|run| run.energy[edge] * 1e12).collect();
+            let picked = greatest(&energies)?;
+            let figure = format!("{group} {attribute} at {slew} ns, {load} pF");
+            let rule = Rule::Within(ENERGY_BOUND);
+            outcome.lines.push(line(figure, "meas over the edge", "pJ", value, energies[picked], rule));
+            if value < 0.0 {
+                let pushed = runs[picked].window_charge[input_edge(edge)].abs() * supply * 1e12;
+                let figure = format!("{group} {attribute} negated at {slew} ns, {load} pF");
+                outcome.lines.push(line(figure, "input charge times supply", "pJ", -value, pushed, Rule::Below));
+            }
+        }
+        for (run, &state) in runs.iter().zip(&arc.states) {
+            outcome.edges.push(EdgeNote {
+                cell: name.to_string(),
+                arc: arc.state_label(&inputs, state),
+                slew,
+                load,
+                input_charge: [0, 1].map(|edge| run.window_charge[input_edge(edge)]),
+                supply_charge: [0, 1].map(|edge| run.supply_charge[input_edge(edge)]),
+                energy: run.energy,
+            });
+        }
+
+        outcome.lines.push(cycle_line(name, &group, power)?);
+    }
+    Ok(())
+}
+
+/// Rise plus fall above zero, at the point of the table where the energy returned on one
+/// edge comes closest to the energy drawn on the other
+fn cycle_line(cell: &str, group: &str, power: &InternalPower) -> Result<Line> {
+    let (rise, fall) = (&power.rise_power, &power.fall_power);
+    if rise.index_1 != fall.index_1 || rise.index_2 != fall.index_2 {
+        bail!("rise_power and fall_power of {group} have different indices");
+    }
+    let mut lines = Vec::new();
+    for (i, slew) in rise.index_1.iter().enumerate() {
+        for (j, load) in rise.index_2.iter().enumerate() {
+            let pair = [rise.values.get(i).and_then(|row| row.get(j)), fall.values.get(i).and_then(|row| row.get(j))];
+            let [Some(&rise_energy), Some(&fall_energy)] = pair else {
+                bail!("rise_power or fall_power of {group} is shorter than its index");
+            };
+            let (less, greater) = if fall_energy <= rise_energy {
+                (("fall_power", fall_energy), ("rise_power", rise_energy))
+            } else {
+                (("rise_power", rise_energy), ("fall_power", fall_energy))
+            };
+            lines.push(Line {
+                cell: cell.to_string(),
+                figure: format!("{group} {} negated, nearest point {slew} ns, {load} pF", less.0),
+                against: format!("{} there", greater.0),
+                unit: "pJ",
+                value: -less.1,
+                reference: greater.1,
+                rule: Rule::Below,
+            });
+        }
+    }
+    worst(&lines).cloned().with_context(|| format!("rise_power of {group} has no entries"))
+}
+
+// COMMAND
+
+/// The check's setup carries no spreads, because it runs nominal only.
+pub fn run(
+    process: &Process,
+    corner_name: &str,
+    cells: &[String],
+    library_path: &Path,
+    folder: PathBuf,
+) -> Result<Outcome> {
+    let corner = process.corner(corner_name)?.clone();
+    let library = read_library(library_path)?;
+    let subset = write_subset(process, &corner.process)?;
+    let spreads = Spreads {
+        temperature: corner.temperature,
+        corner: corner.name.clone(),
+        oxide_sigma_ln: 0.0,
+        devices: BTreeMap::new(),
+        targets: BTreeMap::new(),
+        fit_errors: BTreeMap::new(),
+    };
+    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
+    let mut session = session()?;
+    check(&mut session, &setup, &library, cells).with_context(|| format!("library {}", library_path.display()))
+}
+
+// REPORT
+
+const ENERGY_SIGNS: &str = "\
+Internal energy is the energy drawn from VPWR and VPB over an output edge's window, less \
+leakage and, on an output rise, less the load's C V^2. While an input is low, the PMOS \
+channels that it drives are inverted and tied to VPWR, so a large part of the input's \
+capacitance lies between the input and VPWR. As the input rises, the charge that it drives into those \
+gates pushes the channel charge out through VPWR, back into the supply, and the input's \
+driver pays for it. Where little current runs straight through the cell, as at the smallest \
+slew, the returned charge outweighs the short-circuit charge, and the output edge that \
+follows the input's rise has a negative energy. The supply draws the charge again when the \
+input falls, so rise plus fall stays above zero. We check both: a negative energy, negated, \
+must stay below the charge that the input pushed in times the supply, and below the other \
+edge's energy at every point of the table. The table below gives the charges of the second \
+simulation, per output edge, with the charge into the input over the edge's window and the \
+charge drawn from VPWR and VPB.";
+
+pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
+    let mut text = String::from("# Nominal check\n\n");
+    text.push_str(&format!(
+        "We compare pin capacitance, leakage and internal energy of {} with second simulations that \
+         share no measuring code with the characterisation. Each reference is ngspice's own `op` or \
+         `meas` result on a fresh deck with split supplies, or a hand calculation.\n\n",
+        library.display()
+    ));
+    text.push_str(&format!("Made by `{command}`."));
+    for comment in &outcome.made_by {
+        text.push_str(&format!(" The library says: {comment}"));
+    }
+    text.push_str("\n\n");
+
+    text.push_str("| cell | figure | value | against | reference | unit | ratio | bound | result |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    for line in &outcome.lines {
+        text.push_str(&format!(
+            "| {} | {} | {:.6e} | {} | {:.6e} | {} | {:.5} | {} | {} |\n",
+            line.cell,
+            line.figure,
+            line.value,
+            line.against,
+            line.reference,
+            line.unit,
+            line.ratio(),
+            line.rule.text(),
+            line.verdict()
+        ));
+    }
+    if let Some(line) = worst(&outcome.lines) {
+        text.push_str(&format!(
+            "\nThe worst line takes {:.0} % of its bound: {}.\n",
+            line.used() * 100.0,
+            line.describe()
+        ));
+    }
+
+    text.push_str("\n## Bounds\n\n");
+    text.push_str(&format!(
+        "- rise_capacitance and fall_capacitance within {} % of `meas` over the same ramp. Rise and fall from \
+         `meas` must lie more than {} % apart, or a library with the two swapped would pass.\n",
+        CAPACITANCE_BOUND * 100.0,
+        2.0 * CAPACITANCE_BOUND * 100.0
+    ));
+    text.push_str(&format!(
+        "- Leakage of every state within {} % of the current returned through VGND and VNB.\n",
+        LEAKAGE_BOUND * 100.0
+    ));
+    text.push_str(&format!(
+        "- rise_power and fall_power at the smallest slew and load within {} % of `meas` over the same edge \
+         windows, which also needs equal signs.\n",
+        ENERGY_BOUND * 100.0
+    ));
+    text.push_str(&format!(
+        "- rise_power plus C V^2 at the smallest slew and the largest load within {} % of C V^2.\n",
+        LOAD_ENERGY_BOUND * 100.0
+    ));
+    text.push_str(
+        "- A negative energy, negated, below the input charge times the supply and below the other edge's energy.\n",
+    );
+
+    text.push_str("\n## Energy signs\n\n");
+    text.push_str(ENERGY_SIGNS);
+    text.push_str("\n\n| cell | arc | slew (ns) | load (pF) | output edge | input charge (fC) | supply charge (fC) | energy (pJ) |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|\n");
+    for note in &outcome.edges {
+        for (edge, name) in ["rise", "fall"].into_iter().enumerate() {
+            text.push_str(&format!(
+                "| {} | {} | {} | {} | {name} | {:.4} | {:.4} | {:.6} |\n",
+                note.cell,
+                note.arc,
+                note.slew,
+                note.load,
+                note.input_charge[edge] * 1e15,
+                note.supply_charge[edge] * 1e15,
+                note.energy[edge] * 1e12
+            ));
+        }
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::arcs::Sense;
+    use crate::liberty::sample::{sample_header, sample_library};
+
+    fn line(value: f64, reference: f64, rule: Rule) -> Line {
+        Line {
+            cell: "sample_clkinv".to_string(),
+            figure: format!("figure {value}"),
+            against: "reference".to_string(),
+            unit: "pF",
+            value,
+            reference,
+            rule,
+        }
+    }
+
+    // RULES
+
+    #[test]
+    fn within_just_inside_and_just_past_its_bound() {
+        let rule = Rule::Within(0.02);
+        for value in [1.02 - 1e-9, 0.98 + 1e-9, 1.0] {
+            assert!(line(value, 1.0, rule).passed(), "{value}");
+        }
+        for value in [1.02 + 1e-9, 0.98 - 1e-9, 2.0, 0.5] {
+            assert!(!line(value, 1.0, rule).passed(), "{value}");
+        }
+        assert!(line(-1.0 - 1e-3, -1.0, rule).passed());
+        let swapped = line(1.0, -1.0, rule);
+        assert!(!swapped.passed());
+        assert!(swapped.describe().contains("signs differ"), "{}", swapped.describe());
+        for (value, reference) in [(1.0, 0.0), (0.0, 0.0), (f64::NAN, 1.0), (1.0, f64::NAN), (f64::INFINITY, 1.0)] {
+            let line = line(value, reference, rule);
+            assert!(!line.passed() && line.used() == f64::INFINITY, "{value} {reference}");
+        }
+    }
+
+    #[test]
+    fn below_just_inside_and_just_past_one() {
+        assert!(line(1.0 - 1e-9, 1.0, Rule::Below).passed());
+        assert!(!line(1.0, 1.0, Rule::Below).passed());
+        assert!(!line(1.0 + 1e-9, 1.0, Rule::Below).passed());
+        assert!(line(-0.5, 1.0, Rule::Below).passed());
+        for reference in [0.0, -1.0, f64::NAN] {
+            let line = line(0.5, reference, Rule::Below);
+            assert!(!line.passed() && line.used() == f64::INFINITY, "{reference}");
+        }
+    }
+
+    #[test]
+    fn apart_just_inside_and_just_past_its_bound() {
+        let rule = Rule::Apart(0.04);
+        for value in [1.04 + 1e-9, 0.96 - 1e-9, 2.0] {
+            assert!(line(value, 1.0, rule).passed(), "{value}");
+        }
+        for value in [1.04 - 1e-9, 0.96 + 1e-9, 1.0, f64::NAN] {
+            assert!(!line(value, 1.0, rule).passed(), "{value}");
+        }
+    }
+
+    #[test]
+    fn worst_line_in_either_order() {
+        let near = line(1.019, 1.0, Rule::Within(0.02));
+        let far = line(1.001, 1.0, Rule::Within(0.02));
+        let past = line(0.9, 1.0, Rule::Below);
+        for lines in [vec![near.clone(), far.clone()], vec![far.clone(), near.clone()]] {
+            assert_eq!(worst(&lines), Some(&near));
+        }
+        for lines in [vec![near.clone(), past.clone()], vec![past.clone(), near.clone()]] {
+            assert_eq!(worst(&lines), Some(&near));
+        }
+        let broken = line(f64::NAN, 1.0, Rule::Within(0.02));
+        for lines in [vec![near.clone(), broken.clone()], vec![broken.clone(), near.clone()]] {
+            assert_eq!(worst(&lines).map(|line| line.figure.as_str()), Some("figure NaN"));
+        }
+        let twin = Line { figure: "twin".to_string(), ..near.clone() };
+        assert_eq!(worst(&[near.clone(), twin]), Some(&near));
+        assert_eq!(worst(&[]), None);
+    }
+
+    #[test]
+    fn gate_fails_on_one_miss_and_on_no_lines() {
+        let good = line(1.001, 1.0, Rule::Within(0.02));
+        let bad = line(1.03, 1.0, Rule::Within(0.02));
+        assert!(gate(std::slice::from_ref(&good)).is_ok());
+        let error = gate(&[good.clone(), bad.clone()]).unwrap_err().to_string();
+        assert!(error.contains("1 of 2") && error.contains("figure 1.03"), "{error}");
+        assert!(gate(&[]).is_err());
+    }
+
+    #[test]
+    fn greatest_in_either_order() {
+        assert_eq!(greatest(&[1.0, 3.0]).unwrap(), 1);
+        assert_eq!(greatest(&[3.0, 1.0]).unwrap(), 0);
+        assert_eq!(greatest(&[-2.0, -1.0]).unwrap(), 1);
+        assert_eq!(greatest(&[-1.0, -2.0]).unwrap(), 0);
+        assert_eq!(greatest(&[2.0, 2.0]).unwrap(), 0);
+        assert!(greatest(&[1.0, f64::NAN]).is_err());
+        assert!(greatest(&[]).is_err());
+    }
+
+    // LIBRARY
+
+    fn corner() -> Corner {
+        Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temperature: 25.0, supply: 1.8 }
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn library_in_other_units_or_conditions_fails() {
+        let library = sample_library();
+        check_library(&library, &corner()).unwrap();
+        let mut other = library.clone();
+        other.header.time_unit = "1ps".to_string();
+        assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("time_unit"));
+        let mut other = library.clone();
+        other.header.capacitive_load_unit = (1.0, "ff".to_string());
+        assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("capacitive_load_unit"));
+        let mut other = library.clone();
+        other.conditions.voltage = 1.6;
+        assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("1.6 V"));
+    }
+
+    #[test]
+    fn missing_cell_pin_or_capacitance_fails() {
+        let library = sample_library();
+        let error = library_cell(&library, "sample_nand2").unwrap_err().to_string();
+        assert!(error.contains("no cell sample_nand2"), "{error}");
+        let inverter = library_cell(&library, "sample_clkinv").unwrap();
+        assert_eq!(input_capacitance(inverter, "A").unwrap(), [0.012, 0.011]);
+        assert!(input_capacitance(inverter, "B").unwrap_err().to_string().contains("no pin B"));
+        assert!(input_capacitance(inverter, "Y").unwrap_err().to_string().contains("not an input"));
+
+        for (attribute, clear) in [
+            ("rise_capacitance", (|pin: &mut Pin| pin.rise_capacitance = None) as fn(&mut Pin)),
+            ("fall_capacitance", |pin: &mut Pin| pin.fall_capacitance = None),
+        ] {
+            let mut cell = inverter.clone();
+            clear(&mut cell.pins[0]);
+            let error = input_capacitance(&cell, "A").unwrap_err().to_string();
+            assert!(error.contains(&format!("pin A of sample_clkinv has no {attribute}")), "{error}");
+        }
+    }
+
+    #[test]
+    fn every_leakage_state_is_read_by_its_vector() {
+        let library = sample_library();
+        let gate = library_cell(&library, "sample_xnor2").unwrap();
+        assert_eq!(leakage_states(gate, &names(&["A", "B"])).unwrap(), [0.001, 0.002, 0.003, 0.004]);
+        assert_eq!(leakage_states(gate, &names(&["B", "A"])).unwrap(), [0.001, 0.003, 0.002, 0.004]);
+        let inverter = library_cell(&library, "sample_clkinv").unwrap();
+        assert_eq!(leakage_states(inverter, &names(&["A"])).unwrap(), [0.01, 0.02]);
+    }
+
+    #[test]
+    fn missing_stray_or_garbled_leakage_state_fails() {
+        let library = sample_library();
+        let gate = library_cell(&library, "sample_xnor2").unwrap();
+        let inputs = names(&["A", "B"]);
+
+        let mut missing = gate.clone();
+        missing.leakage.remove(2);
+        let error = leakage_states(&missing, &inputs).unwrap_err().to_string();
+        assert!(error.contains("no leakage_power for when A&!B"), "{error}");
+
+        let mut stray = gate.clone();
+        stray.leakage.push(crate::liberty::Leakage { when: "A".to_string(), value: 0.005 });
+        let error = format!("{:#}", leakage_states(&stray, &inputs).unwrap_err());
+        assert!(error.contains("when A is not one input vector") && error.contains("input B"), "{error}");
+
+        let mut twice = gate.clone();
+        twice.leakage.push(crate::liberty::Leakage { when: "B&A".to_string(), value: 0.005 });
+        let error = leakage_states(&twice, &inputs).unwrap_err().to_string();
+        assert!(error.contains("2 leakage_power groups for when A&B"), "{error}");
+
+        for garbled in ["!A&", "A&!A", "A|B", "A&C", ""] {
+            let mut cell = gate.clone();
+            cell.leakage[0].when = garbled.to_string();
+            assert!(leakage_states(&cell, &inputs).is_err(), "`{garbled}` was read");
+        }
+    }
+
+    #[test]
+    fn when_reads_as_its_vector() {
+        let inputs = names(&["A", "B", "C"]);
+        for vector in 0..8 {
+            assert_eq!(when_vector(&vector_when(&inputs, vector), &inputs).unwrap(), vector);
+        }
+        assert_eq!(when_vector("(C & !A & B)", &inputs).unwrap(), 0b011);
+        assert_eq!(when_vector("A'*B*C'", &inputs).unwrap(), 0b010);
+    }
+
+    #[test]
+    fn arc_without_its_timing_or_power_group_fails() {
+        let library = sample_library();
+        let gate = library_cell(&library, "sample_xnor2").unwrap();
+        let arc = |sense: Sense, when: Option<&str>| Arc {
+            output: "Y".to_string(),
+            related_pin: "A".to_string(),
+            sense,
+            when: when.map(str::to_string),
+            states: vec![0],
+        };
+        let timing = arc_timing(gate, &arc(Sense::Negative, Some("!B"))).unwrap();
+        assert_eq!(
+            (timing.when.as_deref(), timing.cell_rise.values[0][0]),
+            (Some("!B"), 1.4 * (0.01 + 0.01 + 0.004 + 0.00002))
+        );
+        let error = arc_timing(gate, &arc(Sense::Negative, Some("B"))).unwrap_err().to_string();
+        assert!(error.contains("no timing group for arc A->Y when B"), "{error}");
+        let error = arc_power(gate, &arc(Sense::Negative, Some("B"))).unwrap_err().to_string();
+        assert!(error.contains("no internal_power group for arc A->Y when B"), "{error}");
+        let inverter = library_cell(&library, "sample_clkinv").unwrap();
+        assert!(arc_power(inverter, &arc(Sense::Negative, None)).is_ok());
+    }
+
+    // FIGURES
+
+    #[test]
+    fn ramp_spans_the_slew_over_the_threshold_band() {
+        let mut header = sample_header();
+        assert!((ramp_time(&header, 0.6, true) - 1e-9).abs() < 1e-21);
+        header.slew_lower_threshold_pct_fall = 10.0;
+        header.slew_upper_threshold_pct_fall = 90.0;
+        header.slew_derate_from_library = 0.5;
+        assert!((ramp_time(&header, 0.8, false) - 0.5e-9).abs() < 1e-21);
+        assert!((ramp_time(&header, 0.6, true) - 0.5e-9).abs() < 1e-21);
+    }
+
+    fn power(rise: [[f64; 2]; 2], fall: [[f64; 2]; 2]) -> InternalPower {
+        let table = |values: [[f64; 2]; 2]| Table {
+            index_1: vec![0.01, 0.1],
+            index_2: vec![0.001, 0.01],
+            values: values.iter().map(|row| row.to_vec()).collect(),
+        };
+        InternalPower { related_pin: "A".to_string(), when: None, rise_power: table(rise), fall_power: table(fall) }
+    }
+
+    #[test]
+    fn cycle_takes_the_nearest_point_in_either_order() {
+        let line =
+            cycle_line("cell", "Y from A", &power([[0.05, 0.05], [0.05, 0.05]], [[-0.01, -0.04], [-0.02, 0.01]]))
+                .unwrap();
+        assert!((line.ratio() - 0.8).abs() < 1e-12 && line.passed(), "{}", line.describe());
+        assert!(line.figure.contains("fall_power negated, nearest point 0.01 ns, 0.01 pF"), "{}", line.figure);
+
+        let line =
+            cycle_line("cell", "Y from A", &power([[-0.04, -0.01], [0.01, -0.02]], [[0.05, 0.05], [0.05, 0.05]]))
+                .unwrap();
+        assert!((line.ratio() - 0.8).abs() < 1e-12 && line.passed(), "{}", line.describe());
+        assert!(line.figure.contains("rise_power negated, nearest point 0.01 ns, 0.001 pF"), "{}", line.figure);
+    }
+
+    #[test]
+    fn cycle_below_zero_or_with_odd_tables_fails() {
+        let line =
+            cycle_line("cell", "Y from A", &power([[0.05, 0.05], [0.05, 0.05]], [[-0.01, -0.0500001], [0.0, 0.0]]))
+                .unwrap();
+        assert!(!line.passed(), "{}", line.describe());
+        let line =
+            cycle_line("cell", "Y from A", &power([[0.05, 0.05], [0.05, -0.01]], [[0.0, 0.0], [0.0, -0.01]])).unwrap();
+        assert!(!line.passed(), "{}", line.describe());
+
+        let mut odd = power([[0.05; 2]; 2], [[-0.01; 2]; 2]);
+        odd.fall_power.index_2[1] = 0.02;
+        assert!(cycle_line("cell", "Y from A", &odd).unwrap_err().to_string().contains("different indices"));
+        let mut short = power([[0.05; 2]; 2], [[-0.01; 2]; 2]);
+        short.fall_power.values[1].pop();
+        assert!(cycle_line("cell", "Y from A", &short).unwrap_err().to_string().contains("shorter"));
+    }
+
+    #[test]
+    fn table_without_entries_fails() {
+        let empty = Table { index_1: vec![0.01], index_2: vec![], values: vec![vec![]] };
+        assert!(first_entry(&empty, "rise_power").unwrap_err().to_string().contains("rise_power has no first entry"));
+        assert!(last_load_entry(&empty, "rise_power").is_err());
+        assert!(nearest(&empty, 0.01, 0.001).is_err());
+        let table = power([[1.0, 2.0], [3.0, 4.0]], [[0.0; 2]; 2]).rise_power;
+        assert_eq!(first_entry(&table, "rise_power").unwrap(), (0.01, 0.001, 1.0));
+        assert_eq!(last_load_entry(&table, "rise_power").unwrap(), (0.01, 0.01, 2.0));
+        assert_eq!(nearest(&table, 0.09, 0.002).unwrap(), 3.0);
+        assert_eq!(nearest(&table, 0.02, 0.009).unwrap(), 2.0);
+    }
+
+    #[test]
+    fn report_lists_every_line_and_edge() {
+        let outcome = Outcome {
+            lines: vec![line(1.001, 1.0, Rule::Within(0.02)), line(1.03, 1.0, Rule::Within(0.02))],
+            edges: vec![EdgeNote {
+                cell: "sample_clkinv".to_string(),
+                arc: "A->Y".to_string(),
+                slew: 0.01,
+                load: 0.0005,
+                input_charge: [-30e-15, 32e-15],
+                supply_charge: [27e-15, -13e-15],
+                energy: [0.046e-12, -0.024e-12],
+            }],
+            made_by: vec!["Generated by `upkeep-sigma cells`".to_string()],
+        };
+        let text = report(&outcome, Path::new("build/sample/x.lib"), "upkeep-sigma check nominal");
+        assert!(text.contains("| sample_clkinv | figure 1.001 |") && text.contains("| FAIL |"), "{text}");
+        assert!(
+            text.contains("| sample_clkinv | A->Y | 0.01 | 0.0005 | fall | 32.0000 | -13.0000 | -0.024000 |"),
+            "{text}"
+        );
+        assert!(text.contains("The library says: Generated by `upkeep-sigma cells`"), "{text}");
+    }
+}
