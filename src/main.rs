@@ -8,6 +8,7 @@ use clap::{Parser, Subcommand};
 use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
 use upkeep_sigma::bpv::spreads::{path_for, Spreads};
+use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::report::cells_report;
 use upkeep_sigma::cell::{characterise, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
@@ -311,8 +312,6 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
 
 /// The nominal check of a built library; false when a figure misses its bound.
 fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Path) -> Result<bool> {
-    use upkeep_sigma::cell::nominal;
-
     let outcome = nominal::run(process, corner, cells, library, run_folder())?;
     let text = nominal::report(&outcome, library, &command_line());
     write(&Path::new(REPORT_FOLDER).join(format!("nominal_{corner}.md")), &text)?;

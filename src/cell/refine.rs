@@ -173,7 +173,7 @@ pub fn refine(
         let mut worst: Option<Miss> = None;
         let note = |outcome: &Outcome, worst: &mut Option<Miss>| {
             if let Some(miss) = &outcome.miss {
-                if worst.as_ref().map_or(true, |w| outcome.score > w.score()) {
+                if worst.as_ref().is_none_or(|w| outcome.score > w.score()) {
                     *worst = Some(miss.clone());
                 }
             }
@@ -328,7 +328,10 @@ mod tests {
         assert_eq!(worst.slew, 2.5);
 
         let swapped = |slew: f64, _: f64| 1.0 + dip(slew, 1.0, 2.0, inside) + dip(slew, 2.0, 3.0, past);
-        assert_eq!(run(&grid, swapped).unwrap().grid.index_1, vec![1.0, 2.0, 2.5, 3.0]);
+        let refined = run(&grid, swapped).unwrap();
+        assert_eq!(refined.grid.index_1, vec![1.0, 2.0, 2.5, 3.0]);
+        let worst = refined.worst.unwrap();
+        assert!((worst.score() - 0.999).abs() < 1e-9 && worst.slew == 1.5, "{}", worst.describe());
     }
 
     #[test]

@@ -14,6 +14,7 @@ We go from devices to cells.
 - The quadratic variance model is solved for sigma(p) by non-negative least squares, iterated until the spreads hold to 1 %.
 - A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %.
 - Cells are simulated from the plain kit netlists, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2.
 - Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The whole table is then simulated on the refined grid, and each table carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
@@ -37,12 +38,13 @@ The steps can also be run one at a time.
 | `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
 | `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib`, and beside it a report of the runs and of the points each grid gained |
+| `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80.md`; exits non-zero past a bound |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool on this machine. `signoff run signoff/sample.toml` judges the sample library against fresh ngspice runs, and only a last line reading SIGNOFF PASS is signed off. `.ci/run` runs it whole on every landing. What it does not judge (sigma tables, device sigma, and the later cases, paths and bench) is the project's own to prove, and `signoff/pending` lists every part that is not met or not built yet.
+The project needs `signoff`, the sign-off tool on this machine. `signoff run signoff/sample.toml` judges the sample library against fresh ngspice runs, and only a last line reading SIGNOFF PASS is signed off. `.ci/run` runs it whole on every landing. What it does not judge (sigma tables, device sigma, and the later cases, paths and bench) or judges only roughly (capacitance, leakage and energy within a factor of 1.35) is the project's own to prove, and `signoff/pending` lists every part that is not met or not built yet.
 
 Each row of `signoff/pending` has a key and a reason, and the key decides what the row may be.
 
@@ -54,4 +56,4 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## Dependencies
 
-Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db. liberty-db reads the kit's Liberty headers and index grids, and in the tests it reads our own libraries back, `ocv_sigma` tables and `when` groups included, so we keep no Liberty parser of our own. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer is ours.
+Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db. liberty-db reads the kit's Liberty headers and index grids, and it reads our own libraries back, `ocv_sigma` tables and `when` groups included, in the tests and in `check nominal`, so we keep no Liberty parser of our own. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer is ours.
