@@ -6,18 +6,18 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 
 | cell | figure | value | against | reference | unit | ratio | bound | result |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance | 1.581336e-2 | meas over the ramp | 1.581482e-2 | pF | 0.99991 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | A fall_capacitance | 1.476783e-2 | meas over the ramp | 1.476982e-2 | pF | 0.99987 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | A rise from meas | 1.581482e-2 | fall from meas | 1.476982e-2 | pF | 1.07075 | apart by over 4 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance | 1.581368e-2 | meas over the ramp | 1.581482e-2 | pF | 0.99993 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A fall_capacitance | 1.476783e-2 | meas over the ramp | 1.477108e-2 | pF | 0.99978 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A rise from meas | 1.581482e-2 | fall from meas | 1.477108e-2 | pF | 1.07066 | apart by over 4 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power !A | 5.798190e-4 | ground return | 5.790790e-4 | nW | 1.00128 | within 1 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power A | 3.269429e-2 | ground return | 3.269486e-2 | nW | 0.99998 | within 1 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power plus C V^2 at 0.01 ns, 1.38154 pF | 4.528515e0 | C V^2 | 4.476190e0 | pJ | 1.01169 | within 3 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power at 0.01 ns, 0.0005 pF | 4.638710e-2 | meas over the edge | 4.641018e-2 | pJ | 0.99950 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power at 0.01 ns, 0.0005 pF | -2.378767e-2 | meas over the edge | -2.378704e-2 | pJ | 1.00003 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated at 0.01 ns, 0.0005 pF | 2.378767e-2 | input charge times supply | 5.826145e-2 | pJ | 0.40829 | below 1 | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated, nearest point 0.05313293 ns, 0.0005 pF | 2.681783e-2 | rise_power there | 4.591380e-2 | pJ | 0.58409 | below 1 | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power plus C V^2 at 0.01 ns, 1.38154 pF | 4.528572e0 | C V^2 | 4.476190e0 | pJ | 1.01170 | within 3 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power at 0.01 ns, 0.0005 pF | 4.638206e-2 | meas over the edge | 4.641245e-2 | pJ | 0.99935 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power at 0.01 ns, 0.0005 pF | -2.378808e-2 | meas over the edge | -2.378704e-2 | pJ | 1.00004 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated at 0.01 ns, 0.0005 pF | 2.378808e-2 | input charge times supply | 5.826145e-2 | pJ | 0.40830 | below 1 | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated, nearest point 0.05313293 ns, 0.0005 pF | 2.681783e-2 | rise_power there | 4.591381e-2 | pJ | 0.58409 | below 1 | pass |
 
-The worst line takes 58 % of its bound: sky130_fd_sc_hd__clkinv_8 Y from A fall_power negated, nearest point 0.05313293 ns, 0.0005 pF 2.681783e-2 pJ against rise_power there 4.591380e-2 pJ: ratio 0.58409, below 1, pass.
+The worst line takes 58 % of its bound: sky130_fd_sc_hd__clkinv_8 Y from A fall_power negated, nearest point 0.05313293 ns, 0.0005 pF 2.681783e-2 pJ against rise_power there 4.591381e-2 pJ: ratio 0.58409, below 1, pass.
 
 ## Bounds
 
@@ -33,5 +33,5 @@ Internal energy is the energy drawn from VPWR and VPB over an output edge's wind
 
 | cell | arc | slew (ns) | load (pF) | output edge | input charge (fC) | supply charge (fC) | energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | A->Y | 0.01 | 0.0005 | rise | -32.3629 | 26.6834 | 0.046410 |
+| sky130_fd_sc_hd__clkinv_8 | A->Y | 0.01 | 0.0005 | rise | -32.3651 | 26.6847 | 0.046412 |
 | sky130_fd_sc_hd__clkinv_8 | A->Y | 0.01 | 0.0005 | fall | 32.3675 | -13.2150 | -0.023787 |
