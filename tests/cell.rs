@@ -1,9 +1,6 @@
-use std::collections::BTreeMap;
 use std::fs;
-use std::path::PathBuf;
 use std::process::Command;
 
-use upkeep_sigma::bpv::spreads::Spreads;
 use upkeep_sigma::cell::arcs::{find_arcs, Arc, Sense};
 use upkeep_sigma::cell::bench::{
     Estimate, Plan, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES, RISE_TRANSITION,
@@ -13,51 +10,18 @@ use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
 use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
-use upkeep_sigma::kit::liberty::read_header;
-use upkeep_sigma::kit::subset::{write_subset, Subset};
-use upkeep_sigma::liberty::{Header, TimingSense};
-use upkeep_sigma::process::{default_path, Process};
+use upkeep_sigma::liberty::TimingSense;
+use upkeep_sigma::process::Process;
 use upkeep_sigma::spice::session;
 use upkeep_sigma::variation::Perturber;
 
-const CLKINV: &str = "sky130_fd_sc_hd__clkinv_8";
+mod common;
+
+use common::{folder, spreads, Kit, CLKINV};
+
 const XNOR: &str = "sky130_fd_sc_hd__xnor2_1";
-const CORNER: &str = "tt_025C_1v80";
 
 // FIXTURES
-
-fn process() -> Process {
-    Process::load(&default_path()).unwrap()
-}
-
-fn folder(name: &str) -> PathBuf {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("cell").join(name);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-fn kit_header(process: &Process) -> Header {
-    read_header(&process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library))).unwrap()
-}
-
-/// Made up, not solved
-fn test_spreads() -> Spreads {
-    spreads(vec![0.0, 3.0, 0.01, 3.0], 0.009)
-}
-
-fn spreads(sigmas: Vec<f64>, oxide_sigma_ln: f64) -> Spreads {
-    let mut devices = BTreeMap::new();
-    devices.insert("nfet_01v8".to_string(), sigmas.clone());
-    devices.insert("pfet_01v8_hvt".to_string(), sigmas);
-    Spreads {
-        temperature: 25.0,
-        corner: CORNER.to_string(),
-        oxide_sigma_ln,
-        devices,
-        targets: Default::default(),
-        fit_errors: Default::default(),
-    }
-}
 
 fn inverter_grids(slews: &[f64], loads: &[f64]) -> CellGrids {
     let grid = Grid { index_1: slews.to_vec(), index_2: loads.to_vec() };
@@ -67,33 +31,6 @@ fn inverter_grids(slews: &[f64], loads: &[f64]) -> CellGrids {
             name: "Y".to_string(),
             arcs: vec![ArcGrids { related_pin: "A".to_string(), delay: grid.clone(), power: grid }],
         }],
-    }
-}
-
-struct Kit {
-    process: Process,
-    subset: Subset,
-    header: Header,
-    spreads: Spreads,
-}
-
-impl Kit {
-    fn new() -> Kit {
-        let process = process();
-        let subset = write_subset(&process, "tt").unwrap();
-        let header = kit_header(&process);
-        Kit { process, subset, header, spreads: test_spreads() }
-    }
-
-    fn setup(&self, name: &str) -> Setup<'_> {
-        Setup {
-            process: &self.process,
-            corner: self.process.corner(CORNER).unwrap(),
-            subset: &self.subset,
-            header: &self.header,
-            spreads: &self.spreads,
-            folder: folder(name),
-        }
     }
 }
 
@@ -117,7 +54,7 @@ fn verilog_table(process: &Process, netlist: &Netlist) -> Vec<Vec<bool>> {
     ));
     bench.push_str("  end\nend\nendmodule\n");
 
-    let work = folder("verilog");
+    let work = folder("cell/verilog");
     let source = work.join(format!("{}_truth.v", netlist.cell));
     let compiled = work.join(format!("{}_truth.vvp", netlist.cell));
     fs::write(&source, bench).unwrap();
@@ -178,7 +115,7 @@ fn evaluate(function: &str, inputs: &[String], vector: usize) -> bool {
 
 #[test]
 fn function_matches_kit_verilog() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("function");
     let mut session = session().unwrap();
     let cells = [
@@ -216,7 +153,7 @@ fn function_matches_kit_verilog() {
 
 #[test]
 fn xnor_arcs_split_by_sense() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("xnor_arcs");
     let mut session = session().unwrap();
     let netlist = Netlist::read(&kit.process.cell_netlists, XNOR).unwrap();
@@ -241,7 +178,7 @@ fn xnor_arcs_split_by_sense() {
 /// inverter falls first.
 #[test]
 fn nominal_point_matches_ngspice_meas() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("meas");
     let mut session = session().unwrap();
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
@@ -314,7 +251,7 @@ fn nominal_point_matches_ngspice_meas() {
 
 #[test]
 fn sigma_entries_match_second_simulation() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("second");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.650743, 1.5], &[0.368806, 1.38154]);
@@ -378,7 +315,7 @@ fn sigma_entries_match_second_simulation() {
 
 #[test]
 fn impossible_load_in_the_middle_fails_the_table() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("impossible");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01, 0.0230506], &[0.0005, 1e6]);
@@ -393,7 +330,7 @@ fn impossible_load_in_the_middle_fails_the_table() {
 
 #[test]
 fn failed_transient_fails_the_table() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("failed_transient");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01], &[1e308]);
@@ -408,7 +345,7 @@ fn failed_transient_fails_the_table() {
 
 #[test]
 fn unknown_cell_missing_arc_or_wrong_units_fail() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("garbled");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01], &[0.0005]);
@@ -428,7 +365,7 @@ fn unknown_cell_missing_arc_or_wrong_units_fail() {
 
 #[test]
 fn cell_with_zero_spreads_fails() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let zero = spreads(vec![0.0; 4], 0.0);
     let setup = Setup { spreads: &zero, ..kit.setup("zero_spreads") };
     let mut session = session().unwrap();
@@ -458,7 +395,7 @@ fn devices(process: &Process) -> Vec<String> {
 
 #[test]
 fn cell_perturber_moves_each_parameter_and_puts_it_back() {
-    let kit = Kit::new();
+    let kit = Kit::new("cell");
     let setup = kit.setup("perturber");
     let mut session = session().unwrap();
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();

@@ -1,73 +1,19 @@
-use std::collections::BTreeMap;
 use std::fs;
-use std::path::PathBuf;
 
-use upkeep_sigma::bpv::spreads::Spreads;
+use upkeep_sigma::cell::characterise;
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::nominal::{check, gate, Line, Measures, Outcome};
-use upkeep_sigma::cell::{characterise, Setup};
-use upkeep_sigma::kit::liberty::read_header;
-use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
-use upkeep_sigma::liberty::{Conditions, Header, Library};
-use upkeep_sigma::process::{default_path, Process};
+use upkeep_sigma::liberty::{Conditions, Library};
 use upkeep_sigma::spice::{session, Session};
 
-const CLKINV: &str = "sky130_fd_sc_hd__clkinv_8";
-const CORNER: &str = "tt_025C_1v80";
+mod common;
+
+use common::{folder, Kit, CLKINV, CORNER};
 
 // FIXTURES
-
-fn folder(name: &str) -> PathBuf {
-    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join("nominal").join(name);
-    fs::create_dir_all(&folder).unwrap();
-    folder
-}
-
-/// Made up, not solved
-fn test_spreads() -> Spreads {
-    let mut devices = BTreeMap::new();
-    devices.insert("nfet_01v8".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
-    devices.insert("pfet_01v8_hvt".to_string(), vec![0.0, 3.0, 0.01, 3.0]);
-    Spreads {
-        temperature: 25.0,
-        corner: CORNER.to_string(),
-        oxide_sigma_ln: 0.009,
-        devices,
-        targets: Default::default(),
-        fit_errors: Default::default(),
-    }
-}
-
-struct Kit {
-    process: Process,
-    subset: Subset,
-    header: Header,
-    spreads: Spreads,
-}
-
-impl Kit {
-    fn new() -> Kit {
-        let process = Process::load(&default_path()).unwrap();
-        let subset = write_subset(&process, "tt").unwrap();
-        let header =
-            read_header(&process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library))).unwrap();
-        Kit { process, subset, header, spreads: test_spreads() }
-    }
-
-    fn setup(&self, name: &str) -> Setup<'_> {
-        Setup {
-            process: &self.process,
-            corner: self.process.corner(CORNER).unwrap(),
-            subset: &self.subset,
-            header: &self.header,
-            spreads: &self.spreads,
-            folder: folder(name),
-        }
-    }
-}
 
 /// The kit's smallest slew with its two smallest loads for timing, and for power its
 /// smallest and largest load with one between them, because a step from the smallest load
@@ -115,7 +61,7 @@ fn line<'a>(outcome: &'a Outcome, figure: &str) -> &'a Line {
 
 #[test]
 fn built_library_passes_and_planted_faults_fail() {
-    let kit = Kit::new();
+    let kit = Kit::new("nominal");
     let mut session = session().unwrap();
     let library = small_library(&mut session, &kit);
 
@@ -211,10 +157,10 @@ fn built_library_passes_and_planted_faults_fail() {
 
 #[test]
 fn missing_meas_result_fails_with_its_name() {
-    let kit = Kit::new();
+    let kit = Kit::new("nominal");
     let mut session = session().unwrap();
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
-    let deck = folder("meas").join("meas.sp");
+    let deck = folder("nominal/meas").join("meas.sp");
     let lines = [
         format!(".lib \"{}\" {}", kit.subset.path.display(), kit.subset.section),
         netlist.block.clone(),

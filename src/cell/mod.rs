@@ -88,25 +88,25 @@ impl Setup<'_> {
         values.insert("load", load.to_string());
         deck::write_deck("cell_timing.sp", &values, &self.folder, &format!("cell_timing_{}.sp", netlist.cell))
     }
+}
 
-    fn check_units(&self) -> Result<()> {
-        let header = self.header;
-        let (scale, unit) = &header.capacitive_load_unit;
-        let expected = [
-            ("time_unit", header.time_unit.as_str(), "1ns"),
-            ("voltage_unit", header.voltage_unit.as_str(), "1V"),
-            ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
-        ];
-        for (name, found, wanted) in expected {
-            if !found.eq_ignore_ascii_case(wanted) {
-                bail!("the header's {name} is {found}, where the cell tables are written in {wanted}");
-            }
+/// The cell tables are written in ns, V, nW and pF.
+pub(crate) fn check_units(header: &Header) -> Result<()> {
+    let (scale, unit) = &header.capacitive_load_unit;
+    let expected = [
+        ("time_unit", header.time_unit.as_str(), "1ns"),
+        ("voltage_unit", header.voltage_unit.as_str(), "1V"),
+        ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
+    ];
+    for (name, found, wanted) in expected {
+        if !found.eq_ignore_ascii_case(wanted) {
+            bail!("the header's {name} is {found}, where the cell tables are written in {wanted}");
         }
-        if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
-            bail!("the header's capacitive_load_unit is ({scale}, {unit}), where the cell tables are written in pF");
-        }
-        Ok(())
     }
+    if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
+        bail!("the header's capacitive_load_unit is ({scale}, {unit}), where the cell tables are written in pF");
+    }
+    Ok(())
 }
 
 // RESULTS
@@ -381,7 +381,7 @@ pub fn characterise(
     grids: &CellGrids,
     area: f64,
 ) -> Result<Characterisation> {
-    setup.check_units()?;
+    check_units(setup.header)?;
     let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
     let mut devices = netlist.device_names(setup.process)?;
     devices.sort();

@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use super::arcs::{find_arcs, Arc, Sense};
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
-use super::Setup;
+use super::{check_units, Setup};
 use crate::bpv::spreads::Spreads;
 use crate::kit::subset::write_subset;
 use crate::liberty::readback::{expression_text, read_back};
@@ -171,21 +171,7 @@ pub fn read_library(path: &Path) -> Result<Library> {
 }
 
 fn check_library(library: &Library, corner: &Corner) -> Result<()> {
-    let header = &library.header;
-    let expected = [
-        ("time_unit", header.time_unit.as_str(), "1ns"),
-        ("voltage_unit", header.voltage_unit.as_str(), "1V"),
-        ("leakage_power_unit", header.leakage_power_unit.as_str(), "1nW"),
-    ];
-    for (name, found, wanted) in expected {
-        if !found.eq_ignore_ascii_case(wanted) {
-            bail!("library {} has {name} {found}, where the check reads {wanted}", library.name);
-        }
-    }
-    let (scale, unit) = &header.capacitive_load_unit;
-    if *scale != 1.0 || !unit.eq_ignore_ascii_case("pf") {
-        bail!("library {} has capacitive_load_unit ({scale}, {unit}), where the check reads pF", library.name);
-    }
+    check_units(&library.header).with_context(|| format!("library {}", library.name))?;
     let conditions = &library.conditions;
     if conditions.voltage != corner.supply || conditions.temperature != corner.temperature {
         bail!(
@@ -991,10 +977,10 @@ mod tests {
         check_library(&library, &corner()).unwrap();
         let mut other = library.clone();
         other.header.time_unit = "1ps".to_string();
-        assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("time_unit"));
+        assert!(format!("{:#}", check_library(&other, &corner()).unwrap_err()).contains("time_unit"));
         let mut other = library.clone();
         other.header.capacitive_load_unit = (1.0, "ff".to_string());
-        assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("capacitive_load_unit"));
+        assert!(format!("{:#}", check_library(&other, &corner()).unwrap_err()).contains("capacitive_load_unit"));
         let mut other = library.clone();
         other.conditions.voltage = 1.6;
         assert!(check_library(&other, &corner()).unwrap_err().to_string().contains("1.6 V"));
