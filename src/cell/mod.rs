@@ -51,7 +51,7 @@ pub struct Setup<'a> {
 }
 
 impl Setup<'_> {
-    fn deck_values(&self, netlist: &Netlist) -> BTreeMap<&'static str, String> {
+    pub(crate) fn deck_values(&self, netlist: &Netlist) -> BTreeMap<&'static str, String> {
         let mut values = BTreeMap::new();
         values.insert("cell", netlist.cell.clone());
         values.insert("corner", self.corner.name.clone());

@@ -348,15 +348,8 @@ fn deck_values(setup: &Setup, netlist: &Netlist, point: &str) -> BTreeMap<&'stat
     instance.push(' ');
     instance.push_str(&netlist.cell);
 
-    let mut values = BTreeMap::new();
-    values.insert("cell", netlist.cell.clone());
+    let mut values = setup.deck_values(netlist);
     values.insert("point", point.to_string());
-    values.insert("corner", setup.corner.name.clone());
-    values.insert("subset", setup.subset.path.display().to_string());
-    values.insert("section", setup.subset.section.clone());
-    values.insert("temperature", format!("{}", setup.corner.temperature));
-    values.insert("supply", format!("{}", setup.corner.supply));
-    values.insert("subcircuit", netlist.block.clone());
     values.insert("instance", instance);
     values
 }
