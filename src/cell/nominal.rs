@@ -3,7 +3,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
-use super::arcs::{find_arcs, Arc, Sense};
+use super::arcs::{find_arcs, slowest, Arc, Sense};
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
 use super::{check_units, Setup};
@@ -151,16 +151,13 @@ pub fn gate(lines: &[Line]) -> Result<()> {
 
 /// The index of the first greatest value
 fn greatest(values: &[f64]) -> Result<usize> {
+    if values.is_empty() {
+        bail!("there are no values to pick the greatest from");
+    }
     if let Some(index) = values.iter().position(|value| value.is_nan()) {
         bail!("value {index} of {values:?} is not a number");
     }
-    let mut best: Option<usize> = None;
-    for (index, value) in values.iter().enumerate() {
-        if best.is_none_or(|best| *value > values[best]) {
-            best = Some(index);
-        }
-    }
-    best.context("there are no values to pick the greatest from")
+    Ok(slowest(values))
 }
 
 // LIBRARY
