@@ -13,6 +13,8 @@ struct RawProcess {
     geometry: Vec<RawGeometry>,
     measure: RawMeasure,
     parameter: Vec<RawParameter>,
+    local: RawLocal,
+    local_parameter: Vec<RawParameter>,
     oxide: RawOxide,
     targets: RawTargets,
     solve: RawSolve,
@@ -31,6 +33,7 @@ struct RawKit {
     cell_verilog: String,
     liberty_folder: String,
     subcircuits: Vec<String>,
+    cells: Vec<String>,
 }
 
 #[derive(Debug, Deserialize)]
@@ -73,6 +76,14 @@ struct RawParameter {
 
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
+struct RawLocal {
+    samples: usize,
+    first_seed: u64,
+    window: String,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
 struct RawOxide {
     parameter: String,
     nominal: String,
@@ -108,6 +119,7 @@ struct RawMonteCarlo {
 struct RawCorner {
     name: String,
     process: String,
+    mismatch: String,
     temperature: String,
     supply: String,
 }
@@ -174,10 +186,20 @@ impl Oxide {
     }
 }
 
+/// Sample count, first seed and the half width of the threshold sweep window around the nominal threshold, in V
+#[derive(Debug, Clone)]
+pub struct Local {
+    pub samples: usize,
+    pub first_seed: u64,
+    pub window: f64,
+}
+
 #[derive(Debug, Clone)]
 pub struct Corner {
     pub name: String,
     pub process: String,
+    /// The kit's mismatch section of the corner
+    pub mismatch: String,
     pub temperature: f64,
     pub supply: f64,
 }
@@ -193,10 +215,14 @@ pub struct Process {
     pub cell_verilog: PathBuf,
     pub liberty_folder: PathBuf,
     pub subcircuits: Vec<String>,
+    /// The library's cells, whose netlists give the local sizes
+    pub cells: Vec<String>,
     pub devices: Vec<Device>,
     pub geometries: Vec<Geometry>,
     pub measure: Measure,
     pub parameters: Vec<Parameter>,
+    pub local: Local,
+    pub local_parameters: Vec<Parameter>,
     pub oxide: Oxide,
     pub target_section: String,
     pub target_samples: usize,
@@ -268,34 +294,13 @@ impl Process {
             check_bound: units::parse(&raw.measure.check_bound, Dimension::Voltage)?.si,
         };
 
-        let parameters = raw
-            .parameter
-            .iter()
-            .map(|parameter| {
-                let kind = match parameter.kind.as_str() {
-                    "additive" => ParameterKind::Additive,
-                    "ratio" => ParameterKind::Ratio,
-                    other => bail!("parameter {} has kind `{other}`", parameter.name),
-                };
-                let floor = units::parse_any(&parameter.floor)?;
-                let floor = match parameter.unit.as_str() {
-                    "ln" => floor.in_unit("ln")?,
-                    unit => floor.in_unit(unit)?,
-                };
-                let reference_length_um = match &parameter.reference_length {
-                    Some(text) => Some(units::parse(text, Dimension::Length)?.in_unit("um")?),
-                    None => None,
-                };
-                Ok(Parameter {
-                    name: parameter.name.clone(),
-                    unit: parameter.unit.clone(),
-                    kind,
-                    floor,
-                    reference_length_um,
-                    shared: parameter.shared,
-                })
-            })
-            .collect::<Result<Vec<_>>>()?;
+        let parameters = parameters_of(&raw.parameter)?;
+        let local_parameters = parameters_of(&raw.local_parameter)?;
+        let local = Local {
+            samples: raw.local.samples,
+            first_seed: raw.local.first_seed,
+            window: units::parse(&raw.local.window, Dimension::Voltage)?.si,
+        };
 
         let oxide = Oxide {
             parameter: raw.oxide.parameter.clone(),
@@ -310,6 +315,7 @@ impl Process {
                 Ok(Corner {
                     name: corner.name.clone(),
                     process: corner.process.clone(),
+                    mismatch: corner.mismatch.clone(),
                     temperature: units::parse(&corner.temperature, Dimension::Temperature)?.si,
                     supply: units::parse(&corner.supply, Dimension::Voltage)?.si,
                 })
@@ -326,10 +332,13 @@ impl Process {
             cell_verilog: pdk_root.join(&raw.kit.cell_verilog),
             liberty_folder: pdk_root.join(&raw.kit.liberty_folder),
             subcircuits: raw.kit.subcircuits.clone(),
+            cells: raw.kit.cells.clone(),
             devices,
             geometries,
             measure,
             parameters,
+            local,
+            local_parameters,
             oxide,
             target_section: raw.targets.section.clone(),
             target_samples: raw.targets.samples,
@@ -366,6 +375,42 @@ impl Process {
     pub fn parameter(&self, name: &str) -> Result<&Parameter> {
         self.parameters.iter().find(|p| p.name == name).with_context(|| format!("no process parameter {name}"))
     }
+
+    pub fn device(&self, name: &str) -> Result<&Device> {
+        self.devices
+            .iter()
+            .find(|d| d.name == name)
+            .with_context(|| format!("device {name} is not in the process file"))
+    }
+}
+
+fn parameters_of(raw: &[RawParameter]) -> Result<Vec<Parameter>> {
+    raw.iter()
+        .map(|parameter| {
+            let kind = match parameter.kind.as_str() {
+                "additive" => ParameterKind::Additive,
+                "ratio" => ParameterKind::Ratio,
+                other => bail!("parameter {} has kind `{other}`", parameter.name),
+            };
+            let floor = units::parse_any(&parameter.floor)?;
+            let floor = match parameter.unit.as_str() {
+                "ln" => floor.in_unit("ln")?,
+                unit => floor.in_unit(unit)?,
+            };
+            let reference_length_um = match &parameter.reference_length {
+                Some(text) => Some(units::parse(text, Dimension::Length)?.in_unit("um")?),
+                None => None,
+            };
+            Ok(Parameter {
+                name: parameter.name.clone(),
+                unit: parameter.unit.clone(),
+                kind,
+                floor,
+                reference_length_um,
+                shared: parameter.shared,
+            })
+        })
+        .collect::<Result<Vec<_>>>()
 }
 
 #[cfg(test)]

@@ -954,7 +954,13 @@ mod tests {
     // LIBRARY
 
     fn corner() -> Corner {
-        Corner { name: "tt_025C_1v80".to_string(), process: "tt".to_string(), temperature: 25.0, supply: 1.8 }
+        Corner {
+            name: "tt_025C_1v80".to_string(),
+            process: "tt".to_string(),
+            mismatch: "tt_mm".to_string(),
+            temperature: 25.0,
+            supply: 1.8,
+        }
     }
 
     fn names(list: &[&str]) -> Vec<String> {
