@@ -1,4 +1,4 @@
-use super::function::{bit, when_text, TruthTable};
+use super::function::{bit, vector_when, when_text, TruthTable};
 use crate::liberty::TimingSense;
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -31,24 +31,25 @@ impl Arc {
         format!("{}->{}", self.related_pin, self.output)
     }
 
+    /// The product of every other input at the state, as "A1&!A2&B1", or None where the pin
+    /// has no side inputs
+    pub fn state_when(&self, inputs: &[String], state: usize) -> Option<String> {
+        let related = inputs.iter().position(|i| *i == self.related_pin).expect("related pin is an input");
+        let (names, side) = side_state(inputs, related, state);
+        (!names.is_empty()).then(|| vector_when(&names, side))
+    }
+
     /// As "A->Y (!B)"
     pub fn state_label(&self, inputs: &[String], state: usize) -> String {
-        let related = inputs.iter().position(|i| *i == self.related_pin).expect("related pin is an input");
-        let side: Vec<String> = inputs
-            .iter()
-            .enumerate()
-            .filter(|(index, _)| *index != related)
-            .map(|(index, name)| if bit(state, index, inputs.len()) { name.clone() } else { format!("!{name}") })
-            .collect();
-        if side.is_empty() {
-            self.label()
-        } else {
-            format!("{} ({})", self.label(), side.join("&"))
+        match self.state_when(inputs, state) {
+            Some(when) => format!("{} ({when})", self.label()),
+            None => self.label(),
         }
     }
 }
 
-/// A pin that controls with both senses gets one group per sense, each with its `when`.
+/// A pin that controls with both senses gets one arc per sense, each with the `when` of its
+/// side states, which its internal power group carries.
 pub fn find_arcs(table: &TruthTable) -> Vec<Arc> {
     let count = table.inputs.len();
     let mut arcs = Vec::new();
@@ -80,16 +81,18 @@ pub fn find_arcs(table: &TruthTable) -> Vec<Arc> {
 }
 
 fn side_when(inputs: &[String], related: usize, states: &[usize]) -> String {
-    let count = inputs.len();
-    let side_names: Vec<String> =
-        inputs.iter().enumerate().filter(|(i, _)| *i != related).map(|(_, n)| n.clone()).collect();
-    let side_states: Vec<usize> = states
-        .iter()
-        .map(|&state| {
-            (0..count).filter(|&i| i != related).fold(0usize, |side, i| (side << 1) | usize::from(bit(state, i, count)))
-        })
-        .collect();
+    let side_names = side_state(inputs, related, 0).0;
+    let side_states: Vec<usize> = states.iter().map(|&state| side_state(inputs, related, state).1).collect();
     when_text(&side_names, &side_states)
+}
+
+/// The names of the other inputs and their levels at the state, in the bit order of `vector_when`
+fn side_state(inputs: &[String], related: usize, state: usize) -> (Vec<String>, usize) {
+    let count = inputs.len();
+    let names = inputs.iter().enumerate().filter(|(i, _)| *i != related).map(|(_, n)| n.clone()).collect();
+    let side =
+        (0..count).filter(|&i| i != related).fold(0usize, |side, i| (side << 1) | usize::from(bit(state, i, count)));
+    (names, side)
 }
 
 /// The first one wins a tie.
@@ -159,6 +162,20 @@ mod tests {
         let positive = arcs.iter().find(|a| a.related_pin == "A" && a.sense == Sense::Positive).unwrap();
         assert_eq!(positive.states, [0, 3]);
         assert_eq!(positive.when.as_deref(), Some("(!B&!C) | (B&C)"));
+    }
+
+    #[test]
+    fn state_when_names_every_other_input() {
+        let inputs: Vec<String> = ["A1", "A2", "A3", "B1", "C1"].iter().map(|s| s.to_string()).collect();
+        let arcs = find_arcs(&table(&["A1", "A2", "A3", "B1", "C1"], |v| v & 0b11 != 0b11 || v & 0b11100 == 0));
+        let from_c1 = arcs.iter().find(|a| a.related_pin == "C1").unwrap();
+        assert_eq!(from_c1.states, [0b00110, 0b01010, 0b01110, 0b10010, 0b10110, 0b11010, 0b11110]);
+        assert_eq!(from_c1.state_when(&inputs, 0b10010).as_deref(), Some("A1&!A2&!A3&B1"));
+        assert_eq!(from_c1.state_label(&inputs, 0b10010), "C1->Y (A1&!A2&!A3&B1)");
+        let from_a2 = arcs.iter().find(|a| a.related_pin == "A2").unwrap();
+        assert_eq!(from_a2.state_when(&inputs, 0b00011).as_deref(), Some("!A1&!A3&B1&C1"));
+        let inverter = &find_arcs(&table(&["A"], |v| v == 0))[0];
+        assert_eq!(inverter.state_when(&["A".to_string()], 0), None);
     }
 
     #[test]

@@ -478,7 +478,7 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
             let refined = &report.refinements[arc_index].grid;
-            timings.push(timing_group(arc, &states, refined)?);
+            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined)?);
             internal_power.push(power_group(arc, &states, &arc_grids.power, refined)?);
         }
         pins.push(Pin {
@@ -513,8 +513,29 @@ fn input_capacitance(report: &Report, input: &str, supply: f64) -> Result<[f64; 
     Ok([0, 1].map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12))
 }
 
-/// The sigma entries of a point come from the same side state as its nominal entry.
-fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
+/// The group without `when` first, then one group for each side state in ascending order. A pin
+/// without side inputs gets the first alone.
+fn timing_groups(arc: &Arc, inputs: &[String], states: &[&StateTable], grid: &Grid) -> Result<Vec<Timing>> {
+    let mut groups = vec![timing_group(arc, None, states, grid)?];
+    let mut ordered = states.to_vec();
+    ordered.sort_by_key(|state| state.state);
+    for state in ordered {
+        if let Some(when) = arc.state_when(inputs, state.state) {
+            groups.push(timing_group(arc, Some(when), &[state], grid)?);
+        }
+    }
+    Ok(groups)
+}
+
+/// Each entry holds the slowest of the states, and its sigma entries come from that same state.
+fn timing_group(arc: &Arc, when: Option<String>, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
+    let group = match &when {
+        Some(when) => format!("{} when {when}", arc.label()),
+        None => arc.label(),
+    };
+    if states.is_empty() {
+        bail!("{group} has no side state");
+    }
     let table = |values: Vec<Vec<f64>>| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
     let build = |quantity: usize| -> Result<(Table, SigmaPair)> {
         let mut nominal = Vec::new();
@@ -527,7 +548,7 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing
                 let point = &states[slowest(&candidates)].delay[i][j];
                 let (point_late, point_early) = point
                     .late_early(quantity)
-                    .with_context(|| format!("{} of {} at ({i}, {j})", QUANTITY_NAMES[quantity], arc.label()))?;
+                    .with_context(|| format!("{} of {group} at ({i}, {j})", QUANTITY_NAMES[quantity]))?;
                 rows.0.push(point.nominal.timing[quantity] * 1e9);
                 rows.1.push(point_late * 1e9);
                 rows.2.push(point_early * 1e9);
@@ -545,7 +566,7 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing
     Ok(Timing {
         related_pin: arc.related_pin.clone(),
         timing_sense: arc.sense.timing_sense(),
-        when: arc.when.clone(),
+        when,
         cell_rise,
         cell_fall,
         rise_transition,
@@ -684,6 +705,7 @@ pub fn recompute(
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::TimingSense;
 
     fn point(cell_rise: f64, cell_fall: f64, rise_change: f64, fall_change: f64) -> PointResult {
         let plan = Plan { slew: 0.01, load: 0.0005, step: 1e-13, start: 1e-12, edge: 1e-10 };
@@ -713,7 +735,7 @@ mod tests {
         let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, &states, &grid).unwrap();
+            let timing = timing_group(&arc, None, &states, &grid).unwrap();
             assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
@@ -721,6 +743,91 @@ mod tests {
             assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
             assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
         }
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn arc_from_a(states: Vec<usize>) -> Arc {
+        Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states }
+    }
+
+    fn row_state(index: usize, row: Vec<PointResult>) -> StateTable {
+        StateTable { arc: 0, state: index, label: format!("state {index}"), delay: vec![row], power: None }
+    }
+
+    fn tables(timing: &Timing, quantity: usize) -> (&Table, &SigmaPair) {
+        match quantity {
+            CELL_RISE => (&timing.cell_rise, &timing.sigma_cell_rise),
+            CELL_FALL => (&timing.cell_fall, &timing.sigma_cell_fall),
+            RISE_TRANSITION => (&timing.rise_transition, &timing.sigma_rise_transition),
+            _ => (&timing.fall_transition, &timing.sigma_fall_transition),
+        }
+    }
+
+    /// The nominal, late and early entries of the quantity at column `j` are those of `point`.
+    fn holds(timing: &Timing, quantity: usize, j: usize, point: &PointResult) -> bool {
+        let (nominal, sigma) = tables(timing, quantity);
+        let (late, early) = point.late_early(quantity).unwrap();
+        let close = |found: f64, expected: f64| (found - expected * 1e9).abs() < 1e-12;
+        close(nominal.values[0][j], point.nominal.timing[quantity])
+            && close(sigma.late.values[0][j], late)
+            && close(sigma.early.values[0][j], early)
+    }
+
+    #[test]
+    fn each_side_state_gets_its_own_group_after_the_slowest() {
+        let inputs = names(&["A", "B", "C"]);
+        let arc = arc_from_a(vec![0b001, 0b010]);
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.001] };
+        let first =
+            row_state(0b001, vec![point(100e-12, 130e-12, 3e-12, 6e-12), point(140e-12, 110e-12, 4e-12, 8e-12)]);
+        let second =
+            row_state(0b010, vec![point(120e-12, 110e-12, 9e-12, 12e-12), point(125e-12, 150e-12, 5e-12, 10e-12)]);
+
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let groups = timing_groups(&arc, &inputs, &states, &grid).unwrap();
+            let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
+            assert_eq!(whens, [None, Some("!B&C"), Some("B&!C")]);
+            for timing in &groups {
+                assert_eq!((timing.related_pin.as_str(), timing.timing_sense), ("A", TimingSense::NegativeUnate));
+                assert_eq!((&timing.cell_fall.index_1, &timing.cell_fall.index_2), (&grid.index_1, &grid.index_2));
+            }
+
+            let slowest = &groups[0];
+            assert!(holds(slowest, CELL_RISE, 0, &second.delay[0][0]));
+            assert!(holds(slowest, CELL_FALL, 0, &first.delay[0][0]));
+            assert!(holds(slowest, CELL_RISE, 1, &first.delay[0][1]));
+            assert!(holds(slowest, CELL_FALL, 1, &second.delay[0][1]));
+
+            for (timing, state) in [(&groups[1], &first), (&groups[2], &second)] {
+                for quantity in 0..4 {
+                    for j in 0..2 {
+                        assert!(holds(timing, quantity, j, &state.delay[0][j]), "{:?} {quantity} {j}", timing.when);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn pin_without_side_inputs_gets_one_group_without_when() {
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
+        let only = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
+        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid).unwrap();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].when, None);
+        assert!((0..4).all(|quantity| holds(&groups[0], quantity, 0, &only.delay[0][0])));
+
+        let controlled = state(0b01, point(100e-12, 130e-12, 3e-12, 6e-12));
+        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid).unwrap();
+        let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
+        assert_eq!(whens, [None, Some("B")]);
+        assert_eq!(groups[0].cell_rise, groups[1].cell_rise);
+
+        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid).unwrap_err().to_string();
+        assert!(error.contains("A->Y has no side state"), "{error}");
     }
 
     fn charged(rise: f64, fall: f64, energy: [f64; 2]) -> PointResult {

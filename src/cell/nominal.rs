@@ -258,39 +258,68 @@ fn leakage_states(cell: &Cell, inputs: &[String]) -> Result<Vec<f64>> {
     Ok(states)
 }
 
-fn same_when(arc: &Arc, when: &Option<String>) -> Result<bool> {
-    let arc_when = arc.when.as_deref().map(expression_text).transpose()?;
-    let library_when = when.as_deref().map(expression_text).transpose()?;
-    Ok(arc_when == library_when)
+fn same_when(wanted: Option<&str>, found: &Option<String>) -> Result<bool> {
+    let wanted = wanted.map(expression_text).transpose()?;
+    let found = found.as_deref().map(expression_text).transpose()?;
+    Ok(wanted == found)
 }
 
-fn arc_timing<'a>(cell: &'a Cell, arc: &Arc) -> Result<&'a Timing> {
+/// The one timing group of the arc's sense with the given `when`, where None asks for the
+/// group without `when`
+fn library_timing<'a>(cell: &'a Cell, arc: &Arc, when: Option<&str>) -> Result<&'a Timing> {
     let pin = library_pin(cell, &arc.output)?;
-    let mut found = None;
+    let sense = arc.sense.timing_sense();
+    let mut found = Vec::new();
     for timing in &pin.timings {
-        if timing.related_pin == arc.related_pin
-            && timing.timing_sense == arc.sense.timing_sense()
-            && same_when(arc, &timing.when)?
-        {
-            found = Some(timing);
+        if timing.related_pin == arc.related_pin && timing.timing_sense == sense && same_when(when, &timing.when)? {
+            found.push(timing);
         }
     }
-    found.with_context(|| {
-        format!("cell {} has no timing group for arc {}{}", cell.name, arc.label(), when_label(&arc.when))
-    })
+    let kind = format!("{} timing group", sense.liberty_name());
+    exactly_one(found, &cell.name, &kind, &format!("arc {}{}", arc.label(), group_when(when)))
+}
+
+/// The group that holds the slowest of the arc's side states
+fn arc_timing<'a>(cell: &'a Cell, arc: &Arc) -> Result<&'a Timing> {
+    library_timing(cell, arc, None)
+}
+
+/// The group of one side state, which is the group without `when` where the pin has no side inputs
+fn state_timing<'a>(cell: &'a Cell, arc: &Arc, inputs: &[String], state: usize) -> Result<&'a Timing> {
+    library_timing(cell, arc, arc.state_when(inputs, state).as_deref())
 }
 
 fn arc_power<'a>(cell: &'a Cell, arc: &Arc) -> Result<&'a InternalPower> {
     let pin = library_pin(cell, &arc.output)?;
-    let mut found = None;
+    let mut found = Vec::new();
     for power in &pin.internal_power {
-        if power.related_pin == arc.related_pin && same_when(arc, &power.when)? {
-            found = Some(power);
+        if power.related_pin == arc.related_pin && same_when(arc.when.as_deref(), &power.when)? {
+            found.push(power);
         }
     }
-    found.with_context(|| {
-        format!("cell {} has no internal_power group for arc {}{}", cell.name, arc.label(), when_label(&arc.when))
-    })
+    exactly_one(
+        found,
+        &cell.name,
+        "internal_power group",
+        &format!("arc {}{}", arc.label(), group_when(arc.when.as_deref())),
+    )
+}
+
+fn exactly_one<T>(found: Vec<T>, cell: &str, kind: &str, place: &str) -> Result<T> {
+    let count = found.len();
+    let mut found = found.into_iter();
+    match (found.next(), found.next()) {
+        (Some(only), None) => Ok(only),
+        (None, _) => bail!("cell {cell} has no {kind} for {place}"),
+        _ => bail!("cell {cell} has {count} {kind}s for {place}, where one is wanted"),
+    }
+}
+
+fn group_when(when: Option<&str>) -> String {
+    match when {
+        Some(when) => format!(" when {when}"),
+        None => " without when".to_string(),
+    }
 }
 
 fn when_label(when: &Option<String>) -> String {
@@ -604,9 +633,9 @@ fn check_cell(
         let library_values = input_capacitance(cell, input)?;
         let mut measured: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
         for arc in arcs.iter().filter(|arc| arc.related_pin == *input) {
-            let timing = arc_timing(cell, arc)?;
-            let (slew, load, _) = first_entry(&timing.cell_rise, "cell_rise")?;
+            let (slew, load, _) = first_entry(&arc_timing(cell, arc)?.cell_rise, "cell_rise")?;
             for &state in &arc.states {
+                let timing = state_timing(cell, arc, &inputs, state)?;
                 let point = EdgePoint { arc, state, slew, load, timing };
                 let run = edge_run(session, setup, &netlist, &point)?;
                 measured[0].push(run.ramp_charge[0] / supply * 1e12);
@@ -642,7 +671,6 @@ fn check_cell(
     // INTERNAL ENERGY
     for arc in &arcs {
         let power = arc_power(cell, arc)?;
-        let timing = arc_timing(cell, arc)?;
         let group = format!("{} from {}{}", arc.output, arc.related_pin, when_label(&arc.when));
 
         // Hand calculation at the largest load, where the load's C V^2 is nearly all of it
@@ -657,6 +685,7 @@ fn check_cell(
         let (_, _, fall) = first_entry(&power.fall_power, "fall_power")?;
         let mut runs = Vec::new();
         for &state in &arc.states {
+            let timing = state_timing(cell, arc, &inputs, state)?;
             runs.push(edge_run(session, setup, &netlist, &EdgePoint { arc, state, slew, load, timing })?);
         }
         let input_edge = |output_edge: usize| usize::from((arc.sense == Sense::Positive) != (output_edge == 0));
@@ -853,6 +882,7 @@ mod tests {
     use super::*;
     use crate::cell::arcs::Sense;
     use crate::liberty::sample::{sample_header, sample_library};
+    use crate::liberty::TimingSense;
 
     fn line(value: f64, reference: f64, rule: Rule) -> Line {
         Line {
@@ -1045,28 +1075,101 @@ mod tests {
         assert_eq!(when_vector("A'*B*C'", &inputs).unwrap(), 0b010);
     }
 
-    #[test]
-    fn arc_without_its_timing_or_power_group_fails() {
-        let library = sample_library();
-        let gate = library_cell(&library, "sample_xnor2").unwrap();
-        let arc = |sense: Sense, when: Option<&str>| Arc {
+    fn xnor_arc(sense: Sense, when: &str, state: usize) -> Arc {
+        Arc {
             output: "Y".to_string(),
             related_pin: "A".to_string(),
             sense,
-            when: when.map(str::to_string),
+            when: Some(when.to_string()),
+            states: vec![state],
+        }
+    }
+
+    #[test]
+    fn timing_group_is_found_by_sense_and_when() {
+        let library = sample_library();
+        let gate = library_cell(&library, "sample_xnor2").unwrap();
+        let inputs = names(&["A", "B"]);
+        let scaled = |scale: f64| scale * (0.01 + 0.01 + 0.004 + 0.00002);
+        for (arc, when, scale) in
+            [(xnor_arc(Sense::Negative, "!B", 0b00), "!B", 1.4), (xnor_arc(Sense::Positive, "B", 0b01), "B", 1.2)]
+        {
+            let slowest = arc_timing(gate, &arc).unwrap();
+            assert_eq!((slowest.when.as_deref(), slowest.timing_sense), (None, arc.sense.timing_sense()));
+            let state = state_timing(gate, &arc, &inputs, arc.states[0]).unwrap();
+            assert_eq!((state.when.as_deref(), state.timing_sense), (Some(when), arc.sense.timing_sense()));
+            assert_eq!(state.cell_rise.values[0][0], scaled(scale));
+        }
+
+        let inverter = library_cell(&library, "sample_clkinv").unwrap();
+        let arc = Arc {
+            output: "Y".to_string(),
+            related_pin: "A".to_string(),
+            sense: Sense::Negative,
+            when: None,
             states: vec![0],
         };
-        let timing = arc_timing(gate, &arc(Sense::Negative, Some("!B"))).unwrap();
-        assert_eq!(
-            (timing.when.as_deref(), timing.cell_rise.values[0][0]),
-            (Some("!B"), 1.4 * (0.01 + 0.01 + 0.004 + 0.00002))
+        let state = state_timing(inverter, &arc, &names(&["A"]), 0).unwrap();
+        assert!(std::ptr::eq(state, arc_timing(inverter, &arc).unwrap()));
+        assert!(arc_power(inverter, &arc).is_ok());
+    }
+
+    #[test]
+    fn missing_or_doubled_group_fails_with_its_names() {
+        let library = sample_library();
+        let gate = library_cell(&library, "sample_xnor2").unwrap();
+        let inputs = names(&["A", "B"]);
+        let arc = xnor_arc(Sense::Negative, "!B", 0b00);
+        let negative_from_a = |timing: &Timing, when: Option<&str>| {
+            timing.related_pin == "A"
+                && timing.timing_sense == TimingSense::NegativeUnate
+                && timing.when.as_deref() == when
+        };
+        let edited = |edit: &dyn Fn(&mut Vec<Timing>)| {
+            let mut cell = gate.clone();
+            edit(&mut cell.pins[2].timings);
+            cell
+        };
+
+        let cell = edited(&|timings| timings.retain(|timing| !negative_from_a(timing, None)));
+        let error = arc_timing(&cell, &arc).unwrap_err().to_string();
+        assert!(error.contains("sample_xnor2 has no negative_unate timing group for arc A->Y without when"), "{error}");
+        assert!(state_timing(&cell, &arc, &inputs, 0).is_ok());
+
+        let cell = edited(&|timings| timings.retain(|timing| !negative_from_a(timing, Some("!B"))));
+        let error = state_timing(&cell, &arc, &inputs, 0).unwrap_err().to_string();
+        assert!(error.contains("sample_xnor2 has no negative_unate timing group for arc A->Y when !B"), "{error}");
+        assert!(arc_timing(&cell, &arc).is_ok());
+
+        let cell = edited(&|timings| {
+            let mut twin = timings.iter().find(|timing| negative_from_a(timing, None)).unwrap().clone();
+            twin.cell_rise.values[0][0] *= 2.0;
+            timings.push(twin);
+        });
+        let error = arc_timing(&cell, &arc).unwrap_err().to_string();
+        assert!(
+            error.contains("sample_xnor2 has 2 negative_unate timing groups for arc A->Y without when, where one"),
+            "{error}"
         );
-        let error = arc_timing(gate, &arc(Sense::Negative, Some("B"))).unwrap_err().to_string();
-        assert!(error.contains("no timing group for arc A->Y when B"), "{error}");
-        let error = arc_power(gate, &arc(Sense::Negative, Some("B"))).unwrap_err().to_string();
-        assert!(error.contains("no internal_power group for arc A->Y when B"), "{error}");
-        let inverter = library_cell(&library, "sample_clkinv").unwrap();
-        assert!(arc_power(inverter, &arc(Sense::Negative, None)).is_ok());
+
+        let cell = edited(&|timings| {
+            let mut twin = timings.iter().find(|timing| negative_from_a(timing, Some("!B"))).unwrap().clone();
+            twin.when = Some("(!B)".to_string());
+            timings.push(twin);
+        });
+        let error = state_timing(&cell, &arc, &inputs, 0).unwrap_err().to_string();
+        assert!(error.contains("has 2 negative_unate timing groups for arc A->Y when !B"), "{error}");
+
+        let error = arc_power(gate, &arc).unwrap_err().to_string();
+        assert!(error.contains("sample_xnor2 has no internal_power group for arc A->Y when !B"), "{error}");
+        let mut cell = gate.clone();
+        let power = cell.pins[2].internal_power[0].clone();
+        cell.pins[2].internal_power.extend([power.clone(), power].map(|mut power| {
+            power.when = Some("!B".to_string());
+            power
+        }));
+        let error = arc_power(&cell, &arc).unwrap_err().to_string();
+        assert!(error.contains("has 2 internal_power groups for arc A->Y when !B, where one is wanted"), "{error}");
     }
 
     // FIGURES

@@ -96,6 +96,7 @@ pub fn read_back(text: &str, name: &str) -> Result<Library> {
         .iter()
         .map(|cell| read_cell(cell, library).with_context(|| format!("cell {} of {name}", cell.name)))
         .collect::<Result<Vec<_>>>()?;
+    check_group_counts(text, name, &cells)?;
     Ok(Library { name: library_name, comments, header, conditions, voltages, cells })
 }
 
@@ -270,6 +271,29 @@ fn read_internal_power(
 
 // PIECES
 
+/// liberty-db keeps the first group of each key and drops the others without a word, so we
+/// count the groups opened in the text against those read.
+fn check_group_counts(text: &str, name: &str, cells: &[Cell]) -> Result<()> {
+    let opened = |group: &str| {
+        text.lines()
+            .filter(|line| line.trim_start().strip_prefix(group).is_some_and(|rest| rest.trim_start().starts_with('(')))
+            .count()
+    };
+    let pins = || cells.iter().flat_map(|cell| &cell.pins);
+    let read = [
+        ("timing", pins().map(|pin| pin.timings.len()).sum::<usize>(), "related_pin, timing_sense and when"),
+        ("internal_power", pins().map(|pin| pin.internal_power.len()).sum(), "related_pin and when"),
+        ("leakage_power", cells.iter().map(|cell| cell.leakage.len()).sum(), "when"),
+    ];
+    for (group, kept, key) in read {
+        let written = opened(group);
+        if written != kept {
+            bail!("{name} opens {written} {group} groups, of which liberty-db kept {kept}, so some share their {key}");
+        }
+    }
+    Ok(())
+}
+
 fn unread(attributes: &Attributes, place: &str) -> Result<()> {
     if let Some((key, value)) = attributes.iter().next() {
         bail!("liberty-db did not read {key} of {place}: {value:?}");
@@ -401,13 +425,43 @@ mod tests {
 
         let gate = read.cells.iter().find(|cell| cell.name == "sample_xnor2").unwrap();
         let whens: Vec<Option<&str>> = gate.pins[2].timings.iter().map(|timing| timing.when.as_deref()).collect();
-        assert_eq!(whens, [Some("B"), Some("!B"), Some("A"), Some("!A")]);
+        assert_eq!(whens, [None, Some("B"), None, Some("!B"), None, Some("A"), None, Some("!A")]);
         let written = &library.cells[0].pins[1].timings[0].sigma_cell_rise;
         let found = &read.cells[0].pins[1].timings[0].sigma_cell_rise;
         for (written, found) in [(&written.early, &found.early), (&written.late, &found.late)] {
             assert!((found.values[2][3] - written.values[2][3]).abs() <= 1e-9 * written.values[2][3]);
         }
         assert!(found.late.values[2][3] > 1.2 * found.early.values[2][3]);
+    }
+
+    #[test]
+    fn groups_with_and_without_when_read_back_apart() {
+        let mut library = sample_library();
+        let timings = &mut library.cells[1].pins[2].timings;
+        assert_eq!((timings[2].when.as_deref(), timings[3].when.as_deref()), (None, Some("!B")));
+        let slowest = &mut timings[2];
+        for table in [&mut slowest.cell_fall, &mut slowest.sigma_cell_fall.late] {
+            table.values.iter_mut().flatten().for_each(|value| *value *= 1.25);
+        }
+        let read = read_back(&write_library(&library).unwrap(), "state_groups.lib").unwrap();
+        assert_close(&library, &read);
+
+        let gate = read.cells.iter().find(|cell| cell.name == "sample_xnor2").unwrap();
+        let from_a: Vec<&Timing> = gate.pins[2]
+            .timings
+            .iter()
+            .filter(|timing| timing.related_pin == "A" && timing.timing_sense == TimingSense::NegativeUnate)
+            .collect();
+        assert_eq!(from_a.len(), 2);
+        let written = &library.cells[1].pins[2].timings;
+        for (when, source) in [(None, &written[2]), (Some("!B"), &written[3])] {
+            let found = from_a.iter().find(|timing| timing.when.as_deref() == when).unwrap();
+            let expected = (source.cell_fall.values[2][3], source.sigma_cell_fall.late.values[2][3]);
+            let entries = (found.cell_fall.values[2][3], found.sigma_cell_fall.late.values[2][3]);
+            assert!((entries.0 - expected.0).abs() <= 1e-9 * expected.0, "{when:?} {entries:?} {expected:?}");
+            assert!((entries.1 - expected.1).abs() <= 1e-9 * expected.1, "{when:?} {entries:?} {expected:?}");
+        }
+        assert!(from_a[0].cell_fall.values[2][3] != from_a[1].cell_fall.values[2][3]);
     }
 
     #[test]
@@ -460,7 +514,12 @@ mod tests {
             (text.replacen("area : 10.00000000;", "area : 10.0000000O;", 1), "did not read area"),
             (text.trim_end().strip_suffix('}').unwrap().to_string(), "garbled"),
             (text.replacen("pg_type : nwell;", "pg_type : nwel;", 1), "did not read pg_type"),
-            (text.replacen("when : \"!B\";", "when : \"!B&\";", 1), "did not read when"),
+            (text.replacen("when : \"!B\";", "when : \"!B&\";", 1), "9 timing groups, of which liberty-db kept 8"),
+            (text.replacen("when : \"!A&B\";", "when : \"!A&B&\";", 1), "did not read when"),
+            (
+                text.replacen("when : \"!B\";\n                sdf_cond : \"!B\";\n", "", 1),
+                "share their related_pin, timing_sense and when",
+            ),
             (text.replacen("sigma_type : \"late\";", "sigma_type : \"early\";", 1), "no early and late"),
             (text.replacen("sdf_cond : \"!B\";", "sdf_cond : \"B\";", 1), "sdf_cond"),
             (text.replacen("direction : input;", "direction : input;\n            upkeep_note : 1;", 1), "upkeep_note"),

@@ -122,12 +122,17 @@ pub fn sample_library() -> Library {
         pins: vec![
             input("A", 0.004, 0.003),
             input("B", 0.005, 0.002),
+            // Each arc has one side state, so its group without `when` repeats its state group.
             output(
                 "(!(A^B))",
                 vec![
+                    timing("A", TimingSense::PositiveUnate, None, 1.2),
                     timing("A", TimingSense::PositiveUnate, Some("B"), 1.2),
+                    timing("A", TimingSense::NegativeUnate, None, 1.4),
                     timing("A", TimingSense::NegativeUnate, Some("!B"), 1.4),
+                    timing("B", TimingSense::PositiveUnate, None, 1.6),
                     timing("B", TimingSense::PositiveUnate, Some("A"), 1.6),
+                    timing("B", TimingSense::NegativeUnate, None, 1.8),
                     timing("B", TimingSense::NegativeUnate, Some("!A"), 1.8),
                 ],
                 vec![internal_power("A", 0.4), internal_power("B", 0.5)],
