@@ -8,18 +8,22 @@ use upkeep_sigma::cell::bench::{
 use upkeep_sigma::cell::function::{bit, TruthTable};
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
+use upkeep_sigma::cell::nominal::check;
 use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
 use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
-use upkeep_sigma::liberty::TimingSense;
+use upkeep_sigma::liberty::readback::read_back;
+use upkeep_sigma::liberty::writer::write_library;
+use upkeep_sigma::liberty::{Conditions, Library, Timing, TimingSense};
 use upkeep_sigma::process::Process;
 use upkeep_sigma::spice::session;
 use upkeep_sigma::variation::Perturber;
 
 mod common;
 
-use common::{folder, spreads, Kit, CLKINV};
+use common::{folder, spreads, Kit, CLKINV, CORNER};
 
 const XNOR: &str = "sky130_fd_sc_hd__xnor2_1";
+const NAND: &str = "sky130_fd_sc_hd__nand2_1";
 
 // FIXTURES
 
@@ -309,6 +313,95 @@ fn sigma_entries_match_second_simulation() {
     let setup = Setup { spreads: &zero, ..kit.setup("second") };
     let error = format!("{:#}", recompute(&mut session, &setup, &result, point).unwrap_err());
     assert!(error.contains("all have a zero spread") && error.contains("Tox"), "{error}");
+}
+
+// STATE GROUPS OF A WRITTEN LIBRARY
+
+/// The sigma tables come from whatever spreads tests/common gives, so only their sameness
+/// across groups is checked here.
+#[test]
+fn nand_writes_one_group_per_side_state_and_reads_back() {
+    let kit = Kit::new("cell");
+    let setup = kit.setup("state_groups");
+    let mut session = session().unwrap();
+    let grid = Grid { index_1: vec![0.01, 0.0230506], index_2: vec![0.0005, 0.00187299] };
+    let arcs = ["A", "B"]
+        .map(|pin| ArcGrids { related_pin: pin.to_string(), delay: grid.clone(), power: grid.clone() })
+        .to_vec();
+    let grids = CellGrids { cell: NAND.to_string(), outputs: vec![OutputGrids { name: "Y".to_string(), arcs }] };
+    let result = characterise(&mut session, &setup, NAND, &grids, 3.7536).unwrap();
+
+    // WRITTEN ORDER
+    let output = result.cell.pins.iter().find(|pin| pin.name == "Y").unwrap();
+    let groups: Vec<(&str, TimingSense, Option<&str>)> = output
+        .timings
+        .iter()
+        .map(|timing| (timing.related_pin.as_str(), timing.timing_sense, timing.when.as_deref()))
+        .collect();
+    let negative = TimingSense::NegativeUnate;
+    assert_eq!(
+        groups,
+        [("A", negative, None), ("A", negative, Some("B")), ("B", negative, None), ("B", negative, Some("A"))]
+    );
+    assert_eq!(output.internal_power.len(), 2);
+    for (arc, pair) in output.timings.chunks(2).enumerate() {
+        let refined = &result.report.refinements[arc].grid;
+        for timing in pair {
+            assert_eq!((&timing.cell_rise.index_1, &timing.cell_rise.index_2), (&refined.index_1, &refined.index_2));
+        }
+        let (slowest, state) = (&pair[0], &pair[1]);
+        assert_eq!(
+            (&slowest.cell_rise, &slowest.cell_fall, &slowest.rise_transition, &slowest.fall_transition),
+            (&state.cell_rise, &state.cell_fall, &state.rise_transition, &state.fall_transition)
+        );
+        assert_eq!(
+            (&slowest.sigma_cell_rise, &slowest.sigma_cell_fall),
+            (&state.sigma_cell_rise, &state.sigma_cell_fall)
+        );
+        assert_eq!(
+            (&slowest.sigma_rise_transition, &slowest.sigma_fall_transition),
+            (&state.sigma_rise_transition, &state.sigma_fall_transition)
+        );
+    }
+
+    // READ BACK
+    let library = Library {
+        name: format!("upkeep_sigma__{CORNER}"),
+        comments: vec!["Made by the state group test of tests/cell.rs".to_string()],
+        header: kit.header.clone(),
+        conditions: Conditions { name: CORNER.to_string(), process: 1.0, voltage: 1.8, temperature: 25.0 },
+        voltages: ["VPWR", "VPB", "VGND", "VNB"]
+            .iter()
+            .map(|name| (name.to_string(), if name.starts_with("VP") { 1.8 } else { 0.0 }))
+            .collect(),
+        cells: vec![result.cell.clone()],
+    };
+    let text = write_library(&library).unwrap();
+    assert!(text.contains("when : \"B\";\n                sdf_cond : \"B\";"), "{text}");
+    let read = read_back(&text, "state_groups.lib").unwrap();
+    let read_output = read.cells[0].pins.iter().find(|pin| pin.name == "Y").unwrap();
+    assert_eq!(read_output.timings.len(), output.timings.len());
+    for written in &output.timings {
+        let found: Vec<&Timing> = read_output
+            .timings
+            .iter()
+            .filter(|timing| timing.related_pin == written.related_pin && timing.when == written.when)
+            .collect();
+        assert_eq!(found.len(), 1, "{} when {:?}", written.related_pin, written.when);
+        let (written_value, read_value) =
+            (written.sigma_cell_fall.late.values[1][1], found[0].sigma_cell_fall.late.values[1][1]);
+        assert!((read_value - written_value).abs() <= 1e-9 * written_value.abs(), "{read_value} {written_value}");
+        assert_eq!(found[0].cell_rise.index_2, written.cell_rise.index_2);
+    }
+
+    // CHECK NOMINAL LOOKUPS
+    let outcome = check(&mut session, &kit.setup("state_groups_check"), &read, &[NAND.to_string()]).unwrap();
+    for line in &outcome.lines {
+        println!("{}", line.describe());
+    }
+    for figure in ["A rise_capacitance", "B fall_capacitance", "Y from A rise_power at", "Y from B fall_power at"] {
+        assert!(outcome.lines.iter().any(|line| line.figure.starts_with(figure)), "no line {figure}");
+    }
 }
 
 // FAILURES
