@@ -41,7 +41,8 @@ pub enum Rule {
     Within(f64),
     /// The ratio is below 1 and the reference above zero.
     Below,
-    /// The ratio lies further than the bound from 1.
+    /// The ratio lies further than the bound from 1. Such a line shows that a swap can be
+    /// caught, which one line of the check must show, so it does not gate on its own.
     Apart(f64),
 }
 
@@ -101,9 +102,15 @@ impl Line {
         }
     }
 
+    pub fn gates(&self) -> bool {
+        !matches!(self.rule, Rule::Apart(_))
+    }
+
     pub fn verdict(&self) -> &'static str {
         if self.passed() {
             "pass"
+        } else if !self.gates() {
+            "too close to show a swap"
         } else if matches!(self.rule, Rule::Within(_)) && self.value * self.reference < 0.0 {
             "FAIL, signs differ"
         } else {
@@ -127,10 +134,10 @@ impl Line {
     }
 }
 
-/// The first of the lines that take the largest share of their bound
+/// The first of the gating lines that take the largest share of their bound
 pub fn worst(lines: &[Line]) -> Option<&Line> {
     let mut found: Option<&Line> = None;
-    for line in lines {
+    for line in lines.iter().filter(|line| line.gates()) {
         if found.is_none_or(|best| line.used() > best.used()) {
             found = Some(line);
         }
@@ -142,9 +149,12 @@ pub fn gate(lines: &[Line]) -> Result<()> {
     if lines.is_empty() {
         bail!("the nominal check has no lines");
     }
-    let failed: Vec<String> = lines.iter().filter(|line| !line.passed()).map(Line::describe).collect();
+    let failed: Vec<String> = lines.iter().filter(|line| line.gates() && !line.passed()).map(Line::describe).collect();
     if !failed.is_empty() {
         bail!("{} of {} nominal figures miss their bound:\n{}", failed.len(), lines.len(), failed.join("\n"));
+    }
+    if !lines.iter().any(|line| !line.gates() && line.passed()) {
+        bail!("no pin has rise and fall capacitance far enough apart to show a swap of the two, so the check can't catch one");
     }
     Ok(())
 }
@@ -835,7 +845,8 @@ pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
     text.push_str("\n## Bounds\n\n");
     text.push_str(&format!(
         "- rise_capacitance and fall_capacitance within {} % of `meas` over the same ramp. Rise and fall from \
-         `meas` must lie more than {} % apart, or a library with the two swapped would pass.\n",
+         `meas` must lie more than {} % apart on one pin at least, or a library with the two swapped would pass. \
+         Pins where they lie closer are listed and can't show a swap.\n",
         CAPACITANCE_BOUND * 100.0,
         2.0 * CAPACITANCE_BOUND * 100.0
     ));
@@ -964,10 +975,28 @@ mod tests {
     fn gate_fails_on_one_miss_and_on_no_lines() {
         let good = line(1.001, 1.0, Rule::Within(0.02));
         let bad = line(1.03, 1.0, Rule::Within(0.02));
-        assert!(gate(std::slice::from_ref(&good)).is_ok());
-        let error = gate(&[good.clone(), bad.clone()]).unwrap_err().to_string();
-        assert!(error.contains("1 of 2") && error.contains("figure 1.03"), "{error}");
+        let apart = line(1.05, 1.0, Rule::Apart(0.04));
+        assert!(gate(&[good.clone(), apart.clone()]).is_ok());
+        let error = gate(&[good.clone(), bad.clone(), apart.clone()]).unwrap_err().to_string();
+        assert!(error.contains("1 of 3") && error.contains("figure 1.03"), "{error}");
         assert!(gate(&[]).is_err());
+    }
+
+    #[test]
+    fn one_pin_apart_is_enough_and_none_fails() {
+        let good = line(1.001, 1.0, Rule::Within(0.02));
+        let apart = line(1.05, 1.0, Rule::Apart(0.04));
+        let close = line(1.039, 1.0, Rule::Apart(0.04));
+        for lines in
+            [vec![good.clone(), close.clone(), apart.clone()], vec![good.clone(), apart.clone(), close.clone()]]
+        {
+            assert!(gate(&lines).is_ok());
+        }
+        assert_eq!(close.verdict(), "too close to show a swap");
+        assert_eq!(worst(&[close.clone(), good.clone()]), Some(&good));
+        let error = gate(&[good.clone(), close.clone()]).unwrap_err().to_string();
+        assert!(error.contains("swap"), "{error}");
+        assert!(gate(std::slice::from_ref(&good)).is_err());
     }
 
     #[test]
