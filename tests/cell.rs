@@ -9,18 +9,19 @@ use upkeep_sigma::cell::function::{bit, TruthTable};
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::nominal::check;
-use upkeep_sigma::cell::sigma::{cell_parameters, MULTIPLE};
-use upkeep_sigma::cell::{characterise, recompute, GroupPoint, Setup};
+use upkeep_sigma::cell::sigma::{group_parameters, MULTIPLE};
+use upkeep_sigma::cell::{characterise, run_point, PointResult, Setup};
+use upkeep_sigma::kit::liberty::ShippedLiberty;
 use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Library, Timing, TimingSense};
 use upkeep_sigma::process::Process;
 use upkeep_sigma::spice::session;
-use upkeep_sigma::variation::Perturber;
+use upkeep_sigma::variation::{transistor_groups, GroupPerturber, TransistorGroup};
 
 mod common;
 
-use common::{folder, spreads, Kit, CLKINV, CORNER};
+use common::{folder, uniform_spreads, Kit, CLKINV, CORNER};
 
 const XNOR: &str = "sky130_fd_sc_hd__xnor2_1";
 const NAND: &str = "sky130_fd_sc_hd__nand2_1";
@@ -251,12 +252,12 @@ fn nominal_point_matches_ngspice_meas() {
     }
 }
 
-// SIGMA TABLES AGAINST THE SECOND SIMULATION
+// SIGMA TABLES FROM LOCAL SPREADS
 
 #[test]
-fn sigma_entries_match_second_simulation() {
+fn clkinv_tables_come_from_local_spreads() {
     let kit = Kit::new("cell");
-    let setup = kit.setup("second");
+    let setup = kit.setup("tables");
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.650743, 1.5], &[0.368806, 1.38154]);
     let result = characterise(&mut session, &setup, CLKINV, &grids, 16.2656).unwrap();
@@ -273,9 +274,22 @@ fn sigma_entries_match_second_simulation() {
     assert_eq!(cell.leakage.iter().map(|l| l.when.as_str()).collect::<Vec<_>>(), ["!A", "A"]);
     let input = cell.pins.iter().find(|p| p.name == "A").unwrap();
     assert!(input.rise_capacitance.unwrap() > 0.0 && input.fall_capacitance.unwrap() > 0.0);
-    assert_eq!(result.report.skipped, ["Vfb nfet_01v8", "Vfb pfet_01v8_hvt"]);
-    assert_eq!(result.report.parameters.len(), 6);
-    assert!(result.report.transients >= 4 * 13, "{} transients", result.report.transients);
+
+    let report = &result.report;
+    let counts: Vec<usize> = report.groups.iter().map(|g| g.fingers.len()).collect();
+    assert_eq!(counts, [12, 8]);
+    let names = |list: &[upkeep_sigma::cell::sigma::GroupParameter]| -> Vec<String> {
+        list.iter().map(|p| p.name.clone()).collect()
+    };
+    assert_eq!(
+        names(&report.parameters),
+        ["Vfb of X0 group of 12 pfet_01v8_hvt 1 x 0.15 um", "Vfb of X1 group of 8 nfet_01v8 0.42 x 0.15 um"]
+    );
+    assert_eq!(
+        names(&report.skipped),
+        ["mu0 of X0 group of 12 pfet_01v8_hvt 1 x 0.15 um", "mu0 of X1 group of 8 nfet_01v8 0.42 x 0.15 um"]
+    );
+    assert!(report.transients >= 4 * 5, "{} transients", report.transients);
 
     let tables = [
         &timing.sigma_cell_rise,
@@ -283,36 +297,96 @@ fn sigma_entries_match_second_simulation() {
         &timing.sigma_rise_transition,
         &timing.sigma_fall_transition,
     ];
-    let (i, j, quantity) = (0..2)
-        .flat_map(|i| (0..2).flat_map(move |j| (0..4).map(move |quantity| (i, j, quantity))))
-        .find(|&(i, j, quantity)| {
-            let (late, early) = (tables[quantity].late.values[i][j], tables[quantity].early.values[i][j]);
-            (late - early).abs() > 0.02 * late.max(early)
-        })
-        .expect("a point where early and late differ by more than 2 %");
-
-    let point = GroupPoint { output: "Y", related_pin: "A", sense: Sense::Negative, slew_index: i, load_index: j };
-    let second = recompute(&mut session, &setup, &result, point).unwrap();
     for (quantity, table) in tables.iter().enumerate() {
-        let pairs = [
-            ("late", table.late.values[i][j], second.late[quantity]),
-            ("early", table.early.values[i][j], second.early[quantity]),
-        ];
-        for (name, tabled, fresh) in pairs {
+        for row in table.late.values.iter().chain(&table.early.values) {
+            assert!(row.iter().all(|&value| value > 0.0), "{} {row:?}", QUANTITY_NAMES[quantity]);
+        }
+    }
+
+    // Product route against the table
+    let state = &report.states[0];
+    let (i, j) = (state.delay.len() - 1, state.delay[0].len() - 1);
+    let tabled = &state.delay[i][j];
+    let arc = &report.arcs[state.arc];
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc, state: state.state };
+    let first = Estimate::from_measured(&tabled.nominal);
+    let again = run_point(&mut session, &bench, tabled.plan.slew, tabled.plan.load, first, &report.groups).unwrap();
+    for quantity in 0..4 {
+        let (table_late, table_early) = tabled.late_early(quantity).unwrap();
+        let (late, early) = again.late_early(quantity).unwrap();
+        for (name, table, fresh) in [("late", table_late, late), ("early", table_early, early)] {
             assert!(
-                ((tabled - fresh) / fresh).abs() < 0.005,
-                "{} {name} at ({i}, {j}): table {tabled:.6e} ns, second simulation {fresh:.6e} ns",
+                ((table - fresh) / fresh).abs() < 0.005,
+                "{} {name}: table {table:.6e} s, product route {fresh:.6e} s",
                 QUANTITY_NAMES[quantity]
             );
         }
     }
-    let (late, early) = (tables[quantity].late.values[i][j], tables[quantity].early.values[i][j]);
-    assert!(late > 0.0 && early > 0.0, "{} late {late} early {early}", QUANTITY_NAMES[quantity]);
+}
 
-    let zero = spreads(vec![0.0; 4], 0.0);
-    let setup = Setup { spreads: &zero, ..kit.setup("second") };
-    let error = format!("{:#}", recompute(&mut session, &setup, &result, point).unwrap_err());
-    assert!(error.contains("all have a zero spread") && error.contains("Tox"), "{error}");
+// GROUPED FINGERS AGAINST EACH FINGER ALONE
+
+fn each_finger_alone(groups: &[TransistorGroup]) -> Vec<TransistorGroup> {
+    groups
+        .iter()
+        .flat_map(|group| {
+            group.fingers.iter().map(|finger| TransistorGroup { fingers: vec![finger.clone()], ..group.clone() })
+        })
+        .collect()
+}
+
+fn last_interval_midpoint(index: &[f64]) -> f64 {
+    let count = index.len();
+    0.5 * (index[count - 2] + index[count - 1])
+}
+
+#[test]
+fn grouped_fingers_match_each_finger_moved_alone() {
+    let kit = Kit::new("cell");
+    let setup = kit.setup("fingers");
+    let mut session = session().unwrap();
+    let shipped = kit.process.liberty_folder.join(format!("{}__{CORNER}.lib", kit.process.cell_library));
+    let grids = ShippedLiberty::open(&shipped).unwrap().grids(CLKINV).unwrap();
+    let delay = &grids.output("Y").unwrap().arc("A").unwrap().delay;
+    let slew = last_interval_midpoint(&delay.index_1);
+    let load = last_interval_midpoint(&delay.index_2);
+
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arcs = find_arcs(&truth);
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc: &arcs[0], state: arcs[0].states[0] };
+    let groups = transistor_groups(&netlist, &kit.process, &kit.spreads).unwrap();
+    let fingers = each_finger_alone(&groups);
+    assert_eq!((groups.len(), fingers.len()), (2, 20));
+
+    let first = Estimate::guess(slew);
+    let grouped: PointResult = run_point(&mut session, &bench, slew, load, first, &groups).unwrap();
+    let alone: PointResult = run_point(&mut session, &bench, slew, load, first, &fingers).unwrap();
+    assert_eq!(grouped.plan, alone.plan);
+    assert_eq!((grouped.changes.len(), alone.changes.len()), (2, 20));
+
+    println!("clkinv_8 A->Y at slew {slew} ns, load {load} pF, in ps");
+    println!("| quantity | side | grouped | each finger alone | difference |");
+    println!("|---|---|---|---|---|");
+    let mut misses = Vec::new();
+    for (quantity, name) in QUANTITY_NAMES.iter().enumerate() {
+        let (grouped_late, grouped_early) = grouped.late_early(quantity).unwrap();
+        let (alone_late, alone_early) = alone.late_early(quantity).unwrap();
+        for (side, by_group, by_finger) in [("late", grouped_late, alone_late), ("early", grouped_early, alone_early)] {
+            let difference = by_group / by_finger - 1.0;
+            println!(
+                "| {name} | {side} | {:.4} | {:.4} | {:+.2} % |",
+                by_group * 1e12,
+                by_finger * 1e12,
+                difference * 100.0
+            );
+            if !(difference.abs() < 0.05) {
+                misses.push(format!("{name} {side} {difference:+.4}"));
+            }
+        }
+    }
+    assert!(misses.is_empty(), "grouped and single fingers differ by 5 % or more: {misses:?}");
 }
 
 // STATE GROUPS OF A WRITTEN LIBRARY
@@ -459,7 +533,7 @@ fn unknown_cell_missing_arc_or_wrong_units_fail() {
 #[test]
 fn cell_with_zero_spreads_fails() {
     let kit = Kit::new("cell");
-    let zero = spreads(vec![0.0; 4], 0.0);
+    let zero = uniform_spreads(&kit.process, &[0.0, 0.0]);
     let setup = Setup { spreads: &zero, ..kit.setup("zero_spreads") };
     let mut session = session().unwrap();
     let grids = inverter_grids(&[0.01], &[0.0005]);
@@ -467,66 +541,93 @@ fn cell_with_zero_spreads_fails() {
         "{:#}",
         characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("zero spreads must fail")
     );
-    for part in [CLKINV, "Vfb nfet_01v8", "dL", "mu0 pfet_01v8_hvt", "Vtl nfet_01v8", "Tox"] {
+    for part in
+        [CLKINV, "Vfb of X0 group of 12", "mu0 of X0 group of 12", "Vfb of X1 group of 8", "mu0 of X1 group of 8"]
+    {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
 
-    let only_oxide = spreads(vec![0.0; 4], 0.009);
-    let (parameters, skipped) = cell_parameters(&kit.process, &only_oxide, &devices(&kit.process)).unwrap();
-    assert_eq!((parameters.len(), skipped.len()), (1, 7));
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    let only_mobility = uniform_spreads(&kit.process, &[0.0, 0.01]);
+    let groups = transistor_groups(&netlist, &kit.process, &only_mobility).unwrap();
+    let (varied, skipped) = group_parameters(&kit.process, &groups).unwrap();
+    assert_eq!((varied.len(), skipped.len()), (2, 2));
+    assert!(varied.iter().all(|p| p.local == "mu0"));
 }
 
-fn devices(process: &Process) -> Vec<String> {
-    let netlist = Netlist::read(&process.cell_netlists, CLKINV).unwrap();
-    let mut devices = netlist.device_names(process).unwrap();
-    devices.sort();
-    devices.dedup();
-    devices
+#[test]
+fn size_missing_from_the_local_spreads_fails_the_cell() {
+    let kit = Kit::new("cell");
+    let mut spreads = kit.spreads.clone();
+    spreads.sizes.retain(|size| !(size.device == "nfet_01v8" && (size.width_um - 0.42).abs() < 1e-9));
+    let setup = Setup { spreads: &spreads, ..kit.setup("missing_size") };
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01], &[0.0005]);
+    let error = format!(
+        "{:#}",
+        characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("a missing size must fail")
+    );
+    for part in [CLKINV, "instance X1", "nfet_01v8 0.42 x 0.15 um"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
 }
 
 // PERTURBATION OF A CELL
 
 #[test]
-fn cell_perturber_moves_each_parameter_and_puts_it_back() {
+fn group_perturber_moves_each_group_and_puts_it_back() {
     let kit = Kit::new("cell");
     let setup = kit.setup("perturber");
     let mut session = session().unwrap();
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
     TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
-    let instances = netlist.instances(&kit.process).unwrap();
-    let (parameters, _) = cell_parameters(&kit.process, &kit.spreads, &devices(&kit.process)).unwrap();
-    let parameter = |name: &str| parameters.iter().find(|p| p.name == name).unwrap().clone();
-    let nominal: Vec<[f64; 3]> = instances
-        .iter()
-        .map(|instance| ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance.path, name).unwrap()))
-        .collect();
-    let mut perturber = Perturber::new(&kit.process, instances.clone()).unwrap();
+    let groups = transistor_groups(&netlist, &kit.process, &kit.spreads).unwrap();
+    let read = |session: &mut upkeep_sigma::spice::Session| -> Vec<Vec<[f64; 2]>> {
+        groups
+            .iter()
+            .map(|group| {
+                group
+                    .fingers
+                    .iter()
+                    .map(|f| ["delvto", "mulu0"].map(|name| session.instance_value(&f.path, name).unwrap()))
+                    .collect()
+            })
+            .collect()
+    };
+    let nominal = read(&mut session);
+    let mut perturber = GroupPerturber::new(&kit.process).unwrap();
 
-    perturber.apply(&mut session, &parameter("dL").point(-MULTIPLE)).unwrap();
+    // Vfb of the nfet group
+    let step = groups[1].step()[0];
+    assert!((step - 55.446 / 8f64.sqrt()).abs() < 1e-9, "{step}");
+    perturber.apply(&mut session, &groups[1], &[-MULTIPLE * step, 0.0]).unwrap();
     session.analyse("op").unwrap();
-    for (instance, nominal) in instances.iter().zip(&nominal) {
-        let length = session.instance_value(&instance.path, "l").unwrap();
-        let expected = (instance.length_um - MULTIPLE * 3.0e-3) * 1e-6;
-        assert!(((length - expected) / expected).abs() < 1e-12, "{} l {length}", instance.path);
-        assert_eq!(session.instance_value(&instance.path, "mulu0").unwrap(), nominal[2]);
+    let moved = read(&mut session);
+    for (group, (now, before)) in moved.iter().zip(&nominal).enumerate() {
+        for (finger, (now, before)) in now.iter().zip(before).enumerate() {
+            let shift = if group == 1 { -MULTIPLE * step * 1e-3 } else { 0.0 };
+            assert!((now[0] - before[0] - shift).abs() < 1e-12, "group {group} finger {finger} delvto {}", now[0]);
+            assert_eq!(now[1], before[1], "group {group} finger {finger} mulu0");
+        }
     }
 
-    perturber.apply(&mut session, &parameter("mu0 nfet_01v8").point(MULTIPLE)).unwrap();
+    // mu0 of the pfet group, the nfet group back
+    perturber.apply(&mut session, &groups[0], &[0.0, 0.01]).unwrap();
     session.analyse("op").unwrap();
-    for (instance, nominal) in instances.iter().zip(&nominal) {
-        let [length, threshold, mobility] =
-            ["l", "delvto", "mulu0"].map(|name| session.instance_value(&instance.path, name).unwrap());
-        assert!(((length - nominal[0]) / nominal[0]).abs() < 1e-12, "{} l {length}", instance.path);
-        assert!((threshold - nominal[1]).abs() < 1e-15, "{} delvto {threshold}", instance.path);
-        let factor = if instance.device == "nfet_01v8" { (MULTIPLE * 0.01f64).exp() } else { 1.0 };
-        assert!(((mobility - nominal[2] * factor) / mobility).abs() < 1e-12, "{} mulu0 {mobility}", instance.path);
+    let moved = read(&mut session);
+    for (group, (now, before)) in moved.iter().zip(&nominal).enumerate() {
+        for (finger, (now, before)) in now.iter().zip(before).enumerate() {
+            let factor = if group == 0 { 0.01f64.exp() } else { 1.0 };
+            assert!((now[0] - before[0]).abs() < 1e-15, "group {group} finger {finger} delvto {}", now[0]);
+            assert!(((now[1] - before[1] * factor) / now[1]).abs() < 1e-12, "group {group} finger {finger} mulu0");
+        }
     }
 
-    let mut garbled = parameter("dL").point(MULTIPLE);
-    garbled.devices.get_mut("nfet_01v8").unwrap().pop();
-    assert!(perturber.apply(&mut session, &garbled).is_err());
-    let mut unknown = parameter("dL").point(MULTIPLE);
-    unknown.devices.insert("pfet_01v8".to_string(), vec![0.0; 4]);
-    let error = perturber.apply(&mut session, &unknown).unwrap_err().to_string();
-    assert!(error.contains("pfet_01v8,"), "{error}");
+    perturber.nominal(&mut session).unwrap();
+    session.analyse("op").unwrap();
+    for (now, before) in read(&mut session).iter().flatten().zip(nominal.iter().flatten()) {
+        assert!((now[0] - before[0]).abs() < 1e-15 && ((now[1] - before[1]) / before[1]).abs() < 1e-12);
+    }
+    assert!(perturber.apply(&mut session, &groups[0], &[1.0]).is_err());
+    assert!(perturber.apply(&mut session, &groups[0], &[1.0, 0.0, 0.0]).is_err());
 }

@@ -1,17 +1,16 @@
-use std::collections::btree_map::Entry;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 
-use crate::bpv::spreads::Spreads;
+use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::Subset;
 use crate::liberty::{
     self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
 };
 use crate::process::{Corner, Process};
 use crate::spice::{deck, Session};
-use crate::variation::Perturber;
+use crate::variation::{transistor_groups, GroupPerturber, TransistorGroup};
 
 pub mod arcs;
 pub mod bench;
@@ -24,7 +23,7 @@ pub mod refine;
 pub mod report;
 pub mod sigma;
 
-use arcs::{find_arcs, slowest, Arc, Sense};
+use arcs::{find_arcs, slowest, Arc};
 use bench::{
     Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES,
     RISE_TRANSITION,
@@ -33,7 +32,7 @@ use function::{vector_when, TruthTable};
 use grids::{CellGrids, Grid};
 use netlist::{Netlist, PortKind};
 use refine::{refine, Probe, Refinement};
-use sigma::{cell_parameters, late_early, CellParameter, MULTIPLE};
+use sigma::{group_parameters, late_early, GroupParameter, MULTIPLE};
 
 const MAX_ATTEMPTS: usize = 4;
 /// A power grid within this relative difference of the delay grid reuses the delay runs.
@@ -46,7 +45,8 @@ pub struct Setup<'a> {
     pub corner: &'a Corner,
     pub subset: &'a Subset,
     pub header: &'a Header,
-    pub spreads: &'a Spreads,
+    /// Local spreads of the corner, which the sigma tables come from
+    pub spreads: &'a LocalSpreads,
     pub folder: PathBuf,
 }
 
@@ -111,7 +111,8 @@ pub(crate) fn check_units(header: &Header) -> Result<()> {
 
 // RESULTS
 
-/// Changes (up, down) are per cell-level parameter, at plus and minus MULTIPLE sigma, in s.
+/// Changes (up, down) are in s at plus and minus MULTIPLE sigma, one for each varied parameter
+/// in the order that `group_parameters` gives for the point's transistor groups.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PointResult {
     pub plan: Plan,
@@ -140,8 +141,10 @@ pub struct StateTable {
 #[derive(Debug, Clone)]
 pub struct Report {
     pub cell: String,
-    pub parameters: Vec<String>,
-    pub skipped: Vec<String>,
+    pub groups: Vec<TransistorGroup>,
+    pub parameters: Vec<GroupParameter>,
+    /// Left out for a zero spread
+    pub skipped: Vec<GroupParameter>,
     pub truth: TruthTable,
     pub arcs: Vec<Arc>,
     /// One for each arc, shared by its side states
@@ -157,20 +160,14 @@ pub struct Characterisation {
     pub report: Report,
 }
 
-/// In ns
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct SigmaEntries {
-    pub late: [f64; 4],
-    pub early: [f64; 4],
-}
-
 // RUNNER
 
 struct Runner<'a> {
     session: &'a mut Session,
     setup: &'a Setup<'a>,
     netlist: &'a Netlist,
-    parameters: &'a [CellParameter],
+    groups: &'a [TransistorGroup],
+    varied: &'a [GroupParameter],
     /// Estimate of the next table's first point
     first: Option<(f64, f64, Estimate)>,
     transients: usize,
@@ -183,9 +180,10 @@ impl<'a> Runner<'a> {
         session: &'a mut Session,
         setup: &'a Setup<'a>,
         netlist: &'a Netlist,
-        parameters: &'a [CellParameter],
+        groups: &'a [TransistorGroup],
+        varied: &'a [GroupParameter],
     ) -> Self {
-        Runner { session, setup, netlist, parameters, first: None, transients: 0, loads: 0, retries: 0 }
+        Runner { session, setup, netlist, groups, varied, first: None, transients: 0, loads: 0, retries: 0 }
     }
 
     fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
@@ -292,7 +290,7 @@ impl<'a> Runner<'a> {
         let deck = bench.write(plan)?;
         self.session.load(&deck)?;
         self.loads += 1;
-        let mut perturber = Perturber::new(self.setup.process, self.netlist.instances(self.setup.process)?)?;
+        let mut perturber = GroupPerturber::new(self.setup.process)?;
 
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
@@ -300,11 +298,15 @@ impl<'a> Runner<'a> {
         };
         let mut changes = Vec::new();
         if with_sigma {
-            for parameter in self.parameters {
+            let count = self.setup.process.local_parameters.len();
+            for varied in self.varied {
                 let mut moved = [[0.0; 4]; 2];
                 for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
-                    let run_name = format!("{} at {multiple:+} sigma", parameter.name);
-                    perturber.apply(self.session, &parameter.point(multiple)).with_context(|| run_name.clone())?;
+                    let run_name = format!("{} at {multiple:+} sigma", varied.name);
+                    let values = varied.values(count, multiple);
+                    perturber
+                        .apply(self.session, &self.groups[varied.group], &values)
+                        .with_context(|| run_name.clone())?;
                     match self.run(bench, plan).with_context(|| run_name.clone())? {
                         Ok(measured) => moved[side] = measured.timing,
                         Err(shortfall) => {
@@ -372,6 +374,26 @@ pub(crate) fn index_text(value: f64) -> String {
     }
 }
 
+// ONE POINT
+
+/// Runs the table code at one point of one side state of one arc, with the given transistor
+/// groups in place of the cell's own. Early and late come from the result's `late_early`, as
+/// in the tables, and the plan that held is in the result.
+pub fn run_point(
+    session: &mut Session,
+    bench: &StateBench,
+    slew: f64,
+    load: f64,
+    first: Estimate,
+    groups: &[TransistorGroup],
+) -> Result<PointResult> {
+    let setup = bench.setup;
+    let (varied, _) =
+        group_parameters(setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
+    let mut runner = Runner::new(session, setup, bench.netlist, groups, &varied);
+    runner.point(bench, slew, load, first, true)
+}
+
 // CHARACTERISATION
 
 pub fn characterise(
@@ -383,11 +405,8 @@ pub fn characterise(
 ) -> Result<Characterisation> {
     check_units(setup.header)?;
     let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
-    let mut devices = netlist.device_names(setup.process)?;
-    devices.sort();
-    devices.dedup();
-    let (parameters, skipped) =
-        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {cell}"))?;
+    let groups = transistor_groups(&netlist, setup.process, setup.spreads)?;
+    let (varied, skipped) = group_parameters(setup.process, &groups).with_context(|| format!("cell {cell}"))?;
 
     let truth = TruthTable::simulate(session, setup, &netlist)?;
     let arcs = find_arcs(&truth);
@@ -397,7 +416,7 @@ pub fn characterise(
         }
     }
 
-    let mut runner = Runner::new(session, setup, &netlist, &parameters);
+    let mut runner = Runner::new(session, setup, &netlist, &groups, &varied);
     let mut refinements = Vec::new();
     let mut states = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
@@ -424,7 +443,8 @@ pub fn characterise(
 
     let report = Report {
         cell: cell.to_string(),
-        parameters: parameters.iter().map(|p| p.name.clone()).collect(),
+        groups,
+        parameters: varied,
         skipped,
         truth,
         arcs,
@@ -626,84 +646,9 @@ fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize
         .collect()
 }
 
-// SECOND SIMULATION
-
-#[derive(Debug, Clone, Copy)]
-pub struct GroupPoint<'a> {
-    pub output: &'a str,
-    pub related_pin: &'a str,
-    pub sense: Sense,
-    pub slew_index: usize,
-    pub load_index: usize,
-}
-
-/// Forms early and late on its own, so that a mix-up in the table code can't pass both.
-pub fn recompute(
-    session: &mut Session,
-    setup: &Setup,
-    characterisation: &Characterisation,
-    point: GroupPoint,
-) -> Result<SigmaEntries> {
-    let GroupPoint { output, related_pin, sense, slew_index: i, load_index: j } = point;
-    let report = &characterisation.report;
-    let arc_index = report
-        .arcs
-        .iter()
-        .position(|a| a.output == output && a.related_pin == related_pin && a.sense == sense)
-        .with_context(|| format!("cell {} has no {sense:?} arc {related_pin}->{output}", report.cell))?;
-    let arc = &report.arcs[arc_index];
-    let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
-    let first = &states[0].delay;
-    if i >= first.len() || j >= first[0].len() {
-        bail!("point ({i}, {j}) is outside the {} by {} table of {}", first.len(), first[0].len(), arc.label());
-    }
-
-    let netlist = Netlist::read(&setup.process.cell_netlists, &report.cell)?;
-    let mut devices = netlist.device_names(setup.process)?;
-    devices.sort();
-    devices.dedup();
-    let (parameters, _) =
-        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {}", report.cell))?;
-    let mut runner = Runner::new(session, setup, &netlist, &parameters);
-
-    let mut late = [0.0; 4];
-    let mut early = [0.0; 4];
-    let mut fresh: BTreeMap<usize, PointResult> = BTreeMap::new();
-    for quantity in 0..4 {
-        let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
-        let picked = slowest(&candidates);
-        if let Entry::Vacant(slot) = fresh.entry(picked) {
-            let bench = StateBench { setup, netlist: &netlist, arc, state: states[picked].state };
-            let plan = states[picked].delay[i][j].plan;
-            let name = runner.point_name(&bench, plan.slew, plan.load);
-            let result = match runner.attempt(&bench, &plan, true).with_context(|| name.clone())? {
-                Ok(result) => result,
-                Err(shortfall) => {
-                    bail!("{name}: the second simulation fell short with the table's plan because {}", shortfall.reason)
-                }
-            };
-            slot.insert(result);
-        }
-        let mut late_sum = 0.0;
-        let mut early_sum = 0.0;
-        for change in &fresh[&picked].changes {
-            let (up, down) = change[quantity];
-            let (lowest, highest) = if up < down { (up, down) } else { (down, up) };
-            if highest > 0.0 {
-                late_sum += (highest / MULTIPLE).powi(2);
-            }
-            if lowest < 0.0 {
-                early_sum += (lowest / MULTIPLE).powi(2);
-            }
-        }
-        late[quantity] = late_sum.sqrt() * 1e9;
-        early[quantity] = early_sum.sqrt() * 1e9;
-    }
-    Ok(SigmaEntries { late, early })
-}
-
 #[cfg(test)]
 mod tests {
+    use super::arcs::Sense;
     use super::*;
     use crate::liberty::TimingSense;
 
@@ -731,8 +676,8 @@ mod tests {
         let arc =
             Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
-        let first = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));
+        let first = state(0, point(100e-12, 130e-12, 1e-12, 2e-12));
+        let second = state(1, point(120e-12, 110e-12, 3e-12, 4e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
             let timing = timing_group(&arc, None, &states, &grid).unwrap();
@@ -848,6 +793,7 @@ mod tests {
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
         Report {
             cell: "cell".into(),
+            groups: Vec::new(),
             parameters: Vec::new(),
             skipped: Vec::new(),
             truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },

@@ -36,6 +36,7 @@ pub struct Transistor {
     pub body: String,
     pub width_um: f64,
     pub length_um: f64,
+    pub mult: Option<f64>,
 }
 
 #[derive(Debug, Clone)]
@@ -199,13 +200,21 @@ fn transistor(line: &str) -> Result<Transistor> {
     let [drain, gate, source, body, model] = nodes.as_slice() else {
         bail!("line `{line}` does not have four nodes and a model");
     };
-    let parameter = |key: &str| -> Result<f64> {
-        let text = parameters
+    let optional = |key: &str| -> Result<Option<f64>> {
+        parameters
             .iter()
             .find_map(|p| p.split_once('=').filter(|(k, _)| k.eq_ignore_ascii_case(key)).map(|(_, v)| v))
-            .with_context(|| format!("line `{line}` has no {key}"))?;
-        spice_number(text).with_context(|| format!("line `{line}`"))
+            .map(|text| spice_number(text).with_context(|| format!("line `{line}`")))
+            .transpose()
     };
+    let parameter =
+        |key: &str| -> Result<f64> { optional(key)?.with_context(|| format!("line `{line}` has no {key}")) };
+    let mult = optional("mult")?;
+    if let Some(mult) = mult {
+        if !(mult.is_finite() && mult > 0.0) {
+            bail!("line `{line}` has mult {mult}, which must be above zero");
+        }
+    }
     Ok(Transistor {
         name: name.to_string(),
         model: model.to_string(),
@@ -215,6 +224,7 @@ fn transistor(line: &str) -> Result<Transistor> {
         body: body.to_string(),
         width_um: parameter("w")?,
         length_um: parameter("l")?,
+        mult,
     })
 }
 
@@ -282,6 +292,7 @@ X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert!((netlist.transistors[1].width_um - 1.0).abs() < 1e-12);
         assert!((netlist.transistors[2].width_um - 0.65).abs() < 1e-12);
         assert!((netlist.transistors[3].length_um - 0.15).abs() < 1e-12);
+        assert_eq!(netlist.transistors[0].mult, None);
         assert_eq!(netlist.instance_line(), "XDUT a b 0 0 vpwr vpwr y test_nand2");
         assert_eq!(netlist.device_path(&netlist.transistors[2]), "m.xdut.x2.msky130_fd_pr__nfet_01v8");
     }
@@ -292,6 +303,24 @@ X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert!(Netlist::parse(&NAND.replace(".ends", ""), "test_nand2").is_err());
         assert!(Netlist::parse(&NAND.replace("w=650000u l=150000u\nX3", "w=65x l=150000u\nX3"), "test_nand2").is_err());
         assert!(Netlist::parse(&NAND.replace("X3 mid B", "X3 mid"), "test_nand2").is_err());
+    }
+
+    #[test]
+    fn mult_is_read_where_given() {
+        let text = NAND.replace(
+            "X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u",
+            "X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 mult=2 w=650000u",
+        );
+        let netlist = Netlist::parse(&text, "test_nand2").unwrap();
+        assert_eq!(netlist.transistors[3].mult, Some(2.0));
+        assert_eq!(netlist.transistors[2].mult, None);
+        for garbled in ["mult=0", "mult=x", "mult=-1"] {
+            let text = NAND.replace(
+                "X3 mid B VGND VNB sky130_fd_pr__nfet_01v8",
+                &format!("X3 mid B VGND VNB sky130_fd_pr__nfet_01v8 {garbled}"),
+            );
+            assert!(Netlist::parse(&text, "test_nand2").is_err(), "{garbled}");
+        }
     }
 
     #[test]

@@ -7,7 +7,7 @@ use super::arcs::{find_arcs, slowest, Arc, Sense};
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
 use super::{check_units, Setup};
-use crate::bpv::spreads::Spreads;
+use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::write_subset;
 use crate::liberty::readback::{expression_text, read_back};
 use crate::liberty::{Cell, Direction as PinDirection, Header, InternalPower, Library, Pin, Table, Timing};
@@ -774,14 +774,7 @@ pub fn run(
     let corner = process.corner(corner_name)?.clone();
     let library = read_library(library_path)?;
     let subset = write_subset(process, &corner.process)?;
-    let spreads = Spreads {
-        temperature: corner.temperature,
-        corner: corner.name.clone(),
-        oxide_sigma_ln: 0.0,
-        devices: BTreeMap::new(),
-        targets: BTreeMap::new(),
-        fit_errors: BTreeMap::new(),
-    };
+    let spreads = LocalSpreads { corner: corner.name.clone(), section: corner.mismatch.clone(), sizes: Vec::new() };
     let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
     let mut session = session()?;
     check(&mut session, &setup, &library, cells).with_context(|| format!("library {}", library_path.display()))

@@ -2,6 +2,7 @@ use std::fmt::Write;
 
 use super::arcs::{Arc, Sense};
 use super::refine::{Refinement, MAX_ROUNDS, MISS_FLOOR, MISS_LIMIT};
+use super::sigma::GroupParameter;
 use super::Report;
 
 fn short(cell: &str) -> &str {
@@ -34,19 +35,63 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
 
     // RUNS
     let _ = writeln!(text, "## Runs\n");
-    let _ = writeln!(text, "| cell | transients | deck loads | retries | sigma parameters | skipped for zero spread |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    let _ = writeln!(
+        text,
+        "| cell | transients | deck loads | retries | transistor groups | parameters varied | skipped for zero spread |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
     for report in reports {
-        let skipped = if report.skipped.is_empty() { "none".to_string() } else { report.skipped.join(", ") };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {skipped} |",
+            "| {} | {} | {} | {} | {} | {} | {} |",
             short(&report.cell),
             report.transients,
             report.loads,
             report.retries,
-            report.parameters.len()
+            report.groups.len(),
+            report.parameters.len(),
+            report.skipped.len()
         );
+    }
+
+    // TRANSISTOR GROUPS
+    let _ = writeln!(text, "\n## Transistor groups\n");
+    let _ = writeln!(
+        text,
+        "Parallel fingers that share gate, source and drain in either order, bulk, device type, size and mult \
+         form one group, which moves as one by plus and minus sigma over the square root of its finger count. \
+         Each finger's sigma is the local spread of its device type and size. A parameter with a zero spread \
+         is skipped.\n"
+    );
+    let _ = writeln!(text, "| cell | group | fingers | device | size | varied | skipped |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for report in reports {
+        for (index, group) in report.groups.iter().enumerate() {
+            let names = |list: &[GroupParameter]| {
+                let found: Vec<&str> = list.iter().filter(|p| p.group == index).map(|p| p.local.as_str()).collect();
+                if found.is_empty() {
+                    "none".to_string()
+                } else {
+                    found.join(", ")
+                }
+            };
+            let size = match group.mult {
+                Some(mult) => format!("{} x {} um, mult {mult}", group.width_um, group.length_um),
+                None => format!("{} x {} um", group.width_um, group.length_um),
+            };
+            let fingers: Vec<&str> = group.fingers.iter().map(|f| f.name.as_str()).collect();
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} ({}) | {} | {size} | {} | {} |",
+                short(&report.cell),
+                index + 1,
+                group.fingers.len(),
+                fingers.join(" "),
+                group.device,
+                names(&report.parameters),
+                names(&report.skipped)
+            );
+        }
     }
 
     // GRID REFINEMENT

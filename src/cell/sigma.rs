@@ -1,82 +1,73 @@
-use std::collections::BTreeMap;
-
 use anyhow::{bail, Result};
 
-use crate::bpv::spreads::Spreads;
 use crate::process::Process;
-use crate::variation::Point;
+use crate::variation::TransistorGroup;
 
 /// Cells are differenced at plus and minus this many sigma.
-pub const MULTIPLE: f64 = 3.0;
+pub const MULTIPLE: f64 = 1.0;
 
-// CELL-LEVEL PARAMETERS
+// VARIED PARAMETERS
 
-/// Sigmas per device type in the process file's order and units, with every entry but the
-/// parameter's own at zero.
+/// One local parameter of one transistor group. `step` is each finger's move at one group
+/// sigma, in the process file's unit.
 #[derive(Debug, Clone, PartialEq)]
-pub struct CellParameter {
+pub struct GroupParameter {
+    pub group: usize,
+    /// Index and name of the local parameter in the process file
+    pub parameter: usize,
+    pub local: String,
+    /// The local parameter and the group
     pub name: String,
-    pub sigmas: BTreeMap<String, Vec<f64>>,
-    pub oxide_ln: f64,
+    pub step: f64,
 }
 
-impl CellParameter {
-    pub fn point(&self, multiple: f64) -> Point {
-        let devices = self
-            .sigmas
-            .iter()
-            .map(|(device, sigma)| (device.clone(), sigma.iter().map(|value| value * multiple).collect()))
-            .collect();
-        Point { devices, ln_oxide: self.oxide_ln * multiple }
+impl GroupParameter {
+    /// Values of every local parameter at `multiple` sigma of this one
+    pub fn values(&self, count: usize, multiple: f64) -> Vec<f64> {
+        let mut values = vec![0.0; count];
+        values[self.parameter] = self.step * multiple;
+        values
     }
 }
 
-/// A shared parameter moves every device type together, each by its own sigma. Parameters
-/// with a zero spread on every device they move are skipped and returned by name, and a cell
-/// left with none fails.
-pub fn cell_parameters(
+/// Gives the varied parameters and those skipped for a zero spread. A cell left with none
+/// varied fails.
+pub fn group_parameters(
     process: &Process,
-    spreads: &Spreads,
-    devices: &[String],
-) -> Result<(Vec<CellParameter>, Vec<String>)> {
-    let mut parameters = Vec::new();
+    groups: &[TransistorGroup],
+) -> Result<(Vec<GroupParameter>, Vec<GroupParameter>)> {
+    let mut varied = Vec::new();
     let mut skipped = Vec::new();
-    let zero = vec![0.0; process.parameters.len()];
-    for (index, parameter) in process.parameters.iter().enumerate() {
-        let groups: Vec<(String, Vec<&String>)> = if parameter.shared {
-            vec![(parameter.name.clone(), devices.iter().collect())]
-        } else {
-            devices.iter().map(|device| (format!("{} {device}", parameter.name), vec![device])).collect()
-        };
-        for (name, members) in groups {
-            let mut sigmas = BTreeMap::new();
-            for device in members {
-                let solved = spreads.device(device)?;
-                let mut sigma = zero.clone();
-                sigma[index] = solved[index];
-                sigmas.insert(device.clone(), sigma);
-            }
-            if sigmas.values().all(|sigma| sigma[index] == 0.0) {
-                skipped.push(name);
+    for (group_index, group) in groups.iter().enumerate() {
+        let step = group.step();
+        if step.len() != process.local_parameters.len() {
+            bail!(
+                "{} has {} sigmas for {} local parameters",
+                group.label(),
+                step.len(),
+                process.local_parameters.len()
+            );
+        }
+        for (index, parameter) in process.local_parameters.iter().enumerate() {
+            let found = GroupParameter {
+                group: group_index,
+                parameter: index,
+                local: parameter.name.clone(),
+                name: format!("{} of {}", parameter.name, group.label()),
+                step: step[index],
+            };
+            if found.step == 0.0 {
+                skipped.push(found);
             } else {
-                parameters.push(CellParameter { name, sigmas, oxide_ln: 0.0 });
+                varied.push(found);
             }
         }
     }
-
-    if spreads.oxide_sigma_ln == 0.0 {
-        skipped.push("Tox".to_string());
-    } else {
-        parameters.push(CellParameter {
-            name: "Tox".to_string(),
-            sigmas: BTreeMap::new(),
-            oxide_ln: spreads.oxide_sigma_ln,
-        });
+    if varied.is_empty() {
+        let names: Vec<&str> = skipped.iter().map(|s| s.name.as_str()).collect();
+        bail!("no local parameter varies, all have a zero spread ({})", names.join(", "));
     }
-    if parameters.is_empty() {
-        bail!("no process parameter varies on {}, all have a zero spread ({})", devices.join(", "), skipped.join(", "));
-    }
-    Ok((parameters, skipped))
+    Ok((varied, skipped))
 }
 
 // EARLY AND LATE
@@ -105,24 +96,7 @@ pub fn late_early(changes: &[(f64, f64)]) -> Result<(f64, f64)> {
 mod tests {
     use super::*;
     use crate::process::default_path;
-
-    fn spreads(nfet: Vec<f64>, pfet: Vec<f64>, oxide: f64) -> Spreads {
-        let mut devices = BTreeMap::new();
-        devices.insert("nfet_01v8".to_string(), nfet);
-        devices.insert("pfet_01v8_hvt".to_string(), pfet);
-        Spreads {
-            temperature: 25.0,
-            corner: "tt_025C_1v80".into(),
-            oxide_sigma_ln: oxide,
-            devices,
-            targets: Default::default(),
-            fit_errors: Default::default(),
-        }
-    }
-
-    fn cell_devices() -> Vec<String> {
-        vec!["nfet_01v8".to_string(), "pfet_01v8_hvt".to_string()]
-    }
+    use crate::variation::Finger;
 
     #[test]
     fn late_and_early_take_each_sign() {
@@ -132,7 +106,11 @@ mod tests {
         assert!((late - 1.0).abs() < 1e-12 && (early - 0.5).abs() < 1e-12);
         let (late, early) = late_early(&[(-2.0 * MULTIPLE, -MULTIPLE)]).unwrap();
         assert!(late == 0.0 && (early - 2.0).abs() < 1e-12);
+        let (late, early) = late_early(&[(-MULTIPLE, -2.0 * MULTIPLE)]).unwrap();
+        assert!(late == 0.0 && (early - 2.0).abs() < 1e-12);
         let (late, early) = late_early(&[(0.3 * MULTIPLE, 0.1 * MULTIPLE)]).unwrap();
+        assert!((late - 0.3).abs() < 1e-12 && early == 0.0);
+        let (late, early) = late_early(&[(0.1 * MULTIPLE, 0.3 * MULTIPLE)]).unwrap();
         assert!((late - 0.3).abs() < 1e-12 && early == 0.0);
     }
 
@@ -152,77 +130,48 @@ mod tests {
         assert!(late_early(&[(1.0, f64::INFINITY)]).is_err());
     }
 
-    #[test]
-    fn point_scales_every_sigma_and_the_oxide() {
-        let mut sigmas = BTreeMap::new();
-        sigmas.insert("nfet_01v8".to_string(), vec![0.0, 3.0, 0.0, 0.0]);
-        sigmas.insert("pfet_01v8_hvt".to_string(), vec![0.0, 2.5, 0.0, 0.0]);
-        let parameter = CellParameter { name: "dL".into(), sigmas, oxide_ln: 0.0 };
-        let point = parameter.point(-MULTIPLE);
-        assert_eq!(point.devices["nfet_01v8"], [0.0, -3.0 * MULTIPLE, 0.0, 0.0]);
-        assert_eq!(point.devices["pfet_01v8_hvt"], [0.0, -2.5 * MULTIPLE, 0.0, 0.0]);
-        assert_eq!(point.ln_oxide, 0.0);
-        let oxide = CellParameter { name: "Tox".into(), sigmas: BTreeMap::new(), oxide_ln: 0.009 };
-        let point = oxide.point(MULTIPLE);
-        assert!(point.devices.is_empty());
-        assert!((point.ln_oxide - 0.009 * MULTIPLE).abs() < 1e-15);
+    fn group(device: &str, fingers: usize, sigma: Vec<f64>) -> TransistorGroup {
+        TransistorGroup {
+            device: device.into(),
+            width_um: 0.42,
+            length_um: 0.15,
+            mult: None,
+            gate: "A".into(),
+            ends: ["VGND".into(), "Y".into()],
+            body: "VNB".into(),
+            fingers: (0..fingers).map(|i| Finger { name: format!("X{i}"), path: format!("m.xdut.x{i}.m") }).collect(),
+            sigma,
+        }
     }
 
     #[test]
     fn zero_spreads_are_skipped_and_named() {
         let process = Process::load(&default_path()).unwrap();
-        let solved = spreads(vec![0.0, 3.0, 0.01, 3.0], vec![0.0, 2.5, 0.0, 3.0], 0.009);
-        let (parameters, skipped) = cell_parameters(&process, &solved, &cell_devices()).unwrap();
-        let names: Vec<&str> = parameters.iter().map(|p| p.name.as_str()).collect();
-        assert_eq!(names, ["dL", "mu0 nfet_01v8", "Vtl nfet_01v8", "Vtl pfet_01v8_hvt", "Tox"]);
-        assert_eq!(skipped, ["Vfb nfet_01v8", "Vfb pfet_01v8_hvt", "mu0 pfet_01v8_hvt"]);
-        let length = &parameters[0];
-        assert_eq!(length.sigmas["nfet_01v8"], [0.0, 3.0, 0.0, 0.0]);
-        assert_eq!(length.sigmas["pfet_01v8_hvt"], [0.0, 2.5, 0.0, 0.0]);
-        assert_eq!(parameters[4].oxide_ln, 0.009);
-        assert!(parameters[4].sigmas.is_empty());
-
-        let no_oxide = spreads(vec![0.0, 3.0, 0.01, 3.0], vec![0.0, 2.5, 0.0, 3.0], 0.0);
-        let (_, skipped) = cell_parameters(&process, &no_oxide, &cell_devices()).unwrap();
-        assert_eq!(skipped.last().map(String::as_str), Some("Tox"));
-    }
-
-    #[test]
-    fn missing_device_spreads_fail() {
-        let process = Process::load(&default_path()).unwrap();
-        let mut solved = spreads(vec![0.0, 3.0, 0.01, 3.0], vec![0.0, 2.5, 0.0, 3.0], 0.009);
-        solved.devices.remove("pfet_01v8_hvt");
-        assert!(cell_parameters(&process, &solved, &cell_devices()).is_err());
-    }
-
-    #[test]
-    fn shared_flag_picks_the_parameter_moved_together() {
-        let mut process = Process::load(&default_path()).unwrap();
-        let solved = spreads(vec![1.0, 3.0, 0.01, 3.0], vec![1.0, 2.5, 0.01, 3.0], 0.009);
-        for (index, parameter) in process.parameters.iter_mut().enumerate() {
-            parameter.shared = index == 0;
-        }
-        let (parameters, _) = cell_parameters(&process, &solved, &cell_devices()).unwrap();
-        let names: Vec<&str> = parameters.iter().map(|p| p.name.as_str()).collect();
-        assert_eq!(names[..3], ["Vfb", "dL nfet_01v8", "dL pfet_01v8_hvt"]);
-        assert_eq!(parameters[0].sigmas["pfet_01v8_hvt"], [1.0, 0.0, 0.0, 0.0]);
+        let groups = [group("nfet_01v8", 4, vec![50.0, 0.0]), group("pfet_01v8_hvt", 1, vec![0.0, 0.02])];
+        let (varied, skipped) = group_parameters(&process, &groups).unwrap();
+        let names: Vec<&str> = varied.iter().map(|v| v.name.as_str()).collect();
+        assert_eq!(names, ["Vfb of X0 group of 4 nfet_01v8 0.42 x 0.15 um", "mu0 of X0 pfet_01v8_hvt 0.42 x 0.15 um"]);
+        let names: Vec<&str> = skipped.iter().map(|s| s.name.as_str()).collect();
+        assert_eq!(names, ["mu0 of X0 group of 4 nfet_01v8 0.42 x 0.15 um", "Vfb of X0 pfet_01v8_hvt 0.42 x 0.15 um"]);
+        assert_eq!(
+            (skipped[0].group, skipped[0].parameter, skipped[0].local.as_str(), skipped[0].step),
+            (0, 1, "mu0", 0.0)
+        );
+        assert_eq!((varied[0].group, varied[0].parameter, varied[0].step), (0, 0, 25.0));
+        assert_eq!((varied[1].group, varied[1].parameter, varied[1].step), (1, 1, 0.02));
+        assert_eq!(varied[0].values(2, -MULTIPLE), [-25.0, 0.0]);
+        assert_eq!(varied[1].values(2, MULTIPLE), [0.0, 0.02]);
     }
 
     #[test]
     fn cell_with_no_varied_parameter_fails_with_the_skipped_names() {
         let process = Process::load(&default_path()).unwrap();
-        let zero = spreads(vec![0.0; 4], vec![0.0; 4], 0.0);
-        let error = cell_parameters(&process, &zero, &cell_devices()).unwrap_err().to_string();
-        for name in ["Vfb nfet_01v8", "dL", "mu0 pfet_01v8_hvt", "Vtl nfet_01v8", "Tox"] {
+        let groups = [group("nfet_01v8", 8, vec![0.0, 0.0])];
+        let error = group_parameters(&process, &groups).unwrap_err().to_string();
+        for name in ["Vfb of X0 group of 8", "mu0 of X0 group of 8"] {
             assert!(error.contains(name), "`{name}` is not in: {error}");
         }
-
-        let only_oxide = spreads(vec![0.0; 4], vec![0.0; 4], 1e-6);
-        let (parameters, skipped) = cell_parameters(&process, &only_oxide, &cell_devices()).unwrap();
-        assert_eq!(parameters.len(), 1);
-        assert_eq!(skipped.len(), 7);
-        let only_mobility = spreads(vec![0.0; 4], vec![0.0, 0.0, 1e-6, 0.0], 0.0);
-        let (parameters, _) = cell_parameters(&process, &only_mobility, &cell_devices()).unwrap();
-        assert_eq!(parameters[0].name, "mu0 pfet_01v8_hvt");
+        assert!(group_parameters(&process, &[]).is_err());
+        assert!(group_parameters(&process, &[group("nfet_01v8", 1, vec![1.0])]).is_err());
     }
 }

@@ -5,6 +5,10 @@ use anyhow::{bail, Context, Result};
 use crate::process::{Oxide, Process};
 use crate::spice::Session;
 
+pub mod groups;
+
+pub use groups::{transistor_groups, Finger, GroupPerturber, TransistorGroup};
+
 // POINTS
 
 /// Values per device type in the process file's parameter order and units (Vfb mV, dL nm,

@@ -1,10 +1,9 @@
 #![allow(dead_code)]
 
-use std::collections::BTreeMap;
 use std::fs;
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
-use upkeep_sigma::bpv::spreads::Spreads;
+use upkeep_sigma::bpv::local_spreads::LocalSpreads;
 use upkeep_sigma::cell::Setup;
 use upkeep_sigma::kit::liberty::read_header;
 use upkeep_sigma::kit::subset::{write_subset, Subset};
@@ -29,30 +28,26 @@ pub fn kit_header(process: &Process) -> Header {
     read_header(&process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library))).unwrap()
 }
 
-/// Made up, not solved
-pub fn test_spreads() -> Spreads {
-    spreads(vec![0.0, 3.0, 0.01, 3.0], 0.009)
+/// Provisional until the local solve's own file replaces it
+pub fn local_spreads(process: &Process) -> LocalSpreads {
+    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/local_{CORNER}.toml"));
+    LocalSpreads::load(&path, process).unwrap()
 }
 
-pub fn spreads(sigmas: Vec<f64>, oxide_sigma_ln: f64) -> Spreads {
-    let mut devices = BTreeMap::new();
-    devices.insert("nfet_01v8".to_string(), sigmas.clone());
-    devices.insert("pfet_01v8_hvt".to_string(), sigmas);
-    Spreads {
-        temperature: 25.0,
-        corner: CORNER.to_string(),
-        oxide_sigma_ln,
-        devices,
-        targets: Default::default(),
-        fit_errors: Default::default(),
+/// Every size of the fixture with its sigmas replaced
+pub fn uniform_spreads(process: &Process, sigma: &[f64]) -> LocalSpreads {
+    let mut spreads = local_spreads(process);
+    for size in &mut spreads.sizes {
+        size.sigma = sigma.to_vec();
     }
+    spreads
 }
 
 pub struct Kit {
     pub process: Process,
     pub subset: Subset,
     pub header: Header,
-    pub spreads: Spreads,
+    pub spreads: LocalSpreads,
     group: &'static str,
 }
 
@@ -61,7 +56,8 @@ impl Kit {
         let process = process();
         let subset = write_subset(&process, "tt").unwrap();
         let header = kit_header(&process);
-        Kit { process, subset, header, spreads: test_spreads(), group }
+        let spreads = local_spreads(&process);
+        Kit { process, subset, header, spreads, group }
     }
 
     pub fn setup(&self, name: &str) -> Setup<'_> {
