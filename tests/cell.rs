@@ -16,7 +16,7 @@ use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Library, Timing, TimingSense};
 use upkeep_sigma::process::Process;
-use upkeep_sigma::spice::session;
+use upkeep_sigma::spice::{session, Session};
 use upkeep_sigma::variation::{transistor_groups, GroupPerturber, TransistorGroup};
 
 mod common;
@@ -310,14 +310,13 @@ fn clkinv_tables_come_from_local_spreads() {
     let arc = &report.arcs[state.arc];
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
     let bench = StateBench { setup: &setup, netlist: &netlist, arc, state: state.state };
-    let first = Estimate::from_measured(&tabled.nominal);
-    let again = run_point(&mut session, &bench, tabled.plan.slew, tabled.plan.load, first, &report.groups).unwrap();
+    let again = run_point(&mut session, &bench, &tabled.plan, &report.groups).unwrap();
     for quantity in 0..4 {
         let (table_late, table_early) = tabled.late_early(quantity).unwrap();
         let (late, early) = again.late_early(quantity).unwrap();
         for (name, table, fresh) in [("late", table_late, late), ("early", table_early, early)] {
             assert!(
-                ((table - fresh) / fresh).abs() < 0.005,
+                ((table - fresh) / fresh).abs() < 1e-6,
                 "{} {name}: table {table:.6e} s, product route {fresh:.6e} s",
                 QUANTITY_NAMES[quantity]
             );
@@ -334,6 +333,21 @@ fn each_finger_alone(groups: &[TransistorGroup]) -> Vec<TransistorGroup> {
             group.fingers.iter().map(|finger| TransistorGroup { fingers: vec![finger.clone()], ..group.clone() })
         })
         .collect()
+}
+
+/// The table's own widening until the nominal run holds, then a plan from what it measured
+fn holding_plan(session: &mut Session, kit: &Kit, bench: &StateBench, slew: f64, load: f64) -> Plan {
+    let mut estimate = Estimate::guess(slew);
+    for _ in 0..4 {
+        let plan = Plan::new(&kit.header, slew, load, &estimate).unwrap();
+        session.load(&bench.write(&plan).unwrap()).unwrap();
+        let waveforms = bench.transient(session, &plan).unwrap();
+        match bench.measure(&waveforms, &plan).unwrap() {
+            Ok(measured) => return Plan::new(&kit.header, slew, load, &Estimate::from_measured(&measured)).unwrap(),
+            Err(shortfall) => estimate = estimate.widened(shortfall.measured.as_ref()),
+        }
+    }
+    panic!("no plan held at slew {slew} ns, load {load} pF in 4 attempts");
 }
 
 fn last_interval_midpoint(index: &[f64]) -> f64 {
@@ -360,10 +374,9 @@ fn grouped_fingers_match_each_finger_moved_alone() {
     let fingers = each_finger_alone(&groups);
     assert_eq!((groups.len(), fingers.len()), (2, 20));
 
-    let first = Estimate::guess(slew);
-    let grouped: PointResult = run_point(&mut session, &bench, slew, load, first, &groups).unwrap();
-    let alone: PointResult = run_point(&mut session, &bench, slew, load, first, &fingers).unwrap();
-    assert_eq!(grouped.plan, alone.plan);
+    let plan = holding_plan(&mut session, &kit, &bench, slew, load);
+    let grouped: PointResult = run_point(&mut session, &bench, &plan, &groups).unwrap();
+    let alone: PointResult = run_point(&mut session, &bench, &plan, &fingers).unwrap();
     assert_eq!((grouped.changes.len(), alone.changes.len()), (2, 20));
 
     println!("clkinv_8 A->Y at slew {slew} ns, load {load} pF, in ps");
@@ -582,7 +595,7 @@ fn group_perturber_moves_each_group_and_puts_it_back() {
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
     TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
     let groups = transistor_groups(&netlist, &kit.process, &kit.spreads).unwrap();
-    let read = |session: &mut upkeep_sigma::spice::Session| -> Vec<Vec<[f64; 2]>> {
+    let read = |session: &mut Session| -> Vec<Vec<[f64; 2]>> {
         groups
             .iter()
             .map(|group| {

@@ -376,22 +376,24 @@ pub(crate) fn index_text(value: f64) -> String {
 
 // ONE POINT
 
-/// Runs the table code at one point of one side state of one arc, with the given transistor
-/// groups in place of the cell's own. Early and late come from the result's `late_early`, as
-/// in the tables, and the plan that held is in the result.
+/// Runs the table code at one point of one side state of one arc on the given plan, with the
+/// given transistor groups in place of the cell's own. Early and late come from the result's
+/// `late_early`, as in the tables. A run that falls short of the plan fails.
 pub fn run_point(
     session: &mut Session,
     bench: &StateBench,
-    slew: f64,
-    load: f64,
-    first: Estimate,
+    plan: &Plan,
     groups: &[TransistorGroup],
 ) -> Result<PointResult> {
     let setup = bench.setup;
     let (varied, _) =
         group_parameters(setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
     let mut runner = Runner::new(session, setup, bench.netlist, groups, &varied);
-    runner.point(bench, slew, load, first, true)
+    let name = runner.point_name(bench, plan.slew, plan.load);
+    match runner.attempt(bench, plan, true).with_context(|| name.clone())? {
+        Ok(result) => Ok(result),
+        Err(shortfall) => bail!("{name}: a run fell short of the given plan because {}", shortfall.reason),
+    }
 }
 
 // CHARACTERISATION
