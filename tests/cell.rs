@@ -311,14 +311,13 @@ fn clkinv_tables_come_from_local_spreads() {
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
     let bench = StateBench { setup: &setup, netlist: &netlist, arc, state: state.state };
     let again = run_point(&mut session, &bench, &tabled.plan, &report.groups).unwrap();
-    for quantity in 0..4 {
+    for (quantity, quantity_name) in QUANTITY_NAMES.iter().enumerate() {
         let (table_late, table_early) = tabled.late_early(quantity).unwrap();
         let (late, early) = again.late_early(quantity).unwrap();
         for (name, table, fresh) in [("late", table_late, late), ("early", table_early, early)] {
             assert!(
                 ((table - fresh) / fresh).abs() < 1e-6,
-                "{} {name}: table {table:.6e} s, product route {fresh:.6e} s",
-                QUANTITY_NAMES[quantity]
+                "{quantity_name} {name}: table {table:.6e} s, product route {fresh:.6e} s"
             );
         }
     }
@@ -394,7 +393,7 @@ fn grouped_fingers_match_each_finger_moved_alone() {
                 by_finger * 1e12,
                 difference * 100.0
             );
-            if !(difference.abs() < 0.05) {
+            if difference.is_nan() || difference.abs() >= 0.05 {
                 misses.push(format!("{name} {side} {difference:+.4}"));
             }
         }
