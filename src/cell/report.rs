@@ -131,3 +131,49 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
     }
     text
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::function::TruthTable;
+    use crate::variation::{Finger, TransistorGroup};
+
+    fn group(device: &str, names: &[&str]) -> TransistorGroup {
+        TransistorGroup {
+            device: device.into(),
+            width_um: 0.42,
+            length_um: 0.15,
+            mult: None,
+            gate: "A".into(),
+            ends: ["VGND".into(), "Y".into()],
+            body: "VNB".into(),
+            fingers: names.iter().map(|n| Finger { name: n.to_string(), path: String::new() }).collect(),
+            sigma: vec![50.0, 0.0],
+        }
+    }
+
+    fn parameter(group: usize, parameter: usize, local: &str, step: f64) -> GroupParameter {
+        GroupParameter { group, parameter, local: local.into(), name: format!("{local} of {group}"), step }
+    }
+
+    #[test]
+    fn groups_are_listed_with_fingers_and_parameters() {
+        let report = Report {
+            cell: "sky130_fd_sc_hd__test_1".into(),
+            groups: vec![group("nfet_01v8", &["X1", "X2"]), group("pfet_01v8_hvt", &["X0"])],
+            parameters: vec![parameter(0, 0, "Vfb", 35.0), parameter(1, 0, "Vfb", 20.0), parameter(1, 1, "mu0", 0.01)],
+            skipped: vec![parameter(0, 1, "mu0", 0.0)],
+            truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },
+            arcs: Vec::new(),
+            refinements: Vec::new(),
+            states: Vec::new(),
+            transients: 10,
+            loads: 2,
+            retries: 0,
+        };
+        let text = cells_report("tt_025C_1v80", "upkeep-sigma cells", &[&report]);
+        assert!(text.contains("| test_1 | 10 | 2 | 0 | 2 | 3 | 1 |"), "{text}");
+        assert!(text.contains("| test_1 | 1 | 2 (X1 X2) | nfet_01v8 | 0.42 x 0.15 um | Vfb | mu0 |"), "{text}");
+        assert!(text.contains("| test_1 | 2 | 1 (X0) | pfet_01v8_hvt | 0.42 x 0.15 um | Vfb, mu0 | none |"), "{text}");
+    }
+}
