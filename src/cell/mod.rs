@@ -196,7 +196,15 @@ impl<'a> Runner<'a> {
         )
     }
 
-    fn table(&mut self, bench: &StateBench, grid: &Grid, with_sigma: bool) -> Result<Vec<Vec<PointResult>>> {
+    /// Sigma runs only at the points of `sigma_grid`, each of which must be a point of `grid`.
+    fn table(&mut self, bench: &StateBench, grid: &Grid, sigma_grid: Option<&Grid>) -> Result<Vec<Vec<PointResult>>> {
+        let sigma_points = match sigma_grid {
+            Some(sigma_grid) => Some((
+                positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?,
+                positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?,
+            )),
+            None => None,
+        };
         let mut rows: Vec<Vec<PointResult>> = Vec::new();
         for (i, &slew) in grid.index_1.iter().enumerate() {
             let mut row: Vec<PointResult> = Vec::new();
@@ -211,6 +219,9 @@ impl<'a> Runner<'a> {
                         _ => Estimate::guess(slew),
                     }
                 };
+                let with_sigma = sigma_points
+                    .as_ref()
+                    .is_some_and(|(sigma_rows, sigma_columns)| sigma_rows.contains(&i) && sigma_columns.contains(&j));
                 row.push(self.point(bench, slew, load, estimate, with_sigma)?);
             }
             rows.push(row);
@@ -225,7 +236,7 @@ impl<'a> Runner<'a> {
         let mut measured: BTreeMap<(u64, u64), Vec<Measured>> = BTreeMap::new();
         let mut base_values = vec![vec![Vec::new(); grid.index_2.len()]; grid.index_1.len()];
         for bench in benches {
-            let rows = self.table(bench, grid, false)?;
+            let rows = self.table(bench, grid, None)?;
             for (i, &slew) in grid.index_1.iter().enumerate() {
                 for (j, &load) in grid.index_2.iter().enumerate() {
                     let nominal = rows[i][j].nominal;
@@ -431,11 +442,11 @@ pub fn characterise(
             .refine(&benches, &arc_grids.delay)
             .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
         for bench in &benches {
-            let delay = runner.table(bench, &refinement.grid, true)?;
+            let delay = runner.table(bench, &refinement.grid, Some(&arc_grids.delay))?;
             let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
                 None
             } else {
-                Some(runner.table(bench, &arc_grids.power, false)?)
+                Some(runner.table(bench, &arc_grids.power, None)?)
             };
             states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
         }
@@ -500,7 +511,7 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
             let refined = &report.refinements[arc_index].grid;
-            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined)?);
+            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined, &arc_grids.delay)?);
             internal_power.push(power_group(arc, &states, &arc_grids.power, refined)?);
         }
         pins.push(Pin {
@@ -537,20 +548,34 @@ fn input_capacitance(report: &Report, input: &str, supply: f64) -> Result<[f64; 
 
 /// The group without `when` first, then one group for each side state in ascending order. A pin
 /// without side inputs gets the first alone.
-fn timing_groups(arc: &Arc, inputs: &[String], states: &[&StateTable], grid: &Grid) -> Result<Vec<Timing>> {
-    let mut groups = vec![timing_group(arc, None, states, grid)?];
+fn timing_groups(
+    arc: &Arc,
+    inputs: &[String],
+    states: &[&StateTable],
+    grid: &Grid,
+    sigma_grid: &Grid,
+) -> Result<Vec<Timing>> {
+    let mut groups = vec![timing_group(arc, None, states, grid, sigma_grid)?];
     let mut ordered = states.to_vec();
     ordered.sort_by_key(|state| state.state);
     for state in ordered {
         if let Some(when) = arc.state_when(inputs, state.state) {
-            groups.push(timing_group(arc, Some(when), &[state], grid)?);
+            groups.push(timing_group(arc, Some(when), &[state], grid, sigma_grid)?);
         }
     }
     Ok(groups)
 }
 
 /// Each entry holds the slowest of the states, and its sigma entries come from that same state.
-fn timing_group(arc: &Arc, when: Option<String>, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
+/// Nominal tables are on the refined grid and sigma tables on the kit's grid, whose points the
+/// refined runs hold with their sigma runs.
+fn timing_group(
+    arc: &Arc,
+    when: Option<String>,
+    states: &[&StateTable],
+    grid: &Grid,
+    sigma_grid: &Grid,
+) -> Result<Timing> {
     let group = match &when {
         Some(when) => format!("{} when {when}", arc.label()),
         None => arc.label(),
@@ -558,28 +583,35 @@ fn timing_group(arc: &Arc, when: Option<String>, states: &[&StateTable], grid: &
     if states.is_empty() {
         bail!("{group} has no side state");
     }
-    let table = |values: Vec<Vec<f64>>| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+    let sigma_rows = positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?;
+    let sigma_columns = positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?;
+    let slowest_at = |i: usize, j: usize, quantity: usize| -> &PointResult {
+        let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
+        &states[slowest(&candidates)].delay[i][j]
+    };
     let build = |quantity: usize| -> Result<(Table, SigmaPair)> {
-        let mut nominal = Vec::new();
+        let nominal = (0..grid.index_1.len())
+            .map(|i| {
+                (0..grid.index_2.len()).map(|j| slowest_at(i, j, quantity).nominal.timing[quantity] * 1e9).collect()
+            })
+            .collect();
         let mut late = Vec::new();
         let mut early = Vec::new();
-        for i in 0..grid.index_1.len() {
-            let mut rows = (Vec::new(), Vec::new(), Vec::new());
-            for j in 0..grid.index_2.len() {
-                let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
-                let point = &states[slowest(&candidates)].delay[i][j];
-                let (point_late, point_early) = point
+        for (i, &row) in sigma_rows.iter().enumerate() {
+            let mut rows = (Vec::new(), Vec::new());
+            for (j, &column) in sigma_columns.iter().enumerate() {
+                let (point_late, point_early) = slowest_at(row, column, quantity)
                     .late_early(quantity)
                     .with_context(|| format!("{} of {group} at ({i}, {j})", QUANTITY_NAMES[quantity]))?;
-                rows.0.push(point.nominal.timing[quantity] * 1e9);
-                rows.1.push(point_late * 1e9);
-                rows.2.push(point_early * 1e9);
+                rows.0.push(point_late * 1e9);
+                rows.1.push(point_early * 1e9);
             }
-            nominal.push(rows.0);
-            late.push(rows.1);
-            early.push(rows.2);
+            late.push(rows.0);
+            early.push(rows.1);
         }
-        Ok((table(nominal), SigmaPair { early: table(early), late: table(late) }))
+        let nominal = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: nominal };
+        let sigma = |values| Table { index_1: sigma_grid.index_1.clone(), index_2: sigma_grid.index_2.clone(), values };
+        Ok((nominal, SigmaPair { early: sigma(early), late: sigma(late) }))
     };
     let (cell_rise, sigma_cell_rise) = build(CELL_RISE)?;
     let (cell_fall, sigma_cell_fall) = build(CELL_FALL)?;
@@ -682,7 +714,7 @@ mod tests {
         let second = state(1, point(120e-12, 110e-12, 3e-12, 4e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, None, &states, &grid).unwrap();
+            let timing = timing_group(&arc, None, &states, &grid, &grid).unwrap();
             assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
@@ -690,6 +722,37 @@ mod tests {
             assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
             assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
         }
+    }
+
+    #[test]
+    fn sigma_tables_take_the_kit_points_of_the_refined_runs() {
+        let arc = arc_from_a(vec![0, 1]);
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.001, 0.002] };
+        let kit = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.002] };
+        let nominal_only = |rise: f64| PointResult { changes: Vec::new(), ..point(rise, 100e-12, 0.0, 0.0) };
+        let first = row_state(
+            0,
+            vec![point(100e-12, 90e-12, 1e-12, 1e-12), nominal_only(150e-12), point(200e-12, 90e-12, 5e-12, 1e-12)],
+        );
+        let second = row_state(
+            1,
+            vec![point(110e-12, 90e-12, 2e-12, 1e-12), nominal_only(140e-12), point(190e-12, 90e-12, 7e-12, 1e-12)],
+        );
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let timing = timing_group(&arc, None, &states, &grid, &kit).unwrap();
+            assert_eq!(timing.cell_rise.index_2, grid.index_2);
+            let rise: Vec<f64> = timing.cell_rise.values[0].iter().map(|value| value * 1e3).collect();
+            for (found, expected) in rise.iter().zip([110.0, 150.0, 200.0]) {
+                assert!((found - expected).abs() < 1e-9, "{rise:?}");
+            }
+            assert_eq!(timing.sigma_cell_rise.late.index_2, kit.index_2);
+            let late: Vec<f64> = timing.sigma_cell_rise.late.values[0].iter().map(|value| value * 1e3).collect();
+            assert!((late[0] - 2.0).abs() < 1e-9 && (late[1] - 5.0).abs() < 1e-9, "{late:?}");
+        }
+
+        let off = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.0015] };
+        let error = timing_group(&arc, None, &[&first], &grid, &off).unwrap_err().to_string();
+        assert!(error.contains("0.0015"), "{error}");
     }
 
     fn names(list: &[&str]) -> Vec<String> {
@@ -734,7 +797,7 @@ mod tests {
             row_state(0b010, vec![point(120e-12, 110e-12, 9e-12, 12e-12), point(125e-12, 150e-12, 5e-12, 10e-12)]);
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let groups = timing_groups(&arc, &inputs, &states, &grid).unwrap();
+            let groups = timing_groups(&arc, &inputs, &states, &grid, &grid).unwrap();
             let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
             assert_eq!(whens, [None, Some("!B&C"), Some("B&!C")]);
             for timing in &groups {
@@ -762,18 +825,18 @@ mod tests {
     fn pin_without_side_inputs_gets_one_group_without_when() {
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
         let only = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid).unwrap();
+        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid, &grid).unwrap();
         assert_eq!(groups.len(), 1);
         assert_eq!(groups[0].when, None);
         assert!((0..4).all(|quantity| holds(&groups[0], quantity, 0, &only.delay[0][0])));
 
         let controlled = state(0b01, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid).unwrap();
+        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid, &grid).unwrap();
         let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
         assert_eq!(whens, [None, Some("B")]);
         assert_eq!(groups[0].cell_rise, groups[1].cell_rise);
 
-        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid).unwrap_err().to_string();
+        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid, &grid).unwrap_err().to_string();
         assert!(error.contains("A->Y has no side state"), "{error}");
     }
 

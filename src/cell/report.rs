@@ -101,8 +101,8 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
         "We compare the bilinear interpolation of the nominal tables with a simulated midpoint of every \
          interval in each axis and with the centre of every cell of the table. A midpoint that misses by \
          more than {} % and by more than {} ps joins the index, at most {MAX_ROUNDS} times per axis. The four \
-         nominal tables of an arc and all its side states share one refined index, and the whole table is \
-         then simulated on it. The last column is the probe of the final grid that comes closest to that bound.\n",
+         nominal tables of an arc and all its side states share one refined index, and the nominal tables are \
+         then simulated on it. The sigma tables stay on the kit's grid, whose points the refined runs hold. The last column is the probe of the final grid that comes closest to that bound.\n",
         100.0 * MISS_LIMIT,
         MISS_FLOOR * 1e12
     );
