@@ -3,11 +3,13 @@ use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
 use anyhow::{Context, Result};
-use clap::{Parser, Subcommand};
+use clap::{Parser, Subcommand, ValueEnum};
 
-use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
-use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
-use upkeep_sigma::bpv::spreads::{path_for, Spreads};
+use upkeep_sigma::bpv::device_solve::{report, solve_corner};
+use upkeep_sigma::bpv::local_solve::{self, local_proof, solve_local, PROOF_BATCH};
+use upkeep_sigma::bpv::local_spreads::{local_path, LocalSpreads};
+use upkeep_sigma::bpv::proof::{device_proof, gate, worst, ProofLine};
+use upkeep_sigma::bpv::spreads::{global_path, Spreads};
 use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::report::cells_report;
 use upkeep_sigma::cell::{characterise, Setup};
@@ -41,10 +43,12 @@ enum Command {
         #[arg(long, default_value = "tt_025C_1v80")]
         corner: String,
     },
-    /// Solves sigma(p) at tt and one temperature into build/bpv
+    /// Solves global sigma(p) at a tt corner, or local sigma(p) of every size at a corner, into build/bpv
     Solve {
-        #[arg(long, allow_negative_numbers = true)]
-        temp: f64,
+        #[arg(long, value_enum)]
+        kind: Kind,
+        #[arg(long)]
+        corner: String,
     },
     /// Proofs of what was built
     Check {
@@ -60,7 +64,7 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
-    /// The main job as far as it is built: solve and device proof at 25 C, then the sample library
+    /// The main job as far as it is built: both solves and device proofs at tt_025C_1v80, then the sample library
     Sample,
     /// Writes the writer tests' made-up sample library
     WriterSample {
@@ -78,8 +82,10 @@ enum Command {
 enum Check {
     /// Monte Carlo on the solved spreads against the kit's target sigma(e)
     Device {
-        #[arg(long, allow_negative_numbers = true)]
-        temp: f64,
+        #[arg(long, value_enum)]
+        kind: Kind,
+        #[arg(long)]
+        corner: String,
     },
     /// Pin capacitance, leakage and internal energy of a built library against second simulations
     Nominal {
@@ -90,6 +96,12 @@ enum Check {
         #[arg(long)]
         library: PathBuf,
     },
+}
+
+#[derive(Clone, Copy, PartialEq, Eq, ValueEnum)]
+enum Kind {
+    Global,
+    Local,
 }
 
 const BPV_FOLDER: &str = "build/bpv";
@@ -149,10 +161,10 @@ fn run() -> Result<ExitCode> {
             }
         }
 
-        Command::Solve { temp } => solve(&process, temp, &command_line())?,
+        Command::Solve { kind, corner } => solve(&process, kind, &corner, &command_line())?,
 
-        Command::Check { check: Check::Device { temp } } => {
-            if !check_device(&process, temp)? {
+        Command::Check { check: Check::Device { kind, corner } } => {
+            if !check_device(&process, kind, &corner)? {
                 return Ok(ExitCode::FAILURE);
             }
         }
@@ -166,9 +178,11 @@ fn run() -> Result<ExitCode> {
         Command::Cells { corner, cell, out } => cells(&process, &corner, &cell, &out, &command_line())?,
 
         Command::Sample => {
-            solve(&process, 25.0, "upkeep-sigma solve --temp 25")?;
-            if !check_device(&process, 25.0)? {
-                return Ok(ExitCode::FAILURE);
+            for (kind, name) in [(Kind::Global, "global"), (Kind::Local, "local")] {
+                solve(&process, kind, SAMPLE_CORNER, &format!("upkeep-sigma solve --kind {name} --corner {SAMPLE_CORNER}"))?;
+                if !check_device(&process, kind, SAMPLE_CORNER)? {
+                    return Ok(ExitCode::FAILURE);
+                }
             }
             let cells_named: Vec<String> = SAMPLE_CELLS.iter().map(|c| c.to_string()).collect();
             let command = format!(
@@ -203,28 +217,55 @@ fn run() -> Result<ExitCode> {
     Ok(ExitCode::SUCCESS)
 }
 
-fn solve(process: &Process, temperature: f64, command: &str) -> Result<()> {
+fn solve(process: &Process, kind: Kind, corner: &str, command: &str) -> Result<()> {
     let mut session = session()?;
-    let (spreads, solves) = solve_temperature(&mut session, process, temperature, &run_folder())?;
-    let spreads_path = path_for(Path::new(BPV_FOLDER), temperature);
-    write(&spreads_path, &spreads.to_toml(process, command)?)?;
-    let text = report(process, &spreads, &solves, command)?;
+    let (spreads_path, spreads_text, report_text) = match kind {
+        Kind::Global => {
+            let (spreads, solves) = solve_corner(&mut session, process, corner, &run_folder())?;
+            let text = report(process, &spreads, &solves, command)?;
+            (global_path(Path::new(BPV_FOLDER), corner), spreads.to_toml(process, command)?, text)
+        }
+        Kind::Local => {
+            let corner = process.corner(corner)?.clone();
+            let (spreads, solves) = solve_local(&mut session, process, &corner, &run_folder())?;
+            let text = local_solve::report(process, &corner, &solves, command)?;
+            (local_path(Path::new(BPV_FOLDER), &corner.name), spreads.to_toml(process, command)?, text)
+        }
+    };
+    write(&spreads_path, &spreads_text)?;
     let report_name = spreads_path.file_stem().and_then(|n| n.to_str()).unwrap_or("solve");
-    write(&Path::new(REPORT_FOLDER).join(format!("solve_{report_name}.md")), &text)?;
-    println!("{text}");
+    write(&Path::new(REPORT_FOLDER).join(format!("solve_{report_name}.md")), &report_text)?;
+    println!("{report_text}");
     println!("wrote {}", spreads_path.display());
     Ok(())
 }
 
 /// The device-sigma proof; false when it misses its bound.
-fn check_device(process: &Process, temperature: f64) -> Result<bool> {
-    let spreads = Spreads::load(&path_for(Path::new(BPV_FOLDER), temperature), process)?;
+fn check_device(process: &Process, kind: Kind, corner: &str) -> Result<bool> {
     let mut session = session()?;
-    let lines = device_proof(&mut session, process, &spreads, &run_folder())?;
-    println!(
-        "device sigma at {}: {} Latin hypercube samples on the solved spreads against the kit's {} samples",
-        spreads.corner, process.montecarlo_samples, process.target_samples
-    );
+    let lines: Vec<ProofLine> = match kind {
+        Kind::Global => {
+            let spreads = Spreads::load(&global_path(Path::new(BPV_FOLDER), corner), process)?;
+            let lines = device_proof(&mut session, process, &spreads, &run_folder())?;
+            println!(
+                "global device sigma at {}: {} Latin hypercube samples on the solved spreads against the kit's {} samples",
+                spreads.corner, process.montecarlo_samples, process.target_samples
+            );
+            lines
+        }
+        Kind::Local => {
+            let spreads = LocalSpreads::load(&local_path(Path::new(BPV_FOLDER), corner), process)?;
+            let lines = local_proof(&mut session, process, &spreads, &run_folder(), PROOF_BATCH)?;
+            println!(
+                "local device sigma at {}: {} Latin hypercube samples on the solved spreads of {} sizes against the kit's {} instances",
+                spreads.corner,
+                process.montecarlo_samples,
+                spreads.sizes.len(),
+                process.local.samples
+            );
+            lines
+        }
+    };
     for line in &lines {
         println!("{}", line.describe());
     }
@@ -240,7 +281,7 @@ fn check_device(process: &Process, temperature: f64) -> Result<bool> {
 
 fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, command: &str) -> Result<()> {
     let corner = process.corner(corner_name)?.clone();
-    let spreads_path = path_for(Path::new(BPV_FOLDER), corner.temperature);
+    let spreads_path = global_path(Path::new(BPV_FOLDER), &process.typical_at(corner.temperature)?.name);
     let spreads = Spreads::load(&spreads_path, process)?;
     let subset = write_subset(process, &corner.process)?;
     let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;

@@ -80,13 +80,17 @@ pub fn solve_device(
     Ok(DeviceSolve { device: device.name.clone(), targets, oxide_variance, oxide_slope, solution })
 }
 
-pub fn solve_temperature(
+/// Global spreads come from the kit's tt-centred `mc` section, so only a tt corner is solved, at its temperature.
+pub fn solve_corner(
     session: &mut Session,
     process: &Process,
-    temperature: f64,
+    corner: &str,
     folder: &Path,
 ) -> Result<(Spreads, Vec<DeviceSolve>)> {
-    let corner = process.typical_at(temperature)?.clone();
+    let corner = process.corner(corner)?.clone();
+    if corner.process != "tt" {
+        bail!("global spreads are solved at tt corners, and corner {} is at {}", corner.name, corner.process);
+    }
     let mut solves = Vec::new();
     for device in &process.devices {
         solves.push(solve_device(session, process, device, &corner, folder)?);
@@ -105,7 +109,7 @@ pub fn solve_temperature(
         fit_errors.insert(found.device.clone(), errors);
     }
     let spreads = Spreads {
-        temperature,
+        temperature: corner.temperature,
         corner: corner.name.clone(),
         oxide_sigma_ln: process.oxide.sigma_ln(),
         devices,
@@ -545,7 +549,7 @@ mod tests {
     }
 
     fn write(process: &Process, solves: &[DeviceSolve]) -> Result<String> {
-        write_report(process, &spreads(process, solves), solves, "upkeep-sigma solve --temp 25", &poly_cd())
+        write_report(process, &spreads(process, solves), solves, "upkeep-sigma solve --kind global --corner tt_025C_1v80", &poly_cd())
     }
 
     #[test]

@@ -15,8 +15,10 @@ pub const SWEEP_MARGIN: f64 = 0.25;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct ProofLine {
-    pub device: String,
-    pub measure: usize,
+    /// A device type, or a device type and size
+    pub label: String,
+    pub measure: &'static str,
+    pub unit: &'static str,
     pub target: f64,
     pub monte_carlo: f64,
     /// Fitted sigma over target, less one (design review DR-12)
@@ -29,11 +31,11 @@ impl ProofLine {
     }
 
     pub fn describe(&self) -> String {
-        let unit = MEASURE_UNITS[self.measure];
+        let unit = self.unit;
         format!(
             "{:<14} {:<7} target {:.5} {unit}  monte carlo {:.5} {unit}  error {:+.2} %  solve miss {:+.2} %",
-            self.device,
-            MEASURE_NAMES[self.measure],
+            self.label,
+            self.measure,
             self.target,
             self.monte_carlo,
             self.error() * 100.0,
@@ -87,7 +89,7 @@ pub fn device_proof(
     spreads: &Spreads,
     folder: &Path,
 ) -> Result<Vec<ProofLine>> {
-    let corner = process.typical_at(spreads.temperature)?.clone();
+    let corner = process.corner(&spreads.corner)?.clone();
     let subset = write_subset(process, &corner.process)?;
 
     let shared: Vec<usize> = (0..process.parameters.len()).filter(|&k| process.parameters[k].shared).collect();
@@ -145,8 +147,9 @@ pub fn device_proof(
                 );
             }
             lines.push(ProofLine {
-                device: device.name.clone(),
-                measure: index,
+                label: device.name.clone(),
+                measure: MEASURE_NAMES[index],
+                unit: MEASURE_UNITS[index],
                 target: targets[index],
                 monte_carlo: sample_sigma(&values[index])?,
                 solve_miss: misses[index],
@@ -161,7 +164,7 @@ mod tests {
     use super::*;
 
     fn line(device: &str, monte_carlo: f64) -> ProofLine {
-        ProofLine { device: device.into(), measure: 0, target: 1.0, monte_carlo, solve_miss: 0.0 }
+        ProofLine { label: device.into(), measure: "Vtr", unit: "mV", target: 1.0, monte_carlo, solve_miss: 0.0 }
     }
 
     fn names(error: &str, device: &str) -> bool {
@@ -171,11 +174,11 @@ mod tests {
     #[test]
     fn worst_is_the_largest_magnitude_in_either_order() {
         let lines = [line("a", 1.05), line("b", 0.93)];
-        assert_eq!(worst(&lines).unwrap().device, "b");
+        assert_eq!(worst(&lines).unwrap().label, "b");
         let lines = [line("b", 0.93), line("a", 1.05)];
-        assert_eq!(worst(&lines).unwrap().device, "b");
+        assert_eq!(worst(&lines).unwrap().label, "b");
         let lines = [line("a", 1.08), line("b", 0.95)];
-        assert_eq!(worst(&lines).unwrap().device, "a");
+        assert_eq!(worst(&lines).unwrap().label, "a");
         assert!(worst(&[]).is_none());
     }
 
@@ -183,9 +186,9 @@ mod tests {
     fn worst_passes_over_non_finite_errors_in_either_order() {
         for broken in [f64::NAN, f64::INFINITY, -f64::NAN] {
             let lines = [line("a", 1.05), line("b", broken)];
-            assert_eq!(worst(&lines).unwrap().device, "a");
+            assert_eq!(worst(&lines).unwrap().label, "a");
             let lines = [line("b", broken), line("a", 1.05)];
-            assert_eq!(worst(&lines).unwrap().device, "a");
+            assert_eq!(worst(&lines).unwrap().label, "a");
             assert!(worst(&[line("b", broken)]).is_none());
         }
     }

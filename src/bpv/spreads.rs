@@ -40,11 +40,9 @@ struct RawDevice {
     fit_error: BTreeMap<String, String>,
 }
 
-/// `build/bpv/025C.toml`, `build/bpv/n40C.toml`
-pub fn path_for(folder: &Path, temperature: f64) -> PathBuf {
-    let whole = temperature.round() as i64;
-    let name = if whole < 0 { format!("n{:02}C.toml", -whole) } else { format!("{whole:03}C.toml") };
-    folder.join(name)
+/// `build/bpv/global_tt_025C_1v80.toml`
+pub fn global_path(folder: &Path, corner: &str) -> PathBuf {
+    folder.join(format!("global_{corner}.toml"))
 }
 
 impl Spreads {
@@ -196,7 +194,7 @@ mod tests {
     fn round_trip_keeps_every_spread() {
         let process = Process::load(&default_path()).unwrap();
         let spreads = sample();
-        let text = spreads.to_toml(&process, "upkeep-sigma solve --temp 25").unwrap();
+        let text = spreads.to_toml(&process, "upkeep-sigma solve --kind global --corner tt_025C_1v80").unwrap();
         let back = Spreads::parse(&text, &process).unwrap();
         for (name, sigmas) in &spreads.devices {
             for (a, b) in sigmas.iter().zip(back.device(name).unwrap()) {
@@ -209,8 +207,7 @@ mod tests {
                 assert!((a - b).abs() <= 1e-8);
             }
         }
-        assert_eq!(path_for(Path::new("b"), -40.0), Path::new("b/n40C.toml"));
-        assert_eq!(path_for(Path::new("b"), 25.0), Path::new("b/025C.toml"));
+        assert_eq!(global_path(Path::new("b"), "tt_025C_1v80"), Path::new("b/global_tt_025C_1v80.toml"));
     }
 
     #[test]

@@ -1,0 +1,829 @@
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use super::local_spreads::{LocalSize, LocalSpreads, SizeUse, LOCAL_MEASURE_NAMES, LOCAL_MEASURE_UNITS};
+use super::proof::ProofLine;
+use super::sampling::{latin_hypercube, sample_sigma};
+use super::solve::{solve, ParameterSpec, Response, ResponseTable, Row, Settings, Solution};
+use crate::cell::netlist::Netlist;
+use crate::device::{polarity_sign, threshold};
+use crate::kit::subset::{section_text, write_subset, Subset};
+use crate::process::{Corner, Device, Parameter, Process};
+use crate::spice::{deck, Session};
+
+/// Two sizes within this many um are the same size.
+const SIZE_TOLERANCE_UM: f64 = 1e-6;
+
+/// Instances of one proof deck
+pub const PROOF_BATCH: usize = 200;
+
+const FLATBAND: &str = "Vfb";
+const MOBILITY: &str = "mu0";
+
+// SIZES
+
+#[derive(Debug, Clone)]
+pub struct SizeSpec {
+    pub device: Device,
+    pub width_um: f64,
+    pub length_um: f64,
+    pub size_use: SizeUse,
+}
+
+impl SizeSpec {
+    pub fn label(&self) -> String {
+        format!("{} {} x {} um", self.device.name, self.width_um, self.length_um)
+    }
+
+    fn same(&self, device: &str, width_um: f64, length_um: f64) -> bool {
+        self.device.name == device
+            && (self.width_um - width_um).abs() < SIZE_TOLERANCE_UM
+            && (self.length_um - length_um).abs() < SIZE_TOLERANCE_UM
+    }
+}
+
+/// Every size of the library's cells, then the bench's geometries of every device type
+pub fn local_sizes(process: &Process) -> Result<Vec<SizeSpec>> {
+    let mut sizes = cell_sizes(process, &process.cell_netlists)?;
+    for device in &process.devices {
+        for geometry in &process.geometries {
+            if !sizes.iter().any(|size| size.same(&device.name, geometry.width_um, geometry.length_um)) {
+                sizes.push(SizeSpec {
+                    device: device.clone(),
+                    width_um: geometry.width_um,
+                    length_um: geometry.length_um,
+                    size_use: SizeUse::Bench,
+                });
+            }
+        }
+    }
+    Ok(sizes)
+}
+
+/// Distinct device, width and length of the transistors of `process.cells`, sorted
+pub fn cell_sizes(process: &Process, netlists: &Path) -> Result<Vec<SizeSpec>> {
+    if process.cells.is_empty() {
+        bail!("the process file names no cells, so there is no local size to solve");
+    }
+    let mut sizes: Vec<SizeSpec> = Vec::new();
+    for cell in &process.cells {
+        let netlist = Netlist::read(netlists, cell)?;
+        for transistor in &netlist.transistors {
+            let (width_um, length_um) = (whole_picometres(transistor.width_um), whole_picometres(transistor.length_um));
+            let device = process.devices.iter().find(|device| device.subcircuit == transistor.model).with_context(|| {
+                format!(
+                    "transistor {} of cell {cell} is a {}, which the process file has no device for",
+                    transistor.name, transistor.model
+                )
+            })?;
+            if !sizes.iter().any(|size| size.same(&device.name, width_um, length_um)) {
+                sizes.push(SizeSpec {
+                    device: device.clone(),
+                    width_um,
+                    length_um,
+                    size_use: SizeUse::Cell,
+                });
+            }
+        }
+    }
+    let order = |size: &SizeSpec| process.devices.iter().position(|device| device.name == size.device.name);
+    sizes.sort_by(|a, b| {
+        order(a)
+            .cmp(&order(b))
+            .then(a.width_um.total_cmp(&b.width_um))
+            .then(a.length_um.total_cmp(&b.length_um))
+    });
+    Ok(sizes)
+}
+
+/// The kit writes 0.79 um as `790000u`, which reads back as 0.7899999999999999.
+fn whole_picometres(value_um: f64) -> f64 {
+    (value_um * 1e6).round() / 1e6
+}
+
+// DECKS
+
+#[derive(Debug, Clone)]
+pub struct LocalInstance {
+    pub path: String,
+    pub source: String,
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+/// Instances of one device type on one gate and one drain, each drain through its own sensing source
+pub struct LocalDeck {
+    pub device: Device,
+    pub corner: Corner,
+    pub deck: PathBuf,
+    pub instances: Vec<LocalInstance>,
+}
+
+impl LocalDeck {
+    pub fn write(
+        process: &Process,
+        device: &Device,
+        corner: &Corner,
+        subset: &Subset,
+        folder: &Path,
+        name: &str,
+        sizes: &[(f64, f64)],
+    ) -> Result<LocalDeck> {
+        if sizes.is_empty() {
+            bail!("local deck {name} has no instance");
+        }
+        let sign = polarity_sign(device.polarity);
+        let subcircuit = device.subcircuit.to_ascii_lowercase();
+        let mut lines = String::new();
+        let mut instances = Vec::new();
+        for (index, (width_um, length_um)) in sizes.iter().enumerate() {
+            let _ = writeln!(lines, "X{index} d{index} gate 0 0 {} w={width_um} l={length_um}", device.subcircuit);
+            let _ = writeln!(lines, "VS{index} drain d{index} 0");
+            instances.push(LocalInstance {
+                path: format!("m.x{index}.m{subcircuit}"),
+                source: format!("vs{index}"),
+                width_um: *width_um,
+                length_um: *length_um,
+            });
+        }
+
+        let mut values = BTreeMap::new();
+        values.insert("count", sizes.len().to_string());
+        values.insert("device", device.name.clone());
+        values.insert("corner", corner.name.clone());
+        values.insert("subset", subset.path.display().to_string());
+        values.insert("section", subset.section.clone());
+        values.insert("temperature", format!("{}", corner.temperature));
+        values.insert("drain", format!("{}", sign * process.measure.threshold_drain));
+        values.insert("instances", lines);
+        let deck = deck::write_deck("local.sp", &values, folder, &format!("{name}.sp"))?;
+        Ok(LocalDeck { device: device.clone(), corner: corner.clone(), deck, instances })
+    }
+
+    pub fn full_window(&self) -> [f64; 2] {
+        [0.0, self.corner.supply]
+    }
+
+    /// Vt in mV and ln Id of every instance. A measure that can't be taken fails only its instance,
+    /// and a failed simulation fails all.
+    pub fn measure(&self, session: &mut Session, process: &Process, window: [f64; 2]) -> Result<Vec<Result<[f64; 2]>>> {
+        let sign = polarity_sign(self.device.polarity);
+        let supply = self.corner.supply;
+        let step = process.measure.gate_step;
+        let [low, high] = window;
+
+        session.command(&format!("alter vdrain dc = {}", sign * process.measure.threshold_drain))?;
+        session.analyse(&format!("dc vgate {} {} {}", sign * low, sign * high, sign * step))?;
+        let gate = session.vector("v-sweep")?;
+        let mut thresholds = Vec::new();
+        for instance in &self.instances {
+            let current = session.vector(&format!("{}#branch", instance.source))?;
+            let target = process.measure.threshold_current_per_square * instance.width_um / instance.length_um;
+            thresholds.push(windowed_threshold(&gate, &current, target).with_context(|| {
+                format!(
+                    "Vt of instance {} ({} {} x {} um) at {}",
+                    instance.path, self.device.name, instance.width_um, instance.length_um, self.corner.name
+                )
+            }));
+        }
+
+        session.command(&format!("alter vdrain dc = {}", sign * supply))?;
+        session.command(&format!("alter vgate dc = {}", sign * supply))?;
+        session.analyse("op")?;
+        let mut found = Vec::new();
+        for (instance, threshold) in self.instances.iter().zip(thresholds) {
+            let current = session.scalar(&format!("{}#branch", instance.source))?.abs();
+            let measures = threshold.and_then(|threshold| {
+                if current <= 0.0 {
+                    bail!("saturation current through {} of instance {} is not positive", instance.source, instance.path);
+                }
+                Ok([threshold * 1e3, current.ln()])
+            });
+            found.push(measures);
+        }
+        session.command("alter vgate dc = 0")?;
+        Ok(found)
+    }
+}
+
+/// The ends of the sweep must bracket the threshold current, so that a threshold outside the window is never
+/// read from the wrong crossing.
+pub fn windowed_threshold(gate: &[f64], current: &[f64], target: f64) -> Result<f64> {
+    let (Some(first), Some(last)) = (current.first(), current.last()) else {
+        bail!("threshold sweep holds no current");
+    };
+    let (first_gate, last_gate) = (gate.first().map_or(0.0, |v| v.abs()), gate.last().map_or(0.0, |v| v.abs()));
+    if first.abs() >= target || last.abs() < target {
+        bail!(
+            "the threshold is outside the sweep window {first_gate:.4} V to {last_gate:.4} V, where |Id| runs from {:.4e} A to {:.4e} A against {target:.4e} A",
+            first.abs(),
+            last.abs()
+        );
+    }
+    threshold(gate, current, target)
+}
+
+/// Whole gate steps around the nominal threshold, inside 0 and the supply, in V
+pub fn sweep_window(nominal_v: f64, half_width: f64, supply: f64, step: f64) -> [f64; 2] {
+    let low = (((nominal_v - half_width) / step).floor() * step).max(0.0);
+    let high = (((nominal_v + half_width) / step).ceil() * step).min(supply);
+    [low, high]
+}
+
+// PERTURBATION
+
+fn check_local_parameters(process: &Process) -> Result<()> {
+    for parameter in &process.local_parameters {
+        let unit = match parameter.name.as_str() {
+            FLATBAND => "mV",
+            MOBILITY => "ln",
+            other => bail!("local parameter {other} has no perturbation, only {FLATBAND} and {MOBILITY} have"),
+        };
+        if parameter.unit != unit {
+            bail!("local parameter {} is given in {}, where the perturbation takes {unit}", parameter.name, parameter.unit);
+        }
+    }
+    Ok(())
+}
+
+/// Vfb moves delvto by the value on top of the nominal, and mu0 multiplies mulu0 by its exponential.
+fn alter_local(session: &mut Session, instance: &str, parameter: &Parameter, value: f64) -> Result<()> {
+    match parameter.name.as_str() {
+        FLATBAND => {
+            let nominal = session.nominal(instance, "delvto")?;
+            session.alter(instance, "delvto", nominal + value * 1e-3)
+        }
+        MOBILITY => {
+            let nominal = session.nominal(instance, "mulu0")?;
+            session.alter(instance, "mulu0", nominal * value.exp())
+        }
+        other => bail!("local parameter {other} has no perturbation"),
+    }
+}
+
+fn alter_all(session: &mut Session, process: &Process, instance: &str, values: &[f64]) -> Result<()> {
+    for (parameter, value) in process.local_parameters.iter().zip(values) {
+        alter_local(session, instance, parameter, *value)?;
+    }
+    Ok(())
+}
+
+// TARGETS
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct LocalTargets {
+    pub samples: usize,
+    pub first_seed: u64,
+    /// Vt in mV and ln Id
+    pub mean: [f64; 2],
+    pub sigma: [f64; 2],
+    pub correlation: f64,
+}
+
+/// One deck of `samples` instances after one `setseed`. The kit draws per instance in deck order, so decks
+/// that differ only in size draw the same normals.
+pub fn local_targets(
+    session: &mut Session,
+    process: &Process,
+    size: &SizeSpec,
+    corner: &Corner,
+    subset: &Subset,
+    window: [f64; 2],
+    folder: &Path,
+) -> Result<LocalTargets> {
+    let samples = process.local.samples;
+    let first_seed = process.local.first_seed;
+    let name = format!("local_targets_{}_{}_{}", size.device.name, size.width_um, size.length_um);
+    let deck = LocalDeck::write(
+        process,
+        &size.device,
+        corner,
+        subset,
+        folder,
+        &name,
+        &vec![(size.width_um, size.length_um); samples],
+    )?;
+    session.command(&format!("setseed {first_seed}"))?;
+    session.load(&deck.deck)?;
+    let measured = deck.measure(session, process, window)?;
+    let values = collect(measured, &format!("target of {}", size.label()))?;
+    summarise(&values, samples, first_seed)
+}
+
+fn collect(measured: Vec<Result<[f64; 2]>>, what: &str) -> Result<[Vec<f64>; 2]> {
+    let count = measured.len();
+    let mut values: [Vec<f64>; 2] = Default::default();
+    let mut failures = Vec::new();
+    for measure in measured {
+        match measure {
+            Ok([vt, current]) => {
+                values[0].push(vt);
+                values[1].push(current);
+            }
+            Err(error) => failures.push(error),
+        }
+    }
+    if let Some(first) = failures.first() {
+        bail!("{what}: the measures could not be taken in {} of {count} samples, first {first:#}", failures.len());
+    }
+    Ok(values)
+}
+
+fn summarise(values: &[Vec<f64>; 2], samples: usize, first_seed: u64) -> Result<LocalTargets> {
+    let sigma = [sample_sigma(&values[0])?, sample_sigma(&values[1])?];
+    let count = values[0].len() as f64;
+    let mean = [values[0].iter().sum::<f64>() / count, values[1].iter().sum::<f64>() / count];
+    let covariance: f64 =
+        values[0].iter().zip(&values[1]).map(|(a, b)| (a - mean[0]) * (b - mean[1])).sum::<f64>() / (count - 1.0);
+    Ok(LocalTargets { samples, first_seed, mean, sigma, correlation: covariance / (sigma[0] * sigma[1]) })
+}
+
+// SOLVE
+
+#[derive(Debug, Clone)]
+pub struct SizeSolve {
+    pub size: SizeSpec,
+    /// Vt in mV and ln Id on the corner's plain section
+    pub nominal: [f64; 2],
+    /// In V
+    pub window: [f64; 2],
+    pub targets: LocalTargets,
+    pub solution: Solution,
+}
+
+impl SizeSolve {
+    /// Fitted sigma over target, less one, with a Tox term of zero
+    pub fn fit_error(&self) -> [f64; 2] {
+        let mut errors = [0.0; 2];
+        for (index, row) in self.solution.rows.iter().enumerate().take(2) {
+            errors[index] = row.fitted_variance.max(0.0).sqrt() / self.targets.sigma[index] - 1.0;
+        }
+        errors
+    }
+}
+
+pub fn mismatch_subset(process: &Process, corner: &Corner) -> Result<Subset> {
+    write_subset(process, &corner.mismatch)
+        .with_context(|| format!("mismatch section {} of corner {}", corner.mismatch, corner.name))
+}
+
+pub fn solve_local(
+    session: &mut Session,
+    process: &Process,
+    corner: &Corner,
+    folder: &Path,
+) -> Result<(LocalSpreads, Vec<SizeSolve>)> {
+    check_local_parameters(process)?;
+    let sizes = local_sizes(process)?;
+    let mismatch = mismatch_subset(process, corner)?;
+    let plain = write_subset(process, &corner.process)?;
+
+    // NOMINALS
+    let mut nominals = Vec::new();
+    for device in &process.devices {
+        let (deck, indices) = size_deck(process, device, corner, &plain, folder, &sizes, "local_nominal")?;
+        session.load(&deck.deck)?;
+        let measured = deck.measure(session, process, deck.full_window())?;
+        for (index, measure) in indices.into_iter().zip(measured) {
+            let measure = measure.with_context(|| format!("nominal of {}", sizes[index].label()))?;
+            nominals.push((index, measure));
+        }
+    }
+    nominals.sort_by_key(|(index, _)| *index);
+    let nominals: Vec<[f64; 2]> = nominals.into_iter().map(|(_, measure)| measure).collect();
+    let windows: Vec<[f64; 2]> = nominals
+        .iter()
+        .map(|nominal| sweep_window(nominal[0] * 1e-3, process.local.window, corner.supply, process.measure.gate_step))
+        .collect();
+
+    // TARGETS
+    let mut targets = Vec::new();
+    for (size, window) in sizes.iter().zip(&windows) {
+        targets.push(local_targets(session, process, size, corner, &mismatch, *window, folder)?);
+    }
+
+    // SENSITIVITIES AND SOLVES
+    let parameters: Vec<ParameterSpec> = process.local_parameters.iter().map(ParameterSpec::from_parameter).collect();
+    let settings = Settings::from_process(process);
+    let mut solutions: Vec<Option<Solution>> = vec![None; sizes.len()];
+    for device in &process.devices {
+        let (deck, indices) = size_deck(process, device, corner, &plain, folder, &sizes, "local_sensitivity")?;
+        session.load(&deck.deck)?;
+        for (slot, &index) in indices.iter().enumerate() {
+            let size = &sizes[index];
+            let rows: Vec<Row> = LOCAL_MEASURE_NAMES
+                .iter()
+                .zip(targets[index].sigma)
+                .map(|(name, sigma)| Row { name: name.to_string(), target_sigma: sigma, oxide_variance: 0.0 })
+                .collect();
+            let instance = deck.instances[slot].path.clone();
+            let window = windows[index];
+            let mut responses = |steps: &[f64]| -> Result<ResponseTable> {
+                local_responses(session, process, &deck, slot, &instance, window, steps)
+            };
+            let solution = solve(&rows, &parameters, &settings, &mut responses)
+                .with_context(|| format!("local solve of {} at {}", size.label(), corner.name))?;
+            solutions[index] = Some(solution);
+        }
+    }
+
+    let mut solves = Vec::new();
+    for (index, size) in sizes.iter().enumerate() {
+        let solution = solutions[index].take().with_context(|| format!("{} was not solved", size.label()))?;
+        solves.push(SizeSolve {
+            size: size.clone(),
+            nominal: nominals[index],
+            window: windows[index],
+            targets: targets[index].clone(),
+            solution,
+        });
+    }
+    let spreads = LocalSpreads {
+        corner: corner.name.clone(),
+        section: corner.mismatch.clone(),
+        sizes: solves
+            .iter()
+            .map(|found| LocalSize {
+                device: found.size.device.name.clone(),
+                width_um: found.size.width_um,
+                length_um: found.size.length_um,
+                size_use: found.size.size_use,
+                sigma: found.solution.sigma.clone(),
+                target: found.targets.sigma,
+                fit_error: found.fit_error(),
+            })
+            .collect(),
+    };
+    Ok((spreads, solves))
+}
+
+/// One instance of every size of the device type, and the indices of those sizes
+fn size_deck(
+    process: &Process,
+    device: &Device,
+    corner: &Corner,
+    subset: &Subset,
+    folder: &Path,
+    sizes: &[SizeSpec],
+    name: &str,
+) -> Result<(LocalDeck, Vec<usize>)> {
+    let indices: Vec<usize> = (0..sizes.len()).filter(|&index| sizes[index].device.name == device.name).collect();
+    let geometry: Vec<(f64, f64)> = indices.iter().map(|&index| (sizes[index].width_um, sizes[index].length_um)).collect();
+    let deck = LocalDeck::write(process, device, corner, subset, folder, &format!("{name}_{}", device.name), &geometry)?;
+    Ok((deck, indices))
+}
+
+fn local_responses(
+    session: &mut Session,
+    process: &Process,
+    deck: &LocalDeck,
+    slot: usize,
+    instance: &str,
+    window: [f64; 2],
+    steps: &[f64],
+) -> Result<ResponseTable> {
+    let count = process.local_parameters.len();
+    if steps.len() != count {
+        bail!("{} differencing steps for {count} local parameters", steps.len());
+    }
+    let at = |values: &[f64], session: &mut Session| -> Result<[f64; 2]> {
+        alter_all(session, process, instance, values)?;
+        let mut measured = deck.measure(session, process, window)?;
+        measured.swap_remove(slot)
+    };
+
+    let nominal = at(&vec![0.0; count], session)?;
+    let mut table: ResponseTable = vec![Vec::new(); 2];
+    for (k, step) in steps.iter().enumerate() {
+        let mut values = vec![0.0; count];
+        values[k] = *step;
+        let up = at(&values, session)?;
+        values[k] = -step;
+        let down = at(&values, session)?;
+        for row in 0..2 {
+            table[row].push(Response {
+                slope: (up[row] - down[row]) / (2.0 * step),
+                curvature: (up[row] + down[row] - 2.0 * nominal[row]) / (2.0 * step * step),
+            });
+        }
+    }
+    session.restore()?;
+    Ok(table)
+}
+
+// PROOF
+
+/// Each batch alters `batch` instances of the size to their own draws and takes one sweep and one op.
+pub fn local_proof(
+    session: &mut Session,
+    process: &Process,
+    spreads: &LocalSpreads,
+    folder: &Path,
+    batch: usize,
+) -> Result<Vec<ProofLine>> {
+    check_local_parameters(process)?;
+    if batch == 0 {
+        bail!("the local proof needs at least one instance in a batch");
+    }
+    let corner = process.corner(&spreads.corner)?.clone();
+    if spreads.section != corner.mismatch {
+        bail!(
+            "the local spreads come from section {}, and corner {} takes its mismatch from {}",
+            spreads.section,
+            corner.name,
+            corner.mismatch
+        );
+    }
+    let plain = write_subset(process, &corner.process)?;
+    let draws = latin_hypercube(process.montecarlo_samples, process.local_parameters.len(), process.montecarlo_seed);
+    let batch = batch.min(draws.len());
+
+    let mut lines = Vec::new();
+    for size in &spreads.sizes {
+        let device = process.device(&size.device)?;
+        let name = format!("local_proof_{}_{}_{}", size.device, size.width_um, size.length_um);
+        let geometry = vec![(size.width_um, size.length_um); batch];
+        let deck = LocalDeck::write(process, device, &corner, &plain, folder, &name, &geometry)?;
+        session.load(&deck.deck)?;
+        let nominal = deck.measure(session, process, deck.full_window())?.swap_remove(0)
+            .with_context(|| format!("nominal of {}", size.label()))?;
+        let window = sweep_window(nominal[0] * 1e-3, process.local.window, corner.supply, process.measure.gate_step);
+
+        let mut measured = Vec::new();
+        for chunk in draws.chunks(batch) {
+            for (instance, draw) in deck.instances.iter().zip(chunk) {
+                for ((parameter, sigma), normal) in process.local_parameters.iter().zip(&size.sigma).zip(draw) {
+                    if *sigma > 0.0 {
+                        alter_local(session, &instance.path, parameter, normal * sigma)?;
+                    }
+                }
+            }
+            measured.extend(deck.measure(session, process, window)?.into_iter().take(chunk.len()));
+        }
+        let values = collect(measured, &format!("Monte Carlo of {}", size.label()))?;
+
+        for (index, (name, unit)) in LOCAL_MEASURE_NAMES.iter().zip(LOCAL_MEASURE_UNITS).enumerate() {
+            lines.push(ProofLine {
+                label: size.label(),
+                measure: name,
+                unit,
+                target: size.target[index],
+                monte_carlo: sample_sigma(&values[index])?,
+                solve_miss: size.fit_error[index],
+            });
+        }
+    }
+    Ok(lines)
+}
+
+// MATCHING CONSTANT
+
+#[derive(Debug, Clone, PartialEq)]
+pub struct MatchingConstant {
+    pub name: String,
+    /// In V um
+    pub value: f64,
+    pub file: PathBuf,
+}
+
+const MATCHING_PREFIX: &str = "sw_mm_vth0_";
+
+/// `sw_mm_vth0_<subcircuit>` of the files that the section includes, read from their `.param` blocks
+pub fn matching_constant(process: &Process, section: &str, subcircuit: &str) -> Result<MatchingConstant> {
+    let text = section_text(&process.combined, section)
+        .with_context(|| format!("matching constant of {subcircuit} in section {section}"))?;
+    let name = format!("{MATCHING_PREFIX}{subcircuit}");
+    let mut found = Vec::new();
+    for (path, included) in &text.included {
+        for (line, value) in parameter_values(included, &name) {
+            found.push((path.clone(), line, value));
+        }
+    }
+    let [(file, line, value)] = found.as_slice() else {
+        bail!(
+            "section {section} of {} defines {name} {} times, where the report needs one",
+            process.combined.display(),
+            found.len()
+        );
+    };
+    let value: f64 = value
+        .parse()
+        .with_context(|| format!("{name} in {} line {line} is `{value}`, not a number", file.display()))?;
+    if !(value.is_finite() && value > 0.0) {
+        bail!("{name} in {} line {line} is {value}, which must be above zero", file.display());
+    }
+    Ok(MatchingConstant { name, value, file: file.clone() })
+}
+
+/// Values of `name` in `.param` lines and their `+` continuations, with line numbers, comments after `;` dropped
+fn parameter_values(text: &str, name: &str) -> Vec<(usize, String)> {
+    let mut found = Vec::new();
+    let mut in_parameters = false;
+    for (index, line) in text.lines().enumerate() {
+        let trimmed = line.trim_start();
+        let rest = if let Some(rest) = trimmed.strip_prefix('+') {
+            if !in_parameters {
+                continue;
+            }
+            rest
+        } else if trimmed.len() >= 6 && trimmed[..6].eq_ignore_ascii_case(".param") {
+            in_parameters = true;
+            &trimmed[6..]
+        } else {
+            in_parameters = false;
+            continue;
+        };
+        let rest = rest.split(';').next().unwrap_or("");
+        if let Some((left, right)) = rest.split_once('=') {
+            if left.trim().eq_ignore_ascii_case(name) {
+                found.push((index + 1, right.trim().to_string()));
+            }
+        }
+    }
+    found
+}
+
+// REPORT
+
+pub fn report(process: &Process, corner: &Corner, solves: &[SizeSolve], command: &str) -> Result<String> {
+    let mut constants = BTreeMap::new();
+    for device in &process.devices {
+        if solves.iter().any(|found| found.size.device.name == device.name) {
+            constants.insert(device.name.clone(), matching_constant(process, &corner.mismatch, &device.subcircuit)?);
+        }
+    }
+    write_report(process, corner, solves, command, &constants)
+}
+
+fn write_report(
+    process: &Process,
+    corner: &Corner,
+    solves: &[SizeSolve],
+    command: &str,
+    constants: &BTreeMap<String, MatchingConstant>,
+) -> Result<String> {
+    if solves.is_empty() {
+        bail!("the local solve report has no sizes");
+    }
+    let flatband = process
+        .local_parameters
+        .iter()
+        .position(|parameter| parameter.name == FLATBAND && parameter.unit == "mV")
+        .with_context(|| format!("the process file has no local {FLATBAND} in mV for the matching table"))?;
+    for found in solves {
+        if found.solution.sigma.len() != process.local_parameters.len() || found.solution.rows.len() != 2 {
+            bail!(
+                "the solve of {} has {} spreads and {} rows, where the report needs {} and 2",
+                found.size.label(),
+                found.solution.sigma.len(),
+                found.solution.rows.len(),
+                process.local_parameters.len()
+            );
+        }
+    }
+    let samples = process.local.samples;
+    let first_seed = process.local.first_seed;
+
+    // HEADER
+    let mut text = String::new();
+    let _ = writeln!(text, "# Local solve at {}\n", corner.name);
+    let _ = writeln!(
+        text,
+        "Generated by `{command}` from the kit's `{}` section and differencing on the `{}` section.\n",
+        corner.mismatch, corner.process
+    );
+    let _ = writeln!(
+        text,
+        "Each size is one deck of {samples} instances loaded after `setseed {first_seed}`, so the kit draws every instance and every size draws the same normals. Cell sizes are read from the netlists of {} cells, and bench sizes are the device bench's geometries.\n",
+        process.cells.len()
+    );
+
+    // TARGETS
+    let _ = writeln!(text, "## Targets\n");
+    let _ = writeln!(
+        text,
+        "| size | use | nominal Vt | sweep window | sigma(Vt) | sigma(ln Id) | correlation |\n|---|---|---|---|---|---|---|"
+    );
+    for found in solves {
+        let _ = writeln!(
+            text,
+            "| {} | {} | {:.2} mV | {:.4} V to {:.4} V | {:.4} mV | {:.5} ln | {:+.4} |",
+            found.size.label(),
+            use_text(found.size.size_use),
+            found.nominal[0],
+            found.window[0],
+            found.window[1],
+            found.targets.sigma[0],
+            found.targets.sigma[1],
+            found.targets.correlation
+        );
+    }
+
+    // SPREADS
+    let _ = writeln!(text, "\n## Solved spreads\n");
+    let mut header = "| size |".to_string();
+    let mut rule = "|---|".to_string();
+    for parameter in &process.local_parameters {
+        let _ = write!(header, " sigma({}) |", parameter.name);
+        rule.push_str("---|");
+    }
+    let _ = writeln!(text, "{header} condition number | passes |\n{rule}---|---|");
+    for found in solves {
+        let mut line = format!("| {} |", found.size.label());
+        for (parameter, sigma) in process.local_parameters.iter().zip(&found.solution.sigma) {
+            let _ = write!(line, " {sigma:.5} {} |", parameter.unit);
+        }
+        let _ = writeln!(text, "{line} {:.3e} | {} |", found.solution.condition_number, found.solution.iterations);
+    }
+
+    // HELD AT ZERO
+    let _ = writeln!(text, "\n## Parameters held at zero\n");
+    let held: Vec<String> = solves
+        .iter()
+        .flat_map(|found| {
+            found.solution.held_at_zero.iter().map(|held| {
+                format!(
+                    "| {} | {} | {:.4e} {}^2 | {:.5} {} |",
+                    found.size.label(),
+                    held.name,
+                    held.unconstrained_variance,
+                    held.unit,
+                    held.unconstrained_sigma,
+                    held.unit
+                )
+            })
+        })
+        .collect();
+    if held.is_empty() {
+        let _ = writeln!(text, "No parameter is held at zero.");
+    } else {
+        let _ = writeln!(text, "| size | parameter | unconstrained variance | signed root |\n|---|---|---|---|");
+        for line in held {
+            let _ = writeln!(text, "{line}");
+        }
+    }
+
+    // ROWS
+    let _ = writeln!(text, "\n## Rows\n");
+    let _ = writeln!(
+        text,
+        "The kit's local oxide term is commented out in its device models, so the Tox term is zero in every row.\n"
+    );
+    let _ = writeln!(
+        text,
+        "| size | measure | target sigma | Tox term | fitted sigma | solve miss | curvature share |\n|---|---|---|---|---|---|---|"
+    );
+    for found in solves {
+        let errors = found.fit_error();
+        for (index, row) in found.solution.rows.iter().enumerate() {
+            let unit = LOCAL_MEASURE_UNITS[index];
+            let _ = writeln!(
+                text,
+                "| {} | {} | {:.5} {unit} | 0 {unit}^2 | {:.5} {unit} | {:+.3} % | {:.3} % |",
+                found.size.label(),
+                LOCAL_MEASURE_NAMES[index],
+                found.targets.sigma[index],
+                row.fitted_variance.max(0.0).sqrt(),
+                errors[index] * 100.0,
+                row.curvature_share * 100.0
+            );
+        }
+    }
+
+    // MATCHING
+    let _ = writeln!(text, "\n## Matching constants\n");
+    let _ = writeln!(
+        text,
+        "sigma({FLATBAND}) x sqrt(W L) stands beside the kit's threshold matching constant of the device type. Under Pelgrom scaling their ratio would be one figure for all sizes of a type.\n"
+    );
+    let _ = writeln!(text, "| size | sigma({FLATBAND}) x sqrt(W L) | kit constant | ratio |\n|---|---|---|---|");
+    for found in solves {
+        let constant = constants.get(&found.size.device.name).with_context(|| {
+            format!("the report has no matching constant of {}", found.size.device.name)
+        })?;
+        let scaled = found.solution.sigma[flatband] * (found.size.width_um * found.size.length_um).sqrt();
+        let kit = constant.value * 1e3;
+        let _ = writeln!(
+            text,
+            "| {} | {scaled:.4} mV um | {kit:.4} mV um | {:.3} |",
+            found.size.label(),
+            scaled / kit
+        );
+    }
+    let _ = writeln!(text);
+    for constant in constants.values() {
+        let file = constant.file.strip_prefix(&process.pdk_root).unwrap_or(&constant.file);
+        let _ = writeln!(text, "- `{}` is {} V um in `{}`.", constant.name, constant.value, file.display());
+    }
+    Ok(text)
+}
+
+fn use_text(size_use: SizeUse) -> &'static str {
+    match size_use {
+        SizeUse::Cell => "cell",
+        SizeUse::Bench => "bench",
+    }
+}
