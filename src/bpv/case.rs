@@ -36,6 +36,7 @@ struct RawRow {
     name: String,
     unit: String,
     oxide_sigma: String,
+    target_sigma: Option<String>,
     response: Vec<RawResponse>,
 }
 
@@ -59,6 +60,8 @@ pub struct CaseRow {
     pub name: String,
     pub unit: String,
     pub oxide_variance: f64,
+    /// Given in place of the forward figure, to reach a left-hand side that no spreads give
+    pub target_sigma: Option<f64>,
     pub linear: Vec<f64>,
     pub quadratic: Vec<f64>,
 }
@@ -108,6 +111,14 @@ impl Case {
                 let oxide_sigma = units::parse_any(&row.oxide_sigma)?
                     .in_unit(&row.unit)
                     .with_context(|| format!("oxide sigma of row {}", row.name))?;
+                let target_sigma = match &row.target_sigma {
+                    Some(text) => Some(
+                        units::parse_any(text)?
+                            .in_unit(&row.unit)
+                            .with_context(|| format!("target sigma of row {}", row.name))?,
+                    ),
+                    None => None,
+                };
                 let mut linear = Vec::new();
                 let mut quadratic = Vec::new();
                 for parameter in &parameters {
@@ -132,6 +143,7 @@ impl Case {
                     name: row.name.clone(),
                     unit: row.unit.clone(),
                     oxide_variance: oxide_sigma * oxide_sigma,
+                    target_sigma,
                     linear,
                     quadratic,
                 })
@@ -159,7 +171,11 @@ impl Case {
                     let spread = parameter.sigma * parameter.sigma;
                     variance += a * a * spread + 2.0 * b * b * spread * spread;
                 }
-                Row { name: row.name.clone(), target_sigma: variance.sqrt(), oxide_variance: row.oxide_variance }
+                Row {
+                    name: row.name.clone(),
+                    target_sigma: row.target_sigma.unwrap_or(variance.sqrt()),
+                    oxide_variance: row.oxide_variance,
+                }
             })
             .collect()
     }
@@ -211,18 +227,48 @@ mod tests {
 
     #[test]
     fn two_by_two_matches_the_hand_calculation() {
-        let case = committed("bpv_two_by_two.toml");
-        let solution = case.solve(&settings()).unwrap();
-        for (sigma, expected) in solution.sigma.iter().zip(case.true_sigma()) {
-            assert!(relative(*sigma, expected) <= 1e-9, "sigma {sigma}, expected {expected}");
+        for name in ["bpv_two_by_two.toml", "local_two_by_two.toml"] {
+            let case = committed(name);
+            let solution = case.solve(&settings()).unwrap();
+            for (sigma, expected) in solution.sigma.iter().zip(case.true_sigma()) {
+                assert!(relative(*sigma, expected) <= 1e-9, "{name}: sigma {sigma}, expected {expected}");
+            }
+            let expected = case.expected_condition_number.unwrap();
+            assert!(
+                relative(solution.condition_number, expected) <= 1e-9,
+                "{name}: condition number {}, expected {expected}",
+                solution.condition_number
+            );
+            assert!(solution.held_at_zero.is_empty());
         }
-        let expected = case.expected_condition_number.unwrap();
-        assert!(
-            relative(solution.condition_number, expected) <= 1e-9,
-            "condition number {}, expected {expected}",
-            solution.condition_number
-        );
-        assert!(solution.held_at_zero.is_empty());
+    }
+
+    #[test]
+    fn local_case_with_a_dropped_measure_is_refused_as_singular() {
+        let case = committed("local_dropped_measure.toml");
+        assert_eq!((case.rows.len(), case.parameters.len()), (1, 2));
+        let error = case.solve(&settings()).unwrap_err().to_string();
+        assert!(error.contains("singular") && error.contains("1 rows for 2 parameters"), "{error}");
+    }
+
+    #[test]
+    fn local_case_with_a_negative_left_hand_side_is_flagged() {
+        let case = committed("local_negative.toml");
+        let error = case.solve(&settings()).unwrap_err().to_string();
+        assert!(error.contains("inconsistent left-hand side") && error.contains("row ln Id "), "{error}");
+        assert!(error.contains("-9.0000e-4"), "{error}");
+        assert!(!error.contains("row Vt "), "{error}");
+    }
+
+    #[test]
+    fn target_sigma_just_above_the_oxide_term_is_solved() {
+        let text = std::fs::read_to_string(
+            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/local_negative.toml"),
+        )
+        .unwrap();
+        let case = Case::parse(&text.replace("target_sigma = \"0.04 ln\"", "target_sigma = \"0.0500001 ln\"")).unwrap();
+        let solution = case.solve(&settings()).unwrap();
+        assert!(solution.rows[1].left_hand_side > 0.0, "{:?}", solution.rows[1]);
     }
 
     #[test]
@@ -319,6 +365,7 @@ mod tests {
             text.replace(length_response, ""),
             text.replace(length_response, &length_response.replace("dL", "Vtl")),
             text.replace("[expected]", "[expect]"),
+            text.replacen("oxide_sigma = \"0 mV\"", "oxide_sigma = \"0 mV\"\ntarget_sigma = \"2\"", 1),
         ];
         for (index, case) in broken.iter().enumerate() {
             assert_ne!(case, &text, "replacement {index} did not apply");

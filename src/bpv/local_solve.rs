@@ -17,8 +17,9 @@ use crate::spice::{deck, Session};
 /// Two sizes within this many um are the same size.
 const SIZE_TOLERANCE_UM: f64 = 1e-6;
 
-/// Instances of one proof deck
-pub const PROOF_BATCH: usize = 200;
+/// Instances of one proof deck. Ten measured fastest, because an alter costs more as the deck grows,
+/// while each sweep and op has a fixed cost that a larger deck shares.
+pub const PROOF_BATCH: usize = 10;
 
 const FLATBAND: &str = "Vfb";
 const MOBILITY: &str = "mu0";
@@ -226,10 +227,11 @@ pub fn windowed_threshold(gate: &[f64], current: &[f64], target: f64) -> Result<
     threshold(gate, current, target)
 }
 
-/// Whole gate steps around the nominal threshold, inside 0 and the supply, in V
+/// Whole gate steps around the nominal threshold, inside 0 and the supply, in V. An end within 1e-9 of a step
+/// stays on that step, so that rounding in the division adds no step.
 pub fn sweep_window(nominal_v: f64, half_width: f64, supply: f64, step: f64) -> [f64; 2] {
-    let low = (((nominal_v - half_width) / step).floor() * step).max(0.0);
-    let high = (((nominal_v + half_width) / step).ceil() * step).min(supply);
+    let low = (((nominal_v - half_width) / step + 1e-9).floor() * step).max(0.0);
+    let high = (((nominal_v + half_width) / step - 1e-9).ceil() * step).min(supply);
     [low, high]
 }
 
@@ -825,5 +827,282 @@ fn use_text(size_use: SizeUse) -> &'static str {
     match size_use {
         SizeUse::Cell => "cell",
         SizeUse::Bench => "bench",
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::bpv::proof::worst;
+    use crate::bpv::solve::{HeldAtZero, RowFit};
+    use crate::process::{default_path, pdk_root};
+
+    fn process() -> Process {
+        Process::load(&default_path()).unwrap()
+    }
+
+    fn case(name: &str) -> PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/local").join(name)
+    }
+
+    fn test_cells() -> Process {
+        let mut process = process();
+        process.cells = vec!["test_nand2".into(), "test_inv".into()];
+        process
+    }
+
+    fn described(sizes: &[SizeSpec]) -> Vec<String> {
+        sizes.iter().map(SizeSpec::label).collect()
+    }
+
+    // SIZES
+
+    #[test]
+    fn sizes_are_read_once_each_from_the_netlists() {
+        let sizes = cell_sizes(&test_cells(), &case("sizes.spice")).unwrap();
+        assert_eq!(described(&sizes), ["nfet_01v8 0.65 x 0.15 um", "pfet_01v8_hvt 1 x 0.15 um"]);
+        assert!(sizes.iter().all(|size| size.size_use == SizeUse::Cell));
+    }
+
+    #[test]
+    fn netlist_with_an_extra_size_adds_a_size() {
+        let sizes = cell_sizes(&test_cells(), &case("sizes_extra.spice")).unwrap();
+        assert_eq!(
+            described(&sizes),
+            ["nfet_01v8 0.65 x 0.15 um", "nfet_01v8 0.74 x 0.15 um", "pfet_01v8_hvt 1 x 0.15 um"]
+        );
+    }
+
+    #[test]
+    fn transistor_of_an_unknown_device_type_fails_with_its_name() {
+        let error = format!("{:#}", cell_sizes(&test_cells(), &case("sizes_unknown.spice")).unwrap_err());
+        assert!(error.contains("transistor X7 of cell test_inv"), "{error}");
+        assert!(error.contains("sky130_fd_pr__nfet_01v8_lvt"), "{error}");
+    }
+
+    #[test]
+    fn missing_cell_netlist_or_no_cells_fails() {
+        let mut process = test_cells();
+        process.cells.push("test_nor2".into());
+        let error = format!("{:#}", cell_sizes(&process, &case("sizes.spice")).unwrap_err());
+        assert!(error.contains("no subcircuit test_nor2"), "{error}");
+        assert!(cell_sizes(&test_cells(), &case("sizes_missing.spice")).is_err());
+        process.cells.clear();
+        assert!(cell_sizes(&process, &case("sizes.spice")).is_err());
+    }
+
+    #[test]
+    fn kit_cells_give_their_sizes_and_the_bench_adds_its_own() {
+        let process = process();
+        let sizes = local_sizes(&process).unwrap();
+        let cells: Vec<String> =
+            sizes.iter().filter(|size| size.size_use == SizeUse::Cell).map(SizeSpec::label).collect();
+        assert_eq!(
+            cells,
+            [
+                "nfet_01v8 0.42 x 0.15 um",
+                "nfet_01v8 0.52 x 0.15 um",
+                "nfet_01v8 0.65 x 0.15 um",
+                "pfet_01v8_hvt 0.42 x 0.15 um",
+                "pfet_01v8_hvt 0.79 x 0.15 um",
+                "pfet_01v8_hvt 1 x 0.15 um",
+            ]
+        );
+        let bench = sizes.iter().filter(|size| size.size_use == SizeUse::Bench).count();
+        assert_eq!(bench, process.devices.len() * process.geometries.len());
+    }
+
+    // SECTIONS
+
+    #[test]
+    fn wrong_mismatch_section_fails_clearly() {
+        let process = process();
+        let mut corner = process.corner("tt_025C_1v80").unwrap().clone();
+        corner.mismatch = "tt_nokit".into();
+        let error = format!("{:#}", mismatch_subset(&process, &corner).err().unwrap());
+        assert!(error.contains("mismatch section tt_nokit of corner tt_025C_1v80"), "{error}");
+        assert!(error.contains("no section tt_nokit"), "{error}");
+        let error = format!("{:#}", matching_constant(&process, "tt_nokit", "sky130_fd_pr__nfet_01v8").unwrap_err());
+        assert!(error.contains("no section tt_nokit"), "{error}");
+    }
+
+    #[test]
+    fn nokit_fails_clearly() {
+        let text = std::fs::read_to_string(default_path()).unwrap().replace("name = \"sky130A\"", "name = \"nokit\"");
+        let error = format!("{:#}", Process::parse(&text, &pdk_root().unwrap()).unwrap_err());
+        assert!(error.contains("kit nokit is not in"), "{error}");
+    }
+
+    // MATCHING CONSTANT
+
+    #[test]
+    fn matching_constant_is_read_from_the_kit() {
+        let process = process();
+        let constant = matching_constant(&process, "tt_mm", "sky130_fd_pr__nfet_01v8").unwrap();
+        assert_eq!(constant.value, 3.356e-3);
+        assert!(constant.file.ends_with("continuous/models_global.spice"), "{}", constant.file.display());
+        let error = matching_constant(&process, "tt_mm", "sky130_fd_pr__nokit").unwrap_err().to_string();
+        assert!(error.contains("0 times"), "{error}");
+    }
+
+    #[test]
+    fn parameter_values_follow_continuations_and_drop_comments() {
+        let text = "\
+.param
++ sw_mm_vth0_a = 3.356e-03 ;  Nmos VT
++ sw_mm_vth0_ab = 1.0e-03
+* comment
++ sw_mm_vth0_a = 9.0
+.param sw_mm_vth0_a=5e-3
+.model x nmos
++ sw_mm_vth0_a = 7.0
+";
+        assert_eq!(
+            parameter_values(text, "sw_mm_vth0_a"),
+            [(2, "3.356e-03".to_string()), (6, "5e-3".to_string())]
+        );
+        assert!(parameter_values(text, "sw_mm_vth0_b").is_empty());
+    }
+
+    // WINDOW
+
+    const GATE: [f64; 3] = [0.3, 0.4, 0.5];
+    const CURRENT: [f64; 3] = [1e-8, 1e-7, 1e-6];
+
+    #[test]
+    fn threshold_just_inside_either_end_of_the_window_is_read() {
+        let low = windowed_threshold(&GATE, &CURRENT, 1e-8 * (1.0 + 1e-9)).unwrap();
+        assert!((low - 0.3).abs() < 1e-6, "{low}");
+        let high = windowed_threshold(&GATE, &CURRENT, 1e-6).unwrap();
+        assert!((high - 0.5).abs() < 1e-12, "{high}");
+    }
+
+    #[test]
+    fn threshold_just_past_either_end_of_the_window_fails() {
+        for target in [1e-8, 1e-6 * (1.0 + 1e-9)] {
+            let error = windowed_threshold(&GATE, &CURRENT, target).unwrap_err().to_string();
+            assert!(error.contains("outside the sweep window 0.3000 V to 0.5000 V"), "{error}");
+        }
+        let negative = CURRENT.map(|current| -current);
+        assert!(windowed_threshold(&GATE.map(|gate| -gate), &negative, 1e-7).is_ok());
+        assert!(windowed_threshold(&[], &[], 1e-7).is_err());
+    }
+
+    #[test]
+    fn window_keeps_whole_steps_inside_zero_and_the_supply() {
+        let [low, high] = sweep_window(0.70116, 0.4, 1.8, 0.5e-3);
+        assert!((low - 0.301).abs() < 1e-12 && (high - 1.1015).abs() < 1e-12, "{low} {high}");
+        let [low, high] = sweep_window(0.2, 0.4, 1.8, 0.5e-3);
+        assert!(low == 0.0 && (high - 0.6).abs() < 1e-12, "{low} {high}");
+        assert_eq!(sweep_window(1.6, 0.4, 1.8, 0.5e-3)[1], 1.8);
+    }
+
+    // REPORT
+
+    fn size_solve(process: &Process, width_um: f64, sigma: [f64; 2], held: bool) -> SizeSolve {
+        let device = process.device("nfet_01v8").unwrap().clone();
+        let rows = LOCAL_MEASURE_NAMES
+            .iter()
+            .zip([40.0, 0.05])
+            .map(|(name, target)| RowFit {
+                name: name.to_string(),
+                left_hand_side: target * target,
+                fitted_variance: target * target,
+                residual: 0.0,
+                curvature_share: 0.0,
+            })
+            .collect();
+        let held_at_zero = if held {
+            vec![HeldAtZero {
+                name: "mu0".into(),
+                unit: "ln".into(),
+                unconstrained_variance: -1e-6,
+                unconstrained_sigma: -1e-3,
+            }]
+        } else {
+            Vec::new()
+        };
+        SizeSolve {
+            size: SizeSpec { device, width_um, length_um: 0.15, size_use: SizeUse::Cell },
+            nominal: [700.0, -9.0],
+            window: [0.3, 1.1],
+            targets: LocalTargets {
+                samples: 200,
+                first_seed: 1,
+                mean: [700.0, -9.0],
+                sigma: [40.0, 0.05],
+                correlation: -0.999,
+            },
+            solution: Solution {
+                sigma: sigma.to_vec(),
+                held_at_zero,
+                condition_number: 100.0,
+                iterations: 2,
+                rows,
+                steps: Vec::new(),
+                responses: Vec::new(),
+            },
+        }
+    }
+
+    fn constants() -> BTreeMap<String, MatchingConstant> {
+        BTreeMap::from([(
+            "nfet_01v8".to_string(),
+            MatchingConstant { name: "sw_mm_vth0_x".into(), value: 4e-3, file: PathBuf::from("kit/global.spice") },
+        )])
+    }
+
+    #[test]
+    fn report_gives_the_tox_term_of_every_row_and_the_matching_ratio() {
+        let process = process();
+        let corner = process.corner("tt_025C_1v80").unwrap();
+        let solves = [size_solve(&process, 0.25 / 0.15, [40.0, 0.0], true), size_solve(&process, 0.65, [30.0, 0.01], false)];
+        let text = write_report(&process, corner, &solves, "upkeep-sigma solve --kind local", &constants()).unwrap();
+        assert!(text.contains("Generated by `upkeep-sigma solve --kind local`"), "{text}");
+        assert!(text.contains("so the Tox term is zero in every row"), "{text}");
+        assert_eq!(text.matches("| 0 mV^2 |").count(), 2, "{text}");
+        assert_eq!(text.matches("| 0 ln^2 |").count(), 2, "{text}");
+        assert!(text.contains("| 20.0000 mV um | 4.0000 mV um | 5.000 |"), "{text}");
+        assert!(text.contains("| mu0 | -1.0000e-6 ln^2 | -0.00100 ln |"), "{text}");
+        assert!(text.contains("`sw_mm_vth0_x` is 0.004 V um in `kit/global.spice`."), "{text}");
+    }
+
+    #[test]
+    fn report_without_sizes_or_constant_fails() {
+        let process = process();
+        let corner = process.corner("tt_025C_1v80").unwrap();
+        assert!(write_report(&process, corner, &[], "x", &constants()).is_err());
+        let solves = [size_solve(&process, 0.42, [40.0, 0.0], false)];
+        let error = write_report(&process, corner, &solves, "x", &BTreeMap::new()).unwrap_err().to_string();
+        assert!(error.contains("no matching constant of nfet_01v8"), "{error}");
+        let mut short = solves.clone();
+        short[0].solution.rows.pop();
+        assert!(write_report(&process, corner, &short, "x", &constants()).is_err());
+    }
+
+    // PROOF
+
+    fn line(label: &str, monte_carlo: f64) -> ProofLine {
+        ProofLine { label: label.into(), measure: "Vt", unit: "mV", target: 40.0, monte_carlo, solve_miss: 0.0 }
+    }
+
+    #[test]
+    fn worst_size_is_found_in_either_order() {
+        let (wide, narrow) = ("nfet_01v8 0.65 x 0.15 um", "nfet_01v8 0.42 x 0.15 um");
+        let lines = [line(wide, 41.0), line(narrow, 37.0)];
+        assert_eq!(worst(&lines).unwrap().label, narrow);
+        let lines = [line(narrow, 37.0), line(wide, 41.0)];
+        assert_eq!(worst(&lines).unwrap().label, narrow);
+    }
+
+    #[test]
+    fn local_parameters_other_than_flatband_and_mobility_fail() {
+        let mut process = process();
+        check_local_parameters(&process).unwrap();
+        process.local_parameters[1].name = "Vtl".into();
+        assert!(check_local_parameters(&process).unwrap_err().to_string().contains("Vtl has no perturbation"));
+        let mut process = self::process();
+        process.local_parameters[0].unit = "V".into();
+        assert!(check_local_parameters(&process).is_err());
     }
 }
