@@ -179,7 +179,12 @@ fn run() -> Result<ExitCode> {
 
         Command::Sample => {
             for (kind, name) in [(Kind::Global, "global"), (Kind::Local, "local")] {
-                solve(&process, kind, SAMPLE_CORNER, &format!("upkeep-sigma solve --kind {name} --corner {SAMPLE_CORNER}"))?;
+                solve(
+                    &process,
+                    kind,
+                    SAMPLE_CORNER,
+                    &format!("upkeep-sigma solve --kind {name} --corner {SAMPLE_CORNER}"),
+                )?;
                 if !check_device(&process, kind, SAMPLE_CORNER)? {
                     return Ok(ExitCode::FAILURE);
                 }

@@ -33,7 +33,8 @@ fn decks_of_two_sizes_draw_the_same_normals() {
     for width in [0.42, 0.65] {
         let sizes = vec![(width, 0.15); INSTANCES];
         let name = format!("local_draws_{width}");
-        let nominal_deck = LocalDeck::write(&process, &device, &corner, &plain, &folder("local"), &name, &sizes).unwrap();
+        let nominal_deck =
+            LocalDeck::write(&process, &device, &corner, &plain, &folder("local"), &name, &sizes).unwrap();
         session.load(&nominal_deck.deck).unwrap();
         let nominal = session.instance_value(&nominal_deck.instances[0].path, "delvto").unwrap();
 
@@ -64,7 +65,8 @@ fn sample_outside_the_window_fails_with_its_instance_and_window() {
     let device = process.device("nfet_01v8").unwrap().clone();
     let mismatch = mismatch_subset(&process, &corner).unwrap();
     let sizes = vec![(0.42, 0.15); INSTANCES];
-    let deck = LocalDeck::write(&process, &device, &corner, &mismatch, &folder("local"), "local_window", &sizes).unwrap();
+    let deck =
+        LocalDeck::write(&process, &device, &corner, &mismatch, &folder("local"), "local_window", &sizes).unwrap();
     let mut session = session().unwrap();
     session.command("setseed 1").unwrap();
     session.load(&deck.deck).unwrap();

@@ -262,10 +262,9 @@ mod tests {
 
     #[test]
     fn target_sigma_just_above_the_oxide_term_is_solved() {
-        let text = std::fs::read_to_string(
-            Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/local_negative.toml"),
-        )
-        .unwrap();
+        let text =
+            std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/local_negative.toml"))
+                .unwrap();
         let case = Case::parse(&text.replace("target_sigma = \"0.04 ln\"", "target_sigma = \"0.0500001 ln\"")).unwrap();
         let solution = case.solve(&settings()).unwrap();
         assert!(solution.rows[1].left_hand_side > 0.0, "{:?}", solution.rows[1]);

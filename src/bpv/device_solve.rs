@@ -549,7 +549,13 @@ mod tests {
     }
 
     fn write(process: &Process, solves: &[DeviceSolve]) -> Result<String> {
-        write_report(process, &spreads(process, solves), solves, "upkeep-sigma solve --kind global --corner tt_025C_1v80", &poly_cd())
+        write_report(
+            process,
+            &spreads(process, solves),
+            solves,
+            "upkeep-sigma solve --kind global --corner tt_025C_1v80",
+            &poly_cd(),
+        )
     }
 
     #[test]

@@ -74,28 +74,21 @@ pub fn cell_sizes(process: &Process, netlists: &Path) -> Result<Vec<SizeSpec>> {
         let netlist = Netlist::read(netlists, cell)?;
         for transistor in &netlist.transistors {
             let (width_um, length_um) = (whole_picometres(transistor.width_um), whole_picometres(transistor.length_um));
-            let device = process.devices.iter().find(|device| device.subcircuit == transistor.model).with_context(|| {
-                format!(
-                    "transistor {} of cell {cell} is a {}, which the process file has no device for",
-                    transistor.name, transistor.model
-                )
-            })?;
+            let device =
+                process.devices.iter().find(|device| device.subcircuit == transistor.model).with_context(|| {
+                    format!(
+                        "transistor {} of cell {cell} is a {}, which the process file has no device for",
+                        transistor.name, transistor.model
+                    )
+                })?;
             if !sizes.iter().any(|size| size.same(&device.name, width_um, length_um)) {
-                sizes.push(SizeSpec {
-                    device: device.clone(),
-                    width_um,
-                    length_um,
-                    size_use: SizeUse::Cell,
-                });
+                sizes.push(SizeSpec { device: device.clone(), width_um, length_um, size_use: SizeUse::Cell });
             }
         }
     }
     let order = |size: &SizeSpec| process.devices.iter().position(|device| device.name == size.device.name);
     sizes.sort_by(|a, b| {
-        order(a)
-            .cmp(&order(b))
-            .then(a.width_um.total_cmp(&b.width_um))
-            .then(a.length_um.total_cmp(&b.length_um))
+        order(a).cmp(&order(b)).then(a.width_um.total_cmp(&b.width_um)).then(a.length_um.total_cmp(&b.length_um))
     });
     Ok(sizes)
 }
@@ -199,7 +192,11 @@ impl LocalDeck {
             let current = session.scalar(&format!("{}#branch", instance.source))?.abs();
             let measures = threshold.and_then(|threshold| {
                 if current <= 0.0 {
-                    bail!("saturation current through {} of instance {} is not positive", instance.source, instance.path);
+                    bail!(
+                        "saturation current through {} of instance {} is not positive",
+                        instance.source,
+                        instance.path
+                    );
                 }
                 Ok([threshold * 1e3, current.ln()])
             });
@@ -245,7 +242,11 @@ fn check_local_parameters(process: &Process) -> Result<()> {
             other => bail!("local parameter {other} has no perturbation, only {FLATBAND} and {MOBILITY} have"),
         };
         if parameter.unit != unit {
-            bail!("local parameter {} is given in {}, where the perturbation takes {unit}", parameter.name, parameter.unit);
+            bail!(
+                "local parameter {} is given in {}, where the perturbation takes {unit}",
+                parameter.name,
+                parameter.unit
+            );
         }
     }
     Ok(())
@@ -473,8 +474,10 @@ fn size_deck(
     name: &str,
 ) -> Result<(LocalDeck, Vec<usize>)> {
     let indices: Vec<usize> = (0..sizes.len()).filter(|&index| sizes[index].device.name == device.name).collect();
-    let geometry: Vec<(f64, f64)> = indices.iter().map(|&index| (sizes[index].width_um, sizes[index].length_um)).collect();
-    let deck = LocalDeck::write(process, device, corner, subset, folder, &format!("{name}_{}", device.name), &geometry)?;
+    let geometry: Vec<(f64, f64)> =
+        indices.iter().map(|&index| (sizes[index].width_um, sizes[index].length_um)).collect();
+    let deck =
+        LocalDeck::write(process, device, corner, subset, folder, &format!("{name}_{}", device.name), &geometry)?;
     Ok((deck, indices))
 }
 
@@ -540,6 +543,9 @@ pub fn local_proof(
         );
     }
     let plain = write_subset(process, &corner.process)?;
+    if process.montecarlo_samples < 2 {
+        bail!("the local proof needs at least two samples for a sigma, not {}", process.montecarlo_samples);
+    }
     let draws = latin_hypercube(process.montecarlo_samples, process.local_parameters.len(), process.montecarlo_seed);
     let batch = batch.min(draws.len());
 
@@ -550,7 +556,9 @@ pub fn local_proof(
         let geometry = vec![(size.width_um, size.length_um); batch];
         let deck = LocalDeck::write(process, device, &corner, &plain, folder, &name, &geometry)?;
         session.load(&deck.deck)?;
-        let nominal = deck.measure(session, process, deck.full_window())?.swap_remove(0)
+        let nominal = deck
+            .measure(session, process, deck.full_window())?
+            .swap_remove(0)
             .with_context(|| format!("nominal of {}", size.label()))?;
         let window = sweep_window(nominal[0] * 1e-3, process.local.window, corner.supply, process.measure.gate_step);
 
@@ -803,17 +811,12 @@ fn write_report(
     );
     let _ = writeln!(text, "| size | sigma({FLATBAND}) x sqrt(W L) | kit constant | ratio |\n|---|---|---|---|");
     for found in solves {
-        let constant = constants.get(&found.size.device.name).with_context(|| {
-            format!("the report has no matching constant of {}", found.size.device.name)
-        })?;
+        let constant = constants
+            .get(&found.size.device.name)
+            .with_context(|| format!("the report has no matching constant of {}", found.size.device.name))?;
         let scaled = found.solution.sigma[flatband] * (found.size.width_um * found.size.length_um).sqrt();
         let kit = constant.value * 1e3;
-        let _ = writeln!(
-            text,
-            "| {} | {scaled:.4} mV um | {kit:.4} mV um | {:.3} |",
-            found.size.label(),
-            scaled / kit
-        );
+        let _ = writeln!(text, "| {} | {scaled:.4} mV um | {kit:.4} mV um | {:.3} |", found.size.label(), scaled / kit);
     }
     let _ = writeln!(text);
     for constant in constants.values() {
@@ -957,10 +960,7 @@ mod tests {
 .model x nmos
 + sw_mm_vth0_a = 7.0
 ";
-        assert_eq!(
-            parameter_values(text, "sw_mm_vth0_a"),
-            [(2, "3.356e-03".to_string()), (6, "5e-3".to_string())]
-        );
+        assert_eq!(parameter_values(text, "sw_mm_vth0_a"), [(2, "3.356e-03".to_string()), (6, "5e-3".to_string())]);
         assert!(parameter_values(text, "sw_mm_vth0_b").is_empty());
     }
 
@@ -1056,7 +1056,8 @@ mod tests {
     fn report_gives_the_tox_term_of_every_row_and_the_matching_ratio() {
         let process = process();
         let corner = process.corner("tt_025C_1v80").unwrap();
-        let solves = [size_solve(&process, 0.25 / 0.15, [40.0, 0.0], true), size_solve(&process, 0.65, [30.0, 0.01], false)];
+        let solves =
+            [size_solve(&process, 0.25 / 0.15, [40.0, 0.0], true), size_solve(&process, 0.65, [30.0, 0.01], false)];
         let text = write_report(&process, corner, &solves, "upkeep-sigma solve --kind local", &constants()).unwrap();
         assert!(text.contains("Generated by `upkeep-sigma solve --kind local`"), "{text}");
         assert!(text.contains("so the Tox term is zero in every row"), "{text}");
