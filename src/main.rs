@@ -106,7 +106,8 @@ enum Kind {
 
 const BPV_FOLDER: &str = "build/bpv";
 const SAMPLE_CORNER: &str = "tt_025C_1v80";
-const SAMPLE_CELLS: &[&str] = &["sky130_fd_sc_hd__clkinv_8"];
+const SAMPLE_CELLS: &[&str] =
+    &["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"];
 const SAMPLE_FOLDER: &str = "build/sample";
 const REPORT_FOLDER: &str = "reports";
 

@@ -5,7 +5,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use super::local_spreads::{LocalSize, LocalSpreads, SizeUse, LOCAL_MEASURE_NAMES, LOCAL_MEASURE_UNITS};
-use super::proof::ProofLine;
+use super::proof::{proof_margin, ProofLine};
 use super::sampling::{latin_hypercube, sample_sigma};
 use super::solve::{solve, ParameterSpec, Response, ResponseTable, Row, Settings, Solution};
 use crate::cell::netlist::Netlist;
@@ -560,7 +560,8 @@ pub fn local_proof(
             .measure(session, process, deck.full_window())?
             .swap_remove(0)
             .with_context(|| format!("nominal of {}", size.label()))?;
-        let window = sweep_window(nominal[0] * 1e-3, process.local.window, corner.supply, process.measure.gate_step);
+        let half_width = proof_margin(&size.target[..1], process.local.window);
+        let window = sweep_window(nominal[0] * 1e-3, half_width, corner.supply, process.measure.gate_step);
 
         let mut measured = Vec::new();
         for chunk in draws.chunks(batch) {

@@ -1,6 +1,6 @@
 use std::path::Path;
 
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
 use super::sampling::{latin_hypercube, sample_sigma};
 use super::spreads::Spreads;
@@ -12,6 +12,19 @@ use crate::variation::{Perturber, Point};
 
 /// Half-width of the threshold sweep around nominal, in V
 pub const SWEEP_MARGIN: f64 = 0.25;
+
+/// The proof sweeps its thresholds over this many target sigmas plus a fixed margin either side of
+/// nominal, at most the caller's widest window. A Latin hypercube sample of 1000 reaches about 3.3 sigma, so a
+/// spread solved twice too wide still lands inside, and anything wider fails its sample by name.
+pub const PROOF_WINDOW_SIGMAS: f64 = 8.0;
+/// In V
+pub const PROOF_WINDOW_MARGIN: f64 = 0.01;
+
+/// Half width in V from target sigmas of the thresholds in mV, at most `widest` V
+pub fn proof_margin(threshold_sigmas_mv: &[f64], widest: f64) -> f64 {
+    let largest = threshold_sigmas_mv.iter().copied().fold(0.0, f64::max);
+    (PROOF_WINDOW_SIGMAS * largest * 1e-3 + PROOF_WINDOW_MARGIN).min(widest)
+}
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct ProofLine {
@@ -103,7 +116,11 @@ pub fn device_proof(
         let mut bench = Bench::write(process, device, &corner, &subset, folder)?;
         session.load(&bench.deck)?;
         let nominal = bench.measure(session, process, process.measure.gate_step)?;
-        bench.narrow_sweep(&nominal, SWEEP_MARGIN, process.measure.gate_step);
+        let targets = spreads
+            .targets
+            .get(&device.name)
+            .with_context(|| format!("the spreads have no targets of device {}", device.name))?;
+        bench.narrow_sweep(&nominal, proof_margin(&targets[..2], SWEEP_MARGIN), process.measure.gate_step);
         let mut perturber = Perturber::new(process, bench.instances())?;
         let mut values: [Vec<f64>; 4] = Default::default();
         let mut failures = [0usize; 4];
@@ -162,6 +179,16 @@ pub fn device_proof(
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn proof_margin_follows_the_widest_sigma_up_to_its_cap() {
+        for sigmas in [[2.0, 5.0], [5.0, 2.0]] {
+            assert!((proof_margin(&sigmas, 0.25) - 0.05).abs() < 1e-12);
+        }
+        assert!((proof_margin(&[30.0], 0.25) - 0.25).abs() < 1e-12);
+        assert!((proof_margin(&[29.0], 0.25) - 0.242).abs() < 1e-12);
+        assert!((proof_margin(&[], 0.25) - PROOF_WINDOW_MARGIN).abs() < 1e-12);
+    }
 
     fn line(device: &str, monte_carlo: f64) -> ProofLine {
         ProofLine { label: device.into(), measure: "Vtr", unit: "mV", target: 1.0, monte_carlo, solve_miss: 0.0 }
