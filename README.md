@@ -6,14 +6,14 @@ The method follows "Statistical Circuit Modeling" (McAndrew), sections 3 to 5.
 
 ## Design
 
-We go from devices to cells.
+We go from devices to cells, and we keep the two kinds of variation apart. Die-to-die (global) spread moves every transistor of a die together and belongs to corners. Within-die (local) spread moves each transistor on its own, and it is what Liberty's `ocv_sigma` tables hold, because STA adds them along a path as a root-sum-square.
 
 - Device benches measure Vtr, Vts, Idr and Ids of nfet_01v8, pfet_01v8 and pfet_01v8_hvt on a wide/long and a wide/short device.
-- Target spreads sigma(e) come from the kit's `mc` section, 200 samples with fixed seeds.
-- Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
-- The quadratic variance model is solved for sigma(p) by non-negative least squares, iterated until the spreads hold to 1 %.
-- A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %.
-- Cells are simulated from the plain kit netlists, at nominal and at plus and minus 3 sigma of each parameter, and written as Liberty with `ocv_sigma_*` tables, early and late. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Global targets sigma(e) come from the kit's `mc` section, 200 samples with fixed seeds. Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
+- Local targets come from the corner's mismatch section (`tt_mm` at tt), at every transistor size of the library's cells, read from their netlists, and at the bench's wide devices. Each size is one deck of 200 instances loaded once after `setseed 1`, so the kit draws every instance, every size draws the same normals, and one load replaces 200. The local solve takes Vt and ln Id against Vfb and mu0 at each size on its own.
+- Both solves use the quadratic variance model, solved for sigma(p) by non-negative least squares and iterated until the spreads hold to 1 %. A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %, for each kind.
+- Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
 - Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2.
 - Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. The sigma tables stay on the kit's grid, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a nominal run and two runs per transistor group and parameter. Each table carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
 
@@ -28,16 +28,17 @@ bash .ci/setup && cargo run --release -- sample
 cargo test --release
 ```
 
-The first command installs what the build needs, solves the spreads at tt and 25 C, runs the device-sigma proof and writes the sample library to `build/sample/`. The main job of the design, `upkeep-sigma bench`, is not built yet, so `sample` runs it as far as it is built today. The second command runs the tests.
+The first command installs what the build needs, solves the global and the local spreads at tt_025C_1v80, runs both device-sigma proofs and writes the sample library of clkinv_8, xnor2_1, nand2_1 and buf_1 to `build/sample/`. The main job of the design, `upkeep-sigma bench`, is not built yet, so `sample` runs it as far as it is built today. The second command runs the tests.
 
 The steps can also be run one at a time.
 
 | command | writes |
 |---|---|
 | `upkeep-sigma devices --corner tt_025C_1v80` | nominal device measures on stdout |
-| `upkeep-sigma solve --temp 25` | `build/bpv/025C.toml`, sigma(p) with units, and the solve report on stdout |
-| `upkeep-sigma check device --temp 25` | one line per device and measure, then the worst; exits non-zero past 10 % |
-| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib`, and beside it a report of the runs and of the points each grid gained |
+| `upkeep-sigma solve --kind global --corner tt_025C_1v80` | `build/bpv/global_tt_025C_1v80.toml`, sigma(p) with units, and `reports/solve_global_tt_025C_1v80.md` |
+| `upkeep-sigma solve --kind local --corner tt_025C_1v80` | `build/bpv/local_tt_025C_1v80.toml`, sigma(Vfb) and sigma(mu0) of every size, and `reports/solve_local_tt_025C_1v80.md` |
+| `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
+| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, the transistor groups and the points each grid gained |
 | `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80.md`; exits non-zero past a bound |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
