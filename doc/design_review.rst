@@ -19,7 +19,7 @@ First review
      - Vts is not linear in dL at L = 0.15 um. Its extremum lies inside one sigma, so a linear solve books the curvature to Vtl and the Monte Carlo on the solved spreads misses the 10 % bound on a correct build.
      - high
      - The wide/short device sits at L = 0.25 um, and the quadratic term stays in the variance model with each row's curvature share reported.
-     - ``tests/cases/bpv_quadratic.toml`` in the ``bpv::case`` tests, where the solve returns a purely quadratic spread exactly. The device proof ``upkeep-sigma check device --temp 25`` at 25 C, worst error -4.74 % (pfet_01v8 ln Idr). The proofs at -40 and 125 C belong to the issue on every temperature and are not built yet.
+     - ``tests/cases/bpv_quadratic.toml`` in the ``bpv::case`` tests, where the solve returns a purely quadratic spread exactly. The device proof ``upkeep-sigma check device --kind global --corner tt_025C_1v80``, worst error -4.74 % (pfet_01v8 ln Idr). The proofs at -40 and 125 C belong to the issue on every temperature and are not built yet.
    * - DR-2
      - Every ``alter`` of an instance's ``l`` prints ``Error: no model available``, even inside the bin, so a rule that fails every error line voids every dL run.
      - high
@@ -69,12 +69,12 @@ First review
      - Comparing late sigma with the spread above the median doubles the sampling error.
      - high
      - Early and late are each compared with the two-sided Monte Carlo sigma, and their difference is proved by a second simulation within 0.5 %.
-     - The second simulation of the sigma entries at one point is a test in ``tests/cell.rs``. The two-sided cell-sigma proof is not built yet.
+     - ``upkeep-sigma check sigma`` recomputes the early and late entries where they split the most through fresh netlists that carry each shifted ``delvto``, and the planted swap of early and late fails it. The two-sided cell-sigma proof is not built yet.
    * - DR-12
      - Two independent 200-sample estimates against a 10 % bound over 36 rows make a false miss likely.
      - medium
      - 1000 Latin hypercube samples on a loaded deck, and the solve's own residual reported where a spread is held at zero.
-     - ``upkeep-sigma check device --temp 25`` prints the solve miss beside each Monte Carlo figure.
+     - ``upkeep-sigma check device --kind global --corner tt_025C_1v80`` and ``--kind local`` print the solve miss beside each Monte Carlo figure.
    * - DR-13
      - Reloading a deck for every kit sample keeps about 6 MB each time.
      - medium
@@ -101,7 +101,7 @@ The runs also showed how ngspice evaluates the kit's ``mc`` section. A ``.param`
      - LVF sigma is built from die-wide process spreads, while STA adds ocv_sigma along a path as if each cell varied alone.
      - yes
      - Eight inv_1 in a chain with one draw per die. The path sigma is 0.99 of the sum of stage sigmas and 2.79 times sqrt(8) times the stage sigma, so root-sum-square addition reports about a third of it.
-     - Still open and listed. Within-die spreads from the kit's mismatch statistics are not solved.
+     - LVF now holds local spreads solved from ``tt_mm`` at every cell size (``reports/solve_local_tt_025C_1v80.md``). Still listed, because path sigma through OpenSTA against a mismatch Monte Carlo of a chain is not built yet.
    * - R2-2
      - The bench watches one corner, so a changed ss model file is reported as held.
      - yes
@@ -116,7 +116,7 @@ The runs also showed how ngspice evaluates the kit's ``mc`` section. A ``.param`
      - One timing group per sense keeps only the slowest side state, so the early delay is too slow for hold.
      - yes
      - o311ai_2 C1 to Y fall with B1 high spans 69.2 ps (A1 A2 A3 all high) to 97.5 ps (A1 alone), a ratio of 1.41.
-     - Not built yet. The o311ai_2 row on the pending list carries the rule, one timing group with its own ``when`` and sigma tables per side state.
+     - Built. Every side state gets a timing group with its own ``when`` and tables, and each arc one group without ``when`` for its slowest state. In the sample every arc of nand2_1 and xnor2_1 has one state, so the case itself waits for o311ai_2, which is not characterised yet.
    * - R2-5
      - CI never checks the sigma tables of the delivered library.
      - not run
@@ -127,3 +127,48 @@ The runs also showed how ngspice evaluates the kit's ``mc`` section. A ``.param`
      - yes, for a draw that is used
      - An unreferenced AGAUSS parameter changes nothing, because ngspice never draws it. One that a parameter refers to changes all 200 samples and moves sigma(ln Id) by +13 % and sigma(Vt) by +15 %.
      - Still open and listed. Targets still come from the kit's own AGAUSS stream.
+
+Review of the revised plan
+--------------------------
+
+The plan was revised after the second review and reviewed once more (R3 in the architecture's review notes). The rows below give the state of each finding in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - state
+   * - R3-1
+     - The kit's nfet_01v8 mismatch is not Pelgrom, so one matching constant over all sizes misses the small nfet by a third.
+     - high
+     - Local spreads solved at every size the cells use, read from their netlists.
+     - Built at tt_025C_1v80. ``upkeep-sigma solve --kind local`` gives sigma(Vfb) x sqrt(W L) over the kit's constant of 4.42, 3.73 and 3.19 for nfet_01v8 at 0.42, 0.52 and 0.65 um and 1.04 for pfet_01v8_hvt at all three sizes. ``check device --kind local`` holds every size within -0.71 % (nfet_01v8 0.42 um ln Id). The cell-sigma proof against the kit's Monte Carlo is not built yet.
+   * - R3-2
+     - Differencing cells at 3 local sigma bends early and late apart.
+     - high
+     - Cells are differenced at 1 sigma, device sensitivities stay at 3 sigma.
+     - Built. ``check sigma`` recomputes the entries where early and late split the most through fresh netlists. The Monte Carlo proof is not built yet.
+   * - R3-3
+     - ABC can't map with the six cells alone.
+     - high
+     - Every library carries nand2_1 and buf_1.
+     - Both are characterised in the sample library at tt_025C_1v80. The mapping check is not built yet.
+   * - R3-4
+     - ``alterparam`` can't reach a parameter whose expression holds ``AGAUSS``.
+     - high
+     - The global subset turns those lines into plain parameters.
+     - Not built yet. Global targets still come from the kit's own draws.
+   * - R3-5
+     - OpenSTA 3.1.0 loses sigma after an SDF read-back and crashes when switched to normal mode after one.
+     - high
+     - Two sessions, scalar with SDF and normal without.
+     - Not built yet. It belongs to the path checks.
+   * - R3-7
+     - The global cell sigma had no second route in CI.
+     - medium
+     - A fresh netlist with shifted lengths and widths at one clkinv_8 point.
+     - Not built yet. Global cell sigma is not built.
