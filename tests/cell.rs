@@ -10,7 +10,7 @@ use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::nominal::check;
 use upkeep_sigma::cell::sigma::{group_parameters, MULTIPLE};
-use upkeep_sigma::cell::{characterise, run_point, PointResult, Setup};
+use upkeep_sigma::cell::{characterise, run_point, run_points, PointResult, Setup};
 use upkeep_sigma::kit::liberty::ShippedLiberty;
 use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
@@ -399,6 +399,75 @@ fn grouped_fingers_match_each_finger_moved_alone() {
         }
     }
     assert!(misses.is_empty(), "grouped and single fingers differ by 5 % or more: {misses:?}");
+}
+
+// ONE LOAD PER SIDE STATE
+
+fn relative(found: f64, expected: f64) -> f64 {
+    if found == expected {
+        0.0
+    } else {
+        ((found - expected) / expected).abs()
+    }
+}
+
+/// The nominal figures and sigmas each against the same figure of `fresh`. Each change is
+/// taken relative to its quantity's nominal, because a change of 1e-17 s from a mobility
+/// group sits at the numerical floor of two runs of a 0.5 ns delay.
+fn worst_difference(reused: &PointResult, fresh: &PointResult) -> f64 {
+    assert_eq!(reused.changes.len(), fresh.changes.len());
+    let figures = |point: &PointResult| -> Vec<f64> {
+        let nominal = &point.nominal;
+        let sigmas = (0..4).flat_map(|quantity| {
+            let (late, early) = point.late_early(quantity).unwrap();
+            [late, early]
+        });
+        nominal.timing.iter().chain(&nominal.energy).chain(&nominal.charge).copied().chain(sigmas).collect()
+    };
+    let mut worst = figures(reused)
+        .iter()
+        .zip(figures(fresh))
+        .map(|(&found, expected)| relative(found, expected))
+        .fold(0.0, f64::max);
+    for (found, expected) in reused.changes.iter().zip(&fresh.changes) {
+        for quantity in 0..4 {
+            let nominal = fresh.nominal.timing[quantity];
+            let up = (found[quantity].0 - expected[quantity].0) / nominal;
+            let down = (found[quantity].1 - expected[quantity].1) / nominal;
+            worst = worst.max(up.abs()).max(down.abs());
+        }
+    }
+    worst
+}
+
+#[test]
+fn reused_deck_matches_a_fresh_load() {
+    let kit = Kit::new("cell");
+    let setup = kit.setup("reused_deck");
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&kit.process.cell_netlists, NAND).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arcs = find_arcs(&truth);
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc: &arcs[0], state: arcs[0].states[0] };
+    let groups = transistor_groups(&netlist, &kit.process, &kit.spreads).unwrap();
+
+    let first = holding_plan(&mut session, &kit, &bench, 0.01, 0.0005);
+    let second = holding_plan(&mut session, &kit, &bench, 0.5, 0.05);
+    let reused = run_points(&mut session, &bench, &[first, second], &groups).unwrap();
+    assert!(!reused[1].changes.is_empty());
+    let fresh = run_point(&mut session, &bench, &second, &groups).unwrap();
+    let worst = worst_difference(&reused[1], &fresh);
+    assert!(worst <= 1e-9, "the reused deck differs from a fresh load by {worst:.3e} relative");
+    assert!(worst_difference(&reused[0], &fresh) > 1e-3);
+
+    // Stimulus kept over a reset
+    session.load(&bench.write(&first).unwrap()).unwrap();
+    bench.move_to(&mut session, &second).unwrap();
+    session.reset().unwrap();
+    let waveforms = bench.transient(&mut session, &second).unwrap();
+    let measured = bench.measure(&waveforms, &second).unwrap().unwrap();
+    let worst = measured.timing.iter().zip(&fresh.nominal.timing).map(|(&a, &b)| relative(a, b)).fold(0.0, f64::max);
+    assert!(worst <= 1e-9, "after a reset the deck differs from a fresh load by {worst:.3e} relative");
 }
 
 // STATE GROUPS OF A WRITTEN LIBRARY

@@ -131,6 +131,8 @@ impl Plan {
 
 // DECK
 
+const LOAD: &str = "CLOAD";
+
 /// The related pin rises and then falls in one transient.
 pub struct StateBench<'a> {
     pub setup: &'a Setup<'a>,
@@ -158,29 +160,51 @@ impl StateBench<'_> {
         self.arc.state_label(&self.netlist.inputs(), self.state)
     }
 
-    pub fn write(&self, plan: &Plan) -> Result<PathBuf> {
+    /// The related pin's PWL points, in the text that both the deck and its alters give ngspice
+    fn waveform(&self, plan: &Plan) -> String {
         let supply = self.setup.corner.supply;
-        let inputs = self.netlist.inputs();
         let rise = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Rise);
         let fall = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Fall);
+        let times = [plan.start, plan.start + rise, plan.start + plan.edge, plan.start + plan.edge + fall];
+        format!("0 0 {:.9e} 0 {:.9e} {supply} {:.9e} {supply} {:.9e} 0", times[0], times[1], times[2], times[3])
+    }
+
+    fn load_value(plan: &Plan) -> String {
+        format!("{:.9e}", plan.load * 1e-12)
+    }
+
+    /// One deck for each side state, written at the plan of its first point
+    pub fn write(&self, plan: &Plan) -> Result<PathBuf> {
+        let inputs = self.netlist.inputs();
         let mut sources = Vec::new();
         for (index, input) in inputs.iter().enumerate() {
             let name = netlist::source(input).to_ascii_uppercase();
             let node = netlist::node(input);
             if *input == self.arc.related_pin {
-                let times = [plan.start, plan.start + rise, plan.start + plan.edge, plan.start + plan.edge + fall];
-                sources.push(format!(
-                    "{name} {node} 0 PWL(0 0 {:.9e} 0 {:.9e} {supply} {:.9e} {supply} {:.9e} 0)",
-                    times[0], times[1], times[2], times[3]
-                ));
+                sources.push(format!("{name} {node} 0 PWL({})", self.waveform(plan)));
             } else {
-                let level = if bit(self.state, index, inputs.len()) { supply } else { 0.0 };
+                let level = if bit(self.state, index, inputs.len()) { self.setup.corner.supply } else { 0.0 };
                 sources.push(format!("{name} {node} 0 {level}"));
             }
         }
-        let load = format!("CLOAD {} 0 {:.9e}", netlist::node(&self.arc.output), plan.load * 1e-12);
+        let load = format!("{LOAD} {} 0 {}", netlist::node(&self.arc.output), Self::load_value(plan));
         let title = format!("{} at slew {} ns, load {} pF", self.label(), index_text(plan.slew), index_text(plan.load));
-        self.setup.write_timing_deck(self.netlist, &title, &sources.join("\n"), &load)
+        let name = format!(
+            "cell_timing_{}_{}_{}_state{:0width$b}.sp",
+            self.netlist.cell,
+            self.arc.related_pin,
+            self.arc.output,
+            self.state,
+            width = inputs.len()
+        );
+        self.setup.write_timing_deck(self.netlist, &title, &sources.join("\n"), &load, &name)
+    }
+
+    /// Moves the loaded deck of this bench to the plan's slew and load.
+    pub fn move_to(&self, session: &mut Session, plan: &Plan) -> Result<()> {
+        let source = netlist::source(&self.arc.related_pin);
+        session.set_stimulus(&format!("@{source}[pwl]"), &format!("[ {} ]", self.waveform(plan)))?;
+        session.set_stimulus(&LOAD.to_ascii_lowercase(), &Self::load_value(plan))
     }
 
     pub fn transient(&self, session: &mut Session, plan: &Plan) -> Result<Waveforms> {

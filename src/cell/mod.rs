@@ -81,12 +81,13 @@ impl Setup<'_> {
         point: &str,
         sources: &str,
         load: &str,
+        name: &str,
     ) -> Result<PathBuf> {
         let mut values = self.deck_values(netlist);
         values.insert("point", point.to_string());
         values.insert("sources", sources.to_string());
         values.insert("load", load.to_string());
-        deck::write_deck("cell_timing.sp", &values, &self.folder, &format!("cell_timing_{}.sp", netlist.cell))
+        deck::write_deck("cell_timing.sp", &values, &self.folder, name)
     }
 }
 
@@ -162,6 +163,17 @@ pub struct Characterisation {
 
 // RUNNER
 
+/// The deck of one side state, which serves all its points
+struct Loaded {
+    key: (String, String, usize),
+    perturber: GroupPerturber,
+}
+
+/// The related pin, the output and the side state fix a deck's circuit.
+fn bench_key(bench: &StateBench) -> (String, String, usize) {
+    (bench.arc.related_pin.clone(), bench.arc.output.clone(), bench.state)
+}
+
 struct Runner<'a> {
     session: &'a mut Session,
     setup: &'a Setup<'a>,
@@ -170,6 +182,7 @@ struct Runner<'a> {
     varied: &'a [GroupParameter],
     /// Estimate of the next table's first point
     first: Option<(f64, f64, Estimate)>,
+    loaded: Option<Loaded>,
     transients: usize,
     loads: usize,
     retries: usize,
@@ -183,7 +196,18 @@ impl<'a> Runner<'a> {
         groups: &'a [TransistorGroup],
         varied: &'a [GroupParameter],
     ) -> Self {
-        Runner { session, setup, netlist, groups, varied, first: None, transients: 0, loads: 0, retries: 0 }
+        Runner {
+            session,
+            setup,
+            netlist,
+            groups,
+            varied,
+            first: None,
+            loaded: None,
+            transients: 0,
+            loads: 0,
+            retries: 0,
+        }
     }
 
     fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
@@ -240,9 +264,14 @@ impl<'a> Runner<'a> {
             .collect();
 
         refine(grid, &base_values, &names, |probe: &Probe| {
-            let mut values = Vec::new();
-            let mut results = Vec::new();
-            for (index, bench) in benches.iter().enumerate() {
+            // Start with the state whose deck is loaded, to save a load per probe.
+            let first = benches
+                .iter()
+                .position(|bench| self.loaded.as_ref().is_some_and(|loaded| loaded.key == bench_key(bench)))
+                .unwrap_or(0);
+            let mut found: Vec<Option<Measured>> = vec![None; benches.len()];
+            for index in (first..benches.len()).chain(0..first) {
+                let bench = &benches[index];
                 let around = probe
                     .bracket
                     .iter()
@@ -253,10 +282,10 @@ impl<'a> Runner<'a> {
                             .with_context(|| format!("no run at slew {}, load {}", index_text(slew), index_text(load)))
                     })
                     .collect::<Result<Vec<&Measured>>>()?;
-                let result = self.point(bench, probe.slew, probe.load, spanning(&around), false)?;
-                values.extend(result.nominal.timing);
-                results.push(result.nominal);
+                found[index] = Some(self.point(bench, probe.slew, probe.load, spanning(&around), false)?.nominal);
             }
+            let results: Vec<Measured> = found.into_iter().flatten().collect();
+            let values = results.iter().flat_map(|result| result.timing).collect();
             measured.insert(point_key(probe.slew, probe.load), results);
             Ok(values)
         })
@@ -281,17 +310,50 @@ impl<'a> Runner<'a> {
         Ok(result)
     }
 
+    /// Loads the bench's deck unless it is loaded already, and else moves it to the plan.
+    fn prepare(&mut self, bench: &StateBench, plan: &Plan) -> Result<()> {
+        let key = bench_key(bench);
+        if self.loaded.as_ref().is_some_and(|loaded| loaded.key == key) {
+            return bench.move_to(self.session, plan);
+        }
+        self.loaded = None;
+        let deck = bench.write(plan)?;
+        self.session.load(&deck)?;
+        self.loads += 1;
+        let perturber = GroupPerturber::new(self.setup.process)?;
+        self.loaded = Some(Loaded { key, perturber });
+        Ok(())
+    }
+
+    /// Leaves the deck at nominal, because the next point of the bench reuses it. A failed
+    /// attempt drops the deck instead, so that nothing runs on it again.
     fn attempt(
         &mut self,
         bench: &StateBench,
         plan: &Plan,
         with_sigma: bool,
     ) -> Result<std::result::Result<PointResult, Shortfall>> {
-        let deck = bench.write(plan)?;
-        self.session.load(&deck)?;
-        self.loads += 1;
-        let mut perturber = GroupPerturber::new(self.setup.process)?;
+        self.prepare(bench, plan)?;
+        let outcome = self.runs(bench, plan, with_sigma);
+        let Some(loaded) = self.loaded.as_mut().filter(|_| outcome.is_ok()) else {
+            self.loaded = None;
+            return outcome;
+        };
+        loaded.perturber.nominal(self.session)?;
+        let moved = self.session.moved();
+        if !moved.is_empty() {
+            let names: Vec<String> = moved.iter().map(|a| format!("{}[{}]", a.instance, a.parameter)).collect();
+            bail!("after the sigma runs {} are still off nominal", names.join(", "));
+        }
+        outcome
+    }
 
+    fn runs(
+        &mut self,
+        bench: &StateBench,
+        plan: &Plan,
+        with_sigma: bool,
+    ) -> Result<std::result::Result<PointResult, Shortfall>> {
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
             Err(shortfall) => return Ok(Err(shortfall)),
@@ -304,7 +366,9 @@ impl<'a> Runner<'a> {
                 for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
                     let run_name = format!("{} at {multiple:+} sigma", varied.name);
                     let values = varied.values(count, multiple);
-                    perturber
+                    let loaded = self.loaded.as_mut().context("no deck is loaded")?;
+                    loaded
+                        .perturber
                         .apply(self.session, &self.groups[varied.group], &values)
                         .with_context(|| run_name.clone())?;
                     match self.run(bench, plan).with_context(|| run_name.clone())? {
@@ -385,15 +449,30 @@ pub fn run_point(
     plan: &Plan,
     groups: &[TransistorGroup],
 ) -> Result<PointResult> {
+    let mut results = run_points(session, bench, std::slice::from_ref(plan), groups)?;
+    results.pop().context("no point was run")
+}
+
+/// As `run_point` for each plan in turn, all on one load of the bench's deck as in the tables
+pub fn run_points(
+    session: &mut Session,
+    bench: &StateBench,
+    plans: &[Plan],
+    groups: &[TransistorGroup],
+) -> Result<Vec<PointResult>> {
     let setup = bench.setup;
     let (varied, _) =
         group_parameters(setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
     let mut runner = Runner::new(session, setup, bench.netlist, groups, &varied);
-    let name = runner.point_name(bench, plan.slew, plan.load);
-    match runner.attempt(bench, plan, true).with_context(|| name.clone())? {
-        Ok(result) => Ok(result),
-        Err(shortfall) => bail!("{name}: a run fell short of the given plan because {}", shortfall.reason),
+    let mut results = Vec::new();
+    for plan in plans {
+        let name = runner.point_name(bench, plan.slew, plan.load);
+        match runner.attempt(bench, plan, true).with_context(|| name.clone())? {
+            Ok(result) => results.push(result),
+            Err(shortfall) => bail!("{name}: a run fell short of the given plan because {}", shortfall.reason),
+        }
     }
+    Ok(results)
 }
 
 // CHARACTERISATION

@@ -97,6 +97,7 @@ struct LengthAlter {
 pub struct Session {
     deck: Option<PathBuf>,
     alters: Vec<Alter>,
+    stimulus: Vec<(String, String)>,
     nominal: Vec<Alter>,
     length_alters: Vec<LengthAlter>,
     log_mark: usize,
@@ -130,6 +131,7 @@ impl Session {
         let mut session = Session {
             deck: None,
             alters: Vec::new(),
+            stimulus: Vec::new(),
             nominal: Vec::new(),
             length_alters: Vec::new(),
             log_mark: lock(&LOG).len(),
@@ -245,6 +247,7 @@ impl Session {
 
         self.deck = None;
         self.alters.clear();
+        self.stimulus.clear();
         self.nominal.clear();
         self.length_alters.clear();
         let path = deck.canonicalize().with_context(|| format!("deck {} is missing", deck.display()))?;
@@ -366,6 +369,31 @@ impl Session {
         &self.alters
     }
 
+    /// Alters whose value differs from the nominal read before the first of them
+    pub fn moved(&self) -> Vec<&Alter> {
+        self.alters
+            .iter()
+            .filter(|alter| {
+                !self.nominal.iter().any(|nominal| {
+                    nominal.instance == alter.instance
+                        && nominal.parameter == alter.parameter
+                        && nominal.value == alter.value
+                })
+            })
+            .collect()
+    }
+
+    /// Sets a source or load of the stimulus as `alter TARGET = VALUE`, with the value as the
+    /// deck would write it. `reset` applies it again and `restore` leaves it in place.
+    pub fn set_stimulus(&mut self, target: &str, value: &str) -> Result<()> {
+        self.command(&format!("alter {target} = {value}"))?;
+        match self.stimulus.iter_mut().find(|(kept, _)| kept == target) {
+            Some(existing) => existing.1 = value.to_string(),
+            None => self.stimulus.push((target.to_string(), value.to_string())),
+        }
+        Ok(())
+    }
+
     pub fn alterparam(&mut self, name: &str, value: f64) -> Result<()> {
         self.command(&format!("alterparam {name} = {value:.12e}"))?;
         self.reset()
@@ -383,6 +411,10 @@ impl Session {
                 self.expect_length(&alter.instance, alter.value, model_before);
             }
             self.command(&format!("alter @{}[{}] = {:.12e}", alter.instance, alter.parameter, alter.value))?;
+        }
+        let stimulus = self.stimulus.clone();
+        for (target, value) in stimulus {
+            self.command(&format!("alter {target} = {value}"))?;
         }
         Ok(())
     }
