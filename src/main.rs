@@ -1,8 +1,10 @@
 use std::fs;
 use std::path::{Path, PathBuf};
-use std::process::ExitCode;
+use std::process::{ExitCode, Stdio};
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::Mutex;
 
-use anyhow::{Context, Result};
+use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 
 use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
@@ -11,16 +13,16 @@ use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
 use upkeep_sigma::bpv::spreads::{path_for, Spreads};
 use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::report::cells_report;
-use upkeep_sigma::cell::{characterise, Setup};
+use upkeep_sigma::cell::{characterise_arc, finish, prepare, ArcResult, Prepared, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
-use upkeep_sigma::kit::liberty::{pick_shipped, ShippedLiberty};
-use upkeep_sigma::kit::subset::write_subset;
+use upkeep_sigma::kit::liberty::{pick_shipped, CellGrids, ShippedFile, ShippedLiberty};
+use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::liberty::writer::write_library;
-use upkeep_sigma::liberty::{Conditions, Library};
+use upkeep_sigma::liberty::{Conditions, Header, Library};
 use upkeep_sigma::pending;
-use upkeep_sigma::process::{default_path, Process};
+use upkeep_sigma::process::{default_path, Corner, Process};
 use upkeep_sigma::spice::session;
 
 #[derive(Parser)]
@@ -58,6 +60,23 @@ enum Command {
         corner: String,
         #[arg(long, required = true)]
         cell: Vec<String>,
+        #[arg(long)]
+        out: PathBuf,
+        /// Arcs run in up to this many worker processes, by default one for each core
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+    /// One arc of one cell in a worker process of `cells`
+    #[command(hide = true)]
+    Arc {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        arc: usize,
+        #[arg(long)]
+        worker: usize,
         #[arg(long)]
         out: PathBuf,
     },
@@ -100,11 +119,31 @@ const SAMPLE_FOLDER: &str = "build/sample";
 const REPORT_FOLDER: &str = "reports";
 
 fn run_folder() -> PathBuf {
-    PathBuf::from("build/run/worker-0")
+    worker_folder(0)
+}
+
+fn worker_folder(worker: usize) -> PathBuf {
+    PathBuf::from(format!("build/run/worker-{worker}"))
 }
 
 fn command_line() -> String {
     let arguments: Vec<String> = std::env::args().skip(1).collect();
+    format!("upkeep-sigma {}", arguments.join(" "))
+}
+
+/// The command without `--jobs`, because the written library must not depend on it.
+fn command_without_jobs() -> String {
+    let mut arguments = Vec::new();
+    let mut skip_value = false;
+    for argument in std::env::args().skip(1) {
+        if skip_value {
+            skip_value = false;
+        } else if argument == "--jobs" {
+            skip_value = true;
+        } else if !argument.starts_with("--jobs=") {
+            arguments.push(argument);
+        }
+    }
     format!("upkeep-sigma {}", arguments.join(" "))
 }
 
@@ -164,7 +203,19 @@ fn run() -> Result<ExitCode> {
             }
         }
 
-        Command::Cells { corner, cell, out } => cells(&process, &corner, &cell, &out, &command_line())?,
+        Command::Cells { corner, cell, out, jobs } => {
+            let workers = Workers { count: worker_count(jobs)?, process: cli.process.clone() };
+            cells(&process, &corner, &cell, &out, &workers, &command_without_jobs())?
+        }
+
+        Command::Arc { corner, cell, arc, worker, out } => {
+            let inputs = CornerInputs::open(&process, &corner)?;
+            let setup = inputs.setup(&process, worker_folder(worker));
+            let grids = inputs.kit_liberty.grids(&cell)?;
+            let mut session = session()?;
+            let prepared = prepare(&mut session, &setup, &cell)?;
+            characterise_arc(&mut session, &setup, &prepared, arc, &grids)?.write(&out)?;
+        }
 
         Command::Sample => {
             solve(&process, 25.0, "upkeep-sigma solve --temp 25")?;
@@ -176,7 +227,8 @@ fn run() -> Result<ExitCode> {
                 "upkeep-sigma cells --corner {SAMPLE_CORNER} {} --out {SAMPLE_FOLDER}",
                 SAMPLE_CELLS.iter().map(|c| format!("--cell {c}")).collect::<Vec<_>>().join(" ")
             );
-            cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &command)?;
+            let workers = Workers { count: worker_count(None)?, process: cli.process.clone() };
+            cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &workers, &command)?;
         }
 
         Command::WriterSample { out } => {
@@ -239,25 +291,190 @@ fn check_device(process: &Process, temperature: f64) -> Result<bool> {
     Ok(true)
 }
 
-fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, command: &str) -> Result<()> {
-    let corner = process.corner(corner_name)?.clone();
-    let spreads_path = local_path(Path::new(BPV_FOLDER), &corner.name);
-    let spreads = LocalSpreads::load(&spreads_path, process)?;
-    let subset = write_subset(process, &corner.process)?;
-    let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
-    let kit_liberty = ShippedLiberty::open(&shipped.path)?;
-    let header = kit_liberty.header()?;
-    let setup =
-        Setup { process, corner: &corner, subset: &subset, header: &header, spreads: &spreads, folder: run_folder() };
+// CELLS
 
-    let mut session = session()?;
+struct CornerInputs {
+    corner: Corner,
+    spreads_path: PathBuf,
+    spreads: LocalSpreads,
+    subset: Subset,
+    shipped: ShippedFile,
+    kit_liberty: ShippedLiberty,
+    header: Header,
+}
+
+impl CornerInputs {
+    fn open(process: &Process, corner_name: &str) -> Result<CornerInputs> {
+        let corner = process.corner(corner_name)?.clone();
+        let spreads_path = local_path(Path::new(BPV_FOLDER), &corner.name);
+        let spreads = LocalSpreads::load(&spreads_path, process)?;
+        let subset = write_subset(process, &corner.process)?;
+        let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
+        let kit_liberty = ShippedLiberty::open(&shipped.path)?;
+        let header = kit_liberty.header()?;
+        Ok(CornerInputs { corner, spreads_path, spreads, subset, shipped, kit_liberty, header })
+    }
+
+    fn setup<'a>(&'a self, process: &'a Process, folder: PathBuf) -> Setup<'a> {
+        Setup {
+            process,
+            corner: &self.corner,
+            subset: &self.subset,
+            header: &self.header,
+            spreads: &self.spreads,
+            folder,
+        }
+    }
+}
+
+// WORKERS
+
+struct Workers {
+    count: usize,
+    /// Passed on to each worker
+    process: Option<PathBuf>,
+}
+
+fn worker_count(jobs: Option<usize>) -> Result<usize> {
+    let count = match jobs {
+        Some(count) => count,
+        None => std::thread::available_parallelism().context("the core count can't be read, so give --jobs")?.get(),
+    };
+    if count == 0 {
+        bail!("--jobs must be at least 1");
+    }
+    Ok(count)
+}
+
+struct ArcJob {
+    cell: usize,
+    arc: usize,
+    name: String,
+    label: String,
+}
+
+const STDERR_TAIL: usize = 20;
+
+impl ArcJob {
+    fn describe(&self) -> String {
+        format!("arc {} {} of {}", self.arc, self.label, self.name)
+    }
+
+    fn run(&self, workers: &Workers, corner: &str, worker: usize) -> Result<ArcResult> {
+        let folder = worker_folder(worker);
+        fs::create_dir_all(&folder).with_context(|| format!("{} can't be made", folder.display()))?;
+        let out = folder.join(format!("arc_{}_{}.toml", self.name, self.arc));
+
+        // Remove the result of an earlier run, so that only this worker's file is read.
+        match fs::remove_file(&out) {
+            Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
+                return Err(error).with_context(|| format!("{} can't be removed", out.display()));
+            }
+            _ => {}
+        }
+
+        let executable = std::env::current_exe().context("the running executable can't be found")?;
+        let mut command = std::process::Command::new(executable);
+        if let Some(process) = &workers.process {
+            command.arg("--process").arg(process);
+        }
+        command
+            .args(["arc", "--corner", corner, "--cell", &self.name])
+            .args(["--arc", &self.arc.to_string(), "--worker", &worker.to_string()])
+            .arg("--out")
+            .arg(&out)
+            .stdin(Stdio::null());
+        let output = command.output().with_context(|| format!("worker {worker} can't be started"))?;
+        if !output.status.success() {
+            let stderr = String::from_utf8_lossy(&output.stderr);
+            let lines: Vec<&str> = stderr.lines().collect();
+            let tail = lines[lines.len().saturating_sub(STDERR_TAIL)..].join("\n");
+            bail!("worker {worker} failed with {}, its stderr ends:\n{tail}", output.status);
+        }
+        ArcResult::read(&out)
+    }
+}
+
+/// Results in the order of `jobs`. The first failure in that order fails the run, and no job
+/// starts after a failure.
+fn run_arcs(jobs: &[ArcJob], workers: &Workers, corner: &str) -> Result<Vec<ArcResult>> {
+    let next = AtomicUsize::new(0);
+    let failed = AtomicBool::new(false);
+    let results: Mutex<Vec<Option<Result<ArcResult>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
+    std::thread::scope(|scope| {
+        for worker in 0..workers.count.min(jobs.len()) {
+            let (next, failed, results) = (&next, &failed, &results);
+            scope.spawn(move || {
+                while !failed.load(Ordering::SeqCst) {
+                    let index = next.fetch_add(1, Ordering::SeqCst);
+                    let Some(job) = jobs.get(index) else {
+                        break;
+                    };
+                    let outcome = job.run(workers, corner, worker).with_context(|| job.describe());
+                    if outcome.is_err() {
+                        failed.store(true, Ordering::SeqCst);
+                    }
+                    results.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[index] = Some(outcome);
+                }
+            });
+        }
+    });
+
+    // Jobs start in order, so any job that never ran comes after the first failure.
+    let results = results.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner());
+    results
+        .into_iter()
+        .zip(jobs)
+        .map(|(outcome, job)| outcome.with_context(|| format!("{} did not run", job.describe()))?)
+        .collect()
+}
+
+fn cells(
+    process: &Process,
+    corner_name: &str,
+    names: &[String],
+    out: &Path,
+    workers: &Workers,
+    command: &str,
+) -> Result<()> {
+    let inputs = CornerInputs::open(process, corner_name)?;
+    let setup = inputs.setup(process, run_folder());
+
+    // Truth tables and arcs
+    let mut prepared: Vec<(Prepared, CellGrids, f64)> = Vec::new();
+    {
+        let mut session = session()?;
+        for name in names {
+            let grids = inputs.kit_liberty.grids(name)?;
+            let area = cell_area(&process.cell_lef, name)?;
+            prepared.push((prepare(&mut session, &setup, name)?, grids, area));
+        }
+    }
+
+    // Largest arcs first
+    let mut jobs: Vec<(usize, ArcJob)> = Vec::new();
+    for (cell, (found, _, _)) in prepared.iter().enumerate() {
+        for (arc, description) in found.arcs.iter().enumerate() {
+            let job = ArcJob { cell, arc, name: found.netlist.cell.clone(), label: description.label() };
+            jobs.push((found.weight(arc), job));
+        }
+    }
+    jobs.sort_by_key(|job| std::cmp::Reverse(job.0));
+    let jobs: Vec<ArcJob> = jobs.into_iter().map(|(_, job)| job).collect();
+    let mut results: Vec<Option<ArcResult>> =
+        run_arcs(&jobs, workers, &inputs.corner.name)?.into_iter().map(Some).collect();
+
     let mut library_cells = Vec::new();
     let mut reports = Vec::new();
-    for name in names {
-        let grids = kit_liberty.grids(name)?;
-        let area = cell_area(&process.cell_lef, name)?;
-        let found = characterise(&mut session, &setup, name, &grids, area)?;
-        let report = &found.report;
+    for (cell, (found, grids, area)) in prepared.into_iter().enumerate() {
+        let mut arc_results = Vec::new();
+        for arc in 0..found.arcs.len() {
+            let index = jobs.iter().position(|job| job.cell == cell && job.arc == arc).context("an arc has no job")?;
+            arc_results.push(results[index].take().context("an arc result was taken twice")?);
+        }
+        let name = found.netlist.cell.clone();
+        let characterised = finish(&setup, found, arc_results, &grids, area)?;
+        let report = &characterised.report;
         println!(
             "{name}: {} transients, {} deck loads, {} retries, sigma from {} transistor groups, {} parameters varied, {} skipped",
             report.transients,
@@ -267,10 +484,12 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
             report.parameters.len(),
             report.skipped.len()
         );
-        library_cells.push(found.cell);
-        reports.push(found.report);
+        library_cells.push(characterised.cell);
+        reports.push(characterised.report);
     }
 
+    let (corner, shipped, spreads, spreads_path) =
+        (&inputs.corner, &inputs.shipped, &inputs.spreads, &inputs.spreads_path);
     let grid_source = if shipped.substitute {
         format!(
             "the kit has no Liberty at {}, so thresholds, units and grids come from its {} file",
@@ -291,7 +510,7 @@ fn cells(process: &Process, corner_name: &str, names: &[String], out: &Path, com
             ),
             format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name),
         ],
-        header,
+        header: inputs.header.clone(),
         conditions: Conditions {
             name: corner.name.clone(),
             process: 1.0,

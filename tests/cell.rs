@@ -1,5 +1,6 @@
 use std::fs;
-use std::process::Command;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
 
 use upkeep_sigma::cell::arcs::{find_arcs, Arc, Sense};
 use upkeep_sigma::cell::bench::{
@@ -14,7 +15,10 @@ use upkeep_sigma::cell::{characterise, run_point, run_points, PointResult, Setup
 use upkeep_sigma::kit::liberty::ShippedLiberty;
 use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
-use upkeep_sigma::liberty::{Conditions, Library, Timing, TimingSense};
+use upkeep_sigma::liberty::{
+    Cell, Conditions, Direction, InternalPower, Library, PgPin, PgType, Pin, SigmaPair, Table, Timing, TimingSense,
+};
+use upkeep_sigma::process::default_path;
 use upkeep_sigma::process::Process;
 use upkeep_sigma::spice::{session, Session};
 use upkeep_sigma::variation::{transistor_groups, GroupPerturber, TransistorGroup};
@@ -711,4 +715,150 @@ fn group_perturber_moves_each_group_and_puts_it_back() {
     }
     assert!(perturber.apply(&mut session, &groups[0], &[1.0]).is_err());
     assert!(perturber.apply(&mut session, &groups[0], &[1.0, 0.0, 0.0]).is_err());
+}
+
+// ARCS IN WORKER PROCESSES
+
+/// A kit Liberty of one nand2_1 whose tables all lie on `grid`, with placeholder values,
+/// because `cells` takes its grids from the kit's Liberty.
+fn grid_library(kit: &Kit, grid: &Grid) -> Library {
+    let table = Table {
+        index_1: grid.index_1.clone(),
+        index_2: grid.index_2.clone(),
+        values: vec![vec![1.0; grid.index_2.len()]; grid.index_1.len()],
+    };
+    let sigma = SigmaPair { early: table.clone(), late: table.clone() };
+    let pin = |name: &str, direction: Direction| Pin {
+        name: name.to_string(),
+        direction,
+        capacitance: None,
+        rise_capacitance: None,
+        fall_capacitance: None,
+        function: None,
+        timings: Vec::new(),
+        internal_power: Vec::new(),
+    };
+    let mut output = pin("Y", Direction::Output);
+    output.function = Some("(!A) | (!B)".to_string());
+    for related in ["A", "B"] {
+        output.timings.push(Timing {
+            related_pin: related.to_string(),
+            timing_sense: TimingSense::NegativeUnate,
+            when: None,
+            cell_rise: table.clone(),
+            cell_fall: table.clone(),
+            rise_transition: table.clone(),
+            fall_transition: table.clone(),
+            sigma_cell_rise: sigma.clone(),
+            sigma_cell_fall: sigma.clone(),
+            sigma_rise_transition: sigma.clone(),
+            sigma_fall_transition: sigma.clone(),
+        });
+        output.internal_power.push(InternalPower {
+            related_pin: related.to_string(),
+            when: None,
+            rise_power: table.clone(),
+            fall_power: table.clone(),
+        });
+    }
+    let cell = Cell {
+        name: NAND.to_string(),
+        area: 3.7536,
+        pg_pins: [("VGND", PgType::PrimaryGround), ("VPWR", PgType::PrimaryPower)]
+            .map(|(name, pg_type)| PgPin { name: name.to_string(), pg_type, voltage_name: name.to_string() })
+            .to_vec(),
+        pins: vec![pin("A", Direction::Input), pin("B", Direction::Input), output],
+        leakage: Vec::new(),
+    };
+    Library {
+        name: "grids_only".to_string(),
+        comments: vec!["Grids for the worker test of tests/cell.rs".to_string()],
+        header: kit.header.clone(),
+        conditions: Conditions { name: CORNER.to_string(), process: 1.0, voltage: 1.8, temperature: 25.0 },
+        voltages: vec![("VPWR".to_string(), 1.8), ("VGND".to_string(), 0.0)],
+        cells: vec![cell],
+    }
+}
+
+/// A folder to run `cells` in, with the process file pointing at the grid Liberty and the
+/// local spreads of tests/cases where `cells` looks for them
+fn cells_folder(kit: &Kit, name: &str, grid: &Grid) -> PathBuf {
+    let work = folder(&format!("cell/{name}"));
+    let liberty = work.join("lib");
+    fs::create_dir_all(&liberty).unwrap();
+    let text = write_library(&grid_library(kit, grid)).unwrap();
+    fs::write(liberty.join(format!("{}__{CORNER}.lib", kit.process.cell_library)), text).unwrap();
+
+    let process = fs::read_to_string(default_path()).unwrap();
+    let lines: Vec<String> = process
+        .lines()
+        .map(|line| match line.starts_with("liberty_folder = ") {
+            true => format!("liberty_folder = \"{}\"", liberty.display()),
+            false => line.to_string(),
+        })
+        .collect();
+    assert!(lines.iter().any(|line| line.contains(&*liberty.to_string_lossy())));
+    fs::write(work.join("process.toml"), lines.join("\n")).unwrap();
+
+    let spreads = work.join("build/bpv");
+    fs::create_dir_all(&spreads).unwrap();
+    let fixture = Path::new(env!("CARGO_MANIFEST_DIR")).join(format!("tests/cases/local_{CORNER}.toml"));
+    fs::copy(fixture, spreads.join(format!("local_{CORNER}.toml"))).unwrap();
+    work
+}
+
+fn run_cells(work: &Path, jobs: &str) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_upkeep-sigma"))
+        .current_dir(work)
+        .args(["--process", "process.toml", "cells", "--corner", CORNER, "--cell", NAND, "--out", "out"])
+        .args(["--jobs", jobs])
+        .output()
+        .unwrap()
+}
+
+fn written(work: &Path) -> (String, String) {
+    let path = work.join(format!("out/upkeep_sigma__{CORNER}.lib"));
+    let text = fs::read_to_string(&path).unwrap();
+    fs::remove_file(&path).unwrap();
+    let report = path.with_extension("md");
+    let report_text = fs::read_to_string(&report).unwrap();
+    fs::remove_file(&report).unwrap();
+    (text, report_text)
+}
+
+#[test]
+fn one_and_two_jobs_write_the_same_library() {
+    let kit = Kit::new("cell");
+    let grid = Grid { index_1: vec![0.01, 0.0230506], index_2: vec![0.0005, 0.00187299] };
+    let work = cells_folder(&kit, "jobs", &grid);
+
+    let mut libraries = Vec::new();
+    for jobs in ["1", "2"] {
+        let output = run_cells(&work, jobs);
+        assert!(output.status.success(), "--jobs {jobs}: {}", String::from_utf8_lossy(&output.stderr));
+        libraries.push(written(&work));
+    }
+    assert!(libraries[0].0.contains("timing ()") && libraries[0].1.contains("| nand2_1 |"));
+    assert!(!libraries[0].0.contains("--jobs"));
+    assert!(libraries[0] == libraries[1], "--jobs 1 and --jobs 2 wrote different files");
+    for worker in ["worker-0", "worker-1"] {
+        assert!(
+            work.join("build/run").join(worker).join(format!("arc_{NAND}_0.toml")).exists()
+                || work.join("build/run").join(worker).join(format!("arc_{NAND}_1.toml")).exists()
+        );
+    }
+}
+
+#[test]
+fn failed_worker_fails_the_cells_with_its_arc_and_stderr() {
+    let kit = Kit::new("cell");
+    let grid = Grid { index_1: vec![0.01], index_2: vec![1e308] };
+    let work = cells_folder(&kit, "failed_worker", &grid);
+    let output = run_cells(&work, "2");
+    assert!(!output.status.success());
+    let error = String::from_utf8_lossy(&output.stderr);
+    for part in [NAND, "arc 0 A->Y", "exit status: 1", "its stderr ends", "load 1e308 pF", "nominal run"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
+    assert!(!work.join(format!("out/upkeep_sigma__{CORNER}.lib")).exists());
 }

@@ -1,6 +1,7 @@
 use std::path::PathBuf;
 
 use anyhow::{bail, Result};
+use serde::{Deserialize, Serialize};
 
 use super::arcs::{Arc, Sense};
 use super::function::bit;
@@ -19,7 +20,7 @@ pub const FALL_TRANSITION: usize = 3;
 pub const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
 /// Delays and transitions in s, energy per output edge in J and charge into the input over its ramp in C.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Measured {
     pub timing: [f64; 4],
     pub energy: [f64; 2],
@@ -94,7 +95,7 @@ const SETTLE_FRACTION: f64 = 0.005;
 
 /// Every run of a point shares its plan, so that the numerical floor cancels in the
 /// differences. Slew and load are in ns and pF, the times in s.
-#[derive(Debug, Clone, Copy, PartialEq)]
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Plan {
     pub slew: f64,
     pub load: f64,

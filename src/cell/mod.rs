@@ -1,7 +1,9 @@
 use std::collections::BTreeMap;
-use std::path::PathBuf;
+use std::fs;
+use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::Subset;
@@ -114,7 +116,7 @@ pub(crate) fn check_units(header: &Header) -> Result<()> {
 
 /// Changes (up, down) are in s at plus and minus MULTIPLE sigma, one for each varied parameter
 /// in the order that `group_parameters` gives for the point's transistor groups.
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {
     pub plan: Plan,
     pub nominal: Measured,
@@ -130,7 +132,7 @@ impl PointResult {
 
 /// `delay` is on the arc's refined grid. `power` is None where the power grid is the kit's
 /// delay grid, whose points the refined runs then serve.
-#[derive(Debug, Clone)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct StateTable {
     pub arc: usize,
     pub state: usize,
@@ -392,6 +394,10 @@ impl<'a> Runner<'a> {
     fn run(&mut self, bench: &StateBench, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
         self.transients += 1;
         let waveforms = bench.transient(self.session, plan)?;
+
+        // Drop the plot once read, because every `tran` on a kept deck adds one and a table
+        // of a few hundred runs would otherwise hold them all.
+        self.session.command("destroy all")?;
         bench.measure(&waveforms, plan)
     }
 }
@@ -477,13 +483,25 @@ pub fn run_points(
 
 // CHARACTERISATION
 
-pub fn characterise(
-    session: &mut Session,
-    setup: &Setup,
-    cell: &str,
-    grids: &CellGrids,
-    area: f64,
-) -> Result<Characterisation> {
+/// What a cell needs before its first transient, which the parent of the arc workers works
+/// out itself
+pub struct Prepared {
+    pub netlist: Netlist,
+    pub groups: Vec<TransistorGroup>,
+    pub varied: Vec<GroupParameter>,
+    pub skipped: Vec<GroupParameter>,
+    pub truth: TruthTable,
+    pub arcs: Vec<Arc>,
+}
+
+impl Prepared {
+    /// Transients for each table point of the arc, which orders the arcs for the workers
+    pub fn weight(&self, arc: usize) -> usize {
+        self.arcs[arc].states.len() * (1 + 2 * self.varied.len())
+    }
+}
+
+pub fn prepare(session: &mut Session, setup: &Setup, cell: &str) -> Result<Prepared> {
     check_units(setup.header)?;
     let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
     let groups = transistor_groups(&netlist, setup.process, setup.spreads)?;
@@ -496,47 +514,140 @@ pub fn characterise(
             bail!("output {output} of {cell} depends on no input");
         }
     }
+    Ok(Prepared { netlist, groups, varied, skipped, truth, arcs })
+}
 
-    let mut runner = Runner::new(session, setup, &netlist, &groups, &varied);
+/// The runs of one arc, as a worker hands them back. Each arc starts from a fresh runner, so
+/// its figures do not depend on which process ran it or what ran before.
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ArcResult {
+    pub cell: String,
+    pub arc: usize,
+    pub label: String,
+    pub refinement: Refinement,
+    pub states: Vec<StateTable>,
+    pub transients: usize,
+    pub loads: usize,
+    pub retries: usize,
+}
+
+impl ArcResult {
+    pub fn write(&self, path: &Path) -> Result<()> {
+        let text = toml::to_string(self).with_context(|| format!("arc result {}", path.display()))?;
+        let text = format!("# Arc result written by upkeep-sigma arc\n{text}");
+        fs::write(path, text).with_context(|| format!("arc result {} can't be written", path.display()))
+    }
+
+    pub fn read(path: &Path) -> Result<ArcResult> {
+        let text = fs::read_to_string(path).with_context(|| format!("arc result {} can't be read", path.display()))?;
+        toml::from_str(&text).with_context(|| format!("arc result {} is garbled", path.display()))
+    }
+}
+
+pub fn characterise_arc(
+    session: &mut Session,
+    setup: &Setup,
+    prepared: &Prepared,
+    index: usize,
+    grids: &CellGrids,
+) -> Result<ArcResult> {
+    let cell = &prepared.netlist.cell;
+    let arc = prepared.arcs.get(index).with_context(|| format!("{cell} has no arc {index}"))?;
+    let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
+    grids::check(&arc_grids.delay).with_context(|| format!("delay grid of {}", arc.label()))?;
+    grids::check(&arc_grids.power).with_context(|| format!("power grid of {}", arc.label()))?;
+
+    let mut runner = Runner::new(session, setup, &prepared.netlist, &prepared.groups, &prepared.varied);
+    let benches: Vec<StateBench> =
+        arc.states.iter().map(|&state| StateBench { setup, netlist: &prepared.netlist, arc, state }).collect();
+    let refinement = runner
+        .refine(&benches, &arc_grids.delay)
+        .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
+    let mut states = Vec::new();
+    for bench in &benches {
+        let delay = runner.table(bench, &refinement.grid, true)?;
+        let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
+            None
+        } else {
+            Some(runner.table(bench, &arc_grids.power, false)?)
+        };
+        states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
+    }
+    Ok(ArcResult {
+        cell: cell.clone(),
+        arc: index,
+        label: arc.label(),
+        refinement,
+        states,
+        transients: runner.transients,
+        loads: runner.loads,
+        retries: runner.retries,
+    })
+}
+
+/// Takes one result for each arc in the order of the arcs.
+pub fn finish(
+    setup: &Setup,
+    prepared: Prepared,
+    results: Vec<ArcResult>,
+    grids: &CellGrids,
+    area: f64,
+) -> Result<Characterisation> {
+    let cell = prepared.netlist.cell.clone();
+    if results.len() != prepared.arcs.len() {
+        bail!("{cell} has {} arcs and {} arc results", prepared.arcs.len(), results.len());
+    }
     let mut refinements = Vec::new();
     let mut states = Vec::new();
-    for (index, arc) in arcs.iter().enumerate() {
-        let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
-        grids::check(&arc_grids.delay).with_context(|| format!("delay grid of {}", arc.label()))?;
-        grids::check(&arc_grids.power).with_context(|| format!("power grid of {}", arc.label()))?;
-        let benches: Vec<StateBench> =
-            arc.states.iter().map(|&state| StateBench { setup, netlist: &netlist, arc, state }).collect();
-        let refinement = runner
-            .refine(&benches, &arc_grids.delay)
-            .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
-        for bench in &benches {
-            let delay = runner.table(bench, &refinement.grid, true)?;
-            let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
-                None
-            } else {
-                Some(runner.table(bench, &arc_grids.power, false)?)
-            };
-            states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
+    let (mut transients, mut loads, mut retries) = (0, 0, 0);
+    for (index, (arc, result)) in prepared.arcs.iter().zip(results).enumerate() {
+        let found: Vec<usize> = result.states.iter().map(|state| state.state).collect();
+        if result.cell != cell || result.arc != index || result.label != arc.label() || found != arc.states {
+            bail!(
+                "the result for arc {index} {} of {cell} holds arc {} {} of {} with states {found:?}",
+                arc.label(),
+                result.arc,
+                result.label,
+                result.cell
+            );
         }
-        refinements.push(refinement);
+        refinements.push(result.refinement);
+        states.extend(result.states);
+        transients += result.transients;
+        loads += result.loads;
+        retries += result.retries;
     }
-    let (transients, loads, retries) = (runner.transients, runner.loads, runner.retries);
 
     let report = Report {
-        cell: cell.to_string(),
-        groups,
-        parameters: varied,
-        skipped,
-        truth,
-        arcs,
+        cell,
+        groups: prepared.groups,
+        parameters: prepared.varied,
+        skipped: prepared.skipped,
+        truth: prepared.truth,
+        arcs: prepared.arcs,
         refinements,
         states,
         transients,
         loads,
         retries,
     };
-    let cell = assemble(setup, &netlist, &report, grids, area)?;
+    let cell = assemble(setup, &prepared.netlist, &report, grids, area)?;
     Ok(Characterisation { cell, report })
+}
+
+/// All arcs in this process, one after another
+pub fn characterise(
+    session: &mut Session,
+    setup: &Setup,
+    cell: &str,
+    grids: &CellGrids,
+    area: f64,
+) -> Result<Characterisation> {
+    let prepared = prepare(session, setup, cell)?;
+    let results = (0..prepared.arcs.len())
+        .map(|index| characterise_arc(session, setup, &prepared, index, grids))
+        .collect::<Result<Vec<ArcResult>>>()?;
+    finish(setup, prepared, results, grids, area)
 }
 
 // LIBERTY CELL
@@ -730,6 +841,7 @@ fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize
 #[cfg(test)]
 mod tests {
     use super::arcs::Sense;
+    use super::refine::Miss;
     use super::*;
     use crate::liberty::TimingSense;
 
@@ -978,6 +1090,74 @@ mod tests {
         });
         assert!(outcome.is_err());
         assert_eq!(calls, 1);
+    }
+
+    // ARC RESULT FILES
+
+    fn arc_result() -> ArcResult {
+        let mut awkward = point(1.0 / 3.0 * 1e-9, 0.1 + 0.2, 1e-300, -2.5e-17);
+        awkward.nominal.energy = [-1.0582122243819002e-15, f64::MIN_POSITIVE];
+        awkward.plan.step = 1.5579137316865976e-11;
+        let grid = Grid { index_1: vec![0.01, 0.0230506], index_2: vec![0.0005] };
+        let worst = Miss {
+            slew: 0.0155,
+            load: 0.0005,
+            response: "cell_rise of A->Y (B)".into(),
+            simulated: 1e-10,
+            interpolated: 1.1e-10,
+        };
+        let refinement =
+            Refinement { base: grid.clone(), grid, gained: [1, 0], rounds: [1, 0], probes: 3, worst: Some(worst) };
+        let first = StateTable {
+            arc: 1,
+            state: 0b01,
+            label: "A->Y (B)".into(),
+            delay: vec![vec![awkward.clone()], vec![point(1e-10, 2e-10, 0.0, 1e-12)]],
+            power: Some(vec![vec![awkward]]),
+        };
+        let second = StateTable { state: 0b11, power: None, ..first.clone() };
+        ArcResult {
+            cell: "sky130_fd_sc_hd__nand2_1".into(),
+            arc: 1,
+            label: "A->Y".into(),
+            refinement,
+            states: vec![first, second],
+            transients: 120,
+            loads: 2,
+            retries: 1,
+        }
+    }
+
+    fn scratch(name: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("upkeep_arc_result_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        folder.join(name)
+    }
+
+    #[test]
+    fn arc_result_survives_its_file() {
+        let path = scratch("round_trip.toml");
+        let result = arc_result();
+        result.write(&path).unwrap();
+        assert_eq!(ArcResult::read(&path).unwrap(), result);
+    }
+
+    #[test]
+    fn garbled_or_missing_arc_result_fails_with_its_path() {
+        let missing = scratch("missing.toml");
+        let _ = fs::remove_file(&missing);
+        let error = format!("{:#}", ArcResult::read(&missing).unwrap_err());
+        assert!(error.contains("missing.toml"), "{error}");
+
+        let path = scratch("garbled.toml");
+        arc_result().write(&path).unwrap();
+        let text = fs::read_to_string(&path).unwrap();
+        let cut = &text[..text.len() / 2];
+        for garbled in [cut.to_string(), text.replace("transients = 120", "transients = \"many\""), String::new()] {
+            fs::write(&path, garbled).unwrap();
+            let error = format!("{:#}", ArcResult::read(&path).unwrap_err());
+            assert!(error.contains("garbled.toml") && error.contains("garbled"), "{error}");
+        }
     }
 
     #[test]

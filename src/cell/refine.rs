@@ -1,6 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 
 use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
 
 use super::grids::Grid;
 use super::index_text;
@@ -14,7 +15,7 @@ pub const MAX_ROUNDS: usize = 3;
 
 pub const AXIS_NAMES: [&str; 2] = ["index_1", "index_2"];
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Miss {
     pub slew: f64,
     pub load: f64,
@@ -51,7 +52,7 @@ pub fn score(simulated: f64, interpolated: f64) -> f64 {
     (difference / (MISS_LIMIT * simulated.abs())).min(difference / MISS_FLOOR)
 }
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Refinement {
     pub base: Grid,
     pub grid: Grid,

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 use liberty_db::DefaultCtx;
+use serde::{Deserialize, Serialize};
 
 use crate::liberty::Header;
 
@@ -60,7 +61,7 @@ pub fn pick_shipped(liberty_folder: &Path, library: &str, corner: &str) -> Resul
     )
 }
 
-#[derive(Debug, Clone, PartialEq)]
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Grid {
     pub index_1: Vec<f64>,
     pub index_2: Vec<f64>,
