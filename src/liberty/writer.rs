@@ -216,23 +216,24 @@ fn write_timing(out: &mut String, timing: &Timing) -> Result<()> {
         write_table(out, 4, name, &delay_template(table), None, table).with_context(|| name.to_string())?;
     }
     let sigma = [
-        ("ocv_sigma_cell_rise", &timing.sigma_cell_rise, &timing.cell_rise),
-        ("ocv_sigma_cell_fall", &timing.sigma_cell_fall, &timing.cell_fall),
-        ("ocv_sigma_rise_transition", &timing.sigma_rise_transition, &timing.rise_transition),
-        ("ocv_sigma_fall_transition", &timing.sigma_fall_transition, &timing.fall_transition),
+        ("ocv_sigma_cell_rise", &timing.sigma_cell_rise),
+        ("ocv_sigma_cell_fall", &timing.sigma_cell_fall),
+        ("ocv_sigma_rise_transition", &timing.sigma_rise_transition),
+        ("ocv_sigma_fall_transition", &timing.sigma_fall_transition),
     ];
-    for (name, pair, nominal) in sigma {
-        write_sigma(out, name, pair, nominal).with_context(|| name.to_string())?;
+    for (name, pair) in sigma {
+        write_sigma(out, name, pair).with_context(|| name.to_string())?;
     }
     line(out, 3, "}");
     Ok(())
 }
 
-fn write_sigma(out: &mut String, name: &str, pair: &SigmaPair, nominal: &Table) -> Result<()> {
+/// Sigma tables may sit on a coarser grid than their nominal table, but early and late share one.
+fn write_sigma(out: &mut String, name: &str, pair: &SigmaPair) -> Result<()> {
+    if pair.early.index_1 != pair.late.index_1 || pair.early.index_2 != pair.late.index_2 {
+        bail!("the early and late sigma tables have different indices");
+    }
     for (sigma_type, table) in [("early", &pair.early), ("late", &pair.late)] {
-        if table.index_1 != nominal.index_1 || table.index_2 != nominal.index_2 {
-            bail!("the {sigma_type} sigma table has other indices than its nominal table");
-        }
         write_table(out, 4, name, &delay_template(table), Some(sigma_type), table)?;
     }
     Ok(())
@@ -331,6 +332,15 @@ fn template_sizes(library: &Library) -> (TemplateSizes, TemplateSizes) {
         for timing in &pin.timings {
             for table in [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition] {
                 delay.insert(size(table));
+            }
+            for pair in [
+                &timing.sigma_cell_rise,
+                &timing.sigma_cell_fall,
+                &timing.sigma_rise_transition,
+                &timing.sigma_fall_transition,
+            ] {
+                delay.insert(size(&pair.early));
+                delay.insert(size(&pair.late));
             }
         }
         for internal in &pin.internal_power {
@@ -441,6 +451,22 @@ mod tests {
         library.cells[0].pins[1].timings[0].sigma_fall_transition.late.index_2[0] *= 1.5;
         let error = format!("{:#}", write_library(&library).unwrap_err());
         assert!(error.contains("ocv_sigma_fall_transition") && error.contains("late"), "{error}");
+    }
+
+    #[test]
+    fn sigma_on_a_coarser_grid_than_its_nominal_is_written() {
+        let mut library = sample_library();
+        let timing = &mut library.cells[0].pins[1].timings[0];
+        let nominal = timing.cell_rise.clone();
+        let coarse = Table {
+            index_1: nominal.index_1[..2].to_vec(),
+            index_2: nominal.index_2[..2].to_vec(),
+            values: vec![vec![0.001, 0.002], vec![0.003, 0.004]],
+        };
+        timing.sigma_cell_rise = SigmaPair { early: coarse.clone(), late: coarse };
+        let text = write_library(&library).unwrap();
+        assert!(text.contains("lu_table_template (\"delay_template_2x2\")"), "no 2 x 2 template");
+        assert!(text.contains("ocv_sigma_cell_rise (\"delay_template_2x2\")"), "sigma not on its own template");
     }
 
     #[test]
