@@ -5,6 +5,7 @@ pub mod kit;
 pub mod liberty;
 pub mod pending;
 pub mod process;
+pub mod second;
 pub mod spice;
 pub mod units;
 pub mod variation;

@@ -6,6 +6,7 @@ use anyhow::{Context, Result};
 use clap::{Parser, Subcommand};
 
 use upkeep_sigma::bpv::device_solve::{report, solve_temperature};
+use upkeep_sigma::bpv::local_spreads::local_path;
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst};
 use upkeep_sigma::bpv::spreads::{path_for, Spreads};
 use upkeep_sigma::cell::nominal;
@@ -20,6 +21,7 @@ use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Library};
 use upkeep_sigma::pending;
 use upkeep_sigma::process::{default_path, Process};
+use upkeep_sigma::second::check as sigma_check;
 use upkeep_sigma::spice::session;
 
 #[derive(Parser)]
@@ -90,6 +92,18 @@ enum Check {
         #[arg(long)]
         library: PathBuf,
     },
+    /// Early and late sigma of a built library where they differ most, against a netlist route of its own
+    Sigma {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, required = true)]
+        cell: Vec<String>,
+        #[arg(long)]
+        library: PathBuf,
+        /// Local spreads, by default build/bpv/local_CORNER.toml
+        #[arg(long)]
+        spreads: Option<PathBuf>,
+    },
 }
 
 const BPV_FOLDER: &str = "build/bpv";
@@ -159,6 +173,13 @@ fn run() -> Result<ExitCode> {
 
         Command::Check { check: Check::Nominal { corner, cell, library } } => {
             if !check_nominal(&process, &corner, &cell, &library)? {
+                return Ok(ExitCode::FAILURE);
+            }
+        }
+
+        Command::Check { check: Check::Sigma { corner, cell, library, spreads } } => {
+            let spreads = spreads.unwrap_or_else(|| local_path(Path::new(BPV_FOLDER), &corner));
+            if !check_sigma(&process, &corner, &cell, &library, &spreads)? {
                 return Ok(ExitCode::FAILURE);
             }
         }
@@ -322,6 +343,25 @@ fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Pa
         println!("worst {}", line.describe());
     }
     if let Err(error) = nominal::gate(&outcome.lines) {
+        eprintln!("error: {error:#}");
+        return Ok(false);
+    }
+    Ok(true)
+}
+
+/// The sigma check of a built library; false when a figure misses its bound.
+fn check_sigma(process: &Process, corner: &str, cells: &[String], library: &Path, spreads: &Path) -> Result<bool> {
+    let folder = run_folder().join("second");
+    let outcome = sigma_check::run(process, corner, cells, library, spreads, folder)?;
+    let text = sigma_check::report(&outcome, library, spreads, &command_line());
+    write(&Path::new(REPORT_FOLDER).join(format!("sigma_{corner}.md")), &text)?;
+    for line in &outcome.lines {
+        println!("{}", line.describe());
+    }
+    if let Some(line) = nominal::worst(&outcome.lines) {
+        println!("worst {}", line.describe());
+    }
+    if let Err(error) = sigma_check::gate(&outcome.lines) {
         eprintln!("error: {error:#}");
         return Ok(false);
     }

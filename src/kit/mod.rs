@@ -1,3 +1,4 @@
 pub mod lef;
 pub mod liberty;
+pub mod shifted;
 pub mod subset;

@@ -1,0 +1,752 @@
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+use anyhow::{bail, Context, Result};
+
+use super::route::{Route, RouteResult};
+use crate::bpv::local_spreads::LocalSpreads;
+use crate::bpv::spreads::Spreads;
+use crate::cell::arcs::{find_arcs, slowest, Arc};
+use crate::cell::bench::{Estimate, Plan, QUANTITY_NAMES};
+use crate::cell::function::{bit, TruthTable};
+use crate::cell::netlist::Netlist;
+use crate::cell::nominal::{read_library, worst, Line, Rule};
+use crate::cell::{check_units, Setup};
+use crate::kit::subset::write_subset;
+use crate::liberty::{Library, SigmaPair, Table, Timing};
+use crate::process::{Corner, Process};
+use crate::spice::{session, Session};
+
+// BOUNDS
+
+/// Relative, for each early and late entry against the netlist route
+pub const AGREEMENT_BOUND: f64 = 0.005;
+/// Early and late must differ by more than this share of the larger at the checked point.
+pub const SPLIT_BOUND: f64 = 0.02;
+
+const MAX_ATTEMPTS: usize = 4;
+
+// WIDEST SPLIT
+
+fn sigma_pair(timing: &Timing, quantity: usize) -> &SigmaPair {
+    [&timing.sigma_cell_rise, &timing.sigma_cell_fall, &timing.sigma_rise_transition, &timing.sigma_fall_transition]
+        [quantity]
+}
+
+fn nominal_table(timing: &Timing, quantity: usize) -> &Table {
+    [&timing.cell_rise, &timing.cell_fall, &timing.rise_transition, &timing.fall_transition][quantity]
+}
+
+fn entry(table: &Table, i: usize, j: usize, name: &str) -> Result<f64> {
+    table.values.get(i).and_then(|row| row.get(j)).copied().with_context(|| format!("{name} has no entry ({i}, {j})"))
+}
+
+/// Late less early over the larger of the two, zero where both are zero
+pub fn split(late: f64, early: f64) -> f64 {
+    let larger = late.max(early);
+    if larger == 0.0 {
+        0.0
+    } else {
+        (late - early).abs() / larger
+    }
+}
+
+/// A table point of one timing group, with the library's entries in ns
+#[derive(Debug, Clone, PartialEq)]
+pub struct TablePoint {
+    pub cell: String,
+    pub pin: String,
+    pub timing: Timing,
+    pub quantity: usize,
+    pub i: usize,
+    pub j: usize,
+    pub slew: f64,
+    pub load: f64,
+    pub late: f64,
+    pub early: f64,
+}
+
+impl TablePoint {
+    pub fn split(&self) -> f64 {
+        split(self.late, self.early)
+    }
+
+    pub fn label(&self) -> String {
+        let when = self.timing.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
+        format!(
+            "{} {}->{}{when} {} at slew {} ns, load {} pF",
+            self.cell, self.timing.related_pin, self.pin, QUANTITY_NAMES[self.quantity], self.slew, self.load
+        )
+    }
+}
+
+/// The point of any timing group, quantity and named cell where early and late differ the
+/// most relative to the larger. The first one wins a tie. A negative or non-finite entry fails.
+pub fn widest_split(library: &Library, cells: &[String]) -> Result<TablePoint> {
+    let mut found: Option<TablePoint> = None;
+    for name in cells {
+        let cell = library
+            .cells
+            .iter()
+            .find(|cell| cell.name == *name)
+            .with_context(|| format!("library {} holds no cell {name}", library.name))?;
+        for pin in &cell.pins {
+            for timing in &pin.timings {
+                for quantity in 0..QUANTITY_NAMES.len() {
+                    let pair = sigma_pair(timing, quantity);
+                    let table_name =
+                        format!("{} of {name} {}->{}", QUANTITY_NAMES[quantity], timing.related_pin, pin.name);
+                    if pair.late.index_1 != pair.early.index_1 || pair.late.index_2 != pair.early.index_2 {
+                        bail!("early and late sigma of {table_name} have different indices");
+                    }
+                    for (i, &slew) in pair.late.index_1.iter().enumerate() {
+                        for (j, &load) in pair.late.index_2.iter().enumerate() {
+                            let late = entry(&pair.late, i, j, &format!("late sigma of {table_name}"))?;
+                            let early = entry(&pair.early, i, j, &format!("early sigma of {table_name}"))?;
+                            if !(late.is_finite() && early.is_finite() && late >= 0.0 && early >= 0.0) {
+                                bail!("{table_name} at ({i}, {j}) has late sigma {late} and early sigma {early}");
+                            }
+                            let point = TablePoint {
+                                cell: name.clone(),
+                                pin: pin.name.clone(),
+                                timing: timing.clone(),
+                                quantity,
+                                i,
+                                j,
+                                slew,
+                                load,
+                                late,
+                                early,
+                            };
+                            if found.as_ref().is_none_or(|best| point.split() > best.split()) {
+                                found = Some(point);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    found.context("the named cells have no sigma table entries")
+}
+
+// SIDE STATES
+
+/// Whether a `when` such as "!A&(B|C')" holds at an input vector, in the bit order of the truth table
+pub fn when_holds(when: &str, inputs: &[String], vector: usize) -> Result<bool> {
+    let characters: Vec<char> = when.chars().filter(|c| !c.is_whitespace()).collect();
+    let mut reader = WhenReader { characters: &characters, position: 0, inputs, vector };
+    let value = reader.any().with_context(|| format!("when {when}"))?;
+    if reader.position != characters.len() {
+        bail!("when {when} has `{}` left over", characters[reader.position..].iter().collect::<String>());
+    }
+    Ok(value)
+}
+
+struct WhenReader<'a> {
+    characters: &'a [char],
+    position: usize,
+    inputs: &'a [String],
+    vector: usize,
+}
+
+impl WhenReader<'_> {
+    fn peek(&self) -> Option<char> {
+        self.characters.get(self.position).copied()
+    }
+
+    fn any(&mut self) -> Result<bool> {
+        let mut value = self.all()?;
+        while matches!(self.peek(), Some('|' | '+')) {
+            self.position += 1;
+            value |= self.all()?;
+        }
+        Ok(value)
+    }
+
+    fn all(&mut self) -> Result<bool> {
+        let mut value = self.factor()?;
+        while matches!(self.peek(), Some('&' | '*')) {
+            self.position += 1;
+            value &= self.factor()?;
+        }
+        Ok(value)
+    }
+
+    fn factor(&mut self) -> Result<bool> {
+        let mut value = match self.peek() {
+            Some('!') => {
+                self.position += 1;
+                !self.factor()?
+            }
+            Some('(') => {
+                self.position += 1;
+                let inner = self.any()?;
+                if self.peek() != Some(')') {
+                    bail!("a bracket is not closed");
+                }
+                self.position += 1;
+                inner
+            }
+            Some(c) if c.is_ascii_alphanumeric() || c == '_' => {
+                let start = self.position;
+                while self.peek().is_some_and(|c| c.is_ascii_alphanumeric() || c == '_') {
+                    self.position += 1;
+                }
+                let name: String = self.characters[start..self.position].iter().collect();
+                let index = self
+                    .inputs
+                    .iter()
+                    .position(|input| *input == name)
+                    .with_context(|| format!("`{name}` names no input"))?;
+                bit(self.vector, index, self.inputs.len())
+            }
+            other => bail!("`{}` stands where an input was expected", other.map(String::from).unwrap_or_default()),
+        };
+        while self.peek() == Some('\'') {
+            self.position += 1;
+            value = !value;
+        }
+        Ok(value)
+    }
+}
+
+/// The arcs and side states whose vectors the timing group covers
+pub fn group_states(truth: &TruthTable, pin: &str, timing: &Timing) -> Result<Vec<(Arc, usize)>> {
+    let mut states = Vec::new();
+    for arc in find_arcs(truth) {
+        if arc.output != pin || arc.related_pin != timing.related_pin || arc.sense.timing_sense() != timing.timing_sense
+        {
+            continue;
+        }
+        for &state in &arc.states {
+            let covered = match &timing.when {
+                Some(when) => when_holds(when, &truth.inputs, state)?,
+                None => true,
+            };
+            if covered {
+                states.push((arc.clone(), state));
+            }
+        }
+    }
+    if states.is_empty() {
+        let when = timing.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
+        bail!("the simulated cell has no side state for the timing group {}->{pin}{when}", timing.related_pin);
+    }
+    Ok(states)
+}
+
+// CHECK
+
+#[derive(Debug, Clone)]
+pub struct Outcome {
+    pub point: TablePoint,
+    pub lines: Vec<Line>,
+    /// None where the split is too small to check
+    pub route: Option<RouteResult>,
+    pub state: String,
+    pub groups: Vec<String>,
+    pub steps: Vec<String>,
+    pub skipped: Vec<String>,
+    pub made_by: Vec<String>,
+}
+
+fn check_library(library: &Library, corner: &Corner) -> Result<()> {
+    check_units(&library.header).with_context(|| format!("library {}", library.name))?;
+    let conditions = &library.conditions;
+    if conditions.voltage != corner.supply || conditions.temperature != corner.temperature {
+        bail!(
+            "library {} is at {} V and {} C, where corner {} is at {} V and {} C",
+            library.name,
+            conditions.voltage,
+            conditions.temperature,
+            corner.name,
+            corner.supply,
+            corner.temperature
+        );
+    }
+    Ok(())
+}
+
+/// The library's own nominal entries at the point give the plan's first estimate.
+fn library_estimate(point: &TablePoint) -> Result<Estimate> {
+    let at = |quantity: usize| -> Result<f64> {
+        let table = nominal_table(&point.timing, quantity);
+        if table.index_1 != sigma_pair(&point.timing, point.quantity).late.index_1
+            || table.index_2 != sigma_pair(&point.timing, point.quantity).late.index_2
+        {
+            bail!("{} and its sigma tables have different indices", QUANTITY_NAMES[quantity]);
+        }
+        Ok(entry(table, point.i, point.j, QUANTITY_NAMES[quantity])? * 1e-9)
+    };
+    let [rise, fall, rise_transition, fall_transition] = [at(0)?, at(1)?, at(2)?, at(3)?];
+    Ok(Estimate {
+        delay: rise.max(fall),
+        transition_low: rise_transition.min(fall_transition),
+        transition_high: rise_transition.max(fall_transition),
+    })
+}
+
+/// The route at the point, with one plan for the nominal and every step, widened until
+/// every run of the point holds
+fn route_at(
+    session: &mut Session,
+    route: &Route,
+    setup: &Setup,
+    point: &TablePoint,
+    arc: &Arc,
+    state: usize,
+) -> Result<RouteResult> {
+    let mut estimate = library_estimate(point)?;
+    let mut reason = String::new();
+    for _ in 0..MAX_ATTEMPTS {
+        let plan = Plan::new(setup.header, point.slew, point.load, &estimate)?;
+        match route.run(session, arc, state, &plan)? {
+            Ok(result) => return Ok(result),
+            Err(shortfall) => {
+                estimate = estimate.widened(shortfall.measured.as_ref());
+                reason = shortfall.reason;
+            }
+        }
+    }
+    bail!("no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
+}
+
+/// Where the group covers more than one side state, the slowest nominal of the quantity picks it, as in the tables.
+fn pick_state(
+    session: &mut Session,
+    route: &Route,
+    setup: &Setup,
+    point: &TablePoint,
+    states: &[(Arc, usize)],
+) -> Result<usize> {
+    if states.len() == 1 {
+        return Ok(0);
+    }
+    let plan = Plan::new(setup.header, point.slew, point.load, &library_estimate(point)?)?;
+    let mut values = Vec::new();
+    for (arc, state) in states {
+        match route.nominal(session, arc, *state, &plan)? {
+            Ok((measured, _)) => values.push(measured.timing[point.quantity]),
+            Err(shortfall) => {
+                bail!("the nominal run that picks the side state fell short because {}", shortfall.reason)
+            }
+        }
+    }
+    Ok(slowest(&values))
+}
+
+pub fn check(
+    session: &mut Session,
+    setup: &Setup,
+    library: &Library,
+    cells: &[String],
+    spreads: &LocalSpreads,
+) -> Result<Outcome> {
+    check_library(library, setup.corner)?;
+    if spreads.corner != setup.corner.name {
+        bail!("the local spreads are solved at {}, not at {}", spreads.corner, setup.corner.name);
+    }
+    if cells.is_empty() {
+        bail!("no cell is named for the sigma check");
+    }
+    let point = widest_split(library, cells)?;
+    let made_by = library.comments.iter().filter(|comment| comment.starts_with("Generated by")).cloned().collect();
+    let mut outcome = Outcome {
+        point: point.clone(),
+        lines: Vec::new(),
+        route: None,
+        state: String::new(),
+        groups: Vec::new(),
+        steps: Vec::new(),
+        skipped: Vec::new(),
+        made_by,
+    };
+
+    // SPLIT
+    let quantity = QUANTITY_NAMES[point.quantity];
+    let (smaller, larger) = if point.late < point.early {
+        (("late", point.late), ("early", point.early))
+    } else {
+        (("early", point.early), ("late", point.late))
+    };
+    outcome.lines.push(Line {
+        cell: point.cell.clone(),
+        figure: format!("{} {quantity} sigma from the library at the widest split", smaller.0),
+        against: format!("{} from the library", larger.0),
+        unit: "ns",
+        value: smaller.1,
+        reference: larger.1,
+        rule: Rule::Apart(SPLIT_BOUND),
+    });
+    if point.split() <= SPLIT_BOUND {
+        return Ok(outcome);
+    }
+
+    // NETLIST ROUTE
+    let route = Route::new(setup, &point.cell, spreads)?;
+    let netlist = Netlist::read(&setup.process.cell_netlists, &point.cell)?;
+    let truth = TruthTable::simulate(session, setup, &netlist)?;
+    let states = group_states(&truth, &point.pin, &point.timing)?;
+    let picked = pick_state(session, &route, setup, &point, &states)?;
+    let (arc, state) = &states[picked];
+    let result = route_at(session, &route, setup, &point, arc, *state).with_context(|| point.label())?;
+    let (late, early) = result.late_early(point.quantity)?;
+
+    for (name, value, reference) in [("late", point.late, late * 1e9), ("early", point.early, early * 1e9)] {
+        outcome.lines.push(Line {
+            cell: point.cell.clone(),
+            figure: format!("{name} {quantity} sigma from the library"),
+            against: "the netlist route".to_string(),
+            unit: "ns",
+            value,
+            reference,
+            rule: Rule::Within(AGREEMENT_BOUND),
+        });
+    }
+
+    outcome.state = arc.state_label(&netlist.inputs(), *state);
+    outcome.groups = route.groups.iter().map(|group| group.label(&route.netlist)).collect();
+    outcome.steps = route
+        .steps
+        .iter()
+        .map(|step| format!("{} of {}", step.parameter, route.groups[step.group].label(&route.netlist)))
+        .collect();
+    outcome.skipped = route.skipped.clone();
+    outcome.route = Some(result);
+    Ok(outcome)
+}
+
+pub fn gate(lines: &[Line]) -> Result<()> {
+    if lines.is_empty() {
+        bail!("the sigma check has no lines");
+    }
+    let failed: Vec<String> = lines.iter().filter(|line| !line.passed()).map(Line::describe).collect();
+    if !failed.is_empty() {
+        bail!("{} of {} sigma figures miss their bound:\n{}", failed.len(), lines.len(), failed.join("\n"));
+    }
+    Ok(())
+}
+
+// COMMAND
+
+/// The check's setup carries no global spreads, because the netlist route reads the local ones itself.
+pub fn run(
+    process: &Process,
+    corner_name: &str,
+    cells: &[String],
+    library_path: &Path,
+    spreads_path: &Path,
+    folder: PathBuf,
+) -> Result<Outcome> {
+    let corner = process.corner(corner_name)?.clone();
+    let library = read_library(library_path)?;
+    let spreads = LocalSpreads::load(spreads_path, process)?;
+    let subset = write_subset(process, &corner.process)?;
+    let global = Spreads {
+        temperature: corner.temperature,
+        corner: corner.name.clone(),
+        oxide_sigma_ln: 0.0,
+        devices: BTreeMap::new(),
+        targets: BTreeMap::new(),
+        fit_errors: BTreeMap::new(),
+    };
+    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &global, folder };
+    let mut session = session()?;
+    check(&mut session, &setup, &library, cells, &spreads)
+        .with_context(|| format!("library {}", library_path.display()))
+}
+
+// REPORT
+
+pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) -> String {
+    let point = &outcome.point;
+    let mut text = String::from("# Sigma check\n\n");
+    text.push_str(&format!(
+        "We recompute the early and late sigma of {} at the table point where they differ the most, by a \
+         second simulation that shares no perturbation code with the tables. Each step writes the shifted \
+         threshold into a fresh netlist as the instance's `delvto`, the kit's nominal value plus the step from \
+         {}, and runs it as a new deck.\n\n",
+        library.display(),
+        spreads.display()
+    ));
+    text.push_str(&format!("Made by `{command}`."));
+    for comment in &outcome.made_by {
+        text.push_str(&format!(" The library says: {comment}"));
+    }
+    text.push_str("\n\n");
+
+    text.push_str(&format!(
+        "The widest split is at {}, where late is {:.6e} ns and early {:.6e} ns, {:.2} % of the larger apart.\n",
+        point.label(),
+        point.late,
+        point.early,
+        point.split() * 100.0
+    ));
+    if outcome.route.is_none() {
+        text.push_str(&format!(
+            "That is not over {} %, so early and late can't be told apart here and the netlist route was not run.\n",
+            SPLIT_BOUND * 100.0
+        ));
+    }
+
+    text.push_str("\n| cell | figure | value | against | reference | unit | ratio | bound | result |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    for line in &outcome.lines {
+        text.push_str(&format!(
+            "| {} | {} | {:.6e} | {} | {:.6e} | {} | {:.5} | {} | {} |\n",
+            line.cell,
+            line.figure,
+            line.value,
+            line.against,
+            line.reference,
+            line.unit,
+            line.ratio(),
+            line.rule.text(),
+            line.verdict()
+        ));
+    }
+    if let Some(line) = worst(&outcome.lines) {
+        text.push_str(&format!(
+            "\nThe worst line takes {:.0} % of its bound: {}.\n",
+            line.used() * 100.0,
+            line.describe()
+        ));
+    }
+
+    let Some(result) = &outcome.route else {
+        return text;
+    };
+    text.push_str("\n## Netlist route\n\n");
+    text.push_str(&format!(
+        "Side state {}, plan with a step of {:.4e} s and an edge window of {:.4e} s. Nominal {} is {:.6e} ns.\n\n",
+        outcome.state,
+        result.plan.step,
+        result.plan.edge,
+        QUANTITY_NAMES[point.quantity],
+        result.nominal.timing[point.quantity] * 1e9
+    ));
+    text.push_str("Finger groups:\n\n");
+    for group in &outcome.groups {
+        text.push_str(&format!("- {group}\n"));
+    }
+    if !outcome.skipped.is_empty() {
+        text.push_str(&format!("\nSkipped for a zero spread: {}.\n", outcome.skipped.join(", ")));
+    }
+    text.push_str(&format!(
+        "\n| step | sign | finger read back | delvto written (V) | delvto read (V) | mulu0 written | mulu0 read | change of {} (ns) |\n",
+        QUANTITY_NAMES[point.quantity]
+    ));
+    text.push_str("|---|---|---|---|---|---|---|---|\n");
+    for run in &result.runs {
+        text.push_str(&format!(
+            "| {} | {:+} | {} | {:.9e} | {:.9e} | {:.9e} | {:.9e} | {:+.6e} |\n",
+            outcome.steps[run.step],
+            run.sign,
+            run.finger,
+            run.delvto.0,
+            run.delvto.1,
+            run.mulu0.0,
+            run.mulu0.1,
+            (run.timing[point.quantity] - result.nominal.timing[point.quantity]) * 1e9
+        ));
+    }
+    text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::arcs::Sense;
+    use crate::liberty::sample::sample_library;
+    use crate::liberty::TimingSense;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    // SPLIT
+
+    #[test]
+    fn split_is_relative_to_the_larger_in_either_order() {
+        assert!((split(1.0, 0.98) - 0.02).abs() < 1e-12);
+        assert!((split(0.98, 1.0) - 0.02).abs() < 1e-12);
+        assert_eq!(split(0.0, 0.0), 0.0);
+        assert_eq!(split(0.0, 2.0), 1.0);
+    }
+
+    #[test]
+    fn split_line_just_inside_and_just_past_its_bound() {
+        let line = |smaller: f64| Line {
+            cell: "cell".into(),
+            figure: "early".into(),
+            against: "late".into(),
+            unit: "ns",
+            value: smaller,
+            reference: 1.0,
+            rule: Rule::Apart(SPLIT_BOUND),
+        };
+        assert!(line(0.98 - 1e-9).passed());
+        assert!(!line(0.98 + 1e-9).passed());
+        assert!(!line(1.0).passed());
+    }
+
+    fn set_pair(
+        library: &mut Library,
+        cell: &str,
+        timing: usize,
+        quantity: usize,
+        at: (usize, usize),
+        late: f64,
+        early: f64,
+    ) {
+        let cell = library.cells.iter_mut().find(|c| c.name == cell).unwrap();
+        let pin = cell.pins.iter_mut().find(|pin| !pin.timings.is_empty()).unwrap();
+        let timing = &mut pin.timings[timing];
+        let pair = [
+            &mut timing.sigma_cell_rise,
+            &mut timing.sigma_cell_fall,
+            &mut timing.sigma_rise_transition,
+            &mut timing.sigma_fall_transition,
+        ]
+        .into_iter()
+        .nth(quantity)
+        .unwrap();
+        pair.late.values[at.0][at.1] = late;
+        pair.early.values[at.0][at.1] = early;
+    }
+
+    /// Every entry equal, so that only the planted ones split
+    fn even_library() -> Library {
+        let mut library = sample_library();
+        for cell in &mut library.cells {
+            for pin in &mut cell.pins {
+                for timing in &mut pin.timings {
+                    for pair in [
+                        &mut timing.sigma_cell_rise,
+                        &mut timing.sigma_cell_fall,
+                        &mut timing.sigma_rise_transition,
+                        &mut timing.sigma_fall_transition,
+                    ] {
+                        for table in [&mut pair.late, &mut pair.early] {
+                            for row in &mut table.values {
+                                row.iter_mut().for_each(|value| *value = 0.002);
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        library
+    }
+
+    #[test]
+    fn widest_split_in_either_order() {
+        let cells = names(&["sample_clkinv", "sample_xnor2"]);
+        for (first, second) in [((0.003, 0.002), (0.002, 0.0025)), ((0.002, 0.0025), (0.003, 0.002))] {
+            let mut library = even_library();
+            set_pair(&mut library, "sample_clkinv", 0, 1, (0, 1), first.0, first.1);
+            set_pair(&mut library, "sample_xnor2", 0, 2, (1, 0), second.0, second.1);
+            let point = widest_split(&library, &cells).unwrap();
+            let (cell, quantity, at) =
+                if first.0 == 0.003 { ("sample_clkinv", 1, (0, 1)) } else { ("sample_xnor2", 2, (1, 0)) };
+            assert_eq!(
+                (point.cell.as_str(), point.quantity, (point.i, point.j)),
+                (cell, quantity, at),
+                "{}",
+                point.label()
+            );
+            assert!((point.split() - 1.0 / 3.0).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn widest_split_refuses_a_missing_cell_or_a_bad_entry() {
+        let library = even_library();
+        let error = widest_split(&library, &names(&["sample_nand2"])).unwrap_err().to_string();
+        assert!(error.contains("no cell sample_nand2"), "{error}");
+        for bad in [f64::NAN, -0.001, f64::INFINITY] {
+            let mut library = even_library();
+            set_pair(&mut library, "sample_clkinv", 0, 0, (1, 1), bad, 0.002);
+            assert!(widest_split(&library, &names(&["sample_clkinv"])).is_err(), "{bad}");
+        }
+        let mut short = even_library();
+        short.cells[0].pins.iter_mut().find(|pin| !pin.timings.is_empty()).unwrap().timings[0]
+            .sigma_cell_rise
+            .early
+            .values[0]
+            .pop();
+        assert!(widest_split(&short, &names(&["sample_clkinv"])).is_err());
+    }
+
+    // SIDE STATES
+
+    #[test]
+    fn when_holds_at_its_vectors() {
+        let inputs = names(&["A", "B", "C"]);
+        let ones = |when: &str| -> Vec<usize> { (0..8).filter(|&v| when_holds(when, &inputs, v).unwrap()).collect() };
+        assert_eq!(ones("!A&B&C"), [0b011]);
+        assert_eq!(ones("A'*B*C'"), [0b010]);
+        assert_eq!(ones("(!B&C) | (B&!C)"), [0b001, 0b010, 0b101, 0b110]);
+        assert_eq!(ones("!(B|C)"), [0b000, 0b100]);
+        assert_eq!(ones("A+B"), [0b010, 0b011, 0b100, 0b101, 0b110, 0b111]);
+    }
+
+    #[test]
+    fn garbled_when_fails() {
+        let inputs = names(&["A", "B"]);
+        for garbled in ["A&", "D", "(A&B", "A)B", "", "A&&B", "A#B"] {
+            assert!(when_holds(garbled, &inputs, 0).is_err(), "`{garbled}` was read");
+        }
+    }
+
+    fn xnor_truth() -> TruthTable {
+        TruthTable {
+            inputs: names(&["A", "B"]),
+            outputs: names(&["Y"]),
+            values: (0..4).map(|v: usize| vec![(v >> 1) & 1 == v & 1]).collect(),
+            leakage: vec![0.0; 4],
+        }
+    }
+
+    fn timing_of(sense: TimingSense, when: Option<&str>) -> Timing {
+        let mut timing =
+            sample_library().cells[1].pins.iter().find(|pin| !pin.timings.is_empty()).unwrap().timings[0].clone();
+        timing.related_pin = "A".into();
+        timing.timing_sense = sense;
+        timing.when = when.map(str::to_string);
+        timing
+    }
+
+    #[test]
+    fn group_covers_the_states_of_its_when_and_sense() {
+        let truth = xnor_truth();
+        let states = group_states(&truth, "Y", &timing_of(TimingSense::NegativeUnate, Some("!B"))).unwrap();
+        assert_eq!(
+            states.iter().map(|(arc, state)| (arc.sense, *state)).collect::<Vec<_>>(),
+            [(Sense::Negative, 0b00)]
+        );
+        let states = group_states(&truth, "Y", &timing_of(TimingSense::PositiveUnate, None)).unwrap();
+        assert_eq!(states.iter().map(|(_, state)| *state).collect::<Vec<_>>(), [0b01]);
+        let error = group_states(&truth, "Y", &timing_of(TimingSense::PositiveUnate, Some("!B"))).unwrap_err();
+        assert!(error.to_string().contains("no side state"), "{error}");
+        assert!(group_states(&truth, "Y", &timing_of(TimingSense::PositiveUnate, Some("C"))).is_err());
+    }
+
+    #[test]
+    fn gate_fails_on_one_miss_and_on_no_lines() {
+        let line = |value: f64| Line {
+            cell: "cell".into(),
+            figure: format!("late {value}"),
+            against: "the netlist route".into(),
+            unit: "ns",
+            value,
+            reference: 1.0,
+            rule: Rule::Within(AGREEMENT_BOUND),
+        };
+        assert!(gate(&[line(1.0049)]).is_ok());
+        let error = gate(&[line(1.0049), line(1.0051)]).unwrap_err().to_string();
+        assert!(error.contains("1 of 2") && error.contains("late 1.0051"), "{error}");
+        assert!(gate(&[]).is_err());
+    }
+}
