@@ -11,12 +11,14 @@ use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::device::{polarity_sign, threshold};
 use upkeep_sigma::kit::shifted::{shifted_name, write_shifted, DELVTO_PARAMETER, MOBILITY_PARAMETER};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
+use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::process::{Device, Process};
+use upkeep_sigma::second::check::{check, gate, report};
 use upkeep_sigma::spice::{session, Session};
 
 mod common;
 
-use common::{folder, process, CORNER};
+use common::{folder, process, Kit, CORNER};
 
 const SPREADS: &str = "tests/cases/local_tt_025C_1v80.toml";
 const PROVISIONAL_COMMAND: &str = "cargo test --release --test second -- --ignored write_provisional_spreads";
@@ -198,6 +200,45 @@ fn local_spreads_at_one_size_match_their_target_in_a_second_simulation() {
     let target = found.target[0];
     println!("sigma(Vt) {sigma:.3} mV from {SAMPLES} shifted instances, target {target:.3} mV, bound {bound:.4}");
     assert!(relative(sigma, target) <= bound, "sigma(Vt) {sigma} mV against target {target} mV");
+}
+
+// CHECK
+
+#[test]
+fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
+    let kit = Kit::new("second");
+    let setup = kit.setup("split");
+    let spreads = LocalSpreads::load(&spreads_path(), &kit.process).unwrap();
+    let mut library = sample_library();
+    for cell in &mut library.cells {
+        for timing in cell.pins.iter_mut().flat_map(|pin| pin.timings.iter_mut()) {
+            timing.sigma_cell_fall.early = timing.sigma_cell_fall.late.clone();
+            for (late, early) in
+                timing.sigma_cell_fall.late.values.iter_mut().zip(&mut timing.sigma_cell_fall.early.values)
+            {
+                for (late, early) in late.iter_mut().zip(early) {
+                    *early = *late * 0.981;
+                }
+            }
+            for pair in
+                [&mut timing.sigma_cell_rise, &mut timing.sigma_rise_transition, &mut timing.sigma_fall_transition]
+            {
+                pair.early = pair.late.clone();
+            }
+        }
+    }
+    let cells = vec!["sample_clkinv".to_string()];
+    let mut session = session().unwrap();
+    let outcome = check(&mut session, &setup, &library, &cells, &spreads).unwrap();
+    assert!(outcome.route.is_none());
+    let error = gate(&outcome.lines).unwrap_err().to_string();
+    assert!(error.contains("apart by over 2 %, FAIL") && error.contains("cell_fall"), "{error}");
+    let text = report(&outcome, Path::new("sample.lib"), &spreads_path(), "check sigma");
+    assert!(text.contains("the netlist route was not run"), "{text}");
+
+    let mut nokit = spreads.clone();
+    nokit.corner = "nokit".to_string();
+    assert!(check(&mut session, &setup, &library, &cells, &nokit).is_err());
 }
 
 // PROVISIONAL SPREADS

@@ -92,10 +92,9 @@ pub fn widest_split(library: &Library, cells: &[String]) -> Result<TablePoint> {
             .with_context(|| format!("library {} holds no cell {name}", library.name))?;
         for pin in &cell.pins {
             for timing in &pin.timings {
-                for quantity in 0..QUANTITY_NAMES.len() {
+                for (quantity, quantity_name) in QUANTITY_NAMES.iter().enumerate() {
                     let pair = sigma_pair(timing, quantity);
-                    let table_name =
-                        format!("{} of {name} {}->{}", QUANTITY_NAMES[quantity], timing.related_pin, pin.name);
+                    let table_name = format!("{quantity_name} of {name} {}->{}", timing.related_pin, pin.name);
                     if pair.late.index_1 != pair.early.index_1 || pair.late.index_2 != pair.early.index_2 {
                         bail!("early and late sigma of {table_name} have different indices");
                     }
