@@ -5,9 +5,8 @@ use rand::SeedableRng;
 use rand_chacha::ChaCha20Rng;
 use rand_distr::{Distribution, StandardNormal};
 
-use upkeep_sigma::bpv::local_spreads::{LocalSize, LocalSpreads, SizeUse};
+use upkeep_sigma::bpv::local_spreads::LocalSpreads;
 use upkeep_sigma::bpv::sampling::sample_sigma;
-use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::device::{polarity_sign, threshold};
 use upkeep_sigma::kit::shifted::{shifted_name, write_shifted, DELVTO_PARAMETER, MOBILITY_PARAMETER};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
@@ -21,7 +20,6 @@ mod common;
 use common::{folder, process, Kit, CORNER};
 
 const SPREADS: &str = "tests/cases/local_tt_025C_1v80.toml";
-const PROVISIONAL_COMMAND: &str = "cargo test --release --test second -- --ignored write_provisional_spreads";
 const SAMPLES: usize = 1000;
 const SEED: u64 = 20261220;
 
@@ -239,74 +237,4 @@ fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
     let mut nokit = spreads.clone();
     nokit.corner = "nokit".to_string();
     assert!(check(&mut session, &setup, &library, &cells, &nokit).is_err());
-}
-
-// PROVISIONAL SPREADS
-
-fn correlation(a: &[f64], b: &[f64]) -> f64 {
-    let mean = |values: &[f64]| values.iter().sum::<f64>() / values.len() as f64;
-    let (mean_a, mean_b) = (mean(a), mean(b));
-    let covariance: f64 = a.iter().zip(b).map(|(x, y)| (x - mean_a) * (y - mean_b)).sum();
-    let spread = |values: &[f64], centre: f64| values.iter().map(|v| (v - centre).powi(2)).sum::<f64>().sqrt();
-    covariance / (spread(a, mean_a) * spread(b, mean_b))
-}
-
-/// Writes the provisional spreads file from the kit's own draws, until the local solve writes
-/// its own. Each cell size takes 200 instances of one deck under the mismatch section after one
-/// `setseed`. sigma(Vfb) is the sample sigma of their delvto read back, mu0 is held at zero,
-/// and the fit error is the share of each target that Vfb alone explains, |correlation| less one.
-#[test]
-#[ignore]
-fn write_provisional_spreads() {
-    let process = process();
-    let corner = process.corner(CORNER).unwrap();
-    let subset = write_subset(&process, &corner.mismatch).unwrap();
-    let mut sizes: Vec<(String, f64, f64)> = Vec::new();
-    for cell in &process.cells {
-        let netlist = Netlist::read(&process.cell_netlists, cell).unwrap();
-        for (transistor, name) in netlist.transistors.iter().zip(netlist.device_names(&process).unwrap()) {
-            let size = (name, transistor.width_um, transistor.length_um);
-            if !sizes.iter().any(|s| s.0 == size.0 && (s.1 - size.1).abs() < 1e-9 && (s.2 - size.2).abs() < 1e-9) {
-                sizes.push(size);
-            }
-        }
-    }
-
-    let mut session = session().unwrap();
-    let count = process.local.samples;
-    let mut found = Vec::new();
-    for (name, width, length) in sizes {
-        let device = device(&process, &name);
-        let size = (width, length);
-        let (_, vt) = nominal(&mut session, &process, device, size);
-        let calls = vec![kit_call(device, size); count];
-        let deck = population_deck(&subset, None, &calls, corner.temperature, "provisional");
-        session.command(&format!("setseed {}", process.local.first_seed)).unwrap();
-        session.load(&deck).unwrap();
-        let delvto: Vec<f64> =
-            (0..count).map(|k| session.instance_value(&instance_path(k, device), "delvto").unwrap() * 1e3).collect();
-        let window = [(vt - process.local.window).max(0.0), (vt + process.local.window).min(corner.supply)];
-        let vts: Vec<f64> =
-            thresholds(&mut session, &process, device, size, count, window).iter().map(|v| v * 1e3).collect();
-        let currents: Vec<f64> =
-            saturation_currents(&mut session, device, corner.supply, count).iter().map(|i| i.ln()).collect();
-        found.push(LocalSize {
-            device: name,
-            width_um: width,
-            length_um: length,
-            size_use: SizeUse::Cell,
-            sigma: vec![sample_sigma(&delvto).unwrap(), 0.0],
-            target: [sample_sigma(&vts).unwrap(), sample_sigma(&currents).unwrap()],
-            fit_error: [correlation(&vts, &delvto).abs() - 1.0, correlation(&currents, &delvto).abs() - 1.0],
-        });
-    }
-
-    let spreads = LocalSpreads { corner: corner.name.clone(), section: corner.mismatch.clone(), sizes: found };
-    let text = format!(
-        "# Provisional until the local solve writes this file: sigma(Vfb) is the sample sigma of the kit's own \
-         delvto draw at each size, not a BPV solve.\n{}",
-        spreads.to_toml(&process, PROVISIONAL_COMMAND).unwrap()
-    );
-    LocalSpreads::parse(&text, &process).unwrap();
-    fs::write(spreads_path(), text).unwrap();
 }

@@ -1,17 +1,16 @@
-use std::collections::btree_map::Entry;
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
 use anyhow::{bail, Context, Result};
 
-use crate::bpv::spreads::Spreads;
+use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::Subset;
 use crate::liberty::{
     self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
 };
 use crate::process::{Corner, Process};
 use crate::spice::{deck, Session};
-use crate::variation::Perturber;
+use crate::variation::{transistor_groups, GroupPerturber, TransistorGroup};
 
 pub mod arcs;
 pub mod bench;
@@ -24,7 +23,7 @@ pub mod refine;
 pub mod report;
 pub mod sigma;
 
-use arcs::{find_arcs, slowest, Arc, Sense};
+use arcs::{find_arcs, slowest, Arc};
 use bench::{
     Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES,
     RISE_TRANSITION,
@@ -33,7 +32,7 @@ use function::{vector_when, TruthTable};
 use grids::{CellGrids, Grid};
 use netlist::{Netlist, PortKind};
 use refine::{refine, Probe, Refinement};
-use sigma::{cell_parameters, late_early, CellParameter, MULTIPLE};
+use sigma::{group_parameters, late_early, GroupParameter, MULTIPLE};
 
 const MAX_ATTEMPTS: usize = 4;
 /// A power grid within this relative difference of the delay grid reuses the delay runs.
@@ -46,7 +45,8 @@ pub struct Setup<'a> {
     pub corner: &'a Corner,
     pub subset: &'a Subset,
     pub header: &'a Header,
-    pub spreads: &'a Spreads,
+    /// Local spreads of the corner, which the sigma tables come from
+    pub spreads: &'a LocalSpreads,
     pub folder: PathBuf,
 }
 
@@ -111,7 +111,8 @@ pub(crate) fn check_units(header: &Header) -> Result<()> {
 
 // RESULTS
 
-/// Changes (up, down) are per cell-level parameter, at plus and minus MULTIPLE sigma, in s.
+/// Changes (up, down) are in s at plus and minus MULTIPLE sigma, one for each varied parameter
+/// in the order that `group_parameters` gives for the point's transistor groups.
 #[derive(Debug, Clone, PartialEq)]
 pub struct PointResult {
     pub plan: Plan,
@@ -140,8 +141,10 @@ pub struct StateTable {
 #[derive(Debug, Clone)]
 pub struct Report {
     pub cell: String,
-    pub parameters: Vec<String>,
-    pub skipped: Vec<String>,
+    pub groups: Vec<TransistorGroup>,
+    pub parameters: Vec<GroupParameter>,
+    /// Left out for a zero spread
+    pub skipped: Vec<GroupParameter>,
     pub truth: TruthTable,
     pub arcs: Vec<Arc>,
     /// One for each arc, shared by its side states
@@ -157,20 +160,14 @@ pub struct Characterisation {
     pub report: Report,
 }
 
-/// In ns
-#[derive(Debug, Clone, Copy, PartialEq)]
-pub struct SigmaEntries {
-    pub late: [f64; 4],
-    pub early: [f64; 4],
-}
-
 // RUNNER
 
 struct Runner<'a> {
     session: &'a mut Session,
     setup: &'a Setup<'a>,
     netlist: &'a Netlist,
-    parameters: &'a [CellParameter],
+    groups: &'a [TransistorGroup],
+    varied: &'a [GroupParameter],
     /// Estimate of the next table's first point
     first: Option<(f64, f64, Estimate)>,
     transients: usize,
@@ -183,9 +180,10 @@ impl<'a> Runner<'a> {
         session: &'a mut Session,
         setup: &'a Setup<'a>,
         netlist: &'a Netlist,
-        parameters: &'a [CellParameter],
+        groups: &'a [TransistorGroup],
+        varied: &'a [GroupParameter],
     ) -> Self {
-        Runner { session, setup, netlist, parameters, first: None, transients: 0, loads: 0, retries: 0 }
+        Runner { session, setup, netlist, groups, varied, first: None, transients: 0, loads: 0, retries: 0 }
     }
 
     fn point_name(&self, bench: &StateBench, slew: f64, load: f64) -> String {
@@ -198,7 +196,15 @@ impl<'a> Runner<'a> {
         )
     }
 
-    fn table(&mut self, bench: &StateBench, grid: &Grid, with_sigma: bool) -> Result<Vec<Vec<PointResult>>> {
+    /// Sigma runs only at the points of `sigma_grid`, each of which must be a point of `grid`.
+    fn table(&mut self, bench: &StateBench, grid: &Grid, sigma_grid: Option<&Grid>) -> Result<Vec<Vec<PointResult>>> {
+        let sigma_points = match sigma_grid {
+            Some(sigma_grid) => Some((
+                positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?,
+                positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?,
+            )),
+            None => None,
+        };
         let mut rows: Vec<Vec<PointResult>> = Vec::new();
         for (i, &slew) in grid.index_1.iter().enumerate() {
             let mut row: Vec<PointResult> = Vec::new();
@@ -213,6 +219,9 @@ impl<'a> Runner<'a> {
                         _ => Estimate::guess(slew),
                     }
                 };
+                let with_sigma = sigma_points
+                    .as_ref()
+                    .is_some_and(|(sigma_rows, sigma_columns)| sigma_rows.contains(&i) && sigma_columns.contains(&j));
                 row.push(self.point(bench, slew, load, estimate, with_sigma)?);
             }
             rows.push(row);
@@ -227,7 +236,7 @@ impl<'a> Runner<'a> {
         let mut measured: BTreeMap<(u64, u64), Vec<Measured>> = BTreeMap::new();
         let mut base_values = vec![vec![Vec::new(); grid.index_2.len()]; grid.index_1.len()];
         for bench in benches {
-            let rows = self.table(bench, grid, false)?;
+            let rows = self.table(bench, grid, None)?;
             for (i, &slew) in grid.index_1.iter().enumerate() {
                 for (j, &load) in grid.index_2.iter().enumerate() {
                     let nominal = rows[i][j].nominal;
@@ -292,7 +301,7 @@ impl<'a> Runner<'a> {
         let deck = bench.write(plan)?;
         self.session.load(&deck)?;
         self.loads += 1;
-        let mut perturber = Perturber::new(self.setup.process, self.netlist.instances(self.setup.process)?)?;
+        let mut perturber = GroupPerturber::new(self.setup.process)?;
 
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
@@ -300,11 +309,15 @@ impl<'a> Runner<'a> {
         };
         let mut changes = Vec::new();
         if with_sigma {
-            for parameter in self.parameters {
+            let count = self.setup.process.local_parameters.len();
+            for varied in self.varied {
                 let mut moved = [[0.0; 4]; 2];
                 for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
-                    let run_name = format!("{} at {multiple:+} sigma", parameter.name);
-                    perturber.apply(self.session, &parameter.point(multiple)).with_context(|| run_name.clone())?;
+                    let run_name = format!("{} at {multiple:+} sigma", varied.name);
+                    let values = varied.values(count, multiple);
+                    perturber
+                        .apply(self.session, &self.groups[varied.group], &values)
+                        .with_context(|| run_name.clone())?;
                     match self.run(bench, plan).with_context(|| run_name.clone())? {
                         Ok(measured) => moved[side] = measured.timing,
                         Err(shortfall) => {
@@ -372,6 +385,28 @@ pub(crate) fn index_text(value: f64) -> String {
     }
 }
 
+// ONE POINT
+
+/// Runs the table code at one point of one side state of one arc on the given plan, with the
+/// given transistor groups in place of the cell's own. Early and late come from the result's
+/// `late_early`, as in the tables. A run that falls short of the plan fails.
+pub fn run_point(
+    session: &mut Session,
+    bench: &StateBench,
+    plan: &Plan,
+    groups: &[TransistorGroup],
+) -> Result<PointResult> {
+    let setup = bench.setup;
+    let (varied, _) =
+        group_parameters(setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
+    let mut runner = Runner::new(session, setup, bench.netlist, groups, &varied);
+    let name = runner.point_name(bench, plan.slew, plan.load);
+    match runner.attempt(bench, plan, true).with_context(|| name.clone())? {
+        Ok(result) => Ok(result),
+        Err(shortfall) => bail!("{name}: a run fell short of the given plan because {}", shortfall.reason),
+    }
+}
+
 // CHARACTERISATION
 
 pub fn characterise(
@@ -383,11 +418,8 @@ pub fn characterise(
 ) -> Result<Characterisation> {
     check_units(setup.header)?;
     let netlist = Netlist::read(&setup.process.cell_netlists, cell)?;
-    let mut devices = netlist.device_names(setup.process)?;
-    devices.sort();
-    devices.dedup();
-    let (parameters, skipped) =
-        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {cell}"))?;
+    let groups = transistor_groups(&netlist, setup.process, setup.spreads)?;
+    let (varied, skipped) = group_parameters(setup.process, &groups).with_context(|| format!("cell {cell}"))?;
 
     let truth = TruthTable::simulate(session, setup, &netlist)?;
     let arcs = find_arcs(&truth);
@@ -397,7 +429,7 @@ pub fn characterise(
         }
     }
 
-    let mut runner = Runner::new(session, setup, &netlist, &parameters);
+    let mut runner = Runner::new(session, setup, &netlist, &groups, &varied);
     let mut refinements = Vec::new();
     let mut states = Vec::new();
     for (index, arc) in arcs.iter().enumerate() {
@@ -410,11 +442,11 @@ pub fn characterise(
             .refine(&benches, &arc_grids.delay)
             .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
         for bench in &benches {
-            let delay = runner.table(bench, &refinement.grid, true)?;
+            let delay = runner.table(bench, &refinement.grid, Some(&arc_grids.delay))?;
             let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
                 None
             } else {
-                Some(runner.table(bench, &arc_grids.power, false)?)
+                Some(runner.table(bench, &arc_grids.power, None)?)
             };
             states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
         }
@@ -424,7 +456,8 @@ pub fn characterise(
 
     let report = Report {
         cell: cell.to_string(),
-        parameters: parameters.iter().map(|p| p.name.clone()).collect(),
+        groups,
+        parameters: varied,
         skipped,
         truth,
         arcs,
@@ -478,7 +511,7 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
             let refined = &report.refinements[arc_index].grid;
-            timings.push(timing_group(arc, &states, refined)?);
+            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined, &arc_grids.delay)?);
             internal_power.push(power_group(arc, &states, &arc_grids.power, refined)?);
         }
         pins.push(Pin {
@@ -513,30 +546,72 @@ fn input_capacitance(report: &Report, input: &str, supply: f64) -> Result<[f64; 
     Ok([0, 1].map(|edge| first_points.iter().map(|p| p.nominal.charge[edge]).fold(f64::MIN, f64::max) / supply * 1e12))
 }
 
-/// The sigma entries of a point come from the same side state as its nominal entry.
-fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
-    let table = |values: Vec<Vec<f64>>| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
+/// The group without `when` first, then one group for each side state in ascending order. A pin
+/// without side inputs gets the first alone.
+fn timing_groups(
+    arc: &Arc,
+    inputs: &[String],
+    states: &[&StateTable],
+    grid: &Grid,
+    sigma_grid: &Grid,
+) -> Result<Vec<Timing>> {
+    let mut groups = vec![timing_group(arc, None, states, grid, sigma_grid)?];
+    let mut ordered = states.to_vec();
+    ordered.sort_by_key(|state| state.state);
+    for state in ordered {
+        if let Some(when) = arc.state_when(inputs, state.state) {
+            groups.push(timing_group(arc, Some(when), &[state], grid, sigma_grid)?);
+        }
+    }
+    Ok(groups)
+}
+
+/// Each entry holds the slowest of the states, and its sigma entries come from that same state.
+/// Nominal tables are on the refined grid and sigma tables on the kit's grid, whose points the
+/// refined runs hold with their sigma runs.
+fn timing_group(
+    arc: &Arc,
+    when: Option<String>,
+    states: &[&StateTable],
+    grid: &Grid,
+    sigma_grid: &Grid,
+) -> Result<Timing> {
+    let group = match &when {
+        Some(when) => format!("{} when {when}", arc.label()),
+        None => arc.label(),
+    };
+    if states.is_empty() {
+        bail!("{group} has no side state");
+    }
+    let sigma_rows = positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?;
+    let sigma_columns = positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?;
+    let slowest_at = |i: usize, j: usize, quantity: usize| -> &PointResult {
+        let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
+        &states[slowest(&candidates)].delay[i][j]
+    };
     let build = |quantity: usize| -> Result<(Table, SigmaPair)> {
-        let mut nominal = Vec::new();
+        let nominal = (0..grid.index_1.len())
+            .map(|i| {
+                (0..grid.index_2.len()).map(|j| slowest_at(i, j, quantity).nominal.timing[quantity] * 1e9).collect()
+            })
+            .collect();
         let mut late = Vec::new();
         let mut early = Vec::new();
-        for i in 0..grid.index_1.len() {
-            let mut rows = (Vec::new(), Vec::new(), Vec::new());
-            for j in 0..grid.index_2.len() {
-                let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
-                let point = &states[slowest(&candidates)].delay[i][j];
-                let (point_late, point_early) = point
+        for (i, &row) in sigma_rows.iter().enumerate() {
+            let mut rows = (Vec::new(), Vec::new());
+            for (j, &column) in sigma_columns.iter().enumerate() {
+                let (point_late, point_early) = slowest_at(row, column, quantity)
                     .late_early(quantity)
-                    .with_context(|| format!("{} of {} at ({i}, {j})", QUANTITY_NAMES[quantity], arc.label()))?;
-                rows.0.push(point.nominal.timing[quantity] * 1e9);
-                rows.1.push(point_late * 1e9);
-                rows.2.push(point_early * 1e9);
+                    .with_context(|| format!("{} of {group} at ({i}, {j})", QUANTITY_NAMES[quantity]))?;
+                rows.0.push(point_late * 1e9);
+                rows.1.push(point_early * 1e9);
             }
-            nominal.push(rows.0);
-            late.push(rows.1);
-            early.push(rows.2);
+            late.push(rows.0);
+            early.push(rows.1);
         }
-        Ok((table(nominal), SigmaPair { early: table(early), late: table(late) }))
+        let nominal = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: nominal };
+        let sigma = |values| Table { index_1: sigma_grid.index_1.clone(), index_2: sigma_grid.index_2.clone(), values };
+        Ok((nominal, SigmaPair { early: sigma(early), late: sigma(late) }))
     };
     let (cell_rise, sigma_cell_rise) = build(CELL_RISE)?;
     let (cell_fall, sigma_cell_fall) = build(CELL_FALL)?;
@@ -545,7 +620,7 @@ fn timing_group(arc: &Arc, states: &[&StateTable], grid: &Grid) -> Result<Timing
     Ok(Timing {
         related_pin: arc.related_pin.clone(),
         timing_sense: arc.sense.timing_sense(),
-        when: arc.when.clone(),
+        when,
         cell_rise,
         cell_fall,
         rise_transition,
@@ -605,85 +680,11 @@ fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize
         .collect()
 }
 
-// SECOND SIMULATION
-
-#[derive(Debug, Clone, Copy)]
-pub struct GroupPoint<'a> {
-    pub output: &'a str,
-    pub related_pin: &'a str,
-    pub sense: Sense,
-    pub slew_index: usize,
-    pub load_index: usize,
-}
-
-/// Forms early and late on its own, so that a mix-up in the table code can't pass both.
-pub fn recompute(
-    session: &mut Session,
-    setup: &Setup,
-    characterisation: &Characterisation,
-    point: GroupPoint,
-) -> Result<SigmaEntries> {
-    let GroupPoint { output, related_pin, sense, slew_index: i, load_index: j } = point;
-    let report = &characterisation.report;
-    let arc_index = report
-        .arcs
-        .iter()
-        .position(|a| a.output == output && a.related_pin == related_pin && a.sense == sense)
-        .with_context(|| format!("cell {} has no {sense:?} arc {related_pin}->{output}", report.cell))?;
-    let arc = &report.arcs[arc_index];
-    let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
-    let first = &states[0].delay;
-    if i >= first.len() || j >= first[0].len() {
-        bail!("point ({i}, {j}) is outside the {} by {} table of {}", first.len(), first[0].len(), arc.label());
-    }
-
-    let netlist = Netlist::read(&setup.process.cell_netlists, &report.cell)?;
-    let mut devices = netlist.device_names(setup.process)?;
-    devices.sort();
-    devices.dedup();
-    let (parameters, _) =
-        cell_parameters(setup.process, setup.spreads, &devices).with_context(|| format!("cell {}", report.cell))?;
-    let mut runner = Runner::new(session, setup, &netlist, &parameters);
-
-    let mut late = [0.0; 4];
-    let mut early = [0.0; 4];
-    let mut fresh: BTreeMap<usize, PointResult> = BTreeMap::new();
-    for quantity in 0..4 {
-        let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
-        let picked = slowest(&candidates);
-        if let Entry::Vacant(slot) = fresh.entry(picked) {
-            let bench = StateBench { setup, netlist: &netlist, arc, state: states[picked].state };
-            let plan = states[picked].delay[i][j].plan;
-            let name = runner.point_name(&bench, plan.slew, plan.load);
-            let result = match runner.attempt(&bench, &plan, true).with_context(|| name.clone())? {
-                Ok(result) => result,
-                Err(shortfall) => {
-                    bail!("{name}: the second simulation fell short with the table's plan because {}", shortfall.reason)
-                }
-            };
-            slot.insert(result);
-        }
-        let mut late_sum = 0.0;
-        let mut early_sum = 0.0;
-        for change in &fresh[&picked].changes {
-            let (up, down) = change[quantity];
-            let (lowest, highest) = if up < down { (up, down) } else { (down, up) };
-            if highest > 0.0 {
-                late_sum += (highest / MULTIPLE).powi(2);
-            }
-            if lowest < 0.0 {
-                early_sum += (lowest / MULTIPLE).powi(2);
-            }
-        }
-        late[quantity] = late_sum.sqrt() * 1e9;
-        early[quantity] = early_sum.sqrt() * 1e9;
-    }
-    Ok(SigmaEntries { late, early })
-}
-
 #[cfg(test)]
 mod tests {
+    use super::arcs::Sense;
     use super::*;
+    use crate::liberty::TimingSense;
 
     fn point(cell_rise: f64, cell_fall: f64, rise_change: f64, fall_change: f64) -> PointResult {
         let plan = Plan { slew: 0.01, load: 0.0005, step: 1e-13, start: 1e-12, edge: 1e-10 };
@@ -709,11 +710,11 @@ mod tests {
         let arc =
             Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states: vec![0, 1] };
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
-        let first = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let second = state(1, point(120e-12, 110e-12, 9e-12, 12e-12));
+        let first = state(0, point(100e-12, 130e-12, 1e-12, 2e-12));
+        let second = state(1, point(120e-12, 110e-12, 3e-12, 4e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, &states, &grid).unwrap();
+            let timing = timing_group(&arc, None, &states, &grid, &grid).unwrap();
             assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
@@ -721,6 +722,122 @@ mod tests {
             assert!((timing.sigma_cell_fall.late.values[0][0] - 0.002).abs() < 1e-12);
             assert!((timing.sigma_cell_fall.early.values[0][0] - 0.001).abs() < 1e-12);
         }
+    }
+
+    #[test]
+    fn sigma_tables_take_the_kit_points_of_the_refined_runs() {
+        let arc = arc_from_a(vec![0, 1]);
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.001, 0.002] };
+        let kit = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.002] };
+        let nominal_only = |rise: f64| PointResult { changes: Vec::new(), ..point(rise, 100e-12, 0.0, 0.0) };
+        let first = row_state(
+            0,
+            vec![point(100e-12, 90e-12, 1e-12, 1e-12), nominal_only(150e-12), point(200e-12, 90e-12, 5e-12, 1e-12)],
+        );
+        let second = row_state(
+            1,
+            vec![point(110e-12, 90e-12, 2e-12, 1e-12), nominal_only(140e-12), point(190e-12, 90e-12, 7e-12, 1e-12)],
+        );
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let timing = timing_group(&arc, None, &states, &grid, &kit).unwrap();
+            assert_eq!(timing.cell_rise.index_2, grid.index_2);
+            let rise: Vec<f64> = timing.cell_rise.values[0].iter().map(|value| value * 1e3).collect();
+            for (found, expected) in rise.iter().zip([110.0, 150.0, 200.0]) {
+                assert!((found - expected).abs() < 1e-9, "{rise:?}");
+            }
+            assert_eq!(timing.sigma_cell_rise.late.index_2, kit.index_2);
+            let late: Vec<f64> = timing.sigma_cell_rise.late.values[0].iter().map(|value| value * 1e3).collect();
+            assert!((late[0] - 2.0).abs() < 1e-9 && (late[1] - 5.0).abs() < 1e-9, "{late:?}");
+        }
+
+        let off = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.0015] };
+        let error = timing_group(&arc, None, &[&first], &grid, &off).unwrap_err().to_string();
+        assert!(error.contains("0.0015"), "{error}");
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    fn arc_from_a(states: Vec<usize>) -> Arc {
+        Arc { output: "Y".into(), related_pin: "A".into(), sense: Sense::Negative, when: None, states }
+    }
+
+    fn row_state(index: usize, row: Vec<PointResult>) -> StateTable {
+        StateTable { arc: 0, state: index, label: format!("state {index}"), delay: vec![row], power: None }
+    }
+
+    fn tables(timing: &Timing, quantity: usize) -> (&Table, &SigmaPair) {
+        match quantity {
+            CELL_RISE => (&timing.cell_rise, &timing.sigma_cell_rise),
+            CELL_FALL => (&timing.cell_fall, &timing.sigma_cell_fall),
+            RISE_TRANSITION => (&timing.rise_transition, &timing.sigma_rise_transition),
+            _ => (&timing.fall_transition, &timing.sigma_fall_transition),
+        }
+    }
+
+    /// The nominal, late and early entries of the quantity at column `j` are those of `point`.
+    fn holds(timing: &Timing, quantity: usize, j: usize, point: &PointResult) -> bool {
+        let (nominal, sigma) = tables(timing, quantity);
+        let (late, early) = point.late_early(quantity).unwrap();
+        let close = |found: f64, expected: f64| (found - expected * 1e9).abs() < 1e-12;
+        close(nominal.values[0][j], point.nominal.timing[quantity])
+            && close(sigma.late.values[0][j], late)
+            && close(sigma.early.values[0][j], early)
+    }
+
+    #[test]
+    fn each_side_state_gets_its_own_group_after_the_slowest() {
+        let inputs = names(&["A", "B", "C"]);
+        let arc = arc_from_a(vec![0b001, 0b010]);
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.001] };
+        let first =
+            row_state(0b001, vec![point(100e-12, 130e-12, 3e-12, 6e-12), point(140e-12, 110e-12, 4e-12, 8e-12)]);
+        let second =
+            row_state(0b010, vec![point(120e-12, 110e-12, 9e-12, 12e-12), point(125e-12, 150e-12, 5e-12, 10e-12)]);
+
+        for states in [vec![&first, &second], vec![&second, &first]] {
+            let groups = timing_groups(&arc, &inputs, &states, &grid, &grid).unwrap();
+            let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
+            assert_eq!(whens, [None, Some("!B&C"), Some("B&!C")]);
+            for timing in &groups {
+                assert_eq!((timing.related_pin.as_str(), timing.timing_sense), ("A", TimingSense::NegativeUnate));
+                assert_eq!((&timing.cell_fall.index_1, &timing.cell_fall.index_2), (&grid.index_1, &grid.index_2));
+            }
+
+            let slowest = &groups[0];
+            assert!(holds(slowest, CELL_RISE, 0, &second.delay[0][0]));
+            assert!(holds(slowest, CELL_FALL, 0, &first.delay[0][0]));
+            assert!(holds(slowest, CELL_RISE, 1, &first.delay[0][1]));
+            assert!(holds(slowest, CELL_FALL, 1, &second.delay[0][1]));
+
+            for (timing, state) in [(&groups[1], &first), (&groups[2], &second)] {
+                for quantity in 0..4 {
+                    for j in 0..2 {
+                        assert!(holds(timing, quantity, j, &state.delay[0][j]), "{:?} {quantity} {j}", timing.when);
+                    }
+                }
+            }
+        }
+    }
+
+    #[test]
+    fn pin_without_side_inputs_gets_one_group_without_when() {
+        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
+        let only = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
+        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid, &grid).unwrap();
+        assert_eq!(groups.len(), 1);
+        assert_eq!(groups[0].when, None);
+        assert!((0..4).all(|quantity| holds(&groups[0], quantity, 0, &only.delay[0][0])));
+
+        let controlled = state(0b01, point(100e-12, 130e-12, 3e-12, 6e-12));
+        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid, &grid).unwrap();
+        let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
+        assert_eq!(whens, [None, Some("B")]);
+        assert_eq!(groups[0].cell_rise, groups[1].cell_rise);
+
+        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid, &grid).unwrap_err().to_string();
+        assert!(error.contains("A->Y has no side state"), "{error}");
     }
 
     fn charged(rise: f64, fall: f64, energy: [f64; 2]) -> PointResult {
@@ -741,6 +858,7 @@ mod tests {
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
         Report {
             cell: "cell".into(),
+            groups: Vec::new(),
             parameters: Vec::new(),
             skipped: Vec::new(),
             truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },

@@ -2,6 +2,7 @@ use std::fmt::Write;
 
 use super::arcs::{Arc, Sense};
 use super::refine::{Refinement, MAX_ROUNDS, MISS_FLOOR, MISS_LIMIT};
+use super::sigma::GroupParameter;
 use super::Report;
 
 fn short(cell: &str) -> &str {
@@ -34,19 +35,63 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
 
     // RUNS
     let _ = writeln!(text, "## Runs\n");
-    let _ = writeln!(text, "| cell | transients | deck loads | retries | sigma parameters | skipped for zero spread |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|");
+    let _ = writeln!(
+        text,
+        "| cell | transients | deck loads | retries | transistor groups | parameters varied | skipped for zero spread |"
+    );
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
     for report in reports {
-        let skipped = if report.skipped.is_empty() { "none".to_string() } else { report.skipped.join(", ") };
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {skipped} |",
+            "| {} | {} | {} | {} | {} | {} | {} |",
             short(&report.cell),
             report.transients,
             report.loads,
             report.retries,
-            report.parameters.len()
+            report.groups.len(),
+            report.parameters.len(),
+            report.skipped.len()
         );
+    }
+
+    // TRANSISTOR GROUPS
+    let _ = writeln!(text, "\n## Transistor groups\n");
+    let _ = writeln!(
+        text,
+        "Parallel fingers that share gate, source and drain in either order, bulk, device type, size and mult \
+         form one group, which moves as one by plus and minus sigma over the square root of its finger count. \
+         Each finger's sigma is the local spread of its device type and size. A parameter with a zero spread \
+         is skipped.\n"
+    );
+    let _ = writeln!(text, "| cell | group | fingers | device | size | varied | skipped |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    for report in reports {
+        for (index, group) in report.groups.iter().enumerate() {
+            let names = |list: &[GroupParameter]| {
+                let found: Vec<&str> = list.iter().filter(|p| p.group == index).map(|p| p.local.as_str()).collect();
+                if found.is_empty() {
+                    "none".to_string()
+                } else {
+                    found.join(", ")
+                }
+            };
+            let size = match group.mult {
+                Some(mult) => format!("{} x {} um, mult {mult}", group.width_um, group.length_um),
+                None => format!("{} x {} um", group.width_um, group.length_um),
+            };
+            let fingers: Vec<&str> = group.fingers.iter().map(|f| f.name.as_str()).collect();
+            let _ = writeln!(
+                text,
+                "| {} | {} | {} ({}) | {} | {size} | {} | {} |",
+                short(&report.cell),
+                index + 1,
+                group.fingers.len(),
+                fingers.join(" "),
+                group.device,
+                names(&report.parameters),
+                names(&report.skipped)
+            );
+        }
     }
 
     // GRID REFINEMENT
@@ -56,8 +101,8 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
         "We compare the bilinear interpolation of the nominal tables with a simulated midpoint of every \
          interval in each axis and with the centre of every cell of the table. A midpoint that misses by \
          more than {} % and by more than {} ps joins the index, at most {MAX_ROUNDS} times per axis. The four \
-         nominal tables of an arc and all its side states share one refined index, and the whole table is \
-         then simulated on it. The last column is the probe of the final grid that comes closest to that bound.\n",
+         nominal tables of an arc and all its side states share one refined index, and the nominal tables are \
+         then simulated on it. The sigma tables stay on the kit's grid, whose points the refined runs hold. The last column is the probe of the final grid that comes closest to that bound.\n",
         100.0 * MISS_LIMIT,
         MISS_FLOOR * 1e12
     );
@@ -85,4 +130,50 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
         }
     }
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::function::TruthTable;
+    use crate::variation::{Finger, TransistorGroup};
+
+    fn group(device: &str, names: &[&str]) -> TransistorGroup {
+        TransistorGroup {
+            device: device.into(),
+            width_um: 0.42,
+            length_um: 0.15,
+            mult: None,
+            gate: "A".into(),
+            ends: ["VGND".into(), "Y".into()],
+            body: "VNB".into(),
+            fingers: names.iter().map(|n| Finger { name: n.to_string(), path: String::new() }).collect(),
+            sigma: vec![50.0, 0.0],
+        }
+    }
+
+    fn parameter(group: usize, parameter: usize, local: &str, step: f64) -> GroupParameter {
+        GroupParameter { group, parameter, local: local.into(), name: format!("{local} of {group}"), step }
+    }
+
+    #[test]
+    fn groups_are_listed_with_fingers_and_parameters() {
+        let report = Report {
+            cell: "sky130_fd_sc_hd__test_1".into(),
+            groups: vec![group("nfet_01v8", &["X1", "X2"]), group("pfet_01v8_hvt", &["X0"])],
+            parameters: vec![parameter(0, 0, "Vfb", 35.0), parameter(1, 0, "Vfb", 20.0), parameter(1, 1, "mu0", 0.01)],
+            skipped: vec![parameter(0, 1, "mu0", 0.0)],
+            truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },
+            arcs: Vec::new(),
+            refinements: Vec::new(),
+            states: Vec::new(),
+            transients: 10,
+            loads: 2,
+            retries: 0,
+        };
+        let text = cells_report("tt_025C_1v80", "upkeep-sigma cells", &[&report]);
+        assert!(text.contains("| test_1 | 10 | 2 | 0 | 2 | 3 | 1 |"), "{text}");
+        assert!(text.contains("| test_1 | 1 | 2 (X1 X2) | nfet_01v8 | 0.42 x 0.15 um | Vfb | mu0 |"), "{text}");
+        assert!(text.contains("| test_1 | 2 | 1 (X0) | pfet_01v8_hvt | 0.42 x 0.15 um | Vfb, mu0 | none |"), "{text}");
+    }
 }

@@ -1,11 +1,9 @@
-use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
 use super::route::{Route, RouteResult};
 use crate::bpv::local_spreads::LocalSpreads;
-use crate::bpv::spreads::Spreads;
 use crate::cell::arcs::{find_arcs, slowest, Arc};
 use crate::cell::bench::{Estimate, Plan, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
@@ -429,7 +427,6 @@ pub fn gate(lines: &[Line]) -> Result<()> {
 
 // COMMAND
 
-/// The check's setup carries no global spreads, because the netlist route reads the local ones itself.
 pub fn run(
     process: &Process,
     corner_name: &str,
@@ -442,15 +439,7 @@ pub fn run(
     let library = read_library(library_path)?;
     let spreads = LocalSpreads::load(spreads_path, process)?;
     let subset = write_subset(process, &corner.process)?;
-    let global = Spreads {
-        temperature: corner.temperature,
-        corner: corner.name.clone(),
-        oxide_sigma_ln: 0.0,
-        devices: BTreeMap::new(),
-        targets: BTreeMap::new(),
-        fit_errors: BTreeMap::new(),
-    };
-    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &global, folder };
+    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
     let mut session = session()?;
     check(&mut session, &setup, &library, cells, &spreads)
         .with_context(|| format!("library {}", library_path.display()))

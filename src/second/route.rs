@@ -484,8 +484,8 @@ X9 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
         let garbled = CELL.replace("mult=2\nX8", "mult=2x\nX8");
         let netlist = Netlist::parse(&garbled, "test_cell").unwrap();
         assert!(format!("{:#}", multipliers(&netlist).unwrap_err()).contains("mult of X7"));
-        let zero = CELL.replace("mult=2\nX8", "mult=0\nX8");
-        assert!(multipliers(&Netlist::parse(&zero, "test_cell").unwrap()).is_err());
+        let fraction = CELL.replace("mult=2\nX8", "mult=0.5\nX8");
+        assert!(multipliers(&Netlist::parse(&fraction, "test_cell").unwrap()).is_err());
     }
 
     // STEPS
