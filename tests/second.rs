@@ -7,17 +7,25 @@ use rand_distr::{Distribution, StandardNormal};
 
 use upkeep_sigma::bpv::local_spreads::LocalSpreads;
 use upkeep_sigma::bpv::sampling::sample_sigma;
+use upkeep_sigma::cell::arcs::find_arcs;
+use upkeep_sigma::cell::bench::{Estimate, StateBench, QUANTITY_NAMES};
+use upkeep_sigma::cell::function::TruthTable;
+use upkeep_sigma::cell::netlist::Netlist;
+use upkeep_sigma::cell::run_point;
 use upkeep_sigma::device::{polarity_sign, threshold};
+use upkeep_sigma::kit::liberty::read_grids;
 use upkeep_sigma::kit::shifted::{shifted_name, write_shifted, DELVTO_PARAMETER, MOBILITY_PARAMETER};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::process::{Device, Process};
-use upkeep_sigma::second::check::{check, gate, report};
+use upkeep_sigma::second::check::{check, gate, product_lines, report, route_on_plan};
+use upkeep_sigma::second::route::Route;
 use upkeep_sigma::spice::{session, Session};
+use upkeep_sigma::variation::transistor_groups;
 
 mod common;
 
-use common::{folder, process, Kit, CORNER};
+use common::{folder, process, Kit, CLKINV, CORNER};
 
 const SPREADS: &str = "tests/cases/local_tt_025C_1v80.toml";
 const SAMPLES: usize = 1000;
@@ -200,6 +208,48 @@ fn local_spreads_at_one_size_match_their_target_in_a_second_simulation() {
     assert!(relative(sigma, target) <= bound, "sigma(Vt) {sigma} mV against target {target} mV");
 }
 
+// TABLE CODE AGAINST THE NETLIST ROUTE
+
+/// At the middle of the last interval of both axes of clkinv_8's kit grid. The table code
+/// given spreads twice the file's must miss the route on the true file in every early and
+/// late figure, and the true spreads must pass in every one.
+#[test]
+fn doubled_step_in_the_table_code_fails_against_the_netlist_route() {
+    let kit = Kit::new("second");
+    let setup = kit.setup("doubled");
+    let process = &kit.process;
+    let shipped = process.liberty_folder.join(format!("{}__{CORNER}.lib", process.cell_library));
+    let grids = read_grids(&shipped, CLKINV).unwrap();
+    let grid = &grids.output("Y").unwrap().arc("A").unwrap().delay;
+    let middle = |index: &[f64]| 0.5 * (index[index.len() - 2] + index[index.len() - 1]);
+    let (slew, load) = (middle(&grid.index_1), middle(&grid.index_2));
+
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&process.cell_netlists, CLKINV).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arc = find_arcs(&truth).remove(0);
+    let state = arc.states[0];
+    let route = Route::new(&setup, CLKINV, &kit.spreads).unwrap();
+    let result =
+        route_on_plan(&mut session, &route, &kit.header, (slew, load), Estimate::guess(slew), (&arc, state)).unwrap();
+
+    let mut doubled = kit.spreads.clone();
+    for size in &mut doubled.sizes {
+        size.sigma.iter_mut().for_each(|sigma| *sigma *= 2.0);
+    }
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc: &arc, state };
+    for (name, spreads, passes) in [("true", &kit.spreads, true), ("doubled", &doubled, false)] {
+        let groups = transistor_groups(&netlist, process, spreads).unwrap();
+        let product = run_point(&mut session, &bench, &result.plan, &groups).unwrap();
+        for quantity in 0..QUANTITY_NAMES.len() {
+            for line in product_lines(CLKINV, quantity, &product, &result).unwrap() {
+                println!("{name} spreads at slew {slew} ns, load {load} pF: {}", line.describe());
+                assert_eq!(line.passed(), passes, "{name}: {}", line.describe());
+            }
+        }
+    }
+}
+
 // CHECK
 
 #[test]
@@ -230,7 +280,8 @@ fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
     let outcome = check(&mut session, &setup, &library, &cells, &spreads).unwrap();
     assert!(outcome.route.is_none());
     let error = gate(&outcome.lines).unwrap_err().to_string();
-    assert!(error.contains("apart by over 2 %, FAIL") && error.contains("cell_fall"), "{error}");
+    assert!(!outcome.lines[0].passed(), "{error}");
+    assert!(error.contains("apart by over 2 %") && error.contains("cell_fall"), "{error}");
     let text = report(&outcome, Path::new("sample.lib"), &spreads_path(), "check sigma");
     assert!(text.contains("the netlist route was not run"), "{text}");
 

@@ -5,15 +5,17 @@ use anyhow::{bail, Context, Result};
 use super::route::{Route, RouteResult};
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::cell::arcs::{find_arcs, slowest, Arc};
-use crate::cell::bench::{Estimate, Plan, QUANTITY_NAMES};
+use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
 use crate::cell::nominal::{read_library, worst, Line, Rule};
-use crate::cell::{check_units, Setup};
+use crate::cell::{check_units, run_point, PointResult, Setup};
 use crate::kit::subset::write_subset;
-use crate::liberty::{Library, SigmaPair, Table, Timing};
+use crate::liberty::interpolate::bilinear;
+use crate::liberty::{Header, Library, SigmaPair, Table, Timing};
 use crate::process::{Corner, Process};
 use crate::spice::{session, Session};
+use crate::variation::transistor_groups;
 
 // BOUNDS
 
@@ -241,6 +243,8 @@ pub struct Outcome {
     pub lines: Vec<Line>,
     /// None where the split is too small to check
     pub route: Option<RouteResult>,
+    /// The table code at the route's plan, with the cell's own transistor groups
+    pub product: Option<PointResult>,
     pub state: String,
     pub groups: Vec<String>,
     pub steps: Vec<String>,
@@ -265,16 +269,13 @@ fn check_library(library: &Library, corner: &Corner) -> Result<()> {
     Ok(())
 }
 
-/// The library's own nominal entries at the point give the plan's first estimate.
+/// The library's own nominal entries at the point give the plan's first estimate. They are
+/// read by interpolation, because the nominal tables may sit on a finer grid than the sigma tables.
 fn library_estimate(point: &TablePoint) -> Result<Estimate> {
     let at = |quantity: usize| -> Result<f64> {
         let table = nominal_table(&point.timing, quantity);
-        if table.index_1 != sigma_pair(&point.timing, point.quantity).late.index_1
-            || table.index_2 != sigma_pair(&point.timing, point.quantity).late.index_2
-        {
-            bail!("{} and its sigma tables have different indices", QUANTITY_NAMES[quantity]);
-        }
-        Ok(entry(table, point.i, point.j, QUANTITY_NAMES[quantity])? * 1e-9)
+        let value = bilinear(table, point.slew, point.load).with_context(|| QUANTITY_NAMES[quantity])?;
+        Ok(value * 1e-9)
     };
     let [rise, fall, rise_transition, fall_transition] = [at(0)?, at(1)?, at(2)?, at(3)?];
     Ok(Estimate {
@@ -284,20 +285,20 @@ fn library_estimate(point: &TablePoint) -> Result<Estimate> {
     })
 }
 
-/// The route at the point, with one plan for the nominal and every step, widened until
-/// every run of the point holds
-fn route_at(
+/// The route with one plan for the nominal and every step, widened from `first` until every
+/// run of the point holds
+pub fn route_on_plan(
     session: &mut Session,
     route: &Route,
-    setup: &Setup,
-    point: &TablePoint,
-    arc: &Arc,
-    state: usize,
+    header: &Header,
+    (slew, load): (f64, f64),
+    first: Estimate,
+    (arc, state): (&Arc, usize),
 ) -> Result<RouteResult> {
-    let mut estimate = library_estimate(point)?;
+    let mut estimate = first;
     let mut reason = String::new();
     for _ in 0..MAX_ATTEMPTS {
-        let plan = Plan::new(setup.header, point.slew, point.load, &estimate)?;
+        let plan = Plan::new(header, slew, load, &estimate)?;
         match route.run(session, arc, state, &plan)? {
             Ok(result) => return Ok(result),
             Err(shortfall) => {
@@ -307,6 +308,28 @@ fn route_at(
         }
     }
     bail!("no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
+}
+
+/// Late and early of one quantity from the table code against the netlist route on the same plan
+pub fn product_lines(cell: &str, quantity: usize, product: &PointResult, route: &RouteResult) -> Result<Vec<Line>> {
+    if product.plan != route.plan {
+        bail!("the table code ran on another plan than the netlist route");
+    }
+    let (product_late, product_early) = product.late_early(quantity)?;
+    let (route_late, route_early) = route.late_early(quantity)?;
+    let lines = [("late", product_late, route_late), ("early", product_early, route_early)]
+        .into_iter()
+        .map(|(name, value, reference)| Line {
+            cell: cell.to_string(),
+            figure: format!("{name} {} sigma from the table code now", QUANTITY_NAMES[quantity]),
+            against: "the netlist route".to_string(),
+            unit: "ns",
+            value: value * 1e9,
+            reference: reference * 1e9,
+            rule: Rule::Within(AGREEMENT_BOUND),
+        })
+        .collect();
+    Ok(lines)
 }
 
 /// Where the group covers more than one side state, the slowest nominal of the quantity picks it, as in the tables.
@@ -353,6 +376,7 @@ pub fn check(
         point: point.clone(),
         lines: Vec::new(),
         route: None,
+        product: None,
         state: String::new(),
         groups: Vec::new(),
         steps: Vec::new(),
@@ -387,7 +411,9 @@ pub fn check(
     let states = group_states(&truth, &point.pin, &point.timing)?;
     let picked = pick_state(session, &route, setup, &point, &states)?;
     let (arc, state) = &states[picked];
-    let result = route_at(session, &route, setup, &point, arc, *state).with_context(|| point.label())?;
+    let first = library_estimate(&point)?;
+    let result = route_on_plan(session, &route, setup.header, (point.slew, point.load), first, (arc, *state))
+        .with_context(|| point.label())?;
     let (late, early) = result.late_early(point.quantity)?;
 
     for (name, value, reference) in [("late", point.late, late * 1e9), ("early", point.early, early * 1e9)] {
@@ -402,6 +428,12 @@ pub fn check(
         });
     }
 
+    // TABLE CODE NOW
+    let groups = transistor_groups(&netlist, setup.process, spreads)?;
+    let bench = StateBench { setup, netlist: &netlist, arc, state: *state };
+    let product = run_point(session, &bench, &result.plan, &groups).with_context(|| point.label())?;
+    outcome.lines.extend(product_lines(&point.cell, point.quantity, &product, &result)?);
+
     outcome.state = arc.state_label(&netlist.inputs(), *state);
     outcome.groups = route.groups.iter().map(|group| group.label(&route.netlist)).collect();
     outcome.steps = route
@@ -411,6 +443,7 @@ pub fn check(
         .collect();
     outcome.skipped = route.skipped.clone();
     outcome.route = Some(result);
+    outcome.product = Some(product);
     Ok(outcome)
 }
 
@@ -454,9 +487,11 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
         "We recompute the early and late sigma of {} at the table point where they differ the most, by a \
          second simulation that shares no perturbation code with the tables. Each step writes the shifted \
          threshold into a fresh netlist as the instance's `delvto`, the kit's nominal value plus the step from \
-         {}, and runs it as a new deck.\n\n",
+         {}, and runs it as a new deck. The library's entries and the entries that the table code gives at \
+         that point now, on the route's plan, must each lie within {} % of the route.\n\n",
         library.display(),
-        spreads.display()
+        spreads.display(),
+        AGREEMENT_BOUND * 100.0
     ));
     text.push_str(&format!("Made by `{command}`."));
     for comment in &outcome.made_by {
@@ -514,6 +549,14 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
         QUANTITY_NAMES[point.quantity],
         result.nominal.timing[point.quantity] * 1e9
     ));
+    if let Some(product) = &outcome.product {
+        text.push_str(&format!(
+            "The table code ran on the same plan through `run_point`, with the cell's own transistor groups, and its \
+             nominal {} is {:.6e} ns.\n\n",
+            QUANTITY_NAMES[point.quantity],
+            product.nominal.timing[point.quantity] * 1e9
+        ));
+    }
     text.push_str("Finger groups:\n\n");
     for group in &outcome.groups {
         text.push_str(&format!("- {group}\n"));

@@ -481,8 +481,9 @@ X9 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
         let groups = group_fingers(&netlist, &devices, &multipliers(&netlist).unwrap()).unwrap();
         assert_eq!(groups.len(), 7);
 
-        let garbled = CELL.replace("mult=2\nX8", "mult=2x\nX8");
-        let netlist = Netlist::parse(&garbled, "test_cell").unwrap();
+        // The netlist reader refuses a garbled mult itself, so the block is garbled after reading.
+        let mut netlist = Netlist::parse(CELL, "test_cell").unwrap();
+        netlist.block = netlist.block.replace("mult=2\nX8", "mult=2x\nX8");
         assert!(format!("{:#}", multipliers(&netlist).unwrap_err()).contains("mult of X7"));
         let fraction = CELL.replace("mult=2\nX8", "mult=0.5\nX8");
         assert!(multipliers(&Netlist::parse(&fraction, "test_cell").unwrap()).is_err());
