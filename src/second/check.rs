@@ -11,7 +11,6 @@ use crate::cell::netlist::Netlist;
 use crate::cell::nominal::{read_library, worst, Line, Rule};
 use crate::cell::{check_units, run_point, PointResult, Setup};
 use crate::kit::subset::write_subset;
-use crate::liberty::interpolate::bilinear;
 use crate::liberty::{Header, Library, SigmaPair, Table, Timing};
 use crate::process::{Corner, Process};
 use crate::spice::{session, Session};
@@ -269,20 +268,48 @@ fn check_library(library: &Library, corner: &Corner) -> Result<()> {
     Ok(())
 }
 
-/// The library's own nominal entries at the point give the plan's first estimate. They are
-/// read by interpolation, because the nominal tables may sit on a finer grid than the sigma tables.
-fn library_estimate(point: &TablePoint) -> Result<Estimate> {
-    let at = |quantity: usize| -> Result<f64> {
-        let table = nominal_table(&point.timing, quantity);
-        let value = bilinear(table, point.slew, point.load).with_context(|| QUANTITY_NAMES[quantity])?;
-        Ok(value * 1e-9)
+/// Relative, for a sigma point found in the nominal index
+const INDEX_TOLERANCE: f64 = 1e-5;
+
+fn index_position(index: &[f64], value: f64, axis: &str) -> Result<usize> {
+    index
+        .iter()
+        .position(|&entry| ((entry - value) / value).abs() <= INDEX_TOLERANCE)
+        .with_context(|| format!("{value} is not an entry of the nominal {axis} {index:?}"))
+}
+
+/// The estimate that the table run made the point's plan from, read from the library's
+/// nominal tables. The run walks the nominal grid row by row. A point takes its plan from the
+/// point before it at the same load, and in the first row from the point to its left with
+/// the window scaled by the load ratio. The first point of a table takes a guess from its slew.
+fn table_estimate(point: &TablePoint) -> Result<Estimate> {
+    let tables: Vec<&Table> =
+        (0..QUANTITY_NAMES.len()).map(|quantity| nominal_table(&point.timing, quantity)).collect();
+    let (index_1, index_2) = (&tables[0].index_1, &tables[0].index_2);
+    if tables.iter().any(|table| table.index_1 != *index_1 || table.index_2 != *index_2) {
+        bail!("the nominal tables of {} have different indices", point.label());
+    }
+    let i = index_position(index_1, point.slew, "index_1")?;
+    let j = index_position(index_2, point.load, "index_2")?;
+    let at = |i: usize, j: usize| -> Result<Estimate> {
+        let mut values = [0.0; 4];
+        for (value, (table, name)) in values.iter_mut().zip(tables.iter().zip(QUANTITY_NAMES)) {
+            *value = entry(table, i, j, name)? * 1e-9;
+        }
+        let [rise, fall, rise_transition, fall_transition] = values;
+        Ok(Estimate {
+            delay: rise.max(fall),
+            transition_low: rise_transition.min(fall_transition),
+            transition_high: rise_transition.max(fall_transition),
+        })
     };
-    let [rise, fall, rise_transition, fall_transition] = [at(0)?, at(1)?, at(2)?, at(3)?];
-    Ok(Estimate {
-        delay: rise.max(fall),
-        transition_low: rise_transition.min(fall_transition),
-        transition_high: rise_transition.max(fall_transition),
-    })
+    if i > 0 {
+        at(i - 1, j)
+    } else if j > 0 {
+        Ok(at(0, j - 1)?.scaled(point.load / index_2[j - 1]))
+    } else {
+        Ok(Estimate::guess(point.slew))
+    }
 }
 
 /// The route with one plan for the nominal and every step, widened from `first` until every
@@ -343,7 +370,7 @@ fn pick_state(
     if states.len() == 1 {
         return Ok(0);
     }
-    let plan = Plan::new(setup.header, point.slew, point.load, &library_estimate(point)?)?;
+    let plan = Plan::new(setup.header, point.slew, point.load, &table_estimate(point)?)?;
     let mut values = Vec::new();
     for (arc, state) in states {
         match route.nominal(session, arc, *state, &plan)? {
@@ -411,7 +438,7 @@ pub fn check(
     let states = group_states(&truth, &point.pin, &point.timing)?;
     let picked = pick_state(session, &route, setup, &point, &states)?;
     let (arc, state) = &states[picked];
-    let first = library_estimate(&point)?;
+    let first = table_estimate(&point)?;
     let result = route_on_plan(session, &route, setup.header, (point.slew, point.load), first, (arc, *state))
         .with_context(|| point.label())?;
     let (late, early) = result.late_early(point.quantity)?;
