@@ -737,6 +737,67 @@ mod tests {
         assert!(widest_split(&short, &names(&["sample_clkinv"])).is_err());
     }
 
+    // TABLE PLAN
+
+    fn table_point(slew: f64, load: f64) -> TablePoint {
+        let timing =
+            sample_library().cells[0].pins.iter().find(|pin| !pin.timings.is_empty()).unwrap().timings[0].clone();
+        TablePoint {
+            cell: "sample_clkinv".into(),
+            pin: "Y".into(),
+            timing,
+            quantity: 0,
+            i: 0,
+            j: 0,
+            slew,
+            load,
+            late: 0.002,
+            early: 0.001,
+        }
+    }
+
+    /// The sample's tables at (slew, load), as the table run's estimate from them
+    fn sample_estimate(slew: f64, load: f64) -> Estimate {
+        let value = |offset: f64, slope: f64| (offset + 0.5 * slew + slope * load + slew * load) * 1e-9;
+        let (rise, fall) = (value(0.010, 4.0), value(0.010, 3.0));
+        let (rise_transition, fall_transition) = (value(0.008, 8.0), value(0.006, 6.0));
+        Estimate {
+            delay: rise.max(fall),
+            transition_low: rise_transition.min(fall_transition),
+            transition_high: rise_transition.max(fall_transition),
+        }
+    }
+
+    fn close(a: &Estimate, b: &Estimate) -> bool {
+        let near = |x: f64, y: f64| (x - y).abs() <= 1e-12 * y.abs();
+        near(a.delay, b.delay) && near(a.transition_low, b.transition_low) && near(a.transition_high, b.transition_high)
+    }
+
+    #[test]
+    fn table_plan_comes_from_the_point_before_at_the_same_load() {
+        let estimate = table_estimate(&table_point(0.32, 0.004)).unwrap();
+        assert!(close(&estimate, &sample_estimate(0.08, 0.004)), "{estimate:?}");
+        let estimate = table_estimate(&table_point(0.08, 0.016 * (1.0 + 1e-7))).unwrap();
+        assert!(close(&estimate, &sample_estimate(0.02, 0.016)), "{estimate:?}");
+    }
+
+    #[test]
+    fn table_plan_of_the_first_row_scales_its_left_neighbour() {
+        let estimate = table_estimate(&table_point(0.02, 0.016)).unwrap();
+        assert!(close(&estimate, &sample_estimate(0.02, 0.004).scaled(4.0)), "{estimate:?}");
+        assert_eq!(table_estimate(&table_point(0.02, 0.001)).unwrap(), Estimate::guess(0.02));
+    }
+
+    #[test]
+    fn table_plan_off_the_nominal_grid_or_on_uneven_tables_fails() {
+        let error = table_estimate(&table_point(0.05, 0.004)).unwrap_err().to_string();
+        assert!(error.contains("not an entry of the nominal index_1"), "{error}");
+        assert!(table_estimate(&table_point(0.08, 0.004 * (1.0 + 1e-4))).is_err());
+        let mut uneven = table_point(0.08, 0.004);
+        uneven.timing.fall_transition.index_2[3] = 0.05;
+        assert!(table_estimate(&uneven).unwrap_err().to_string().contains("different indices"));
+    }
+
     // SIDE STATES
 
     #[test]
