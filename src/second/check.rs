@@ -22,6 +22,10 @@ use crate::variation::transistor_groups;
 pub const AGREEMENT_BOUND: f64 = 0.005;
 /// Early and late must differ by more than this share of the larger at the checked point.
 pub const SPLIT_BOUND: f64 = 0.02;
+/// In ns. Only entries whose larger sigma reaches 1 ps, twice the absolute term of the cell-sigma
+/// bound, take part, because the widest relative split otherwise lands on sigmas of hundredths
+/// of a picosecond, where a model change moves it.
+pub const SIGMA_FLOOR: f64 = 0.001;
 
 const MAX_ATTEMPTS: usize = 4;
 
@@ -80,7 +84,8 @@ impl TablePoint {
 }
 
 /// The point of any timing group, quantity and named cell where early and late differ the
-/// most relative to the larger. The first one wins a tie. A negative or non-finite entry fails.
+/// most relative to the larger, among the entries at or above SIGMA_FLOOR. The first one wins
+/// a tie. A negative or non-finite entry fails.
 pub fn widest_split(library: &Library, cells: &[String]) -> Result<TablePoint> {
     let mut found: Option<TablePoint> = None;
     for name in cells {
@@ -116,6 +121,9 @@ pub fn widest_split(library: &Library, cells: &[String]) -> Result<TablePoint> {
                                 late,
                                 early,
                             };
+                            if late.max(early) < SIGMA_FLOOR {
+                                continue;
+                            }
                             if found.as_ref().is_none_or(|best| point.split() > best.split()) {
                                 found = Some(point);
                             }
@@ -125,7 +133,7 @@ pub fn widest_split(library: &Library, cells: &[String]) -> Result<TablePoint> {
             }
         }
     }
-    found.context("the named cells have no sigma table entries")
+    found.with_context(|| format!("the named cells have no sigma table entry of {SIGMA_FLOOR} ns or more"))
 }
 
 // SIDE STATES
@@ -281,7 +289,8 @@ fn index_position(index: &[f64], value: f64, axis: &str) -> Result<usize> {
 /// The estimate that the table run made the point's plan from, read from the library's
 /// nominal tables. The run walks the nominal grid row by row. A point takes its plan from the
 /// point before it at the same load, and in the first row from the point to its left with
-/// the window scaled by the load ratio. The first point of a table takes a guess from its slew.
+/// the window scaled by the load ratio. The first point of a table takes the run of the same
+/// point on the kit's grid before refinement, whose nominal the library holds to numerical error.
 fn table_estimate(point: &TablePoint) -> Result<Estimate> {
     let tables: Vec<&Table> =
         (0..QUANTITY_NAMES.len()).map(|quantity| nominal_table(&point.timing, quantity)).collect();
@@ -308,7 +317,7 @@ fn table_estimate(point: &TablePoint) -> Result<Estimate> {
     } else if j > 0 {
         Ok(at(0, j - 1)?.scaled(point.load / index_2[j - 1]))
     } else {
-        Ok(Estimate::guess(point.slew))
+        at(0, 0)
     }
 }
 
@@ -719,6 +728,21 @@ mod tests {
     }
 
     #[test]
+    fn wider_split_below_the_floor_is_passed_over() {
+        let cells = names(&["sample_clkinv"]);
+        let mut library = even_library();
+        set_pair(&mut library, "sample_clkinv", 0, 0, (0, 0), 0.0009, 0.0001);
+        set_pair(&mut library, "sample_clkinv", 0, 1, (0, 1), 0.003, 0.002);
+        let point = widest_split(&library, &cells).unwrap();
+        assert_eq!((point.quantity, (point.i, point.j)), (1, (0, 1)), "{}", point.label());
+
+        let mut library = even_library();
+        set_pair(&mut library, "sample_clkinv", 0, 0, (0, 0), 0.001, 0.0001);
+        let point = widest_split(&library, &cells).unwrap();
+        assert_eq!((point.quantity, (point.i, point.j)), (0, (0, 0)), "{}", point.label());
+    }
+
+    #[test]
     fn widest_split_refuses_a_missing_cell_or_a_bad_entry() {
         let library = even_library();
         let error = widest_split(&library, &names(&["sample_nand2"])).unwrap_err().to_string();
@@ -785,7 +809,8 @@ mod tests {
     fn table_plan_of_the_first_row_scales_its_left_neighbour() {
         let estimate = table_estimate(&table_point(0.02, 0.016)).unwrap();
         assert!(close(&estimate, &sample_estimate(0.02, 0.004).scaled(4.0)), "{estimate:?}");
-        assert_eq!(table_estimate(&table_point(0.02, 0.001)).unwrap(), Estimate::guess(0.02));
+        let estimate = table_estimate(&table_point(0.02, 0.001)).unwrap();
+        assert!(close(&estimate, &sample_estimate(0.02, 0.001)), "{estimate:?}");
     }
 
     #[test]
