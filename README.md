@@ -30,7 +30,7 @@ cargo test --release
 
 The first command installs what the build needs, solves the global and the local spreads at tt_025C_1v80, runs both device-sigma proofs and writes the sample library of clkinv_8, xnor2_1, nand2_1 and buf_1 to `build/sample/`. The main job of the design, `upkeep-sigma bench`, is not built yet, so `sample` runs it as far as it is built today. The second command runs the tests.
 
-The steps can also be run one at a time.
+The steps can also be run one at a time. `cells` runs the arcs of its cells in worker processes, `--jobs` of them (by default one per core), each in its own folder `build/run/worker-K/`, and writes the same library whatever the count.
 
 | command | writes |
 |---|---|
@@ -40,6 +40,7 @@ The steps can also be run one at a time.
 | `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, the transistor groups and the points each grid gained |
 | `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80.md`; exits non-zero past a bound |
+| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more, against a second simulation through fresh netlists that carry each shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
