@@ -13,10 +13,11 @@ use upkeep_sigma::cell::function::TruthTable;
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::run_point;
 use upkeep_sigma::device::{polarity_sign, threshold};
-use upkeep_sigma::kit::liberty::read_grids;
+use upkeep_sigma::kit::liberty::{read_grids, ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::kit::shifted::{shifted_name, write_shifted, DELVTO_PARAMETER, MOBILITY_PARAMETER};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::sample::sample_library;
+use upkeep_sigma::liberty::Library;
 use upkeep_sigma::process::{Device, Process};
 use upkeep_sigma::second::check::{check, gate, product_lines, report, route_on_plan};
 use upkeep_sigma::second::route::Route;
@@ -252,6 +253,36 @@ fn doubled_step_in_the_table_code_fails_against_the_netlist_route() {
 
 // CHECK
 
+/// Every table point of the library counts as simulated.
+fn own_grids(library: &Library) -> Vec<CellGrids> {
+    library
+        .cells
+        .iter()
+        .map(|cell| CellGrids {
+            cell: cell.name.clone(),
+            outputs: cell
+                .pins
+                .iter()
+                .filter(|pin| !pin.timings.is_empty())
+                .map(|pin| OutputGrids {
+                    name: pin.name.clone(),
+                    arcs: pin
+                        .timings
+                        .iter()
+                        .map(|timing| {
+                            let grid = Grid {
+                                index_1: timing.cell_rise.index_1.clone(),
+                                index_2: timing.cell_rise.index_2.clone(),
+                            };
+                            ArcGrids { related_pin: timing.related_pin.clone(), delay: grid.clone(), power: grid }
+                        })
+                        .collect(),
+                })
+                .collect(),
+        })
+        .collect()
+}
+
 #[test]
 fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
     let kit = Kit::new("second");
@@ -277,7 +308,8 @@ fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
     }
     let cells = vec!["sample_clkinv".to_string()];
     let mut session = session().unwrap();
-    let outcome = check(&mut session, &setup, &library, &cells, &spreads).unwrap();
+    let kit_grids = own_grids(&library);
+    let outcome = check(&mut session, &setup, &library, &cells, &spreads, &kit_grids).unwrap();
     assert!(outcome.route.is_none());
     let error = gate(&outcome.lines).unwrap_err().to_string();
     assert!(!outcome.lines[0].passed(), "{error}");
@@ -287,5 +319,5 @@ fn library_whose_early_and_late_do_not_split_fails_unsimulated() {
 
     let mut nokit = spreads.clone();
     nokit.corner = "nokit".to_string();
-    assert!(check(&mut session, &setup, &library, &cells, &nokit).is_err());
+    assert!(check(&mut session, &setup, &library, &cells, &nokit, &kit_grids).is_err());
 }

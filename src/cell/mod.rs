@@ -7,6 +7,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::Subset;
+use crate::liberty::interpolate::bilinear;
 use crate::liberty::{
     self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
 };
@@ -757,8 +758,10 @@ fn timing_groups(
 }
 
 /// Each entry holds the slowest of the states, and its sigma entries come from that same state.
-/// Nominal tables are on the refined grid and sigma tables on the kit's grid, whose points the
-/// refined runs hold with their sigma runs.
+/// Sigma is simulated at the kit's grid points, which the refined runs hold with their sigma
+/// runs. Liberty readers want LVF tables on their nominal table's index, so the entries at the
+/// points that refinement added are the bilinear interpolation of the kit's points, which is
+/// what STA would read from a table on the kit's grid.
 fn timing_group(
     arc: &Arc,
     when: Option<String>,
@@ -799,9 +802,22 @@ fn timing_group(
             late.push(rows.0);
             early.push(rows.1);
         }
+        let simulated =
+            |values| Table { index_1: sigma_grid.index_1.clone(), index_2: sigma_grid.index_2.clone(), values };
+        let on_grid = |table: Table| -> Result<Table> {
+            if sigma_rows.len() == grid.index_1.len() && sigma_columns.len() == grid.index_2.len() {
+                return Ok(table);
+            }
+            let values = grid
+                .index_1
+                .iter()
+                .map(|&slew| grid.index_2.iter().map(|&load| bilinear(&table, slew, load)).collect())
+                .collect::<Result<Vec<Vec<f64>>>>()?;
+            Ok(Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values })
+        };
         let nominal = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: nominal };
-        let sigma = |values| Table { index_1: sigma_grid.index_1.clone(), index_2: sigma_grid.index_2.clone(), values };
-        Ok((nominal, SigmaPair { early: sigma(early), late: sigma(late) }))
+        let sigma = SigmaPair { early: on_grid(simulated(early))?, late: on_grid(simulated(late))? };
+        Ok((nominal, sigma))
     };
     let (cell_rise, sigma_cell_rise) = build(CELL_RISE)?;
     let (cell_fall, sigma_cell_fall) = build(CELL_FALL)?;
@@ -918,14 +934,18 @@ mod tests {
     #[test]
     fn sigma_tables_take_the_kit_points_of_the_refined_runs() {
         let arc = arc_from_a(vec![0, 1]);
-        let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.001, 0.002] };
-        let kit = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.002] };
+        let grid = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.001, 0.002] };
+        let kit = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.002] };
         let nominal_only = |rise: f64| PointResult { changes: Vec::new(), ..point(rise, 100e-12, 0.0, 0.0) };
-        let first = row_state(
+        let two_rows = |index: usize, row: Vec<PointResult>| StateTable {
+            delay: vec![row.clone(), row],
+            ..row_state(index, Vec::new())
+        };
+        let first = two_rows(
             0,
             vec![point(100e-12, 90e-12, 1e-12, 1e-12), nominal_only(150e-12), point(200e-12, 90e-12, 5e-12, 1e-12)],
         );
-        let second = row_state(
+        let second = two_rows(
             1,
             vec![point(110e-12, 90e-12, 2e-12, 1e-12), nominal_only(140e-12), point(190e-12, 90e-12, 7e-12, 1e-12)],
         );
@@ -936,12 +956,16 @@ mod tests {
             for (found, expected) in rise.iter().zip([110.0, 150.0, 200.0]) {
                 assert!((found - expected).abs() < 1e-9, "{rise:?}");
             }
-            assert_eq!(timing.sigma_cell_rise.late.index_2, kit.index_2);
-            let late: Vec<f64> = timing.sigma_cell_rise.late.values[0].iter().map(|value| value * 1e3).collect();
-            assert!((late[0] - 2.0).abs() < 1e-9 && (late[1] - 5.0).abs() < 1e-9, "{late:?}");
+            assert_eq!(timing.sigma_cell_rise.late.index_2, grid.index_2);
+            for row in &timing.sigma_cell_rise.late.values {
+                let late: Vec<f64> = row.iter().map(|value| value * 1e3).collect();
+                for (found, expected) in late.iter().zip([2.0, 3.0, 5.0]) {
+                    assert!((found - expected).abs() < 1e-9, "{late:?}");
+                }
+            }
         }
 
-        let off = Grid { index_1: vec![0.01], index_2: vec![0.0005, 0.0015] };
+        let off = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.0015] };
         let error = timing_group(&arc, None, &[&first], &grid, &off).unwrap_err().to_string();
         assert!(error.contains("0.0015"), "{error}");
     }

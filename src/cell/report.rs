@@ -102,7 +102,7 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
          interval in each axis and with the centre of every cell of the table. A midpoint that misses by \
          more than {} % and by more than {} ps joins the index, at most {MAX_ROUNDS} times per axis. The four \
          nominal tables of an arc and all its side states share one refined index, and the nominal tables are \
-         then simulated on it. The sigma tables stay on the kit's grid, whose points the refined runs hold. The last column is the probe of the final grid that comes closest to that bound.\n",
+         then simulated on it. Sigma is simulated at the kit's grid points, and the sigma entries at the added points are the bilinear interpolation of those. The last column is the probe of the final grid that comes closest to that bound.\n",
         100.0 * MISS_LIMIT,
         MISS_FLOOR * 1e12
     );

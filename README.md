@@ -15,7 +15,7 @@ We go from devices to cells, and we keep the two kinds of variation apart. Die-t
 - Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
 - Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
 - Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2.
-- Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. The sigma tables stay on the kit's grid, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a nominal run and two runs per transistor group and parameter. Each table carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
+- Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. Sigma is simulated at the kit's grid points only, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a nominal run and two runs per transistor group and parameter. Liberty readers (liberty-db among them) want LVF tables on their nominal table's index, so at the points that refinement added the sigma entry is the bilinear interpolation of the kit's points, which is exactly what STA would read from a sigma table on the kit's grid. Each timing group carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
 
