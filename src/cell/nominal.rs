@@ -797,6 +797,34 @@ edge's energy at every point of the table. The table below gives the charges of 
 simulation, per output edge, with the charge into the input over the edge's window and the \
 charge drawn from VPWR and VPB.";
 
+/// The lines as a table, then the worst
+pub fn lines_table(lines: &[Line]) -> String {
+    let mut text = String::from("| cell | figure | value | against | reference | unit | ratio | bound | result |\n");
+    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
+    for line in lines {
+        text.push_str(&format!(
+            "| {} | {} | {:.6e} | {} | {:.6e} | {} | {:.5} | {} | {} |\n",
+            line.cell,
+            line.figure,
+            line.value,
+            line.against,
+            line.reference,
+            line.unit,
+            line.ratio(),
+            line.rule.text(),
+            line.verdict()
+        ));
+    }
+    if let Some(line) = worst(lines) {
+        text.push_str(&format!(
+            "\nThe worst line takes {:.0} % of its bound: {}.\n",
+            line.used() * 100.0,
+            line.describe()
+        ));
+    }
+    text
+}
+
 pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
     let mut text = String::from("# Nominal check\n\n");
     text.push_str(&format!(
@@ -811,29 +839,7 @@ pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
     }
     text.push_str("\n\n");
 
-    text.push_str("| cell | figure | value | against | reference | unit | ratio | bound | result |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
-    for line in &outcome.lines {
-        text.push_str(&format!(
-            "| {} | {} | {:.6e} | {} | {:.6e} | {} | {:.5} | {} | {} |\n",
-            line.cell,
-            line.figure,
-            line.value,
-            line.against,
-            line.reference,
-            line.unit,
-            line.ratio(),
-            line.rule.text(),
-            line.verdict()
-        ));
-    }
-    if let Some(line) = worst(&outcome.lines) {
-        text.push_str(&format!(
-            "\nThe worst line takes {:.0} % of its bound: {}.\n",
-            line.used() * 100.0,
-            line.describe()
-        ));
-    }
+    text.push_str(&lines_table(&outcome.lines));
 
     text.push_str("\n## Bounds\n\n");
     text.push_str(&format!(

@@ -8,7 +8,7 @@ use crate::cell::arcs::{find_arcs, slowest, Arc};
 use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
-use crate::cell::nominal::{read_library, worst, Line, Rule};
+use crate::cell::nominal::{lines_table, read_library, Line, Rule};
 use crate::cell::{check_units, run_point, PointResult, Setup};
 use crate::kit::liberty::{pick_shipped, CellGrids, ShippedLiberty};
 use crate::kit::subset::write_subset;
@@ -567,29 +567,8 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
         ));
     }
 
-    text.push_str("\n| cell | figure | value | against | reference | unit | ratio | bound | result |\n");
-    text.push_str("|---|---|---|---|---|---|---|---|---|\n");
-    for line in &outcome.lines {
-        text.push_str(&format!(
-            "| {} | {} | {:.6e} | {} | {:.6e} | {} | {:.5} | {} | {} |\n",
-            line.cell,
-            line.figure,
-            line.value,
-            line.against,
-            line.reference,
-            line.unit,
-            line.ratio(),
-            line.rule.text(),
-            line.verdict()
-        ));
-    }
-    if let Some(line) = worst(&outcome.lines) {
-        text.push_str(&format!(
-            "\nThe worst line takes {:.0} % of its bound: {}.\n",
-            line.used() * 100.0,
-            line.describe()
-        ));
-    }
+    text.push('\n');
+    text.push_str(&lines_table(&outcome.lines));
 
     let Some(result) = &outcome.route else {
         return text;
