@@ -137,6 +137,9 @@ enum Kind {
 }
 
 const BPV_FOLDER: &str = "build/bpv";
+/// Exit status of `check nominal` when it ran and a figure missed its bound, apart from 1 for a
+/// check that could not run, so that CI can run a listed miss and still fail on a crash
+const MISSED_BOUND: u8 = 2;
 const SAMPLE_CORNER: &str = "tt_025C_1v80";
 const SAMPLE_CELLS: &[&str] =
     &["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"];
@@ -224,7 +227,7 @@ fn run() -> Result<ExitCode> {
 
         Command::Check { check: Check::Nominal { corner, cell, library } } => {
             if !check_nominal(&process, &corner, &cell, &library)? {
-                return Ok(ExitCode::FAILURE);
+                return Ok(ExitCode::from(MISSED_BOUND));
             }
         }
 

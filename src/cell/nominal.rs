@@ -32,6 +32,8 @@ const WINDOW_SCALE: f64 = 20.0;
 /// Time step, as a share of the shorter of the ramp and the library's transition at the point
 const STEP_DIVISOR: f64 = 50.0;
 const MAX_STEPS: f64 = 1_000_000.0;
+/// Steps run past the second edge's window
+const TAIL_STEPS: f64 = 10.0;
 
 // LINES
 
@@ -499,7 +501,9 @@ fn edge_run(session: &mut Session, setup: &Setup, netlist: &Netlist, point: &Edg
     let step = ramp.min(transition_low) / STEP_DIVISOR;
     let start = ramp;
     let ends = [start + window, start + window + window];
-    let stop = ends[1];
+    // Run a few steps past the last measure, because ngspice may end a step short of a stop
+    // time that is also a measure point (xnor2_1 lost its last `meas` so).
+    let stop = ends[1] + TAIL_STEPS * step;
     if !(step > 0.0 && stop / step <= MAX_STEPS) {
         bail!("the second simulation of {} needs a step of {step:.3e} s over {stop:.3e} s", arc.label());
     }

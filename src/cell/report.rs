@@ -5,6 +5,11 @@ use super::refine::{Refinement, MAX_ROUNDS, MISS_FLOOR, MISS_LIMIT};
 use super::sigma::GroupParameter;
 use super::Report;
 
+/// To the nanometre, so that 790000u read from a netlist prints as 0.79
+fn microns(value: f64) -> f64 {
+    (value * 1e3).round() / 1e3
+}
+
 fn short(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
 }
@@ -76,8 +81,8 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
                 }
             };
             let size = match group.mult {
-                Some(mult) => format!("{} x {} um, mult {mult}", group.width_um, group.length_um),
-                None => format!("{} x {} um", group.width_um, group.length_um),
+                Some(mult) => format!("{} x {} um, mult {mult}", microns(group.width_um), microns(group.length_um)),
+                None => format!("{} x {} um", microns(group.width_um), microns(group.length_um)),
             };
             let fingers: Vec<&str> = group.fingers.iter().map(|f| f.name.as_str()).collect();
             let _ = writeln!(
