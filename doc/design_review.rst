@@ -131,7 +131,7 @@ The runs also showed how ngspice evaluates the kit's ``mc`` section. A ``.param`
 Review of the revised plan
 --------------------------
 
-The plan was revised after the second review and reviewed once more (R3 in the architecture's review notes). The rows below give the state of each finding in this project.
+The plan was revised after the second review. "Design review of the architecture", section "Review of the revised plan (R3)", lists what a further pass over the revised plan and its prototype found. The rows below give the state of each finding in this project.
 
 .. list-table::
    :header-rows: 1

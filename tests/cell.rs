@@ -686,7 +686,8 @@ fn group_perturber_moves_each_group_and_puts_it_back() {
 
     // Vfb of the nfet group
     let step = groups[1].step()[0];
-    assert!((step - 55.446 / 8f64.sqrt()).abs() < 1e-9, "{step}");
+    let sigma = kit.spreads.size("nfet_01v8", 0.42, 0.15).unwrap().sigma[0];
+    assert!((step - sigma / 8f64.sqrt()).abs() < 1e-9, "{step}");
     perturber.apply(&mut session, &groups[1], &[-MULTIPLE * step, 0.0]).unwrap();
     session.analyse("op").unwrap();
     let moved = read(&mut session);
