@@ -167,6 +167,11 @@ The plan was revised after the second review. "Design review of the architecture
      - high
      - Two sessions, scalar with SDF and normal without.
      - Not built yet. It belongs to the path checks.
+   * - R3-6
+     - The CI table underestimated loads and reloaded a deck for every sample.
+     - medium
+     - A threshold window, samples spread over workers, and each issue restating the table from measured times.
+     - The local targets load one deck of 200 instances per size, each side state of a cell loads its deck once, and the arcs run in worker processes. One ``.ci/run`` on a fresh clone pinned to two cores took 2836 s, with the sample library at 1608 s (README, section CI).
    * - R3-7
      - The global cell sigma had no second route in CI.
      - medium

@@ -56,6 +56,21 @@ Each row of `signoff/pending` has a key and a reason, and the key decides what t
 
 The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sigma`, `proof:cell-sigma`, `proof:path-sigma` and `ci:timed-paths`) may stand on the list only as `unbuilt:`. `upkeep-sigma pending` fails on such a row under any other prefix, on an unknown prefix, and on a `miss:` or `unbuilt:` key that names no check.
 
+## CI
+
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1` on this machine, 2836 s in all. The sample library runs its eight arcs in two worker processes there.
+
+| step | what it runs | time on 2 cores |
+|---|---|---|
+| tests | `cargo test --release` | 604 s |
+| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 90 s and 197 s |
+| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 88 s and 98 s |
+| sample-library | clkinv_8, xnor2_1, nand2_1 and buf_1 at tt_025C_1v80 | 1608 s |
+| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 5 s, 8 s and 5 s |
+| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 130 s |
+
+The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
+
 ## Dependencies
 
 Every crate the design names is served by crates.io. We use clap, nalgebra, serde with toml, rand_chacha with rand_distr, and liberty-db. liberty-db reads the kit's Liberty headers and index grids, and it reads our own libraries back, `ocv_sigma` tables and `when` groups included, in the tests and in `check nominal`, so we keep no Liberty parser of our own. serde_json and sha2 come with the workers and the result cache, which are not built yet. libngspice is linked from the machine through pkg-config. The Liberty writer is ours.
