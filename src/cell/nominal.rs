@@ -179,7 +179,8 @@ pub fn read_library(path: &Path) -> Result<Library> {
     read_back(&text, &path.display().to_string())
 }
 
-fn check_library(library: &Library, corner: &Corner) -> Result<()> {
+/// Units the tables are written in, and the corner's supply and temperature
+pub(crate) fn check_library(library: &Library, corner: &Corner) -> Result<()> {
     check_units(&library.header).with_context(|| format!("library {}", library.name))?;
     let conditions = &library.conditions;
     if conditions.voltage != corner.supply || conditions.temperature != corner.temperature {

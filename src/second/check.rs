@@ -8,12 +8,12 @@ use crate::cell::arcs::{find_arcs, slowest, Arc};
 use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
-use crate::cell::nominal::{lines_table, read_library, Line, Rule};
-use crate::cell::{check_units, run_point, PointResult, Setup};
+use crate::cell::nominal::{check_library, lines_table, read_library, Line, Rule};
+use crate::cell::{run_point, PointResult, Setup};
 use crate::kit::liberty::{pick_shipped, CellGrids, ShippedLiberty};
 use crate::kit::subset::write_subset;
 use crate::liberty::{Header, Library, SigmaPair, Table, Timing};
-use crate::process::{Corner, Process};
+use crate::process::Process;
 use crate::spice::{session, Session};
 use crate::variation::transistor_groups;
 
@@ -271,23 +271,6 @@ pub struct Outcome {
     pub steps: Vec<String>,
     pub skipped: Vec<String>,
     pub made_by: Vec<String>,
-}
-
-fn check_library(library: &Library, corner: &Corner) -> Result<()> {
-    check_units(&library.header).with_context(|| format!("library {}", library.name))?;
-    let conditions = &library.conditions;
-    if conditions.voltage != corner.supply || conditions.temperature != corner.temperature {
-        bail!(
-            "library {} is at {} V and {} C, where corner {} is at {} V and {} C",
-            library.name,
-            conditions.voltage,
-            conditions.temperature,
-            corner.name,
-            corner.supply,
-            corner.temperature
-        );
-    }
-    Ok(())
 }
 
 /// Relative, for a sigma point found in the nominal index
