@@ -12,7 +12,10 @@ use upkeep_sigma::bpv::local_solve::{self, local_proof, solve_local, PROOF_BATCH
 use upkeep_sigma::bpv::local_spreads::{local_path, LocalSpreads};
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst, ProofLine};
 use upkeep_sigma::bpv::spreads::{global_path, Spreads};
+use upkeep_sigma::cell::bench::Options;
+use upkeep_sigma::cell::bench::StateBench;
 use upkeep_sigma::cell::nominal;
+use upkeep_sigma::cell::plan_check::{self, BenchRuns, PointRuns, SlewPosition, ALL_SLEWS};
 use upkeep_sigma::cell::report::cells_report;
 use upkeep_sigma::cell::{characterise_arc, finish, prepare, ArcResult, Prepared, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
@@ -84,6 +87,26 @@ enum Command {
         #[arg(long)]
         out: PathBuf,
     },
+    /// The plan check's points of one side state of one arc in a worker process of `check plan`
+    #[command(hide = true)]
+    PlanBench {
+        #[arg(long)]
+        corner: String,
+        #[arg(long)]
+        cell: String,
+        #[arg(long)]
+        arc: usize,
+        #[arg(long)]
+        state: usize,
+        #[arg(long = "slew", value_enum, required = true)]
+        slews: Vec<SlewPosition>,
+        #[arg(long)]
+        benchmark: bool,
+        #[arg(long)]
+        worker: usize,
+        #[arg(long)]
+        out: PathBuf,
+    },
     /// The main job as far as it is built: both solves and device proofs at tt_025C_1v80, then the sample library
     Sample,
     /// Writes the writer tests' made-up sample library
@@ -115,6 +138,25 @@ enum Check {
         cell: Vec<String>,
         #[arg(long)]
         library: PathBuf,
+    },
+    /// The transient plan against a settled reference at the kit's first, middle and last slew and extreme loads of every side state
+    Plan {
+        #[arg(long)]
+        corner: String,
+        #[arg(long, required = true)]
+        cell: Vec<String>,
+        /// The kit's slews to check, each at the smallest and largest load, by default all three
+        #[arg(long = "slew", value_enum)]
+        slews: Vec<SlewPosition>,
+        /// Also runs the first plan at every point, for the CPU figure
+        #[arg(long)]
+        benchmark: bool,
+        /// By default reports/plan_CORNER.md
+        #[arg(long)]
+        report: Option<PathBuf>,
+        /// Side states run in up to this many worker processes, by default one for each core
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// Early and late sigma of a built library where they differ most, against a netlist route of its own
     Sigma {
@@ -236,6 +278,29 @@ fn run() -> Result<ExitCode> {
             if !check_sigma(&process, &corner, &cell, &library, &spreads)? {
                 return Ok(ExitCode::FAILURE);
             }
+        }
+
+        Command::Check { check: Check::Plan { corner, cell, slews, benchmark, report, jobs } } => {
+            let workers = Workers { count: worker_count(jobs)?, process: cli.process.clone() };
+            let report = report.unwrap_or_else(|| Path::new(REPORT_FOLDER).join(format!("plan_{corner}.md")));
+            let slews = if slews.is_empty() { ALL_SLEWS.to_vec() } else { slews };
+            let selection = PlanSelection { cells: &cell, slews: &slews, benchmark };
+            if !check_plan(&process, &corner, &selection, &report, &workers, &command_without_jobs())? {
+                return Ok(ExitCode::from(MISSED_BOUND));
+            }
+        }
+
+        Command::PlanBench { corner, cell, arc, state, slews, benchmark, worker, out } => {
+            let inputs = CornerInputs::open(&process, &corner)?;
+            let setup = inputs.setup(&process, worker_folder(worker));
+            let grids = inputs.kit_liberty.grids(&cell)?;
+            let mut session = session()?;
+            let prepared = prepare(&mut session, &setup, &cell)?;
+            let description = prepared.arcs.get(arc).with_context(|| format!("{cell} has no arc {arc}"))?;
+            let delay = &grids.output(&description.output)?.arc(&description.related_pin)?.delay;
+            let points = plan_check::check_points(delay, &slews)?;
+            let runs = plan_check::run_bench(&mut session, &setup, &prepared, arc, state, &points, benchmark)?;
+            BenchRuns { points: runs }.write(&out)?;
         }
 
         Command::Cells { corner, cell, out, jobs } => {
@@ -392,6 +457,7 @@ impl CornerInputs {
             header: &self.header,
             spreads: &self.spreads,
             folder,
+            options: Options::PLAN,
         }
     }
 }
@@ -415,24 +481,53 @@ fn worker_count(jobs: Option<usize>) -> Result<usize> {
     Ok(count)
 }
 
-struct ArcJob {
-    cell: usize,
-    arc: usize,
-    name: String,
-    label: String,
+/// One job of a worker process: a hidden subcommand and its arguments, to which the worker
+/// number and the result file are added
+struct WorkerJob {
+    arguments: Vec<String>,
+    /// Name of the result file in the worker's folder
+    result: String,
+    description: String,
 }
 
 const STDERR_TAIL: usize = 20;
 
-impl ArcJob {
-    fn describe(&self) -> String {
-        format!("arc {} {} of {}", self.arc, self.label, self.name)
+impl WorkerJob {
+    fn arc(corner: &str, cell: &str, arc: usize, label: &str) -> WorkerJob {
+        WorkerJob {
+            arguments: ["arc", "--corner", corner, "--cell", cell, "--arc", &arc.to_string()]
+                .map(String::from)
+                .to_vec(),
+            result: format!("arc_{cell}_{arc}.toml"),
+            description: format!("arc {arc} {label} of {cell}"),
+        }
     }
 
-    fn run(&self, workers: &Workers, corner: &str, worker: usize) -> Result<ArcResult> {
+    fn plan_bench(corner: &str, cell: &str, arc: usize, state: usize, label: &str) -> WorkerJob {
+        WorkerJob {
+            arguments: [
+                "plan-bench",
+                "--corner",
+                corner,
+                "--cell",
+                cell,
+                "--arc",
+                &arc.to_string(),
+                "--state",
+                &state.to_string(),
+            ]
+            .map(String::from)
+            .to_vec(),
+            result: format!("plan_{cell}_{arc}_{state}.toml"),
+            description: format!("plan check of {label} of {cell}"),
+        }
+    }
+
+    /// Gives the result file, which the caller reads.
+    fn run(&self, workers: &Workers, worker: usize) -> Result<PathBuf> {
         let folder = worker_folder(worker);
         fs::create_dir_all(&folder).with_context(|| format!("{} can't be made", folder.display()))?;
-        let out = folder.join(format!("arc_{}_{}.toml", self.name, self.arc));
+        let out = folder.join(&self.result);
 
         // Remove the result of an earlier run, so that only this worker's file is read.
         match fs::remove_file(&out) {
@@ -448,8 +543,8 @@ impl ArcJob {
             command.arg("--process").arg(process);
         }
         command
-            .args(["arc", "--corner", corner, "--cell", &self.name])
-            .args(["--arc", &self.arc.to_string(), "--worker", &worker.to_string()])
+            .args(&self.arguments)
+            .args(["--worker", &worker.to_string()])
             .arg("--out")
             .arg(&out)
             .stdin(Stdio::null());
@@ -460,26 +555,31 @@ impl ArcJob {
             let tail = lines[lines.len().saturating_sub(STDERR_TAIL)..].join("\n");
             bail!("worker {worker} failed with {}, its stderr ends:\n{tail}", output.status);
         }
-        ArcResult::read(&out)
+        Ok(out)
     }
 }
 
 /// Results in the order of `jobs`. The first failure in that order fails the run, and no job
 /// starts after a failure.
-fn run_arcs(jobs: &[ArcJob], workers: &Workers, corner: &str) -> Result<Vec<ArcResult>> {
+fn run_jobs<T: Send>(
+    jobs: &[WorkerJob],
+    workers: &Workers,
+    read: impl Fn(&Path) -> Result<T> + Sync,
+) -> Result<Vec<T>> {
     let next = AtomicUsize::new(0);
     let failed = AtomicBool::new(false);
-    let results: Mutex<Vec<Option<Result<ArcResult>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
+    let results: Mutex<Vec<Option<Result<T>>>> = Mutex::new(jobs.iter().map(|_| None).collect());
     std::thread::scope(|scope| {
         for worker in 0..workers.count.min(jobs.len()) {
-            let (next, failed, results) = (&next, &failed, &results);
+            let (next, failed, results, read) = (&next, &failed, &results, &read);
             scope.spawn(move || {
                 while !failed.load(Ordering::SeqCst) {
                     let index = next.fetch_add(1, Ordering::SeqCst);
                     let Some(job) = jobs.get(index) else {
                         break;
                     };
-                    let outcome = job.run(workers, corner, worker).with_context(|| job.describe());
+                    let outcome =
+                        job.run(workers, worker).and_then(|out| read(&out)).with_context(|| job.description.clone());
                     if outcome.is_err() {
                         failed.store(true, Ordering::SeqCst);
                     }
@@ -494,7 +594,7 @@ fn run_arcs(jobs: &[ArcJob], workers: &Workers, corner: &str) -> Result<Vec<ArcR
     results
         .into_iter()
         .zip(jobs)
-        .map(|(outcome, job)| outcome.with_context(|| format!("{} did not run", job.describe()))?)
+        .map(|(outcome, job)| outcome.with_context(|| format!("{} did not run", job.description))?)
         .collect()
 }
 
@@ -521,24 +621,25 @@ fn cells(
     }
 
     // Largest arcs first
-    let mut jobs: Vec<(usize, ArcJob)> = Vec::new();
+    let mut jobs: Vec<(usize, (usize, usize), WorkerJob)> = Vec::new();
     for (cell, (found, _, _)) in prepared.iter().enumerate() {
         for (arc, description) in found.arcs.iter().enumerate() {
-            let job = ArcJob { cell, arc, name: found.netlist.cell.clone(), label: description.label() };
-            jobs.push((found.weight(arc), job));
+            let job = WorkerJob::arc(&inputs.corner.name, &found.netlist.cell, arc, &description.label());
+            jobs.push((found.weight(arc), (cell, arc), job));
         }
     }
     jobs.sort_by_key(|job| std::cmp::Reverse(job.0));
-    let jobs: Vec<ArcJob> = jobs.into_iter().map(|(_, job)| job).collect();
+    let order: Vec<(usize, usize)> = jobs.iter().map(|job| job.1).collect();
+    let jobs: Vec<WorkerJob> = jobs.into_iter().map(|job| job.2).collect();
     let mut results: Vec<Option<ArcResult>> =
-        run_arcs(&jobs, workers, &inputs.corner.name)?.into_iter().map(Some).collect();
+        run_jobs(&jobs, workers, ArcResult::read)?.into_iter().map(Some).collect();
 
     let mut library_cells = Vec::new();
     let mut reports = Vec::new();
     for (cell, (found, grids, area)) in prepared.into_iter().enumerate() {
         let mut arc_results = Vec::new();
         for arc in 0..found.arcs.len() {
-            let index = jobs.iter().position(|job| job.cell == cell && job.arc == arc).context("an arc has no job")?;
+            let index = order.iter().position(|&job| job == (cell, arc)).context("an arc has no job")?;
             arc_results.push(results[index].take().context("an arc result was taken twice")?);
         }
         let name = found.netlist.cell.clone();
@@ -618,6 +719,70 @@ fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Pa
         println!("worst {}", line.describe());
     }
     if let Err(error) = nominal::gate(&outcome.lines) {
+        eprintln!("error: {error:#}");
+        return Ok(false);
+    }
+    Ok(true)
+}
+
+struct PlanSelection<'a> {
+    cells: &'a [String],
+    slews: &'a [SlewPosition],
+    benchmark: bool,
+}
+
+/// The plan check; false when a figure misses its bound.
+fn check_plan(
+    process: &Process,
+    corner_name: &str,
+    selection: &PlanSelection,
+    report: &Path,
+    workers: &Workers,
+    command: &str,
+) -> Result<bool> {
+    let inputs = CornerInputs::open(process, corner_name)?;
+    let setup = inputs.setup(process, run_folder());
+    let mut jobs = Vec::new();
+    {
+        let mut session = session()?;
+        for name in selection.cells {
+            let prepared = prepare(&mut session, &setup, name)?;
+            for (arc, description) in prepared.arcs.iter().enumerate() {
+                for &state in &description.states {
+                    let bench = StateBench { setup: &setup, netlist: &prepared.netlist, arc: description, state };
+                    let mut job = WorkerJob::plan_bench(&inputs.corner.name, name, arc, state, &bench.label());
+                    for slew in selection.slews {
+                        let value = slew.to_possible_value().context("a slew position has no name")?;
+                        job.arguments.extend(["--slew".to_string(), value.get_name().to_string()]);
+                    }
+                    if selection.benchmark {
+                        job.arguments.push("--benchmark".to_string());
+                    }
+                    jobs.push(job);
+                }
+            }
+        }
+    }
+    let points: Vec<PointRuns> =
+        run_jobs(&jobs, workers, BenchRuns::read)?.into_iter().flat_map(|runs| runs.points).collect();
+
+    let text = plan_check::report(&points, &inputs.corner.name, command)?;
+    write(report, &text)?;
+    let mut figures = Vec::new();
+    for runs in &points {
+        figures.extend(plan_check::figures(runs)?);
+    }
+    for figure in &figures {
+        println!("{}", figure.describe());
+    }
+    if let Some(figure) = plan_check::worst(figures.iter().filter(|f| !plan_check::is_sigma(f))) {
+        println!("worst delay or transition {}", figure.describe());
+    }
+    if let Some(figure) = plan_check::worst(figures.iter().filter(|f| plan_check::is_sigma(f))) {
+        println!("worst sigma entry {}", figure.describe());
+    }
+    println!("wrote {}", report.display());
+    if let Err(error) = plan_check::gate(&figures) {
         eprintln!("error: {error:#}");
         return Ok(false);
     }

@@ -468,7 +468,7 @@ fn reused_deck_matches_a_fresh_load() {
 
     // Stimulus kept over a reset
     session.load(&bench.write(&first).unwrap()).unwrap();
-    bench.move_to(&mut session, &second).unwrap();
+    bench.move_to(&mut session, &second, 1).unwrap();
     session.reset().unwrap();
     let waveforms = bench.transient(&mut session, &second).unwrap();
     let measured = bench.measure(&waveforms, &second).unwrap().unwrap();

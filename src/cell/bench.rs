@@ -5,7 +5,7 @@ use serde::{Deserialize, Serialize};
 
 use super::arcs::{Arc, Sense};
 use super::function::bit;
-use super::measure::{crossing, integral, levels, ramp_time, value_at, Direction};
+use super::measure::{crossing, integral, levels, ramp_time, smooth_crossing, value_at, Direction};
 use super::netlist::{self, Netlist, SUPPLY_SOURCE};
 use super::{index_text, Setup};
 use crate::liberty::Header;
@@ -79,19 +79,30 @@ impl Estimate {
     }
 }
 
-/// The plan's step is 1/25 of the smaller of slew and expected transition, so that a run
-/// still meets the bound of 1/20 of the measured ones (DR-10) when the estimate is 20 % high.
+/// The plan's step is 1/25 of the faster expected output transition. A run whose step came
+/// out more than STEP_SLACK over 1/25 of the faster measured transition runs once more with
+/// the measured value, and the input ramp is left to the truncation check.
 const STEP_DIVISOR: f64 = 25.0;
-const STEP_LIMIT_DIVISOR: f64 = 20.0;
+const STEP_SLACK: f64 = 1.1;
 /// Edge window after the ramp, in expected delays and output transitions
 const WINDOW_DELAYS: f64 = 2.0;
-const WINDOW_TRANSITIONS: f64 = 6.0;
+const WINDOW_TRANSITIONS: f64 = 4.0;
+/// Each input ramp is written as this many equal segments of one line. Every corner is a
+/// breakpoint, so the step can't cross the ramp in one go. With the truncation check alone a
+/// 49 ps step crossed clkinv_8's 0.2 ns ramp and moved cell_rise by 1.7 ps.
+const RAMP_SEGMENTS: usize = 8;
+/// The settled reference runs at this share of the plan's step.
+const SETTLED_STEP: f64 = 0.1;
 /// In steps
 const START_STEPS: f64 = 10.0;
 /// In steps
 const MAX_STEPS: f64 = 400_000.0;
 /// Of the supply, from the rail
 const SETTLE_FRACTION: f64 = 0.005;
+
+/// The first plan, kept to measure the CPU that the plan saves: a step of 1/25 of the smaller
+/// of slew and transition over a window of two delays and six transitions.
+const FIRST_WINDOW_TRANSITIONS: f64 = 6.0;
 
 /// Every run of a point shares its plan, so that the numerical floor cancels in the
 /// differences. Slew and load are in ns and pF, the times in s.
@@ -106,10 +117,26 @@ pub struct Plan {
 
 impl Plan {
     pub fn new(header: &Header, slew: f64, load: f64, estimate: &Estimate) -> Result<Plan> {
+        Plan::with_rule(header, slew, load, estimate, estimate.transition_low, WINDOW_TRANSITIONS)
+    }
+
+    pub fn first(header: &Header, slew: f64, load: f64, estimate: &Estimate) -> Result<Plan> {
+        let fastest = (slew * 1e-9).min(estimate.transition_low);
+        Plan::with_rule(header, slew, load, estimate, fastest, FIRST_WINDOW_TRANSITIONS)
+    }
+
+    fn with_rule(
+        header: &Header,
+        slew: f64,
+        load: f64,
+        estimate: &Estimate,
+        fastest: f64,
+        transitions: f64,
+    ) -> Result<Plan> {
         let slew_time = slew * 1e-9;
-        let step = slew_time.min(estimate.transition_low) / STEP_DIVISOR;
+        let step = fastest / STEP_DIVISOR;
         let ramp = ramp_time(header, slew_time, Direction::Rise).max(ramp_time(header, slew_time, Direction::Fall));
-        let edge = ramp + WINDOW_DELAYS * estimate.delay.max(0.0) + WINDOW_TRANSITIONS * estimate.transition_high;
+        let edge = ramp + WINDOW_DELAYS * estimate.delay.max(0.0) + transitions * estimate.transition_high;
         let plan = Plan { slew, load, step, start: START_STEPS * step, edge };
         let steps = plan.stop() / step;
         if !(step > 0.0 && steps.is_finite()) {
@@ -121,6 +148,11 @@ impl Plan {
         Ok(plan)
     }
 
+    /// The same window at a tenth of the step, for the settled reference
+    pub fn settled(&self) -> Plan {
+        Plan { step: self.step * SETTLED_STEP, ..*self }
+    }
+
     pub fn stop(&self) -> f64 {
         self.start + 2.0 * self.edge
     }
@@ -130,9 +162,71 @@ impl Plan {
     }
 }
 
+// OPTIONS
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, Serialize, Deserialize)]
+pub enum Method {
+    Trap,
+    Gear,
+}
+
+/// Simulator options of the timing decks. The charge tolerance is 1e-18 C because the
+/// default 1e-14 C is several times the charge on a femtofarad node, and the truncation
+/// check alone then lets the step run far past the edges.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Options {
+    pub chgtol: f64,
+    pub reltol: f64,
+    pub method: Method,
+}
+
+impl Options {
+    pub const PLAN: Options = Options { chgtol: 1e-18, reltol: 1e-3, method: Method::Trap };
+    pub const FIRST: Options = Options { chgtol: 1e-14, reltol: 1e-3, method: Method::Trap };
+    pub const SETTLED: Options = Options { chgtol: 1e-18, reltol: 1e-4, method: Method::Trap };
+
+    pub fn gear(self) -> Options {
+        Options { method: Method::Gear, ..self }
+    }
+
+    pub fn tighter(self, factor: f64) -> Options {
+        Options { reltol: self.reltol / factor, ..self }
+    }
+
+    pub fn line(&self) -> String {
+        let method = match self.method {
+            Method::Trap => "trap",
+            Method::Gear => "gear",
+        };
+        format!(".option chgtol={:e} reltol={:e} method={method}", self.chgtol, self.reltol)
+    }
+}
+
 // DECK
 
 const LOAD: &str = "CLOAD";
+
+/// Copies of the bench in one deck share every timepoint, so that the differences between
+/// them carry none of the step control's noise. Copy 0 keeps the plain names, and copy k
+/// adds this suffix and k to every node, source and instance.
+const COPY_SUFFIX: &str = "_c";
+
+pub fn copy_name(name: &str, copy: usize) -> String {
+    if copy == 0 {
+        name.to_string()
+    } else {
+        format!("{name}{COPY_SUFFIX}{copy}")
+    }
+}
+
+/// A device path of the top instance in copy `copy`
+pub fn copy_path(path: &str, copy: usize) -> String {
+    let top = format!("m.{}.", netlist::TOP_INSTANCE);
+    match path.strip_prefix(&top) {
+        Some(rest) if copy > 0 => format!("m.{}.{rest}", copy_name(netlist::TOP_INSTANCE, copy)),
+        _ => path.to_string(),
+    }
+}
 
 /// The related pin rises and then falls in one transient.
 pub struct StateBench<'a> {
@@ -166,21 +260,26 @@ impl StateBench<'_> {
         let supply = self.setup.corner.supply;
         let rise = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Rise);
         let fall = ramp_time(self.setup.header, plan.slew * 1e-9, Direction::Fall);
-        let times = [plan.start, plan.start + rise, plan.start + plan.edge, plan.start + plan.edge + fall];
-        format!("0 0 {:.9e} 0 {:.9e} {supply} {:.9e} {supply} {:.9e} 0", times[0], times[1], times[2], times[3])
+        let mut points = vec!["0 0".to_string()];
+        for (start, ramp, from, to) in [(plan.start, rise, 0.0, supply), (plan.start + plan.edge, fall, supply, 0.0)] {
+            for segment in 0..=RAMP_SEGMENTS {
+                let share = segment as f64 / RAMP_SEGMENTS as f64;
+                points.push(format!("{:.9e} {}", start + share * ramp, from + share * (to - from)));
+            }
+        }
+        points.join(" ")
     }
 
     fn load_value(plan: &Plan) -> String {
         format!("{:.9e}", plan.load * 1e-12)
     }
 
-    /// One deck for each side state, written at the plan of its first point
-    pub fn write(&self, plan: &Plan) -> Result<PathBuf> {
+    fn sources(&self, plan: &Plan, copy: usize) -> String {
         let inputs = self.netlist.inputs();
         let mut sources = Vec::new();
         for (index, input) in inputs.iter().enumerate() {
-            let name = netlist::source(input).to_ascii_uppercase();
-            let node = netlist::node(input);
+            let name = copy_name(&netlist::source(input), copy).to_ascii_uppercase();
+            let node = copy_name(&netlist::node(input), copy);
             if *input == self.arc.related_pin {
                 sources.push(format!("{name} {node} 0 PWL({})", self.waveform(plan)));
             } else {
@@ -188,35 +287,97 @@ impl StateBench<'_> {
                 sources.push(format!("{name} {node} 0 {level}"));
             }
         }
-        let load = format!("{LOAD} {} 0 {}", netlist::node(&self.arc.output), Self::load_value(plan));
-        let title = format!("{} at slew {} ns, load {} pF", self.label(), index_text(plan.slew), index_text(plan.load));
-        let name = format!(
-            "cell_timing_{}_{}_{}_state{:0width$b}.sp",
-            self.netlist.cell,
-            self.arc.related_pin,
-            self.arc.output,
-            self.state,
-            width = inputs.len()
-        );
-        self.setup.write_timing_deck(self.netlist, &title, &sources.join("\n"), &load, &name)
+        sources.join("\n")
     }
 
-    /// Moves the loaded deck of this bench to the plan's slew and load.
-    pub fn move_to(&self, session: &mut Session, plan: &Plan) -> Result<()> {
+    fn load_line(&self, plan: &Plan, copy: usize) -> String {
+        let name = copy_name(LOAD, copy);
+        format!("{name} {} 0 {}", copy_name(&netlist::node(&self.arc.output), copy), Self::load_value(plan))
+    }
+
+    /// Copy `copy` of the cell instance, its supply, sources and load, on `subcircuit`
+    fn copy_lines(&self, plan: &Plan, copy: usize, subcircuit: &str) -> String {
+        let mut instance = vec![copy_name(netlist::TOP_INSTANCE, copy).to_ascii_uppercase()];
+        let base: Vec<String> = self.netlist.instance_line().split_whitespace().map(str::to_string).collect();
+        for node in &base[1..base.len() - 1] {
+            instance.push(if node == "0" { node.clone() } else { copy_name(node, copy) });
+        }
+        instance.push(subcircuit.to_string());
+        let supply = copy_name(SUPPLY_SOURCE, copy).to_ascii_uppercase();
+        let supply_node = copy_name(netlist::SUPPLY_NODE, copy);
+        format!(
+            "{}\n{supply} {supply_node} 0 {}\n{}\n{}",
+            instance.join(" "),
+            self.setup.corner.supply,
+            self.sources(plan, copy),
+            self.load_line(plan, copy)
+        )
+    }
+
+    fn deck_name(&self, copies: usize) -> String {
+        let width = self.netlist.inputs().len();
+        let suffix = if copies > 1 { format!("_copies{copies}") } else { String::new() };
+        format!(
+            "cell_timing_{}_{}_{}_state{:0width$b}{suffix}.sp",
+            self.netlist.cell, self.arc.related_pin, self.arc.output, self.state,
+        )
+    }
+
+    fn title(&self, plan: &Plan) -> String {
+        format!("{} at slew {} ns, load {} pF", self.label(), index_text(plan.slew), index_text(plan.load))
+    }
+
+    /// One deck for each side state, written at the plan of its first point
+    pub fn write(&self, plan: &Plan) -> Result<PathBuf> {
+        let (sources, load) = (self.sources(plan, 0), self.load_line(plan, 0));
+        self.setup.write_timing_deck(self.netlist, &self.title(plan), &sources, &load, "", &self.deck_name(1))
+    }
+
+    /// A deck of copy 0 on the cell's own subcircuit and one more copy for each name in
+    /// `subcircuits`, with `blocks` holding any subcircuit that the cell's netlist does not
+    pub fn write_copies(&self, plan: &Plan, subcircuits: &[String], blocks: &str) -> Result<PathBuf> {
+        let (sources, load) = (self.sources(plan, 0), self.load_line(plan, 0));
+        let mut copies = vec![blocks.to_string()];
+        for (index, subcircuit) in subcircuits.iter().enumerate() {
+            copies.push(self.copy_lines(plan, index + 1, subcircuit));
+        }
+        let name = self.deck_name(subcircuits.len() + 1);
+        self.setup.write_timing_deck(self.netlist, &self.title(plan), &sources, &load, &copies.join("\n"), &name)
+    }
+
+    /// Moves every copy of the loaded deck of this bench to the plan's slew and load.
+    pub fn move_to(&self, session: &mut Session, plan: &Plan, copies: usize) -> Result<()> {
         let source = netlist::source(&self.arc.related_pin);
-        session.set_stimulus(&format!("@{source}[pwl]"), &format!("[ {} ]", self.waveform(plan)))?;
-        session.set_stimulus(&LOAD.to_ascii_lowercase(), &Self::load_value(plan))
+        for copy in 0..copies {
+            let waveform = format!("[ {} ]", self.waveform(plan));
+            session.set_stimulus(&format!("@{}[pwl]", copy_name(&source, copy)), &waveform)?;
+            session.set_stimulus(&copy_name(&LOAD.to_ascii_lowercase(), copy), &Self::load_value(plan))?;
+        }
+        Ok(())
     }
 
     pub fn transient(&self, session: &mut Session, plan: &Plan) -> Result<Waveforms> {
+        Ok(self.transient_copies(session, plan, 1)?.remove(0))
+    }
+
+    /// The waveforms of each copy of one transient
+    pub fn transient_copies(&self, session: &mut Session, plan: &Plan, copies: usize) -> Result<Vec<Waveforms>> {
         session.analyse(&plan.analysis())?;
-        Ok(Waveforms {
-            time: session.vector("time")?,
-            input: session.vector(&netlist::node(&self.arc.related_pin))?,
-            output: session.vector(&netlist::node(&self.arc.output))?,
-            supply_current: session.vector(&format!("{SUPPLY_SOURCE}#branch"))?,
-            input_current: session.vector(&format!("{}#branch", netlist::source(&self.arc.related_pin)))?,
-        })
+        let time = session.vector("time")?;
+        let input = netlist::node(&self.arc.related_pin);
+        let output = netlist::node(&self.arc.output);
+        let source = netlist::source(&self.arc.related_pin);
+        let mut found = Vec::new();
+        for copy in 0..copies {
+            found.push(Waveforms {
+                time: time.clone(),
+                input: session.vector(&copy_name(&input, copy))?,
+                output: session.vector(&copy_name(&output, copy))?,
+                supply_current: session.vector(&format!("{}#branch", copy_name(SUPPLY_SOURCE, copy)))?,
+                input_current: session.vector(&format!("{}#branch", copy_name(&source, copy)))?,
+            });
+        }
+        Ok(found)
     }
 
     pub fn measure(&self, waveforms: &Waveforms, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
@@ -271,7 +432,7 @@ pub fn measure_waveforms(
             bail!("the input does not cross {:.4} V on its {} edge", input_levels.input, input_direction.name());
         };
         let found = [output_levels.output, output_levels.lower, output_levels.upper]
-            .map(|level| crossing(time, &waveforms.output, level, output_direction, from, to));
+            .map(|level| smooth_crossing(time, &waveforms.output, level, output_direction, from, to));
         let [Some(output_time), Some(lower_time), Some(upper_time)] = found else {
             let estimate = (!seen.is_empty()).then(|| summary(&seen));
             return Ok(Err(Shortfall {
@@ -323,12 +484,13 @@ pub fn measure_waveforms(
         bail!("energy or input charge is not finite");
     }
 
-    let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]).min(plan.slew * 1e-9);
-    if plan.step > fastest / STEP_LIMIT_DIVISOR {
+    let fastest = timing[RISE_TRANSITION].min(timing[FALL_TRANSITION]);
+    if plan.step > STEP_SLACK * fastest / STEP_DIVISOR {
         return Ok(Err(Shortfall {
             reason: format!(
-                "the step {:.3e} s is over 1/{STEP_LIMIT_DIVISOR} of the fastest edge {fastest:.3e} s",
-                plan.step
+                "the step {:.3e} s is more than {:.0} % over 1/{STEP_DIVISOR} of the faster output edge {fastest:.3e} s",
+                plan.step,
+                (STEP_SLACK - 1.0) * 100.0
             ),
             measured: Some(summary(&seen)),
         }));
@@ -354,14 +516,39 @@ mod tests {
     use crate::liberty::sample::sample_header as header;
 
     #[test]
-    fn step_follows_the_smaller_of_slew_and_transition() {
+    fn step_follows_the_faster_output_edge() {
         let estimate = Estimate { delay: 50e-12, transition_low: 40e-12, transition_high: 60e-12 };
         let plan = Plan::new(&header(), 0.1, 0.01, &estimate).unwrap();
         assert!((plan.step - 40e-12 / 25.0).abs() < 1e-24);
-        assert!((plan.edge - (0.1e-9 / 0.6 + 100e-12 + 360e-12)).abs() < 1e-21);
-        let plan = Plan::new(&header(), 0.01, 0.01, &estimate).unwrap();
+        assert!((plan.edge - (0.1e-9 / 0.6 + 100e-12 + 240e-12)).abs() < 1e-21);
+        let fast_input = Plan::new(&header(), 0.01, 0.01, &estimate).unwrap();
+        assert!((fast_input.step - 40e-12 / 25.0).abs() < 1e-24);
+        assert!(fast_input.analysis().starts_with("tran 1.600000000e-12 "));
+        assert_eq!(fast_input.settled().step, fast_input.step * 0.1);
+        assert_eq!(fast_input.settled().edge, fast_input.edge);
+    }
+
+    #[test]
+    fn first_plan_follows_the_smaller_of_slew_and_transition() {
+        let estimate = Estimate { delay: 50e-12, transition_low: 40e-12, transition_high: 60e-12 };
+        let plan = Plan::first(&header(), 0.01, 0.01, &estimate).unwrap();
         assert!((plan.step - 0.01e-9 / 25.0).abs() < 1e-24);
-        assert!(plan.analysis().starts_with("tran 4.000000000e-13 "));
+        assert!((plan.edge - (0.01e-9 / 0.6 + 100e-12 + 360e-12)).abs() < 1e-21);
+    }
+
+    #[test]
+    fn options_are_written_as_one_line() {
+        assert_eq!(Options::PLAN.line(), ".option chgtol=1e-18 reltol=1e-3 method=trap");
+        assert_eq!(Options::PLAN.gear().tighter(10.0).line(), ".option chgtol=1e-18 reltol=1e-4 method=gear");
+        assert_eq!(Options::FIRST.line(), ".option chgtol=1e-14 reltol=1e-3 method=trap");
+    }
+
+    #[test]
+    fn copies_rename_the_top_instance_only() {
+        assert_eq!(copy_name("vpwr", 0), "vpwr");
+        assert_eq!(copy_name("vpwr", 3), "vpwr_c3");
+        assert_eq!(copy_path("m.xdut.x1.msky130_fd_pr__nfet_01v8", 2), "m.xdut_c2.x1.msky130_fd_pr__nfet_01v8");
+        assert_eq!(copy_path("m.xdut.x1.msky130_fd_pr__nfet_01v8", 0), "m.xdut.x1.msky130_fd_pr__nfet_01v8");
     }
 
     #[test]
@@ -538,12 +725,11 @@ mod tests {
         let waveforms = inverter(&synthetic_plan(1e-12), SUPPLY, 0.0, SUPPLY);
         let measured = measure(&synthetic_plan(1e-12), &waveforms).unwrap().unwrap();
         let fastest = measured.timing[RISE_TRANSITION].min(measured.timing[FALL_TRANSITION]);
-        assert!(fastest < 0.3e-9);
-        let limit = fastest / STEP_LIMIT_DIVISOR;
+        let limit = STEP_SLACK * fastest / STEP_DIVISOR;
 
         assert!(measure(&synthetic_plan(limit * (1.0 - 1e-9)), &waveforms).unwrap().is_ok());
         let shortfall = measure(&synthetic_plan(limit * (1.0 + 1e-9)), &waveforms).unwrap().unwrap_err();
-        assert!(shortfall.reason.contains("fastest edge"), "{}", shortfall.reason);
+        assert!(shortfall.reason.contains("faster output edge"), "{}", shortfall.reason);
         assert!(shortfall.measured.is_some());
     }
 }

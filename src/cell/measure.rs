@@ -65,8 +65,73 @@ pub fn ramp_time(header: &Header, slew: f64, direction: Direction) -> f64 {
 
 // WAVEFORMS
 
-/// The last crossing in [from, to], interpolated linearly.
+/// The last crossing in [from, to], interpolated linearly. Use it on piecewise linear
+/// sources, where a curve through the ramp's corners would miss.
 pub fn crossing(time: &[f64], values: &[f64], level: f64, direction: Direction, from: f64, to: f64) -> Option<f64> {
+    last_crossing(time, values, level, direction, from, to).map(|(at, _)| at)
+}
+
+/// The last crossing in [from, to], on the cubic through the two timepoints on either side.
+/// Linear interpolation of a smooth edge misses by about h^2 / 8 tau, 0.3 ps for a 1.2 ns
+/// edge at 1/25 of it, and the miss turns with the crossing's place between two timepoints,
+/// so copies of one transient shifted by a few picoseconds would differ by that much.
+pub fn smooth_crossing(
+    time: &[f64],
+    values: &[f64],
+    level: f64,
+    direction: Direction,
+    from: f64,
+    to: f64,
+) -> Option<f64> {
+    let (linear, index) = last_crossing(time, values, level, direction, from, to)?;
+    let last = time.len().min(values.len());
+    let first = index.saturating_sub(2);
+    let end = (index + 2).min(last);
+    let points: Vec<(f64, f64)> = (first..end).map(|k| (time[k], values[k])).collect();
+    let curve = |at: f64| -> f64 {
+        let mut sum = 0.0;
+        for (i, &(ti, vi)) in points.iter().enumerate() {
+            let mut weight = 1.0;
+            for (j, &(tj, _)) in points.iter().enumerate() {
+                if i != j {
+                    weight *= (at - tj) / (ti - tj);
+                }
+            }
+            sum += weight * vi;
+        }
+        sum - level
+    };
+    let (mut low, mut high) = (time[index - 1], time[index]);
+    let mut low_value = values[index - 1] - level;
+    if !(points.len() >= 3 && low_value * (values[index] - level) <= 0.0) {
+        return Some(linear);
+    }
+    for _ in 0..CROSSING_BISECTIONS {
+        let middle = 0.5 * (low + high);
+        let value = curve(middle);
+        if value * low_value > 0.0 {
+            low = middle;
+            low_value = value;
+        } else {
+            high = middle;
+        }
+    }
+    let at = 0.5 * (low + high);
+    (at >= from && at <= to).then_some(at).or(Some(linear))
+}
+
+/// Halves a timepoint interval of at most 1 us to below 1e-21 s.
+const CROSSING_BISECTIONS: usize = 50;
+
+/// The crossing and the index of the timepoint after it
+fn last_crossing(
+    time: &[f64],
+    values: &[f64],
+    level: f64,
+    direction: Direction,
+    from: f64,
+    to: f64,
+) -> Option<(f64, usize)> {
     let mut found = None;
     for index in 1..time.len().min(values.len()) {
         let (t0, t1) = (time[index - 1], time[index]);
@@ -83,7 +148,7 @@ pub fn crossing(time: &[f64], values: &[f64], level: f64, direction: Direction, 
         }
         let at = t0 + (level - v0) / (v1 - v0) * (t1 - t0);
         if at >= from && at <= to {
-            found = Some(at);
+            found = Some((at, index));
         }
     }
     found
@@ -146,6 +211,27 @@ mod tests {
         assert_eq!(crossing(&time, &values, 0.5, Direction::Fall, 0.0, 4.0), Some(1.625));
         assert_eq!(crossing(&time, &values, 1.5, Direction::Rise, 0.0, 4.0), None);
         assert_eq!(crossing(&time, &values, 0.5, Direction::Fall, 2.0, 4.0), None);
+    }
+
+    #[test]
+    fn smooth_crossing_follows_a_curved_edge() {
+        let tau = 1.0;
+        let exact = -(1.0_f64 - 0.5).ln() * tau;
+        let time: Vec<f64> = (0..40).map(|k| k as f64 * 0.15).collect();
+        let values: Vec<f64> = time.iter().map(|t| 1.0 - (-t / tau).exp()).collect();
+        let linear = crossing(&time, &values, 0.5, Direction::Rise, 0.0, 6.0).unwrap();
+        let smooth = smooth_crossing(&time, &values, 0.5, Direction::Rise, 0.0, 6.0).unwrap();
+        assert!((linear - exact).abs() > 1e-3, "{linear} {exact}");
+        assert!((smooth - exact).abs() < 1e-4, "{smooth} {exact}");
+    }
+
+    #[test]
+    fn smooth_crossing_of_a_line_is_the_linear_one() {
+        let time = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0];
+        let values = [1.0, 0.8, 0.6, 0.4, 0.2, 0.0];
+        let smooth = smooth_crossing(&time, &values, 0.5, Direction::Fall, 0.0, 5.0).unwrap();
+        assert!((smooth - 2.5).abs() < 1e-12, "{smooth}");
+        assert_eq!(smooth_crossing(&time, &values, 0.5, Direction::Rise, 0.0, 5.0), None);
     }
 
     #[test]

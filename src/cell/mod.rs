@@ -12,7 +12,7 @@ use crate::liberty::{
     self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
 };
 use crate::process::{Corner, Process};
-use crate::spice::{deck, Session};
+use crate::spice::{cpu_seconds, deck, Session};
 use crate::variation::{transistor_groups, GroupPerturber, TransistorGroup};
 
 pub mod arcs;
@@ -22,13 +22,14 @@ pub mod grids;
 pub mod measure;
 pub mod netlist;
 pub mod nominal;
+pub mod plan_check;
 pub mod refine;
 pub mod report;
 pub mod sigma;
 
 use arcs::{find_arcs, slowest, Arc};
 use bench::{
-    Estimate, Measured, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES,
+    Estimate, Measured, Options, Plan, Shortfall, StateBench, CELL_FALL, CELL_RISE, FALL_TRANSITION, QUANTITY_NAMES,
     RISE_TRANSITION,
 };
 use function::{vector_when, TruthTable};
@@ -37,7 +38,7 @@ use netlist::{Netlist, PortKind};
 use refine::{refine, Probe, Refinement};
 use sigma::{group_parameters, late_early, GroupParameter, MULTIPLE};
 
-const MAX_ATTEMPTS: usize = 4;
+const MAX_ATTEMPTS: usize = 6;
 /// A power grid within this relative difference of the delay grid reuses the delay runs.
 const GRID_TOLERANCE: f64 = 1e-5;
 
@@ -51,9 +52,23 @@ pub struct Setup<'a> {
     /// Local spreads of the corner, which the sigma tables come from
     pub spreads: &'a LocalSpreads,
     pub folder: PathBuf,
+    /// Simulator options of the timing decks
+    pub options: Options,
 }
 
 impl Setup<'_> {
+    pub fn with_options(&self, options: Options) -> Setup<'_> {
+        Setup {
+            process: self.process,
+            corner: self.corner,
+            subset: self.subset,
+            header: self.header,
+            spreads: self.spreads,
+            folder: self.folder.clone(),
+            options,
+        }
+    }
+
     pub(crate) fn deck_values(&self, netlist: &Netlist) -> BTreeMap<&'static str, String> {
         let mut values = BTreeMap::new();
         values.insert("cell", netlist.cell.clone());
@@ -84,12 +99,15 @@ impl Setup<'_> {
         point: &str,
         sources: &str,
         load: &str,
+        copies: &str,
         name: &str,
     ) -> Result<PathBuf> {
         let mut values = self.deck_values(netlist);
         values.insert("point", point.to_string());
         values.insert("sources", sources.to_string());
         values.insert("load", load.to_string());
+        values.insert("copies", copies.to_string());
+        values.insert("options", self.options.line());
         deck::write_deck("cell_timing.sp", &values, &self.folder, name)
     }
 }
@@ -166,15 +184,18 @@ pub struct Characterisation {
 
 // RUNNER
 
-/// The deck of one side state, which serves all its points
+/// A deck of one side state, which serves all its points. The sigma deck holds copy 0 at
+/// nominal and one copy for each varied parameter at plus and one at minus sigma, moved once
+/// after its load.
 struct Loaded {
-    key: (String, String, usize),
-    perturber: GroupPerturber,
+    key: DeckKey,
 }
 
-/// The related pin, the output and the side state fix a deck's circuit.
-fn bench_key(bench: &StateBench) -> (String, String, usize) {
-    (bench.arc.related_pin.clone(), bench.arc.output.clone(), bench.state)
+/// The related pin, the output, the side state and the copy count fix a deck's circuit.
+type DeckKey = (String, String, usize, usize);
+
+fn bench_key(bench: &StateBench, copies: usize) -> DeckKey {
+    (bench.arc.related_pin.clone(), bench.arc.output.clone(), bench.state, copies)
 }
 
 struct Runner<'a> {
@@ -189,6 +210,7 @@ struct Runner<'a> {
     transients: usize,
     loads: usize,
     retries: usize,
+    cost: Cost,
 }
 
 impl<'a> Runner<'a> {
@@ -210,6 +232,7 @@ impl<'a> Runner<'a> {
             transients: 0,
             loads: 0,
             retries: 0,
+            cost: Cost::default(),
         }
     }
 
@@ -224,6 +247,8 @@ impl<'a> Runner<'a> {
     }
 
     /// Sigma runs only at the points of `sigma_grid`, each of which must be a point of `grid`.
+    /// The nominal runs go first on the plain deck and the sigma runs after them on the sigma
+    /// deck, each on its point's nominal plan, so that each deck loads once.
     fn table(&mut self, bench: &StateBench, grid: &Grid, sigma_grid: Option<&Grid>) -> Result<Vec<Vec<PointResult>>> {
         let sigma_points = match sigma_grid {
             Some(sigma_grid) => Some((
@@ -246,15 +271,39 @@ impl<'a> Runner<'a> {
                         _ => Estimate::guess(slew),
                     }
                 };
-                let with_sigma = sigma_points
-                    .as_ref()
-                    .is_some_and(|(sigma_rows, sigma_columns)| sigma_rows.contains(&i) && sigma_columns.contains(&j));
-                row.push(self.point(bench, slew, load, estimate, with_sigma)?);
+                row.push(self.point(bench, slew, load, estimate, false)?);
             }
             rows.push(row);
         }
         self.first = Some((grid.index_1[0], grid.index_2[0], Estimate::from_measured(&rows[0][0].nominal)));
+
+        if let Some((sigma_rows, sigma_columns)) = sigma_points {
+            for &i in &sigma_rows {
+                for &j in &sigma_columns {
+                    self.add_sigma(bench, &mut rows[i][j])?;
+                }
+            }
+        }
         Ok(rows)
+    }
+
+    /// Runs the sigma deck on the point's plan. A copy that falls short of it sends the whole
+    /// point back to a wider plan, nominal run included.
+    fn add_sigma(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
+        let plan = point.plan;
+        let name = self.point_name(bench, plan.slew, plan.load);
+        match self.sigma_runs(bench, &plan).with_context(|| name.clone())? {
+            Ok(changes) => {
+                point.changes = changes;
+                Ok(())
+            }
+            Err(shortfall) => {
+                self.retries += 1;
+                let estimate = Estimate::from_measured(&point.nominal).widened(shortfall.measured.as_ref());
+                *point = self.point(bench, plan.slew, plan.load, estimate, true)?;
+                Ok(())
+            }
+        }
     }
 
     /// The four nominal responses of every side state decide together, so that the states of
@@ -281,7 +330,7 @@ impl<'a> Runner<'a> {
             // Start with the state whose deck is loaded, to save a load per probe.
             let first = benches
                 .iter()
-                .position(|bench| self.loaded.as_ref().is_some_and(|loaded| loaded.key == bench_key(bench)))
+                .position(|bench| self.loaded.as_ref().is_some_and(|loaded| loaded.key == bench_key(bench, 1)))
                 .unwrap_or(0);
             let mut found: Vec<Option<Measured>> = vec![None; benches.len()];
             for index in (first..benches.len()).chain(0..first) {
@@ -324,40 +373,48 @@ impl<'a> Runner<'a> {
         Ok(result)
     }
 
-    /// Loads the bench's deck unless it is loaded already, and else moves it to the plan.
-    fn prepare(&mut self, bench: &StateBench, plan: &Plan) -> Result<()> {
-        let key = bench_key(bench);
+    /// Loads the bench's deck of `copies` copies unless it is loaded already, and else moves it
+    /// to the plan.
+    fn prepare(&mut self, bench: &StateBench, plan: &Plan, copies: usize) -> Result<()> {
+        let key = bench_key(bench, copies);
         if self.loaded.as_ref().is_some_and(|loaded| loaded.key == key) {
-            return bench.move_to(self.session, plan);
+            return bench.move_to(self.session, plan, copies);
         }
         self.loaded = None;
-        let deck = bench.write(plan)?;
-        self.session.load(&deck)?;
+        if copies == 1 {
+            self.session.load(&bench.write(plan)?)?;
+        } else {
+            let subcircuits = vec![self.netlist.cell.clone(); copies - 1];
+            self.session.load(&bench.write_copies(plan, &subcircuits, "")?)?;
+            let count = self.setup.process.local_parameters.len();
+            let groups = self.groups;
+            let moves: Vec<(usize, &TransistorGroup, Vec<f64>)> = self
+                .varied
+                .iter()
+                .enumerate()
+                .flat_map(|(index, varied)| {
+                    [MULTIPLE, -MULTIPLE].into_iter().enumerate().map(move |(side, multiple)| {
+                        (1 + 2 * index + side, &groups[varied.group], varied.values(count, multiple))
+                    })
+                })
+                .collect();
+            GroupPerturber::new(self.setup.process)?.apply_copies(self.session, &moves)?;
+        }
         self.loads += 1;
-        let perturber = GroupPerturber::new(self.setup.process)?;
-        self.loaded = Some(Loaded { key, perturber });
+        self.loaded = Some(Loaded { key });
         Ok(())
     }
 
-    /// Leaves the deck at nominal, because the next point of the bench reuses it. A failed
-    /// attempt drops the deck instead, so that nothing runs on it again.
+    /// A failed attempt drops the deck, so that nothing runs on it again.
     fn attempt(
         &mut self,
         bench: &StateBench,
         plan: &Plan,
         with_sigma: bool,
     ) -> Result<std::result::Result<PointResult, Shortfall>> {
-        self.prepare(bench, plan)?;
         let outcome = self.runs(bench, plan, with_sigma);
-        let Some(loaded) = self.loaded.as_mut().filter(|_| outcome.is_ok()) else {
+        if outcome.is_err() {
             self.loaded = None;
-            return outcome;
-        };
-        loaded.perturber.nominal(self.session)?;
-        let moved = self.session.moved();
-        if !moved.is_empty() {
-            let names: Vec<String> = moved.iter().map(|a| format!("{}[{}]", a.instance, a.parameter)).collect();
-            bail!("after the sigma runs {} are still off nominal", names.join(", "));
         }
         outcome
     }
@@ -368,49 +425,113 @@ impl<'a> Runner<'a> {
         plan: &Plan,
         with_sigma: bool,
     ) -> Result<std::result::Result<PointResult, Shortfall>> {
+        self.prepare(bench, plan, 1)?;
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
             Err(shortfall) => return Ok(Err(shortfall)),
         };
+        let moved = self.session.moved();
+        if !moved.is_empty() {
+            let names: Vec<String> = moved.iter().map(|a| format!("{}[{}]", a.instance, a.parameter)).collect();
+            bail!("the nominal deck has {} off nominal", names.join(", "));
+        }
         let mut changes = Vec::new();
         if with_sigma {
-            let count = self.setup.process.local_parameters.len();
-            for varied in self.varied {
-                let mut moved = [[0.0; 4]; 2];
-                for (side, multiple) in [MULTIPLE, -MULTIPLE].into_iter().enumerate() {
-                    let run_name = format!("{} at {multiple:+} sigma", varied.name);
-                    let values = varied.values(count, multiple);
-                    let loaded = self.loaded.as_mut().context("no deck is loaded")?;
-                    loaded
-                        .perturber
-                        .apply(self.session, &self.groups[varied.group], &values)
-                        .with_context(|| run_name.clone())?;
-                    match self.run(bench, plan).with_context(|| run_name.clone())? {
-                        Ok(measured) => moved[side] = measured.timing,
-                        Err(shortfall) => {
-                            return Ok(Err(Shortfall {
-                                reason: format!("{run_name}: {}", shortfall.reason),
-                                measured: shortfall.measured,
-                            }));
-                        }
-                    }
-                }
-                changes.push(std::array::from_fn(|quantity| {
-                    (moved[0][quantity] - nominal.timing[quantity], moved[1][quantity] - nominal.timing[quantity])
-                }));
-            }
+            changes = match self.sigma_runs(bench, plan)? {
+                Ok(changes) => changes,
+                Err(shortfall) => return Ok(Err(shortfall)),
+            };
         }
         Ok(Ok(PointResult { plan: *plan, nominal, changes }))
     }
 
+    /// Changes at plus and minus sigma of each varied parameter, against copy 0 of the same
+    /// transient
+    fn sigma_runs(
+        &mut self,
+        bench: &StateBench,
+        plan: &Plan,
+    ) -> Result<std::result::Result<Vec<[(f64, f64); 4]>, Shortfall>> {
+        let copies = 1 + 2 * self.varied.len();
+        self.prepare(bench, plan, copies)?;
+        self.transients += copies - 1;
+        let started = cpu_seconds();
+        let waveforms = bench.transient_copies(self.session, plan, copies).context("sigma run")?;
+        self.cost.add(RunKind::Sigma, copies - 1, cpu_seconds() - started);
+        self.session.command("destroy all")?;
+
+        let mut timing = Vec::new();
+        for (copy, waveforms) in waveforms.iter().enumerate() {
+            let run_name = match copy {
+                0 => "copy 0 at nominal".to_string(),
+                _ => {
+                    let varied = &self.varied[(copy - 1) / 2];
+                    let multiple = if copy % 2 == 1 { MULTIPLE } else { -MULTIPLE };
+                    format!("copy {copy}, {} at {multiple:+} sigma", varied.name)
+                }
+            };
+            match bench.measure(waveforms, plan).with_context(|| run_name.clone())? {
+                Ok(measured) => timing.push(measured.timing),
+                Err(shortfall) => {
+                    return Ok(Err(Shortfall {
+                        reason: format!("{run_name}: {}", shortfall.reason),
+                        measured: shortfall.measured,
+                    }));
+                }
+            }
+        }
+        let changes = (0..self.varied.len())
+            .map(|index| {
+                let (up, down) = (&timing[1 + 2 * index], &timing[2 + 2 * index]);
+                std::array::from_fn(|quantity| {
+                    (up[quantity] - timing[0][quantity], down[quantity] - timing[0][quantity])
+                })
+            })
+            .collect();
+        Ok(Ok(changes))
+    }
+
     fn run(&mut self, bench: &StateBench, plan: &Plan) -> Result<std::result::Result<Measured, Shortfall>> {
         self.transients += 1;
+        let started = cpu_seconds();
         let waveforms = bench.transient(self.session, plan)?;
+        self.cost.add(RunKind::Nominal, 1, cpu_seconds() - started);
 
         // Drop the plot once read, because every `tran` on a kept deck adds one and a table
         // of a few hundred runs would otherwise hold them all.
         self.session.command("destroy all")?;
         bench.measure(&waveforms, plan)
+    }
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+enum RunKind {
+    Nominal,
+    Sigma,
+}
+
+/// Runs of the cell and their CPU in s, apart for the nominal runs and the sigma runs. A
+/// sigma deck counts once for each shifted copy, and its CPU includes copy 0.
+#[derive(Debug, Clone, Copy, Default, PartialEq, Serialize, Deserialize)]
+pub struct Cost {
+    pub nominal_transients: usize,
+    pub nominal_cpu: f64,
+    pub sigma_transients: usize,
+    pub sigma_cpu: f64,
+}
+
+impl Cost {
+    fn add(&mut self, kind: RunKind, runs: usize, cpu: f64) {
+        match kind {
+            RunKind::Nominal => {
+                self.nominal_transients += runs;
+                self.nominal_cpu += cpu;
+            }
+            RunKind::Sigma => {
+                self.sigma_transients += runs;
+                self.sigma_cpu += cpu;
+            }
+        }
     }
 }
 
@@ -478,6 +599,16 @@ pub fn run_points(
     plans: &[Plan],
     groups: &[TransistorGroup],
 ) -> Result<Vec<PointResult>> {
+    Ok(run_points_with_cost(session, bench, plans, groups)?.0)
+}
+
+/// As `run_points`, with the transients' cost
+pub fn run_points_with_cost(
+    session: &mut Session,
+    bench: &StateBench,
+    plans: &[Plan],
+    groups: &[TransistorGroup],
+) -> Result<(Vec<PointResult>, Cost)> {
     let setup = bench.setup;
     let (varied, _) =
         group_parameters(setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
@@ -490,7 +621,30 @@ pub fn run_points(
             Err(shortfall) => bail!("{name}: a run fell short of the given plan because {}", shortfall.reason),
         }
     }
-    Ok(results)
+    Ok((results, runner.cost))
+}
+
+/// The nominal delays and transitions at one point on a plan widened from a guess until it
+/// holds, as the tables' first point finds its plan
+pub fn settle_nominal(session: &mut Session, bench: &StateBench, slew: f64, load: f64) -> Result<Measured> {
+    let mut runner = Runner::new(session, bench.setup, bench.netlist, &[], &[]);
+    Ok(runner.point(bench, slew, load, Estimate::guess(slew), false)?.nominal)
+}
+
+/// The plan on which the nominal run and every sigma copy at one point hold, widened from
+/// `estimate` as the tables widen theirs
+pub fn settle_plan(
+    session: &mut Session,
+    bench: &StateBench,
+    slew: f64,
+    load: f64,
+    estimate: Estimate,
+    groups: &[TransistorGroup],
+) -> Result<Plan> {
+    let (varied, _) =
+        group_parameters(bench.setup.process, groups).with_context(|| format!("cell {}", bench.netlist.cell))?;
+    let mut runner = Runner::new(session, bench.setup, bench.netlist, groups, &varied);
+    Ok(runner.point(bench, slew, load, estimate, true)?.plan)
 }
 
 // CHARACTERISATION

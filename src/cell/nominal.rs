@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use super::arcs::{find_arcs, slowest, Arc, Sense};
+use super::bench::Options;
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
 use super::{check_units, Setup};
@@ -780,7 +781,15 @@ pub fn run(
     let library = read_library(library_path)?;
     let subset = write_subset(process, &corner.process)?;
     let spreads = LocalSpreads { corner: corner.name.clone(), section: corner.mismatch.clone(), sizes: Vec::new() };
-    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
+    let setup = Setup {
+        process,
+        corner: &corner,
+        subset: &subset,
+        header: &library.header,
+        spreads: &spreads,
+        folder,
+        options: Options::PLAN,
+    };
     let mut session = session()?;
     check(&mut session, &setup, &library, cells).with_context(|| format!("library {}", library_path.display()))
 }

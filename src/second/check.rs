@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use super::route::{Route, RouteResult};
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::cell::arcs::{find_arcs, slowest, Arc};
-use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
+use crate::cell::bench::{Estimate, Options, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
 use crate::cell::nominal::{check_library, lines_table, read_library, Line, Rule};
@@ -506,7 +506,15 @@ pub fn run(
     let library = read_library(library_path)?;
     let spreads = LocalSpreads::load(spreads_path, process)?;
     let subset = write_subset(process, &corner.process)?;
-    let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
+    let setup = Setup {
+        process,
+        corner: &corner,
+        subset: &subset,
+        header: &library.header,
+        spreads: &spreads,
+        folder,
+        options: Options::PLAN,
+    };
     let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
     let kit_liberty = ShippedLiberty::open(&shipped.path)?;
     let kit = cells.iter().map(|cell| kit_liberty.grids(cell)).collect::<Result<Vec<_>>>()?;
@@ -523,8 +531,10 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
     text.push_str(&format!(
         "We recompute the early and late sigma of {} at the table point where they differ the most, by a \
          second simulation that shares no perturbation code with the tables. Each step writes the shifted \
-         threshold into a fresh netlist as the instance's `delvto`, the kit's nominal value plus the step from \
-         {}, and runs it as a new deck. The library's entries and the entries that the table code gives at \
+         threshold into its own copy of the cell's subcircuit as the instance's `delvto`, the kit's nominal value \
+         plus the step from {}. All copies and a nominal copy run in one fresh deck, so that they share their \
+         timepoints, and each change is taken against that nominal copy. The library's entries and the entries \
+         that the table code gives at \
          that point now, on the route's plan, must each lie within {} % of the route.\n\n",
         library.display(),
         spreads.display(),

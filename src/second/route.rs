@@ -4,7 +4,7 @@ use anyhow::{bail, Context, Result};
 
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::cell::arcs::Arc;
-use crate::cell::bench::{Measured, Plan, Shortfall, StateBench};
+use crate::cell::bench::{copy_path, Measured, Plan, Shortfall, StateBench};
 use crate::cell::netlist::{spice_number, Netlist, Transistor};
 use crate::cell::Setup;
 use crate::kit::shifted::{shifted_name, write_shifted, DELVTO_PARAMETER, MOBILITY_PARAMETER};
@@ -291,20 +291,30 @@ impl<'a> Route<'a> {
         Ok(bench.measure(&waveforms, plan).with_context(|| name)?.map(|measured| (measured, delvto)))
     }
 
-    /// The cell with the fingers of `moved` on the shifted copy, each with its (delvto, mulu0)
-    fn shifted_netlist(&self, moved: &[(usize, f64, f64)]) -> Result<Netlist> {
-        let mut block = format!(".include \"{}\"\n", self.shifted.display());
+    /// The cell's subcircuit under `name`, with the fingers of `moved` on the shifted copy,
+    /// each with its (delvto, mulu0)
+    fn shifted_block(&self, name: &str, moved: &[(usize, f64, f64)]) -> Result<String> {
+        let mut block = String::new();
         for line in self.netlist.block.lines() {
-            let name = line.split_whitespace().next().unwrap_or("");
+            let words: Vec<&str> = line.split_whitespace().collect();
+            if words.first().is_some_and(|word| word.eq_ignore_ascii_case(".subckt")) {
+                if words.get(1) != Some(&self.netlist.cell.as_str()) {
+                    bail!("line `{line}` does not open subcircuit {}", self.netlist.cell);
+                }
+                let ports = words[2..].join(" ");
+                block.push_str(&format!(".subckt {name} {ports}\n"));
+                continue;
+            }
+            let first = words.first().copied().unwrap_or("");
             let Some(&(index, delvto, mulu0)) =
-                moved.iter().find(|(index, _, _)| self.netlist.transistors[*index].name == name)
+                moved.iter().find(|(index, _, _)| self.netlist.transistors[*index].name == first)
             else {
                 block.push_str(line);
                 block.push('\n');
                 continue;
             };
             let model = &self.netlist.transistors[index].model;
-            let mut words: Vec<String> = line.split_whitespace().map(str::to_string).collect();
+            let mut words: Vec<String> = words.iter().map(|word| word.to_string()).collect();
             if words.get(5) != Some(model) {
                 bail!("line `{line}` does not name its model {model} after four nodes");
             }
@@ -314,11 +324,13 @@ impl<'a> Route<'a> {
                 words.join(" ")
             ));
         }
-        Ok(Netlist { block, ..self.netlist.clone() })
+        Ok(block)
     }
 
-    /// Every step at plus and minus one sigma, each a fresh deck. A run that falls short
-    /// returns its shortfall, so that the caller can widen the plan for all runs of the point.
+    /// Every step at plus and minus one sigma, each on its own copy of the cell in one deck
+    /// with a nominal copy 0, so that all copies share their timepoints. A run that falls
+    /// short returns its shortfall, so that the caller can widen the plan for all runs of the
+    /// point.
     pub fn run(
         &self,
         session: &mut Session,
@@ -331,12 +343,13 @@ impl<'a> Route<'a> {
             Err(shortfall) => return Ok(Err(shortfall)),
         };
 
-        let mut runs = Vec::new();
-        let mut changes = Vec::new();
-        for (index, step) in self.steps.iter().enumerate() {
+        // COPIES
+        let mut blocks = format!(".include \"{}\"\n", self.shifted.display());
+        let mut subcircuits = Vec::new();
+        let mut written = Vec::new();
+        for (step_index, step) in self.steps.iter().enumerate() {
             let group = &self.groups[step.group];
-            let mut moved_timing = [[0.0; 4]; 2];
-            for (side, sign) in [1.0, -1.0].into_iter().enumerate() {
+            for sign in [1.0, -1.0] {
                 let moved: Vec<(usize, f64, f64)> = group
                     .fingers
                     .iter()
@@ -345,59 +358,80 @@ impl<'a> Route<'a> {
                         (finger, written_delvto, written_mulu0)
                     })
                     .collect();
-                let netlist = self.shifted_netlist(&moved)?;
-                let bench = self.bench(&netlist, arc, state);
-                let name = format!("{} of {} at {sign:+} sigma", step.parameter, group.label(&self.netlist));
-                session.load(&bench.write(plan)?).with_context(|| name.clone())?;
-
-                // READ BACK
-                let (finger, written_delvto, written_mulu0) = moved[0];
-                let transistor = &self.netlist.transistors[finger];
-                let path = self.netlist.device_path(transistor);
-                let read_delvto = session.instance_value(&path, "delvto").with_context(|| name.clone())?;
-                let read_mulu0 = session.instance_value(&path, "mulu0").with_context(|| name.clone())?;
-                if !(holds(read_delvto, written_delvto) && holds(read_mulu0, written_mulu0)) {
-                    bail!(
-                        "{name}: {} reads back delvto {read_delvto:.9e} V and mulu0 {read_mulu0:.9e}, where \
-                         {written_delvto:.9e} V and {written_mulu0:.9e} were written",
-                        transistor.name
-                    );
-                }
-                if let Some(other) = (0..self.netlist.transistors.len()).find(|index| !group.fingers.contains(index)) {
-                    let still = &self.netlist.transistors[other];
-                    let read = session.instance_value(&self.netlist.device_path(still), "delvto")?;
-                    if !holds(read, delvto[other]) {
-                        bail!("{name}: {} moved to delvto {read:.9e} V from {:.9e} V", still.name, delvto[other]);
-                    }
-                }
-
-                let waveforms = bench.transient(session, plan).with_context(|| name.clone())?;
-                let measured = match bench.measure(&waveforms, plan).with_context(|| name.clone())? {
-                    Ok(measured) => measured,
-                    Err(shortfall) => {
-                        return Ok(Err(Shortfall {
-                            reason: format!("{name}: {}", shortfall.reason),
-                            measured: shortfall.measured,
-                        }))
-                    }
-                };
-                moved_timing[side] = measured.timing;
-                runs.push(StepRun {
-                    step: index,
-                    sign,
-                    finger: transistor.name.clone(),
-                    delvto: (written_delvto, read_delvto),
-                    mulu0: (written_mulu0, read_mulu0),
-                    timing: measured.timing,
-                });
+                let name = format!("{}__upkeep_copy{}", self.netlist.cell, subcircuits.len() + 1);
+                blocks.push_str(&self.shifted_block(&name, &moved)?);
+                subcircuits.push(name);
+                written.push((step_index, step, group, sign, moved[0]));
             }
-            changes.push(std::array::from_fn(|quantity| {
-                (
-                    moved_timing[0][quantity] - nominal.timing[quantity],
-                    moved_timing[1][quantity] - nominal.timing[quantity],
-                )
-            }));
         }
+        let bench = self.bench(&self.netlist, arc, state);
+        session.load(&bench.write_copies(plan, &subcircuits, &blocks)?).context("deck of shifted copies")?;
+
+        // READ BACK
+        let mut runs = Vec::new();
+        for (index, &(step_index, step, group, sign, (finger, written_delvto, written_mulu0))) in
+            written.iter().enumerate()
+        {
+            let copy = index + 1;
+            let name = format!("copy {copy}, {} of {} at {sign:+} sigma", step.parameter, group.label(&self.netlist));
+            let transistor = &self.netlist.transistors[finger];
+            let path = copy_path(&self.netlist.device_path(transistor), copy);
+            let read_delvto = session.instance_value(&path, "delvto").with_context(|| name.clone())?;
+            let read_mulu0 = session.instance_value(&path, "mulu0").with_context(|| name.clone())?;
+            if !(holds(read_delvto, written_delvto) && holds(read_mulu0, written_mulu0)) {
+                bail!(
+                    "{name}: {} reads back delvto {read_delvto:.9e} V and mulu0 {read_mulu0:.9e}, where \
+                     {written_delvto:.9e} V and {written_mulu0:.9e} were written",
+                    transistor.name
+                );
+            }
+            if let Some(other) = (0..self.netlist.transistors.len()).find(|index| !group.fingers.contains(index)) {
+                let still = &self.netlist.transistors[other];
+                let read = session.instance_value(&copy_path(&self.netlist.device_path(still), copy), "delvto")?;
+                if !holds(read, delvto[other]) {
+                    bail!("{name}: {} moved to delvto {read:.9e} V from {:.9e} V", still.name, delvto[other]);
+                }
+            }
+            runs.push(StepRun {
+                step: step_index,
+                sign,
+                finger: transistor.name.clone(),
+                delvto: (written_delvto, read_delvto),
+                mulu0: (written_mulu0, read_mulu0),
+                timing: [0.0; 4],
+            });
+        }
+
+        // ONE TRANSIENT
+        let waveforms =
+            bench.transient_copies(session, plan, subcircuits.len() + 1).context("deck of shifted copies")?;
+        let mut timing = Vec::new();
+        for (copy, waveforms) in waveforms.iter().enumerate() {
+            let name = match copy {
+                0 => "copy 0 at nominal".to_string(),
+                _ => format!("copy {copy}"),
+            };
+            match bench.measure(waveforms, plan).with_context(|| name.clone())? {
+                Ok(measured) => timing.push(measured.timing),
+                Err(shortfall) => {
+                    return Ok(Err(Shortfall {
+                        reason: format!("{name}: {}", shortfall.reason),
+                        measured: shortfall.measured,
+                    }))
+                }
+            }
+        }
+        for (index, run) in runs.iter_mut().enumerate() {
+            run.timing = timing[index + 1];
+        }
+        let changes = (0..self.steps.len())
+            .map(|index| {
+                let (up, down) = (&timing[1 + 2 * index], &timing[2 + 2 * index]);
+                std::array::from_fn(|quantity| {
+                    (up[quantity] - timing[0][quantity], down[quantity] - timing[0][quantity])
+                })
+            })
+            .collect();
         Ok(Ok(RouteResult { plan: *plan, state, nominal, delvto, runs, changes }))
     }
 }

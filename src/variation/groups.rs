@@ -3,6 +3,7 @@ use std::collections::BTreeMap;
 use anyhow::{bail, Context, Result};
 
 use crate::bpv::local_spreads::LocalSpreads;
+use crate::cell::bench::copy_path;
 use crate::cell::netlist::Netlist;
 use crate::process::Process;
 use crate::spice::Session;
@@ -146,22 +147,29 @@ impl GroupPerturber {
     /// Values are in the order and units of the local parameters. Puts back what the last call
     /// moved and this one leaves at nominal.
     pub fn apply(&mut self, session: &mut Session, group: &TransistorGroup, values: &[f64]) -> Result<()> {
-        if values.len() != self.count {
-            bail!("a move of {} has {} values for {} local parameters", group.label(), values.len(), self.count);
-        }
+        self.apply_copies(session, &[(0, group, values.to_vec())])
+    }
 
-        // Values of this move
+    /// Moves each group on its own copy of the top instance, as (copy, group, values), and
+    /// puts back what the last call moved and this one does not.
+    pub fn apply_copies(&mut self, session: &mut Session, moves: &[(usize, &TransistorGroup, Vec<f64>)]) -> Result<()> {
         let mut targets: BTreeMap<(String, &'static str), f64> = BTreeMap::new();
-        for finger in &group.fingers {
-            let flatband_mv = values[self.flatband];
-            if flatband_mv != 0.0 {
-                let value = session.nominal(&finger.path, "delvto")? + flatband_mv * 1e-3;
-                targets.insert((finger.path.clone(), "delvto"), value);
+        for (copy, group, values) in moves {
+            if values.len() != self.count {
+                bail!("a move of {} has {} values for {} local parameters", group.label(), values.len(), self.count);
             }
-            let mobility = values[self.mobility];
-            if mobility != 0.0 {
-                let value = session.nominal(&finger.path, "mulu0")? * mobility.exp();
-                targets.insert((finger.path.clone(), "mulu0"), value);
+            for finger in &group.fingers {
+                let path = copy_path(&finger.path, *copy);
+                let flatband_mv = values[self.flatband];
+                if flatband_mv != 0.0 {
+                    let value = session.nominal(&path, "delvto")? + flatband_mv * 1e-3;
+                    targets.insert((path.clone(), "delvto"), value);
+                }
+                let mobility = values[self.mobility];
+                if mobility != 0.0 {
+                    let value = session.nominal(&path, "mulu0")? * mobility.exp();
+                    targets.insert((path.clone(), "mulu0"), value);
+                }
             }
         }
         self.settle(session, targets)

@@ -4,6 +4,7 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use upkeep_sigma::bpv::local_spreads::LocalSpreads;
+use upkeep_sigma::cell::bench::Options;
 use upkeep_sigma::cell::Setup;
 use upkeep_sigma::kit::liberty::read_header;
 use upkeep_sigma::kit::subset::{write_subset, Subset};
@@ -68,6 +69,7 @@ impl Kit {
             header: &self.header,
             spreads: &self.spreads,
             folder: folder(&format!("{}/{name}", self.group)),
+            options: Options::PLAN,
         }
     }
 }
