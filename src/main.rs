@@ -308,9 +308,9 @@ fn solve(process: &Process, kind: Kind, corner: &str, command: &str) -> Result<(
         }
         Kind::Local => {
             let corner = process.corner(corner)?.clone();
-            let (spreads, solves) = solve_local(&mut session, process, &corner, &run_folder())?;
-            let text = local_solve::report(process, &corner, &solves, command)?;
-            (local_path(Path::new(BPV_FOLDER), &corner.name), spreads.to_toml(process, command)?, text)
+            let (spreads, set, solves) = solve_local(&mut session, process, &corner, &run_folder())?;
+            let text = local_solve::report(process, &corner, &set, &solves, command)?;
+            (local_path(Path::new(BPV_FOLDER), &corner.name), spreads.write_toml(process, &set, command)?, text)
         }
     };
     write(&spreads_path, &spreads_text)?;
@@ -545,13 +545,14 @@ fn cells(
         let characterised = finish(&setup, found, arc_results, &grids, area)?;
         let report = &characterised.report;
         println!(
-            "{name}: {} transients, {} deck loads, {} retries, sigma from {} transistor groups, {} parameters varied, {} skipped",
+            "{name}: {} transients, {} deck loads, {} retries, sigma from {} transistor groups, {} parameters varied, {} not drawn by the kit, {} with a zero spread",
             report.transients,
             report.loads,
             report.retries,
             report.groups.len(),
             report.parameters.len(),
-            report.skipped.len()
+            report.skipped.iter().filter(|p| !p.drawn).count(),
+            report.skipped.iter().filter(|p| p.drawn).count()
         );
         library_cells.push(characterised.cell);
         reports.push(characterised.report);

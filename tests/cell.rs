@@ -10,7 +10,7 @@ use upkeep_sigma::cell::function::{bit, TruthTable};
 use upkeep_sigma::cell::grids::{ArcGrids, CellGrids, Grid, OutputGrids};
 use upkeep_sigma::cell::netlist::Netlist;
 use upkeep_sigma::cell::nominal::check;
-use upkeep_sigma::cell::sigma::{group_parameters, MULTIPLE};
+use upkeep_sigma::cell::sigma::MULTIPLE;
 use upkeep_sigma::cell::{characterise, run_point, run_points, PointResult, Setup};
 use upkeep_sigma::kit::liberty::ShippedLiberty;
 use upkeep_sigma::liberty::readback::read_back;
@@ -293,6 +293,7 @@ fn clkinv_tables_come_from_local_spreads() {
         names(&report.skipped),
         ["mu0 of X0 group of 12 pfet_01v8_hvt 1 x 0.15 um", "mu0 of X1 group of 8 nfet_01v8 0.42 x 0.15 um"]
     );
+    assert!(report.skipped.iter().all(|p| p.reason() == "not drawn by the kit"), "{:?}", report.skipped);
     assert!(report.transients >= 4 * 5, "{} transients", report.transients);
 
     let tables = [
@@ -628,18 +629,20 @@ fn cell_with_zero_spreads_fails() {
         "{:#}",
         characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("zero spreads must fail")
     );
-    for part in
-        [CLKINV, "Vfb of X0 group of 12", "mu0 of X0 group of 12", "Vfb of X1 group of 8", "mu0 of X1 group of 8"]
-    {
+    for part in [
+        CLKINV,
+        "Vfb of X0 group of 12 pfet_01v8_hvt 1 x 0.15 um (zero spread)",
+        "mu0 of X0 group of 12 pfet_01v8_hvt 1 x 0.15 um (not drawn by the kit)",
+        "Vfb of X1 group of 8 nfet_01v8 0.42 x 0.15 um (zero spread)",
+        "mu0 of X1 group of 8 nfet_01v8 0.42 x 0.15 um (not drawn by the kit)",
+    ] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
 
     let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
     let only_mobility = uniform_spreads(&kit.process, &[0.0, 0.01]);
-    let groups = transistor_groups(&netlist, &kit.process, &only_mobility).unwrap();
-    let (varied, skipped) = group_parameters(&kit.process, &groups).unwrap();
-    assert_eq!((varied.len(), skipped.len()), (2, 2));
-    assert!(varied.iter().all(|p| p.local == "mu0"));
+    let error = format!("{:#}", transistor_groups(&netlist, &kit.process, &only_mobility).unwrap_err());
+    assert!(error.contains("a sigma(mu0) of 0.01 ln, which section tt_mm does not draw"), "{error}");
 }
 
 #[test]

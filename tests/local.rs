@@ -1,7 +1,9 @@
 use std::fs;
 use std::path::PathBuf;
 
-use upkeep_sigma::bpv::local_solve::{mismatch_subset, sweep_window, LocalDeck};
+use upkeep_sigma::bpv::local_solve::{
+    local_responses, mismatch_subset, sweep_window, DeckBench, LocalBench, LocalDeck,
+};
 use upkeep_sigma::kit::subset::write_subset;
 use upkeep_sigma::process::{default_path, Process};
 use upkeep_sigma::spice::session;
@@ -89,4 +91,31 @@ fn sample_outside_the_window_fails_with_its_instance_and_window() {
 
     let window = [inside, ((highest / step).ceil() + 1.0) * step];
     assert!(deck.measure(&mut session, &process, window).unwrap().iter().all(Result::is_ok));
+}
+
+// DIFFERENCING ON A DECK
+
+/// BSIM4 adds delvto to the threshold voltage, so a constant-current Vt moves by close to the step.
+#[test]
+fn flatband_step_moves_vt_by_about_the_step_and_the_instance_is_put_back() {
+    let process = process();
+    let corner = process.corner("tt_025C_1v80").unwrap().clone();
+    let device = process.device("nfet_01v8").unwrap().clone();
+    let plain = write_subset(&process, &corner.process).unwrap();
+    let sizes = [(0.42, 0.15)];
+    let deck =
+        LocalDeck::write(&process, &device, &corner, &plain, &folder("local"), "local_differencing", &sizes).unwrap();
+    let parameters: Vec<_> = process.local_parameters.iter().filter(|p| p.name == "Vfb").cloned().collect();
+    let mut session = session().unwrap();
+    session.load(&deck.deck).unwrap();
+    let instance = deck.instances[0].path.clone();
+    let nominal = session.instance_value(&instance, "delvto").unwrap();
+
+    let mut bench = DeckBench::new(&mut session, &process, &deck, 0, deck.full_window(), &parameters);
+    let table = local_responses(&mut bench, 1, &[10.0]).unwrap();
+    bench.nominal().unwrap();
+    let (vt, current) = (table[0][0], table[1][0]);
+    assert!((vt.slope - 1.0).abs() < 0.05, "Vt moves {} mV per mV", vt.slope);
+    assert!(current.slope < 0.0 && current.curvature.is_finite(), "{current:?}");
+    assert_eq!(session.instance_value(&instance, "delvto").unwrap(), nominal);
 }

@@ -4,6 +4,7 @@ use std::path::{Path, PathBuf};
 
 use anyhow::{bail, Context, Result};
 
+use super::local_set::{kit_file, ParameterSet, FLATBAND, MOBILITY};
 use super::local_spreads::{LocalSize, LocalSpreads, SizeUse, LOCAL_MEASURE_NAMES, LOCAL_MEASURE_UNITS};
 use super::proof::{proof_margin, ProofLine};
 use super::sampling::{latin_hypercube, sample_sigma};
@@ -20,9 +21,6 @@ const SIZE_TOLERANCE_UM: f64 = 1e-6;
 /// Instances of one proof deck. Ten measured fastest, because an alter costs more as the deck grows,
 /// while each sweep and op has a fixed cost that a larger deck shares.
 pub const PROOF_BATCH: usize = 10;
-
-const FLATBAND: &str = "Vfb";
-const MOBILITY: &str = "mu0";
 
 // SIZES
 
@@ -267,8 +265,8 @@ fn alter_local(session: &mut Session, instance: &str, parameter: &Parameter, val
     }
 }
 
-fn alter_all(session: &mut Session, process: &Process, instance: &str, values: &[f64]) -> Result<()> {
-    for (parameter, value) in process.local_parameters.iter().zip(values) {
+fn alter_all(session: &mut Session, parameters: &[Parameter], instance: &str, values: &[f64]) -> Result<()> {
+    for (parameter, value) in parameters.iter().zip(values) {
         alter_local(session, instance, parameter, *value)?;
     }
     Ok(())
@@ -354,10 +352,22 @@ pub struct SizeSolve {
     /// In V
     pub window: [f64; 2],
     pub targets: LocalTargets,
+    /// Positions in the process file's local parameters of those that the section draws, which the
+    /// solution holds in this order
+    pub parameters: Vec<usize>,
     pub solution: Solution,
 }
 
 impl SizeSolve {
+    /// In the order of the process file's local parameters, zero for one that is not drawn
+    pub fn sigma(&self, count: usize) -> Vec<f64> {
+        let mut sigma = vec![0.0; count];
+        for (&index, value) in self.parameters.iter().zip(&self.solution.sigma) {
+            sigma[index] = *value;
+        }
+        sigma
+    }
+
     /// Fitted sigma over target, less one, with a Tox term of zero
     pub fn fit_error(&self) -> [f64; 2] {
         let mut errors = [0.0; 2];
@@ -373,13 +383,16 @@ pub fn mismatch_subset(process: &Process, corner: &Corner) -> Result<Subset> {
         .with_context(|| format!("mismatch section {} of corner {}", corner.mismatch, corner.name))
 }
 
+/// Every size is solved for the parameters that the corner's mismatch section draws for its device type.
 pub fn solve_local(
     session: &mut Session,
     process: &Process,
     corner: &Corner,
     folder: &Path,
-) -> Result<(LocalSpreads, Vec<SizeSolve>)> {
+) -> Result<(LocalSpreads, ParameterSet, Vec<SizeSolve>)> {
     check_local_parameters(process)?;
+    let set = ParameterSet::read(process, &corner.mismatch)
+        .with_context(|| format!("mismatch section {} of corner {}", corner.mismatch, corner.name))?;
     let sizes = local_sizes(process)?;
     let mismatch = mismatch_subset(process, corner)?;
     let plain = write_subset(process, &corner.process)?;
@@ -409,38 +422,32 @@ pub fn solve_local(
     }
 
     // SENSITIVITIES AND SOLVES
-    let parameters: Vec<ParameterSpec> = process.local_parameters.iter().map(ParameterSpec::from_parameter).collect();
     let settings = Settings::from_process(process);
-    let mut solutions: Vec<Option<Solution>> = vec![None; sizes.len()];
+    let mut solutions: Vec<Option<(Vec<usize>, Solution)>> = vec![None; sizes.len()];
     for device in &process.devices {
+        let drawn = set.indices(process, &device.name);
+        let parameters: Vec<Parameter> = drawn.iter().map(|&index| process.local_parameters[index].clone()).collect();
         let (deck, indices) = size_deck(process, device, corner, &plain, folder, &sizes, "local_sensitivity")?;
         session.load(&deck.deck)?;
         for (slot, &index) in indices.iter().enumerate() {
             let size = &sizes[index];
-            let rows: Vec<Row> = LOCAL_MEASURE_NAMES
-                .iter()
-                .zip(targets[index].sigma)
-                .map(|(name, sigma)| Row { name: name.to_string(), target_sigma: sigma, oxide_variance: 0.0 })
-                .collect();
-            let instance = deck.instances[slot].path.clone();
-            let window = windows[index];
-            let mut responses = |steps: &[f64]| -> Result<ResponseTable> {
-                local_responses(session, process, &deck, slot, &instance, window, steps)
-            };
-            let solution = solve(&rows, &parameters, &settings, &mut responses)
+            let mut bench = DeckBench::new(session, process, &deck, slot, windows[index], &parameters);
+            let solution = solve_size(&parameters, targets[index].sigma, &settings, &mut bench)
                 .with_context(|| format!("local solve of {} at {}", size.label(), corner.name))?;
-            solutions[index] = Some(solution);
+            solutions[index] = Some((drawn.clone(), solution));
         }
     }
 
     let mut solves = Vec::new();
     for (index, size) in sizes.iter().enumerate() {
-        let solution = solutions[index].take().with_context(|| format!("{} was not solved", size.label()))?;
+        let (parameters, solution) =
+            solutions[index].take().with_context(|| format!("{} was not solved", size.label()))?;
         solves.push(SizeSolve {
             size: size.clone(),
             nominal: nominals[index],
             window: windows[index],
             targets: targets[index].clone(),
+            parameters,
             solution,
         });
     }
@@ -454,13 +461,80 @@ pub fn solve_local(
                 width_um: found.size.width_um,
                 length_um: found.size.length_um,
                 size_use: found.size.size_use,
-                sigma: found.solution.sigma.clone(),
+                sigma: found.sigma(process.local_parameters.len()),
                 target: found.targets.sigma,
                 fit_error: found.fit_error(),
             })
             .collect(),
     };
-    Ok((spreads, solves))
+    Ok((spreads, set, solves))
+}
+
+/// One size, with Vt in mV and ln Id against the parameters that the section draws for it. Each row is
+/// the target's variance, since the local Tox term is zero.
+pub fn solve_size(
+    parameters: &[Parameter],
+    targets: [f64; 2],
+    settings: &Settings,
+    bench: &mut dyn LocalBench,
+) -> Result<Solution> {
+    let rows: Vec<Row> = LOCAL_MEASURE_NAMES
+        .iter()
+        .zip(targets)
+        .map(|(name, sigma)| Row { name: name.to_string(), target_sigma: sigma, oxide_variance: 0.0 })
+        .collect();
+    let specs: Vec<ParameterSpec> = parameters.iter().map(ParameterSpec::from_parameter).collect();
+    let mut responses = |steps: &[f64]| -> Result<ResponseTable> {
+        let table = local_responses(bench, parameters.len(), steps)?;
+        bench.nominal()?;
+        Ok(table)
+    };
+    solve(&rows, &specs, settings, &mut responses)
+}
+
+/// A device whose Vt and ln Id are measured at given values of the solved parameters
+pub trait LocalBench {
+    /// Vt in mV and ln Id, with `values` in the order and units of the solved parameters
+    fn measure(&mut self, values: &[f64]) -> Result<[f64; 2]>;
+
+    /// Puts the device back to nominal after a table of responses
+    fn nominal(&mut self) -> Result<()>;
+}
+
+/// One instance of a loaded local deck, measured in its own sweep window
+pub struct DeckBench<'a> {
+    session: &'a mut Session,
+    process: &'a Process,
+    deck: &'a LocalDeck,
+    slot: usize,
+    window: [f64; 2],
+    parameters: &'a [Parameter],
+}
+
+impl<'a> DeckBench<'a> {
+    pub fn new(
+        session: &'a mut Session,
+        process: &'a Process,
+        deck: &'a LocalDeck,
+        slot: usize,
+        window: [f64; 2],
+        parameters: &'a [Parameter],
+    ) -> DeckBench<'a> {
+        DeckBench { session, process, deck, slot, window, parameters }
+    }
+}
+
+impl LocalBench for DeckBench<'_> {
+    fn measure(&mut self, values: &[f64]) -> Result<[f64; 2]> {
+        let instance = &self.deck.instances[self.slot].path;
+        alter_all(self.session, self.parameters, instance, values)?;
+        let mut measured = self.deck.measure(self.session, self.process, self.window)?;
+        measured.swap_remove(self.slot)
+    }
+
+    fn nominal(&mut self) -> Result<()> {
+        self.session.restore()
+    }
 }
 
 /// One instance of every size of the device type, and the indices of those sizes
@@ -481,33 +555,19 @@ fn size_deck(
     Ok((deck, indices))
 }
 
-fn local_responses(
-    session: &mut Session,
-    process: &Process,
-    deck: &LocalDeck,
-    slot: usize,
-    instance: &str,
-    window: [f64; 2],
-    steps: &[f64],
-) -> Result<ResponseTable> {
-    let count = process.local_parameters.len();
+/// Central differences at plus and minus each step, with the curvature (up + down - 2 e0) / (2 h^2)
+pub fn local_responses(bench: &mut dyn LocalBench, count: usize, steps: &[f64]) -> Result<ResponseTable> {
     if steps.len() != count {
         bail!("{} differencing steps for {count} local parameters", steps.len());
     }
-    let at = |values: &[f64], session: &mut Session| -> Result<[f64; 2]> {
-        alter_all(session, process, instance, values)?;
-        let mut measured = deck.measure(session, process, window)?;
-        measured.swap_remove(slot)
-    };
-
-    let nominal = at(&vec![0.0; count], session)?;
+    let nominal = bench.measure(&vec![0.0; count])?;
     let mut table: ResponseTable = vec![Vec::new(); 2];
     for (k, step) in steps.iter().enumerate() {
         let mut values = vec![0.0; count];
         values[k] = *step;
-        let up = at(&values, session)?;
+        let up = bench.measure(&values)?;
         values[k] = -step;
-        let down = at(&values, session)?;
+        let down = bench.measure(&values)?;
         for row in 0..2 {
             table[row].push(Response {
                 slope: (up[row] - down[row]) / (2.0 * step),
@@ -515,7 +575,6 @@ fn local_responses(
             });
         }
     }
-    session.restore()?;
     Ok(table)
 }
 
@@ -659,19 +718,26 @@ fn parameter_values(text: &str, name: &str) -> Vec<(usize, String)> {
 
 // REPORT
 
-pub fn report(process: &Process, corner: &Corner, solves: &[SizeSolve], command: &str) -> Result<String> {
+pub fn report(
+    process: &Process,
+    corner: &Corner,
+    set: &ParameterSet,
+    solves: &[SizeSolve],
+    command: &str,
+) -> Result<String> {
     let mut constants = BTreeMap::new();
     for device in &process.devices {
         if solves.iter().any(|found| found.size.device.name == device.name) {
             constants.insert(device.name.clone(), matching_constant(process, &corner.mismatch, &device.subcircuit)?);
         }
     }
-    write_report(process, corner, solves, command, &constants)
+    write_report(process, corner, set, solves, command, &constants)
 }
 
 fn write_report(
     process: &Process,
     corner: &Corner,
+    set: &ParameterSet,
     solves: &[SizeSolve],
     command: &str,
     constants: &BTreeMap<String, MatchingConstant>,
@@ -685,16 +751,17 @@ fn write_report(
         .position(|parameter| parameter.name == FLATBAND && parameter.unit == "mV")
         .with_context(|| format!("the process file has no local {FLATBAND} in mV for the matching table"))?;
     for found in solves {
-        if found.solution.sigma.len() != process.local_parameters.len() || found.solution.rows.len() != 2 {
+        if found.solution.sigma.len() != found.parameters.len() || found.solution.rows.len() != 2 {
             bail!(
                 "the solve of {} has {} spreads and {} rows, where the report needs {} and 2",
                 found.size.label(),
                 found.solution.sigma.len(),
                 found.solution.rows.len(),
-                process.local_parameters.len()
+                found.parameters.len()
             );
         }
     }
+    let count = process.local_parameters.len();
     let samples = process.local.samples;
     let first_seed = process.local.first_seed;
 
@@ -712,8 +779,28 @@ fn write_report(
         process.cells.len()
     );
 
+    // PARAMETER SET
+    let _ = writeln!(text, "## Parameter set\n");
+    let _ = writeln!(
+        text,
+        "We read the local parameters from the text of the kit's `{}` section. A mismatch draw inside an instance's `delvto` is {FLATBAND} and one inside `mulu0` is {MOBILITY}. A term that is commented out, or whose own product holds a switch that the section sets to zero, is not drawn. Each size is solved for the parameters drawn for its device type, and a parameter that is not drawn has no spread and no cell runs. The line is that of the draw itself.\n",
+        set.section
+    );
+    let _ = writeln!(text, "| device | parameter | instance term | kit file | line |\n|---|---|---|---|---|");
+    for draw in &set.draws {
+        let _ = writeln!(
+            text,
+            "| {} | {} | `{}` | `{}` | {} |",
+            draw.device,
+            draw.parameter,
+            draw.term,
+            kit_file(process, &draw.file).display(),
+            draw.line
+        );
+    }
+
     // TARGETS
-    let _ = writeln!(text, "## Targets\n");
+    let _ = writeln!(text, "\n## Targets\n");
     let _ = writeln!(
         text,
         "| size | use | nominal Vt | sweep window | sigma(Vt) | sigma(ln Id) | correlation |\n|---|---|---|---|---|---|---|"
@@ -744,8 +831,13 @@ fn write_report(
     let _ = writeln!(text, "{header} condition number | passes |\n{rule}---|---|");
     for found in solves {
         let mut line = format!("| {} |", found.size.label());
-        for (parameter, sigma) in process.local_parameters.iter().zip(&found.solution.sigma) {
-            let _ = write!(line, " {sigma:.5} {} |", parameter.unit);
+        for (index, parameter) in process.local_parameters.iter().enumerate() {
+            match found.parameters.iter().position(|&drawn| drawn == index) {
+                Some(position) => {
+                    let _ = write!(line, " {:.5} {} |", found.solution.sigma[position], parameter.unit);
+                }
+                None => line.push_str(" not drawn |"),
+            }
         }
         let _ = writeln!(text, "{line} {:.3e} | {} |", found.solution.condition_number, found.solution.iterations);
     }
@@ -781,11 +873,11 @@ fn write_report(
     let _ = writeln!(text, "\n## Rows\n");
     let _ = writeln!(
         text,
-        "The kit's local oxide term is commented out in its device models, so the Tox term is zero in every row.\n"
+        "The kit's local oxide term is commented out in its device models, so the Tox term is zero in every row. Where a size has fewer drawn parameters than rows, the solve is a least-squares fit, and the residual is the row's target variance less its fitted variance.\n"
     );
     let _ = writeln!(
         text,
-        "| size | measure | target sigma | Tox term | fitted sigma | solve miss | curvature share |\n|---|---|---|---|---|---|---|"
+        "| size | measure | target sigma | Tox term | fitted sigma | residual | solve miss | curvature share |\n|---|---|---|---|---|---|---|---|"
     );
     for found in solves {
         let errors = found.fit_error();
@@ -793,11 +885,12 @@ fn write_report(
             let unit = LOCAL_MEASURE_UNITS[index];
             let _ = writeln!(
                 text,
-                "| {} | {} | {:.5} {unit} | 0 {unit}^2 | {:.5} {unit} | {:+.3} % | {:.3} % |",
+                "| {} | {} | {:.5} {unit} | 0 {unit}^2 | {:.5} {unit} | {:+.4e} {unit}^2 | {:+.3} % | {:.3} % |",
                 found.size.label(),
                 LOCAL_MEASURE_NAMES[index],
                 found.targets.sigma[index],
                 row.fitted_variance.max(0.0).sqrt(),
+                row.residual,
                 errors[index] * 100.0,
                 row.curvature_share * 100.0
             );
@@ -815,8 +908,12 @@ fn write_report(
         let constant = constants
             .get(&found.size.device.name)
             .with_context(|| format!("the report has no matching constant of {}", found.size.device.name))?;
-        let scaled = found.solution.sigma[flatband] * (found.size.width_um * found.size.length_um).sqrt();
         let kit = constant.value * 1e3;
+        if !found.parameters.contains(&flatband) {
+            let _ = writeln!(text, "| {} | not drawn | {kit:.4} mV um | none |", found.size.label());
+            continue;
+        }
+        let scaled = found.sigma(count)[flatband] * (found.size.width_um * found.size.length_um).sqrt();
         let _ = writeln!(text, "| {} | {scaled:.4} mV um | {kit:.4} mV um | {:.3} |", found.size.label(), scaled / kit);
     }
     let _ = writeln!(text);
@@ -837,6 +934,7 @@ fn use_text(size_use: SizeUse) -> &'static str {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::bpv::case::Case;
     use crate::bpv::proof::worst;
     use crate::bpv::solve::{HeldAtZero, RowFit};
     use crate::process::{default_path, pdk_root};
@@ -1000,20 +1098,21 @@ mod tests {
 
     // REPORT
 
-    fn size_solve(process: &Process, width_um: f64, sigma: [f64; 2], held: bool) -> SizeSolve {
+    fn size_solve(process: &Process, width_um: f64, parameters: Vec<usize>, sigma: Vec<f64>) -> SizeSolve {
         let device = process.device("nfet_01v8").unwrap().clone();
         let rows = LOCAL_MEASURE_NAMES
             .iter()
             .zip([40.0, 0.05])
-            .map(|(name, target)| RowFit {
+            .zip([-2.5, 1.25e-4])
+            .map(|((name, target), residual)| RowFit {
                 name: name.to_string(),
                 left_hand_side: target * target,
-                fitted_variance: target * target,
-                residual: 0.0,
+                fitted_variance: target * target - residual,
+                residual,
                 curvature_share: 0.0,
             })
             .collect();
-        let held_at_zero = if held {
+        let held_at_zero = if sigma.contains(&0.0) {
             vec![HeldAtZero {
                 name: "mu0".into(),
                 unit: "ln".into(),
@@ -1034,8 +1133,9 @@ mod tests {
                 sigma: [40.0, 0.05],
                 correlation: -0.999,
             },
+            parameters,
             solution: Solution {
-                sigma: sigma.to_vec(),
+                sigma,
                 held_at_zero,
                 condition_number: 100.0,
                 iterations: 2,
@@ -1046,6 +1146,21 @@ mod tests {
         }
     }
 
+    fn set(parameters: &[&str]) -> ParameterSet {
+        let draws = parameters
+            .iter()
+            .zip([12, 14])
+            .map(|(parameter, line)| crate::bpv::local_set::Draw {
+                device: "nfet_01v8".into(),
+                parameter: parameter.to_string(),
+                term: if *parameter == FLATBAND { "delvto" } else { "mulu0" }.into(),
+                file: PathBuf::from("kit/models.spice"),
+                line,
+            })
+            .collect();
+        ParameterSet { section: "tt_mm".into(), draws }
+    }
+
     fn constants() -> BTreeMap<String, MatchingConstant> {
         BTreeMap::from([(
             "nfet_01v8".to_string(),
@@ -1054,32 +1169,231 @@ mod tests {
     }
 
     #[test]
-    fn report_gives_the_tox_term_of_every_row_and_the_matching_ratio() {
+    fn report_gives_the_set_the_residual_and_the_tox_term_of_every_row() {
         let process = process();
         let corner = process.corner("tt_025C_1v80").unwrap();
-        let solves =
-            [size_solve(&process, 0.25 / 0.15, [40.0, 0.0], true), size_solve(&process, 0.65, [30.0, 0.01], false)];
-        let text = write_report(&process, corner, &solves, "upkeep-sigma solve --kind local", &constants()).unwrap();
+        let solves = [
+            size_solve(&process, 0.25 / 0.15, vec![0, 1], vec![40.0, 0.0]),
+            size_solve(&process, 0.65, vec![0], vec![30.0]),
+        ];
+        let set = set(&[FLATBAND, MOBILITY]);
+        let text =
+            write_report(&process, corner, &set, &solves, "upkeep-sigma solve --kind local", &constants()).unwrap();
         assert!(text.contains("Generated by `upkeep-sigma solve --kind local`"), "{text}");
+        assert!(text.contains("| nfet_01v8 | Vfb | `delvto` | `kit/models.spice` | 12 |"), "{text}");
+        assert!(text.contains("| nfet_01v8 | mu0 | `mulu0` | `kit/models.spice` | 14 |"), "{text}");
+        assert!(text.contains("| nfet_01v8 0.65 x 0.15 um | 30.00000 mV | not drawn | 1.000e2 | 2 |"), "{text}");
+        assert!(text.contains("| nfet_01v8 1.6666666666666667 x 0.15 um | 40.00000 mV | 0.00000 ln |"), "{text}");
         assert!(text.contains("so the Tox term is zero in every row"), "{text}");
-        assert_eq!(text.matches("| 0 mV^2 |").count(), 2, "{text}");
-        assert_eq!(text.matches("| 0 ln^2 |").count(), 2, "{text}");
+        assert_eq!(text.matches("| 0 mV^2 | 40.03124 mV | -2.5000e0 mV^2 |").count(), 2, "{text}");
+        assert_eq!(text.matches("| 0 ln^2 | 0.04873 ln | +1.2500e-4 ln^2 |").count(), 2, "{text}");
         assert!(text.contains("| 20.0000 mV um | 4.0000 mV um | 5.000 |"), "{text}");
         assert!(text.contains("| mu0 | -1.0000e-6 ln^2 | -0.00100 ln |"), "{text}");
         assert!(text.contains("`sw_mm_vth0_x` is 0.004 V um in `kit/global.spice`."), "{text}");
     }
 
     #[test]
+    fn report_of_a_size_without_vfb_marks_its_matching_line() {
+        let process = process();
+        let corner = process.corner("tt_025C_1v80").unwrap();
+        let solves = [size_solve(&process, 0.42, vec![1], vec![0.01])];
+        let text = write_report(&process, corner, &set(&[MOBILITY]), &solves, "x", &constants()).unwrap();
+        assert!(text.contains("| nfet_01v8 0.42 x 0.15 um | not drawn | 0.01000 ln |"), "{text}");
+        assert!(text.contains("| nfet_01v8 0.42 x 0.15 um | not drawn | 4.0000 mV um | none |"), "{text}");
+    }
+
+    #[test]
     fn report_without_sizes_or_constant_fails() {
         let process = process();
         let corner = process.corner("tt_025C_1v80").unwrap();
-        assert!(write_report(&process, corner, &[], "x", &constants()).is_err());
-        let solves = [size_solve(&process, 0.42, [40.0, 0.0], false)];
-        let error = write_report(&process, corner, &solves, "x", &BTreeMap::new()).unwrap_err().to_string();
+        let set = set(&[FLATBAND]);
+        assert!(write_report(&process, corner, &set, &[], "x", &constants()).is_err());
+        let solves = [size_solve(&process, 0.42, vec![0], vec![40.0])];
+        let error = write_report(&process, corner, &set, &solves, "x", &BTreeMap::new()).unwrap_err().to_string();
         assert!(error.contains("no matching constant of nfet_01v8"), "{error}");
         let mut short = solves.clone();
         short[0].solution.rows.pop();
-        assert!(write_report(&process, corner, &short, "x", &constants()).is_err());
+        assert!(write_report(&process, corner, &set, &short, "x", &constants()).is_err());
+        let mut extra = solves.clone();
+        extra[0].solution.sigma.push(0.01);
+        let error = write_report(&process, corner, &set, &extra, "x", &constants()).unwrap_err().to_string();
+        assert!(error.contains("has 2 spreads and 2 rows, where the report needs 1 and 2"), "{error}");
+    }
+
+    #[test]
+    fn size_sigma_puts_each_solved_spread_at_its_parameter() {
+        let process = process();
+        assert_eq!(size_solve(&process, 0.42, vec![1], vec![0.01]).sigma(2), [0.0, 0.01]);
+        assert_eq!(size_solve(&process, 0.42, vec![0], vec![30.0]).sigma(2), [30.0, 0.0]);
+    }
+
+    // SOLVE
+
+    /// Responses sum_k (linear_k p_k + quadratic_k p_k^2) of a case's rows, Vt then ln Id, at the
+    /// values of the named parameters, every other parameter of the case held at zero
+    struct CaseBench<'a> {
+        case: &'a Case,
+        solved: Vec<usize>,
+        measures: usize,
+        nominals: usize,
+    }
+
+    impl<'a> CaseBench<'a> {
+        fn new(case: &'a Case, parameters: &[Parameter]) -> CaseBench<'a> {
+            let solved = parameters
+                .iter()
+                .map(|parameter| case.parameters.iter().position(|p| p.spec.name == parameter.name).unwrap())
+                .collect();
+            CaseBench { case, solved, measures: 0, nominals: 0 }
+        }
+    }
+
+    impl LocalBench for CaseBench<'_> {
+        fn measure(&mut self, values: &[f64]) -> Result<[f64; 2]> {
+            self.measures += 1;
+            let mut measured = [0.0; 2];
+            for (row, value) in self.case.rows.iter().zip(&mut measured) {
+                for (&k, p) in self.solved.iter().zip(values) {
+                    *value += row.linear[k] * p + row.quadratic[k] * p * p;
+                }
+            }
+            Ok(measured)
+        }
+
+        fn nominal(&mut self) -> Result<()> {
+            self.nominals += 1;
+            Ok(())
+        }
+    }
+
+    fn local_case(name: &str) -> Case {
+        Case::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)).unwrap()
+    }
+
+    /// The process file's local parameters named by the case, which must match it in unit and floor
+    fn case_parameters(process: &Process, case: &Case) -> Vec<Parameter> {
+        case.parameters
+            .iter()
+            .map(|found| {
+                let parameter = process.local_parameters.iter().find(|p| p.name == found.spec.name).unwrap();
+                assert_eq!((parameter.unit.as_str(), parameter.floor), (found.spec.unit.as_str(), found.spec.floor));
+                parameter.clone()
+            })
+            .collect()
+    }
+
+    fn targets(case: &Case) -> [f64; 2] {
+        let rows = case.target_rows();
+        [rows[0].target_sigma, rows[1].target_sigma]
+    }
+
+    fn relative(value: f64, expected: f64) -> f64 {
+        ((value - expected) / expected).abs()
+    }
+
+    const EXACT: Settings = Settings { max_iterations: 100, tolerance: 1e-12, singular_ratio: 1e-12 };
+
+    #[test]
+    fn quadratic_case_is_solved_by_the_local_solve_as_worked_by_hand() {
+        let process = process();
+        let case = local_case("local_quadratic.toml");
+        assert_eq!((case.rows[0].name.as_str(), case.rows[1].name.as_str()), ("Vt", "ln Id"));
+        assert!(case.rows.iter().all(|row| row.quadratic.iter().any(|b| *b != 0.0)));
+        let parameters = case_parameters(&process, &case);
+        let mut bench = CaseBench::new(&case, &parameters);
+
+        let solution = solve_size(&parameters, targets(&case), &EXACT, &mut bench).unwrap();
+        for (sigma, expected) in solution.sigma.iter().zip(case.true_sigma()) {
+            assert!(relative(*sigma, expected) <= 1e-9, "sigma {sigma}, expected {expected}");
+        }
+        let expected = case.expected_condition_number.unwrap();
+        assert!(relative(solution.condition_number, expected) <= 1e-9, "{}", solution.condition_number);
+        assert!(relative(solution.rows[0].curvature_share, 0.405 / 401.845) <= 1e-9, "{:?}", solution.rows[0]);
+        assert!(relative(solution.rows[1].curvature_share, 2.0 / 27.0) <= 1e-9, "{:?}", solution.rows[1]);
+        for row in &solution.rows {
+            assert!(row.residual.abs() <= 1e-9 * row.left_hand_side, "{row:?}");
+        }
+        assert!(solution.held_at_zero.is_empty());
+        assert!(relative(solution.steps[0], 60.0) <= 1e-6 && relative(solution.steps[1], 0.09) <= 1e-6);
+
+        // One nominal and two runs per parameter for each pass, and the device put back after each
+        assert_eq!(bench.measures, 5 * solution.iterations);
+        assert_eq!(bench.nominals, solution.iterations);
+    }
+
+    // One parameter against two rows, Vt = Vfb and ln Id = -0.002 Vfb, with targets of 20 mV and
+    // sqrt(0.0032) ln. Each row is divided by its variance, so with u = var(Vfb) the scaled rows read
+    // u / 400 = 1 and 4e-6 u / 0.0032 = u / 800 = 1. Least squares gives u = (1/400 + 1/800) / (1/400^2 + 1/800^2)
+    // = 480 mV^2, and the residuals are 400 - 480 = -80 mV^2 and 0.0032 - 0.00192 = 0.00128 ln^2.
+    const FLATBAND_ALONE: &str = r#"
+        [[parameter]]
+        name = "Vfb"
+        unit = "mV"
+        floor = "1 mV"
+        sigma = "20 mV"
+
+        [[row]]
+        name = "Vt"
+        unit = "mV"
+        oxide_sigma = "0 mV"
+        target_sigma = "20 mV"
+        response = [{ parameter = "Vfb", linear = 1.0, quadratic = 0.0 }]
+
+        [[row]]
+        name = "ln Id"
+        unit = "ln"
+        oxide_sigma = "0 ln"
+        target_sigma = "0.0565685424949238 ln"
+        response = [{ parameter = "Vfb", linear = -0.002, quadratic = 0.0 }]
+    "#;
+
+    #[test]
+    fn flatband_alone_is_a_least_squares_fit_with_a_residual_in_each_row() {
+        let process = process();
+        let case = Case::parse(FLATBAND_ALONE).unwrap();
+        let parameters = case_parameters(&process, &case);
+        let mut bench = CaseBench::new(&case, &parameters);
+        let solution = solve_size(&parameters, targets(&case), &EXACT, &mut bench).unwrap();
+        assert_eq!(solution.sigma.len(), 1);
+        assert!(relative(solution.sigma[0], 480f64.sqrt()) <= 1e-9, "{:?}", solution.sigma);
+        assert!(relative(solution.rows[0].residual, -80.0) <= 1e-9, "{:?}", solution.rows[0]);
+        assert!(relative(solution.rows[1].residual, 0.00128) <= 1e-9, "{:?}", solution.rows[1]);
+    }
+
+    #[test]
+    fn set_without_mobility_solves_the_quadratic_case_for_vfb_alone() {
+        let process = process();
+        let case = local_case("local_quadratic.toml");
+        let parameters = case_parameters(&process, &case)[..1].to_vec();
+        let mut bench = CaseBench::new(&case, &parameters);
+        let solution = solve_size(&parameters, targets(&case), &Settings::from_process(&process), &mut bench).unwrap();
+        assert_eq!(solution.sigma.len(), 1);
+        assert!(solution.rows.iter().all(|row| row.residual != 0.0), "{:?}", solution.rows);
+        assert_eq!(solution.responses[0].len(), 1);
+    }
+
+    struct FailingBench;
+
+    impl LocalBench for FailingBench {
+        fn measure(&mut self, _: &[f64]) -> Result<[f64; 2]> {
+            bail!("ngspice run failed")
+        }
+
+        fn nominal(&mut self) -> Result<()> {
+            Ok(())
+        }
+    }
+
+    #[test]
+    fn failed_measure_or_wrong_step_count_fails_the_size() {
+        let process = process();
+        let parameters = process.local_parameters.clone();
+        let error = format!("{:#}", solve_size(&parameters, [40.0, 0.05], &EXACT, &mut FailingBench).unwrap_err());
+        assert!(error.contains("pass 1") && error.contains("ngspice run failed"), "{error}");
+        let case = local_case("local_quadratic.toml");
+        let mut bench = CaseBench::new(&case, &parameters);
+        let error = local_responses(&mut bench, 2, &[1.0]).unwrap_err().to_string();
+        assert!(error.contains("1 differencing steps for 2 local parameters"), "{error}");
     }
 
     // PROOF

@@ -1,5 +1,6 @@
 pub mod case;
 pub mod device_solve;
+pub mod local_set;
 pub mod local_solve;
 pub mod local_spreads;
 pub mod proof;

@@ -147,7 +147,7 @@ pub struct Report {
     pub cell: String,
     pub groups: Vec<TransistorGroup>,
     pub parameters: Vec<GroupParameter>,
-    /// Left out for a zero spread
+    /// Left out, not drawn by the kit or with a zero spread
     pub skipped: Vec<GroupParameter>,
     pub truth: TruthTable,
     pub arcs: Vec<Arc>,

@@ -42,20 +42,21 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
     let _ = writeln!(text, "## Runs\n");
     let _ = writeln!(
         text,
-        "| cell | transients | deck loads | retries | transistor groups | parameters varied | skipped for zero spread |"
+        "| cell | transients | deck loads | retries | transistor groups | parameters varied | not drawn by the kit | zero spread |"
     );
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
     for report in reports {
+        let not_drawn = report.skipped.iter().filter(|p| !p.drawn).count();
         let _ = writeln!(
             text,
-            "| {} | {} | {} | {} | {} | {} | {} |",
+            "| {} | {} | {} | {} | {} | {} | {not_drawn} | {} |",
             short(&report.cell),
             report.transients,
             report.loads,
             report.retries,
             report.groups.len(),
             report.parameters.len(),
-            report.skipped.len()
+            report.skipped.len() - not_drawn
         );
     }
 
@@ -65,15 +66,16 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
         text,
         "Parallel fingers that share gate, source and drain in either order, bulk, device type, size and mult \
          form one group, which moves as one by plus and minus sigma over the square root of its finger count. \
-         Each finger's sigma is the local spread of its device type and size. A parameter with a zero spread \
-         is skipped.\n"
+         Each finger's sigma is the local spread of its device type and size. A parameter that the kit's \
+         mismatch section does not draw is not varied, and neither is one whose solved spread is zero.\n"
     );
-    let _ = writeln!(text, "| cell | group | fingers | device | size | varied | skipped |");
-    let _ = writeln!(text, "|---|---|---|---|---|---|---|");
+    let _ = writeln!(text, "| cell | group | fingers | device | size | varied | not drawn by the kit | zero spread |");
+    let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
     for report in reports {
         for (index, group) in report.groups.iter().enumerate() {
-            let names = |list: &[GroupParameter]| {
-                let found: Vec<&str> = list.iter().filter(|p| p.group == index).map(|p| p.local.as_str()).collect();
+            let names = |list: &[GroupParameter], keep: fn(&GroupParameter) -> bool| {
+                let found: Vec<&str> =
+                    list.iter().filter(|p| p.group == index && keep(p)).map(|p| p.local.as_str()).collect();
                 if found.is_empty() {
                     "none".to_string()
                 } else {
@@ -87,14 +89,15 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
             let fingers: Vec<&str> = group.fingers.iter().map(|f| f.name.as_str()).collect();
             let _ = writeln!(
                 text,
-                "| {} | {} | {} ({}) | {} | {size} | {} | {} |",
+                "| {} | {} | {} ({}) | {} | {size} | {} | {} | {} |",
                 short(&report.cell),
                 index + 1,
                 group.fingers.len(),
                 fingers.join(" "),
                 group.device,
-                names(&report.parameters),
-                names(&report.skipped)
+                names(&report.parameters, |_| true),
+                names(&report.skipped, |p| !p.drawn),
+                names(&report.skipped, |p| p.drawn)
             );
         }
     }
@@ -154,20 +157,30 @@ mod tests {
             body: "VNB".into(),
             fingers: names.iter().map(|n| Finger { name: n.to_string(), path: String::new() }).collect(),
             sigma: vec![50.0, 0.0],
+            drawn: vec![true, true],
         }
     }
 
     fn parameter(group: usize, parameter: usize, local: &str, step: f64) -> GroupParameter {
-        GroupParameter { group, parameter, local: local.into(), name: format!("{local} of {group}"), step }
+        GroupParameter { group, parameter, local: local.into(), name: format!("{local} of {group}"), step, drawn: true }
     }
 
     #[test]
     fn groups_are_listed_with_fingers_and_parameters() {
         let report = Report {
             cell: "sky130_fd_sc_hd__test_1".into(),
-            groups: vec![group("nfet_01v8", &["X1", "X2"]), group("pfet_01v8_hvt", &["X0"])],
-            parameters: vec![parameter(0, 0, "Vfb", 35.0), parameter(1, 0, "Vfb", 20.0), parameter(1, 1, "mu0", 0.01)],
-            skipped: vec![parameter(0, 1, "mu0", 0.0)],
+            groups: vec![
+                group("nfet_01v8", &["X1", "X2"]),
+                group("pfet_01v8_hvt", &["X0"]),
+                group("nfet_01v8", &["X3"]),
+            ],
+            parameters: vec![
+                parameter(0, 0, "Vfb", 35.0),
+                parameter(1, 0, "Vfb", 20.0),
+                parameter(1, 1, "mu0", 0.01),
+                parameter(2, 0, "Vfb", 50.0),
+            ],
+            skipped: vec![parameter(0, 1, "mu0", 0.0), GroupParameter { drawn: false, ..parameter(2, 1, "mu0", 0.0) }],
             truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },
             arcs: Vec::new(),
             refinements: Vec::new(),
@@ -177,8 +190,12 @@ mod tests {
             retries: 0,
         };
         let text = cells_report("tt_025C_1v80", "upkeep-sigma cells", &[&report]);
-        assert!(text.contains("| test_1 | 10 | 2 | 0 | 2 | 3 | 1 |"), "{text}");
-        assert!(text.contains("| test_1 | 1 | 2 (X1 X2) | nfet_01v8 | 0.42 x 0.15 um | Vfb | mu0 |"), "{text}");
-        assert!(text.contains("| test_1 | 2 | 1 (X0) | pfet_01v8_hvt | 0.42 x 0.15 um | Vfb, mu0 | none |"), "{text}");
+        assert!(text.contains("| test_1 | 10 | 2 | 0 | 3 | 4 | 1 | 1 |"), "{text}");
+        assert!(text.contains("| test_1 | 1 | 2 (X1 X2) | nfet_01v8 | 0.42 x 0.15 um | Vfb | none | mu0 |"), "{text}");
+        assert!(
+            text.contains("| test_1 | 2 | 1 (X0) | pfet_01v8_hvt | 0.42 x 0.15 um | Vfb, mu0 | none | none |"),
+            "{text}"
+        );
+        assert!(text.contains("| test_1 | 3 | 1 (X3) | nfet_01v8 | 0.42 x 0.15 um | Vfb | mu0 | none |"), "{text}");
     }
 }

@@ -19,6 +19,9 @@ pub struct GroupParameter {
     /// The local parameter and the group
     pub name: String,
     pub step: f64,
+    /// Whether the kit's mismatch section draws the parameter. One that is drawn and skipped has a
+    /// zero spread.
+    pub drawn: bool,
 }
 
 impl GroupParameter {
@@ -28,10 +31,19 @@ impl GroupParameter {
         values[self.parameter] = self.step * multiple;
         values
     }
+
+    /// Why a skipped parameter is not varied
+    pub fn reason(&self) -> &'static str {
+        if self.drawn {
+            "zero spread"
+        } else {
+            "not drawn by the kit"
+        }
+    }
 }
 
-/// Gives the varied parameters and those skipped for a zero spread. A cell left with none
-/// varied fails.
+/// Gives the varied parameters and those skipped, either not drawn by the kit or with a zero
+/// spread. A cell left with none varied fails.
 pub fn group_parameters(
     process: &Process,
     groups: &[TransistorGroup],
@@ -40,11 +52,12 @@ pub fn group_parameters(
     let mut skipped = Vec::new();
     for (group_index, group) in groups.iter().enumerate() {
         let step = group.step();
-        if step.len() != process.local_parameters.len() {
+        if step.len() != process.local_parameters.len() || group.drawn.len() != step.len() {
             bail!(
-                "{} has {} sigmas for {} local parameters",
+                "{} has {} sigmas and {} drawn flags for {} local parameters",
                 group.label(),
                 step.len(),
+                group.drawn.len(),
                 process.local_parameters.len()
             );
         }
@@ -55,8 +68,9 @@ pub fn group_parameters(
                 local: parameter.name.clone(),
                 name: format!("{} of {}", parameter.name, group.label()),
                 step: step[index],
+                drawn: group.drawn[index],
             };
-            if found.step == 0.0 {
+            if !found.drawn || found.step == 0.0 {
                 skipped.push(found);
             } else {
                 varied.push(found);
@@ -64,10 +78,15 @@ pub fn group_parameters(
         }
     }
     if varied.is_empty() {
-        let names: Vec<&str> = skipped.iter().map(|s| s.name.as_str()).collect();
-        bail!("no local parameter varies, all have a zero spread ({})", names.join(", "));
+        bail!("no local parameter varies ({})", skipped_text(&skipped));
     }
     Ok((varied, skipped))
+}
+
+/// Skipped parameters with their reasons, for messages
+pub fn skipped_text(skipped: &[GroupParameter]) -> String {
+    let names: Vec<String> = skipped.iter().map(|p| format!("{} ({})", p.name, p.reason())).collect();
+    names.join(", ")
 }
 
 // EARLY AND LATE
@@ -131,6 +150,7 @@ mod tests {
     }
 
     fn group(device: &str, fingers: usize, sigma: Vec<f64>) -> TransistorGroup {
+        let drawn = vec![true; sigma.len()];
         TransistorGroup {
             device: device.into(),
             width_um: 0.42,
@@ -141,6 +161,7 @@ mod tests {
             body: "VNB".into(),
             fingers: (0..fingers).map(|i| Finger { name: format!("X{i}"), path: format!("m.xdut.x{i}.m") }).collect(),
             sigma,
+            drawn,
         }
     }
 
@@ -171,7 +192,37 @@ mod tests {
         for name in ["Vfb of X0 group of 8", "mu0 of X0 group of 8"] {
             assert!(error.contains(name), "`{name}` is not in: {error}");
         }
+        assert!(error.contains("mu0 of X0 group of 8 nfet_01v8 0.42 x 0.15 um (zero spread)"), "{error}");
         assert!(group_parameters(&process, &[]).is_err());
         assert!(group_parameters(&process, &[group("nfet_01v8", 1, vec![1.0])]).is_err());
+        let mut short = group("nfet_01v8", 1, vec![1.0, 0.0]);
+        short.drawn.pop();
+        assert!(group_parameters(&process, &[short]).is_err());
+    }
+
+    #[test]
+    fn parameter_not_drawn_by_the_kit_is_skipped_whatever_its_step() {
+        let process = Process::load(&default_path()).unwrap();
+        for reversed in [false, true] {
+            let mut not_drawn = group("nfet_01v8", 1, vec![50.0, 0.02]);
+            not_drawn.drawn = vec![true, false];
+            let mut groups = vec![not_drawn, group("pfet_01v8_hvt", 1, vec![20.0, 0.0])];
+            let mut expected = vec![
+                ("mu0 of X0 nfet_01v8 0.42 x 0.15 um".to_string(), "not drawn by the kit"),
+                ("mu0 of X0 pfet_01v8_hvt 0.42 x 0.15 um".to_string(), "zero spread"),
+            ];
+            if reversed {
+                groups.reverse();
+                expected.reverse();
+            }
+            let (varied, skipped) = group_parameters(&process, &groups).unwrap();
+            assert!(varied.iter().all(|p| p.local == "Vfb"), "{varied:?}");
+            let reasons: Vec<(String, &str)> = skipped.iter().map(|p| (p.name.clone(), p.reason())).collect();
+            assert_eq!(reasons, expected);
+        }
+        let mut silent = group("nfet_01v8", 1, vec![50.0, 0.02]);
+        silent.drawn = vec![false, false];
+        let error = group_parameters(&process, &[silent]).unwrap_err().to_string();
+        assert!(error.contains("Vfb of X0 nfet_01v8 0.42 x 0.15 um (not drawn by the kit)"), "{error}");
     }
 }

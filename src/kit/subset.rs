@@ -150,15 +150,17 @@ struct Block {
     text: String,
 }
 
-struct Copy {
-    path: PathBuf,
-    line: usize,
-    text: String,
+/// A subcircuit's text as the kit writes it, with the file and line of its `.subckt`
+#[derive(Debug, Clone)]
+pub struct KitSubcircuit {
+    pub path: PathBuf,
+    pub line: usize,
+    pub text: String,
 }
 
 struct Search<'a> {
     wanted: &'a [String],
-    found: Vec<Option<Copy>>,
+    found: Vec<Option<KitSubcircuit>>,
     files: usize,
 }
 
@@ -249,7 +251,9 @@ impl<'a> Search<'a> {
             return Ok(());
         };
         match &self.found[index] {
-            None => self.found[index] = Some(Copy { path: path.to_path_buf(), line: block.line, text: block.text }),
+            None => {
+                self.found[index] = Some(KitSubcircuit { path: path.to_path_buf(), line: block.line, text: block.text })
+            }
             Some(first) if first.text == block.text => {}
             Some(first) => bail!(
                 "{}: subcircuit {} differs from its copy at {}",
@@ -269,7 +273,13 @@ struct Cut {
     models: String,
 }
 
-fn cut_section(combined: &Path, section: &str, subcircuits: &[String]) -> Result<Cut> {
+struct Searched {
+    lines: Vec<(usize, String)>,
+    header: Vec<String>,
+    subcircuits: Vec<KitSubcircuit>,
+}
+
+fn search_section(combined: &Path, section: &str, subcircuits: &[String]) -> Result<Searched> {
     let library = fs::read_to_string(combined)
         .with_context(|| format!("combined library {} can't be read", combined.display()))?;
     let folder = combined.parent().context("combined library has no folder")?;
@@ -309,8 +319,8 @@ fn cut_section(combined: &Path, section: &str, subcircuits: &[String]) -> Result
         search.file(&path, &text, &mut vec![resolved])?;
     }
 
-    let mut models = String::new();
-    for (name, copy) in subcircuits.iter().zip(&search.found) {
+    let mut kept = Vec::new();
+    for (name, copy) in subcircuits.iter().zip(search.found) {
         let Some(copy) = copy else {
             bail!(
                 "{}: section {section} reaches no subcircuit {name} in its {} files",
@@ -318,10 +328,31 @@ fn cut_section(combined: &Path, section: &str, subcircuits: &[String]) -> Result
                 search.files
             );
         };
+        kept.push(copy);
+    }
+    Ok(Searched { lines: found.lines, header, subcircuits: kept })
+}
+
+fn cut_section(combined: &Path, section: &str, subcircuits: &[String]) -> Result<Cut> {
+    let searched = search_section(combined, section, subcircuits)?;
+    let mut models = String::new();
+    for copy in &searched.subcircuits {
         models.push_str(&copy.text);
         models.push('\n');
     }
-    Ok(Cut { header, models })
+    Ok(Cut { header: searched.header, models })
+}
+
+/// The section's own lines with their numbers, and each wanted subcircuit as the section reaches it
+pub struct SectionModels {
+    pub lines: Vec<(usize, String)>,
+    pub subcircuits: Vec<KitSubcircuit>,
+}
+
+/// Read under the same checks as a subset
+pub fn section_subcircuits(combined: &Path, section: &str, subcircuits: &[String]) -> Result<SectionModels> {
+    let searched = search_section(combined, section, subcircuits)?;
+    Ok(SectionModels { lines: searched.lines, subcircuits: searched.subcircuits })
 }
 
 pub fn write_subset(process: &Process, section: &str) -> Result<Subset> {

@@ -2,6 +2,7 @@ use std::collections::BTreeMap;
 
 use anyhow::{bail, Context, Result};
 
+use crate::bpv::local_set::ParameterSet;
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::cell::netlist::Netlist;
 use crate::process::Process;
@@ -34,6 +35,8 @@ pub struct TransistorGroup {
     pub fingers: Vec<Finger>,
     /// Of one finger, in the order and units of the process file's local parameters
     pub sigma: Vec<f64>,
+    /// Whether the kit's mismatch section draws each local parameter for the device type
+    pub drawn: Vec<bool>,
 }
 
 impl TransistorGroup {
@@ -75,7 +78,13 @@ impl TransistorGroup {
 
 /// Groups in the order of their first finger in the netlist. A transistor whose size the
 /// local spreads do not hold fails with the cell, the instance and the size.
+///
+/// We read the parameter set from the kit's section again here, because the spreads carry no
+/// copy of it. Loading a spreads file checks that its recorded set is the kit's, and a spread of a
+/// parameter that the kit does not draw fails.
 pub fn transistor_groups(netlist: &Netlist, process: &Process, spreads: &LocalSpreads) -> Result<Vec<TransistorGroup>> {
+    let set = ParameterSet::read(process, &spreads.section)
+        .with_context(|| format!("parameter set of the local spreads at {}", spreads.corner))?;
     let devices = netlist.device_names(process)?;
     let mut groups: Vec<TransistorGroup> = Vec::new();
     for (transistor, device) in netlist.transistors.iter().zip(devices) {
@@ -100,6 +109,19 @@ pub fn transistor_groups(netlist: &Netlist, process: &Process, spreads: &LocalSp
                 process.local_parameters.len()
             );
         }
+        let drawn: Vec<bool> =
+            process.local_parameters.iter().map(|parameter| set.draws(&device, &parameter.name)).collect();
+        for ((parameter, sigma), drawn) in process.local_parameters.iter().zip(&size.sigma).zip(&drawn) {
+            if !drawn && *sigma != 0.0 {
+                bail!(
+                    "the local spreads give {} a sigma({}) of {sigma} {}, which section {} does not draw",
+                    size.label(),
+                    parameter.name,
+                    parameter.unit,
+                    spreads.section
+                );
+            }
+        }
         let scale = mult.unwrap_or(1.0).sqrt();
         groups.push(TransistorGroup {
             device,
@@ -111,6 +133,7 @@ pub fn transistor_groups(netlist: &Netlist, process: &Process, spreads: &LocalSp
             body: transistor.body.clone(),
             fingers: vec![finger],
             sigma: size.sigma.iter().map(|sigma| sigma / scale).collect(),
+            drawn,
         });
     }
     Ok(groups)
@@ -257,6 +280,7 @@ X5 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert_eq!(groups[1].fingers.iter().map(|f| f.name.as_str()).collect::<Vec<_>>(), ["X1", "X2", "X4"]);
         assert_eq!(groups[1].ends, ["VGND", "Y"]);
         assert_eq!(groups[1].sigma, [55.0, 0.0]);
+        assert_eq!(groups[1].drawn, [true, false]);
         assert_eq!(groups[0].fingers[1].path, "m.xdut.x3.msky130_fd_pr__pfet_01v8_hvt");
         assert_eq!(groups[1].label(), "X1 group of 3 nfet_01v8 0.42 x 0.15 um");
         let step = groups[1].step();
@@ -299,6 +323,20 @@ X5 mid B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
         assert!((groups[2].sigma[0] - 55.0 / 2f64.sqrt()).abs() < 1e-12);
         assert_eq!(groups[1].sigma[0], 55.0);
         assert!(groups[2].label().ends_with("mult 2"));
+    }
+
+    #[test]
+    fn spread_of_a_parameter_the_kit_does_not_draw_fails() {
+        let netlist = Netlist::parse(CELL, "test_cell").unwrap();
+        let mut sizes = spreads();
+        sizes.sizes[2].sigma[1] = 1e-9;
+        let error = format!("{:#}", transistor_groups(&netlist, &process(), &sizes).unwrap_err());
+        assert!(error.contains("pfet_01v8_hvt 1 x 0.15 um a sigma(mu0) of 0.000000001 ln"), "{error}");
+        assert!(error.contains("which section tt_mm does not draw"), "{error}");
+
+        sizes.section = "tt_nokit".into();
+        let error = format!("{:#}", transistor_groups(&netlist, &process(), &sizes).unwrap_err());
+        assert!(error.contains("no section tt_nokit"), "{error}");
     }
 
     #[test]
