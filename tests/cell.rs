@@ -248,8 +248,11 @@ fn nominal_point_matches_ngspice_meas() {
         }
         let ours = measured.timing[quantity];
         assert!(ours > 5e-12, "{} {ours}", QUANTITY_NAMES[quantity]);
+
+        // Our output crossings lie on a cubic through four timepoints and meas interpolates
+        // linearly, so the two differ by the linear interpolation's error, 4e-5 of cell_rise here.
         assert!(
-            ((ours - reference) / reference).abs() < 1e-5,
+            ((ours - reference) / reference).abs() < 1e-4,
             "{} {ours:.6e} against meas {reference:.6e}",
             QUANTITY_NAMES[quantity]
         );

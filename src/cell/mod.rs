@@ -287,9 +287,15 @@ impl<'a> Runner<'a> {
         Ok(rows)
     }
 
-    /// Runs the sigma deck on the point's plan. A copy that falls short of it sends the whole
-    /// point back to a wider plan, nominal run included.
+    /// Runs the sigma deck on the plan of the point's own nominal transition, with the nominal
+    /// run again first where a neighbour's estimate gave another plan, because one sigma deck
+    /// costs as much as all its copies run alone and a step from a smaller neighbour would
+    /// multiply that. A copy that falls short sends the whole point back to a wider plan.
     fn add_sigma(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
+        let own = Estimate::from_measured(&point.nominal);
+        if Plan::new(self.setup.header, point.plan.slew, point.plan.load, &own)? != point.plan {
+            *point = self.point(bench, point.plan.slew, point.plan.load, own, false)?;
+        }
         let plan = point.plan;
         let name = self.point_name(bench, plan.slew, plan.load);
         match self.sigma_runs(bench, &plan).with_context(|| name.clone())? {
