@@ -608,9 +608,11 @@ fn cells(
 
 /// The nominal check of a built library; false when a figure misses its bound.
 fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Path) -> Result<bool> {
+    let report_path = Path::new(REPORT_FOLDER).join(nominal::report_name(corner, cells)?);
     let outcome = nominal::run(process, corner, cells, library, run_folder())?;
     let text = nominal::report(&outcome, library, &command_line());
-    write(&Path::new(REPORT_FOLDER).join(format!("nominal_{corner}.md")), &text)?;
+    write(&report_path, &text)?;
+    println!("wrote {}", report_path.display());
     for line in &outcome.lines {
         println!("{}", line.describe());
     }

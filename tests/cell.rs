@@ -577,7 +577,7 @@ fn impossible_load_in_the_middle_fails_the_table() {
         "{:#}",
         characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail")
     );
-    for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e6 pF"] {
+    for part in [CLKINV, "arc A->Y", "slew 0.01000000000 ns", "load 1.000000000e6 pF"] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
 }
@@ -592,7 +592,7 @@ fn failed_transient_fails_the_table() {
         "{:#}",
         characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("the table must fail")
     );
-    for part in [CLKINV, "arc A->Y", "slew 0.01 ns", "load 1e308 pF", "nominal run", "tran"] {
+    for part in [CLKINV, "arc A->Y", "slew 0.01000000000 ns", "load 1.000000000e308 pF", "nominal run", "tran"] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
 }
@@ -860,7 +860,7 @@ fn failed_worker_fails_the_cells_with_its_arc_and_stderr() {
     let output = run_cells(&work, "2");
     assert!(!output.status.success());
     let error = String::from_utf8_lossy(&output.stderr);
-    for part in [NAND, "arc 0 A->Y", "exit status: 1", "its stderr ends", "load 1e308 pF", "nominal run"] {
+    for part in [NAND, "arc 0 A->Y", "exit status: 1", "its stderr ends", "load 1.000000000e308 pF", "nominal run"] {
         assert!(error.contains(part), "`{part}` is not in: {error}");
     }
     assert!(!work.join(format!("out/upkeep_sigma__{CORNER}.lib")).exists());

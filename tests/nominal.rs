@@ -76,17 +76,17 @@ fn built_library_passes_and_planted_faults_fail() {
         "A rise from meas",
         "leakage_power !A",
         "leakage_power A",
-        "Y from A rise_power plus C V^2 at 0.01 ns, 1.38154 pF",
-        "Y from A rise_power at 0.01 ns, 0.0005 pF",
-        "Y from A fall_power at 0.01 ns, 0.0005 pF",
-        "Y from A fall_power negated at 0.01 ns, 0.0005 pF",
-        "Y from A fall_power negated, nearest point 0.01 ns, 0.0005 pF",
+        "Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF",
+        "Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF",
+        "Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF",
+        "Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF",
+        "Y from A fall_power negated, nearest point 0.01000000000 ns, 0.0005000000000 pF",
     ];
     for figure in figures {
         line(&clean, figure);
     }
     assert_eq!(clean.lines.len(), figures.len());
-    let fall = line(&clean, "Y from A fall_power at 0.01 ns, 0.0005 pF");
+    let fall = line(&clean, "Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF");
     assert!(fall.value < 0.0 && fall.reference < 0.0, "{}", fall.describe());
 
     // Doubled leakage, doubled capacitance and swapped rise and fall energy
@@ -110,11 +110,11 @@ fn built_library_passes_and_planted_faults_fail() {
             "A fall_capacitance",
             "leakage_power !A",
             "leakage_power A",
-            "Y from A rise_power at 0.01 ns, 0.0005 pF",
-            "Y from A fall_power at 0.01 ns, 0.0005 pF",
+            "Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF",
+            "Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF",
         ]
     );
-    let rise = line(&outcome, "Y from A rise_power at 0.01 ns, 0.0005 pF");
+    let rise = line(&outcome, "Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF");
     assert!(rise.describe().contains("signs differ"), "{}", rise.describe());
 
     // Swapped rise and fall capacitance, and the load's C V^2 left in each rise_power entry
@@ -130,8 +130,11 @@ fn built_library_passes_and_planted_faults_fail() {
     }
     let outcome = checked(&mut session, &kit, &faulty);
     let missed = failed(&outcome);
-    for figure in ["A rise_capacitance", "A fall_capacitance", "Y from A rise_power plus C V^2 at 0.01 ns, 1.38154 pF"]
-    {
+    for figure in [
+        "A rise_capacitance",
+        "A fall_capacitance",
+        "Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF",
+    ] {
         assert!(missed.iter().any(|found| found == figure), "{figure} passed: {missed:?}");
     }
 

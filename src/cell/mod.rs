@@ -447,13 +447,14 @@ fn retried<T>(
     bail!("no plan held in {MAX_ATTEMPTS} attempts, the last run fell short because {reason}")
 }
 
-/// Plain notation unless the value is far from any grid.
+/// Prints an index value as the Liberty writer writes it, because a refined midpoint such as
+/// 0.20239249999999998 is written to the library as 0.2023925000.
 pub(crate) fn index_text(value: f64) -> String {
-    if (1e-4..1e6).contains(&value.abs()) {
-        format!("{value}")
-    } else {
-        format!("{value:e}")
-    }
+    liberty::writer::number(value)
+}
+
+pub(crate) fn index_list_text(index: &[f64]) -> String {
+    index.iter().map(|&value| index_text(value)).collect::<Vec<_>>().join(", ")
 }
 
 // ONE POINT
@@ -878,10 +879,9 @@ fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize
     index
         .iter()
         .map(|&value| {
-            refined
-                .iter()
-                .position(|&entry| ((entry - value) / value).abs() <= tolerance)
-                .with_context(|| format!("{} is not an entry of the refined index {refined:?}", index_text(value)))
+            refined.iter().position(|&entry| ((entry - value) / value).abs() <= tolerance).with_context(|| {
+                format!("{} is not an entry of the refined index {}", index_text(value), index_list_text(refined))
+            })
         })
         .collect()
 }
@@ -1248,9 +1248,34 @@ mod tests {
     }
 
     #[test]
-    fn far_indices_are_written_in_exponent_form() {
-        assert_eq!(index_text(0.0005), "0.0005");
-        assert_eq!(index_text(1.23456), "1.23456");
-        assert_eq!(index_text(1e308), "1e308");
+    fn index_values_print_as_the_library_writes_them() {
+        let midpoint = (0.122474 + 0.282311) / 2.0;
+        assert_eq!(midpoint.to_string(), "0.20239249999999998");
+        assert_eq!(index_text(midpoint), "0.2023925000");
+        assert_eq!(index_text(0.0005), "0.0005000000000");
+        assert_eq!(index_text(1e308), "1.000000000e308");
+
+        let mut library = crate::liberty::sample::sample_library();
+        let timing = &mut library.cells[0].pins[1].timings[0];
+        let mut tables = vec![
+            &mut timing.cell_rise,
+            &mut timing.cell_fall,
+            &mut timing.rise_transition,
+            &mut timing.fall_transition,
+        ];
+        for pair in [
+            &mut timing.sigma_cell_rise,
+            &mut timing.sigma_cell_fall,
+            &mut timing.sigma_rise_transition,
+            &mut timing.sigma_fall_transition,
+        ] {
+            tables.extend([&mut pair.early, &mut pair.late]);
+        }
+        for table in tables {
+            table.index_1[1] = midpoint;
+        }
+        let written = liberty::writer::write_library(&library).unwrap();
+        let index = format!("index_1 (\"{}\");", index_list_text(&[0.02, midpoint, 0.32]));
+        assert!(written.contains(&index), "the library holds no {index}");
     }
 }

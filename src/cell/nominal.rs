@@ -6,7 +6,7 @@ use anyhow::{bail, Context, Result};
 use super::arcs::{find_arcs, slowest, Arc, Sense};
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
-use super::{check_units, Setup};
+use super::{check_units, index_text, Setup};
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::write_subset;
 use crate::liberty::readback::{expression_text, read_back};
@@ -522,7 +522,12 @@ fn edge_run(session: &mut Session, setup: &Setup, netlist: &Netlist, point: &Edg
         times[2],
         times[3]
     ));
-    let point_name = format!("{} at slew {slew} ns, load {load} pF", arc.state_label(&netlist.inputs(), state));
+    let point_name = format!(
+        "{} at slew {} ns, load {} pF",
+        arc.state_label(&netlist.inputs(), state),
+        index_text(slew),
+        index_text(load)
+    );
     let mut values = deck_values(setup, netlist, &point_name);
     values.insert("sources", sources.join("\n"));
     values.insert("load", format!("CLOAD {} 0 {:.9e}", netlist::node(&arc.output), load * 1e-12));
@@ -633,15 +638,6 @@ fn check_cell(
     let leakage = leakage_states(cell, &inputs)?;
     let truth = TruthTable::simulate(session, setup, &netlist)?;
     let arcs = find_arcs(&truth);
-    let line = |figure: String, against: &str, unit: &'static str, value: f64, reference: f64, rule: Rule| Line {
-        cell: name.to_string(),
-        figure,
-        against: against.to_string(),
-        unit,
-        value,
-        reference,
-        rule,
-    };
 
     // PIN CAPACITANCE
     for input in &inputs {
@@ -657,19 +653,7 @@ fn check_cell(
                 measured[1].push(-run.ramp_charge[1] / supply * 1e12);
             }
         }
-        if measured[0].is_empty() {
-            bail!("input {input} controls no output, so its capacitance has no second simulation");
-        }
-        let picked = [measured[0][greatest(&measured[0])?], measured[1][greatest(&measured[1])?]];
-        for (edge, attribute) in ["rise_capacitance", "fall_capacitance"].into_iter().enumerate() {
-            let rule = Rule::Within(CAPACITANCE_BOUND);
-            let figure = format!("{input} {attribute}");
-            outcome.lines.push(line(figure, "meas over the ramp", "pF", library_values[edge], picked[edge], rule));
-        }
-        // A swap of rise and fall is caught only where the two differ by more than both errors.
-        let rule = Rule::Apart(2.0 * CAPACITANCE_BOUND);
-        let figure = format!("{input} rise from meas");
-        outcome.lines.push(line(figure, "fall from meas", "pF", picked[0], picked[1], rule));
+        outcome.lines.extend(capacitance_lines(name, input, library_values, &measured)?);
     }
 
     // LEAKAGE
@@ -679,8 +663,7 @@ fn check_cell(
     // leakage is 0.3 pA, and 0.002 % at A.
     for (vector, &value) in leakage.iter().enumerate() {
         let ground = ground_leakage(session, setup, &netlist, vector)?;
-        let figure = format!("leakage_power {}", vector_when(&inputs, vector));
-        outcome.lines.push(line(figure, "ground return", "nW", value, ground, Rule::Within(LEAKAGE_BOUND)));
+        outcome.lines.push(leakage_line(name, &vector_when(&inputs, vector), value, ground));
     }
 
     // INTERNAL ENERGY
@@ -689,11 +672,8 @@ fn check_cell(
         let group = format!("{} from {}{}", arc.output, arc.related_pin, when_label(&arc.when));
 
         // Hand calculation at the largest load, where the load's C V^2 is nearly all of it
-        let (slew, load, rise) = last_load_entry(&power.rise_power, "rise_power")?;
-        let load_energy = load * supply * supply;
-        let figure = format!("{group} rise_power plus C V^2 at {slew} ns, {load} pF");
-        let rule = Rule::Within(LOAD_ENERGY_BOUND);
-        outcome.lines.push(line(figure, "C V^2", "pJ", rise + load_energy, load_energy, rule));
+        let entry = last_load_entry(&power.rise_power, "rise_power")?;
+        outcome.lines.push(load_energy_line(name, &group, entry, supply));
 
         // Second simulation at the smallest load
         let (slew, load, rise) = first_entry(&power.rise_power, "rise_power")?;
@@ -705,16 +685,12 @@ fn check_cell(
         }
         let input_edge = |output_edge: usize| usize::from((arc.sense == Sense::Positive) != (output_edge == 0));
         for (edge, (attribute, value)) in [("rise_power", rise), ("fall_power", fall)].into_iter().enumerate() {
-            let energies: Vec<f64> = runs.iter().map(|run| run.energy[edge] * 1e12).collect();
-            let picked = greatest(&energies)?;
-            let figure = format!("{group} {attribute} at {slew} ns, {load} pF");
-            let rule = Rule::Within(ENERGY_BOUND);
-            outcome.lines.push(line(figure, "meas over the edge", "pJ", value, energies[picked], rule));
-            if value < 0.0 {
-                let pushed = runs[picked].window_charge[input_edge(edge)].abs() * supply * 1e12;
-                let figure = format!("{group} {attribute} negated at {slew} ns, {load} pF");
-                outcome.lines.push(line(figure, "input charge times supply", "pJ", -value, pushed, Rule::Below));
-            }
+            let runs = runs.iter().map(|run| EdgeEnergy {
+                energy: run.energy[edge] * 1e12,
+                pushed: run.window_charge[input_edge(edge)].abs() * supply * 1e12,
+            });
+            let entry = LibraryEnergy { group: &group, attribute, slew, load, value };
+            outcome.lines.extend(edge_energy_lines(name, &entry, &runs.collect::<Vec<_>>())?);
         }
         for (run, &state) in runs.iter().zip(&arc.states) {
             outcome.edges.push(EdgeNote {
@@ -731,6 +707,87 @@ fn check_cell(
         outcome.lines.push(cycle_line(name, &group, power)?);
     }
     Ok(())
+}
+
+// LINES OF EACH BOUND
+
+fn new_line(
+    cell: &str,
+    figure: String,
+    against: &str,
+    unit: &'static str,
+    value: f64,
+    reference: f64,
+    rule: Rule,
+) -> Line {
+    Line { cell: cell.to_string(), figure, against: against.to_string(), unit, value, reference, rule }
+}
+
+/// Rise and fall against the greatest charge of the input's side states, in pF, and rise
+/// against fall from `meas`
+fn capacitance_lines(cell: &str, input: &str, library: [f64; 2], measured: &[Vec<f64>; 2]) -> Result<Vec<Line>> {
+    if measured.iter().any(Vec::is_empty) {
+        bail!("input {input} controls no output, so its capacitance has no second simulation");
+    }
+    let picked = [measured[0][greatest(&measured[0])?], measured[1][greatest(&measured[1])?]];
+    let mut lines = Vec::new();
+    for (edge, attribute) in ["rise_capacitance", "fall_capacitance"].into_iter().enumerate() {
+        let rule = Rule::Within(CAPACITANCE_BOUND);
+        let figure = format!("{input} {attribute}");
+        lines.push(new_line(cell, figure, "meas over the ramp", "pF", library[edge], picked[edge], rule));
+    }
+
+    // A swap of rise and fall is caught only where the two differ by more than both errors.
+    let rule = Rule::Apart(2.0 * CAPACITANCE_BOUND);
+    lines.push(new_line(cell, format!("{input} rise from meas"), "fall from meas", "pF", picked[0], picked[1], rule));
+    Ok(lines)
+}
+
+/// In nW
+fn leakage_line(cell: &str, when: &str, value: f64, ground: f64) -> Line {
+    let figure = format!("leakage_power {when}");
+    new_line(cell, figure, "ground return", "nW", value, ground, Rule::Within(LEAKAGE_BOUND))
+}
+
+/// The rise_power entry (slew, load, energy) at the largest load, in ns, pF and pJ
+fn load_energy_line(cell: &str, group: &str, (slew, load, rise): (f64, f64, f64), supply: f64) -> Line {
+    let load_energy = load * supply * supply;
+    let figure = format!("{group} rise_power plus C V^2 at {} ns, {} pF", index_text(slew), index_text(load));
+    new_line(cell, figure, "C V^2", "pJ", rise + load_energy, load_energy, Rule::Within(LOAD_ENERGY_BOUND))
+}
+
+/// A rise_power or fall_power entry at the smallest slew and load, in ns, pF and pJ
+struct LibraryEnergy<'a> {
+    group: &'a str,
+    attribute: &'a str,
+    slew: f64,
+    load: f64,
+    value: f64,
+}
+
+/// One side state's second simulation of an output edge, in pJ: the energy, and the charge
+/// that the input pushed in over the edge's window times the supply
+#[derive(Debug, Clone, Copy)]
+struct EdgeEnergy {
+    energy: f64,
+    pushed: f64,
+}
+
+/// The entry against the side state with the greatest energy, and a negative entry, negated,
+/// against what that state's input pushed in
+fn edge_energy_lines(cell: &str, entry: &LibraryEnergy, runs: &[EdgeEnergy]) -> Result<Vec<Line>> {
+    let LibraryEnergy { group, attribute, slew, load, value } = *entry;
+    let energies: Vec<f64> = runs.iter().map(|run| run.energy).collect();
+    let picked = greatest(&energies)?;
+    let point = format!("{} ns, {} pF", index_text(slew), index_text(load));
+    let rule = Rule::Within(ENERGY_BOUND);
+    let figure = format!("{group} {attribute} at {point}");
+    let mut lines = vec![new_line(cell, figure, "meas over the edge", "pJ", value, energies[picked], rule)];
+    if value < 0.0 {
+        let figure = format!("{group} {attribute} negated at {point}");
+        lines.push(new_line(cell, figure, "input charge times supply", "pJ", -value, runs[picked].pushed, Rule::Below));
+    }
+    Ok(lines)
 }
 
 /// Rise plus fall above zero, at the point of the table where the energy returned on one
@@ -754,7 +811,12 @@ fn cycle_line(cell: &str, group: &str, power: &InternalPower) -> Result<Line> {
             };
             lines.push(Line {
                 cell: cell.to_string(),
-                figure: format!("{group} {} negated, nearest point {slew} ns, {load} pF", less.0),
+                figure: format!(
+                    "{group} {} negated, nearest point {} ns, {} pF",
+                    less.0,
+                    index_text(*slew),
+                    index_text(*load)
+                ),
                 against: format!("{} there", greater.0),
                 unit: "pJ",
                 value: -less.1,
@@ -783,6 +845,23 @@ pub fn run(
     let setup = Setup { process, corner: &corner, subset: &subset, header: &library.header, spreads: &spreads, folder };
     let mut session = session()?;
     check(&mut session, &setup, &library, cells).with_context(|| format!("library {}", library_path.display()))
+}
+
+/// Named for the corner and the cells in the order given, so that a run over other cells, as
+/// CI's listed miss, writes its own report
+pub fn report_name(corner: &str, cells: &[String]) -> Result<String> {
+    if cells.is_empty() {
+        bail!("no cell is named for the nominal check");
+    }
+    let mut names = Vec::new();
+    for cell in cells {
+        let short = cell.rsplit("__").next().unwrap_or(cell);
+        if short.is_empty() || !short.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') {
+            bail!("cell name `{cell}` can't name a report");
+        }
+        names.push(short);
+    }
+    Ok(format!("nominal_{corner}__{}.md", names.join("__")))
 }
 
 // REPORT
@@ -881,8 +960,8 @@ pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
                 "| {} | {} | {} | {} | {name} | {:.4} | {:.4} | {:.6} |\n",
                 note.cell,
                 note.arc,
-                note.slew,
-                note.load,
+                index_text(note.slew),
+                index_text(note.load),
                 note.input_charge[edge] * 1e15,
                 note.supply_charge[edge] * 1e15,
                 note.energy[edge] * 1e12
@@ -1001,6 +1080,136 @@ mod tests {
         let error = gate(&[good.clone(), close.clone()]).unwrap_err().to_string();
         assert!(error.contains("swap"), "{error}");
         assert!(gate(std::slice::from_ref(&good)).is_err());
+    }
+
+    // BOUNDS OF EACH FIGURE
+
+    fn passed(lines: &[Line]) -> Vec<bool> {
+        lines.iter().map(Line::passed).collect()
+    }
+
+    #[test]
+    fn capacitance_just_inside_and_just_past_two_percent() {
+        let measured = [vec![1.0], vec![1.0]];
+        for (rise, fall) in [(1.02 - 1e-9, 0.98 + 1e-9), (0.98 + 1e-9, 1.02 - 1e-9)] {
+            let lines = capacitance_lines("cell", "A", [rise, fall], &measured).unwrap();
+            assert_eq!(passed(&lines[..2]), [true, true], "{rise} {fall}");
+        }
+        for (rise, fall) in [(1.02 + 1e-9, 0.98 - 1e-9), (0.98 - 1e-9, 1.02 + 1e-9)] {
+            let lines = capacitance_lines("cell", "A", [rise, fall], &measured).unwrap();
+            assert_eq!(passed(&lines[..2]), [false, false], "{rise} {fall}");
+        }
+    }
+
+    #[test]
+    fn capacitance_takes_the_greatest_state_in_either_order() {
+        for measured in [[vec![1.0, 0.9], vec![0.8, 1.0]], [vec![0.9, 1.0], vec![1.0, 0.8]]] {
+            let lines = capacitance_lines("cell", "A", [1.0, 1.0], &measured).unwrap();
+            assert_eq!((lines[0].reference, lines[1].reference), (1.0, 1.0));
+            assert_eq!(passed(&lines[..2]), [true, true]);
+        }
+        let error = capacitance_lines("cell", "A", [1.0, 1.0], &[vec![], vec![]]).unwrap_err().to_string();
+        assert!(error.contains("input A controls no output"), "{error}");
+        assert!(capacitance_lines("cell", "A", [1.0, 1.0], &[vec![f64::NAN], vec![1.0]]).is_err());
+    }
+
+    #[test]
+    fn rise_and_fall_just_inside_and_just_past_four_percent_apart() {
+        for (rise, fall, shows) in [
+            (1.04 + 1e-9, 1.0, true),
+            (1.0, 1.0 / (1.04 + 1e-9), true),
+            (1.04 - 1e-9, 1.0, false),
+            (1.0, 1.0 / (1.04 - 1e-9), false),
+        ] {
+            let lines = capacitance_lines("cell", "A", [rise, fall], &[vec![rise], vec![fall]]).unwrap();
+            assert_eq!(lines[2].figure, "A rise from meas");
+            assert_eq!(lines[2].passed(), shows, "{rise} {fall}");
+            assert!(!lines[2].gates());
+        }
+    }
+
+    #[test]
+    fn leakage_just_inside_and_just_past_one_percent() {
+        for value in [1.01 - 1e-9, 0.99 + 1e-9] {
+            assert!(leakage_line("cell", "!A", value, 1.0).passed(), "{value}");
+        }
+        for value in [1.01 + 1e-9, 0.99 - 1e-9] {
+            assert!(!leakage_line("cell", "!A", value, 1.0).passed(), "{value}");
+        }
+        assert_eq!(leakage_line("cell", "!A&B", 1.0, 1.0).figure, "leakage_power !A&B");
+    }
+
+    #[test]
+    fn load_energy_just_inside_and_just_past_three_percent() {
+        let supply = 1.8;
+        let load_energy = 0.5 * supply * supply;
+        for (share, passes) in [(0.03 - 1e-9, true), (-0.03 + 1e-9, true), (0.03 + 1e-9, false), (-0.03 - 1e-9, false)]
+        {
+            let line = load_energy_line("cell", "Y from A", (0.01, 0.5, share * load_energy), supply);
+            assert_eq!(line.passed(), passes, "{}", line.describe());
+            assert!((line.reference - load_energy).abs() < 1e-15, "{}", line.describe());
+        }
+        let line = load_energy_line("cell", "Y from A", (0.01, 0.5, 0.0), supply);
+        assert_eq!(line.figure, "Y from A rise_power plus C V^2 at 0.01000000000 ns, 0.5000000000 pF");
+    }
+
+    fn library_energy(value: f64) -> LibraryEnergy<'static> {
+        LibraryEnergy { group: "Y from A", attribute: "fall_power", slew: 0.01, load: 0.0005, value }
+    }
+
+    fn edge(energy: f64, pushed: f64) -> EdgeEnergy {
+        EdgeEnergy { energy, pushed }
+    }
+
+    #[test]
+    fn edge_energy_just_inside_and_just_past_two_percent() {
+        for (value, reference, passes) in [
+            (1.02 - 1e-9, 1.0, true),
+            (0.98 + 1e-9, 1.0, true),
+            (1.02 + 1e-9, 1.0, false),
+            (0.98 - 1e-9, 1.0, false),
+            (-1.02 + 1e-9, -1.0, true),
+            (-1.02 - 1e-9, -1.0, false),
+        ] {
+            let lines = edge_energy_lines("cell", &library_energy(value), &[edge(reference, 2.0)]).unwrap();
+            assert_eq!(lines[0].passed(), passes, "{}", lines[0].describe());
+        }
+        let lines = edge_energy_lines("cell", &library_energy(1.0), &[edge(-1.0, 2.0)]).unwrap();
+        assert!(!lines[0].passed() && lines[0].describe().contains("signs differ"), "{}", lines[0].describe());
+        assert_eq!(lines[0].figure, "Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF");
+        assert_eq!(lines.len(), 1);
+    }
+
+    #[test]
+    fn negative_edge_energy_just_below_and_at_the_pushed_charge() {
+        let lines = edge_energy_lines("cell", &library_energy(-1.0), &[edge(-1.0, 1.0 + 1e-9)]).unwrap();
+        assert_eq!(passed(&lines), [true, true]);
+        assert_eq!(lines[1].figure, "Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF");
+        let lines = edge_energy_lines("cell", &library_energy(-1.0), &[edge(-1.0, 1.0)]).unwrap();
+        assert_eq!(passed(&lines), [true, false]);
+    }
+
+    #[test]
+    fn edge_energy_takes_the_greatest_state_in_either_order() {
+        for runs in [[edge(-1.0, 1.5), edge(-1.2, 0.5)], [edge(-1.2, 0.5), edge(-1.0, 1.5)]] {
+            let lines = edge_energy_lines("cell", &library_energy(-1.0), &runs).unwrap();
+            assert_eq!((lines[0].reference, lines[1].reference), (-1.0, 1.5));
+            assert_eq!(passed(&lines), [true, true]);
+        }
+        assert!(edge_energy_lines("cell", &library_energy(1.0), &[]).is_err());
+        assert!(edge_energy_lines("cell", &library_energy(1.0), &[edge(f64::NAN, 1.0)]).is_err());
+    }
+
+    #[test]
+    fn report_is_named_for_its_corner_and_cells() {
+        let cells = names(&["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__nand2_1"]);
+        assert_eq!(report_name("tt_025C_1v80", &cells).unwrap(), "nominal_tt_025C_1v80__clkinv_8__nand2_1.md");
+        let listed = names(&["sky130_fd_sc_hd__xnor2_1"]);
+        assert_eq!(report_name("tt_025C_1v80", &listed).unwrap(), "nominal_tt_025C_1v80__xnor2_1.md");
+        assert!(report_name("tt_025C_1v80", &[]).is_err());
+        for garbled in ["sky130_fd_sc_hd__", "../clkinv_8", "clkinv 8"] {
+            assert!(report_name("tt_025C_1v80", &names(&[garbled])).is_err(), "`{garbled}` named a report");
+        }
     }
 
     #[test]
@@ -1239,13 +1448,21 @@ mod tests {
             cycle_line("cell", "Y from A", &power([[0.05, 0.05], [0.05, 0.05]], [[-0.01, -0.04], [-0.02, 0.01]]))
                 .unwrap();
         assert!((line.ratio() - 0.8).abs() < 1e-12 && line.passed(), "{}", line.describe());
-        assert!(line.figure.contains("fall_power negated, nearest point 0.01 ns, 0.01 pF"), "{}", line.figure);
+        assert!(
+            line.figure.contains("fall_power negated, nearest point 0.01000000000 ns, 0.01000000000 pF"),
+            "{}",
+            line.figure
+        );
 
         let line =
             cycle_line("cell", "Y from A", &power([[-0.04, -0.01], [0.01, -0.02]], [[0.05, 0.05], [0.05, 0.05]]))
                 .unwrap();
         assert!((line.ratio() - 0.8).abs() < 1e-12 && line.passed(), "{}", line.describe());
-        assert!(line.figure.contains("rise_power negated, nearest point 0.01 ns, 0.001 pF"), "{}", line.figure);
+        assert!(
+            line.figure.contains("rise_power negated, nearest point 0.01000000000 ns, 0.001000000000 pF"),
+            "{}",
+            line.figure
+        );
     }
 
     #[test]
@@ -1297,7 +1514,9 @@ mod tests {
         let text = report(&outcome, Path::new("build/sample/x.lib"), "upkeep-sigma check nominal");
         assert!(text.contains("| sample_clkinv | figure 1.001 |") && text.contains("| FAIL |"), "{text}");
         assert!(
-            text.contains("| sample_clkinv | A->Y | 0.01 | 0.0005 | fall | 32.0000 | -13.0000 | -0.024000 |"),
+            text.contains(
+                "| sample_clkinv | A->Y | 0.01000000000 | 0.0005000000000 | fall | 32.0000 | -13.0000 | -0.024000 |"
+            ),
             "{text}"
         );
         assert!(text.contains("The library says: Generated by `upkeep-sigma cells`"), "{text}");

@@ -350,8 +350,11 @@ mod tests {
         let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
         let kink = |slew: f64, _: f64| 0.1 + (slew - 1.3).abs();
         let error = run(&grid, kink).unwrap_err().to_string();
-        assert!(error.contains("index_1 interval from 1.25 to 1.375 would need a fourth refinement"), "{error}");
-        assert!(error.contains("cell_rise at slew 1.3125"), "{error}");
+        assert!(
+            error.contains("index_1 interval from 1.250000000 to 1.375000000 would need a fourth refinement"),
+            "{error}"
+        );
+        assert!(error.contains("cell_rise at slew 1.312500000"), "{error}");
     }
 
     #[test]

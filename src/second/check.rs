@@ -9,7 +9,7 @@ use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
 use crate::cell::nominal::{check_library, lines_table, read_library, Line, Rule};
-use crate::cell::{run_point, PointResult, Setup};
+use crate::cell::{index_list_text, index_text, run_point, PointResult, Setup};
 use crate::kit::liberty::{pick_shipped, CellGrids, ShippedLiberty};
 use crate::kit::subset::write_subset;
 use crate::liberty::{Header, Library, SigmaPair, Table, Timing};
@@ -79,7 +79,12 @@ impl TablePoint {
         let when = self.timing.when.as_ref().map(|when| format!(" when {when}")).unwrap_or_default();
         format!(
             "{} {}->{}{when} {} at slew {} ns, load {} pF",
-            self.cell, self.timing.related_pin, self.pin, QUANTITY_NAMES[self.quantity], self.slew, self.load
+            self.cell,
+            self.timing.related_pin,
+            self.pin,
+            QUANTITY_NAMES[self.quantity],
+            index_text(self.slew),
+            index_text(self.load)
         )
     }
 }
@@ -277,10 +282,9 @@ pub struct Outcome {
 const INDEX_TOLERANCE: f64 = 1e-5;
 
 fn index_position(index: &[f64], value: f64, axis: &str) -> Result<usize> {
-    index
-        .iter()
-        .position(|&entry| ((entry - value) / value).abs() <= INDEX_TOLERANCE)
-        .with_context(|| format!("{value} is not an entry of the nominal {axis} {index:?}"))
+    index.iter().position(|&entry| ((entry - value) / value).abs() <= INDEX_TOLERANCE).with_context(|| {
+        format!("{} is not an entry of the nominal {axis} {}", index_text(value), index_list_text(index))
+    })
 }
 
 /// The estimate that the table run made the point's plan from, read from the library's
