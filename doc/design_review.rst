@@ -63,13 +63,13 @@ First review
    * - DR-10
      - A fixed 10 ps step moved transitions past the bench's bounds between trap and gear.
      - high
-     - The maximum step is at most 1/20 of the smaller of input slew and output transition, with the window scaled to the point.
-     - The tied step is built in the cell characterisation. The bench proof runs for reltol and gear are not built yet.
+     - The maximum step is 1/25 of the faster expected output transition, a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with it, and the window is scaled to the point (R4-2).
+     - Built in the cell characterisation. ``upkeep-sigma check plan`` holds every delay, transition and sigma entry at fixed points under the default options, gear and reltol over ten (R4-3). The bench proof runs are not built yet.
    * - DR-11
      - Comparing late sigma with the spread above the median doubles the sampling error.
      - high
      - Early and late are each compared with the two-sided Monte Carlo sigma, and their difference is proved by a second simulation within 0.5 %.
-     - ``upkeep-sigma check sigma`` recomputes the early and late entries where they split the most through fresh netlists that carry each shifted ``delvto``, and the planted swap of early and late fails it. The two-sided cell-sigma proof is not built yet.
+     - ``upkeep-sigma check sigma`` recomputes the early and late entries where they split the most through one fresh deck of cell copies that carry each shifted ``delvto``, and the planted swap of early and late fails it. The two-sided cell-sigma proof is not built yet.
    * - DR-12
      - Two independent 200-sample estimates against a 10 % bound over 36 rows make a false miss likely.
      - medium
@@ -151,7 +151,7 @@ The plan was revised after the second review. "Design review of the architecture
      - Differencing cells at 3 local sigma bends early and late apart.
      - high
      - Cells are differenced at 1 sigma, device sensitivities stay at 3 sigma.
-     - Built. ``check sigma`` recomputes the entries where early and late split the most through fresh netlists. The Monte Carlo proof is not built yet.
+     - Built. ``check sigma`` recomputes the entries where early and late split the most through one fresh deck of cell copies with shifted ``delvto``. The Monte Carlo proof is not built yet.
    * - R3-3
      - ABC can't map with the six cells alone.
      - high
@@ -177,3 +177,48 @@ The plan was revised after the second review. "Design review of the architecture
      - medium
      - A fresh netlist with shifted lengths and widths at one clkinv_8 point.
      - Not built yet. Global cell sigma is not built.
+
+Third review
+------------
+
+"Design review of the architecture", section "Third review: held-out checks of the local tables, and the revised sigma grid (R4)", lists what the held-out comparison of the landed sample and a study of the transient's cost found. The rows below give the state of R4-2 to R4-7 in this project. R4-1, sigma at every index point, belongs to the issue on sigma at every point of the index and is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - state
+   * - R4-2
+     - A step tied to the input slew over the whole window spends the transient's time on timepoints that no edge needs.
+     - high
+     - The step follows the faster expected output edge, ``chgtol`` is 1e-18 C and each edge's window is two delays and four transitions. The input ramp is cut into eight segments and the output's crossings lie on a cubic through four timepoints, because without them a 49 ps step crossed clkinv_8's 0.2 ns ramp and moved cell_rise by 1.7 ps, and linear interpolation moved a transition by 0.3 ps.
+     - Built. ``upkeep-sigma check plan --benchmark`` over the four sample cells (``reports/plan_tt_025C_1v80.md``) holds every delay and transition within 0.1 % or 0.05 ps of a settled reference at 48 points. Over those points a nominal run took 0.173 and a shifted copy 0.280 of the CPU of a run on the first plan, a benchmark figure of that run.
+   * - R4-3
+     - Shifted runs that place their own timepoints move sigma changes by more than the sigma entries may move.
+     - medium
+     - The shifted runs of a point are copies of the cell in one deck, so they share every timepoint, and the deck runs at a tenth of the plan's reltol. Each sigma entry must lie within 0.025 ps or 0.5 % of the reference's under the default options, gear and reltol over ten.
+     - Built. In a first ``check plan`` run, separate runs with linearly interpolated crossings moved clkinv_8's sigma entries by up to 0.6 ps at its largest load, and copies at the plan's own reltol missed under gear by up to 0.52 ps on xnor2_1. ``check plan`` now holds every sigma entry at all 48 points (``reports/plan_tt_025C_1v80.md``), and CI runs its clkinv_8 and nand2_1 points.
+   * - R4-4
+     - One step serves both output edges, which differ by up to 4.5 times at the extreme corners.
+     - medium
+     - The step follows the faster edge, and a run more than 10 % over 1/25 of a measured transition runs again with it.
+     - The rule is built and checked at tt_025C_1v80 only. The extreme corners ss_n40C_1v60 and ff_n40C_1v95 come with the nine-corner library.
+   * - R4-5
+     - The local solve kept sigma(mu0) at 0.0074 ln for two nfet sizes, where the kit draws the threshold only.
+     - low
+     - The local parameters are those that the mismatch section draws, read from its text.
+     - Built. Every size is solved for Vfb alone on the kit as installed, and the local device proof holds within -0.67 % (``reports/solve_local_tt_025C_1v80.md``). The parameter-set tests in ``bpv::local_set`` cover a live ``mulu0`` term, a commented one and a section with no live term. The bench slot's descriptor comes with the bench.
+   * - R4-6
+     - The CI table was over 60 minutes on two cores once the later rows were costed.
+     - high
+     - Solves at other corners stay offline, and the table shows no margin.
+     - Restated in README, section CI, from one ``.ci/run`` on a fresh clone pinned to two cores. The solves at other corners are not built yet and are not in CI.
+   * - R4-7
+     - OpenSTA keeps the max slew of groups that a constant disables, and STA drops stage covariance through slew.
+     - medium
+     - A path chain ties no side input to a constant that disables a slower group, or its report names the effect.
+     - Not built yet. It comes with the path check of the cell-sigma proof.

@@ -362,9 +362,7 @@ fn last_interval_midpoint(index: &[f64]) -> f64 {
     0.5 * (index[count - 2] + index[count - 1])
 }
 
-/// Listed as miss:step5:grouped-fingers on signoff/pending, so CI does not run it.
 #[test]
-#[ignore = "miss:step5:grouped-fingers on signoff/pending, fall_transition late 6.9 % apart"]
 fn grouped_fingers_match_each_finger_moved_alone() {
     let kit = Kit::new("cell");
     let setup = kit.setup("fingers");
@@ -448,6 +446,54 @@ fn worst_difference(reused: &PointResult, fresh: &PointResult) -> f64 {
         }
     }
     worst
+}
+
+#[test]
+fn copies_at_nominal_match_copy_zero_and_a_moved_copy_moves_alone() {
+    let kit = Kit::new("cell");
+    let setup = kit.setup("copies");
+    let mut session = session().unwrap();
+    let netlist = Netlist::read(&kit.process.cell_netlists, CLKINV).unwrap();
+    let truth = TruthTable::simulate(&mut session, &setup, &netlist).unwrap();
+    let arcs = find_arcs(&truth);
+    let bench = StateBench { setup: &setup, netlist: &netlist, arc: &arcs[0], state: arcs[0].states[0] };
+    let groups = transistor_groups(&netlist, &kit.process, &kit.spreads).unwrap();
+    let plan = holding_plan(&mut session, &kit, &bench, 0.1, 0.05);
+
+    // Deck text
+    let deck = bench.write_copies(&plan, &[CLKINV.to_string(), CLKINV.to_string()], "").unwrap();
+    let text = fs::read_to_string(&deck).unwrap();
+    for line in [format!("XDUT_C2 a_c2 0 0 vpwr_c2 vpwr_c2 y_c2 {CLKINV}"), "VSUPPLY_C2 vpwr_c2 0 1.8".to_string()] {
+        assert!(text.lines().any(|found| found == line), "no line `{line}` in\n{text}");
+    }
+    assert!(text.contains("reltol=1e-4"), "{text}");
+
+    // Unmoved copies
+    session.load(&deck).unwrap();
+    let timing = |session: &mut Session| -> Vec<[f64; 4]> {
+        let waveforms = bench.transient_copies(session, &plan, 3).unwrap();
+        waveforms.iter().map(|copy| bench.measure(copy, &plan).unwrap().unwrap().timing).collect()
+    };
+    let found = timing(&mut session);
+    for copy in 1..3 {
+        let worst = (0..4).map(|q| relative(found[copy][q], found[0][q])).fold(0.0, f64::max);
+        assert!(worst <= 1e-9, "copy {copy} at nominal differs from copy 0 by {worst:.3e} relative");
+    }
+
+    // One copy moved
+    let nfet = groups.iter().find(|group| group.device == "nfet_01v8").unwrap();
+    let mut values = vec![0.0; kit.process.local_parameters.len()];
+    values[0] = 30.0;
+    GroupPerturber::new(&kit.process).unwrap().apply_copies(&mut session, &[(2, nfet, values)]).unwrap();
+    let found = timing(&mut session);
+    let worst = (0..4).map(|q| relative(found[1][q], found[0][q])).fold(0.0, f64::max);
+    assert!(worst <= 1e-9, "copy 1 moved with copy 2 by {worst:.3e} relative");
+    assert!(
+        found[2][CELL_FALL] > found[0][CELL_FALL] * 1.005,
+        "a higher nfet threshold on copy 2 gives cell_fall {:.4e} against {:.4e}",
+        found[2][CELL_FALL],
+        found[0][CELL_FALL]
+    );
 }
 
 #[test]

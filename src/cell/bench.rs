@@ -84,13 +84,21 @@ impl Estimate {
 /// the measured value, and the input ramp is left to the truncation check.
 const STEP_DIVISOR: f64 = 25.0;
 const STEP_SLACK: f64 = 1.1;
-/// Edge window after the ramp, in expected delays and output transitions
+/// Edge window after the ramp, in expected delays and output transitions. The nominal run
+/// takes six transitions, because its internal energy is a small difference of the supply's
+/// energy and C V^2 at large loads, and with four transitions clkinv_8's rise_power came out
+/// negative. The sigma deck measures delays and transitions only and takes four.
 const WINDOW_DELAYS: f64 = 2.0;
-const WINDOW_TRANSITIONS: f64 = 4.0;
+const WINDOW_TRANSITIONS: f64 = 6.0;
+const SIGMA_WINDOW_TRANSITIONS: f64 = 4.0;
 /// Each input ramp is written as this many equal segments of one line. Every corner is a
 /// breakpoint, so the step can't cross the ramp in one go. With the truncation check alone a
 /// 49 ps step crossed clkinv_8's 0.2 ns ramp and moved cell_rise by 1.7 ps.
 const RAMP_SEGMENTS: usize = 8;
+/// The sigma deck runs at reltol over this factor. At the plan's own reltol a change of
+/// integration method to gear moved xnor2_1's early cell_rise sigma by 0.52 ps of 43.8 ps,
+/// where a sigma entry must hold to 0.5 %, and half the step did not mend it.
+const SIGMA_RELTOL_FACTOR: f64 = 10.0;
 /// The settled reference runs at this share of the plan's step.
 const SETTLED_STEP: f64 = 0.1;
 /// In steps
@@ -99,10 +107,8 @@ const START_STEPS: f64 = 10.0;
 const MAX_STEPS: f64 = 400_000.0;
 /// Of the supply, from the rail
 const SETTLE_FRACTION: f64 = 0.005;
-
-/// The first plan, kept to measure the CPU that the plan saves: a step of 1/25 of the smaller
-/// of slew and transition over a window of two delays and six transitions.
-const FIRST_WINDOW_TRANSITIONS: f64 = 6.0;
+/// Steps over which each end of an edge window averages its static current
+const STATIC_STEPS: f64 = 10.0;
 
 /// Every run of a point shares its plan, so that the numerical floor cancels in the
 /// differences. Slew and load are in ns and pF, the times in s.
@@ -113,16 +119,20 @@ pub struct Plan {
     pub step: f64,
     pub start: f64,
     pub edge: f64,
+    /// The sigma deck's edge window
+    pub sigma_edge: f64,
 }
 
 impl Plan {
     pub fn new(header: &Header, slew: f64, load: f64, estimate: &Estimate) -> Result<Plan> {
-        Plan::with_rule(header, slew, load, estimate, estimate.transition_low, WINDOW_TRANSITIONS)
+        Plan::with_rule(header, slew, load, estimate, estimate.transition_low, SIGMA_WINDOW_TRANSITIONS)
     }
 
+    /// The first plan, kept to measure the CPU that the plan saves: a step of 1/25 of the
+    /// smaller of slew and transition, and two delays and six transitions in every window
     pub fn first(header: &Header, slew: f64, load: f64, estimate: &Estimate) -> Result<Plan> {
         let fastest = (slew * 1e-9).min(estimate.transition_low);
-        Plan::with_rule(header, slew, load, estimate, fastest, FIRST_WINDOW_TRANSITIONS)
+        Plan::with_rule(header, slew, load, estimate, fastest, WINDOW_TRANSITIONS)
     }
 
     fn with_rule(
@@ -131,13 +141,15 @@ impl Plan {
         load: f64,
         estimate: &Estimate,
         fastest: f64,
-        transitions: f64,
+        sigma_transitions: f64,
     ) -> Result<Plan> {
         let slew_time = slew * 1e-9;
         let step = fastest / STEP_DIVISOR;
         let ramp = ramp_time(header, slew_time, Direction::Rise).max(ramp_time(header, slew_time, Direction::Fall));
-        let edge = ramp + WINDOW_DELAYS * estimate.delay.max(0.0) + transitions * estimate.transition_high;
-        let plan = Plan { slew, load, step, start: START_STEPS * step, edge };
+        let window =
+            |transitions: f64| ramp + WINDOW_DELAYS * estimate.delay.max(0.0) + transitions * estimate.transition_high;
+        let (edge, sigma_edge) = (window(WINDOW_TRANSITIONS), window(sigma_transitions));
+        let plan = Plan { slew, load, step, start: START_STEPS * step, edge, sigma_edge };
         let steps = plan.stop() / step;
         if !(step > 0.0 && steps.is_finite()) {
             bail!("the plan has a step of {step:.3e} s");
@@ -148,9 +160,14 @@ impl Plan {
         Ok(plan)
     }
 
-    /// The same window at a tenth of the step, for the settled reference
+    /// The same windows at a tenth of the step, for the settled reference
     pub fn settled(&self) -> Plan {
         Plan { step: self.step * SETTLED_STEP, ..*self }
+    }
+
+    /// The sigma deck's window at the same step
+    pub fn sigma(&self) -> Plan {
+        Plan { edge: self.sigma_edge, ..*self }
     }
 
     pub fn stop(&self) -> f64 {
@@ -334,7 +351,8 @@ impl StateBench<'_> {
     }
 
     /// A deck of copy 0 on the cell's own subcircuit and one more copy for each name in
-    /// `subcircuits`, with `blocks` holding any subcircuit that the cell's netlist does not
+    /// `subcircuits`, with `blocks` holding any subcircuit that the cell's netlist does not. It
+    /// runs at the options' reltol over SIGMA_RELTOL_FACTOR.
     pub fn write_copies(&self, plan: &Plan, subcircuits: &[String], blocks: &str) -> Result<PathBuf> {
         let (sources, load) = (self.sources(plan, 0), self.load_line(plan, 0));
         let mut copies = vec![blocks.to_string()];
@@ -342,7 +360,8 @@ impl StateBench<'_> {
             copies.push(self.copy_lines(plan, index + 1, subcircuit));
         }
         let name = self.deck_name(subcircuits.len() + 1);
-        self.setup.write_timing_deck(self.netlist, &self.title(plan), &sources, &load, &copies.join("\n"), &name)
+        let setup = self.setup.with_options(self.setup.options.tighter(SIGMA_RELTOL_FACTOR));
+        setup.write_timing_deck(self.netlist, &self.title(plan), &sources, &load, &copies.join("\n"), &name)
     }
 
     /// Moves every copy of the loaded deck of this bench to the plan's slew and load.
@@ -468,8 +487,14 @@ pub fn measure_waveforms(
         }
 
         let drawn = integral(time, &waveforms.supply_current, from, to).unwrap_or(f64::NAN) * -supply;
-        let static_power =
-            [from, to].map(|at| -supply * value_at(time, &waveforms.supply_current, at).unwrap_or(f64::NAN));
+        // Take each end's static current as the mean over the steps before it, because the
+        // trapezoidal rule rings from step to step after an edge. One sample of it times the
+        // window moved clkinv_8's fall_power at its largest load by up to 0.056 pJ, and the
+        // mean keeps every power entry of the sample within 0.0014 pJ of the first plan's.
+        let static_power = [from, to].map(|at| {
+            let begin = (at - STATIC_STEPS * plan.step).max(time.first().copied().unwrap_or(0.0));
+            -supply * integral(time, &waveforms.supply_current, begin, at).unwrap_or(f64::NAN) / (at - begin)
+        });
         let leakage = 0.5 * (static_power[0] + static_power[1]) * (to - from);
         let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
         energy[energy_index] = drawn - leakage - load_energy;
@@ -520,7 +545,9 @@ mod tests {
         let estimate = Estimate { delay: 50e-12, transition_low: 40e-12, transition_high: 60e-12 };
         let plan = Plan::new(&header(), 0.1, 0.01, &estimate).unwrap();
         assert!((plan.step - 40e-12 / 25.0).abs() < 1e-24);
-        assert!((plan.edge - (0.1e-9 / 0.6 + 100e-12 + 240e-12)).abs() < 1e-21);
+        assert!((plan.edge - (0.1e-9 / 0.6 + 100e-12 + 360e-12)).abs() < 1e-21);
+        assert!((plan.sigma().edge - (0.1e-9 / 0.6 + 100e-12 + 240e-12)).abs() < 1e-21);
+        assert_eq!(plan.sigma().step, plan.step);
         let fast_input = Plan::new(&header(), 0.01, 0.01, &estimate).unwrap();
         assert!((fast_input.step - 40e-12 / 25.0).abs() < 1e-24);
         assert!(fast_input.analysis().starts_with("tran 1.600000000e-12 "));
@@ -592,7 +619,7 @@ mod tests {
     const SUPPLY: f64 = 1.8;
 
     fn synthetic_plan(step: f64) -> Plan {
-        Plan { slew: 0.3, load: 0.01, step, start: 100e-12, edge: 1000e-12 }
+        Plan { slew: 0.3, load: 0.01, step, start: 100e-12, edge: 1000e-12, sigma_edge: 1000e-12 }
     }
 
     fn linear(points: &[(f64, f64)], at: f64) -> f64 {

@@ -133,13 +133,16 @@ pub(crate) fn check_units(header: &Header) -> Result<()> {
 
 // RESULTS
 
-/// Changes (up, down) are in s at plus and minus MULTIPLE sigma, one for each varied parameter
-/// in the order that `group_parameters` gives for the point's transistor groups.
+/// Changes (up, down) of the four quantities, in s
+pub type Changes = [(f64, f64); 4];
+
+/// Changes are at plus and minus MULTIPLE sigma, one for each varied parameter in the order
+/// that `group_parameters` gives for the point's transistor groups.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {
     pub plan: Plan,
     pub nominal: Measured,
-    pub changes: Vec<[(f64, f64); 4]>,
+    pub changes: Vec<Changes>,
 }
 
 impl PointResult {
@@ -280,6 +283,11 @@ impl<'a> Runner<'a> {
         if let Some((sigma_rows, sigma_columns)) = sigma_points {
             for &i in &sigma_rows {
                 for &j in &sigma_columns {
+                    self.own_plan(bench, &mut rows[i][j])?;
+                }
+            }
+            for &i in &sigma_rows {
+                for &j in &sigma_columns {
                     self.add_sigma(bench, &mut rows[i][j])?;
                 }
             }
@@ -287,15 +295,20 @@ impl<'a> Runner<'a> {
         Ok(rows)
     }
 
-    /// Runs the sigma deck on the plan of the point's own nominal transition, with the nominal
-    /// run again first where a neighbour's estimate gave another plan, because one sigma deck
-    /// costs as much as all its copies run alone and a step from a smaller neighbour would
-    /// multiply that. A copy that falls short sends the whole point back to a wider plan.
-    fn add_sigma(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
+    /// Runs the nominal of a sigma point again on the plan of its own transition where a
+    /// neighbour's estimate gave another plan, because one sigma deck costs as much as all its
+    /// copies run alone and a step from a smaller neighbour would multiply that.
+    fn own_plan(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
         let own = Estimate::from_measured(&point.nominal);
         if Plan::new(self.setup.header, point.plan.slew, point.plan.load, &own)? != point.plan {
             *point = self.point(bench, point.plan.slew, point.plan.load, own, false)?;
         }
+        Ok(())
+    }
+
+    /// Runs the sigma deck on the point's plan. A copy that falls short sends the whole point
+    /// back to a wider plan.
+    fn add_sigma(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
         let plan = point.plan;
         let name = self.point_name(bench, plan.slew, plan.load);
         match self.sigma_runs(bench, &plan).with_context(|| name.clone())? {
@@ -453,12 +466,9 @@ impl<'a> Runner<'a> {
 
     /// Changes at plus and minus sigma of each varied parameter, against copy 0 of the same
     /// transient
-    fn sigma_runs(
-        &mut self,
-        bench: &StateBench,
-        plan: &Plan,
-    ) -> Result<std::result::Result<Vec<[(f64, f64); 4]>, Shortfall>> {
+    fn sigma_runs(&mut self, bench: &StateBench, plan: &Plan) -> Result<std::result::Result<Vec<Changes>, Shortfall>> {
         let copies = 1 + 2 * self.varied.len();
+        let plan = &plan.sigma();
         self.prepare(bench, plan, copies)?;
         self.transients += copies - 1;
         let started = cpu_seconds();
@@ -631,6 +641,17 @@ pub fn run_points_with_cost(
     Ok((results, runner.cost))
 }
 
+/// The nominal run alone on the given plan, with its cost. A run that falls short of the plan
+/// fails.
+pub fn run_nominal_with_cost(session: &mut Session, bench: &StateBench, plan: &Plan) -> Result<(Measured, Cost)> {
+    let mut runner = Runner::new(session, bench.setup, bench.netlist, &[], &[]);
+    let name = runner.point_name(bench, plan.slew, plan.load);
+    match runner.attempt(bench, plan, false).with_context(|| name.clone())? {
+        Ok(result) => Ok((result.nominal, runner.cost)),
+        Err(shortfall) => bail!("{name}: the nominal run fell short of the given plan because {}", shortfall.reason),
+    }
+}
+
 /// The nominal delays and transitions at one point on a plan widened from a guess until it
 /// holds, as the tables' first point finds its plan
 pub fn settle_nominal(session: &mut Session, bench: &StateBench, slew: f64, load: f64) -> Result<Measured> {
@@ -668,9 +689,10 @@ pub struct Prepared {
 }
 
 impl Prepared {
-    /// Transients for each table point of the arc, which orders the arcs for the workers
+    /// Cell runs for each table point of the arc times the transistors that each run solves,
+    /// which orders the arcs for the workers
     pub fn weight(&self, arc: usize) -> usize {
-        self.arcs[arc].states.len() * (1 + 2 * self.varied.len())
+        self.arcs[arc].states.len() * (1 + 2 * self.varied.len()) * self.netlist.transistors.len()
     }
 }
 
@@ -1054,7 +1076,7 @@ mod tests {
     use crate::liberty::TimingSense;
 
     fn point(cell_rise: f64, cell_fall: f64, rise_change: f64, fall_change: f64) -> PointResult {
-        let plan = Plan { slew: 0.01, load: 0.0005, step: 1e-13, start: 1e-12, edge: 1e-10 };
+        let plan = Plan { slew: 0.01, load: 0.0005, step: 1e-13, start: 1e-12, edge: 1e-10, sigma_edge: 1e-10 };
         let nominal = Measured { timing: [cell_rise, cell_fall, 20e-12, 20e-12], energy: [0.0; 2], charge: [0.0; 2] };
         PointResult {
             plan,

@@ -288,10 +288,7 @@ fn index_position(index: &[f64], value: f64, axis: &str) -> Result<usize> {
 }
 
 /// The estimate that the table run made the point's plan from, read from the library's
-/// nominal tables. The run walks the nominal grid row by row. A point takes its plan from the
-/// point before it at the same load, and in the first row from the point to its left with
-/// the window scaled by the load ratio. The first point of a table takes the run of the same
-/// point on the kit's grid before refinement, whose nominal the library holds to numerical error.
+/// nominal tables. A sigma point runs on the plan of its own nominal delays and transitions.
 fn table_estimate(point: &TablePoint) -> Result<Estimate> {
     let tables: Vec<&Table> =
         (0..QUANTITY_NAMES.len()).map(|quantity| nominal_table(&point.timing, quantity)).collect();
@@ -313,13 +310,7 @@ fn table_estimate(point: &TablePoint) -> Result<Estimate> {
             transition_high: rise_transition.max(fall_transition),
         })
     };
-    if i > 0 {
-        at(i - 1, j)
-    } else if j > 0 {
-        Ok(at(0, j - 1)?.scaled(point.load / index_2[j - 1]))
-    } else {
-        at(0, 0)
-    }
+    at(i, j)
 }
 
 /// The route with one plan for the nominal and every step, widened from `first` until every
@@ -592,7 +583,10 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
         text.push_str(&format!("- {group}\n"));
     }
     if !outcome.skipped.is_empty() {
-        text.push_str(&format!("\nSkipped for a zero spread: {}.\n", outcome.skipped.join(", ")));
+        text.push_str(&format!(
+            "\nSkipped, because the kit's mismatch section does not draw them or their spread is zero: {}.\n",
+            outcome.skipped.join(", ")
+        ));
     }
     text.push_str(&format!(
         "\n| step | sign | finger read back | delvto written (V) | delvto read (V) | mulu0 written | mulu0 read | change of {} (ns) |\n",
@@ -844,17 +838,11 @@ mod tests {
     }
 
     #[test]
-    fn table_plan_comes_from_the_point_before_at_the_same_load() {
+    fn table_plan_comes_from_the_point_itself() {
         let estimate = table_estimate(&table_point(0.32, 0.004)).unwrap();
-        assert!(close(&estimate, &sample_estimate(0.08, 0.004)), "{estimate:?}");
+        assert!(close(&estimate, &sample_estimate(0.32, 0.004)), "{estimate:?}");
         let estimate = table_estimate(&table_point(0.08, 0.016 * (1.0 + 1e-7))).unwrap();
-        assert!(close(&estimate, &sample_estimate(0.02, 0.016)), "{estimate:?}");
-    }
-
-    #[test]
-    fn table_plan_of_the_first_row_scales_its_left_neighbour() {
-        let estimate = table_estimate(&table_point(0.02, 0.016)).unwrap();
-        assert!(close(&estimate, &sample_estimate(0.02, 0.004).scaled(4.0)), "{estimate:?}");
+        assert!(close(&estimate, &sample_estimate(0.08, 0.016)), "{estimate:?}");
         let estimate = table_estimate(&table_point(0.02, 0.001)).unwrap();
         assert!(close(&estimate, &sample_estimate(0.02, 0.001)), "{estimate:?}");
     }

@@ -365,7 +365,8 @@ impl<'a> Route<'a> {
             }
         }
         let bench = self.bench(&self.netlist, arc, state);
-        session.load(&bench.write_copies(plan, &subcircuits, &blocks)?).context("deck of shifted copies")?;
+        let sigma_plan = plan.sigma();
+        session.load(&bench.write_copies(&sigma_plan, &subcircuits, &blocks)?).context("deck of shifted copies")?;
 
         // READ BACK
         let mut runs = Vec::new();
@@ -404,14 +405,14 @@ impl<'a> Route<'a> {
 
         // ONE TRANSIENT
         let waveforms =
-            bench.transient_copies(session, plan, subcircuits.len() + 1).context("deck of shifted copies")?;
+            bench.transient_copies(session, &sigma_plan, subcircuits.len() + 1).context("deck of shifted copies")?;
         let mut timing = Vec::new();
         for (copy, waveforms) in waveforms.iter().enumerate() {
             let name = match copy {
                 0 => "copy 0 at nominal".to_string(),
                 _ => format!("copy {copy}"),
             };
-            match bench.measure(waveforms, plan).with_context(|| name.clone())? {
+            match bench.measure(waveforms, &sigma_plan).with_context(|| name.clone())? {
                 Ok(measured) => timing.push(measured.timing),
                 Err(shortfall) => {
                     return Ok(Err(Shortfall {

@@ -12,10 +12,10 @@ We go from devices to cells, and we keep the two kinds of variation apart. Die-t
 - Global targets sigma(e) come from the kit's `mc` section, 200 samples with fixed seeds. Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
 - Local targets come from the corner's mismatch section (`tt_mm` at tt), at every transistor size of the library's cells, read from their netlists, and at the bench's wide devices. Each size is one deck of 200 instances loaded once after `setseed 1`, so the kit draws every instance, every size draws the same normals, and one load replaces 200. The local parameters are those that the mismatch section draws, read from its text. A live mismatch term inside an instance's `delvto` is Vfb and one inside `mulu0` is mu0. On the kit as installed only the threshold term is live, so each size is solved for Vfb alone by least squares against Vt and ln Id, and the report gives each row's residual and the kit line of each parameter.
 - Both solves use the quadratic variance model, solved for sigma(p) by non-negative least squares and iterated until the spreads hold to 1 %. A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %, for each kind.
-- Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. These runs are copies of the cell in one deck, each with its own sources and load, so they share every timepoint and each change is taken against copy 0 of the same transient. Separate runs on the cheaper plan below moved the changes by up to 0.6 ps at clkinv_8's largest load, because each run placed its own timepoints. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
-- Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and four transitions, and `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
+- Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. These runs are copies of the cell in one deck, each with its own sources and load, so they share every timepoint and each change is taken against copy 0 of the same transient. In a first `check plan` run, separate runs on the cheaper plan below, with linearly interpolated crossings, moved clkinv_8's sigma entries by up to 0.6 ps at its largest load, because each run placed its own timepoints. The deck of copies runs at a tenth of the plan's reltol, because at the plan's own reltol a change of integration method to gear moved xnor2_1's early cell_rise sigma by 0.52 ps of 43.8 ps, and half the step did not mend it. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and six transitions for the nominal run and four for the sigma deck, since internal energy at large loads is a small difference of the supply's energy and C V^2 and came out negative with four. `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
 - Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
-- Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2.
+- Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2. The leakage taken off an edge is the mean supply current over the ten steps before each end of its window, because the trapezoidal rule rings from step to step after an edge.
 - Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. Sigma is simulated at the kit's grid points only, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a deck of two copies per transistor group and parameter. A sigma point runs on the plan of its own nominal transition. Liberty readers (liberty-db among them) want LVF tables on their nominal table's index, so at the points that refinement added the sigma entry is the bilinear interpolation of the kit's points, which is exactly what STA would read from a sigma table on the kit's grid. Each timing group carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
@@ -41,8 +41,8 @@ The steps can also be run one at a time. `cells` runs the arcs of its cells in w
 | `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, the transistor groups and the points each grid gained |
 | `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits non-zero past a bound |
-| `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80.md`; exits non-zero past a bound |
-| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more, against a second simulation through fresh netlists that carry each shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
+| `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells; exits non-zero past a bound |
+| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more, against a second simulation through one fresh deck of cell copies, each carrying its shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 

@@ -6,36 +6,36 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 
 | cell | figure | value | against | reference | unit | ratio | bound | result |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance | 3.585816e-3 | meas over the ramp | 3.586519e-3 | pF | 0.99980 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.386069e-3 | meas over the ramp | 3.386692e-3 | pF | 0.99982 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | A rise from meas | 3.586519e-3 | fall from meas | 3.386692e-3 | pF | 1.05900 | apart by over 4 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance | 3.234276e-3 | meas over the ramp | 3.235458e-3 | pF | 0.99963 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.218383e-3 | meas over the ramp | 3.218798e-3 | pF | 0.99987 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B rise from meas | 3.235458e-3 | fall from meas | 3.218798e-3 | pF | 1.00518 | apart by over 4 % | too close to show a swap |
+| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance | 3.587660e-3 | meas over the ramp | 3.586519e-3 | pF | 1.00032 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.387569e-3 | meas over the ramp | 3.384108e-3 | pF | 1.00102 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A rise from meas | 3.586519e-3 | fall from meas | 3.384108e-3 | pF | 1.05981 | apart by over 4 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance | 3.236358e-3 | meas over the ramp | 3.235458e-3 | pF | 1.00028 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.220006e-3 | meas over the ramp | 3.216236e-3 | pF | 1.00117 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B rise from meas | 3.235458e-3 | fall from meas | 3.216236e-3 | pF | 1.00598 | apart by over 4 % | too close to show a swap |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&!B | 4.333908e-4 | ground return | 4.340735e-4 | nW | 0.99843 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&B | 5.656800e-3 | ground return | 5.657473e-3 | nW | 0.99988 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power A&!B | 3.117519e-3 | ground return | 3.117770e-3 | nW | 0.99992 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power A&B | 5.670389e-3 | ground return | 5.670885e-3 | nW | 0.99991 | within 1 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.269425e-1 | C V^2 | 2.254718e-1 | pJ | 1.00652 | within 3 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.058469e-3 | meas over the edge | 9.704765e-4 | pJ | 1.09067 | within 2 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.587904e-2 | meas over the edge | 1.605925e-2 | pJ | 0.98878 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.570705e-4 | fall_power there | 1.548290e-2 | pJ | -0.01014 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.372632e-1 | C V^2 | 2.254718e-1 | pJ | 1.05230 | within 3 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.130290e-2 | meas over the edge | 1.151099e-2 | pJ | 0.98192 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -8.247372e-4 | meas over the edge | -7.539394e-4 | pJ | 1.09390 | within 2 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 8.247372e-4 | input charge times supply | 1.235651e-2 | pJ | 0.06675 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 1.367185e-3 | rise_power there | 1.093037e-2 | pJ | 0.12508 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.284968e-1 | C V^2 | 2.254718e-1 | pJ | 1.01342 | within 3 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 2.739028e-3 | meas over the edge | 2.737716e-3 | pJ | 1.00048 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.413157e-2 | meas over the edge | 1.423393e-2 | pJ | 0.99281 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.946772e-3 | fall_power there | 1.324055e-2 | pJ | -0.14703 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.356045e-1 | C V^2 | 2.254718e-1 | pJ | 1.04494 | within 3 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 9.845156e-3 | meas over the edge | 9.927141e-3 | pJ | 0.99174 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.967477e-3 | meas over the edge | -1.895354e-3 | pJ | 1.03805 | within 2 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.967477e-3 | input charge times supply | 1.112465e-2 | pJ | 0.17686 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 2.674484e-3 | rise_power there | 9.553329e-3 | pJ | 0.27995 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.266106e-1 | C V^2 | 2.254718e-1 | pJ | 1.00505 | within 3 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.058327e-3 | meas over the edge | 9.704763e-4 | pJ | 1.09052 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.587489e-2 | meas over the edge | 1.605925e-2 | pJ | 0.98852 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.569029e-4 | fall_power there | 1.550547e-2 | pJ | -0.01012 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.372888e-1 | C V^2 | 2.254718e-1 | pJ | 1.05241 | within 3 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.130126e-2 | meas over the edge | 1.150676e-2 | pJ | 0.98214 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -8.285931e-4 | meas over the edge | -7.539406e-4 | pJ | 1.09902 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 8.285931e-4 | input charge times supply | 1.235651e-2 | pJ | 0.06706 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 1.360083e-3 | rise_power there | 1.094171e-2 | pJ | 0.12430 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.285203e-1 | C V^2 | 2.254718e-1 | pJ | 1.01352 | within 3 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 2.738929e-3 | meas over the edge | 2.737716e-3 | pJ | 1.00044 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.413048e-2 | meas over the edge | 1.422968e-2 | pJ | 0.99303 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.946658e-3 | fall_power there | 1.325790e-2 | pJ | -0.14683 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.355065e-1 | C V^2 | 2.254718e-1 | pJ | 1.04451 | within 3 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 9.843817e-3 | meas over the edge | 9.929367e-3 | pJ | 0.99138 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.967840e-3 | meas over the edge | -1.895341e-3 | pJ | 1.03825 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.967840e-3 | input charge times supply | 1.112465e-2 | pJ | 0.17689 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 2.665244e-3 | rise_power there | 9.563817e-3 | pJ | 0.27868 | below 1 | pass |
 
-The worst line takes 470 % of its bound: sky130_fd_sc_hd__xnor2_1 Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF -8.247372e-4 pJ against meas over the edge -7.539394e-4 pJ: ratio 1.09390, within 2 %, FAIL.
+The worst line takes 495 % of its bound: sky130_fd_sc_hd__xnor2_1 Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF -8.285931e-4 pJ against meas over the edge -7.539406e-4 pJ: ratio 1.09902, within 2 %, FAIL.
 
 ## Bounds
 
@@ -53,9 +53,9 @@ Internal energy is the energy drawn from VPWR and VPB over an output edge's wind
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__xnor2_1 | A->Y (B) | 0.01000000000 | 0.0005000000000 | rise | 6.8662 | 1.4298 | 0.000970 |
 | sky130_fd_sc_hd__xnor2_1 | A->Y (B) | 0.01000000000 | 0.0005000000000 | fall | -6.8247 | 8.9235 | 0.016059 |
-| sky130_fd_sc_hd__xnor2_1 | A->Y (!B) | 0.01000000000 | 0.0005000000000 | rise | -6.7634 | 7.3252 | 0.011511 |
+| sky130_fd_sc_hd__xnor2_1 | A->Y (!B) | 0.01000000000 | 0.0005000000000 | rise | -6.7588 | 7.3228 | 0.011507 |
 | sky130_fd_sc_hd__xnor2_1 | A->Y (!B) | 0.01000000000 | 0.0005000000000 | fall | 6.8647 | -0.4093 | -0.000754 |
 | sky130_fd_sc_hd__xnor2_1 | B->Y (A) | 0.01000000000 | 0.0005000000000 | rise | 5.8897 | 2.4210 | 0.002738 |
-| sky130_fd_sc_hd__xnor2_1 | B->Y (A) | 0.01000000000 | 0.0005000000000 | fall | -5.9365 | 7.9182 | 0.014234 |
-| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | rise | -6.2299 | 6.4361 | 0.009927 |
-| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | fall | 6.1804 | -1.0427 | -0.001895 |
+| sky130_fd_sc_hd__xnor2_1 | B->Y (A) | 0.01000000000 | 0.0005000000000 | fall | -5.9319 | 7.9158 | 0.014230 |
+| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | rise | -6.2323 | 6.4374 | 0.009929 |
+| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | fall | 6.1804 | -1.0426 | -0.001895 |
