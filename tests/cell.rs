@@ -196,8 +196,10 @@ fn nominal_point_matches_ngspice_meas() {
     let arc: &Arc = &arcs[0];
     let bench = StateBench { setup: &setup, netlist: &netlist, arc, state: arc.states[0] };
 
+    // Run at the settled reference's step, where meas's linear crossings miss by a
+    // hundredth of their miss on the plan's own step.
     let estimate = Estimate { delay: 100e-12, transition_low: 30e-12, transition_high: 200e-12 };
-    let plan = Plan::new(&kit.header, 0.0531329, 0.0262825, &estimate).unwrap();
+    let plan = Plan::new(&kit.header, 0.0531329, 0.0262825, &estimate).unwrap().settled();
     session.load(&bench.write(&plan).unwrap()).unwrap();
     let waveforms = bench.transient(&mut session, &plan).unwrap();
     let measured = bench.measure(&waveforms, &plan).unwrap().unwrap();
@@ -249,10 +251,8 @@ fn nominal_point_matches_ngspice_meas() {
         let ours = measured.timing[quantity];
         assert!(ours > 5e-12, "{} {ours}", QUANTITY_NAMES[quantity]);
 
-        // Our output crossings lie on a cubic through four timepoints and meas interpolates
-        // linearly, so the two differ by the linear interpolation's error, 4e-5 of cell_rise here.
         assert!(
-            ((ours - reference) / reference).abs() < 1e-4,
+            ((ours - reference) / reference).abs() < 1e-5,
             "{} {ours:.6e} against meas {reference:.6e}",
             QUANTITY_NAMES[quantity]
         );
