@@ -12,7 +12,6 @@ use upkeep_sigma::bpv::local_solve::{self, local_proof, solve_local, PROOF_BATCH
 use upkeep_sigma::bpv::local_spreads::{local_path, LocalSpreads};
 use upkeep_sigma::bpv::proof::{device_proof, gate, worst, ProofLine};
 use upkeep_sigma::bpv::spreads::{global_path, Spreads};
-use upkeep_sigma::cell::bench::Options;
 use upkeep_sigma::cell::bench::StateBench;
 use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::plan_check::{self, BenchRuns, PointRuns, SlewPosition, ALL_SLEWS};
@@ -450,15 +449,7 @@ impl CornerInputs {
     }
 
     fn setup<'a>(&'a self, process: &'a Process, folder: PathBuf) -> Setup<'a> {
-        Setup {
-            process,
-            corner: &self.corner,
-            subset: &self.subset,
-            header: &self.header,
-            spreads: &self.spreads,
-            folder,
-            options: Options::PLAN,
-        }
+        Setup::new(process, &self.corner, &self.subset, &self.header, &self.spreads, folder)
     }
 }
 
@@ -646,7 +637,7 @@ fn cells(
         let characterised = finish(&setup, found, arc_results, &grids, area)?;
         let report = &characterised.report;
         println!(
-            "{name}: {} transients, {} deck loads, {} retries, sigma from {} transistor groups, {} parameters varied, {} not drawn by the kit, {} with a zero spread",
+            "{name}: {} cell runs, {} deck loads, {} retries, sigma from {} transistor groups, {} parameters varied, {} not drawn by the kit, {} with a zero spread",
             report.transients,
             report.loads,
             report.retries,

@@ -56,7 +56,19 @@ pub struct Setup<'a> {
     pub options: Options,
 }
 
-impl Setup<'_> {
+impl<'a> Setup<'a> {
+    /// A setup on the plan's own options
+    pub fn new(
+        process: &'a Process,
+        corner: &'a Corner,
+        subset: &'a Subset,
+        header: &'a Header,
+        spreads: &'a LocalSpreads,
+        folder: PathBuf,
+    ) -> Setup<'a> {
+        Setup { process, corner, subset, header, spreads, folder, options: Options::PLAN }
+    }
+
     pub fn with_options(&self, options: Options) -> Setup<'_> {
         Setup {
             process: self.process,

@@ -4,7 +4,6 @@ use std::path::{Path, PathBuf};
 use anyhow::{bail, Context, Result};
 
 use super::arcs::{find_arcs, slowest, Arc, Sense};
-use super::bench::Options;
 use super::function::{bit, vector_when, TruthTable};
 use super::netlist::{self, Netlist};
 use super::{check_units, index_text, Setup};
@@ -843,15 +842,7 @@ pub fn run(
     let library = read_library(library_path)?;
     let subset = write_subset(process, &corner.process)?;
     let spreads = LocalSpreads { corner: corner.name.clone(), section: corner.mismatch.clone(), sizes: Vec::new() };
-    let setup = Setup {
-        process,
-        corner: &corner,
-        subset: &subset,
-        header: &library.header,
-        spreads: &spreads,
-        folder,
-        options: Options::PLAN,
-    };
+    let setup = Setup::new(process, &corner, &subset, &library.header, &spreads, folder);
     let mut session = session()?;
     check(&mut session, &setup, &library, cells).with_context(|| format!("library {}", library_path.display()))
 }

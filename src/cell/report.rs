@@ -42,7 +42,11 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report]) -> String 
     let _ = writeln!(text, "## Runs\n");
     let _ = writeln!(
         text,
-        "| cell | transients | deck loads | retries | transistor groups | parameters varied | not drawn by the kit | zero spread |"
+        "A cell run is one nominal transient or one shifted copy of a sigma deck, whose copies share one transient.\n"
+    );
+    let _ = writeln!(
+        text,
+        "| cell | cell runs | deck loads | retries | transistor groups | parameters varied | not drawn by the kit | zero spread |"
     );
     let _ = writeln!(text, "|---|---|---|---|---|---|---|---|");
     for report in reports {

@@ -5,7 +5,7 @@ use anyhow::{bail, Context, Result};
 use super::route::{Route, RouteResult};
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::cell::arcs::{find_arcs, slowest, Arc};
-use crate::cell::bench::{Estimate, Options, Plan, StateBench, QUANTITY_NAMES};
+use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
 use crate::cell::nominal::{check_library, lines_table, read_library, Line, Rule};
@@ -501,15 +501,7 @@ pub fn run(
     let library = read_library(library_path)?;
     let spreads = LocalSpreads::load(spreads_path, process)?;
     let subset = write_subset(process, &corner.process)?;
-    let setup = Setup {
-        process,
-        corner: &corner,
-        subset: &subset,
-        header: &library.header,
-        spreads: &spreads,
-        folder,
-        options: Options::PLAN,
-    };
+    let setup = Setup::new(process, &corner, &subset, &library.header, &spreads, folder);
     let shipped = pick_shipped(&process.liberty_folder, &process.cell_library, &corner.name)?;
     let kit_liberty = ShippedLiberty::open(&shipped.path)?;
     let kit = cells.iter().map(|cell| kit_liberty.grids(cell)).collect::<Result<Vec<_>>>()?;

@@ -4,7 +4,6 @@ use std::fs;
 use std::path::{Path, PathBuf};
 
 use upkeep_sigma::bpv::local_spreads::LocalSpreads;
-use upkeep_sigma::cell::bench::Options;
 use upkeep_sigma::cell::Setup;
 use upkeep_sigma::kit::liberty::read_header;
 use upkeep_sigma::kit::subset::{write_subset, Subset};
@@ -62,14 +61,13 @@ impl Kit {
     }
 
     pub fn setup(&self, name: &str) -> Setup<'_> {
-        Setup {
-            process: &self.process,
-            corner: self.process.corner(CORNER).unwrap(),
-            subset: &self.subset,
-            header: &self.header,
-            spreads: &self.spreads,
-            folder: folder(&format!("{}/{name}", self.group)),
-            options: Options::PLAN,
-        }
+        Setup::new(
+            &self.process,
+            self.process.corner(CORNER).unwrap(),
+            &self.subset,
+            &self.header,
+            &self.spreads,
+            folder(&format!("{}/{name}", self.group)),
+        )
     }
 }
