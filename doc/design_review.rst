@@ -171,7 +171,7 @@ The plan was revised after the second review. "Design review of the architecture
      - The CI table underestimated loads and reloaded a deck for every sample.
      - medium
      - A threshold window, samples spread over workers, and each issue restating the table from measured times.
-     - The local targets load one deck of 200 instances per size, each side state of a cell loads its deck once, and the arcs run in worker processes. One ``.ci/run`` on a fresh clone pinned to two cores took 2836 s, with the sample library at 1608 s (README, section CI).
+     - The local targets load one deck of 200 instances per size, each side state of a cell loads its deck once, and the arcs run in worker processes. One ``.ci/run`` on a fresh clone of commit 1535109 pinned to two cores took 1604 s, with the sample library at 527 s (README, section CI).
    * - R3-7
      - The global cell sigma had no second route in CI.
      - medium
@@ -216,7 +216,7 @@ Third review
      - The CI table was over 60 minutes on two cores once the later rows were costed.
      - high
      - Solves at other corners stay offline, and the table shows no margin.
-     - Restated in README, section CI, from one ``.ci/run`` on a fresh clone pinned to two cores. The solves at other corners are not built yet and are not in CI.
+     - Restated in README, section CI, from one ``.ci/run`` on a fresh clone of commit 1535109 pinned to two cores, 1604 s in all with the sample library at 527 s and the plan check at 75 s. The solves at other corners are not built yet and are not in CI.
    * - R4-7
      - OpenSTA keeps the max slew of groups that a constant disables, and STA drops stage covariance through slew.
      - medium

@@ -60,18 +60,19 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## CI
 
-`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone, pinned to two cores with `taskset -c 0,1` on this machine, 2836 s in all. The sample library runs its eight arcs in two worker processes there.
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 1535109, pinned to two cores with `taskset -c 0,1` on this machine, 1604 s in all. The run before this plan took 3504 s, with the sample library at 2143 s.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| tests | `cargo test --release` | 604 s |
-| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 90 s and 197 s |
-| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 88 s and 98 s |
-| sample-library | clkinv_8, xnor2_1, nand2_1 and buf_1 at tt_025C_1v80 | 1608 s |
-| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 5 s, 8 s and 5 s |
-| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 130 s |
+| tests | `cargo test --release` | 485 s |
+| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 77 s and 167 s |
+| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 65 s and 76 s |
+| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 75 s |
+| sample-library | clkinv_8, xnor2_1, nand2_1 and buf_1 at tt_025C_1v80, 10,076 cell runs | 527 s |
+| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 4 s, 7 s and 2 s |
+| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 117 s |
 
-The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
+The plan check's other 30 points (xnor2_1 and buf_1) and its CPU benchmark run offline into `reports/plan_tt_025C_1v80.md`. The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
 
 ## Dependencies
 
