@@ -12,8 +12,8 @@ We go from devices to cells, and we keep the two kinds of variation apart. Die-t
 - Global targets sigma(e) come from the kit's `mc` section, 200 samples with fixed seeds. Sensitivities and curvatures come from plus and minus 3 sigma differences of Vfb, dL, mu0 and Vtl. The oxide enters by forward propagation and is subtracted from the targets.
 - Local targets come from the corner's mismatch section (`tt_mm` at tt), at every transistor size of the library's cells, read from their netlists, and at the bench's wide devices. Each size is one deck of 200 instances loaded once after `setseed 1`, so the kit draws every instance, every size draws the same normals, and one load replaces 200. The local parameters are those that the mismatch section draws, read from its text. A live mismatch term inside an instance's `delvto` is Vfb and one inside `mulu0` is mu0. On the kit as installed only the threshold term is live, so each size is solved for Vfb alone by least squares against Vt and ln Id, and the report gives each row's residual and the kit line of each parameter.
 - Both solves use the quadratic variance model, solved for sigma(p) by non-negative least squares and iterated until the spreads hold to 1 %. A Monte Carlo of 1000 Latin hypercube samples on the solved spreads proves the device sigma within 10 %, for each kind.
-- Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. These runs are copies of the cell in one deck, each with its own sources and load, so they share every timepoint and each change is taken against copy 0 of the same transient. In a first `check plan` run, separate runs on the cheaper plan below, with linearly interpolated crossings, moved clkinv_8's sigma entries by up to 0.6 ps at its largest load, because each run placed its own timepoints. The deck of copies runs at a tenth of the plan's reltol, because at the plan's own reltol a change of integration method to gear moved xnor2_1's early cell_rise sigma by 0.52 ps of 43.8 ps, and half the step did not mend it. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
-- Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and six transitions for the nominal run and four for the sigma deck, since internal energy at large loads is a small difference of the supply's energy and C V^2 and came out negative with four. `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
+- Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. These runs are copies of the cell in one deck, each with its own sources and load, so they share every timepoint and each change is taken against copy 0 of the same transient. In a first `check plan` run, separate runs on the cheaper plan below, with linearly interpolated crossings, moved clkinv_8's sigma entries by up to 0.6 ps at its largest load, because each run placed its own timepoints. The deck of copies runs at a tenth of the plan's reltol, because in a `check plan` run with the copies at the plan's own reltol a change of integration method to gear moved xnor2_1's early cell_rise sigma by 0.52 ps of 43.8 ps, and in another at half the step buf_1 still missed. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
+- Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and six transitions for the nominal run and four for the sigma deck, since internal energy at large loads is a small difference of the supply's energy and C V^2, and in a sample build with four transitions in each window clkinv_8's rise_power came out negative at its largest load. `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
 - Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
 - Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2. The leakage taken off an edge is the mean supply current over the ten steps before each end of its window, because the trapezoidal rule rings from step to step after an edge.
 - Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. Sigma is simulated at the kit's grid points only, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a deck of two copies per transistor group and parameter. A sigma point runs on the plan of its own nominal transition. Liberty readers (liberty-db among them) want LVF tables on their nominal table's index, so at the points that refinement added the sigma entry is the bilinear interpolation of the kit's points, which is exactly what STA would read from a sigma table on the kit's grid. Each timing group carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
@@ -60,7 +60,7 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## CI
 
-`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 1535109, pinned to two cores with `taskset -c 0,1` on this machine, 1604 s in all. The run before this plan took 3504 s, with the sample library at 2143 s.
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 1535109, pinned to two cores with `taskset -c 0,1` on this machine, 1604 s in all. The same run at the landing of local variation, on the first plan, took 3504 s, with the sample library at 2143 s.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
