@@ -71,8 +71,8 @@ pub fn check_points(grid: &Grid, positions: &[SlewPosition]) -> Result<Vec<(f64,
 
 // RUNS
 
-/// One point under every option set. `settled` runs at a tenth of the plan's step with
-/// reltol 1e-4, and `first` is the first plan, run for its cost only.
+/// One point under every option set. `settled` runs at a tenth of the plan's step and a tenth
+/// of its reltol, and `first_cost` is the cost of the first plan's nominal run.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PointRuns {
     pub cell: String,
@@ -151,9 +151,10 @@ pub fn run_bench(
             gear: next()?,
             tighter: next()?,
             plan_cost: costs[1],
-            first_cost: match benchmark {
-                true => Some(run_nominal_with_cost(session, &benches[4], &first).with_context(|| name.clone())?.1),
-                false => None,
+            first_cost: if benchmark {
+                Some(run_nominal_with_cost(session, &benches[4], &first).with_context(|| name.clone())?.1)
+            } else {
+                None
             },
         });
     }
