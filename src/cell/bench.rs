@@ -81,7 +81,7 @@ impl Estimate {
 
 /// The plan's step is 1/25 of the faster expected output transition. A run whose step came
 /// out more than STEP_SLACK over 1/25 of the faster measured transition runs once more with
-/// the measured value, and the input ramp is left to the truncation check.
+/// the measured value. The input ramp is resolved by its segments (RAMP_SEGMENTS).
 const STEP_DIVISOR: f64 = 25.0;
 const STEP_SLACK: f64 = 1.1;
 /// Edge window after the ramp, in expected delays and output transitions. The nominal run
@@ -110,8 +110,9 @@ const SETTLE_FRACTION: f64 = 0.005;
 /// Steps over which each end of an edge window averages its static current
 const STATIC_STEPS: f64 = 10.0;
 
-/// Every run of a point shares its plan, so that the numerical floor cancels in the
-/// differences. Slew and load are in ns and pF, the times in s.
+/// Every run of a point shares its plan's step. The sigma deck runs all copies of a point in
+/// one transient on the sigma window, so that the numerical floor cancels in the differences.
+/// Slew and load are in ns and pF, the times in s.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Plan {
     pub slew: f64,

@@ -101,9 +101,12 @@ pub fn smooth_crossing(
         }
         sum - level
     };
+    // Keep the linear crossing where two timepoints share a time, because the cubic through
+    // them divides by zero.
     let (mut low, mut high) = (time[index - 1], time[index]);
     let mut low_value = values[index - 1] - level;
-    if !(points.len() >= 3 && low_value * (values[index] - level) <= 0.0) {
+    let distinct = points.windows(2).all(|pair| pair[1].0 > pair[0].0);
+    if !(points.len() >= 3 && distinct && low_value * (values[index] - level) <= 0.0) {
         return Some(linear);
     }
     for _ in 0..CROSSING_BISECTIONS {
@@ -232,6 +235,15 @@ mod tests {
         let smooth = smooth_crossing(&time, &values, 0.5, Direction::Fall, 0.0, 5.0).unwrap();
         assert!((smooth - 2.5).abs() < 1e-12, "{smooth}");
         assert_eq!(smooth_crossing(&time, &values, 0.5, Direction::Rise, 0.0, 5.0), None);
+    }
+
+    #[test]
+    fn smooth_crossing_beside_a_repeated_timepoint_is_the_linear_one() {
+        let time = [0.0, 1.0, 1.0, 2.0, 3.0];
+        let values = [0.0, 0.3, 0.3, 0.9, 1.0];
+        let linear = crossing(&time, &values, 0.5, Direction::Rise, 0.0, 3.0).unwrap();
+        let smooth = smooth_crossing(&time, &values, 0.5, Direction::Rise, 0.0, 3.0).unwrap();
+        assert!(smooth.is_finite() && (smooth - linear).abs() < 1e-15, "{smooth} {linear}");
     }
 
     #[test]
