@@ -15,8 +15,8 @@ use upkeep_sigma::bpv::spreads::{global_path, Spreads};
 use upkeep_sigma::cell::bench::StateBench;
 use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::plan_check::{self, BenchRuns, PointRuns, SlewPosition, ALL_SLEWS};
-use upkeep_sigma::cell::report::cells_report;
-use upkeep_sigma::cell::{characterise_arc, finish, prepare, ArcResult, Prepared, Setup};
+use upkeep_sigma::cell::report::{cells_report, differing_decisions, refused_rounds, Before};
+use upkeep_sigma::cell::{characterise_arc, finish, prepare, ArcResult, Prepared, Report, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
 use upkeep_sigma::kit::liberty::{pick_shipped, CellGrids, ShippedFile, ShippedLiberty};
@@ -27,7 +27,7 @@ use upkeep_sigma::liberty::{Conditions, Header, Library};
 use upkeep_sigma::pending;
 use upkeep_sigma::process::{default_path, Corner, Process};
 use upkeep_sigma::second::check as sigma_check;
-use upkeep_sigma::spice::session;
+use upkeep_sigma::spice::{cpu_seconds, session};
 
 #[derive(Parser)]
 #[command(name = "upkeep-sigma", about = "Statistical timing regression bench for sky130_fd_sc_hd")]
@@ -71,6 +71,13 @@ enum Command {
         /// Arcs run in up to this many worker processes, by default one for each core
         #[arg(long)]
         jobs: Option<usize>,
+        /// Cell runs and CPU of each cell at an earlier landing, for the report
+        #[arg(long)]
+        before: Option<PathBuf>,
+        /// Runs every reduced centre probe on all parameters too and reports whether both pick
+        /// the same midpoints; exits 2 where they do not, as where a sigma round is refused
+        #[arg(long)]
+        compare_probes: bool,
     },
     /// One arc of one cell in a worker process of `cells`
     #[command(hide = true)]
@@ -81,6 +88,8 @@ enum Command {
         cell: String,
         #[arg(long)]
         arc: usize,
+        #[arg(long)]
+        compare_probes: bool,
         #[arg(long)]
         worker: usize,
         #[arg(long)]
@@ -185,6 +194,7 @@ const SAMPLE_CORNER: &str = "tt_025C_1v80";
 const SAMPLE_CELLS: &[&str] =
     &["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"];
 const SAMPLE_FOLDER: &str = "build/sample";
+const SAMPLE_BEFORE: &str = "lib/sample/before.toml";
 const REPORT_FOLDER: &str = "reports";
 
 fn run_folder() -> PathBuf {
@@ -200,20 +210,26 @@ fn command_line() -> String {
     format!("upkeep-sigma {}", arguments.join(" "))
 }
 
-/// The command without `--jobs`, because the written library must not depend on it.
-fn command_without_jobs() -> String {
+/// The command without the named options and their values
+fn command_without(options: &[&str]) -> String {
     let mut arguments = Vec::new();
     let mut skip_value = false;
     for argument in std::env::args().skip(1) {
         if skip_value {
             skip_value = false;
-        } else if argument == "--jobs" {
+        } else if options.contains(&argument.as_str()) {
             skip_value = true;
-        } else if !argument.starts_with("--jobs=") {
+        } else if !options.iter().any(|option| argument.starts_with(&format!("{option}="))) {
             arguments.push(argument);
         }
     }
     format!("upkeep-sigma {}", arguments.join(" "))
+}
+
+/// The command without `--jobs` and `--before`, because the written library must not depend on
+/// the worker count or on what the report is compared with.
+fn library_command() -> String {
+    command_without(&["--jobs", "--before"])
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -284,7 +300,7 @@ fn run() -> Result<ExitCode> {
             let report = report.unwrap_or_else(|| Path::new(REPORT_FOLDER).join(format!("plan_{corner}.md")));
             let slews = if slews.is_empty() { ALL_SLEWS.to_vec() } else { slews };
             let selection = PlanSelection { cells: &cell, slews: &slews, benchmark };
-            if !check_plan(&process, &corner, &selection, &report, &workers, &command_without_jobs())? {
+            if !check_plan(&process, &corner, &selection, &report, &workers, &library_command())? {
                 return Ok(ExitCode::from(MISSED_BOUND));
             }
         }
@@ -302,18 +318,23 @@ fn run() -> Result<ExitCode> {
             BenchRuns { points: runs }.write(&out)?;
         }
 
-        Command::Cells { corner, cell, out, jobs } => {
+        Command::Cells { corner, cell, out, jobs, before, compare_probes } => {
             let workers = Workers { count: worker_count(jobs)?, process: cli.process.clone() };
-            cells(&process, &corner, &cell, &out, &workers, &command_without_jobs())?
+            let options = CellsOptions { before, compare: compare_probes, command: command_without(&["--jobs"]) };
+            if !cells(&process, &corner, &cell, &out, &workers, &library_command(), &options)? {
+                return Ok(ExitCode::from(MISSED_BOUND));
+            }
         }
 
-        Command::Arc { corner, cell, arc, worker, out } => {
+        Command::Arc { corner, cell, arc, compare_probes, worker, out } => {
             let inputs = CornerInputs::open(&process, &corner)?;
             let setup = inputs.setup(&process, worker_folder(worker));
             let grids = inputs.kit_liberty.grids(&cell)?;
             let mut session = session()?;
             let prepared = prepare(&mut session, &setup, &cell)?;
-            characterise_arc(&mut session, &setup, &prepared, arc, &grids)?.write(&out)?;
+            let mut result = characterise_arc(&mut session, &setup, &prepared, arc, &grids, compare_probes)?;
+            result.cpu = cpu_seconds();
+            result.write(&out)?;
         }
 
         Command::Sample => {
@@ -334,7 +355,14 @@ fn run() -> Result<ExitCode> {
                 SAMPLE_CELLS.iter().map(|c| format!("--cell {c}")).collect::<Vec<_>>().join(" ")
             );
             let workers = Workers { count: worker_count(None)?, process: cli.process.clone() };
-            cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &workers, &command)?;
+            let options = CellsOptions {
+                before: Some(PathBuf::from(SAMPLE_BEFORE)),
+                compare: false,
+                command: format!("{command} --before {SAMPLE_BEFORE}"),
+            };
+            if !cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &workers, &command, &options)? {
+                return Ok(ExitCode::from(MISSED_BOUND));
+            }
         }
 
         Command::WriterSample { out } => {
@@ -484,11 +512,14 @@ struct WorkerJob {
 const STDERR_TAIL: usize = 20;
 
 impl WorkerJob {
-    fn arc(corner: &str, cell: &str, arc: usize, label: &str) -> WorkerJob {
+    fn arc(corner: &str, cell: &str, arc: usize, label: &str, compare: bool) -> WorkerJob {
+        let mut arguments: Vec<String> =
+            ["arc", "--corner", corner, "--cell", cell, "--arc", &arc.to_string()].map(String::from).to_vec();
+        if compare {
+            arguments.push("--compare-probes".to_string());
+        }
         WorkerJob {
-            arguments: ["arc", "--corner", corner, "--cell", cell, "--arc", &arc.to_string()]
-                .map(String::from)
-                .to_vec(),
+            arguments,
             result: format!("arc_{cell}_{arc}.toml"),
             description: format!("arc {arc} {label} of {cell}"),
         }
@@ -589,6 +620,15 @@ fn run_jobs<T: Send>(
         .collect()
 }
 
+/// What `cells` adds to its report
+struct CellsOptions {
+    before: Option<PathBuf>,
+    compare: bool,
+    /// The command as it ran, for the report
+    command: String,
+}
+
+/// False where a reduced centre probe and the full one decide differently in the comparison run
 fn cells(
     process: &Process,
     corner_name: &str,
@@ -596,7 +636,18 @@ fn cells(
     out: &Path,
     workers: &Workers,
     command: &str,
-) -> Result<()> {
+    options: &CellsOptions,
+) -> Result<bool> {
+    let before = match &options.before {
+        Some(path) => {
+            let before = Before::read(path)?;
+            for name in names {
+                before.cell(name).with_context(|| format!("the earlier landing in {}", path.display()))?;
+            }
+            Some(before)
+        }
+        None => None,
+    };
     let inputs = CornerInputs::open(process, corner_name)?;
     let setup = inputs.setup(process, run_folder());
 
@@ -615,7 +666,8 @@ fn cells(
     let mut jobs: Vec<(usize, (usize, usize), WorkerJob)> = Vec::new();
     for (cell, (found, _, _)) in prepared.iter().enumerate() {
         for (arc, description) in found.arcs.iter().enumerate() {
-            let job = WorkerJob::arc(&inputs.corner.name, &found.netlist.cell, arc, &description.label());
+            let job =
+                WorkerJob::arc(&inputs.corner.name, &found.netlist.cell, arc, &description.label(), options.compare);
             jobs.push((found.weight(arc), (cell, arc), job));
         }
     }
@@ -691,12 +743,25 @@ fn cells(
     write(&path, &write_library(&library)?)?;
     println!("wrote {}", path.display());
 
-    let text = cells_report(&corner.name, command, &reports.iter().collect::<Vec<_>>());
+    let reports: Vec<&Report> = reports.iter().collect();
+    let text = cells_report(&corner.name, &options.command, &reports, before.as_ref())?;
     let report_path = path.with_extension("md");
     write(&report_path, &text)?;
     println!("{text}");
     println!("wrote {}", report_path.display());
-    Ok(())
+    let mut held = true;
+    for refused in refused_rounds(&reports) {
+        eprintln!("error: sigma round refused in {refused}");
+        held = false;
+    }
+    if options.compare {
+        let differing = differing_decisions(&reports);
+        if differing > 0 {
+            eprintln!("error: {differing} centres are decided differently by the reduced and the full probe");
+            held = false;
+        }
+    }
+    Ok(held)
 }
 
 /// The nominal check of a built library; false when a figure misses its bound.

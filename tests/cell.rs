@@ -695,6 +695,22 @@ fn cell_with_zero_spreads_fails() {
 }
 
 #[test]
+fn failed_sigma_run_fails_the_cell_with_its_point_named() {
+    let kit = Kit::new("cell");
+    let far = uniform_spreads(&kit.process, &[3000.0, 0.0]);
+    let setup = Setup { spreads: &far, ..kit.setup("far_spreads") };
+    let mut session = session().unwrap();
+    let grids = inverter_grids(&[0.01], &[0.0005]);
+    let error = format!(
+        "{:#}",
+        characterise(&mut session, &setup, CLKINV, &grids, 16.2656).err().expect("a 3 V step must fail")
+    );
+    for part in [CLKINV, "sigma cell", "arc A->Y", "slew 0.01000000000 ns", "load 0.0005000000000 pF"] {
+        assert!(error.contains(part), "`{part}` is not in: {error}");
+    }
+}
+
+#[test]
 fn size_missing_from_the_local_spreads_fails_the_cell() {
     let kit = Kit::new("cell");
     let mut spreads = kit.spreads.clone();
@@ -895,7 +911,17 @@ fn one_and_two_jobs_write_the_same_library() {
     }
     assert!(libraries[0].0.contains("timing ()") && libraries[0].1.contains("| nand2_1 |"));
     assert!(!libraries[0].0.contains("--jobs"));
-    assert!(libraries[0] == libraries[1], "--jobs 1 and --jobs 2 wrote different files");
+    assert!(libraries[0].1.contains("## Cost"), "{}", libraries[0].1);
+    let without_cost = |report: &str| {
+        let start = report.find("## Cost").unwrap();
+        let end = start + report[start..].find("## Transistor groups").unwrap();
+        format!("{}{}", &report[..start], &report[end..])
+    };
+    assert!(libraries[0].0 == libraries[1].0, "--jobs 1 and --jobs 2 wrote different libraries");
+    assert!(
+        without_cost(&libraries[0].1) == without_cost(&libraries[1].1),
+        "--jobs 1 and --jobs 2 wrote different reports"
+    );
     for worker in ["worker-0", "worker-1"] {
         assert!(
             work.join("build/run").join(worker).join(format!("arc_{NAND}_0.toml")).exists()

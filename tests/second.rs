@@ -253,7 +253,8 @@ fn doubled_step_in_the_table_code_fails_against_the_netlist_route() {
 
 // CHECK
 
-/// Every table point of the library counts as simulated.
+/// The library's grids without their second slew and second load, so that the points in that
+/// row and that column count as added by refinement
 fn own_grids(library: &Library) -> Vec<CellGrids> {
     library
         .cells
@@ -270,10 +271,12 @@ fn own_grids(library: &Library) -> Vec<CellGrids> {
                         .timings
                         .iter()
                         .map(|timing| {
-                            let grid = Grid {
+                            let mut grid = Grid {
                                 index_1: timing.cell_rise.index_1.clone(),
                                 index_2: timing.cell_rise.index_2.clone(),
                             };
+                            grid.index_1.remove(1);
+                            grid.index_2.remove(1);
                             ArcGrids { related_pin: timing.related_pin.clone(), delay: grid.clone(), power: grid }
                         })
                         .collect(),

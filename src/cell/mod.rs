@@ -7,7 +7,6 @@ use serde::{Deserialize, Serialize};
 
 use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::Subset;
-use crate::liberty::interpolate::bilinear;
 use crate::liberty::{
     self, Direction as PinDirection, Header, InternalPower, Leakage, PgPin, PgType, Pin, SigmaPair, Table, Timing,
 };
@@ -35,8 +34,11 @@ use bench::{
 use function::{vector_when, TruthTable};
 use grids::{CellGrids, Grid};
 use netlist::{Netlist, PortKind};
-use refine::{refine, Probe, Refinement};
-use sigma::{group_parameters, late_early, GroupParameter, MULTIPLE};
+use refine::{centre_miss, refine, Centre, Miss, Probe, Refinement, Simulation};
+use sigma::{
+    group_parameters, kept_parameters, late_early, sigma_response_names, sigma_responses, subset, GroupParameter,
+    MULTIPLE,
+};
 
 const MAX_ATTEMPTS: usize = 6;
 /// A power grid within this relative difference of the delay grid reuses the delay runs.
@@ -149,7 +151,8 @@ pub(crate) fn check_units(header: &Header) -> Result<()> {
 pub type Changes = [(f64, f64); 4];
 
 /// Changes are at plus and minus MULTIPLE sigma, one for each varied parameter in the order
-/// that `group_parameters` gives for the point's transistor groups.
+/// that `group_parameters` gives for the point's transistor groups. In a table the plan is that
+/// of the point's sigma deck.
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct PointResult {
     pub plan: Plan,
@@ -186,10 +189,23 @@ pub struct Report {
     pub arcs: Vec<Arc>,
     /// One for each arc, shared by its side states
     pub refinements: Vec<Refinement>,
+    /// One for each arc
+    pub probes: Vec<ArcProbes>,
     pub states: Vec<StateTable>,
     pub transients: usize,
     pub loads: usize,
     pub retries: usize,
+    pub cost: Cost,
+    /// CPU in s of the processes that ran the arcs
+    pub cpu: f64,
+}
+
+/// The centre probes of one arc
+#[derive(Debug, Clone, PartialEq)]
+pub struct ArcProbes {
+    pub sigma: usize,
+    pub reduced: usize,
+    pub comparisons: Vec<ProbeComparison>,
 }
 
 pub struct Characterisation {
@@ -199,18 +215,19 @@ pub struct Characterisation {
 
 // RUNNER
 
-/// A deck of one side state, which serves all its points. The sigma deck holds copy 0 at
-/// nominal and one copy for each varied parameter at plus and one at minus sigma, moved once
-/// after its load.
+/// A deck of one side state, which serves all its points. A sigma deck holds copy 0 at
+/// nominal and one copy for each of its varied parameters at plus and one at minus sigma,
+/// moved once after its load.
 struct Loaded {
     key: DeckKey,
 }
 
-/// The related pin, the output, the side state and the copy count fix a deck's circuit.
-type DeckKey = (String, String, usize, usize);
+/// The related pin, the output, the side state and the varied parameters of a sigma deck fix
+/// a deck's circuit.
+type DeckKey = (String, String, usize, Option<Vec<usize>>);
 
-fn bench_key(bench: &StateBench, copies: usize) -> DeckKey {
-    (bench.arc.related_pin.clone(), bench.arc.output.clone(), bench.state, copies)
+fn bench_key(bench: &StateBench, parameters: Option<&[usize]>) -> DeckKey {
+    (bench.arc.related_pin.clone(), bench.arc.output.clone(), bench.state, parameters.map(<[usize]>::to_vec))
 }
 
 struct Runner<'a> {
@@ -261,17 +278,12 @@ impl<'a> Runner<'a> {
         )
     }
 
-    /// Sigma runs only at the points of `sigma_grid`, each of which must be a point of `grid`.
-    /// The nominal runs go first on the plain deck and the sigma runs after them on the sigma
-    /// deck, each on its point's nominal plan, so that each deck loads once.
-    fn table(&mut self, bench: &StateBench, grid: &Grid, sigma_grid: Option<&Grid>) -> Result<Vec<Vec<PointResult>>> {
-        let sigma_points = match sigma_grid {
-            Some(sigma_grid) => Some((
-                positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?,
-                positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?,
-            )),
-            None => None,
-        };
+    fn all_parameters(&self) -> Vec<usize> {
+        (0..self.varied.len()).collect()
+    }
+
+    /// Nominal runs at every point of the grid, each starting from its neighbour's plan
+    fn table(&mut self, bench: &StateBench, grid: &Grid) -> Result<Vec<Vec<PointResult>>> {
         let mut rows: Vec<Vec<PointResult>> = Vec::new();
         for (i, &slew) in grid.index_1.iter().enumerate() {
             let mut row: Vec<PointResult> = Vec::new();
@@ -291,98 +303,7 @@ impl<'a> Runner<'a> {
             rows.push(row);
         }
         self.first = Some((grid.index_1[0], grid.index_2[0], Estimate::from_measured(&rows[0][0].nominal)));
-
-        if let Some((sigma_rows, sigma_columns)) = sigma_points {
-            for &i in &sigma_rows {
-                for &j in &sigma_columns {
-                    self.own_plan(bench, &mut rows[i][j])?;
-                }
-            }
-            for &i in &sigma_rows {
-                for &j in &sigma_columns {
-                    self.add_sigma(bench, &mut rows[i][j])?;
-                }
-            }
-        }
         Ok(rows)
-    }
-
-    /// Runs the nominal of a sigma point again on the plan of its own transition where a
-    /// neighbour's estimate gave another plan, because one sigma deck costs as much as all its
-    /// copies run alone and a step from a smaller neighbour would multiply that.
-    fn own_plan(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
-        let own = Estimate::from_measured(&point.nominal);
-        if Plan::new(self.setup.header, point.plan.slew, point.plan.load, &own)? != point.plan {
-            *point = self.point(bench, point.plan.slew, point.plan.load, own, false)?;
-        }
-        Ok(())
-    }
-
-    /// Runs the sigma deck on the point's plan. A copy that falls short sends the whole point
-    /// back to a wider plan.
-    fn add_sigma(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
-        let plan = point.plan;
-        let name = self.point_name(bench, plan.slew, plan.load);
-        match self.sigma_runs(bench, &plan).with_context(|| name.clone())? {
-            Ok(changes) => {
-                point.changes = changes;
-                Ok(())
-            }
-            Err(shortfall) => {
-                self.retries += 1;
-                let estimate = Estimate::from_measured(&point.nominal).widened(shortfall.measured.as_ref());
-                *point = self.point(bench, plan.slew, plan.load, estimate, true)?;
-                Ok(())
-            }
-        }
-    }
-
-    /// The four nominal responses of every side state decide together, so that the states of
-    /// an arc share one grid.
-    fn refine(&mut self, benches: &[StateBench], grid: &Grid) -> Result<Refinement> {
-        let mut measured: BTreeMap<(u64, u64), Vec<Measured>> = BTreeMap::new();
-        let mut base_values = vec![vec![Vec::new(); grid.index_2.len()]; grid.index_1.len()];
-        for bench in benches {
-            let rows = self.table(bench, grid, None)?;
-            for (i, &slew) in grid.index_1.iter().enumerate() {
-                for (j, &load) in grid.index_2.iter().enumerate() {
-                    let nominal = rows[i][j].nominal;
-                    base_values[i][j].extend(nominal.timing);
-                    measured.entry(point_key(slew, load)).or_default().push(nominal);
-                }
-            }
-        }
-        let names: Vec<String> = benches
-            .iter()
-            .flat_map(|bench| QUANTITY_NAMES.iter().map(move |quantity| format!("{quantity} of {}", bench.label())))
-            .collect();
-
-        refine(grid, &base_values, &names, |probe: &Probe| {
-            // Start with the state whose deck is loaded, to save a load per probe.
-            let first = benches
-                .iter()
-                .position(|bench| self.loaded.as_ref().is_some_and(|loaded| loaded.key == bench_key(bench, 1)))
-                .unwrap_or(0);
-            let mut found: Vec<Option<Measured>> = vec![None; benches.len()];
-            for index in (first..benches.len()).chain(0..first) {
-                let bench = &benches[index];
-                let around = probe
-                    .bracket
-                    .iter()
-                    .map(|&(slew, load)| {
-                        measured
-                            .get(&point_key(slew, load))
-                            .map(|states| &states[index])
-                            .with_context(|| format!("no run at slew {}, load {}", index_text(slew), index_text(load)))
-                    })
-                    .collect::<Result<Vec<&Measured>>>()?;
-                found[index] = Some(self.point(bench, probe.slew, probe.load, spanning(&around), false)?.nominal);
-            }
-            let results: Vec<Measured> = found.into_iter().flatten().collect();
-            let values = results.iter().flat_map(|result| result.timing).collect();
-            measured.insert(point_key(probe.slew, probe.load), results);
-            Ok(values)
-        })
     }
 
     fn point(
@@ -404,32 +325,59 @@ impl<'a> Runner<'a> {
         Ok(result)
     }
 
-    /// Loads the bench's deck of `copies` copies unless it is loaded already, and else moves it
-    /// to the plan.
-    fn prepare(&mut self, bench: &StateBench, plan: &Plan, copies: usize) -> Result<()> {
-        let key = bench_key(bench, copies);
+    /// The sigma deck of the given parameters alone at one point, on the plan of `first`,
+    /// the point's own nominal, widened until every copy holds. Gives the plan it held on.
+    fn sigma_point(
+        &mut self,
+        bench: &StateBench,
+        (slew, load): (f64, f64),
+        first: Estimate,
+        parameters: &[usize],
+    ) -> Result<(Plan, Vec<Changes>)> {
+        let name = format!("sigma {}", self.point_name(bench, slew, load));
+        let header = self.setup.header;
+        let ((plan, changes), retries) = retried(first, |estimate| {
+            let plan = Plan::new(header, slew, load, estimate)?;
+            let outcome = self.sigma_runs(bench, &plan, parameters);
+            if outcome.is_err() {
+                self.loaded = None;
+            }
+            Ok(outcome?.map(|changes| (plan, changes)))
+        })
+        .with_context(|| name.clone())?;
+        self.retries += retries;
+        finite_changes(&changes).with_context(|| name.clone())?;
+        Ok((plan, changes))
+    }
+
+    /// Loads the bench's deck unless it is loaded already, and else moves it to the plan. A
+    /// sigma deck varies the given parameters.
+    fn prepare(&mut self, bench: &StateBench, plan: &Plan, parameters: Option<&[usize]>) -> Result<()> {
+        let key = bench_key(bench, parameters);
+        let copies = 1 + 2 * parameters.map_or(0, <[usize]>::len);
         if self.loaded.as_ref().is_some_and(|loaded| loaded.key == key) {
             return bench.move_to(self.session, plan, copies);
         }
         self.loaded = None;
-        if copies == 1 {
-            self.session.load(&bench.write(plan)?)?;
-        } else {
-            let subcircuits = vec![self.netlist.cell.clone(); copies - 1];
-            self.session.load(&bench.write_copies(plan, &subcircuits, "")?)?;
-            let count = self.setup.process.local_parameters.len();
-            let groups = self.groups;
-            let moves: Vec<(usize, &TransistorGroup, Vec<f64>)> = self
-                .varied
-                .iter()
-                .enumerate()
-                .flat_map(|(index, varied)| {
-                    [MULTIPLE, -MULTIPLE].into_iter().enumerate().map(move |(side, multiple)| {
-                        (1 + 2 * index + side, &groups[varied.group], varied.values(count, multiple))
+        match parameters {
+            None => self.session.load(&bench.write(plan)?)?,
+            Some(parameters) => {
+                let subcircuits = vec![self.netlist.cell.clone(); copies - 1];
+                self.session.load(&bench.write_copies(plan, &subcircuits, "")?)?;
+                let count = self.setup.process.local_parameters.len();
+                let (groups, varied) = (self.groups, self.varied);
+                let moves = parameters
+                    .iter()
+                    .enumerate()
+                    .flat_map(|(index, &parameter)| {
+                        let varied = &varied[parameter];
+                        [MULTIPLE, -MULTIPLE].into_iter().enumerate().map(move |(side, multiple)| {
+                            (1 + 2 * index + side, &groups[varied.group], varied.values(count, multiple))
+                        })
                     })
-                })
-                .collect();
-            GroupPerturber::new(self.setup.process)?.apply_copies(self.session, &moves)?;
+                    .collect::<Vec<(usize, &TransistorGroup, Vec<f64>)>>();
+                GroupPerturber::new(self.setup.process)?.apply_copies(self.session, &moves)?;
+            }
         }
         self.loads += 1;
         self.loaded = Some(Loaded { key });
@@ -456,7 +404,7 @@ impl<'a> Runner<'a> {
         plan: &Plan,
         with_sigma: bool,
     ) -> Result<std::result::Result<PointResult, Shortfall>> {
-        self.prepare(bench, plan, 1)?;
+        self.prepare(bench, plan, None)?;
         let nominal = match self.run(bench, plan).context("nominal run")? {
             Ok(measured) => measured,
             Err(shortfall) => return Ok(Err(shortfall)),
@@ -468,7 +416,7 @@ impl<'a> Runner<'a> {
         }
         let mut changes = Vec::new();
         if with_sigma {
-            changes = match self.sigma_runs(bench, plan)? {
+            changes = match self.sigma_runs(bench, plan, &self.all_parameters())? {
                 Ok(changes) => changes,
                 Err(shortfall) => return Ok(Err(shortfall)),
             };
@@ -476,12 +424,17 @@ impl<'a> Runner<'a> {
         Ok(Ok(PointResult { plan: *plan, nominal, changes }))
     }
 
-    /// Changes at plus and minus sigma of each varied parameter, against copy 0 of the same
+    /// Changes at plus and minus sigma of each given parameter, against copy 0 of the same
     /// transient
-    fn sigma_runs(&mut self, bench: &StateBench, plan: &Plan) -> Result<std::result::Result<Vec<Changes>, Shortfall>> {
-        let copies = 1 + 2 * self.varied.len();
+    fn sigma_runs(
+        &mut self,
+        bench: &StateBench,
+        plan: &Plan,
+        parameters: &[usize],
+    ) -> Result<std::result::Result<Vec<Changes>, Shortfall>> {
+        let copies = 1 + 2 * parameters.len();
         let plan = &plan.sigma();
-        self.prepare(bench, plan, copies)?;
+        self.prepare(bench, plan, Some(parameters))?;
         self.transients += copies - 1;
         let started = cpu_seconds();
         let waveforms = bench.transient_copies(self.session, plan, copies).context("sigma run")?;
@@ -493,7 +446,7 @@ impl<'a> Runner<'a> {
             let run_name = match copy {
                 0 => "copy 0 at nominal".to_string(),
                 _ => {
-                    let varied = &self.varied[(copy - 1) / 2];
+                    let varied = &self.varied[parameters[(copy - 1) / 2]];
                     let multiple = if copy % 2 == 1 { MULTIPLE } else { -MULTIPLE };
                     format!("copy {copy}, {} at {multiple:+} sigma", varied.name)
                 }
@@ -508,7 +461,7 @@ impl<'a> Runner<'a> {
                 }
             }
         }
-        let changes = (0..self.varied.len())
+        let changes = (0..parameters.len())
             .map(|index| {
                 let (up, down) = (&timing[1 + 2 * index], &timing[2 + 2 * index]);
                 std::array::from_fn(|quantity| {
@@ -532,6 +485,316 @@ impl<'a> Runner<'a> {
     }
 }
 
+/// A sigma point whose change is not finite fails.
+fn finite_changes(changes: &[Changes]) -> Result<()> {
+    for (parameter, change) in changes.iter().enumerate() {
+        for (quantity, &(up, down)) in change.iter().enumerate() {
+            if !(up.is_finite() && down.is_finite()) {
+                bail!(
+                    "the change of {} at parameter {parameter} is {up} up and {down} down, not finite",
+                    QUANTITY_NAMES[quantity]
+                );
+            }
+        }
+    }
+    Ok(())
+}
+
+// RUNS OF ONE ARC
+
+/// One centre probe of one side state, on the parameters that it kept
+#[derive(Debug, Clone)]
+struct CentreRun {
+    parameters: Vec<usize>,
+    changes: Vec<Changes>,
+}
+
+/// A centre probed on fewer parameters and on all of them, in the comparison run
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct ProbeComparison {
+    pub kept: usize,
+    pub varied: usize,
+    pub reduced: Miss,
+    pub full: Miss,
+}
+
+impl ProbeComparison {
+    pub fn same_decision(&self) -> bool {
+        (self.reduced.score() > 1.0) == (self.full.score() > 1.0)
+    }
+}
+
+/// The nominal probes, the sigma points and the centre probes of one arc, each kept once
+/// for every side state, so that a point that a later round reaches again is not run again
+struct ArcRuns<'r, 'a> {
+    runner: &'r mut Runner<'a>,
+    benches: &'r [StateBench<'r>],
+    nominal: BTreeMap<(usize, Key), PointResult>,
+    /// The full sigma deck's plan and changes
+    sigma: BTreeMap<(usize, Key), (Plan, Vec<Changes>)>,
+    centres: BTreeMap<(usize, Key), CentreRun>,
+    /// Whether every reduced centre probe also runs on all parameters, for the comparison
+    compare: bool,
+    compared: BTreeMap<Key, ProbeComparison>,
+    sigma_probes: usize,
+    reduced_probes: usize,
+}
+
+type Key = (u64, u64);
+
+impl ArcRuns<'_, '_> {
+    fn nominal_at(&self, state: usize, slew: f64, load: f64) -> Result<&PointResult> {
+        self.nominal.get(&(state, point_key(slew, load))).with_context(|| {
+            format!(
+                "no nominal run of {} at slew {}, load {}",
+                self.benches[state].label(),
+                index_text(slew),
+                index_text(load)
+            )
+        })
+    }
+
+    fn full_at(&self, state: usize, slew: f64, load: f64) -> Result<&Vec<Changes>> {
+        self.sigma.get(&(state, point_key(slew, load))).map(|(_, changes)| changes).with_context(|| {
+            format!(
+                "no sigma run of {} at slew {}, load {}",
+                self.benches[state].label(),
+                index_text(slew),
+                index_text(load)
+            )
+        })
+    }
+
+    /// Runs the full sigma deck at a point unless it has run
+    fn full_sigma(&mut self, state: usize, slew: f64, load: f64) -> Result<()> {
+        if self.sigma.contains_key(&(state, point_key(slew, load))) {
+            return Ok(());
+        }
+        let estimate = Estimate::from_measured(&self.nominal_at(state, slew, load)?.nominal);
+        let parameters = self.runner.all_parameters();
+        let run = self.runner.sigma_point(&self.benches[state], (slew, load), estimate, &parameters)?;
+        self.sigma.insert((state, point_key(slew, load)), run);
+        Ok(())
+    }
+
+    /// Runs the nominal of every side state at a point that has none, on a plan spanning its
+    /// neighbours that have one. Sigma's midpoints and centres come after the nominal probes.
+    fn ensure_nominal(&mut self, slew: f64, load: f64, neighbours: &[(f64, f64)]) -> Result<()> {
+        if self.nominal.contains_key(&(0, point_key(slew, load))) {
+            return Ok(());
+        }
+        let bracket: Vec<(f64, f64)> = neighbours
+            .iter()
+            .copied()
+            .filter(|&(slew, load)| self.nominal.contains_key(&(0, point_key(slew, load))))
+            .collect();
+        if bracket.is_empty() {
+            bail!("no neighbour of slew {}, load {} has a nominal run", index_text(slew), index_text(load));
+        }
+        self.nominal(&Probe { slew, load, bracket })?;
+        Ok(())
+    }
+
+    /// The nominal runs of the base grid, one table for each side state
+    fn base(&mut self, grid: &Grid) -> Result<Vec<Vec<Vec<f64>>>> {
+        let mut values = vec![vec![Vec::new(); grid.index_2.len()]; grid.index_1.len()];
+        for (state, bench) in self.benches.iter().enumerate() {
+            let rows = self.runner.table(bench, grid)?;
+            for (i, &slew) in grid.index_1.iter().enumerate() {
+                for (j, &load) in grid.index_2.iter().enumerate() {
+                    values[i][j].extend(rows[i][j].nominal.timing);
+                    self.nominal.insert((state, point_key(slew, load)), rows[i][j].clone());
+                }
+            }
+        }
+        Ok(values)
+    }
+
+    /// The tables of one side state on the refined grid, every entry from a run at its point.
+    /// Each point keeps the plan of its sigma deck, on which the table code runs it again.
+    fn state_table(&self, state: usize, grid: &Grid) -> Result<Vec<Vec<PointResult>>> {
+        grid.index_1
+            .iter()
+            .map(|&slew| {
+                grid.index_2
+                    .iter()
+                    .map(|&load| {
+                        let mut point = self.nominal_at(state, slew, load)?.clone();
+                        let (plan, changes) = self.sigma.get(&(state, point_key(slew, load))).with_context(|| {
+                            format!("no sigma run at slew {}, load {}", index_text(slew), index_text(load))
+                        })?;
+                        point.plan = *plan;
+                        point.changes = changes.clone();
+                        Ok(point)
+                    })
+                    .collect()
+            })
+            .collect()
+    }
+}
+
+impl Simulation for ArcRuns<'_, '_> {
+    fn nominal(&mut self, probe: &Probe) -> Result<Vec<f64>> {
+        // Start with the state whose deck is loaded, to save a load per probe.
+        let count = self.benches.len();
+        let first = self
+            .benches
+            .iter()
+            .position(|bench| self.runner.loaded.as_ref().is_some_and(|loaded| loaded.key == bench_key(bench, None)))
+            .unwrap_or(0);
+        for state in (first..count).chain(0..first) {
+            let around = probe
+                .bracket
+                .iter()
+                .map(|&(slew, load)| Ok(&self.nominal_at(state, slew, load)?.nominal))
+                .collect::<Result<Vec<&Measured>>>()?;
+            let estimate = spanning(&around);
+            let result = self.runner.point(&self.benches[state], probe.slew, probe.load, estimate, false)?;
+            self.nominal.insert((state, point_key(probe.slew, probe.load)), result);
+        }
+        let mut values = Vec::new();
+        for state in 0..count {
+            values.extend(self.nominal_at(state, probe.slew, probe.load)?.nominal.timing);
+        }
+        Ok(values)
+    }
+
+    fn sigma(&mut self, grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+        let (rows, columns) = (&grid.index_1, &grid.index_2);
+        let cells: Vec<(usize, usize)> =
+            (0..rows.len() - 1).flat_map(|i| (0..columns.len() - 1).map(move |j| (i, j))).collect();
+        let centre_of = |(i, j): (usize, usize)| (0.5 * (rows[i] + rows[i + 1]), 0.5 * (columns[j] + columns[j + 1]));
+        let corners_of = |(i, j): (usize, usize)| {
+            [(rows[i], columns[j]), (rows[i + 1], columns[j]), (rows[i], columns[j + 1]), (rows[i + 1], columns[j + 1])]
+        };
+        let all = self.runner.all_parameters();
+
+        // NOMINAL WHERE SIGMA SPLIT A CELL
+        for (i, &slew) in rows.iter().enumerate() {
+            for (j, &load) in columns.iter().enumerate() {
+                let neighbours: Vec<(f64, f64)> = [(-1, 0), (1, 0), (0, -1), (0, 1)]
+                    .iter()
+                    .filter_map(|&(di, dj): &(isize, isize)| {
+                        let row = rows.get(i.checked_add_signed(di)?)?;
+                        let column = columns.get(j.checked_add_signed(dj)?)?;
+                        Some((*row, *column))
+                    })
+                    .collect();
+                self.ensure_nominal(slew, load, &neighbours)?;
+            }
+        }
+        for &cell in &cells {
+            let (slew, load) = centre_of(cell);
+            self.ensure_nominal(slew, load, &corners_of(cell))?;
+        }
+
+        let mut centres = vec![Vec::new(); rows.len() - 1];
+        let mut names = Vec::new();
+        let mut full_centres = vec![Vec::new(); rows.len() - 1];
+        for state in 0..self.benches.len() {
+            names.extend(sigma_response_names(&self.benches[state].label()));
+
+            // FULL SIGMA AT EVERY POINT
+            for &slew in rows {
+                for &load in columns {
+                    self.full_sigma(state, slew, load)?;
+                }
+            }
+
+            // CENTRES, GROUPED BY THEIR PARAMETERS
+            let mut wanted: Vec<(Vec<usize>, (usize, usize))> = Vec::new();
+            for &cell in &cells {
+                let (slew, load) = centre_of(cell);
+                if self.centres.contains_key(&(state, point_key(slew, load))) {
+                    continue;
+                }
+                let corners = corners_of(cell)
+                    .iter()
+                    .map(|&(slew, load)| Ok(self.full_at(state, slew, load)?.as_slice()))
+                    .collect::<Result<Vec<&[Changes]>>>()?;
+                wanted.push((kept_parameters(&corners)?, cell));
+            }
+            wanted.sort();
+            for (parameters, cell) in wanted {
+                let (slew, load) = centre_of(cell);
+                let estimate = Estimate::from_measured(&self.nominal_at(state, slew, load)?.nominal);
+                let changes = if parameters == all {
+                    self.full_sigma(state, slew, load)?;
+                    self.full_at(state, slew, load)?.clone()
+                } else {
+                    self.reduced_probes += 1;
+                    self.runner.sigma_point(&self.benches[state], (slew, load), estimate, &parameters)?.1
+                };
+                self.sigma_probes += 1;
+                self.centres.insert((state, point_key(slew, load)), CentreRun { parameters, changes });
+            }
+            if self.compare {
+                for &cell in &cells {
+                    let (slew, load) = centre_of(cell);
+                    self.full_sigma(state, slew, load)?;
+                }
+            }
+
+            // RESPONSES
+            for &cell in &cells {
+                let (slew, load) = centre_of(cell);
+                let run = self.centres.get(&(state, point_key(slew, load))).with_context(|| {
+                    format!("no sigma probe at slew {}, load {}", index_text(slew), index_text(load))
+                })?;
+                let mut corners = Vec::new();
+                let mut full_corners = Vec::new();
+                for (slew, load) in corners_of(cell) {
+                    let full = self.full_at(state, slew, load)?;
+                    corners.push(sigma_responses(&subset(full, &run.parameters)?)?);
+                    full_corners.push(sigma_responses(full)?);
+                }
+                let simulated = sigma_responses(&run.changes)?;
+                extend_centre(&mut centres[cell.0], cell.1, state, simulated, corners);
+                if self.compare {
+                    let full = sigma_responses(self.full_at(state, slew, load)?)?;
+                    extend_centre(&mut full_centres[cell.0], cell.1, state, full, full_corners);
+                }
+            }
+        }
+
+        // COMPARISON
+        if self.compare {
+            for &cell in &cells {
+                let (slew, load) = centre_of(cell);
+                if self.compared.contains_key(&point_key(slew, load)) {
+                    continue;
+                }
+                let kept = (0..self.benches.len())
+                    .map(|state| self.centres[&(state, point_key(slew, load))].parameters.len())
+                    .sum();
+                self.compared.insert(
+                    point_key(slew, load),
+                    ProbeComparison {
+                        kept,
+                        varied: all.len() * self.benches.len(),
+                        reduced: centre_miss(&centres[cell.0][cell.1], &names, slew, load)?,
+                        full: centre_miss(&full_centres[cell.0][cell.1], &names, slew, load)?,
+                    },
+                );
+            }
+        }
+        Ok((names, centres))
+    }
+}
+
+/// Adds one side state's responses to a centre, which the first state creates
+fn extend_centre(row: &mut Vec<Centre>, column: usize, state: usize, simulated: Vec<f64>, corners: Vec<Vec<f64>>) {
+    if state == 0 {
+        row.push(Centre { simulated, corners });
+        return;
+    }
+    let centre = &mut row[column];
+    centre.simulated.extend(simulated);
+    for (kept, added) in centre.corners.iter_mut().zip(corners) {
+        kept.extend(added);
+    }
+}
+
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 enum RunKind {
     Nominal,
@@ -549,6 +812,13 @@ pub struct Cost {
 }
 
 impl Cost {
+    pub fn merge(&mut self, other: &Cost) {
+        self.nominal_transients += other.nominal_transients;
+        self.nominal_cpu += other.nominal_cpu;
+        self.sigma_transients += other.sigma_transients;
+        self.sigma_cpu += other.sigma_cpu;
+    }
+
     fn add(&mut self, kind: RunKind, runs: usize, cpu: f64) {
         match kind {
             RunKind::Nominal => {
@@ -736,6 +1006,14 @@ pub struct ArcResult {
     pub transients: usize,
     pub loads: usize,
     pub retries: usize,
+    /// Centre probes, and those of them on fewer parameters
+    pub sigma_probes: usize,
+    pub reduced_probes: usize,
+    /// Reduced centre probes against full ones, in the comparison run only
+    pub comparisons: Vec<ProbeComparison>,
+    pub cost: Cost,
+    /// CPU in s of the process that ran the arc, where a worker ran it alone
+    pub cpu: f64,
 }
 
 impl ArcResult {
@@ -757,7 +1035,9 @@ pub fn characterise_arc(
     prepared: &Prepared,
     index: usize,
     grids: &CellGrids,
+    compare: bool,
 ) -> Result<ArcResult> {
+    let started = cpu_seconds();
     let cell = &prepared.netlist.cell;
     let arc = prepared.arcs.get(index).with_context(|| format!("{cell} has no arc {index}"))?;
     let arc_grids = grids.output(&arc.output)?.arc(&arc.related_pin)?;
@@ -767,16 +1047,35 @@ pub fn characterise_arc(
     let mut runner = Runner::new(session, setup, &prepared.netlist, &prepared.groups, &prepared.varied);
     let benches: Vec<StateBench> =
         arc.states.iter().map(|&state| StateBench { setup, netlist: &prepared.netlist, arc, state }).collect();
-    let refinement = runner
-        .refine(&benches, &arc_grids.delay)
+    let names: Vec<String> = benches
+        .iter()
+        .flat_map(|bench| QUANTITY_NAMES.iter().map(move |quantity| format!("{quantity} of {}", bench.label())))
+        .collect();
+    let mut runs = ArcRuns {
+        runner: &mut runner,
+        benches: &benches,
+        nominal: BTreeMap::new(),
+        sigma: BTreeMap::new(),
+        centres: BTreeMap::new(),
+        compare,
+        compared: BTreeMap::new(),
+        sigma_probes: 0,
+        reduced_probes: 0,
+    };
+    let base = runs.base(&arc_grids.delay)?;
+    let refinement = refine(&arc_grids.delay, &base, &names, &mut runs)
         .with_context(|| format!("grid refinement of {} of {cell}", arc.label()))?;
+    let delay_tables =
+        (0..benches.len()).map(|state| runs.state_table(state, &refinement.grid)).collect::<Result<Vec<_>>>()?;
+    let (sigma_probes, reduced_probes) = (runs.sigma_probes, runs.reduced_probes);
+    let comparisons: Vec<ProbeComparison> = runs.compared.into_values().collect();
+
     let mut states = Vec::new();
-    for bench in &benches {
-        let delay = runner.table(bench, &refinement.grid, Some(&arc_grids.delay))?;
+    for (bench, delay) in benches.iter().zip(delay_tables) {
         let power = if grids::matches(&arc_grids.power, &arc_grids.delay, GRID_TOLERANCE) {
             None
         } else {
-            Some(runner.table(bench, &arc_grids.power, None)?)
+            Some(runner.table(bench, &arc_grids.power)?)
         };
         states.push(StateTable { arc: index, state: bench.state, label: bench.label(), delay, power });
     }
@@ -789,6 +1088,11 @@ pub fn characterise_arc(
         transients: runner.transients,
         loads: runner.loads,
         retries: runner.retries,
+        sigma_probes,
+        reduced_probes,
+        comparisons,
+        cost: runner.cost,
+        cpu: cpu_seconds() - started,
     })
 }
 
@@ -805,8 +1109,10 @@ pub fn finish(
         bail!("{cell} has {} arcs and {} arc results", prepared.arcs.len(), results.len());
     }
     let mut refinements = Vec::new();
+    let mut probes = Vec::new();
     let mut states = Vec::new();
     let (mut transients, mut loads, mut retries) = (0, 0, 0);
+    let (mut cost, mut cpu) = (Cost::default(), 0.0);
     for (index, (arc, result)) in prepared.arcs.iter().zip(results).enumerate() {
         let found: Vec<usize> = result.states.iter().map(|state| state.state).collect();
         if result.cell != cell || result.arc != index || result.label != arc.label() || found != arc.states {
@@ -819,10 +1125,17 @@ pub fn finish(
             );
         }
         refinements.push(result.refinement);
+        probes.push(ArcProbes {
+            sigma: result.sigma_probes,
+            reduced: result.reduced_probes,
+            comparisons: result.comparisons,
+        });
         states.extend(result.states);
         transients += result.transients;
         loads += result.loads;
         retries += result.retries;
+        cost.merge(&result.cost);
+        cpu += result.cpu;
     }
 
     let report = Report {
@@ -833,10 +1146,13 @@ pub fn finish(
         truth: prepared.truth,
         arcs: prepared.arcs,
         refinements,
+        probes,
         states,
         transients,
         loads,
         retries,
+        cost,
+        cpu,
     };
     let cell = assemble(setup, &prepared.netlist, &report, grids, area)?;
     Ok(Characterisation { cell, report })
@@ -852,7 +1168,7 @@ pub fn characterise(
 ) -> Result<Characterisation> {
     let prepared = prepare(session, setup, cell)?;
     let results = (0..prepared.arcs.len())
-        .map(|index| characterise_arc(session, setup, &prepared, index, grids))
+        .map(|index| characterise_arc(session, setup, &prepared, index, grids, false))
         .collect::<Result<Vec<ArcResult>>>()?;
     finish(setup, prepared, results, grids, area)
 }
@@ -897,7 +1213,7 @@ fn assemble(setup: &Setup, netlist: &Netlist, report: &Report, grids: &CellGrids
             let states: Vec<&StateTable> = report.states.iter().filter(|s| s.arc == arc_index).collect();
             let arc_grids = output_grids.arc(&arc.related_pin)?;
             let refined = &report.refinements[arc_index].grid;
-            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined, &arc_grids.delay)?);
+            timings.extend(timing_groups(arc, &report.truth.inputs, &states, refined)?);
             internal_power.push(power_group(arc, &states, &arc_grids.power, refined)?);
         }
         pins.push(Pin {
@@ -934,36 +1250,21 @@ fn input_capacitance(report: &Report, input: &str, supply: f64) -> Result<[f64; 
 
 /// The group without `when` first, then one group for each side state in ascending order. A pin
 /// without side inputs gets the first alone.
-fn timing_groups(
-    arc: &Arc,
-    inputs: &[String],
-    states: &[&StateTable],
-    grid: &Grid,
-    sigma_grid: &Grid,
-) -> Result<Vec<Timing>> {
-    let mut groups = vec![timing_group(arc, None, states, grid, sigma_grid)?];
+fn timing_groups(arc: &Arc, inputs: &[String], states: &[&StateTable], grid: &Grid) -> Result<Vec<Timing>> {
+    let mut groups = vec![timing_group(arc, None, states, grid)?];
     let mut ordered = states.to_vec();
     ordered.sort_by_key(|state| state.state);
     for state in ordered {
         if let Some(when) = arc.state_when(inputs, state.state) {
-            groups.push(timing_group(arc, Some(when), &[state], grid, sigma_grid)?);
+            groups.push(timing_group(arc, Some(when), &[state], grid)?);
         }
     }
     Ok(groups)
 }
 
-/// Each entry holds the slowest of the states, and its sigma entries come from that same state.
-/// Sigma is simulated at the kit's grid points, which the refined runs hold with their sigma
-/// runs. Liberty readers want LVF tables on their nominal table's index, so the entries at the
-/// points that refinement added are the bilinear interpolation of the kit's points, which is
-/// what STA would read from a table on the kit's grid.
-fn timing_group(
-    arc: &Arc,
-    when: Option<String>,
-    states: &[&StateTable],
-    grid: &Grid,
-    sigma_grid: &Grid,
-) -> Result<Timing> {
+/// Each entry holds the slowest of the states, and its sigma entries come from that same state
+/// at the same point, where the sigma deck ran.
+fn timing_group(arc: &Arc, when: Option<String>, states: &[&StateTable], grid: &Grid) -> Result<Timing> {
     let group = match &when {
         Some(when) => format!("{} when {when}", arc.label()),
         None => arc.label(),
@@ -971,48 +1272,37 @@ fn timing_group(
     if states.is_empty() {
         bail!("{group} has no side state");
     }
-    let sigma_rows = positions(&grid.index_1, &sigma_grid.index_1, GRID_TOLERANCE)?;
-    let sigma_columns = positions(&grid.index_2, &sigma_grid.index_2, GRID_TOLERANCE)?;
+    let size = (grid.index_1.len(), grid.index_2.len());
+    for state in states {
+        if state.delay.len() != size.0 || state.delay.iter().any(|row| row.len() != size.1) {
+            bail!("{} of {group} does not hold the {} by {} grid", state.label, size.0, size.1);
+        }
+    }
     let slowest_at = |i: usize, j: usize, quantity: usize| -> &PointResult {
         let candidates: Vec<f64> = states.iter().map(|s| s.delay[i][j].nominal.timing[quantity]).collect();
         &states[slowest(&candidates)].delay[i][j]
     };
+    let table = |values| Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values };
     let build = |quantity: usize| -> Result<(Table, SigmaPair)> {
-        let nominal = (0..grid.index_1.len())
-            .map(|i| {
-                (0..grid.index_2.len()).map(|j| slowest_at(i, j, quantity).nominal.timing[quantity] * 1e9).collect()
-            })
-            .collect();
+        let mut nominal = Vec::new();
         let mut late = Vec::new();
         let mut early = Vec::new();
-        for (i, &row) in sigma_rows.iter().enumerate() {
-            let mut rows = (Vec::new(), Vec::new());
-            for (j, &column) in sigma_columns.iter().enumerate() {
-                let (point_late, point_early) = slowest_at(row, column, quantity)
+        for i in 0..size.0 {
+            let mut rows = (Vec::new(), Vec::new(), Vec::new());
+            for j in 0..size.1 {
+                let point = slowest_at(i, j, quantity);
+                let (point_late, point_early) = point
                     .late_early(quantity)
                     .with_context(|| format!("{} of {group} at ({i}, {j})", QUANTITY_NAMES[quantity]))?;
-                rows.0.push(point_late * 1e9);
-                rows.1.push(point_early * 1e9);
+                rows.0.push(point.nominal.timing[quantity] * 1e9);
+                rows.1.push(point_late * 1e9);
+                rows.2.push(point_early * 1e9);
             }
-            late.push(rows.0);
-            early.push(rows.1);
+            nominal.push(rows.0);
+            late.push(rows.1);
+            early.push(rows.2);
         }
-        let simulated =
-            |values| Table { index_1: sigma_grid.index_1.clone(), index_2: sigma_grid.index_2.clone(), values };
-        let on_grid = |table: Table| -> Result<Table> {
-            if sigma_rows.len() == grid.index_1.len() && sigma_columns.len() == grid.index_2.len() {
-                return Ok(table);
-            }
-            let values = grid
-                .index_1
-                .iter()
-                .map(|&slew| grid.index_2.iter().map(|&load| bilinear(&table, slew, load)).collect())
-                .collect::<Result<Vec<Vec<f64>>>>()?;
-            Ok(Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values })
-        };
-        let nominal = Table { index_1: grid.index_1.clone(), index_2: grid.index_2.clone(), values: nominal };
-        let sigma = SigmaPair { early: on_grid(simulated(early))?, late: on_grid(simulated(late))? };
-        Ok((nominal, sigma))
+        Ok((table(nominal), SigmaPair { early: table(early), late: table(late) }))
     };
     let (cell_rise, sigma_cell_rise) = build(CELL_RISE)?;
     let (cell_fall, sigma_cell_fall) = build(CELL_FALL)?;
@@ -1085,6 +1375,7 @@ mod tests {
     use super::arcs::Sense;
     use super::refine::Miss;
     use super::*;
+    use crate::liberty::interpolate::bilinear;
     use crate::liberty::TimingSense;
 
     fn point(cell_rise: f64, cell_fall: f64, rise_change: f64, fall_change: f64) -> PointResult {
@@ -1115,7 +1406,7 @@ mod tests {
         let second = state(1, point(120e-12, 110e-12, 3e-12, 4e-12));
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, None, &states, &grid, &grid).unwrap();
+            let timing = timing_group(&arc, None, &states, &grid).unwrap();
             assert!((timing.cell_rise.values[0][0] - 0.120).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.late.values[0][0] - 0.003).abs() < 1e-12);
             assert!((timing.sigma_cell_rise.early.values[0][0] - 0.0015).abs() < 1e-12);
@@ -1125,43 +1416,57 @@ mod tests {
         }
     }
 
+    /// Late cell_rise change of 1 + 3 i^2 + 7 j + i j ps at (i, j), so that no two points share one
+    fn own_point(i: usize, j: usize) -> PointResult {
+        let change = (1.0 + 3.0 * (i * i) as f64 + 7.0 * j as f64 + (i * j) as f64) * 1e-12;
+        point(100e-12 + change, 90e-12, change, 1e-12)
+    }
+
     #[test]
-    fn sigma_tables_take_the_kit_points_of_the_refined_runs() {
-        let arc = arc_from_a(vec![0, 1]);
-        let grid = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.001, 0.002] };
-        let kit = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.002] };
-        let nominal_only = |rise: f64| PointResult { changes: Vec::new(), ..point(rise, 100e-12, 0.0, 0.0) };
-        let two_rows = |index: usize, row: Vec<PointResult>| StateTable {
-            delay: vec![row.clone(), row],
-            ..row_state(index, Vec::new())
-        };
-        let first = two_rows(
-            0,
-            vec![point(100e-12, 90e-12, 1e-12, 1e-12), nominal_only(150e-12), point(200e-12, 90e-12, 5e-12, 1e-12)],
-        );
-        let second = two_rows(
-            1,
-            vec![point(110e-12, 90e-12, 2e-12, 1e-12), nominal_only(140e-12), point(190e-12, 90e-12, 7e-12, 1e-12)],
-        );
-        for states in [vec![&first, &second], vec![&second, &first]] {
-            let timing = timing_group(&arc, None, &states, &grid, &kit).unwrap();
-            assert_eq!(timing.cell_rise.index_2, grid.index_2);
-            let rise: Vec<f64> = timing.cell_rise.values[0].iter().map(|value| value * 1e3).collect();
-            for (found, expected) in rise.iter().zip([110.0, 150.0, 200.0]) {
-                assert!((found - expected).abs() < 1e-9, "{rise:?}");
-            }
-            assert_eq!(timing.sigma_cell_rise.late.index_2, grid.index_2);
-            for row in &timing.sigma_cell_rise.late.values {
-                let late: Vec<f64> = row.iter().map(|value| value * 1e3).collect();
-                for (found, expected) in late.iter().zip([2.0, 3.0, 5.0]) {
-                    assert!((found - expected).abs() < 1e-9, "{late:?}");
-                }
+    fn sigma_tables_on_a_refined_index_hold_each_points_own_run() {
+        let arc = arc_from_a(vec![0]);
+        let grid = Grid { index_1: vec![0.01, 0.0175, 0.025, 0.5], index_2: vec![0.0005, 0.001, 0.00125, 0.002] };
+        let rows: Vec<Vec<PointResult>> = (0..4).map(|i| (0..4).map(|j| own_point(i, j)).collect()).collect();
+        let table = StateTable { delay: rows.clone(), ..row_state(0, Vec::new()) };
+        let timing = timing_group(&arc, None, &[&table], &grid).unwrap();
+        let late = &timing.sigma_cell_rise.late;
+        assert_eq!((&late.index_1, &late.index_2), (&grid.index_1, &grid.index_2));
+        for (i, row) in rows.iter().enumerate() {
+            for (j, point) in row.iter().enumerate() {
+                let (own_late, own_early) = point.late_early(CELL_RISE).unwrap();
+                assert!((late.values[i][j] - own_late * 1e9).abs() < 1e-15, "late at ({i}, {j})");
+                assert!((timing.sigma_cell_rise.early.values[i][j] - own_early * 1e9).abs() < 1e-15);
             }
         }
 
-        let off = Grid { index_1: vec![0.01, 0.02], index_2: vec![0.0005, 0.0015] };
-        let error = timing_group(&arc, None, &[&first], &grid, &off).unwrap_err().to_string();
-        assert!(error.contains("0.0015"), "{error}");
+        // OFF THE GRID
+        let entry = |i: usize, j: usize| own_point(i, j).late_early(CELL_RISE).unwrap().0 * 1e9;
+        for (slew, load, i, j) in [(0.3, 0.0016, 2, 2), (0.02, 0.0007, 1, 0)] {
+            let t = (slew - grid.index_1[i]) / (grid.index_1[i + 1] - grid.index_1[i]);
+            let u = (load - grid.index_2[j]) / (grid.index_2[j + 1] - grid.index_2[j]);
+            let expected = (1.0 - t) * (1.0 - u) * entry(i, j)
+                + t * (1.0 - u) * entry(i + 1, j)
+                + (1.0 - t) * u * entry(i, j + 1)
+                + t * u * entry(i + 1, j + 1);
+            let found = bilinear(late, slew, load).unwrap();
+            assert!((found - expected).abs() < 1e-15, "at {slew}, {load}: {found} against {expected}");
+        }
+
+        let short = StateTable { delay: rows[..3].to_vec(), ..row_state(0, Vec::new()) };
+        let error = timing_group(&arc, None, &[&short], &grid).unwrap_err().to_string();
+        assert!(error.contains("does not hold the 4 by 4 grid"), "{error}");
+    }
+
+    #[test]
+    fn sigma_point_with_a_change_not_finite_fails() {
+        let mut changes = own_point(1, 1).changes;
+        assert!(finite_changes(&changes).is_ok());
+        changes[0][2].1 = f64::NAN;
+        let error = finite_changes(&changes).unwrap_err().to_string();
+        assert!(error.contains("rise_transition") && error.contains("NaN down"), "{error}");
+        changes[0][2].1 = 0.0;
+        changes[0][0].0 = f64::INFINITY;
+        assert!(finite_changes(&changes).is_err());
     }
 
     fn names(list: &[&str]) -> Vec<String> {
@@ -1206,7 +1511,7 @@ mod tests {
             row_state(0b010, vec![point(120e-12, 110e-12, 9e-12, 12e-12), point(125e-12, 150e-12, 5e-12, 10e-12)]);
 
         for states in [vec![&first, &second], vec![&second, &first]] {
-            let groups = timing_groups(&arc, &inputs, &states, &grid, &grid).unwrap();
+            let groups = timing_groups(&arc, &inputs, &states, &grid).unwrap();
             let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
             assert_eq!(whens, [None, Some("!B&C"), Some("B&!C")]);
             for timing in &groups {
@@ -1234,18 +1539,18 @@ mod tests {
     fn pin_without_side_inputs_gets_one_group_without_when() {
         let grid = Grid { index_1: vec![0.01], index_2: vec![0.0005] };
         let only = state(0, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid, &grid).unwrap();
+        let groups = timing_groups(&arc_from_a(vec![0]), &names(&["A"]), &[&only], &grid).unwrap();
         assert_eq!(groups.len(), 1);
         assert_eq!(groups[0].when, None);
         assert!((0..4).all(|quantity| holds(&groups[0], quantity, 0, &only.delay[0][0])));
 
         let controlled = state(0b01, point(100e-12, 130e-12, 3e-12, 6e-12));
-        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid, &grid).unwrap();
+        let groups = timing_groups(&arc_from_a(vec![0b01]), &names(&["A", "B"]), &[&controlled], &grid).unwrap();
         let whens: Vec<Option<&str>> = groups.iter().map(|timing| timing.when.as_deref()).collect();
         assert_eq!(whens, [None, Some("B")]);
         assert_eq!(groups[0].cell_rise, groups[1].cell_rise);
 
-        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid, &grid).unwrap_err().to_string();
+        let error = timing_groups(&arc_from_a(vec![]), &names(&["A"]), &[], &grid).unwrap_err().to_string();
         assert!(error.contains("A->Y has no side state"), "{error}");
     }
 
@@ -1276,14 +1581,20 @@ mod tests {
                 base: grid.clone(),
                 grid,
                 gained: [0, 0],
+                sigma_gained: [0, 0],
                 rounds: [0, 0],
                 probes: 0,
                 worst: None,
+                sigma_worst: None,
+                refused: None,
             }],
+            probes: vec![ArcProbes { sigma: 0, reduced: 0, comparisons: Vec::new() }],
             states,
             transients: 0,
             loads: 0,
             retries: 0,
+            cost: Cost::default(),
+            cpu: 0.0,
         }
     }
 
@@ -1386,9 +1697,24 @@ mod tests {
             response: "cell_rise of A->Y (B)".into(),
             simulated: 1e-10,
             interpolated: 1.1e-10,
+            bound: refine::NOMINAL_BOUND,
         };
-        let refinement =
-            Refinement { base: grid.clone(), grid, gained: [1, 0], rounds: [1, 0], probes: 3, worst: Some(worst) };
+        let sigma_worst = Miss {
+            response: "ocv_sigma_cell_rise late of A->Y (B)".into(),
+            bound: refine::SIGMA_BOUND,
+            ..worst.clone()
+        };
+        let refinement = Refinement {
+            base: grid.clone(),
+            grid,
+            gained: [1, 0],
+            sigma_gained: [0, 1],
+            rounds: [1, 1],
+            probes: 3,
+            worst: Some(worst.clone()),
+            sigma_worst: Some(sigma_worst.clone()),
+            refused: Some("the cell from slew 0.01 to 0.0230506 ns would need a fourth refinement".into()),
+        };
         let first = StateTable {
             arc: 1,
             state: 0b01,
@@ -1406,6 +1732,11 @@ mod tests {
             transients: 120,
             loads: 2,
             retries: 1,
+            sigma_probes: 4,
+            reduced_probes: 3,
+            comparisons: vec![ProbeComparison { kept: 3, varied: 4, reduced: sigma_worst.clone(), full: sigma_worst }],
+            cost: Cost { nominal_transients: 20, nominal_cpu: 1.25, sigma_transients: 100, sigma_cpu: 1.0 / 3.0 },
+            cpu: 7.5,
         }
     }
 

@@ -6,14 +6,37 @@ use serde::{Deserialize, Serialize};
 use super::grids::Grid;
 use super::index_text;
 
-/// A midpoint is refined when it misses by more than both, half of each term of the accuracy
-/// bound of 5 % or 2 ps. The floor keeps delays near zero (clkinv_8's cell_fall at large slews
-/// and small loads) from asking for points that a relative figure alone would never settle.
-pub const MISS_LIMIT: f64 = 0.025;
-pub const MISS_FLOOR: f64 = 1e-12;
 pub const MAX_ROUNDS: usize = 3;
 
 pub const AXIS_NAMES: [&str; 2] = ["index_1", "index_2"];
+
+/// A simulated point is missed when the interpolation is off by more than both terms.
+#[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
+pub struct Bound {
+    pub relative: f64,
+    /// In s
+    pub absolute: f64,
+}
+
+/// Half of each term of the accuracy bound of 5 % or 2 ps. The floor keeps delays near zero
+/// (clkinv_8's cell_fall at large slews and small loads) from asking for points that a
+/// relative figure alone would never settle.
+pub const NOMINAL_BOUND: Bound = Bound { relative: 0.025, absolute: 1e-12 };
+
+/// A quarter of the cell-sigma bound's relative term, and four times the 0.025 ps that the
+/// transient plan holds each sigma entry to, so that the plan's own noise adds no point.
+pub const SIGMA_BOUND: Bound = Bound { relative: 0.05, absolute: 0.1e-12 };
+
+impl Bound {
+    /// The miss in units of the bound, above 1 where both terms are exceeded
+    pub fn score(&self, simulated: f64, interpolated: f64) -> f64 {
+        let difference = (interpolated - simulated).abs();
+        if difference == 0.0 {
+            return 0.0;
+        }
+        (difference / (self.relative * simulated.abs())).min(difference / self.absolute)
+    }
+}
 
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Miss {
@@ -22,11 +45,12 @@ pub struct Miss {
     pub response: String,
     pub simulated: f64,
     pub interpolated: f64,
+    pub bound: Bound,
 }
 
 impl Miss {
     pub fn score(&self) -> f64 {
-        score(self.simulated, self.interpolated)
+        self.bound.score(self.simulated, self.interpolated)
     }
 
     pub fn describe(&self) -> String {
@@ -43,24 +67,25 @@ impl Miss {
     }
 }
 
-/// The miss in units of the refinement bound, above 1 where both terms are exceeded
-pub fn score(simulated: f64, interpolated: f64) -> f64 {
-    let difference = (interpolated - simulated).abs();
-    if difference == 0.0 {
-        return 0.0;
-    }
-    (difference / (MISS_LIMIT * simulated.abs())).min(difference / MISS_FLOOR)
-}
-
 #[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
 pub struct Refinement {
     pub base: Grid,
     pub grid: Grid,
+    /// Points that the nominal probes added to each axis
     pub gained: [usize; 2],
+    /// Points that the sigma probes added to each axis
+    pub sigma_gained: [usize; 2],
+    /// Rounds of either kind on each axis
     pub rounds: [usize; 2],
+    /// Nominal probes
     pub probes: usize,
-    /// Largest miss among the probes of the final grid
+    /// Largest nominal miss among the probes of the final grid
     pub worst: Option<Miss>,
+    /// Largest sigma miss among the centres of the final grid
+    pub sigma_worst: Option<Miss>,
+    /// The sigma round refused at the limit of rounds, with the cell that asked for it and its
+    /// miss. The grid then stays as it is, and its sigma misses are left.
+    pub refused: Option<String>,
 }
 
 pub struct Probe {
@@ -68,6 +93,44 @@ pub struct Probe {
     pub load: f64,
     /// Grid points around the probe, all simulated before it
     pub bracket: Vec<(f64, f64)>,
+}
+
+/// Sigma responses at the centre of one cell of the grid and at its four corners, in the
+/// order of the cell's bracket. A centre probe on fewer parameters gives its corners on the
+/// same parameters.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Centre {
+    pub simulated: Vec<f64>,
+    pub corners: Vec<Vec<f64>>,
+}
+
+/// What the refinement asks of the simulator
+pub trait Simulation {
+    /// Nominal responses at a probe between grid points
+    fn nominal(&mut self, probe: &Probe) -> Result<Vec<f64>>;
+
+    /// Names of the sigma responses and the centre of every cell of `grid`, row by row. A
+    /// simulation without sigma gives no names and no centres.
+    fn sigma(&mut self, grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)>;
+}
+
+/// Nominal probes through a function, with no sigma
+pub struct Nominal<F>(F);
+
+impl<F: FnMut(&Probe) -> Result<Vec<f64>>> Nominal<F> {
+    pub fn of(simulate: F) -> Nominal<F> {
+        Nominal(simulate)
+    }
+}
+
+impl<F: FnMut(&Probe) -> Result<Vec<f64>>> Simulation for Nominal<F> {
+    fn nominal(&mut self, probe: &Probe) -> Result<Vec<f64>> {
+        (self.0)(probe)
+    }
+
+    fn sigma(&mut self, _grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+        Ok((Vec::new(), Vec::new()))
+    }
 }
 
 type Key = (u64, u64);
@@ -80,20 +143,57 @@ fn midpoint(index: &[f64], interval: usize) -> f64 {
     0.5 * (index[interval] + index[interval + 1])
 }
 
+/// The response of `simulated` that comes closest to the bound, or passes it furthest, against
+/// `interpolated`
+fn worst_response(
+    (slew, load): (f64, f64),
+    names: &[String],
+    simulated: &[f64],
+    interpolated: &[f64],
+    bound: Bound,
+) -> Option<Miss> {
+    let mut worst: Option<Miss> = None;
+    for (response, (&simulated, &interpolated)) in simulated.iter().zip(interpolated).enumerate() {
+        let miss = Miss { slew, load, response: names[response].clone(), simulated, interpolated, bound };
+        if worst.as_ref().is_none_or(|kept| miss.score() > kept.score()) {
+            worst = Some(miss);
+        }
+    }
+    worst
+}
+
+/// The worst sigma response at one centre against the mean of its corners, which is the
+/// bilinear interpolation at a cell's centre
+pub fn centre_miss(centre: &Centre, names: &[String], slew: f64, load: f64) -> Result<Miss> {
+    let place = || format!("the sigma probe at slew {}, load {}", index_text(slew), index_text(load));
+    if centre.corners.len() != 4 {
+        bail!("{} has {} corners, not 4", place(), centre.corners.len());
+    }
+    for values in std::iter::once(&centre.simulated).chain(&centre.corners) {
+        if values.len() != names.len() || values.iter().any(|v| !v.is_finite()) {
+            bail!("{} gave {} values for {} responses, or one not finite", place(), values.len(), names.len());
+        }
+    }
+    let interpolated: Vec<f64> =
+        (0..names.len()).map(|response| centre.corners.iter().map(|c| c[response]).sum::<f64>() / 4.0).collect();
+    worst_response((slew, load), names, &centre.simulated, &interpolated, SIGMA_BOUND)
+        .with_context(|| format!("{} has no response", place()))
+}
+
 /// Each probe compares one simulated point with the bilinear interpolation of its bracket.
 struct Outcome {
     miss: Option<Miss>,
     score: f64,
 }
 
-struct Prober<'a, F> {
+struct Prober<'a, S> {
     names: &'a [String],
     values: BTreeMap<Key, Vec<f64>>,
-    simulate: F,
+    simulation: &'a mut S,
     probes: usize,
 }
 
-impl<F: FnMut(&Probe) -> Result<Vec<f64>>> Prober<'_, F> {
+impl<S: Simulation> Prober<'_, S> {
     fn value(&self, slew: f64, load: f64) -> Result<&Vec<f64>> {
         self.values
             .get(&key(slew, load))
@@ -110,7 +210,7 @@ impl<F: FnMut(&Probe) -> Result<Vec<f64>>> Prober<'_, F> {
         }
         if !self.values.contains_key(&key(slew, load)) {
             let probe = Probe { slew, load, bracket };
-            let simulated = (self.simulate)(&probe)?;
+            let simulated = self.simulation.nominal(&probe)?;
             if simulated.len() != self.names.len() || simulated.iter().any(|v| !v.is_finite()) {
                 bail!(
                     "the probe at slew {}, load {} gave {} values for {} responses, or one not finite",
@@ -124,33 +224,29 @@ impl<F: FnMut(&Probe) -> Result<Vec<f64>>> Prober<'_, F> {
             self.probes += 1;
         }
         let simulated = self.value(slew, load)?.clone();
-
-        let mut outcome = Outcome { miss: None, score: 0.0 };
-        for (response, (&simulated, &interpolated)) in simulated.iter().zip(&interpolated).enumerate() {
-            let score = score(simulated, interpolated);
-            if outcome.miss.is_none() || score > outcome.score {
-                outcome = Outcome {
-                    miss: Some(Miss { slew, load, response: self.names[response].clone(), simulated, interpolated }),
-                    score,
-                };
-            }
-        }
-        Ok(outcome)
+        let miss = worst_response((slew, load), self.names, &simulated, &interpolated, NOMINAL_BOUND);
+        let score = miss.as_ref().map_or(0.0, Miss::score);
+        Ok(Outcome { miss, score })
     }
 }
 
-/// `base_values[i][j]` holds the responses at the base grid's point (i, j). Probes between
-/// grid points are simulated through `simulate`, which gets the probe's bracket of grid points.
+/// `base_values[i][j]` holds the nominal responses at the base grid's point (i, j). Probes
+/// between grid points are simulated through the simulation, which gets each probe's bracket
+/// of grid points. Once the nominal tables hold, every cell's centre is probed for sigma, and
+/// a cell that misses gains both its midpoints. The two kinds share the rounds of each axis.
+/// The nominal probes do not run again on the cells that sigma splits, since each split
+/// interval held already. A nominal miss past the last round fails. A sigma miss there is
+/// refused its round and named in the result, and the grid stays as it is.
 pub fn refine(
     base: &Grid,
     base_values: &[Vec<Vec<f64>>],
     names: &[String],
-    simulate: impl FnMut(&Probe) -> Result<Vec<f64>>,
+    simulation: &mut impl Simulation,
 ) -> Result<Refinement> {
     if base_values.len() != base.index_1.len() || base_values.iter().any(|row| row.len() != base.index_2.len()) {
         bail!("the base values do not match the {} by {} grid", base.index_1.len(), base.index_2.len());
     }
-    let mut prober = Prober { names, values: BTreeMap::new(), simulate, probes: 0 };
+    let mut prober = Prober { names, values: BTreeMap::new(), simulation, probes: 0 };
     for (i, &slew) in base.index_1.iter().enumerate() {
         for (j, &load) in base.index_2.iter().enumerate() {
             let values = &base_values[i][j];
@@ -167,8 +263,11 @@ pub fn refine(
 
     let mut grid = base.clone();
     let mut gained = [0; 2];
+    let mut sigma_gained = [0; 2];
     let mut rounds = [0; 2];
-    loop {
+
+    // NOMINAL ROUNDS
+    let worst = loop {
         let (rows, columns) = (&grid.index_1, &grid.index_2);
         let mut failing: [BTreeMap<usize, Miss>; 2] = [BTreeMap::new(), BTreeMap::new()];
         let mut worst: Option<Miss> = None;
@@ -228,7 +327,7 @@ pub fn refine(
         }
 
         if failing.iter().all(BTreeMap::is_empty) {
-            return Ok(Refinement { base: base.clone(), grid, gained, rounds, probes: prober.probes, worst });
+            break worst;
         }
 
         // NEW INDICES
@@ -246,20 +345,83 @@ pub fn refine(
                 );
             }
             let added: BTreeSet<usize> = failing[axis].keys().copied().collect();
-            let mut refined = Vec::new();
-            for (position, &value) in indices[axis].iter().enumerate() {
-                refined.push(value);
-                if added.contains(&position) {
-                    refined.push(midpoint(&indices[axis], position));
-                }
-            }
-            indices[axis] = refined;
+            indices[axis] = with_midpoints(&indices[axis], &added);
             gained[axis] += added.len();
             rounds[axis] += 1;
         }
         let [index_1, index_2] = indices;
         grid = Grid { index_1, index_2 };
+    };
+
+    // SIGMA ROUNDS
+    loop {
+        let (rows, columns) = (&grid.index_1, &grid.index_2);
+        let (sigma_names, centres) = prober.simulation.sigma(&grid)?;
+        let cells = [rows.len() - 1, columns.len() - 1];
+        if !sigma_names.is_empty() && (centres.len() != cells[0] || centres.iter().any(|row| row.len() != cells[1])) {
+            bail!("the sigma probes do not match the {} by {} cells of the grid", cells[0], cells[1]);
+        }
+        let mut sigma_worst: Option<Miss> = None;
+        let mut missed: Vec<(usize, usize, Miss)> = Vec::new();
+        for (i, row) in centres.iter().enumerate() {
+            for (j, centre) in row.iter().enumerate() {
+                let miss = centre_miss(centre, &sigma_names, midpoint(rows, i), midpoint(columns, j))?;
+                if sigma_worst.as_ref().is_none_or(|kept| miss.score() > kept.score()) {
+                    sigma_worst = Some(miss.clone());
+                }
+                if miss.score() > 1.0 {
+                    missed.push((i, j, miss));
+                }
+            }
+        }
+        let worst_cell = missed.iter().reduce(|kept, next| if next.2.score() > kept.2.score() { next } else { kept });
+        let refused = match (worst_cell, (0..2).find(|&axis| rounds[axis] == MAX_ROUNDS)) {
+            (None, _) => None,
+            (Some((i, j, miss)), Some(axis)) => Some(format!(
+                "the cell from slew {} to {} ns and load {} to {} pF would need a fourth refinement of {}, where {}",
+                index_text(rows[*i]),
+                index_text(rows[i + 1]),
+                index_text(columns[*j]),
+                index_text(columns[j + 1]),
+                AXIS_NAMES[axis],
+                miss.describe()
+            )),
+            (Some(_), None) => {
+                // BOTH MIDPOINTS OF EACH CELL MISSED
+                let added: [BTreeSet<usize>; 2] =
+                    [missed.iter().map(|cell| cell.0).collect(), missed.iter().map(|cell| cell.1).collect()];
+                grid = Grid { index_1: with_midpoints(rows, &added[0]), index_2: with_midpoints(columns, &added[1]) };
+                for axis in 0..2 {
+                    sigma_gained[axis] += added[axis].len();
+                    rounds[axis] += 1;
+                }
+                continue;
+            }
+        };
+        return Ok(Refinement {
+            base: base.clone(),
+            grid,
+            gained,
+            sigma_gained,
+            rounds,
+            probes: prober.probes,
+            worst,
+            sigma_worst,
+            refused,
+        });
     }
+}
+
+/// The index with the midpoint of each interval in `intervals` added
+fn with_midpoints(index: &[f64], intervals: &BTreeSet<usize>) -> Vec<f64> {
+    let mut refined = Vec::new();
+    for (position, &value) in index.iter().enumerate() {
+        refined.push(value);
+        if intervals.contains(&position) {
+            refined.push(midpoint(index, position));
+        }
+    }
+    refined
 }
 
 fn worst_interval(failing: &BTreeMap<usize, Miss>) -> Option<(&usize, &Miss)> {
@@ -311,14 +473,14 @@ mod tests {
             .map(|&slew| grid.index_2.iter().map(|&load| vec![response(slew, load)]).collect())
             .collect();
         let names = vec!["cell_rise".to_string()];
-        refine(grid, &base_values, &names, |probe| Ok(vec![response(probe.slew, probe.load)]))
+        refine(grid, &base_values, &names, &mut Nominal::of(|probe| Ok(vec![response(probe.slew, probe.load)])))
     }
 
     #[test]
     fn interval_just_past_the_limit_gains_its_midpoint() {
         let grid = Grid { index_1: vec![1.0, 2.0, 3.0], index_2: vec![1.0, 2.0] };
-        let past = depth_for(MISS_LIMIT * 1.001);
-        let inside = depth_for(MISS_LIMIT * 0.999);
+        let past = depth_for(NOMINAL_BOUND.relative * 1.001);
+        let inside = depth_for(NOMINAL_BOUND.relative * 0.999);
         let response = |slew: f64, _: f64| 1.0 + dip(slew, 1.0, 2.0, past) + dip(slew, 2.0, 3.0, inside);
         let refined = run(&grid, response).unwrap();
         assert_eq!(refined.grid.index_1, vec![1.0, 1.5, 2.0, 3.0]);
@@ -338,7 +500,7 @@ mod tests {
     #[test]
     fn load_axis_is_refined_on_its_own() {
         let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![0.1, 0.3, 0.5] };
-        let past = depth_for(MISS_LIMIT * 1.001);
+        let past = depth_for(NOMINAL_BOUND.relative * 1.001);
         let refined = run(&grid, |_, load| 2.0 + 2.0 * dip(load, 0.3, 0.5, past)).unwrap();
         assert_eq!(refined.grid.index_1, vec![1.0, 2.0]);
         assert_eq!(refined.grid.index_2, vec![0.1, 0.3, 0.4, 0.5]);
@@ -375,7 +537,7 @@ mod tests {
     }
 
     fn miss(slew: f64, interpolated: f64) -> Miss {
-        Miss { slew, load: 1.0, response: "cell_fall".into(), simulated: 1.0, interpolated }
+        Miss { slew, load: 1.0, response: "cell_fall".into(), simulated: 1.0, interpolated, bound: NOMINAL_BOUND }
     }
 
     #[test]
@@ -394,12 +556,12 @@ mod tests {
 
     #[test]
     fn miss_must_pass_both_terms_of_the_bound() {
-        assert!((score(20e-12, 20.9e-12) - 0.9).abs() < 1e-9);
-        assert!((score(20e-12, 21.1e-12) - 1.1).abs() < 1e-9);
-        assert!((score(200e-12, 203e-12) - 0.6).abs() < 1e-9);
-        assert!((score(-40e-12, -41.2e-12) - 1.2).abs() < 1e-9);
-        assert_eq!(score(0.0, 0.0), 0.0);
-        assert!((score(0.0, 0.5e-12) - 0.5).abs() < 1e-9);
+        assert!((NOMINAL_BOUND.score(20e-12, 20.9e-12) - 0.9).abs() < 1e-9);
+        assert!((NOMINAL_BOUND.score(20e-12, 21.1e-12) - 1.1).abs() < 1e-9);
+        assert!((NOMINAL_BOUND.score(200e-12, 203e-12) - 0.6).abs() < 1e-9);
+        assert!((NOMINAL_BOUND.score(-40e-12, -41.2e-12) - 1.2).abs() < 1e-9);
+        assert_eq!(NOMINAL_BOUND.score(0.0, 0.0), 0.0);
+        assert!((NOMINAL_BOUND.score(0.0, 0.5e-12) - 0.5).abs() < 1e-9);
     }
 
     #[test]
@@ -415,16 +577,196 @@ mod tests {
         let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
         let names = vec!["cell_rise".to_string()];
         let short = vec![vec![vec![1.0], vec![1.0]]];
-        assert!(refine(&grid, &short, &names, |_| Ok(vec![1.0])).is_err());
+        assert!(refine(&grid, &short, &names, &mut Nominal::of(|_| Ok(vec![1.0]))).is_err());
 
         let base = vec![vec![vec![1.0], vec![1.0]], vec![vec![1.0], vec![f64::NAN]]];
-        assert!(refine(&grid, &base, &names, |_| Ok(vec![1.0])).is_err());
+        assert!(refine(&grid, &base, &names, &mut Nominal::of(|_| Ok(vec![1.0]))).is_err());
 
         let base = vec![vec![vec![1.0], vec![1.0]], vec![vec![1.0], vec![1.0]]];
-        let error = refine(&grid, &base, &names, |_| Ok(vec![f64::NAN])).unwrap_err().to_string();
+        let error = refine(&grid, &base, &names, &mut Nominal::of(|_| Ok(vec![f64::NAN]))).unwrap_err().to_string();
         assert!(error.contains("not finite"), "{error}");
-        assert!(refine(&grid, &base, &names, |_| Ok(vec![1.0, 1.0])).is_err());
-        let error = refine(&grid, &base, &names, |_| bail!("the transient failed")).unwrap_err().to_string();
+        assert!(refine(&grid, &base, &names, &mut Nominal::of(|_| Ok(vec![1.0, 1.0]))).is_err());
+        let error =
+            refine(&grid, &base, &names, &mut Nominal::of(|_| bail!("the transient failed"))).unwrap_err().to_string();
         assert!(error.contains("transient failed"), "{error}");
+    }
+
+    // SIGMA CENTRES
+
+    /// A flat nominal surface and a sigma surface given by a function, one response
+    struct Surfaces<F> {
+        sigma: F,
+        centres: usize,
+    }
+
+    impl<F: Fn(f64, f64) -> f64> Simulation for Surfaces<F> {
+        fn nominal(&mut self, _probe: &Probe) -> Result<Vec<f64>> {
+            Ok(vec![1e-10])
+        }
+
+        fn sigma(&mut self, grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+            let (rows, columns) = (&grid.index_1, &grid.index_2);
+            let centres = (0..rows.len() - 1)
+                .map(|i| {
+                    (0..columns.len() - 1)
+                        .map(|j| {
+                            self.centres += 1;
+                            Centre {
+                                simulated: vec![(self.sigma)(midpoint(rows, i), midpoint(columns, j))],
+                                corners: [(i, j), (i + 1, j), (i, j + 1), (i + 1, j + 1)]
+                                    .iter()
+                                    .map(|&(row, column)| vec![(self.sigma)(rows[row], columns[column])])
+                                    .collect(),
+                            }
+                        })
+                        .collect()
+                })
+                .collect();
+            Ok((vec!["ocv_sigma_cell_rise late of A->Y".to_string()], centres))
+        }
+    }
+
+    fn refine_sigma(grid: &Grid, sigma: impl Fn(f64, f64) -> f64) -> Result<Refinement> {
+        let base_values = vec![vec![vec![1e-10]; grid.index_2.len()]; grid.index_1.len()];
+        let names = vec!["cell_rise".to_string()];
+        refine(grid, &base_values, &names, &mut Surfaces { sigma, centres: 0 })
+    }
+
+    /// `level` everywhere, and `level - dip` at the exact centres of the two cells of a 3 by 2 grid
+    fn dipped(level: f64, dips: [f64; 2]) -> impl Fn(f64, f64) -> f64 {
+        move |slew, load| match (slew, load) {
+            (1.5, 1.5) => level - dips[0],
+            (2.5, 1.5) => level - dips[1],
+            _ => level,
+        }
+    }
+
+    #[test]
+    fn sigma_centre_just_past_either_term_gains_both_midpoints_in_either_order() {
+        let grid = Grid { index_1: vec![1.0, 2.0, 3.0], index_2: vec![1.0, 2.0] };
+
+        // The relative term governs at 10 ps, the absolute term at 1 ps.
+        let relative = |miss: f64| 10e-12 * miss / (1.0 + miss);
+        let absolute = |difference: f64| difference;
+        let cases = [
+            (10e-12, relative(SIGMA_BOUND.relative * 1.001), relative(SIGMA_BOUND.relative * 0.999)),
+            (1e-12, absolute(SIGMA_BOUND.absolute * 1.001), absolute(SIGMA_BOUND.absolute * 0.999)),
+        ];
+        for (level, past, inside) in cases {
+            let refined = refine_sigma(&grid, dipped(level, [past, inside])).unwrap();
+            assert_eq!(refined.grid.index_1, vec![1.0, 1.5, 2.0, 3.0], "level {level}");
+            assert_eq!(refined.grid.index_2, vec![1.0, 1.5, 2.0]);
+            assert_eq!((refined.sigma_gained, refined.gained, refined.rounds), ([1, 1], [0, 0], [1, 1]));
+
+            let refined = refine_sigma(&grid, dipped(level, [inside, past])).unwrap();
+            assert_eq!(refined.grid.index_1, vec![1.0, 2.0, 2.5, 3.0], "level {level}");
+            assert_eq!(refined.grid.index_2, vec![1.0, 1.5, 2.0]);
+            let worst = refined.sigma_worst.unwrap();
+            assert!(worst.score() < 1.0, "{}", worst.describe());
+
+            let refined = refine_sigma(&grid, dipped(level, [inside, inside])).unwrap();
+            assert_eq!(refined.grid, grid, "level {level}");
+            let worst = refined.sigma_worst.unwrap();
+            assert!((worst.score() - 0.999).abs() < 1e-6, "{}", worst.describe());
+        }
+    }
+
+    #[test]
+    fn sigma_miss_must_pass_both_terms() {
+        assert!((SIGMA_BOUND.score(10e-12, 10.45e-12) - 0.9).abs() < 1e-9);
+        assert!((SIGMA_BOUND.score(10e-12, 10.55e-12) - 1.1).abs() < 1e-9);
+        assert!((SIGMA_BOUND.score(1e-12, 1.09e-12) - 0.9).abs() < 1e-9);
+        assert!((SIGMA_BOUND.score(1e-12, 0.89e-12) - 1.1).abs() < 1e-9);
+    }
+
+    #[test]
+    fn fourth_round_for_sigma_is_refused_with_the_cell_named() {
+        let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
+        let kink = |slew: f64, load: f64| (1.0 + 10.0 * (slew - 1.3).abs() + 10.0 * (load - 1.3).abs()) * 1e-12;
+        let refined = refine_sigma(&grid, kink).unwrap();
+        let refused = refined.refused.expect("a fourth round is refused");
+        assert!(refused.contains("would need a fourth refinement of index_1"), "{refused}");
+        assert!(refused.contains("the cell from slew 1.250000000 to 1.375000000 ns"), "{refused}");
+        assert!(refused.contains("ocv_sigma_cell_rise late of A->Y at slew 1.312500000"), "{refused}");
+        assert_eq!(refined.rounds, [3, 3]);
+        assert!(refined.sigma_worst.unwrap().score() > 1.0);
+        assert!(refine_sigma(&grid, |_, _| 1e-12).unwrap().refused.is_none());
+    }
+
+    #[test]
+    fn nominal_and_sigma_share_the_rounds_of_an_axis() {
+        let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
+        let names = vec!["cell_rise".to_string()];
+        struct Both<F> {
+            nominal: F,
+        }
+        impl<F: Fn(f64, f64) -> f64> Simulation for Both<F> {
+            fn nominal(&mut self, probe: &Probe) -> Result<Vec<f64>> {
+                Ok(vec![(self.nominal)(probe.slew, probe.load)])
+            }
+            fn sigma(&mut self, grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+                let cells = vec![
+                    vec![
+                        Centre { simulated: vec![0.5e-12], corners: vec![vec![1e-12]; 4] };
+                        grid.index_2.len() - 1
+                    ];
+                    grid.index_1.len() - 1
+                ];
+                Ok((vec!["ocv_sigma_cell_rise late".to_string()], cells))
+            }
+        }
+
+        // Two nominal rounds settle a kink at 1.25, a sigma miss everywhere takes the third, and
+        // the next sigma round is refused on the first cell of that grid.
+        let near = |slew: f64, _: f64| 0.1 + (slew - 1.25).abs();
+        let base: Vec<Vec<Vec<f64>>> = grid.index_1.iter().map(|&slew| vec![vec![near(slew, 1.0)]; 2]).collect();
+        let refined = refine(&grid, &base, &names, &mut Both { nominal: near }).unwrap();
+        let refused = refined.refused.expect("a fourth round is refused");
+        assert!(refused.contains("would need a fourth refinement of index_1"), "{refused}");
+        assert!(
+            refused.contains("the cell from slew 1.000000000 to 1.125000000 ns and load 1.000000000 to 1.500000000 pF"),
+            "{refused}"
+        );
+        assert_eq!((refined.gained, refined.sigma_gained, refined.rounds), ([2, 0], [3, 1], [3, 1]));
+    }
+
+    #[test]
+    fn garbled_sigma_centres_fail() {
+        let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
+        let names = vec!["ocv_sigma_cell_rise late".to_string()];
+        let centre = |simulated: Vec<f64>, corners: Vec<Vec<f64>>| Centre { simulated, corners };
+        assert!(centre_miss(&centre(vec![1.0], vec![vec![1.0]; 4]), &names, 1.5, 1.5).is_ok());
+        let error = centre_miss(&centre(vec![f64::NAN], vec![vec![1.0]; 4]), &names, 1.5, 1.5).unwrap_err().to_string();
+        assert!(error.contains("slew 1.500000000") && error.contains("not finite"), "{error}");
+        assert!(centre_miss(&centre(vec![1.0], vec![vec![1.0]; 3]), &names, 1.5, 1.5).is_err());
+        assert!(centre_miss(&centre(vec![1.0, 2.0], vec![vec![1.0]; 4]), &names, 1.5, 1.5).is_err());
+        assert!(
+            centre_miss(&centre(vec![1.0], vec![vec![1.0], vec![1.0], vec![1.0], vec![]]), &names, 1.5, 1.5).is_err()
+        );
+
+        struct Short;
+        impl Simulation for Short {
+            fn nominal(&mut self, _probe: &Probe) -> Result<Vec<f64>> {
+                Ok(vec![1e-10])
+            }
+            fn sigma(&mut self, _grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+                Ok((vec!["ocv_sigma_cell_rise late".to_string()], Vec::new()))
+            }
+        }
+        let base = vec![vec![vec![1e-10]; 2]; 2];
+        let error = refine(&grid, &base, &["cell_rise".to_string()], &mut Short).unwrap_err().to_string();
+        assert!(error.contains("do not match the 1 by 1 cells"), "{error}");
+
+        struct Failing;
+        impl Simulation for Failing {
+            fn nominal(&mut self, _probe: &Probe) -> Result<Vec<f64>> {
+                Ok(vec![1e-10])
+            }
+            fn sigma(&mut self, _grid: &Grid) -> Result<(Vec<String>, Vec<Vec<Centre>>)> {
+                bail!("sigma cell X at slew 1.5 ns, load 1.5 pF: the sigma run failed")
+            }
+        }
+        let error = refine(&grid, &base, &["cell_rise".to_string()], &mut Failing).unwrap_err().to_string();
+        assert!(error.contains("slew 1.5 ns, load 1.5 pF"), "{error}");
     }
 }

@@ -1,5 +1,7 @@
-use anyhow::{bail, Result};
+use anyhow::{bail, Context, Result};
 
+use super::bench::QUANTITY_NAMES;
+use super::Changes;
 use crate::process::Process;
 use crate::variation::TransistorGroup;
 
@@ -109,6 +111,106 @@ pub fn late_early(changes: &[(f64, f64)]) -> Result<(f64, f64)> {
         early += early_k * early_k;
     }
     Ok((late.sqrt(), early.sqrt()))
+}
+
+// CENTRE PROBES
+
+/// A centre probe leaves out the parameters of smallest share while their summed share of
+/// variance stays within this at every corner of its cell, for every early and late figure.
+pub const DROPPED_SHARE: f64 = 0.01;
+
+/// Early and late sigma of each quantity, late first, from the changes of the given parameters
+pub fn sigma_responses(changes: &[Changes]) -> Result<Vec<f64>> {
+    let mut responses = Vec::new();
+    for (quantity, name) in QUANTITY_NAMES.iter().enumerate() {
+        let pairs: Vec<(f64, f64)> = changes.iter().map(|change| change[quantity]).collect();
+        let (late, early) = late_early(&pairs).with_context(|| format!("sigma of {name}"))?;
+        responses.extend([late, early]);
+    }
+    Ok(responses)
+}
+
+/// Names of `sigma_responses`, for one side state
+pub fn sigma_response_names(state: &str) -> Vec<String> {
+    QUANTITY_NAMES
+        .iter()
+        .flat_map(|quantity| ["late", "early"].map(|side| format!("ocv_sigma_{quantity} {side} of {state}")))
+        .collect()
+}
+
+/// Squares of each parameter's late and early terms, per figure in the order of
+/// `sigma_responses`
+fn variance_terms(changes: &[Changes]) -> Vec<Vec<f64>> {
+    changes
+        .iter()
+        .map(|change| {
+            change
+                .iter()
+                .flat_map(|&(up, down)| {
+                    let late = up.max(down).max(0.0) / MULTIPLE;
+                    let early = (-up).max(-down).max(0.0) / MULTIPLE;
+                    [late * late, early * early]
+                })
+                .collect()
+        })
+        .collect()
+}
+
+/// The parameters, by index into the changes, that a centre probe runs, chosen from the full
+/// changes at the four corners of its cell
+pub fn kept_parameters(corners: &[&[Changes]]) -> Result<Vec<usize>> {
+    let Some(count) = corners.first().map(|changes| changes.len()) else {
+        bail!("a cell has no corners to choose its probe's parameters from");
+    };
+    if count == 0 || corners.iter().any(|changes| changes.len() != count) {
+        bail!("the corners of a cell hold {:?} parameters", corners.iter().map(|c| c.len()).collect::<Vec<_>>());
+    }
+    if corners
+        .iter()
+        .flat_map(|changes| changes.iter())
+        .flatten()
+        .any(|(up, down)| !(up.is_finite() && down.is_finite()))
+    {
+        bail!("a corner of the cell has a change that is not finite");
+    }
+
+    // SHARES
+    let mut shares = vec![Vec::new(); count];
+    for changes in corners {
+        let terms = variance_terms(changes);
+        for figure in 0..terms[0].len() {
+            let total: f64 = terms.iter().map(|term| term[figure]).sum();
+            for (parameter, term) in terms.iter().enumerate() {
+                shares[parameter].push(if total > 0.0 { term[figure] / total } else { 0.0 });
+            }
+        }
+    }
+
+    // SMALLEST FIRST
+    let largest = |parameter: usize| shares[parameter].iter().copied().fold(0.0, f64::max);
+    let mut order: Vec<usize> = (0..count).collect();
+    order.sort_by(|&a, &b| largest(a).total_cmp(&largest(b)).then(a.cmp(&b)));
+    let mut dropped = vec![0.0; shares[0].len()];
+    let mut left_out = Vec::new();
+    for parameter in order {
+        let summed: Vec<f64> = dropped.iter().zip(&shares[parameter]).map(|(sum, share)| sum + share).collect();
+        if summed.iter().any(|&share| share > DROPPED_SHARE) {
+            break;
+        }
+        dropped = summed;
+        left_out.push(parameter);
+    }
+    Ok((0..count).filter(|parameter| !left_out.contains(parameter)).collect())
+}
+
+/// The changes of the given parameters
+pub fn subset(changes: &[Changes], parameters: &[usize]) -> Result<Vec<Changes>> {
+    parameters
+        .iter()
+        .map(|&parameter| {
+            changes.get(parameter).copied().with_context(|| format!("no change of parameter {parameter}"))
+        })
+        .collect()
 }
 
 #[cfg(test)]
@@ -224,5 +326,76 @@ mod tests {
         silent.drawn = vec![false, false];
         let error = group_parameters(&process, &[silent]).unwrap_err().to_string();
         assert!(error.contains("Vfb of X0 nfet_01v8 0.42 x 0.15 um (not drawn by the kit)"), "{error}");
+    }
+
+    // CENTRE PROBES
+
+    /// A cell_rise change of plus and minus `change` for each parameter, the same at four corners
+    fn corners(changes: &[f64]) -> Vec<Vec<Changes>> {
+        let one: Vec<Changes> =
+            changes.iter().map(|&change| [(change, -change), (0.0, 0.0), (0.0, 0.0), (0.0, 0.0)]).collect();
+        vec![one; 4]
+    }
+
+    /// The change whose variance is `share` of the total beside one change of 10
+    fn with_share(share: f64) -> f64 {
+        (share * 100.0 / (1.0 - share)).sqrt()
+    }
+
+    fn kept(changes: &[f64]) -> Vec<usize> {
+        let corners = corners(changes);
+        let views: Vec<&[Changes]> = corners.iter().map(Vec::as_slice).collect();
+        kept_parameters(&views).unwrap()
+    }
+
+    #[test]
+    fn probe_leaves_out_a_share_just_inside_the_limit_in_either_order() {
+        let inside = with_share(DROPPED_SHARE * 0.99);
+        let past = with_share(DROPPED_SHARE * 1.01);
+        assert_eq!(kept(&[10.0, inside]), [0]);
+        assert_eq!(kept(&[inside, 10.0]), [1]);
+        assert_eq!(kept(&[10.0, past]), [0, 1]);
+        assert_eq!(kept(&[past, 10.0]), [0, 1]);
+    }
+
+    #[test]
+    fn probe_leaves_out_the_smaller_of_two_shares_that_pass_the_limit_together() {
+        let (smaller, larger) = (0.55f64.sqrt(), 0.65f64.sqrt());
+        for (changes, expected) in [([10.0, smaller, larger], vec![0, 2]), ([10.0, larger, smaller], vec![0, 1])] {
+            assert_eq!(kept(&changes), expected, "{changes:?}");
+        }
+        assert_eq!(kept(&[10.0, 10.0]), [0, 1]);
+    }
+
+    #[test]
+    fn probe_keeps_a_parameter_that_one_corner_needs() {
+        let mut corners = corners(&[10.0, 0.5]);
+        corners[3][1][0] = (5.0, -5.0);
+        let views: Vec<&[Changes]> = corners.iter().map(Vec::as_slice).collect();
+        assert_eq!(kept_parameters(&views).unwrap(), [0, 1]);
+    }
+
+    #[test]
+    fn probe_parameters_refuse_garbled_corners() {
+        assert!(kept_parameters(&[]).is_err());
+        let corners = corners(&[10.0, 1.0]);
+        let short = [corners[0].as_slice(), &corners[1][..1], corners[2].as_slice(), corners[3].as_slice()];
+        assert!(kept_parameters(&short).is_err());
+        let mut bad = corners.clone();
+        bad[2][0][1].0 = f64::NAN;
+        let views: Vec<&[Changes]> = bad.iter().map(Vec::as_slice).collect();
+        let error = kept_parameters(&views).unwrap_err().to_string();
+        assert!(error.contains("not finite"), "{error}");
+    }
+
+    #[test]
+    fn sigma_responses_give_late_and_early_of_each_quantity() {
+        let changes = vec![[(3.0, -1.0), (-2.0, 4.0), (0.0, 0.0), (1.0, 1.0)]];
+        assert_eq!(sigma_responses(&changes).unwrap(), [3.0, 1.0, 4.0, 2.0, 0.0, 0.0, 1.0, 0.0]);
+        assert_eq!(sigma_response_names("A->Y")[3], "ocv_sigma_cell_fall early of A->Y");
+        assert!(sigma_responses(&[]).is_err());
+        assert!(sigma_responses(&[[(f64::NAN, 0.0), (0.0, 0.0), (0.0, 0.0), (0.0, 0.0)]]).is_err());
+        assert_eq!(subset(&changes, &[0]).unwrap(), changes);
+        assert!(subset(&changes, &[1]).is_err());
     }
 }

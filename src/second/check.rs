@@ -94,9 +94,9 @@ fn on_index(index: &[f64], value: f64) -> bool {
 }
 
 /// The point of any timing group, quantity and named cell where early and late differ the
-/// most relative to the larger, among the entries at or above SIGMA_FLOOR that sit on the
-/// kit's grid of the arc (`kit`), where the tables simulate sigma. The first one wins a tie. A
-/// negative or non-finite entry fails.
+/// most relative to the larger, among the entries at or above SIGMA_FLOOR at a point that
+/// refinement added to the kit's grid of the arc (`kit`), off it in either axis. The first one
+/// wins a tie. A negative or non-finite entry fails.
 pub fn widest_split(library: &Library, cells: &[String], kit: &[CellGrids]) -> Result<TablePoint> {
     let mut found: Option<TablePoint> = None;
     for name in cells {
@@ -111,7 +111,7 @@ pub fn widest_split(library: &Library, cells: &[String], kit: &[CellGrids]) -> R
             .with_context(|| format!("the kit's grids hold no cell {name}"))?;
         for pin in &cell.pins {
             for timing in &pin.timings {
-                let simulated = &grids.output(&pin.name)?.arc(&timing.related_pin)?.delay;
+                let kit_grid = &grids.output(&pin.name)?.arc(&timing.related_pin)?.delay;
                 for (quantity, quantity_name) in QUANTITY_NAMES.iter().enumerate() {
                     let pair = sigma_pair(timing, quantity);
                     let table_name = format!("{quantity_name} of {name} {}->{}", timing.related_pin, pin.name);
@@ -138,8 +138,7 @@ pub fn widest_split(library: &Library, cells: &[String], kit: &[CellGrids]) -> R
                                 early,
                             };
                             if late.max(early) < SIGMA_FLOOR
-                                || !on_index(&simulated.index_1, slew)
-                                || !on_index(&simulated.index_2, load)
+                                || (on_index(&kit_grid.index_1, slew) && on_index(&kit_grid.index_2, load))
                             {
                                 continue;
                             }
@@ -152,7 +151,11 @@ pub fn widest_split(library: &Library, cells: &[String], kit: &[CellGrids]) -> R
             }
         }
     }
-    found.with_context(|| format!("the named cells have no sigma table entry of {SIGMA_FLOOR} ns or more"))
+    found.with_context(|| {
+        format!(
+            "the named cells have no sigma table entry of {SIGMA_FLOOR} ns or more at a point that refinement added"
+        )
+    })
 }
 
 // SIDE STATES
@@ -516,7 +519,8 @@ pub fn report(outcome: &Outcome, library: &Path, spreads: &Path, command: &str) 
     let point = &outcome.point;
     let mut text = String::from("# Sigma check\n\n");
     text.push_str(&format!(
-        "We recompute the early and late sigma of {} at the table point where they differ the most, by a \
+        "We recompute the early and late sigma of {} at the table point where they differ the most, among \
+         the points that refinement added to the kit's grid, by a \
          second simulation that shares no perturbation code with the tables. Each step writes the shifted \
          threshold into its own copy of the cell's subcircuit as the instance's `delvto`, the kit's nominal value \
          plus the step from {}. All copies and a nominal copy run in one fresh deck, so that they share their \
@@ -614,7 +618,8 @@ mod tests {
         list.iter().map(|name| name.to_string()).collect()
     }
 
-    /// Every table point of the library counts as simulated.
+    /// The library's grids without their second slew and second load, so that the points in
+    /// that row and that column count as added by refinement
     fn own_grids(library: &Library) -> Vec<CellGrids> {
         library
             .cells
@@ -631,10 +636,12 @@ mod tests {
                             .timings
                             .iter()
                             .map(|timing| {
-                                let grid = Grid {
+                                let mut grid = Grid {
                                     index_1: timing.cell_rise.index_1.clone(),
                                     index_2: timing.cell_rise.index_2.clone(),
                                 };
+                                grid.index_1.remove(1);
+                                grid.index_2.remove(1);
                                 ArcGrids { related_pin: timing.related_pin.clone(), delay: grid.clone(), power: grid }
                             })
                             .collect(),
@@ -743,34 +750,43 @@ mod tests {
     fn wider_split_below_the_floor_is_passed_over() {
         let cells = names(&["sample_clkinv"]);
         let mut library = even_library();
-        set_pair(&mut library, "sample_clkinv", 0, 0, (0, 0), 0.0009, 0.0001);
+        set_pair(&mut library, "sample_clkinv", 0, 0, (1, 1), 0.0009, 0.0001);
         set_pair(&mut library, "sample_clkinv", 0, 1, (0, 1), 0.003, 0.002);
         let point = widest_split(&library, &cells, &own_grids(&library)).unwrap();
         assert_eq!((point.quantity, (point.i, point.j)), (1, (0, 1)), "{}", point.label());
 
         let mut library = even_library();
-        set_pair(&mut library, "sample_clkinv", 0, 0, (0, 0), 0.001, 0.0001);
+        set_pair(&mut library, "sample_clkinv", 0, 0, (1, 1), 0.001, 0.0001);
         let point = widest_split(&library, &cells, &own_grids(&library)).unwrap();
-        assert_eq!((point.quantity, (point.i, point.j)), (0, (0, 0)), "{}", point.label());
+        assert_eq!((point.quantity, (point.i, point.j)), (0, (1, 1)), "{}", point.label());
     }
 
     #[test]
-    fn wider_split_off_the_kit_grid_is_passed_over() {
+    fn wider_split_on_the_kit_grid_is_passed_over() {
         let cells = names(&["sample_clkinv"]);
         let mut library = even_library();
-        set_pair(&mut library, "sample_clkinv", 0, 1, (0, 1), 0.003, 0.001);
-        set_pair(&mut library, "sample_clkinv", 0, 2, (1, 0), 0.003, 0.002);
+        set_pair(&mut library, "sample_clkinv", 0, 1, (0, 0), 0.003, 0.001);
+        set_pair(&mut library, "sample_clkinv", 0, 2, (0, 1), 0.003, 0.002);
+        set_pair(&mut library, "sample_clkinv", 0, 3, (1, 2), 0.0025, 0.002);
         let mut kit = own_grids(&library);
         let point = widest_split(&library, &cells, &kit).unwrap();
-        assert_eq!((point.quantity, (point.i, point.j)), (1, (0, 1)), "{}", point.label());
+        assert_eq!((point.quantity, (point.i, point.j)), (2, (0, 1)), "{}", point.label());
 
         for output in &mut kit[0].outputs {
             for arc in &mut output.arcs {
-                arc.delay.index_2.remove(1);
+                arc.delay.index_2.insert(1, 0.004);
             }
         }
         let point = widest_split(&library, &cells, &kit).unwrap();
-        assert_eq!((point.quantity, (point.i, point.j)), (2, (1, 0)), "{}", point.label());
+        assert_eq!((point.quantity, (point.i, point.j)), (3, (1, 2)), "{}", point.label());
+
+        for output in &mut kit[0].outputs {
+            for arc in &mut output.arcs {
+                arc.delay.index_1.insert(1, 0.08);
+            }
+        }
+        let error = widest_split(&library, &cells, &kit).unwrap_err().to_string();
+        assert!(error.contains("at a point that refinement added"), "{error}");
         assert!(widest_split(&library, &cells, &[]).is_err());
     }
 

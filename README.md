@@ -16,7 +16,8 @@ We go from devices to cells, and we keep the two kinds of variation apart. Die-t
 - Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and six transitions for the nominal run and four for the sigma deck, since internal energy at large loads is a small difference of the supply's energy and C V^2, and in a sample build with four transitions in each window clkinv_8's rise_power came out negative at its largest load. `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
 - Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
 - Pin capacitance is the charge into the pin over the input's ramp, from 0 to 100 % of the swing, divided by the swing, so rise and fall differ where the Miller charge does. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2. The leakage taken off an edge is the mean supply current over the ten steps before each end of its window, because the trapezoidal rule rings from step to step after an edge.
-- Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index, at most three times per axis. The nominal tables are then simulated on the refined grid. Sigma is simulated at the kit's grid points only, since the sigma bound is 20 % plus 0.5 ps and a sigma point costs a deck of two copies per transistor group and parameter. A sigma point runs on the plan of its own nominal transition. Liberty readers (liberty-db among them) want LVF tables on their nominal table's index, so at the points that refinement added the sigma entry is the bilinear interpolation of the kit's points, which is exactly what STA would read from a sigma table on the kit's grid. Each timing group carries its own `index_1` and `index_2`. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle.
+- Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle. Once the nominal tables hold, sigma runs at every point of the index and at the centre of every cell, each sigma deck on the plan of its point's own nominal transition. Where the bilinear interpolation of any of the eight sigma tables of a side state misses a centre by more than 5 % and by more than 0.1 ps, both midpoints of that cell join the index. The nominal and the sigma rounds share at most three per axis, and the nominal probes do not run again on the intervals that sigma splits, since each of them held already. A sigma round past the third is refused, the grid keeps its three rounds, and the cell report and the run's exit status name the cell and its miss. Every entry of every table, nominal and sigma, comes from a run at its own point, and each timing group carries its own `index_1` and `index_2`.
+- A centre probe runs only the parameters that carry most of the variance at its cell's four corners. It leaves out those of smallest share while their summed share stays within 1 % of every early and late variance at every corner, and its corners are read on the same parameters. `cells --compare-probes` runs each reduced probe on all parameters as well and reports whether both pick the same midpoints.
 
 ngspice runs inside the process through libngspice's shared API. A deck is loaded once and serves many points through `alter`, `alterparam` and `reset`. Model subsets that hold only the three devices are cut from the kit's combined library into the cache folder (`$UPKEEP_CACHE`, or else `build/cache`), so a load takes a fraction of a second.
 
@@ -39,10 +40,11 @@ The steps can also be run one at a time. `cells` runs the arcs of its cells in w
 | `upkeep-sigma solve --kind global --corner tt_025C_1v80` | `build/bpv/global_tt_025C_1v80.toml`, sigma(p) with units, and `reports/solve_global_tt_025C_1v80.md` |
 | `upkeep-sigma solve --kind local --corner tt_025C_1v80` | `build/bpv/local_tt_025C_1v80.toml`, the parameter set with its kit lines and the spread of each drawn parameter at every size, and `reports/solve_local_tt_025C_1v80.md` |
 | `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
-| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, the transistor groups and the points each grid gained |
+| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, their CPU, the transistor groups, the points each grid gained for nominal and for sigma, and the sigma probes. `--before lib/sample/before.toml` sets each cell's runs and CPU beside those of an earlier landing. Exits 2 where a sigma round is refused, after writing both files |
+| `upkeep-sigma cells ... --compare-probes` | as `cells`, with every centre probe on fewer parameters run on all of them too, and a section on whether both pick the same midpoints; exits 2 where they do not |
 | `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits non-zero past a bound |
 | `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells; exits non-zero past a bound |
-| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more, against a second simulation through one fresh deck of cell copies, each carrying its shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
+| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more at points that refinement added to the kit's grid, against a second simulation through one fresh deck of cell copies, each carrying its shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
 
