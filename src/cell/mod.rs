@@ -298,12 +298,29 @@ impl<'a> Runner<'a> {
                         _ => Estimate::guess(slew),
                     }
                 };
-                row.push(self.point(bench, slew, load, estimate, false)?);
+                let mut point = self.point(bench, slew, load, estimate, false)?;
+                if i == 0 && j == 0 {
+                    self.own_plan(bench, &mut point)?;
+                }
+                row.push(point);
             }
             rows.push(row);
         }
         self.first = Some((grid.index_1[0], grid.index_2[0], Estimate::from_measured(&rows[0][0].nominal)));
         Ok(rows)
+    }
+
+    /// Runs the first point of a table again on the plan of its own delays and transitions
+    /// where its estimate gave another plan. That estimate comes from another table or from
+    /// the slew alone, and `check nominal` compares the internal energy at this point with a
+    /// run planned from the library's own figures. On the estimate's plan nand2_1 and buf_1
+    /// came out 3.4 and 4.3 % below that run.
+    fn own_plan(&mut self, bench: &StateBench, point: &mut PointResult) -> Result<()> {
+        let own = Estimate::from_measured(&point.nominal);
+        if Plan::new(self.setup.header, point.plan.slew, point.plan.load, &own)? != point.plan {
+            *point = self.point(bench, point.plan.slew, point.plan.load, own, false)?;
+        }
+        Ok(())
     }
 
     fn point(
