@@ -22,6 +22,8 @@ use upkeep_sigma::kit::lef::cell_area;
 use upkeep_sigma::kit::liberty::{pick_shipped, CellGrids, ShippedFile, ShippedLiberty};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
 use upkeep_sigma::liberty::sample::sample_library;
+use upkeep_sigma::liberty::copied::{read_cells, with_cells_from};
+use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Header, Library};
 use upkeep_sigma::pending;
@@ -78,6 +80,12 @@ enum Command {
         /// the same midpoints; exits 2 where they do not, as where a sigma round is refused
         #[arg(long)]
         compare_probes: bool,
+        /// A cell written as it stands in `--copied-from`, without runs; each is one of `--cell`
+        #[arg(long, requires = "copied_from")]
+        copied: Vec<String>,
+        /// The library file of the copied cells, at the same corner
+        #[arg(long)]
+        copied_from: Option<PathBuf>,
     },
     /// One arc of one cell in a worker process of `cells`
     #[command(hide = true)]
@@ -226,10 +234,11 @@ fn command_without(options: &[&str]) -> String {
     format!("upkeep-sigma {}", arguments.join(" "))
 }
 
-/// The command without `--jobs` and `--before`, because the written library must not depend on
-/// the worker count or on what the report is compared with.
+/// The command without `--jobs`, `--before` and the copied cells, because the written library
+/// must not depend on the worker count, on what the report is compared with or on which of its
+/// cells were copied from a library that the same command wrote.
 fn library_command() -> String {
-    command_without(&["--jobs", "--before"])
+    command_without(&["--jobs", "--before", "--copied", "--copied-from"])
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -318,9 +327,14 @@ fn run() -> Result<ExitCode> {
             BenchRuns { points: runs }.write(&out)?;
         }
 
-        Command::Cells { corner, cell, out, jobs, before, compare_probes } => {
+        Command::Cells { corner, cell, out, jobs, before, compare_probes, copied, copied_from } => {
             let workers = Workers { count: worker_count(jobs)?, process: cli.process.clone() };
-            let options = CellsOptions { before, compare: compare_probes, command: command_without(&["--jobs"]) };
+            let copied = match copied_from {
+                Some(file) => Some(Copied { file, cells: copied }),
+                None => None,
+            };
+            let options =
+                CellsOptions { before, compare: compare_probes, copied, command: command_without(&["--jobs"]) };
             if !cells(&process, &corner, &cell, &out, &workers, &library_command(), &options)? {
                 return Ok(ExitCode::from(MISSED_BOUND));
             }
@@ -358,6 +372,7 @@ fn run() -> Result<ExitCode> {
             let options = CellsOptions {
                 before: Some(PathBuf::from(SAMPLE_BEFORE)),
                 compare: false,
+                copied: None,
                 command: format!("{command} --before {SAMPLE_BEFORE}"),
             };
             if !cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &workers, &command, &options)? {
@@ -624,8 +639,15 @@ fn run_jobs<T: Send>(
 struct CellsOptions {
     before: Option<PathBuf>,
     compare: bool,
+    copied: Option<Copied>,
     /// The command as it ran, for the report
     command: String,
+}
+
+/// Cells taken as they stand from a library file
+struct Copied {
+    file: PathBuf,
+    cells: Vec<String>,
 }
 
 /// False where a reduced centre probe and the full one decide differently in the comparison run
@@ -648,14 +670,39 @@ fn cells(
         }
         None => None,
     };
+    let copied = match &options.copied {
+        Some(copied) => {
+            for name in &copied.cells {
+                if !names.contains(name) {
+                    bail!("the copied cell {name} is not one of the cells named");
+                }
+            }
+            let text = fs::read_to_string(&copied.file)
+                .with_context(|| format!("{} can't be read", copied.file.display()))?;
+            Some((copied, text))
+        }
+        None => None,
+    };
+    let is_copied = |name: &String| copied.as_ref().is_some_and(|(copied, _)| copied.cells.contains(name));
     let inputs = CornerInputs::open(process, corner_name)?;
     let setup = inputs.setup(process, run_folder());
+    let corner = &inputs.corner;
+    let conditions =
+        Conditions { name: corner.name.clone(), process: 1.0, voltage: corner.supply, temperature: corner.temperature };
+    let mut taken = match &copied {
+        Some((copied, source)) => {
+            let file = copied.file.display().to_string();
+            read_cells(source, &file, &inputs.header, &conditions, &copied.cells)?
+        }
+        None => Vec::new(),
+    }
+    .into_iter();
 
     // Truth tables and arcs
     let mut prepared: Vec<(Prepared, CellGrids, f64)> = Vec::new();
     {
         let mut session = session()?;
-        for name in names {
+        for name in names.iter().filter(|name| !is_copied(name)) {
             let grids = inputs.kit_liberty.grids(name)?;
             let area = cell_area(&process.cell_lef, name)?;
             prepared.push((prepare(&mut session, &setup, name)?, grids, area));
@@ -712,7 +759,7 @@ fn cells(
     } else {
         format!("thresholds, units and index grids from the kit's {} Liberty", shipped.corner)
     };
-    let library = Library {
+    let mut library = Library {
         name: format!("upkeep_sigma__{}", corner.name),
         comments: vec![
             format!("Generated by `{command}`; every table comes from upkeep-sigma's own ngspice runs."),
@@ -725,26 +772,46 @@ fn cells(
             format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name),
         ],
         header: inputs.header.clone(),
-        conditions: Conditions {
-            name: corner.name.clone(),
-            process: 1.0,
-            voltage: corner.supply,
-            temperature: corner.temperature,
-        },
+        conditions,
         voltages: vec![
             ("VPWR".into(), corner.supply),
             ("VPB".into(), corner.supply),
             ("VGND".into(), 0.0),
             ("VNB".into(), 0.0),
         ],
-        cells: library_cells,
+        cells: Vec::new(),
     };
+
+    // COPIED CELLS
     let path = out.join(format!("upkeep_sigma__{}.lib", corner.name));
-    write(&path, &write_library(&library)?)?;
+    let mut built = library_cells.into_iter();
+    let text = match &copied {
+        Some((copied, source)) => {
+            for name in names {
+                let cell = if is_copied(name) { taken.next() } else { built.next() };
+                library.cells.push(cell.context("a cell of the library is missing")?);
+            }
+            let text = with_cells_from(&write_library(&library)?, source, &copied.cells)?;
+            read_back(&text, &path.display().to_string()).context("the library with its copied cells")?;
+            text
+        }
+        None => {
+            library.cells.extend(built);
+            write_library(&library)?
+        }
+    };
+    write(&path, &text)?;
     println!("wrote {}", path.display());
 
     let reports: Vec<&Report> = reports.iter().collect();
-    let text = cells_report(&corner.name, &options.command, &reports, before.as_ref())?;
+    let mut text = cells_report(&corner.name, &options.command, &reports, before.as_ref())?;
+    if let Some((copied, _)) = &copied {
+        text.push_str(&format!(
+            "\n## Copied cells\n\nThese cells were not simulated in this run. Their groups are copied as they stand from {}: {}.\n",
+            copied.file.display(),
+            copied.cells.join(", ")
+        ));
+    }
     let report_path = path.with_extension("md");
     write(&report_path, &text)?;
     println!("{text}");

@@ -928,6 +928,37 @@ fn one_and_two_jobs_write_the_same_library() {
                 || work.join("build/run").join(worker).join(format!("arc_{NAND}_1.toml")).exists()
         );
     }
+
+    // COPIED FROM THE LIBRARY WRITTEN
+    fs::write(work.join("committed.lib"), &libraries[0].0).unwrap();
+    let copy = |cell: &str, from: &str| {
+        Command::new(env!("CARGO_BIN_EXE_upkeep-sigma"))
+            .current_dir(&work)
+            .args(["--process", "process.toml", "cells", "--corner", CORNER, "--cell", NAND, "--out", "out"])
+            .args(["--copied", cell, "--copied-from", from])
+            .output()
+            .unwrap()
+    };
+    let output = copy(NAND, "committed.lib");
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let (text, report) = written(&work);
+    assert!(text == libraries[0].0, "the copied library differs from its source");
+    assert!(report.contains("## Copied cells") && report.contains(NAND), "{report}");
+
+    for (cell, from, says) in [
+        ("sky130_fd_sc_hd__buf_1", "committed.lib", "is not one of the cells named"),
+        (NAND, "missing.lib", "missing.lib can't be read"),
+    ] {
+        let output = copy(cell, from);
+        assert!(!output.status.success());
+        let error = String::from_utf8_lossy(&output.stderr);
+        assert!(error.contains(says), "`{says}` is not in: {error}");
+    }
+    let garbled = libraries[0].0.replace("cell (", "cel (");
+    fs::write(work.join("garbled.lib"), garbled).unwrap();
+    let output = copy(NAND, "garbled.lib");
+    assert!(!output.status.success());
+    assert!(!work.join(format!("out/upkeep_sigma__{CORNER}.lib")).exists());
 }
 
 #[test]

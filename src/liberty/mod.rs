@@ -140,6 +140,7 @@ pub struct Library {
     pub cells: Vec<Cell>,
 }
 
+pub mod copied;
 pub mod interpolate;
 pub mod readback;
 pub mod sample;
