@@ -41,6 +41,7 @@ The steps can also be run one at a time. `cells` runs the arcs of its cells in w
 | `upkeep-sigma solve --kind local --corner tt_025C_1v80` | `build/bpv/local_tt_025C_1v80.toml`, the parameter set with its kit lines and the spread of each drawn parameter at every size, and `reports/solve_local_tt_025C_1v80.md` |
 | `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, their CPU, the transistor groups, the points each grid gained for nominal and for sigma, and the sigma probes. `--before lib/sample/before.toml` sets each cell's runs and CPU beside those of an earlier landing. Exits 2 where a sigma round is refused, after writing both files |
+| `upkeep-sigma cells ... --copied sky130_fd_sc_hd__xnor2_1 --copied-from lib/sample/upkeep_sigma__tt_025C_1v80.lib` | as `cells`, with each copied cell's group taken as it stands from a library of the same corner and header instead of simulated, and the report naming the copied cells. CI builds the sample so (see CI) |
 | `upkeep-sigma cells ... --compare-probes` | as `cells`, with every centre probe on fewer parameters run on all of them too, and a section on whether both pick the same midpoints; exits 2 where they do not |
 | `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits non-zero past a bound |
 | `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells; exits non-zero past a bound |

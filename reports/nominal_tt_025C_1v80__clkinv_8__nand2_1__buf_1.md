@@ -11,42 +11,42 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 | sky130_fd_sc_hd__clkinv_8 | A rise from meas | 1.581482e-2 | fall from meas | 1.476981e-2 | pF | 1.07075 | apart by over 4 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power !A | 5.798190e-4 | ground return | 5.790790e-4 | nW | 1.00128 | within 1 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power A | 3.269429e-2 | ground return | 3.269486e-2 | nW | 0.99998 | within 1 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF | 4.528725e0 | C V^2 | 4.476190e0 | pJ | 1.01174 | within 3 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF | 4.528149e0 | C V^2 | 4.476190e0 | pJ | 1.01161 | within 3 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 4.638763e-2 | meas over the edge | 4.641018e-2 | pJ | 0.99951 | within 2 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -2.379407e-2 | meas over the edge | -2.378704e-2 | pJ | 1.00030 | within 2 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 2.379407e-2 | input charge times supply | 5.826143e-2 | pJ | 0.40840 | below 1 | pass |
-| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated, nearest point 0.05313293000 ns, 0.0005000000000 pF | 2.681788e-2 | rise_power there | 4.592219e-2 | pJ | 0.58399 | below 1 | pass |
+| sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated, nearest point 0.05313293000 ns, 0.0005000000000 pF | 2.681780e-2 | rise_power there | 4.591468e-2 | pJ | 0.58408 | below 1 | pass |
 | sky130_fd_sc_hd__nand2_1 | A rise_capacitance | 1.630058e-3 | meas over the ramp | 1.629760e-3 | pF | 1.00018 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | A fall_capacitance | 1.655259e-3 | meas over the ramp | 1.654976e-3 | pF | 1.00017 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | A rise from meas | 1.629760e-3 | fall from meas | 1.654976e-3 | pF | 0.98476 | apart by over 4 % | too close to show a swap |
 | sky130_fd_sc_hd__nand2_1 | B rise_capacitance | 1.793777e-3 | meas over the ramp | 1.793965e-3 | pF | 0.99990 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | B fall_capacitance | 1.671285e-3 | meas over the ramp | 1.670942e-3 | pF | 1.00021 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | B fall_capacitance | 1.671284e-3 | meas over the ramp | 1.670942e-3 | pF | 1.00020 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | B rise from meas | 1.793965e-3 | fall from meas | 1.670942e-3 | pF | 1.07362 | apart by over 4 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power !A&!B | 5.867806e-5 | ground return | 5.868734e-5 | nW | 0.99984 | within 1 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power !A&B | 2.217476e-4 | ground return | 2.217415e-4 | nW | 1.00003 | within 1 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power A&!B | 2.083583e-4 | ground return | 2.083263e-4 | nW | 1.00015 | within 1 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power A&B | 5.449241e-3 | ground return | 5.449143e-3 | nW | 1.00002 | within 1 % | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from A rise_power plus C V^2 at 0.01000000000 ns, 0.1666359000 pF | 5.461883e-1 | C V^2 | 5.399003e-1 | pJ | 1.01165 | within 3 % | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 5.201370e-3 | meas over the edge | 5.199541e-3 | pJ | 1.00035 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.156232e-3 | meas over the edge | -1.155049e-3 | pJ | 1.00102 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.156232e-3 | input charge times supply | 6.662947e-3 | pJ | 0.17353 | below 1 | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from A fall_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | 1.665680e-3 | rise_power there | 4.858906e-3 | pJ | 0.34281 | below 1 | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from B rise_power plus C V^2 at 0.01000000000 ns, 0.1666359000 pF | 5.479445e-1 | C V^2 | 5.399003e-1 | pJ | 1.01490 | within 3 % | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 7.616429e-3 | meas over the edge | 7.721088e-3 | pJ | 0.98644 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from A rise_power plus C V^2 at 0.01000000000 ns, 0.1666359000 pF | 5.460256e-1 | C V^2 | 5.399003e-1 | pJ | 1.01135 | within 3 % | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 5.201371e-3 | meas over the edge | 5.199541e-3 | pJ | 1.00035 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.156231e-3 | meas over the edge | -1.155049e-3 | pJ | 1.00102 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.156231e-3 | input charge times supply | 6.662947e-3 | pJ | 0.17353 | below 1 | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from A fall_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | 1.665459e-3 | rise_power there | 4.858447e-3 | pJ | 0.34280 | below 1 | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from B rise_power plus C V^2 at 0.01000000000 ns, 0.1666359000 pF | 5.478544e-1 | C V^2 | 5.399003e-1 | pJ | 1.01473 | within 3 % | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 7.616428e-3 | meas over the edge | 7.721088e-3 | pJ | 0.98644 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | Y from B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.039692e-3 | meas over the edge | -1.039250e-3 | pJ | 1.00043 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | Y from B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.039692e-3 | input charge times supply | 6.551761e-3 | pJ | 0.15869 | below 1 | pass |
-| sky130_fd_sc_hd__nand2_1 | Y from B fall_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | 1.577202e-3 | rise_power there | 7.249485e-3 | pJ | 0.21756 | below 1 | pass |
+| sky130_fd_sc_hd__nand2_1 | Y from B fall_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | 1.577368e-3 | rise_power there | 7.219720e-3 | pJ | 0.21848 | below 1 | pass |
 | sky130_fd_sc_hd__buf_1 | A rise_capacitance | 1.401208e-3 | meas over the ramp | 1.401296e-3 | pF | 0.99994 | within 2 % | pass |
-| sky130_fd_sc_hd__buf_1 | A fall_capacitance | 1.332685e-3 | meas over the ramp | 1.332357e-3 | pF | 1.00025 | within 2 % | pass |
+| sky130_fd_sc_hd__buf_1 | A fall_capacitance | 1.332723e-3 | meas over the ramp | 1.332357e-3 | pF | 1.00027 | within 2 % | pass |
 | sky130_fd_sc_hd__buf_1 | A rise from meas | 1.401296e-3 | fall from meas | 1.332357e-3 | pF | 1.05174 | apart by over 4 % | pass |
 | sky130_fd_sc_hd__buf_1 | leakage_power !A | 2.784387e-3 | ground return | 2.784369e-3 | nW | 1.00001 | within 1 % | pass |
 | sky130_fd_sc_hd__buf_1 | leakage_power A | 2.784295e-3 | ground return | 2.784369e-3 | nW | 0.99997 | within 1 % | pass |
-| sky130_fd_sc_hd__buf_1 | X from A rise_power plus C V^2 at 0.01000000000 ns, 0.1300148000 pF | 4.246790e-1 | C V^2 | 4.212480e-1 | pJ | 1.00815 | within 3 % | pass |
+| sky130_fd_sc_hd__buf_1 | X from A rise_power plus C V^2 at 0.01000000000 ns, 0.1300148000 pF | 4.243968e-1 | C V^2 | 4.212480e-1 | pJ | 1.00748 | within 3 % | pass |
 | sky130_fd_sc_hd__buf_1 | X from A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 2.567309e-3 | meas over the edge | 2.566557e-3 | pJ | 1.00029 | within 2 % | pass |
-| sky130_fd_sc_hd__buf_1 | X from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 7.753259e-3 | meas over the edge | 7.753832e-3 | pJ | 0.99993 | within 2 % | pass |
-| sky130_fd_sc_hd__buf_1 | X from A rise_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | -1.950898e-3 | fall_power there | 7.286507e-3 | pJ | -0.26774 | below 1 | pass |
+| sky130_fd_sc_hd__buf_1 | X from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 7.753348e-3 | meas over the edge | 7.753832e-3 | pJ | 0.99994 | within 2 % | pass |
+| sky130_fd_sc_hd__buf_1 | X from A rise_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | -1.950891e-3 | fall_power there | 7.286868e-3 | pJ | -0.26773 | below 1 | pass |
 
-The worst line takes 68 % of its bound: sky130_fd_sc_hd__nand2_1 Y from B rise_power at 0.01000000000 ns, 0.0005000000000 pF 7.616429e-3 pJ against meas over the edge 7.721088e-3 pJ: ratio 0.98644, within 2 %, pass.
+The worst line takes 68 % of its bound: sky130_fd_sc_hd__nand2_1 Y from B rise_power at 0.01000000000 ns, 0.0005000000000 pF 7.616428e-3 pJ against meas over the edge 7.721088e-3 pJ: ratio 0.98644, within 2 %, pass.
 
 ## Bounds
 

@@ -7,35 +7,35 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 | cell | figure | value | against | reference | unit | ratio | bound | result |
 |---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__xnor2_1 | A rise_capacitance | 3.587660e-3 | meas over the ramp | 3.586519e-3 | pF | 1.00032 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.387569e-3 | meas over the ramp | 3.384108e-3 | pF | 1.00102 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.388252e-3 | meas over the ramp | 3.384108e-3 | pF | 1.00122 | within 2 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | A rise from meas | 3.586519e-3 | fall from meas | 3.384108e-3 | pF | 1.05981 | apart by over 4 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | B rise_capacitance | 3.236358e-3 | meas over the ramp | 3.235458e-3 | pF | 1.00028 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.220006e-3 | meas over the ramp | 3.216236e-3 | pF | 1.00117 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.219996e-3 | meas over the ramp | 3.216236e-3 | pF | 1.00117 | within 2 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | B rise from meas | 3.235458e-3 | fall from meas | 3.216236e-3 | pF | 1.00598 | apart by over 4 % | too close to show a swap |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&!B | 4.333908e-4 | ground return | 4.340735e-4 | nW | 0.99843 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&B | 5.656800e-3 | ground return | 5.657473e-3 | nW | 0.99988 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power A&!B | 3.117519e-3 | ground return | 3.117770e-3 | nW | 0.99992 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power A&B | 5.670389e-3 | ground return | 5.670885e-3 | nW | 0.99991 | within 1 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.266106e-1 | C V^2 | 2.254718e-1 | pJ | 1.00505 | within 3 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.058327e-3 | meas over the edge | 9.704763e-4 | pJ | 1.09052 | within 2 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.587489e-2 | meas over the edge | 1.605925e-2 | pJ | 0.98852 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.569029e-4 | fall_power there | 1.550547e-2 | pJ | -0.01012 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.372888e-1 | C V^2 | 2.254718e-1 | pJ | 1.05241 | within 3 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.130126e-2 | meas over the edge | 1.150676e-2 | pJ | 0.98214 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -8.285931e-4 | meas over the edge | -7.539406e-4 | pJ | 1.09902 | within 2 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 8.285931e-4 | input charge times supply | 1.235651e-2 | pJ | 0.06706 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 1.360083e-3 | rise_power there | 1.094171e-2 | pJ | 0.12430 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.285203e-1 | C V^2 | 2.254718e-1 | pJ | 1.01352 | within 3 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 2.738929e-3 | meas over the edge | 2.737716e-3 | pJ | 1.00044 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.413048e-2 | meas over the edge | 1.422968e-2 | pJ | 0.99303 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.946658e-3 | fall_power there | 1.325790e-2 | pJ | -0.14683 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.355065e-1 | C V^2 | 2.254718e-1 | pJ | 1.04451 | within 3 % | FAIL |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 9.843817e-3 | meas over the edge | 9.929367e-3 | pJ | 0.99138 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.967840e-3 | meas over the edge | -1.895341e-3 | pJ | 1.03825 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.269423e-1 | C V^2 | 2.254718e-1 | pJ | 1.00652 | within 3 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.058329e-3 | meas over the edge | 9.704807e-4 | pJ | 1.09052 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.587487e-2 | meas over the edge | 1.605925e-2 | pJ | 0.98852 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when B rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.568966e-4 | fall_power there | 1.548253e-2 | pJ | -0.01013 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.372517e-1 | C V^2 | 2.254718e-1 | pJ | 1.05225 | within 3 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B rise_power at 0.01000000000 ns, 0.0005000000000 pF | 1.130241e-2 | meas over the edge | 1.150676e-2 | pJ | 0.98224 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -8.285928e-4 | meas over the edge | -7.539406e-4 | pJ | 1.09902 | within 2 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 8.285928e-4 | input charge times supply | 1.235651e-2 | pJ | 0.06706 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from A when !B fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 1.375360e-3 | rise_power there | 1.091267e-2 | pJ | 0.12603 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.285048e-1 | C V^2 | 2.254718e-1 | pJ | 1.01345 | within 3 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 2.738927e-3 | meas over the edge | 2.737716e-3 | pJ | 1.00044 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A fall_power at 0.01000000000 ns, 0.0005000000000 pF | 1.413046e-2 | meas over the edge | 1.422968e-2 | pJ | 0.99303 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when A rise_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | -1.946626e-3 | fall_power there | 1.323984e-2 | pJ | -0.14703 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power plus C V^2 at 0.01000000000 ns, 0.06959005000 pF | 2.357227e-1 | C V^2 | 2.254718e-1 | pJ | 1.04546 | within 3 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A rise_power at 0.01000000000 ns, 0.0005000000000 pF | 9.843748e-3 | meas over the edge | 9.927145e-3 | pJ | 0.99160 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.967840e-3 | meas over the edge | -1.895319e-3 | pJ | 1.03826 | within 2 % | FAIL |
 | sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.967840e-3 | input charge times supply | 1.112465e-2 | pJ | 0.17689 | below 1 | pass |
-| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 2.665244e-3 | rise_power there | 9.563817e-3 | pJ | 0.27868 | below 1 | pass |
+| sky130_fd_sc_hd__xnor2_1 | Y from B when !A fall_power negated, nearest point 0.2823108000 ns, 0.0005000000000 pF | 2.688531e-3 | rise_power there | 9.536930e-3 | pJ | 0.28191 | below 1 | pass |
 
-The worst line takes 495 % of its bound: sky130_fd_sc_hd__xnor2_1 Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF -8.285931e-4 pJ against meas over the edge -7.539406e-4 pJ: ratio 1.09902, within 2 %, FAIL.
+The worst line takes 495 % of its bound: sky130_fd_sc_hd__xnor2_1 Y from A when !B fall_power at 0.01000000000 ns, 0.0005000000000 pF -8.285928e-4 pJ against meas over the edge -7.539406e-4 pJ: ratio 1.09902, within 2 %, FAIL.
 
 ## Bounds
 
@@ -51,11 +51,11 @@ Internal energy is the energy drawn from VPWR and VPB over an output edge's wind
 
 | cell | arc | slew (ns) | load (pF) | output edge | input charge (fC) | supply charge (fC) | energy (pJ) |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__xnor2_1 | A->Y (B) | 0.01000000000 | 0.0005000000000 | rise | 6.8662 | 1.4298 | 0.000970 |
+| sky130_fd_sc_hd__xnor2_1 | A->Y (B) | 0.01000000000 | 0.0005000000000 | rise | 6.8660 | 1.4298 | 0.000970 |
 | sky130_fd_sc_hd__xnor2_1 | A->Y (B) | 0.01000000000 | 0.0005000000000 | fall | -6.8247 | 8.9235 | 0.016059 |
 | sky130_fd_sc_hd__xnor2_1 | A->Y (!B) | 0.01000000000 | 0.0005000000000 | rise | -6.7588 | 7.3228 | 0.011507 |
 | sky130_fd_sc_hd__xnor2_1 | A->Y (!B) | 0.01000000000 | 0.0005000000000 | fall | 6.8647 | -0.4093 | -0.000754 |
 | sky130_fd_sc_hd__xnor2_1 | B->Y (A) | 0.01000000000 | 0.0005000000000 | rise | 5.8897 | 2.4210 | 0.002738 |
 | sky130_fd_sc_hd__xnor2_1 | B->Y (A) | 0.01000000000 | 0.0005000000000 | fall | -5.9319 | 7.9158 | 0.014230 |
-| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | rise | -6.2323 | 6.4374 | 0.009929 |
+| sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | rise | -6.2299 | 6.4361 | 0.009927 |
 | sky130_fd_sc_hd__xnor2_1 | B->Y (!A) | 0.01000000000 | 0.0005000000000 | fall | 6.1804 | -1.0426 | -0.001895 |

@@ -8,10 +8,10 @@ A cell run is one nominal transient or one shifted copy of a sigma deck, whose c
 
 | cell | cell runs | deck loads | retries | transistor groups | parameters varied | not drawn by the kit | zero spread |
 |---|---|---|---|---|---|---|---|
-| clkinv_8 | 5322 | 4 | 1 | 2 | 2 | 2 | 0 |
-| xnor2_1 | 28949 | 38 | 5 | 10 | 10 | 10 | 0 |
-| nand2_1 | 15088 | 12 | 0 | 4 | 4 | 4 | 0 |
-| buf_1 | 5442 | 13 | 0 | 4 | 4 | 4 | 0 |
+| clkinv_8 | 5323 | 4 | 1 | 2 | 2 | 2 | 0 |
+| xnor2_1 | 28953 | 38 | 5 | 10 | 10 | 10 | 0 |
+| nand2_1 | 15090 | 12 | 0 | 4 | 4 | 4 | 0 |
+| buf_1 | 5443 | 13 | 0 | 4 | 4 | 4 | 0 |
 
 ## Cost
 
@@ -20,10 +20,10 @@ The earlier figures come from one run at commit a549163, `upkeep-sigma cells --c
 
 | cell | cell runs | CPU | nominal transients | their CPU | sigma copies | their CPU | cell runs at a549163 | CPU at a549163 | CPU ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| clkinv_8 | 5322 | 1249 s | 1122 | 205 s | 4200 | 1041 s | 1073 | 170 s | 7.34 |
-| xnor2_1 | 28949 | 7365 s | 2123 | 370 s | 26826 | 6968 s | 5876 | 1139 s | 6.47 |
-| nand2_1 | 15088 | 676 s | 1954 | 105 s | 13134 | 565 s | 2402 | 92 s | 7.35 |
-| buf_1 | 5442 | 537 s | 630 | 67 s | 4812 | 465 s | 725 | 47 s | 11.33 |
+| clkinv_8 | 5323 | 777 s | 1123 | 150 s | 4200 | 625 s | 1073 | 170 s | 4.56 |
+| xnor2_1 | 28953 | 4066 s | 2127 | 244 s | 26826 | 3804 s | 5876 | 1139 s | 3.57 |
+| nand2_1 | 15090 | 437 s | 1956 | 64 s | 13134 | 369 s | 2402 | 92 s | 4.76 |
+| buf_1 | 5443 | 336 s | 631 | 41 s | 4812 | 292 s | 725 | 47 s | 7.10 |
 
 ## Transistor groups
 
