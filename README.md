@@ -63,17 +63,19 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## CI
 
-`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 1535109, pinned to two cores with `taskset -c 0,1` on this machine, 1604 s in all. The same run at the landing of local variation, on the first plan, took 3504 s, with the sample library at 2143 s.
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 4bbafa0, pinned to two cores with `taskset -c 0,1` on this machine, 1841 s in all.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| tests | `cargo test --release` | 485 s |
-| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 77 s and 167 s |
-| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 65 s and 76 s |
-| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 75 s |
-| sample-library | clkinv_8, xnor2_1, nand2_1 and buf_1 at tt_025C_1v80, 10,076 cell runs | 527 s |
-| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 4 s, 7 s and 2 s |
-| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 117 s |
+| tests | `cargo test --release` | 490 s |
+| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 82 s and 184 s |
+| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 69 s and 77 s |
+| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 72 s |
+| sample-library | clkinv_8, nand2_1 and buf_1 rebuilt at tt_025C_1v80 with 29,856 cell runs, and xnor2_1 copied from `lib/sample` | 743 s |
+| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 3 s, 7 s and 2 s |
+| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 110 s |
+
+With sigma at every index point the four sample cells no longer fit. In the offline run that wrote `lib/sample`, xnor2_1 took 4066 s of the four cells' 5616 s of CPU, so all four would need at least 2808 s on two cores and would put the run past 60 minutes. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`). The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The three rebuilt cells took 743 s, 23 s over the sample step's 12 minutes.
 
 The plan check's other 30 points (xnor2_1 and buf_1) and its CPU benchmark run offline into `reports/plan_tt_025C_1v80.md`. The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
 

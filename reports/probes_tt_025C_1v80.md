@@ -8,10 +8,10 @@ A cell run is one nominal transient or one shifted copy of a sigma deck, whose c
 
 | cell | cell runs | deck loads | retries | transistor groups | parameters varied | not drawn by the kit | zero spread |
 |---|---|---|---|---|---|---|---|
-| clkinv_8 | 5322 | 4 | 1 | 2 | 2 | 2 | 0 |
-| xnor2_1 | 47489 | 47 | 5 | 10 | 10 | 10 | 0 |
-| nand2_1 | 22296 | 16 | 0 | 4 | 4 | 4 | 0 |
-| buf_1 | 5554 | 16 | 0 | 4 | 4 | 4 | 0 |
+| clkinv_8 | 5323 | 4 | 1 | 2 | 2 | 2 | 0 |
+| xnor2_1 | 47493 | 47 | 5 | 10 | 10 | 10 | 0 |
+| nand2_1 | 22298 | 16 | 0 | 4 | 4 | 4 | 0 |
+| buf_1 | 5555 | 16 | 0 | 4 | 4 | 4 | 0 |
 
 ## Cost
 
@@ -19,10 +19,10 @@ CPU is that of the worker processes that ran the cell's arcs, from the process c
 
 | cell | cell runs | CPU | nominal transients | their CPU | sigma copies | their CPU |
 |---|---|---|---|---|---|---|
-| clkinv_8 | 5322 | 1240 s | 1122 | 204 s | 4200 | 1033 s |
-| xnor2_1 | 47489 | 11876 s | 2123 | 369 s | 45366 | 11469 s |
-| nand2_1 | 22296 | 990 s | 1954 | 117 s | 20342 | 863 s |
-| buf_1 | 5554 | 539 s | 630 | 70 s | 4924 | 465 s |
+| clkinv_8 | 5323 | 700 s | 1123 | 141 s | 4200 | 557 s |
+| xnor2_1 | 47493 | 6407 s | 2127 | 252 s | 45366 | 6130 s |
+| nand2_1 | 22298 | 617 s | 1956 | 70 s | 20342 | 541 s |
+| buf_1 | 5555 | 330 s | 631 | 42 s | 4924 | 285 s |
 
 ## Transistor groups
 
