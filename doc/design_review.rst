@@ -196,7 +196,7 @@ Third review
      - Sigma simulated at the kit's 7 x 7 points and interpolated between them read 1.04 to 1.15 times a direct run on clkinv_8's delays and up to 1.68 times on its transitions.
      - high
      - Sigma at every index point. Once the nominal tables hold, the centre of every cell runs as a sigma point, and where the bilinear interpolation of any of the eight sigma tables of a side state misses it by more than 5 % and by more than 0.1 ps, both midpoints of the cell join the index. The rounds, three per axis, are shared with the nominal refinement. A centre probe runs only the parameters that carry all but 1 % of the variance at its cell's corners.
-     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). In that run the four cells took 54,809 cell runs and 5616 s of CPU, so CI rebuilds three of them, see R4-6.
+     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). In that run the four cells took 54,809 cell runs and 4979 s of CPU, so CI rebuilds three of them, see R4-6.
    * - R4-2
      - A step tied to the input slew over the whole window spends the transient's time on timepoints that no edge needs.
      - high
@@ -221,7 +221,7 @@ Third review
      - The CI table was over 60 minutes on two cores once the later rows were costed.
      - high
      - Solves at other corners stay offline, and the table shows no margin.
-     - Restated in README, section CI, from one ``.ci/run`` on a fresh clone of commit 4bbafa0 pinned to two cores, 1841 s in all. With sigma at every index point (R4-1) the four sample cells need at least 2808 s on two cores, so the sample step rebuilds clkinv_8, nand2_1 and buf_1 in 743 s and copies xnor2_1 from ``lib/sample``, and ``signoff/pending`` lists this as ``miss:ci:two-core-budget``. The solves at other corners are not built yet and are not in CI.
+     - Restated in README, section CI, from one ``.ci/run`` on a fresh clone of commit 4bbafa0 pinned to two cores, 1841 s in all. With sigma at every index point (R4-1) the four sample cells need at least 2490 s on two cores, so the sample step rebuilds clkinv_8, nand2_1 and buf_1 in 743 s and copies xnor2_1 from ``lib/sample``, and ``signoff/pending`` lists this as ``miss:ci:two-core-budget``. The solves at other corners are not built yet and are not in CI.
    * - R4-7
      - OpenSTA keeps the max slew of groups that a constant disables, and STA drops stage covariance through slew.
      - medium

@@ -75,7 +75,7 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 | check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 3 s, 7 s and 2 s |
 | signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 110 s |
 
-With sigma at every index point the four sample cells no longer fit. In the offline run that wrote `lib/sample`, xnor2_1 took 4066 s of the four cells' 5616 s of CPU, so all four would need at least 2808 s on two cores and would put the run past 60 minutes. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`). The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The three rebuilt cells took 743 s, 23 s over the sample step's 12 minutes.
+With sigma at every index point the four sample cells no longer fit. In the offline run that wrote `lib/sample`, xnor2_1 took 3555 s of the four cells' 4979 s of CPU, so all four would need at least 2490 s on two cores. With the other steps below that leaves 12 s of the 60 minutes and none of the 6 that the cell-sigma proof needs. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`). The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The three rebuilt cells took 743 s, 23 s over the sample step's 12 minutes.
 
 The plan check's other 30 points (xnor2_1 and buf_1) and its CPU benchmark run offline into `reports/plan_tt_025C_1v80.md`. The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
 

@@ -20,10 +20,10 @@ The earlier figures come from one run at commit a549163, `upkeep-sigma cells --c
 
 | cell | cell runs | CPU | nominal transients | their CPU | sigma copies | their CPU | cell runs at a549163 | CPU at a549163 | CPU ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| clkinv_8 | 5323 | 777 s | 1123 | 150 s | 4200 | 625 s | 1073 | 170 s | 4.56 |
-| xnor2_1 | 28953 | 4066 s | 2127 | 244 s | 26826 | 3804 s | 5876 | 1139 s | 3.57 |
-| nand2_1 | 15090 | 437 s | 1956 | 64 s | 13134 | 369 s | 2402 | 92 s | 4.76 |
-| buf_1 | 5443 | 336 s | 631 | 41 s | 4812 | 292 s | 725 | 47 s | 7.10 |
+| clkinv_8 | 5323 | 702 s | 1123 | 145 s | 4200 | 555 s | 1073 | 123 s | 5.71 |
+| xnor2_1 | 28953 | 3555 s | 2127 | 247 s | 26826 | 3292 s | 5876 | 674 s | 5.28 |
+| nand2_1 | 15090 | 420 s | 1956 | 61 s | 13134 | 355 s | 2402 | 69 s | 6.09 |
+| buf_1 | 5443 | 302 s | 631 | 41 s | 4812 | 259 s | 725 | 37 s | 8.14 |
 
 ## Transistor groups
 
