@@ -41,6 +41,7 @@ The steps can also be run one at a time. `cells` runs the arcs of its cells in w
 | `upkeep-sigma solve --kind local --corner tt_025C_1v80` | `build/bpv/local_tt_025C_1v80.toml`, the parameter set with its kit lines and the spread of each drawn parameter at every size, and `reports/solve_local_tt_025C_1v80.md` |
 | `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
 | `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, their CPU, the transistor groups, the points each grid gained for nominal and for sigma, and the sigma probes. `--before lib/sample/before.toml` sets each cell's runs and CPU beside those of an earlier landing. Exits 2 where a sigma round is refused, after writing both files |
+| `upkeep-sigma cells ... --copied sky130_fd_sc_hd__xnor2_1 --copied-from lib/sample/upkeep_sigma__tt_025C_1v80.lib` | as `cells`, with each copied cell's group taken as it stands from a library of the same corner and header instead of simulated, and the report naming the copied cells. CI builds the sample so (see CI) |
 | `upkeep-sigma cells ... --compare-probes` | as `cells`, with every centre probe on fewer parameters run on all of them too, and a section on whether both pick the same midpoints; exits 2 where they do not |
 | `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits non-zero past a bound |
 | `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells; exits non-zero past a bound |
@@ -62,17 +63,19 @@ The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sig
 
 ## CI
 
-`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 1535109, pinned to two cores with `taskset -c 0,1` on this machine, 1604 s in all. The same run at the landing of local variation, on the first plan, took 3504 s, with the sample library at 2143 s.
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` on a fresh clone of commit 4bbafa0, pinned to two cores with `taskset -c 0,1` on this machine, 1841 s in all.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| tests | `cargo test --release` | 485 s |
-| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 77 s and 167 s |
-| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 65 s and 76 s |
-| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 75 s |
-| sample-library | clkinv_8, xnor2_1, nand2_1 and buf_1 at tt_025C_1v80, 10,076 cell runs | 527 s |
-| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 4 s, 7 s and 2 s |
-| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 117 s |
+| tests | `cargo test --release` | 490 s |
+| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 82 s and 184 s |
+| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 69 s and 77 s |
+| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 72 s |
+| sample-library | clkinv_8, nand2_1 and buf_1 rebuilt at tt_025C_1v80 with 29,856 cell runs, and xnor2_1 copied from `lib/sample` | 743 s |
+| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library | 3 s, 7 s and 2 s |
+| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 110 s |
+
+With sigma at every index point the four sample cells no longer fit. In the offline run that wrote `lib/sample`, xnor2_1 took 3555 s of the four cells' 4979 s of CPU, so all four would need at least 2490 s on two cores. With the other steps below that leaves 12 s of the 60 minutes and none of the 6 that the cell-sigma proof needs. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`). The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The three rebuilt cells took 743 s, 23 s over the sample step's 12 minutes.
 
 The plan check's other 30 points (xnor2_1 and buf_1) and its CPU benchmark run offline into `reports/plan_tt_025C_1v80.md`. The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
 
