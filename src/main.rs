@@ -689,10 +689,12 @@ fn cells(
     let corner = &inputs.corner;
     let conditions =
         Conditions { name: corner.name.clone(), process: 1.0, voltage: corner.supply, temperature: corner.temperature };
+    // In the order of `names`, in which the library takes them
     let mut taken = match &copied {
         Some((copied, source)) => {
             let file = copied.file.display().to_string();
-            read_cells(source, &file, &inputs.header, &conditions, &copied.cells)?
+            let in_order: Vec<String> = names.iter().filter(|name| is_copied(name)).cloned().collect();
+            read_cells(source, &file, &inputs.header, &conditions, &in_order)?
         }
         None => Vec::new(),
     }

@@ -13,6 +13,7 @@ use upkeep_sigma::cell::nominal::check;
 use upkeep_sigma::cell::sigma::MULTIPLE;
 use upkeep_sigma::cell::{characterise, run_point, run_points, PointResult, Setup};
 use upkeep_sigma::kit::liberty::ShippedLiberty;
+use upkeep_sigma::liberty::copied::cell_text;
 use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{
@@ -944,6 +945,21 @@ fn one_and_two_jobs_write_the_same_library() {
     let (text, report) = written(&work);
     assert!(text == libraries[0].0, "the copied library differs from its source");
     assert!(report.contains("## Copied cells") && report.contains(NAND), "{report}");
+
+    // Two cells copied in the other order than they are named keep the named order.
+    let buf = "sky130_fd_sc_hd__buf_1";
+    let nand_block = cell_text(&libraries[0].0, NAND).unwrap();
+    let two = libraries[0].0.replacen(nand_block, &format!("{nand_block}{}", nand_block.replace(NAND, buf)), 1);
+    fs::write(work.join("two.lib"), &two).unwrap();
+    let output = Command::new(env!("CARGO_BIN_EXE_upkeep-sigma"))
+        .current_dir(&work)
+        .args(["--process", "process.toml", "cells", "--corner", CORNER, "--cell", NAND, "--cell", buf, "--out", "out"])
+        .args(["--copied", buf, "--copied", NAND, "--copied-from", "two.lib"])
+        .output()
+        .unwrap();
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    let below_command = |text: &str| text.split_once('\n').unwrap().1.to_string();
+    assert!(below_command(&written(&work).0) == below_command(&two), "two copied cells were written in another order");
 
     for (cell, from, says) in [
         ("sky130_fd_sc_hd__buf_1", "committed.lib", "is not one of the cells named"),
