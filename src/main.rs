@@ -21,9 +21,9 @@ use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
 use upkeep_sigma::kit::liberty::{pick_shipped, CellGrids, ShippedFile, ShippedLiberty};
 use upkeep_sigma::kit::subset::{write_subset, Subset};
-use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::liberty::copied::{read_cells, with_cells_from};
 use upkeep_sigma::liberty::readback::read_back;
+use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Header, Library};
 use upkeep_sigma::pending;
@@ -677,8 +677,8 @@ fn cells(
                     bail!("the copied cell {name} is not one of the cells named");
                 }
             }
-            let text = fs::read_to_string(&copied.file)
-                .with_context(|| format!("{} can't be read", copied.file.display()))?;
+            let text =
+                fs::read_to_string(&copied.file).with_context(|| format!("{} can't be read", copied.file.display()))?;
             Some((copied, text))
         }
         None => None,

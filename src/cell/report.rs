@@ -373,4 +373,36 @@ mod tests {
         );
         assert!(text.contains("| test_1 | 3 | 1 (X3) | nfet_01v8 | 0.42 x 0.15 um | Vfb | mu0 | none |"), "{text}");
     }
+
+    #[test]
+    fn earlier_landing_reads_and_a_missing_garbled_or_empty_file_fails() {
+        let folder = std::env::temp_dir().join(format!("upkeep_before_{}", std::process::id()));
+        fs::create_dir_all(&folder).unwrap();
+        let good =
+            "commit = \"a549163\"\nrun = \"one run\"\n\n[[cell]]\nname = \"clkinv_8\"\nruns = 1073\ncpu = 122.9\n";
+        let cases = [
+            ("good.toml", good.to_string(), None),
+            ("garbled.toml", good.replace("runs = 1073", "rns = 1073"), Some("is garbled")),
+            ("zero.toml", good.replace("runs = 1073", "runs = 0"), Some("0 runs")),
+            ("negative.toml", good.replace("cpu = 122.9", "cpu = -1.0"), Some("-1 s of CPU")),
+        ];
+        for (name, text, says) in cases {
+            let path = folder.join(name);
+            fs::write(&path, text).unwrap();
+            match says {
+                None => {
+                    let before = Before::read(&path).unwrap();
+                    assert_eq!(before.cell("clkinv_8").unwrap().runs, 1073);
+                    assert!(before.cell("xnor2_1").is_err());
+                }
+                Some(says) => {
+                    let error = format!("{:#}", Before::read(&path).unwrap_err());
+                    assert!(error.contains(says), "{name}: {error}");
+                }
+            }
+        }
+        let error = format!("{:#}", Before::read(&folder.join("missing.toml")).unwrap_err());
+        assert!(error.contains("can't be read"), "{error}");
+        fs::remove_dir_all(&folder).unwrap();
+    }
 }

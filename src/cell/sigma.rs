@@ -104,13 +104,17 @@ pub fn late_early(changes: &[(f64, f64)]) -> Result<(f64, f64)> {
     }
     let mut late = 0.0;
     let mut early = 0.0;
-    for &(up, down) in changes {
-        let late_k = up.max(down).max(0.0) / MULTIPLE;
-        let early_k = (-up).max(-down).max(0.0) / MULTIPLE;
+    for &change in changes {
+        let (late_k, early_k) = late_early_terms(change);
         late += late_k * late_k;
         early += early_k * early_k;
     }
     Ok((late.sqrt(), early.sqrt()))
+}
+
+/// One parameter's late and early sigma from its changes at plus and minus MULTIPLE sigma
+fn late_early_terms((up, down): (f64, f64)) -> (f64, f64) {
+    (up.max(down).max(0.0) / MULTIPLE, (-up).max(-down).max(0.0) / MULTIPLE)
 }
 
 // CENTRE PROBES
@@ -146,9 +150,8 @@ fn variance_terms(changes: &[Changes]) -> Vec<Vec<f64>> {
         .map(|change| {
             change
                 .iter()
-                .flat_map(|&(up, down)| {
-                    let late = up.max(down).max(0.0) / MULTIPLE;
-                    let early = (-up).max(-down).max(0.0) / MULTIPLE;
+                .flat_map(|&pair| {
+                    let (late, early) = late_early_terms(pair);
                     [late * late, early * early]
                 })
                 .collect()

@@ -57,7 +57,11 @@ pub fn read_cells(
     names
         .iter()
         .map(|name| {
-            read.cells.iter().find(|cell| cell.name == *name).cloned().with_context(|| format!("{file} has no cell {name}"))
+            read.cells
+                .iter()
+                .find(|cell| cell.name == *name)
+                .cloned()
+                .with_context(|| format!("{file} has no cell {name}"))
         })
         .collect()
 }
@@ -71,7 +75,10 @@ mod tests {
 
     #[test]
     fn cell_text_runs_to_the_closing_brace_of_its_depth() {
-        assert_eq!(cell_text(WRITTEN, "b").unwrap(), "    cell (\"b\") {\n        area : 2;\n        pin (\"A\") {\n        }\n    }\n");
+        assert_eq!(
+            cell_text(WRITTEN, "b").unwrap(),
+            "    cell (\"b\") {\n        area : 2;\n        pin (\"A\") {\n        }\n    }\n"
+        );
     }
 
     #[test]
