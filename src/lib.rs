@@ -3,6 +3,7 @@ pub mod cell;
 pub mod device;
 pub mod kit;
 pub mod liberty;
+pub mod listed;
 pub mod pending;
 pub mod process;
 pub mod second;

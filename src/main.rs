@@ -15,7 +15,7 @@ use upkeep_sigma::bpv::spreads::{global_path, Spreads};
 use upkeep_sigma::cell::bench::StateBench;
 use upkeep_sigma::cell::nominal;
 use upkeep_sigma::cell::plan_check::{self, BenchRuns, PointRuns, SlewPosition, ALL_SLEWS};
-use upkeep_sigma::cell::report::{cells_report, differing_decisions, refused_rounds, Before};
+use upkeep_sigma::cell::report::{cells_report, differing_decisions, listed_misses, refused_rounds, Before};
 use upkeep_sigma::cell::{characterise_arc, finish, prepare, ArcResult, Prepared, Report, Setup};
 use upkeep_sigma::device::{Bench, MEASURE_NAMES, MEASURE_UNITS};
 use upkeep_sigma::kit::lef::cell_area;
@@ -26,6 +26,7 @@ use upkeep_sigma::liberty::readback::read_back;
 use upkeep_sigma::liberty::sample::sample_library;
 use upkeep_sigma::liberty::writer::write_library;
 use upkeep_sigma::liberty::{Conditions, Header, Library};
+use upkeep_sigma::listed::{self, misses_path, Misses, MISSED_BOUND};
 use upkeep_sigma::pending;
 use upkeep_sigma::process::{default_path, Corner, Process};
 use upkeep_sigma::second::check as sigma_check;
@@ -77,7 +78,7 @@ enum Command {
         #[arg(long)]
         before: Option<PathBuf>,
         /// Runs every reduced centre probe on all parameters too and reports whether both pick
-        /// the same midpoints; exits 2 where they do not, as where a sigma round is refused
+        /// the same midpoints; exits 3 where they do not, as where a sigma round is refused
         #[arg(long)]
         compare_probes: bool,
         /// A cell written as it stands in `--copied-from`, without runs; each is one of `--cell`
@@ -134,6 +135,15 @@ enum Command {
     Pending {
         #[arg(default_value = "signoff/pending")]
         file: PathBuf,
+    },
+    /// Compares the misses that a listed step wrote with its `miss:` row and the row's expected
+    /// misses in signoff/listed; exits 3 where they disagree
+    Listed {
+        key: String,
+        /// The misses file that the step's command wrote beside its report
+        misses: PathBuf,
+        #[arg(long, default_value = "signoff/pending")]
+        pending: PathBuf,
     },
 }
 
@@ -195,9 +205,6 @@ enum Kind {
 }
 
 const BPV_FOLDER: &str = "build/bpv";
-/// Exit status of `check nominal` when it ran and a figure missed its bound, apart from 1 for a
-/// check that could not run, so that CI can run a listed miss and still fail on a crash
-const MISSED_BOUND: u8 = 2;
 const SAMPLE_CORNER: &str = "tt_025C_1v80";
 const SAMPLE_CELLS: &[&str] =
     &["sky130_fd_sc_hd__clkinv_8", "sky130_fd_sc_hd__xnor2_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1"];
@@ -234,11 +241,10 @@ fn command_without(options: &[&str]) -> String {
     format!("upkeep-sigma {}", arguments.join(" "))
 }
 
-/// The command without `--jobs`, `--before` and the copied cells, because the written library
-/// must not depend on the worker count, on what the report is compared with or on which of its
-/// cells were copied from a library that the same command wrote.
+/// The command without `--jobs` and `--before`, because the written library must not depend
+/// on the worker count or on what the report is compared with
 fn library_command() -> String {
-    command_without(&["--jobs", "--before", "--copied", "--copied-from"])
+    command_without(&["--jobs", "--before"])
 }
 
 fn write(path: &Path, text: &str) -> Result<()> {
@@ -287,20 +293,18 @@ fn run() -> Result<ExitCode> {
 
         Command::Check { check: Check::Device { kind, corner } } => {
             if !check_device(&process, kind, &corner)? {
-                return Ok(ExitCode::FAILURE);
+                return Ok(ExitCode::from(MISSED_BOUND));
             }
         }
 
         Command::Check { check: Check::Nominal { corner, cell, library } } => {
-            if !check_nominal(&process, &corner, &cell, &library)? {
-                return Ok(ExitCode::from(MISSED_BOUND));
-            }
+            return Ok(ExitCode::from(check_nominal(&process, &corner, &cell, &library)?));
         }
 
         Command::Check { check: Check::Sigma { corner, cell, library, spreads } } => {
             let spreads = spreads.unwrap_or_else(|| local_path(Path::new(BPV_FOLDER), &corner));
             if !check_sigma(&process, &corner, &cell, &library, &spreads)? {
-                return Ok(ExitCode::FAILURE);
+                return Ok(ExitCode::from(MISSED_BOUND));
             }
         }
 
@@ -329,15 +333,10 @@ fn run() -> Result<ExitCode> {
 
         Command::Cells { corner, cell, out, jobs, before, compare_probes, copied, copied_from } => {
             let workers = Workers { count: worker_count(jobs)?, process: cli.process.clone() };
-            let copied = match copied_from {
-                Some(file) => Some(Copied { file, cells: copied }),
-                None => None,
-            };
+            let copied = copied_from.map(|file| Copied { file, cells: copied });
             let options =
                 CellsOptions { before, compare: compare_probes, copied, command: command_without(&["--jobs"]) };
-            if !cells(&process, &corner, &cell, &out, &workers, &library_command(), &options)? {
-                return Ok(ExitCode::from(MISSED_BOUND));
-            }
+            return Ok(ExitCode::from(cells(&process, &corner, &cell, &out, &workers, &library_command(), &options)?));
         }
 
         Command::Arc { corner, cell, arc, compare_probes, worker, out } => {
@@ -360,7 +359,7 @@ fn run() -> Result<ExitCode> {
                     &format!("upkeep-sigma solve --kind {name} --corner {SAMPLE_CORNER}"),
                 )?;
                 if !check_device(&process, kind, SAMPLE_CORNER)? {
-                    return Ok(ExitCode::FAILURE);
+                    return Ok(ExitCode::from(MISSED_BOUND));
                 }
             }
             let cells_named: Vec<String> = SAMPLE_CELLS.iter().map(|c| c.to_string()).collect();
@@ -375,9 +374,16 @@ fn run() -> Result<ExitCode> {
                 copied: None,
                 command: format!("{command} --before {SAMPLE_BEFORE}"),
             };
-            if !cells(&process, SAMPLE_CORNER, &cells_named, Path::new(SAMPLE_FOLDER), &workers, &command, &options)? {
-                return Ok(ExitCode::from(MISSED_BOUND));
-            }
+            let folder = Path::new(SAMPLE_FOLDER);
+            return Ok(ExitCode::from(cells(
+                &process,
+                SAMPLE_CORNER,
+                &cells_named,
+                folder,
+                &workers,
+                &command,
+                &options,
+            )?));
         }
 
         Command::WriterSample { out } => {
@@ -400,6 +406,21 @@ fn run() -> Result<ExitCode> {
                 }
                 return Ok(ExitCode::FAILURE);
             }
+        }
+
+        Command::Listed { key, misses, pending } => {
+            let comparison = listed::compare_files(&pending, &key, &misses)?;
+            for line in &comparison.lines {
+                println!("{line}");
+            }
+            if !comparison.faults.is_empty() {
+                for fault in &comparison.faults {
+                    eprintln!("error: {fault}");
+                }
+                eprintln!("error: the misses in {} do not agree with {key}", misses.display());
+                return Ok(ExitCode::from(MISSED_BOUND));
+            }
+            println!("the misses in {} agree with {key}", misses.display());
         }
     }
     Ok(ExitCode::SUCCESS)
@@ -650,7 +671,8 @@ struct Copied {
     cells: Vec<String>,
 }
 
-/// False where a reduced centre probe and the full one decide differently in the comparison run
+/// The exit status: 0, or `MISSED_BOUND` where a sigma round was refused or, in the comparison
+/// run, a reduced centre probe and the full one decide differently
 fn cells(
     process: &Process,
     corner_name: &str,
@@ -659,7 +681,7 @@ fn cells(
     workers: &Workers,
     command: &str,
     options: &CellsOptions,
-) -> Result<bool> {
+) -> Result<u8> {
     let before = match &options.before {
         Some(path) => {
             let before = Before::read(path)?;
@@ -761,18 +783,33 @@ fn cells(
     } else {
         format!("thresholds, units and index grids from the kit's {} Liberty", shipped.corner)
     };
+    let mut comments = Vec::new();
+    match &copied {
+        None => {
+            comments.push(format!("Generated by `{command}`; every table comes from upkeep-sigma's own ngspice runs."))
+        }
+        Some((copied, _)) => {
+            comments.push(format!(
+                "Generated by `{command}`; the tables of the cells that it simulated come from upkeep-sigma's own ngspice runs."
+            ));
+            let in_order: Vec<String> = names.iter().filter(|name| is_copied(name)).cloned().collect();
+            comments.push(format!(
+                "Not simulated by this command, copied as they stand from {}: {}.",
+                copied.file.display(),
+                in_order.join(", ")
+            ));
+        }
+    }
+    comments.push(format!(
+        "Sigma tables hold local variation from the local spreads in {}, solved at {} with the kit's {} section.",
+        spreads_path.display(),
+        spreads.corner,
+        spreads.section
+    ));
+    comments.push(format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name));
     let mut library = Library {
         name: format!("upkeep_sigma__{}", corner.name),
-        comments: vec![
-            format!("Generated by `{command}`; every table comes from upkeep-sigma's own ngspice runs."),
-            format!(
-                "Sigma tables hold local variation from the local spreads in {}, solved at {} with the kit's {} section.",
-                spreads_path.display(),
-                spreads.corner,
-                spreads.section
-            ),
-            format!("Nominal tables, capacitances, leakage and power at {}; {grid_source}.", corner.name),
-        ],
+        comments,
         header: inputs.header.clone(),
         conditions,
         voltages: vec![
@@ -818,28 +855,44 @@ fn cells(
     write(&report_path, &text)?;
     println!("{text}");
     println!("wrote {}", report_path.display());
-    let mut held = true;
+
+    // MISSES
+    let misses = Misses {
+        command: options.command.clone(),
+        cells: names.iter().filter(|name| !is_copied(name)).cloned().collect(),
+        copied: names.iter().filter(|name| is_copied(name)).cloned().collect(),
+        miss: listed_misses(&reports)?,
+    };
+    let misses_file = misses_path(&path);
+    misses.write(&misses_file)?;
+    println!("wrote {}", misses_file.display());
     for refused in refused_rounds(&reports) {
         eprintln!("error: sigma round refused in {refused}");
-        held = false;
     }
-    if options.compare {
-        let differing = differing_decisions(&reports);
-        if differing > 0 {
-            eprintln!("error: {differing} centres are decided differently by the reduced and the full probe");
-            held = false;
-        }
+    let differing = differing_decisions(&reports);
+    if differing > 0 {
+        eprintln!("error: {differing} centres are decided differently by the reduced and the full probe");
     }
-    Ok(held)
+    Ok(misses.exit_status())
 }
 
-/// The nominal check of a built library; false when a figure misses its bound.
-fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Path) -> Result<bool> {
+/// The nominal check of a built library, with its exit status: 0, or `MISSED_BOUND` where a
+/// figure misses its bound
+fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Path) -> Result<u8> {
     let report_path = Path::new(REPORT_FOLDER).join(nominal::report_name(corner, cells)?);
     let outcome = nominal::run(process, corner, cells, library, run_folder())?;
     let text = nominal::report(&outcome, library, &command_line());
     write(&report_path, &text)?;
     println!("wrote {}", report_path.display());
+    let misses = Misses {
+        command: command_line(),
+        cells: cells.to_vec(),
+        copied: Vec::new(),
+        miss: nominal::listed_misses(&outcome.lines),
+    };
+    let misses_file = misses_path(&report_path);
+    misses.write(&misses_file)?;
+    println!("wrote {}", misses_file.display());
     for line in &outcome.lines {
         println!("{}", line.describe());
     }
@@ -848,9 +901,9 @@ fn check_nominal(process: &Process, corner: &str, cells: &[String], library: &Pa
     }
     if let Err(error) = nominal::gate(&outcome.lines) {
         eprintln!("error: {error:#}");
-        return Ok(false);
+        return Ok(MISSED_BOUND);
     }
-    Ok(true)
+    Ok(misses.exit_status())
 }
 
 struct PlanSelection<'a> {

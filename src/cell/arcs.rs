@@ -31,6 +31,15 @@ impl Arc {
         format!("{}->{}", self.related_pin, self.output)
     }
 
+    /// As "A->Y negative"
+    pub fn name(&self) -> String {
+        let sense = match self.sense {
+            Sense::Positive => "positive",
+            Sense::Negative => "negative",
+        };
+        format!("{} {sense}", self.label())
+    }
+
     /// The product of every other input at the state, as "A1&!A2&B1", or None where the pin
     /// has no side inputs
     pub fn state_when(&self, inputs: &[String], state: usize) -> Option<String> {

@@ -1390,7 +1390,7 @@ fn positions(refined: &[f64], index: &[f64], tolerance: f64) -> Result<Vec<usize
 #[cfg(test)]
 mod tests {
     use super::arcs::Sense;
-    use super::refine::Miss;
+    use super::refine::{Miss, Refusal};
     use super::*;
     use crate::liberty::interpolate::bilinear;
     use crate::liberty::TimingSense;
@@ -1730,7 +1730,12 @@ mod tests {
             probes: 3,
             worst: Some(worst.clone()),
             sigma_worst: Some(sigma_worst.clone()),
-            refused: Some("the cell from slew 0.01 to 0.0230506 ns would need a fourth refinement".into()),
+            refused: Some(Refusal {
+                slews: [0.01, 0.0230506],
+                loads: [0.0005, 0.0005],
+                axis: 1,
+                miss: sigma_worst.clone(),
+            }),
         };
         let first = StateTable {
             arc: 1,

@@ -11,6 +11,7 @@ use crate::bpv::local_spreads::LocalSpreads;
 use crate::kit::subset::write_subset;
 use crate::liberty::readback::{expression_text, read_back};
 use crate::liberty::{Cell, Direction as PinDirection, Header, InternalPower, Library, Pin, Table, Timing};
+use crate::listed;
 use crate::process::{Corner, Process};
 use crate::spice::{deck, session, Session};
 
@@ -58,10 +59,22 @@ impl Rule {
     }
 }
 
+/// Where a line's figure lies, for the misses that a listed step compares
+#[derive(Debug, Clone, Default, PartialEq)]
+pub struct Place {
+    /// The arc with its sense, as "A->Y negative", or the pin of a pin's own figure
+    pub arc: String,
+    /// The `when` of the arc or of a leakage state
+    pub state: String,
+    /// Slew in ns and load in pF of a table entry
+    pub point: Option<(f64, f64)>,
+}
+
 /// One compared figure, the value named by `figure` against the reference named by `against`
 #[derive(Debug, Clone, PartialEq)]
 pub struct Line {
     pub cell: String,
+    pub place: Place,
     pub figure: String,
     pub against: String,
     pub unit: &'static str,
@@ -145,6 +158,25 @@ pub fn worst(lines: &[Line]) -> Option<&Line> {
         }
     }
     found
+}
+
+/// The gating lines past their bound, as a listed step's result file holds them
+pub fn listed_misses(lines: &[Line]) -> Vec<listed::Miss> {
+    lines
+        .iter()
+        .filter(|line| line.gates() && !line.passed())
+        .map(|line| listed::Miss {
+            cell: line.cell.clone(),
+            arc: line.place.arc.clone(),
+            state: line.place.state.clone(),
+            figure: line.figure.clone(),
+            slew: line.place.point.map(|point| point.0),
+            load: line.place.point.map(|point| point.1),
+            relative: 100.0 * (line.ratio() - 1.0),
+            difference: line.value - line.reference,
+            unit: line.unit.to_string(),
+        })
+        .collect()
 }
 
 pub fn gate(lines: &[Line]) -> Result<()> {
@@ -653,7 +685,9 @@ fn check_cell(
                 measured[1].push(-run.ramp_charge[1] / supply * 1e12);
             }
         }
-        outcome.lines.extend(capacitance_lines(name, input, library_values, &measured)?);
+        for line in capacitance_lines(name, input, library_values, &measured)? {
+            outcome.lines.push(Line { place: Place { arc: input.clone(), ..line.place.clone() }, ..line });
+        }
     }
 
     // LEAKAGE
@@ -670,6 +704,7 @@ fn check_cell(
     for arc in &arcs {
         let power = arc_power(cell, arc)?;
         let group = format!("{} from {}{}", arc.output, arc.related_pin, when_label(&arc.when));
+        let first_line = outcome.lines.len();
 
         // Hand calculation at the largest load, where the load's C V^2 is nearly all of it
         let entry = last_load_entry(&power.rise_power, "rise_power")?;
@@ -705,6 +740,10 @@ fn check_cell(
         }
 
         outcome.lines.push(cycle_line(name, &group, power)?);
+        for line in &mut outcome.lines[first_line..] {
+            line.place.arc = arc.name();
+            line.place.state = arc.when.clone().unwrap_or_default();
+        }
     }
     Ok(())
 }
@@ -720,7 +759,16 @@ fn new_line(
     reference: f64,
     rule: Rule,
 ) -> Line {
-    Line { cell: cell.to_string(), figure, against: against.to_string(), unit, value, reference, rule }
+    Line {
+        cell: cell.to_string(),
+        place: Place::default(),
+        figure,
+        against: against.to_string(),
+        unit,
+        value,
+        reference,
+        rule,
+    }
 }
 
 /// Rise and fall against the greatest charge of the input's side states, in pF, and rise
@@ -746,14 +794,17 @@ fn capacitance_lines(cell: &str, input: &str, library: [f64; 2], measured: &[Vec
 /// In nW
 fn leakage_line(cell: &str, when: &str, value: f64, ground: f64) -> Line {
     let figure = format!("leakage_power {when}");
-    new_line(cell, figure, "ground return", "nW", value, ground, Rule::Within(LEAKAGE_BOUND))
+    let line = new_line(cell, figure, "ground return", "nW", value, ground, Rule::Within(LEAKAGE_BOUND));
+    Line { place: Place { state: when.to_string(), ..Place::default() }, ..line }
 }
 
 /// The rise_power entry (slew, load, energy) at the largest load, in ns, pF and pJ
 fn load_energy_line(cell: &str, group: &str, (slew, load, rise): (f64, f64, f64), supply: f64) -> Line {
     let load_energy = load * supply * supply;
     let figure = format!("{group} rise_power plus C V^2 at {} ns, {} pF", index_text(slew), index_text(load));
-    new_line(cell, figure, "C V^2", "pJ", rise + load_energy, load_energy, Rule::Within(LOAD_ENERGY_BOUND))
+    let rule = Rule::Within(LOAD_ENERGY_BOUND);
+    let line = new_line(cell, figure, "C V^2", "pJ", rise + load_energy, load_energy, rule);
+    Line { place: Place { point: Some((slew, load)), ..Place::default() }, ..line }
 }
 
 /// A rise_power or fall_power entry at the smallest slew and load, in ns, pF and pJ
@@ -787,6 +838,9 @@ fn edge_energy_lines(cell: &str, entry: &LibraryEnergy, runs: &[EdgeEnergy]) -> 
         let figure = format!("{group} {attribute} negated at {point}");
         lines.push(new_line(cell, figure, "input charge times supply", "pJ", -value, runs[picked].pushed, Rule::Below));
     }
+    for line in &mut lines {
+        line.place.point = Some((slew, load));
+    }
     Ok(lines)
 }
 
@@ -811,6 +865,7 @@ fn cycle_line(cell: &str, group: &str, power: &InternalPower) -> Result<Line> {
             };
             lines.push(Line {
                 cell: cell.to_string(),
+                place: Place { point: Some((*slew, *load)), ..Place::default() },
                 figure: format!(
                     "{group} {} negated, nearest point {} ns, {} pF",
                     less.0,
@@ -981,6 +1036,7 @@ mod tests {
     fn line(value: f64, reference: f64, rule: Rule) -> Line {
         Line {
             cell: "sample_clkinv".to_string(),
+            place: Place::default(),
             figure: format!("figure {value}"),
             against: "reference".to_string(),
             unit: "pF",

@@ -83,9 +83,35 @@ pub struct Refinement {
     pub worst: Option<Miss>,
     /// Largest sigma miss among the centres of the final grid
     pub sigma_worst: Option<Miss>,
-    /// The sigma round refused at the limit of rounds, with the cell that asked for it and its
-    /// miss. The grid then stays as it is, and its sigma misses are left.
-    pub refused: Option<String>,
+    /// The sigma round refused at the limit of rounds. The grid then stays as it is, and its
+    /// sigma misses are left.
+    pub refused: Option<Refusal>,
+}
+
+/// The cell of the grid that asked for a round past the limit, on the axis that had none left,
+/// with its worst sigma miss
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Refusal {
+    /// In ns
+    pub slews: [f64; 2],
+    /// In pF
+    pub loads: [f64; 2],
+    pub axis: usize,
+    pub miss: Miss,
+}
+
+impl Refusal {
+    pub fn describe(&self) -> String {
+        format!(
+            "the cell from slew {} to {} ns and load {} to {} pF would need a fourth refinement of {}, where {}",
+            index_text(self.slews[0]),
+            index_text(self.slews[1]),
+            index_text(self.loads[0]),
+            index_text(self.loads[1]),
+            AXIS_NAMES[self.axis],
+            self.miss.describe()
+        )
+    }
 }
 
 pub struct Probe {
@@ -377,15 +403,12 @@ pub fn refine(
         let worst_cell = missed.iter().reduce(|kept, next| if next.2.score() > kept.2.score() { next } else { kept });
         let refused = match (worst_cell, (0..2).find(|&axis| rounds[axis] == MAX_ROUNDS)) {
             (None, _) => None,
-            (Some((i, j, miss)), Some(axis)) => Some(format!(
-                "the cell from slew {} to {} ns and load {} to {} pF would need a fourth refinement of {}, where {}",
-                index_text(rows[*i]),
-                index_text(rows[i + 1]),
-                index_text(columns[*j]),
-                index_text(columns[j + 1]),
-                AXIS_NAMES[axis],
-                miss.describe()
-            )),
+            (Some((i, j, miss)), Some(axis)) => Some(Refusal {
+                slews: [rows[*i], rows[i + 1]],
+                loads: [columns[*j], columns[j + 1]],
+                axis,
+                miss: miss.clone(),
+            }),
             (Some(_), None) => {
                 // BOTH MIDPOINTS OF EACH CELL MISSED
                 let added: [BTreeSet<usize>; 2] =
@@ -684,7 +707,7 @@ mod tests {
         let grid = Grid { index_1: vec![1.0, 2.0], index_2: vec![1.0, 2.0] };
         let kink = |slew: f64, load: f64| (1.0 + 10.0 * (slew - 1.3).abs() + 10.0 * (load - 1.3).abs()) * 1e-12;
         let refined = refine_sigma(&grid, kink).unwrap();
-        let refused = refined.refused.expect("a fourth round is refused");
+        let refused = refined.refused.expect("a fourth round is refused").describe();
         assert!(refused.contains("would need a fourth refinement of index_1"), "{refused}");
         assert!(refused.contains("the cell from slew 1.250000000 to 1.375000000 ns"), "{refused}");
         assert!(refused.contains("ocv_sigma_cell_rise late of A->Y at slew 1.312500000"), "{refused}");
@@ -721,7 +744,7 @@ mod tests {
         let near = |slew: f64, _: f64| 0.1 + (slew - 1.25).abs();
         let base: Vec<Vec<Vec<f64>>> = grid.index_1.iter().map(|&slew| vec![vec![near(slew, 1.0)]; 2]).collect();
         let refined = refine(&grid, &base, &names, &mut Both { nominal: near }).unwrap();
-        let refused = refined.refused.expect("a fourth round is refused");
+        let refused = refined.refused.expect("a fourth round is refused").describe();
         assert!(refused.contains("would need a fourth refinement of index_1"), "{refused}");
         assert!(
             refused.contains("the cell from slew 1.000000000 to 1.125000000 ns and load 1.000000000 to 1.500000000 pF"),

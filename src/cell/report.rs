@@ -5,10 +5,11 @@ use std::path::Path;
 use anyhow::{bail, Context, Result};
 use serde::Deserialize;
 
-use super::arcs::{Arc, Sense};
+use super::arcs::Arc;
 use super::refine::{Miss, MAX_ROUNDS, NOMINAL_BOUND, SIGMA_BOUND};
-use super::sigma::{GroupParameter, DROPPED_SHARE};
+use super::sigma::{response_parts, GroupParameter, DROPPED_SHARE};
 use super::Report;
+use crate::listed;
 
 // EARLIER LANDING
 
@@ -74,10 +75,54 @@ pub fn refused_rounds(reports: &[&Report]) -> Vec<String> {
         .iter()
         .flat_map(|report| {
             report.arcs.iter().zip(&report.refinements).filter_map(|(arc, refinement)| {
-                refinement.refused.as_ref().map(|round| format!("{} {}: {round}", report.cell, arc_name(arc)))
+                refinement.refused.as_ref().map(|round| format!("{} {}: {}", report.cell, arc.name(), round.describe()))
             })
         })
         .collect()
+}
+
+/// A sigma miss at a probe, in the form of a listed step's result file
+fn listed_miss(cell: &str, arc: &Arc, miss: &Miss, figure_note: &str) -> Result<listed::Miss> {
+    let (figure, label) = response_parts(&miss.response)?;
+    let state = match label.strip_prefix(&arc.label()).map(str::trim) {
+        Some("") => String::new(),
+        Some(when) => when
+            .strip_prefix('(')
+            .and_then(|when| when.strip_suffix(')'))
+            .with_context(|| format!("the state of `{}` is not in parentheses", miss.response))?
+            .to_string(),
+        None => bail!("`{}` does not belong to arc {}", miss.response, arc.label()),
+    };
+    Ok(listed::Miss {
+        cell: cell.to_string(),
+        arc: arc.name(),
+        state,
+        figure: format!("{figure}{figure_note}"),
+        slew: Some(miss.slew),
+        load: Some(miss.load),
+        relative: 100.0 * (miss.interpolated - miss.simulated) / miss.simulated.abs(),
+        difference: (miss.interpolated - miss.simulated) * 1e12,
+        unit: "ps".to_string(),
+    })
+}
+
+/// What made a cells run miss its bound: each refused sigma round with the worst miss of the
+/// cell that asked for it, and each centre that the reduced and the full probe decide
+/// differently, with the full probe's miss
+pub fn listed_misses(reports: &[&Report]) -> Result<Vec<listed::Miss>> {
+    let mut misses = Vec::new();
+    for report in reports {
+        for ((arc, refinement), probes) in report.arcs.iter().zip(&report.refinements).zip(&report.probes) {
+            if let Some(refusal) = &refinement.refused {
+                misses.push(listed_miss(&report.cell, arc, &refusal.miss, "")?);
+            }
+            for comparison in probes.comparisons.iter().filter(|comparison| !comparison.same_decision()) {
+                let note = format!(", decided otherwise on {} of {} parameters", comparison.kept, comparison.varied);
+                misses.push(listed_miss(&report.cell, arc, &comparison.full, &note)?);
+            }
+        }
+    }
+    Ok(misses)
 }
 
 /// Centres where the reduced and the full probe decide differently, over all arcs
@@ -88,14 +133,6 @@ pub fn differing_decisions(reports: &[&Report]) -> usize {
         .flat_map(|probes| &probes.comparisons)
         .filter(|comparison| !comparison.same_decision())
         .count()
-}
-
-fn arc_name(arc: &Arc) -> String {
-    let sense = match arc.sense {
-        Sense::Positive => "positive",
-        Sense::Negative => "negative",
-    };
-    format!("{} {sense}", arc.label())
 }
 
 pub fn cells_report(corner: &str, command: &str, reports: &[&Report], before: Option<&Before>) -> Result<String> {
@@ -247,7 +284,7 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report], before: Op
                 text,
                 "| {} | {} | {} | {} | {} and {} | {} and {} | {} and {} | {} | {} | {} | {} | {} |",
                 short(&report.cell),
-                arc_name(arc),
+                arc.name(),
                 size(&refinement.base),
                 size(&refinement.grid),
                 refinement.gained[0],
@@ -263,7 +300,7 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report], before: Op
                 largest_left(&refinement.sigma_worst)
             );
             if let Some(round) = &refinement.refused {
-                refused.push(format!("- {} {}: {round}.", short(&report.cell), arc_name(arc)));
+                refused.push(format!("- {} {}: {}.", short(&report.cell), arc.name(), round.describe()));
             }
         }
     }
@@ -301,7 +338,7 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report], before: Op
                     text,
                     "| {} | {} | {} | {kept} of {varied} | {alike} | {} | {largest:.3} |",
                     short(&report.cell),
-                    arc_name(arc),
+                    arc.name(),
                     comparisons.len(),
                     comparisons.len() - alike
                 );
@@ -314,8 +351,11 @@ pub fn cells_report(corner: &str, command: &str, reports: &[&Report], before: Op
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::cell::arcs::Sense;
     use crate::cell::function::TruthTable;
-    use crate::cell::Cost;
+    use crate::cell::grids::Grid;
+    use crate::cell::refine::{Refinement, Refusal};
+    use crate::cell::{ArcProbes, Cost, ProbeComparison};
     use crate::variation::{Finger, TransistorGroup};
 
     fn group(device: &str, names: &[&str]) -> TransistorGroup {
@@ -335,6 +375,93 @@ mod tests {
 
     fn parameter(group: usize, parameter: usize, local: &str, step: f64) -> GroupParameter {
         GroupParameter { group, parameter, local: local.into(), name: format!("{local} of {group}"), step, drawn: true }
+    }
+
+    fn empty_report(arcs: Vec<Arc>, refinements: Vec<Refinement>, probes: Vec<ArcProbes>) -> Report {
+        Report {
+            cell: "sky130_fd_sc_hd__xnor2_1".into(),
+            groups: Vec::new(),
+            parameters: Vec::new(),
+            skipped: Vec::new(),
+            truth: TruthTable { inputs: vec![], outputs: vec![], values: vec![], leakage: vec![] },
+            arcs,
+            refinements,
+            probes,
+            states: Vec::new(),
+            transients: 0,
+            loads: 0,
+            retries: 0,
+            cost: Cost::default(),
+            cpu: 0.0,
+        }
+    }
+
+    fn xnor_arc(pin: &str, sense: Sense) -> Arc {
+        Arc { output: "Y".into(), related_pin: pin.into(), sense, when: None, states: vec![0] }
+    }
+
+    fn sigma_miss(response: &str, simulated: f64, interpolated: f64) -> Miss {
+        Miss { slew: 0.0878, load: 0.00507, response: response.into(), simulated, interpolated, bound: SIGMA_BOUND }
+    }
+
+    fn refinement(refused: Option<Refusal>) -> Refinement {
+        let grid = Grid { index_1: vec![0.01, 1.5], index_2: vec![0.0005, 0.07] };
+        Refinement {
+            base: grid.clone(),
+            grid,
+            gained: [0, 0],
+            sigma_gained: [0, 0],
+            rounds: [3, 3],
+            probes: 0,
+            worst: None,
+            sigma_worst: None,
+            refused,
+        }
+    }
+
+    #[test]
+    fn refused_round_and_differing_probe_are_listed_and_exit_three() {
+        let late = sigma_miss("ocv_sigma_cell_fall late of A->Y (!B)", 3.5e-12, 3.68e-12);
+        let refusal = Refusal { slews: [0.053, 0.122], loads: [0.0042, 0.0059], axis: 0, miss: late };
+        let reduced = sigma_miss("ocv_sigma_rise_transition early of B->Y", 2.0e-12, 2.05e-12);
+        let full = sigma_miss("ocv_sigma_rise_transition early of B->Y", 2.0e-12, 2.3e-12);
+        let comparison = ProbeComparison { kept: 3, varied: 10, reduced, full };
+        let report = empty_report(
+            vec![xnor_arc("A", Sense::Negative), xnor_arc("B", Sense::Positive)],
+            vec![refinement(Some(refusal)), refinement(None)],
+            vec![
+                ArcProbes { sigma: 1, reduced: 0, comparisons: Vec::new() },
+                ArcProbes { sigma: 1, reduced: 1, comparisons: vec![comparison] },
+            ],
+        );
+        let misses = listed_misses(&[&report]).unwrap();
+        assert_eq!(misses.len(), 2);
+        let first = &misses[0];
+        assert_eq!((first.arc.as_str(), first.state.as_str()), ("A->Y negative", "!B"));
+        assert_eq!(first.figure, "ocv_sigma_cell_fall late");
+        assert!((first.relative - 100.0 * 0.18 / 3.5).abs() < 1e-9 && (first.difference - 0.18).abs() < 1e-9);
+        assert_eq!((first.slew, first.load, first.unit.as_str()), (Some(0.0878), Some(0.00507), "ps"));
+        assert_eq!((misses[1].arc.as_str(), misses[1].state.as_str()), ("B->Y positive", ""));
+        assert_eq!(misses[1].figure, "ocv_sigma_rise_transition early, decided otherwise on 3 of 10 parameters");
+        assert!((misses[1].relative - 15.0).abs() < 1e-9);
+
+        let run = |miss| listed::Misses { command: "cells".into(), cells: Vec::new(), copied: Vec::new(), miss };
+        assert_eq!(run(misses).exit_status(), listed::MISSED_BOUND);
+        assert_eq!(listed::MISSED_BOUND, 3);
+        let held = empty_report(
+            vec![xnor_arc("A", Sense::Negative)],
+            vec![refinement(None)],
+            vec![ArcProbes { sigma: 1, reduced: 0, comparisons: Vec::new() }],
+        );
+        assert_eq!(run(listed_misses(&[&held]).unwrap()).exit_status(), 0);
+    }
+
+    #[test]
+    fn miss_of_another_arc_or_without_state_parentheses_fails() {
+        let arc = xnor_arc("A", Sense::Negative);
+        assert!(listed_miss("x", &arc, &sigma_miss("ocv_sigma_cell_fall late of B->Y (!A)", 1.0, 2.0), "").is_err());
+        assert!(listed_miss("x", &arc, &sigma_miss("ocv_sigma_cell_fall late of A->Y !B", 1.0, 2.0), "").is_err());
+        assert!(listed_miss("x", &arc, &sigma_miss("ocv_sigma_cell_fall late", 1.0, 2.0), "").is_err());
     }
 
     #[test]

@@ -138,8 +138,21 @@ pub fn sigma_responses(changes: &[Changes]) -> Result<Vec<f64>> {
 pub fn sigma_response_names(state: &str) -> Vec<String> {
     QUANTITY_NAMES
         .iter()
-        .flat_map(|quantity| ["late", "early"].map(|side| format!("ocv_sigma_{quantity} {side} of {state}")))
+        .flat_map(|quantity| ["late", "early"].map(|side| format!("ocv_sigma_{quantity} {side}{RESPONSE_OF}{state}")))
         .collect()
+}
+
+const RESPONSE_OF: &str = " of ";
+
+/// The figure and the state's label of a name from `sigma_response_names`, as
+/// ("ocv_sigma_cell_fall late", "A->Y (!B)")
+pub fn response_parts(name: &str) -> Result<(&str, &str)> {
+    let (figure, state) =
+        name.split_once(RESPONSE_OF).with_context(|| format!("`{name}` is not a sigma response of a side state"))?;
+    if figure.is_empty() || state.is_empty() {
+        bail!("`{name}` is not a sigma response of a side state");
+    }
+    Ok((figure, state))
 }
 
 /// Squares of each parameter's late and early terms, per figure in the order of
@@ -221,6 +234,16 @@ mod tests {
     use super::*;
     use crate::process::default_path;
     use crate::variation::Finger;
+
+    #[test]
+    fn response_names_split_into_figure_and_state() {
+        let names = sigma_response_names("A->Y (!B)");
+        assert_eq!(response_parts(&names[0]).unwrap(), ("ocv_sigma_cell_rise late", "A->Y (!B)"));
+        assert_eq!(response_parts(&names[3]).unwrap(), ("ocv_sigma_cell_fall early", "A->Y (!B)"));
+        for garbled in ["ocv_sigma_cell_rise late", " of A->Y", "ocv_sigma_cell_rise late of "] {
+            assert!(response_parts(garbled).is_err(), "{garbled}");
+        }
+    }
 
     #[test]
     fn late_and_early_take_each_sign() {

@@ -38,6 +38,50 @@ pub fn with_cells_from(written: &str, source: &str, names: &[String]) -> Result<
     Ok(text)
 }
 
+/// The first attribute of the header in which two libraries differ, with both values
+fn header_difference(source: &Header, written: &Header) -> Option<String> {
+    macro_rules! first_differing {
+        ($($field:ident),*) => {
+            $(
+                if source.$field != written.$field {
+                    return Some(format!(
+                        "{} {:?} against {:?}",
+                        stringify!($field),
+                        source.$field,
+                        written.$field
+                    ));
+                }
+            )*
+        };
+    }
+    first_differing!(
+        time_unit,
+        voltage_unit,
+        current_unit,
+        leakage_power_unit,
+        pulling_resistance_unit,
+        capacitive_load_unit,
+        input_threshold_pct_rise,
+        input_threshold_pct_fall,
+        output_threshold_pct_rise,
+        output_threshold_pct_fall,
+        slew_lower_threshold_pct_rise,
+        slew_lower_threshold_pct_fall,
+        slew_upper_threshold_pct_rise,
+        slew_upper_threshold_pct_fall,
+        slew_derate_from_library,
+        default_max_transition
+    );
+    None
+}
+
+fn conditions_text(conditions: &Conditions) -> String {
+    format!(
+        "{} ({} V, {} C, process {})",
+        conditions.name, conditions.voltage, conditions.temperature, conditions.process
+    )
+}
+
 /// Cells of a library file for another library of the same header and conditions, read back
 /// so that the templates they need are written
 pub fn read_cells(
@@ -47,12 +91,17 @@ pub fn read_cells(
     conditions: &Conditions,
     names: &[String],
 ) -> Result<Vec<Cell>> {
-    let read = read_back(source, file)?;
+    let read = read_back(source, file).with_context(|| format!("{file} can't be read as a library to copy from"))?;
     if read.header != *header {
-        bail!("{file} has another header than the library being written");
+        let difference = header_difference(&read.header, header).unwrap_or_else(|| "a field".to_string());
+        bail!("{file} has another header than the library being written: {difference}");
     }
     if read.conditions != *conditions {
-        bail!("{file} is at {}, and the library being written at {}", read.conditions.name, conditions.name);
+        bail!(
+            "{file} is at {}, and the library being written at {}",
+            conditions_text(&read.conditions),
+            conditions_text(conditions)
+        );
     }
     names
         .iter()

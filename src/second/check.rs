@@ -8,7 +8,7 @@ use crate::cell::arcs::{find_arcs, slowest, Arc};
 use crate::cell::bench::{Estimate, Plan, StateBench, QUANTITY_NAMES};
 use crate::cell::function::{bit, TruthTable};
 use crate::cell::netlist::Netlist;
-use crate::cell::nominal::{check_library, lines_table, read_library, Line, Rule};
+use crate::cell::nominal::{check_library, lines_table, read_library, Line, Place, Rule};
 use crate::cell::{index_list_text, index_text, run_point, PointResult, Setup};
 use crate::kit::liberty::{pick_shipped, CellGrids, ShippedLiberty};
 use crate::kit::subset::write_subset;
@@ -352,6 +352,7 @@ pub fn product_lines(cell: &str, quantity: usize, product: &PointResult, route: 
         .into_iter()
         .map(|(name, value, reference)| Line {
             cell: cell.to_string(),
+            place: Place::default(),
             figure: format!("{name} {} sigma from the table code now", QUANTITY_NAMES[quantity]),
             against: "the netlist route".to_string(),
             unit: "ns",
@@ -425,6 +426,7 @@ pub fn check(
     };
     outcome.lines.push(Line {
         cell: point.cell.clone(),
+        place: Place::default(),
         figure: format!("{} {quantity} sigma from the library at the widest split", smaller.0),
         against: format!("{} from the library", larger.0),
         unit: "ns",
@@ -451,6 +453,7 @@ pub fn check(
     for (name, value, reference) in [("late", point.late, late * 1e9), ("early", point.early, early * 1e9)] {
         outcome.lines.push(Line {
             cell: point.cell.clone(),
+            place: Place::default(),
             figure: format!("{name} {quantity} sigma from the library"),
             against: "the netlist route".to_string(),
             unit: "ns",
@@ -665,6 +668,7 @@ mod tests {
     fn split_line_just_inside_and_just_past_its_bound() {
         let line = |smaller: f64| Line {
             cell: "cell".into(),
+            place: Place::default(),
             figure: "early".into(),
             against: "late".into(),
             unit: "ns",
@@ -923,6 +927,7 @@ mod tests {
     fn gate_fails_on_one_miss_and_on_no_lines() {
         let line = |value: f64| Line {
             cell: "cell".into(),
+            place: Place::default(),
             figure: format!("late {value}"),
             against: "the netlist route".into(),
             unit: "ns",

@@ -39,15 +39,18 @@ The steps can also be run one at a time. `cells` runs the arcs of its cells in w
 | `upkeep-sigma devices --corner tt_025C_1v80` | nominal device measures on stdout |
 | `upkeep-sigma solve --kind global --corner tt_025C_1v80` | `build/bpv/global_tt_025C_1v80.toml`, sigma(p) with units, and `reports/solve_global_tt_025C_1v80.md` |
 | `upkeep-sigma solve --kind local --corner tt_025C_1v80` | `build/bpv/local_tt_025C_1v80.toml`, the parameter set with its kit lines and the spread of each drawn parameter at every size, and `reports/solve_local_tt_025C_1v80.md` |
-| `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits non-zero past 10 % (`--kind local` does the same for every size) |
-| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, their CPU, the transistor groups, the points each grid gained for nominal and for sigma, and the sigma probes. `--before lib/sample/before.toml` sets each cell's runs and CPU beside those of an earlier landing. Exits 2 where a sigma round is refused, after writing both files |
-| `upkeep-sigma cells ... --copied sky130_fd_sc_hd__xnor2_1 --copied-from lib/sample/upkeep_sigma__tt_025C_1v80.lib` | as `cells`, with each copied cell's group taken as it stands from a library of the same corner and header instead of simulated, and the report naming the copied cells. CI builds the sample so (see CI) |
-| `upkeep-sigma cells ... --compare-probes` | as `cells`, with every centre probe on fewer parameters run on all of them too, and a section on whether both pick the same midpoints; exits 2 where they do not |
-| `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits non-zero past a bound |
-| `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells; exits non-zero past a bound |
-| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more at points that refinement added to the kit's grid, against a second simulation through one fresh deck of cell copies, each carrying its shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits non-zero past 0.5 % or where early and late lie within 2 % |
+| `upkeep-sigma check device --kind global --corner tt_025C_1v80` | one line per device and measure, then the worst; exits 3 past 10 % (`--kind local` does the same for every size) |
+| `upkeep-sigma cells --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --out build/sample` | `build/sample/upkeep_sigma__tt_025C_1v80.lib` from the local spreads, and beside it a report of the runs, their CPU, the transistor groups, the points each grid gained for nominal and for sigma, and the sigma probes. `--before lib/sample/before.toml` sets each cell's runs and CPU beside those of an earlier landing. A third file beside them, `upkeep_sigma__tt_025C_1v80.misses.toml`, names each refused sigma round's cell, arc, side state, figure, point and size. Exits 3 where a round is refused, after writing all three |
+| `upkeep-sigma cells ... --copied sky130_fd_sc_hd__xnor2_1 --copied-from lib/sample/upkeep_sigma__tt_025C_1v80.lib` | as `cells`, with each copied cell's group taken as it stands from a library of the same corner, header and conditions instead of simulated. The Liberty header names the copied cells and their source and keeps the whole command, and the report names the copied cells. CI builds the sample so (see CI) |
+| `upkeep-sigma cells ... --compare-probes` | as `cells`, with every centre probe on fewer parameters run on all of them too, and a section on whether both pick the same midpoints; exits 3 where they do not, and names each such centre in the misses file |
+| `upkeep-sigma check plan --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --benchmark` | every side state at the kit's first, middle and last slew, each at its smallest and largest load, against a settled reference (a tenth of the step, `reltol=1e-4`). Each delay and transition must lie within 0.1 % or 0.05 ps and each early and late sigma entry within 0.5 % or 0.025 ps, under the default options, `method=gear` and reltol over ten. `--slew` picks positions, `--benchmark` also runs the first plan for CPU per run. Writes `reports/plan_tt_025C_1v80.md` or `--report`, exits 3 past a bound |
+| `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | pin capacitance, leakage and internal energy of a built library against second simulations and a hand calculation, in `reports/nominal_tt_025C_1v80__clkinv_8.md`, named after the corner and the cells, with the lines past their bound in `reports/nominal_tt_025C_1v80__clkinv_8.misses.toml` beside it; exits 3 past a bound |
+| `upkeep-sigma check sigma --corner tt_025C_1v80 --cell sky130_fd_sc_hd__clkinv_8 --library build/sample/upkeep_sigma__tt_025C_1v80.lib` | early and late at the table point where they split the most, among sigmas of 1 ps or more at points that refinement added to the kit's grid, against a second simulation through one fresh deck of cell copies, each carrying its shifted `delvto` on a copy of the kit's device subcircuit, both as the library holds them and as the table code gives them now; in `reports/sigma_tt_025C_1v80.md`, exits 3 past 0.5 % or where early and late lie within 2 % |
 | `upkeep-sigma writer-sample --out tests/cases/liberty/sample.lib` | the writer tests' made-up library, which a test compares with the committed copy |
 | `upkeep-sigma pending signoff/pending` | the open items, failing on a key that may not stand on the list |
+| `upkeep-sigma listed miss:step5:sigma-grid-rounds build/sample/upkeep_sigma__tt_025C_1v80.misses.toml` | the misses that a listed step wrote against its row on `signoff/pending` and the row's expected misses in `signoff/listed/`, one line each; exits 3 where they disagree |
+
+Every command exits 0 where it ran and each figure held its bound, 3 where it ran and a figure missed, and 1 where it could not run. A usage error ends with clap's 2, so a mistyped option can never pass for a miss.
 
 ## Sign-off
 
@@ -60,6 +63,8 @@ Each row of `signoff/pending` has a key and a reason, and the key decides what t
 - `NAME:CHECK:ITEM`, with NAME a configuration in `signoff/`, is an item that signoff prints. Where signoff itself is wrong, the reason starts with `tool:` and the row keeps signoff's key.
 
 The accuracy checks (signoff's `arcs` and `reference`, and our `proof:device-sigma`, `proof:cell-sigma`, `proof:path-sigma` and `ci:timed-paths`) may stand on the list only as `unbuilt:`. `upkeep-sigma pending` fails on such a row under any other prefix, on an unknown prefix, and on a `miss:` or `unbuilt:` key that names no check.
+
+A `miss:` row whose check runs in CI makes that check a listed step. Its command writes the misses it found beside its report, each with its cell, arc, side state, figure, point and size. The row names a committed file in `signoff/listed/`, named after the key, that gives each expected miss with its size written as the row writes it. `upkeep-sigma listed` compares the two, and the step passes only where the command exits 3, each miss found is named, each named miss still occurs and each size agrees with the row to the row's last digit. An expected miss of a cell that the run copied instead of simulating can't be seen, and the comparison names it as not compared.
 
 ## CI
 
