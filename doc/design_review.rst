@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A design review of the plan, held before any design work, found the faults below, and their fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
+A design review of the plan, held before any design work, found the faults of the first section, and four later reviews of the plan and of what was built found those of the sections after it. Their fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
 
 First review
 ------------
@@ -196,7 +196,7 @@ Third review
      - Sigma simulated at the kit's 7 x 7 points and interpolated between them read 1.04 to 1.15 times a direct run on clkinv_8's delays and up to 1.68 times on its transitions.
      - high
      - Sigma at every index point. Once the nominal tables hold, the centre of every cell runs as a sigma point, and where the bilinear interpolation of any of the eight sigma tables of a side state misses it by more than 5 % and by more than 0.1 ps, both midpoints of the cell join the index. The rounds, three per axis, are shared with the nominal refinement. A centre probe runs only the parameters that carry all but 1 % of the variance at its cell's corners.
-     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). In that run the four cells took 54,809 cell runs and 4979 s of CPU, so CI rebuilds three of them, see R4-6.
+     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). The run of ``upkeep-sigma cells`` that wrote ``lib/sample`` took 54,809 cell runs and 4979 s of CPU for the four cells, so CI rebuilds three of them, see R4-6. The compare-probes run, which also ran every reduced probe on all parameters, took 80,669 cell runs and 8054 s of CPU.
    * - R4-2
      - A step tied to the input slew over the whole window spends the transient's time on timepoints that no edge needs.
      - high
@@ -227,3 +227,78 @@ Third review
      - medium
      - A path chain ties no side input to a constant that disables a slower group, or its report names the effect.
      - Not built yet. It comes with the path check of the cell-sigma proof.
+
+Fourth review
+-------------
+
+"Design review of the architecture", section "Fourth review: cost of the sigma tables, the ramp's ridges and listed steps (R5)", lists what a cost estimate for the rest of the library, a code read with mutants and two studies with fresh ngspice runs found. The rows below give the state of R5-1 to R5-12 in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - state
+   * - R5-1
+     - The library can't be built. A review estimate from the CPU per copy and transistor of the run that wrote ``lib/sample``, 4979 s at one corner, puts a2bb2o_1, mux2i_2, fa_1 and o311ai_2 at 746 CPU hours for nine corners, fa_1 at 69 % of it.
+     - high
+     - Sigma tables on their own index, a smooth driver edge, sigma on the groups that carry all but 0.1 % of the variance, jobs per side state, and the estimate restated from a measured fa_1 timing group.
+     - Not built yet. The sigma index and the smooth edge come with the issue on the smooth driver edge and the sigma index. The kept groups, jobs per side state and the fa_1 cost probe come with the issue on the cost of a library corner.
+   * - R5-2
+     - The ideal ramp's corner at 100 % makes ridges in the transition sigma. In a review sweep clkinv_8's late fall-transition sigma at 0.4954 pF was 2.89, 1.08 and 1.21 ps at 0.8, 1.25 and 1.5 ns with the ramp, and 4.50, 4.42 and 4.44 ps with a smooth edge. All five refused sigma rounds lie on such ridges.
+     - high
+     - Smooth driver edges taken from a kit inv_2's output, used by every deck and named in the library (R5-10).
+     - Not built yet. It comes with the issue on the smooth driver edge and the sigma index, whose cells report gives the largest local extremum of each sigma table along each axis. signoff's ``arcs`` with the same edge comes with it.
+   * - R5-3
+     - Any usage error passed two listed CI steps, because clap exits 2 and ``listed_miss`` took 2 as the listed state. A refused round of any size passed too, and no test pinned the refusal's exit code.
+     - high
+     - Figures past a bound exit 3, ``listed_miss`` accepts only 3, and a listed step compares its misses by name and size with its row.
+     - Built. Every command that finds figures past a bound exits 3, and clap keeps 2 for a usage error. ``listed_miss`` in ``.ci/listed`` accepts only 3, and then ``upkeep-sigma listed`` compares the misses that the step wrote (cell, arc, side state, figure, point and size, in a result file beside its report) with the committed expected-miss file that the row names under ``signoff/listed/``. The step fails where a miss is not on the row, where a listed miss no longer occurs, or where a size differs from the row's figure by more than the row's rounding. ``tests/ci.rs`` runs ``listed_miss`` with a command that exits 2 through a mistyped option, with ones that exit 3, 0 and 1, and with a result file holding one arc more than the row and one miss larger than the row's figure. Only the agreeing exit 3 passes. The refusal's exit code is pinned by a test of the function that maps a refused round to exit 3.
+   * - R5-4
+     - Nominal and sigma shared one index and three rounds per axis, so every nominal midpoint was simulated for sigma, and an arc whose nominal refinement used three rounds on an axis got no sigma split there.
+     - medium
+     - The sigma tables get an index and three rounds per axis of their own. OpenSTA 3.1.0 interpolates a sigma table on its own index.
+     - Not built yet. It comes with the issue on the smooth driver edge and the sigma index, with a test of a timing group whose sigma and nominal indices differ, read back through liberty-db and interpolated off the grid.
+   * - R5-5
+     - ``cells --copied`` checks a source library's form but not its origin. A copied xnor2_1 group with one sigma entry set to 9.999 ns was written with exit 0, under a header that said every table came from our own runs, and CI copied xnor2_1.
+     - medium
+     - CI rebuilds all four cells. Copying stays an offline tool, and the written header names every copied cell.
+     - Partly built. The written Liberty's header comment names each copied cell and its source, the command line in it keeps ``--copied`` and ``--copied-from``, the conditions message names both temperatures and voltages, and each refusal path of ``--copied`` (another header, other conditions, a missing cell, a garbled file) has a test that checks its message. CI still copies xnor2_1, because all four cells do not fit the two-core budget before the cost issues land. ``signoff/pending`` keeps this as ``miss:ci:two-core-budget``, and CI rebuilding all four cells comes with the issue on the cost of a library corner.
+   * - R5-6
+     - Jobs were whole arcs, so six workers gave 3.3 times one worker on the sample, with most of the work in xnor2_1's four arcs.
+     - medium
+     - Jobs are side states, and the cells report gives the speed-up of 8 workers over 1.
+     - Not built yet. It comes with the issue on the cost of a library corner.
+   * - R5-7
+     - The reduced centre probe is judged on its kept groups at the corners only, so near the 5 % line it can split where the full probe would not. Its one comparison ran offline.
+     - low
+     - A fixed list of probes of every sample cell runs on all groups in CI and must pick the same midpoints.
+     - Not built yet. It comes with the issue on the smooth driver edge and the sigma index. The one comparison so far is the ``cells --compare-probes`` run of R4-1.
+   * - R5-8
+     - Kit points would still run all groups. fa_1 alone needs 18 timing groups x 49 kit points x 57 copies x 9 corners, 452,466 copies and about 11 CPU hours, against 16 CPU hours for the whole library's aim. The smooth edge adds 5 to 15 % timepoints.
+     - high
+     - The kept groups are chosen from all groups at the four corners and the centre of each timing group's kit grid, and run everywhere else, kit points included. One transient serves two outputs switched by the same edge where their points coincide. The estimate is restated from fa_1 measured with the smooth edge.
+     - Not built yet. The kept groups, the CI list of points run on all groups and the fa_1 cost probe come with the issue on the cost of a library corner. No open issue takes the shared transient for two outputs yet.
+   * - R5-9
+     - The second route for global cell sigma wrote shifted ``l`` and ``w`` into instance lines. ngspice refuses the minus 1 sigma netlist (l = 0.147 um, w = 0.41 um) with ``could not find a valid modelname``, because the bin is picked at load.
+     - high
+     - Shift length and width through case parameters on the model cards' ``lint`` and ``wint``, as the case decks do, with a test that loads both shifted netlists.
+     - Not built yet. The second route comes with global cell sigma in the issue on the six cells at tt_025C_1v80, and the width offset with the issue on the global solve.
+   * - R5-10
+     - One edge for all corners and both directions does not serve. inv_2's rise and fall shapes differ, the tt edge moved clkinv_8's transitions at ss_n40C_1v60 by up to 4.0 %, and inv_2's output steps 0.5 to 2.8 % the wrong way before it switches, which signoff refuses.
+     - medium
+     - A rise and a fall shape per corner, each cut to rise strictly from 0 to 1 and named by every input pin with ``driver_waveform_rise`` and ``driver_waveform_fall``. Our configurations set no ``[models] waveform``, so signoff reads each library's own.
+     - Not built yet. The shapes at tt_025C_1v80, with a test of their monotonicity and the library's names, come with the issue on the smooth driver edge and the sigma index. signoff's ``arcs`` at each corner comes with the nine-corner library.
+   * - R5-11
+     - The bench's proofs must show moved for two runs, so with exit 3 for figures past a bound a correct proof would fail CI. A driver-edge change moves every slot with no cause in the descriptor.
+     - medium
+     - ``check bench`` exits 0 where each proof's result and cause match the table. The hashes of the driver edge and the measuring code join the descriptor, and a landing that changes them renews the baseline.
+     - Not built yet. It comes with the bench, in the issue on the regression bench over the nine sign-off corners.
+   * - R5-12
+     - The one-point sigma check of the committed library compared a last-interval point off the grid with a fresh run within 0.5 %, where the committed value is a bilinear read that may be 5 % off, so a correct library would fail.
+     - medium
+     - Compare at the last kit point of both axes, which every sigma index holds, and at the refined sigma point next to it where there is one.
+     - Not built yet. It comes with the sigma check of the committed library in the issue on the nine-corner library (R2-5).
