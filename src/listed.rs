@@ -244,7 +244,7 @@ fn check_size(expected: &str, found: f64, unit: &str, what: &str, place: &str) -
     }
 
     // A hair of slack keeps a figure that lies exactly on the rounding inside it.
-    if (found - figure.value).abs() > figure.rounding * (1.0 + 1e-9) {
+    if !found.is_finite() || (found - figure.value).abs() > figure.rounding * (1.0 + 1e-9) {
         return Ok(Some(format!(
             "{place}: {what} {} {unit} against {expected} on the row, more than the row's rounding of {} {unit} apart",
             significant(found),
@@ -396,6 +396,8 @@ mod tests {
         assert_eq!(faults(vec![found(23.449, 0.716)], vec![listed()]).len(), 1);
         assert_eq!(faults(vec![found(23.5, 0.7166)], vec![listed()]).len(), 1);
         assert_eq!(faults(vec![found(-23.5, -0.716)], vec![listed()]).len(), 2);
+        assert_eq!(faults(vec![found(f64::NAN, 0.716)], vec![listed()]).len(), 1);
+        assert_eq!(faults(vec![found(23.5, f64::INFINITY)], vec![listed()]).len(), 1);
     }
 
     #[test]
