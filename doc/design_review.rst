@@ -266,7 +266,7 @@ Fourth review
      - ``cells --copied`` checks a source library's form but not its origin. A copied xnor2_1 group with one sigma entry set to 9.999 ns was written with exit 0, under a header that said every table came from our own runs, and CI copied xnor2_1.
      - medium
      - CI rebuilds all four cells. Copying stays an offline tool, and the written header names every copied cell.
-     - Partly built. The written Liberty's header comment names each copied cell and its source, the command line in it keeps ``--copied`` and ``--copied-from``, the conditions message names both temperatures and voltages, and each refusal path of ``--copied`` (another header, other conditions, a missing cell, a garbled file) has a test that checks its message. CI still copies xnor2_1, because all four cells do not fit the two-core budget before the cost issues land. They took 2754 s on two cores in one run of commit a9ed167, and CI's other steps took 1056 s in a two-core run of commit 01beec5, about 63 minutes in all. ``signoff/pending`` keeps this as ``miss:ci:two-core-budget``, and CI rebuilding all four cells comes with the issue on the cost of a library corner.
+     - Partly built. The written Liberty's header comment names each copied cell and its source, the command line in it keeps ``--copied`` and ``--copied-from``, the conditions message names both temperatures and voltages, and each refusal path of ``--copied`` (another header, other conditions, a missing cell, a garbled file) has a test that checks its message. CI still copies xnor2_1, because all four cells do not fit the two-core budget before the cost issues land. They took 2754 s on two cores in one run of commit a9ed167, and CI's other steps took 1007 s in a two-core run of commit 790eb15, about 63 minutes in all. ``signoff/pending`` keeps this as ``miss:ci:two-core-budget``, and CI rebuilding all four cells comes with the issue on the cost of a library corner.
    * - R5-6
      - Jobs were whole arcs, so six workers gave 3.3 times one worker on the sample, with most of the work in xnor2_1's four arcs.
      - medium
