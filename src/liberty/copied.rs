@@ -42,6 +42,8 @@ pub fn with_cells_from(written: &str, source: &str, names: &[String]) -> Result<
 fn header_difference(source: &Header, written: &Header) -> Option<String> {
     macro_rules! first_differing {
         ($($field:ident),*) => {
+            // Naming every field here stops the build when the header gains one that this list misses.
+            let Header { $($field: _),* } = source;
             $(
                 if source.$field != written.$field {
                     return Some(format!(
