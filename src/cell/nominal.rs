@@ -19,6 +19,9 @@ use crate::spice::{deck, session, Session};
 
 /// Relative, for rise_capacitance and fall_capacitance against `meas` over the same ramp
 pub const CAPACITANCE_BOUND: f64 = 0.02;
+/// Relative, for rise_capacitance and fall_capacitance against the charge per volt over the
+/// whole switching event, in each sensitising side state at the middle slew and the smallest load
+pub const EVENT_CAPACITANCE_BOUND: f64 = 0.05;
 /// Relative, for each leakage state against the current returned through the ground sources
 pub const LEAKAGE_BOUND: f64 = 0.01;
 /// Relative, for rise_power and fall_power against `meas` over the same edge windows
@@ -379,6 +382,14 @@ fn first_entry(table: &Table, name: &str) -> Result<(f64, f64, f64)> {
     }
 }
 
+/// Slew and load in ns and pF: the middle of the slew index, the upper one of two, and the smallest load
+fn middle_slew_point(table: &Table, name: &str) -> Result<(f64, f64)> {
+    match (table.index_1.get(table.index_1.len() / 2), table.index_2.first()) {
+        (Some(&slew), Some(&load)) => Ok((slew, load)),
+        _ => bail!("{name} has no middle slew and smallest load"),
+    }
+}
+
 fn last_load_entry(table: &Table, name: &str) -> Result<(f64, f64, f64)> {
     let value = table.values.first().and_then(|row| row.last()).copied();
     match (table.index_1.first(), table.index_2.last(), value) {
@@ -675,17 +686,31 @@ fn check_cell(
     for input in &inputs {
         let library_values = input_capacitance(cell, input)?;
         let mut measured: [Vec<f64>; 2] = [Vec::new(), Vec::new()];
+        let mut events = Vec::new();
         for arc in arcs.iter().filter(|arc| arc.related_pin == *input) {
-            let (slew, load, _) = first_entry(&arc_timing(cell, arc)?.cell_rise, "cell_rise")?;
+            let table = &arc_timing(cell, arc)?.cell_rise;
+            let (slew, load, _) = first_entry(table, "cell_rise")?;
+            let (middle_slew, smallest_load) = middle_slew_point(table, "cell_rise")?;
             for &state in &arc.states {
                 let timing = state_timing(cell, arc, &inputs, state)?;
                 let point = EdgePoint { arc, state, slew, load, timing };
                 let run = edge_run(session, setup, &netlist, &point)?;
                 measured[0].push(run.ramp_charge[0] / supply * 1e12);
                 measured[1].push(-run.ramp_charge[1] / supply * 1e12);
+
+                let point = EdgePoint { arc, state, slew: middle_slew, load: smallest_load, timing };
+                let run = edge_run(session, setup, &netlist, &point)?;
+                events.push(EventCharge {
+                    when: arc.state_when(&inputs, state).unwrap_or_default(),
+                    slew: middle_slew,
+                    load: smallest_load,
+                    charge: [run.window_charge[0] / supply * 1e12, -run.window_charge[1] / supply * 1e12],
+                });
             }
         }
-        for line in capacitance_lines(name, input, library_values, &measured)? {
+        let mut lines = capacitance_lines(name, input, library_values, &measured)?;
+        lines.extend(event_capacitance_lines(name, input, library_values, &events)?);
+        for line in lines {
             outcome.lines.push(Line { place: Place { arc: input.clone(), ..line.place.clone() }, ..line });
         }
     }
@@ -788,6 +813,38 @@ fn capacitance_lines(cell: &str, input: &str, library: [f64; 2], measured: &[Vec
     // A swap of rise and fall is caught only where the two differ by more than both errors.
     let rule = Rule::Apart(2.0 * CAPACITANCE_BOUND);
     lines.push(new_line(cell, format!("{input} rise from meas"), "fall from meas", "pF", picked[0], picked[1], rule));
+    Ok(lines)
+}
+
+/// The charge per volt that an input took over the whole switching event of each of its edges
+/// in one side state, in pF
+#[derive(Debug, Clone, PartialEq)]
+struct EventCharge {
+    /// The side state's `when`, empty where the pin has no side input
+    when: String,
+    slew: f64,
+    load: f64,
+    charge: [f64; 2],
+}
+
+/// Rise and fall against the whole event's charge in each side state, in pF
+fn event_capacitance_lines(cell: &str, input: &str, library: [f64; 2], events: &[EventCharge]) -> Result<Vec<Line>> {
+    if events.is_empty() {
+        bail!("input {input} controls no output, so its charge over a switching event is not measured");
+    }
+    let mut lines = Vec::new();
+    for event in events {
+        let when = if event.when.is_empty() { String::new() } else { format!(" when {}", event.when) };
+        let point = format!("{} ns, {} pF", index_text(event.slew), index_text(event.load));
+        for (edge, attribute) in ["rise_capacitance", "fall_capacitance"].into_iter().enumerate() {
+            let figure = format!("{input} {attribute}{when} at {point}");
+            let rule = Rule::Within(EVENT_CAPACITANCE_BOUND);
+            let line =
+                new_line(cell, figure, "meas over the whole event", "pF", library[edge], event.charge[edge], rule);
+            let place = Place { state: event.when.clone(), point: Some((event.slew, event.load)), ..Place::default() };
+            lines.push(Line { place, ..line });
+        }
+    }
     Ok(lines)
 }
 
@@ -989,6 +1046,12 @@ pub fn report(outcome: &Outcome, library: &Path, command: &str) -> String {
         2.0 * CAPACITANCE_BOUND * 100.0
     ));
     text.push_str(&format!(
+        "- rise_capacitance and fall_capacitance within {} % of the charge per volt that the pin takes over the \
+         whole switching event, from the start of the input's ramp until the output has settled, in each \
+         sensitising side state at the middle slew of the index and the smallest load.\n",
+        EVENT_CAPACITANCE_BOUND * 100.0
+    ));
+    text.push_str(&format!(
         "- Leakage of every state within {} % of the current returned through VGND and VNB.\n",
         LEAKAGE_BOUND * 100.0
     ));
@@ -1167,6 +1230,46 @@ mod tests {
         let error = capacitance_lines("cell", "A", [1.0, 1.0], &[vec![], vec![]]).unwrap_err().to_string();
         assert!(error.contains("input A controls no output"), "{error}");
         assert!(capacitance_lines("cell", "A", [1.0, 1.0], &[vec![f64::NAN], vec![1.0]]).is_err());
+    }
+
+    fn event(when: &str, rise: f64, fall: f64) -> EventCharge {
+        EventCharge { when: when.to_string(), slew: 0.1224744871, load: 0.0005, charge: [rise, fall] }
+    }
+
+    #[test]
+    fn event_capacitance_just_inside_and_just_past_five_percent() {
+        let inside = [event("B", 1.0 / (1.05 - 1e-9), 1.0 / (0.95 + 1e-9)), event("!B", 1.0 / (0.95 + 1e-9), 1.0)];
+        let lines = event_capacitance_lines("cell", "A", [1.0, 1.0], &inside).unwrap();
+        assert_eq!(passed(&lines), [true, true, true, true]);
+        let past = [event("B", 1.0 / (1.05 + 1e-9), 1.0), event("!B", 1.0, 1.0 / (0.95 - 1e-9))];
+        let lines = event_capacitance_lines("cell", "A", [1.0, 1.0], &past).unwrap();
+        assert_eq!(passed(&lines), [false, true, true, false]);
+        assert_eq!(lines[0].figure, "A rise_capacitance when B at 0.1224744871 ns, 0.0005000000000 pF");
+        assert_eq!(lines[3].figure, "A fall_capacitance when !B at 0.1224744871 ns, 0.0005000000000 pF");
+        assert_eq!((lines[3].place.state.as_str(), lines[3].place.point), ("!B", Some((0.1224744871, 0.0005))));
+    }
+
+    #[test]
+    fn event_capacitance_holds_every_state_in_either_order() {
+        let (small, large) = (event("B", 0.9, 1.0), event("!B", 1.0, 0.9));
+        for events in [[small.clone(), large.clone()], [large.clone(), small.clone()]] {
+            let lines = event_capacitance_lines("cell", "A", [1.0, 1.0], &events).unwrap();
+            let mut failed: Vec<&str> =
+                lines.iter().filter(|line| !line.passed()).map(|line| line.figure.as_str()).collect();
+            failed.sort();
+            assert_eq!(
+                failed,
+                [
+                    "A fall_capacitance when !B at 0.1224744871 ns, 0.0005000000000 pF",
+                    "A rise_capacitance when B at 0.1224744871 ns, 0.0005000000000 pF"
+                ]
+            );
+        }
+        let lines = event_capacitance_lines("cell", "A", [1.0, 1.0], &[event("", 1.0, 1.0)]).unwrap();
+        assert_eq!(lines[0].figure, "A rise_capacitance at 0.1224744871 ns, 0.0005000000000 pF");
+        assert!(!event_capacitance_lines("cell", "A", [1.0, 1.0], &[event("", f64::NAN, 1.0)]).unwrap()[0].passed());
+        let error = event_capacitance_lines("cell", "A", [1.0, 1.0], &[]).unwrap_err().to_string();
+        assert!(error.contains("input A controls no output"), "{error}");
     }
 
     #[test]
@@ -1548,6 +1651,14 @@ mod tests {
         let table = power([[1.0, 2.0], [3.0, 4.0]], [[0.0; 2]; 2]).rise_power;
         assert_eq!(first_entry(&table, "rise_power").unwrap(), (0.01, 0.001, 1.0));
         assert_eq!(last_load_entry(&table, "rise_power").unwrap(), (0.01, 0.01, 2.0));
+        assert_eq!(middle_slew_point(&table, "cell_rise").unwrap(), (0.1, 0.001));
+        let odd = Table { index_1: vec![0.01, 0.05, 0.2], index_2: vec![0.002, 0.004], values: vec![vec![0.0; 2]; 3] };
+        assert_eq!(middle_slew_point(&odd, "cell_rise").unwrap(), (0.05, 0.002));
+        let single = Table { index_1: vec![0.01], index_2: vec![0.002], values: vec![vec![0.0]] };
+        assert_eq!(middle_slew_point(&single, "cell_rise").unwrap(), (0.01, 0.002));
+        assert!(middle_slew_point(&empty, "cell_rise").unwrap_err().to_string().contains("cell_rise has no middle"));
+        let no_slew = Table { index_1: vec![], index_2: vec![0.002], values: vec![] };
+        assert!(middle_slew_point(&no_slew, "cell_rise").is_err());
         assert_eq!(nearest(&table, 0.09, 0.002).unwrap(), 3.0);
         assert_eq!(nearest(&table, 0.02, 0.009).unwrap(), 2.0);
     }
