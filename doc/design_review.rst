@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-A design review of the plan, held before any design work, found the faults of the first section, and four later reviews of the plan and of what was built found those of the sections after it. Their fixes are part of the architecture. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
+A design review of the plan, held before any design work, found the faults of the first section, and four later reviews of the plan and of what was built found those of the sections after it. Their fixes are part of the architecture. The last section holds faults that issues raised after those reviews. Each finding below names the test or run that covers it and says plainly where that belongs to a part that is not built yet. Figures name the run that made them.
 
 First review
 ------------
@@ -196,7 +196,7 @@ Third review
      - Sigma simulated at the kit's 7 x 7 points and interpolated between them read 1.04 to 1.15 times a direct run on clkinv_8's delays and up to 1.68 times on its transitions.
      - high
      - Sigma at every index point. Once the nominal tables hold, the centre of every cell runs as a sigma point, and where the bilinear interpolation of any of the eight sigma tables of a side state misses it by more than 5 % and by more than 0.1 ps, both midpoints of the cell join the index. The rounds, three per axis, are shared with the nominal refinement. A centre probe runs only the parameters that carry all but 1 % of the variance at its cell's corners.
-     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). The run of ``upkeep-sigma cells`` that wrote ``lib/sample`` took 54,809 cell runs and 4979 s of CPU for the four cells, so CI rebuilds three of them, see R4-6. The compare-probes run, which also ran every reduced probe on all parameters, took 80,669 cell runs and 8054 s of CPU.
+     - Built. Every sigma entry of ``lib/sample`` comes from a sigma deck at its own point, in the run of ``upkeep-sigma cells`` that wrote it, and ``check sigma`` now takes its point among those that refinement added. In that run the sigma probes added 106 entries to the indices of the sample's eight arcs, and five arcs were refused a fourth round with a sigma miss left: clkinv_8 A->Y 23.5 % or 0.716 ps on the late fall transition, nand2_1 A->Y 20.5 % or 0.447 ps and B->Y 17.5 % or 0.387 ps on the rise transition, xnor2_1 A->Y (!B) 5.1 % or 0.177 ps on the late cell_fall and B->Y (!A) 7.0 % or 0.225 ps on the late rise transition. They stand on ``signoff/pending`` as ``miss:step5:sigma-grid-rounds``. In one run of ``cells --compare-probes`` on the four sample cells the reduced centre probes decided all 3053 centres as the full probes did, with scores at most 0.026 of the bound apart, and wrote the same tables (``reports/probes_tt_025C_1v80.md``). The run of ``upkeep-sigma cells`` that wrote ``lib/sample`` before its rebuild for pin capacitance (L-1) took 54,809 cell runs and 4979 s of CPU for the four cells, so CI rebuilds three of them, see R4-6. The rebuild made the same cell runs and changed only the pin capacitances, and with six workers on six of the machine's eight cores, other work on the rest, its report gives 7771 s of CPU. The compare-probes run, which also ran every reduced probe on all parameters, took 80,669 cell runs and 8054 s of CPU.
    * - R4-2
      - A step tied to the input slew over the whole window spends the transient's time on timepoints that no edge needs.
      - high
@@ -243,7 +243,7 @@ Fourth review
      - fix
      - state
    * - R5-1
-     - The library can't be built. A review estimate from the CPU per copy and transistor of the run that wrote ``lib/sample``, 4979 s at one corner, puts a2bb2o_1, mux2i_2, fa_1 and o311ai_2 at 746 CPU hours for nine corners, fa_1 at 69 % of it.
+     - The library can't be built. A review estimate from the CPU per copy and transistor of the run that wrote ``lib/sample`` before L-1, 4979 s at one corner, puts a2bb2o_1, mux2i_2, fa_1 and o311ai_2 at 746 CPU hours for nine corners, fa_1 at 69 % of it.
      - high
      - Sigma tables on their own index, a smooth driver edge, sigma on the groups that carry all but 0.1 % of the variance, jobs per side state, and the estimate restated from a measured fa_1 timing group.
      - Not built yet. The sigma index and the smooth edge come with the issue on the smooth driver edge and the sigma index. The kept groups, jobs per side state and the fa_1 cost probe come with the issue on the cost of a library corner.
@@ -302,3 +302,21 @@ Fourth review
      - medium
      - Compare at the last kit point of both axes, which every sigma index holds, and at the refined sigma point next to it where there is one.
      - Not built yet. It comes with the sigma check of the committed library in the issue on the nine-corner library (R2-5).
+
+Later findings
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - id
+     - finding
+     - severity
+     - fix
+     - state
+   * - L-1
+     - Pin capacitance took the ramp's charge at 0.01 ns, which ends before the output moves, so it lay up to 21 % low.
+     - high
+     - Charge over the whole edge window, checked per side state at the middle slew.
+     - Built, checked by ``check nominal`` in CI.

@@ -69,22 +69,16 @@ fn built_library_passes_and_planted_faults_fail() {
     for line in &clean.lines {
         println!("{}", line.describe());
     }
-    // The ramp's charge leaves out the charge that flows while the output switches
-    // (miss:step5:pin-capacitance).
+    gate(&clean.lines).unwrap();
     let events = [
         "A rise_capacitance at 0.01000000000 ns, 0.0005000000000 pF",
         "A fall_capacitance at 0.01000000000 ns, 0.0005000000000 pF",
     ];
-    assert_eq!(failed(&clean), events);
-    for figure in events {
-        assert!(line(&clean, figure).ratio() < 0.9, "{}", line(&clean, figure).describe());
-    }
     let figures = [
         "A rise_capacitance",
         "A fall_capacitance",
         events[0],
         events[1],
-        "A rise from meas",
         "leakage_power !A",
         "leakage_power A",
         "Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF",
@@ -130,9 +124,12 @@ fn built_library_passes_and_planted_faults_fail() {
     let rise = line(&outcome, "Y from A rise_power at 0.01000000000 ns, 0.0005000000000 pF");
     assert!(rise.describe().contains("signs differ"), "{}", rise.describe());
 
-    // Swapped rise and fall capacitance, and the load's C V^2 left in each rise_power entry
+    // Swapped rise and fall capacitance, and the load's C V^2 left in each rise_power entry. Over
+    // the whole event rise and fall lie within 1 % of each other, so the swap passes.
     let mut faulty = library.clone();
     let input = faulty.cells[0].pins.iter_mut().find(|pin| pin.name == "A").unwrap();
+    let (rise, fall) = (input.rise_capacitance.unwrap(), input.fall_capacitance.unwrap());
+    assert!((rise / fall - 1.0).abs() < 0.01, "rise {rise} fall {fall}");
     (input.rise_capacitance, input.fall_capacitance) = (input.fall_capacitance, input.rise_capacitance);
     let output = faulty.cells[0].pins.iter_mut().find(|pin| pin.name == "Y").unwrap();
     for power in &mut output.internal_power {
@@ -143,13 +140,9 @@ fn built_library_passes_and_planted_faults_fail() {
     }
     let outcome = checked(&mut session, &kit, &faulty);
     let missed = failed(&outcome);
-    for figure in [
-        "A rise_capacitance",
-        "A fall_capacitance",
-        "Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF",
-    ] {
-        assert!(missed.iter().any(|found| found == figure), "{figure} passed: {missed:?}");
-    }
+    let energy = "Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF";
+    assert!(missed.iter().any(|found| found == energy), "{energy} passed: {missed:?}");
+    assert!(!missed.iter().any(|found| found.contains("capacitance")), "{missed:?}");
 
     // GARBLED INPUT
     let mut other = library.clone();

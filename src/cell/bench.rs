@@ -19,7 +19,7 @@ pub const RISE_TRANSITION: usize = 2;
 pub const FALL_TRANSITION: usize = 3;
 pub const QUANTITY_NAMES: [&str; 4] = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"];
 
-/// Delays and transitions in s, energy per output edge in J and charge into the input over its ramp in C.
+/// Delays and transitions in s, energy per output edge in J and charge into the input over its edge window in C.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize, Deserialize)]
 pub struct Measured {
     pub timing: [f64; 4],
@@ -500,10 +500,10 @@ pub fn measure_waveforms(
         let load_energy = if output_direction == Direction::Rise { plan.load * 1e-12 * supply * supply } else { 0.0 };
         energy[energy_index] = drawn - leakage - load_energy;
 
-        // Take the input charge over the ramp alone, because a window that runs on until the
-        // output settles holds the difference of two DC states, the same for rise and fall.
-        let ramp_end = from + ramp_time(header, plan.slew * 1e-9, input_direction);
-        let into_input = integral(time, &waveforms.input_current, from, ramp_end).unwrap_or(f64::NAN);
+        // Take the input charge over the whole edge window, because the charge that flows
+        // through the gate-to-drain capacitances while the output switches is the driver's
+        // to deliver, whether or not the ramp has ended by then.
+        let into_input = integral(time, &waveforms.input_current, from, to).unwrap_or(f64::NAN);
         charge[edge] = if input_direction == Direction::Rise { -into_input } else { into_input };
     }
     if energy.iter().chain(&charge).any(|v| !v.is_finite()) {
@@ -715,7 +715,8 @@ mod tests {
             .collect()
     }
 
-    /// The ramps of the synthetic plan run from 100 to 600 ps and from 1100 to 1600 ps.
+    /// The ramps of the synthetic plan run from 100 to 600 ps and from 1100 to 1600 ps, and
+    /// the edge windows from 100 to 1100 ps and from 1100 to 2100 ps.
     fn charges(rectangles: &[(f64, f64, f64)]) -> [f64; 2] {
         let plan = synthetic_plan(1e-12);
         let mut waveforms = inverter(&plan, SUPPLY, 0.0, SUPPLY);
@@ -724,20 +725,20 @@ mod tests {
     }
 
     #[test]
-    fn input_charge_inside_the_ramp_is_counted() {
-        let [rise, fall] = charges(&[(200e-12, 400e-12, -1e-4), (1300e-12, 1400e-12, 2e-4)]);
-        assert!((rise - 1e-4 * 201e-12).abs() < 1e-20, "{rise:e}");
-        assert!((fall - 2e-4 * 101e-12).abs() < 1e-20, "{fall:e}");
-    }
-
-    #[test]
-    fn input_charge_after_the_ramp_is_not_counted() {
+    fn input_charge_over_the_edge_window_is_counted() {
         let inside = [(200e-12, 400e-12, -1e-4), (1300e-12, 1400e-12, 1e-4)];
         let after = [(650e-12, 900e-12, -3e-4), (1650e-12, 2000e-12, 3e-4)];
         let both: Vec<_> = inside.iter().chain(&after).copied().collect();
         let [rise, fall] = charges(&both);
-        assert!((rise - 1e-4 * 201e-12).abs() < 1e-20, "{rise:e}");
-        assert!((fall - 1e-4 * 101e-12).abs() < 1e-20, "{fall:e}");
+        assert!((rise - (1e-4 * 201e-12 + 3e-4 * 251e-12)).abs() < 1e-20, "{rise:e}");
+        assert!((fall - (1e-4 * 101e-12 + 3e-4 * 351e-12)).abs() < 1e-20, "{fall:e}");
+    }
+
+    #[test]
+    fn input_charge_counts_to_the_edge_whose_window_holds_it() {
+        let [rise, fall] = charges(&[(1050e-12, 1080e-12, -5e-4), (1150e-12, 1180e-12, 2e-4)]);
+        assert!((rise - 5e-4 * 31e-12).abs() < 1e-20, "{rise:e}");
+        assert!((fall - 2e-4 * 31e-12).abs() < 1e-20, "{fall:e}");
     }
 
     #[test]

@@ -20,10 +20,10 @@ The earlier figures come from one run at commit a549163, `upkeep-sigma cells --c
 
 | cell | cell runs | CPU | nominal transients | their CPU | sigma copies | their CPU | cell runs at a549163 | CPU at a549163 | CPU ratio |
 |---|---|---|---|---|---|---|---|---|---|
-| clkinv_8 | 5323 | 702 s | 1123 | 145 s | 4200 | 555 s | 1073 | 123 s | 5.71 |
-| xnor2_1 | 28953 | 3555 s | 2127 | 247 s | 26826 | 3292 s | 5876 | 674 s | 5.28 |
-| nand2_1 | 15090 | 420 s | 1956 | 61 s | 13134 | 355 s | 2402 | 69 s | 6.09 |
-| buf_1 | 5443 | 302 s | 631 | 41 s | 4812 | 259 s | 725 | 37 s | 8.14 |
+| clkinv_8 | 5323 | 1074 s | 1123 | 190 s | 4200 | 881 s | 1073 | 123 s | 8.74 |
+| xnor2_1 | 28953 | 5602 s | 2127 | 337 s | 26826 | 5241 s | 5876 | 674 s | 8.32 |
+| nand2_1 | 15090 | 613 s | 1956 | 97 s | 13134 | 510 s | 2402 | 69 s | 8.90 |
+| buf_1 | 5443 | 482 s | 631 | 70 s | 4812 | 408 s | 725 | 37 s | 12.99 |
 
 ## Transistor groups
 
