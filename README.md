@@ -15,7 +15,7 @@ We go from devices to cells, and we keep the two kinds of variation apart. Die-t
 - Cells are simulated from the plain kit netlists and written as Liberty with `ocv_sigma_*` tables, early and late, from the local spreads only. Parallel fingers that share gate, source and drain, bulk, device type and size form one group, moved together by sigma / sqrt(n). At every sigma point the cell runs at nominal and at plus and minus 1 sigma of each local parameter of each group. These runs are copies of the cell in one deck, each with its own sources and load, so they share every timepoint and each change is taken against copy 0 of the same transient. In a first `check plan` run, separate runs on the cheaper plan below, with linearly interpolated crossings, moved clkinv_8's sigma entries by up to 0.6 ps at its largest load, because each run placed its own timepoints. The deck of copies runs at a tenth of the plan's reltol, because in a `check plan` run with the copies at the plan's own reltol a change of integration method to gear moved xnor2_1's early cell_rise sigma by 0.52 ps of 43.8 ps, and in another at half the step buf_1 still missed. A pin's `max_capacitance` and `max_transition` are the largest load and slew of its own tables.
 - Each transient follows one plan. The maximum step is 1/25 of the faster expected output transition, and a run whose step comes out more than 10 % over 1/25 of the faster measured transition runs again with the measured value. The input ramp is written as eight segments, so that every corner is a breakpoint and the step can't cross the ramp in one go. The window of each edge is the ramp, two delays and six transitions for the nominal run and four for the sigma deck, since internal energy at large loads is a small difference of the supply's energy and C V^2, and in a sample build with four transitions in each window clkinv_8's rise_power came out negative at its largest load. `chgtol` is 1e-18 C, because the default 1e-14 C is several times the charge on a femtofarad node. The output's crossings lie on a cubic through the two timepoints on either side, since linear interpolation misses a smooth edge by about h^2 / 8 tau, and the miss turns with the crossing's place between timepoints. `check plan` holds the plan to a settled reference (see the table of commands).
 - Every side state that sensitises an arc gets its own timing group with a `when` for exactly that state, and each arc also gets one group without `when` that holds its slowest state, for tools that ignore `when`.
-- Pin capacitance is the charge into the pin over the whole switching event, from the start of the input's ramp until the output has settled, divided by the swing, so it holds the charge that flows through the gate-to-drain capacitances while the output switches. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2. The leakage taken off an edge is the mean supply current over the ten steps before each end of its window, because the trapezoidal rule rings from step to step after an edge.
+- Pin capacitance is the charge into the pin over the whole switching event, from the start of the input's ramp until the output has settled, divided by the swing. Each pin's rise and fall figure is taken at the smallest slew and the smallest load of its arcs' tables, and is the greatest over the pin's sensitising side states. It holds the charge that flows through the gate-to-drain capacitances while the output switches. Leakage is read at every input state and internal energy per output edge, less leakage and, on a rise, less the load's C V^2. The leakage taken off an edge is the mean supply current over the ten steps before each end of its window, because the trapezoidal rule rings from step to step after an edge.
 - Each arc starts from the kit's index grid. Where bilinear interpolation misses a simulated midpoint of an interval, or the centre of a cell of the table, by more than 2.5 % and by more than 1 ps, the midpoint joins the index. The 1 ps floor is half of the 2 ps in the accuracy bound of 5 % or 2 ps, and it keeps delays that cross zero from asking for points that a relative figure would never settle. Once the nominal tables hold, sigma runs at every point of the index and at the centre of every cell, each sigma deck on the plan of its point's own nominal transition. Where the bilinear interpolation of any of the eight sigma tables of a side state misses a centre by more than 5 % and by more than 0.1 ps, both midpoints of that cell join the index. The nominal and the sigma rounds share at most three per axis, and the nominal probes do not run again on the intervals that sigma splits, since each of them held already. A sigma round past the third is refused, the grid keeps its three rounds, and the cell report and the run's exit status name the cell and its miss. Every entry of every table, nominal and sigma, comes from a run at its own point, and each timing group carries its own `index_1` and `index_2`.
 - A centre probe runs only the parameters that carry most of the variance at its cell's four corners. It leaves out those of smallest share while their summed share stays within 1 % of every early and late variance at every corner, and its corners are read on the same parameters. `cells --compare-probes` runs each reduced probe on all parameters as well and reports whether both pick the same midpoints.
 
