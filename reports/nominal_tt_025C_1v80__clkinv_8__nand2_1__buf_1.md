@@ -6,9 +6,10 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 
 | cell | figure | value | against | reference | unit | ratio | bound | result |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance | 1.581607e-2 | meas over the ramp | 1.581482e-2 | pF | 1.00008 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | A fall_capacitance | 1.477068e-2 | meas over the ramp | 1.476981e-2 | pF | 1.00006 | within 2 % | pass |
-| sky130_fd_sc_hd__clkinv_8 | A rise from meas | 1.581482e-2 | fall from meas | 1.476981e-2 | pF | 1.07075 | apart by over 4 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance | 1.798566e-2 | meas over the whole event | 1.798192e-2 | pF | 1.00021 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A fall_capacitance | 1.797454e-2 | meas over the whole event | 1.797934e-2 | pF | 0.99973 | within 2 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A rise_capacitance at 0.2423517500 ns, 0.0005000000000 pF | 1.798566e-2 | meas over the whole event | 1.798007e-2 | pF | 1.00031 | within 5 % | pass |
+| sky130_fd_sc_hd__clkinv_8 | A fall_capacitance at 0.2423517500 ns, 0.0005000000000 pF | 1.797454e-2 | meas over the whole event | 1.797993e-2 | pF | 0.99970 | within 5 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power !A | 5.798190e-4 | ground return | 5.790790e-4 | nW | 1.00128 | within 1 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | leakage_power A | 3.269429e-2 | ground return | 3.269486e-2 | nW | 0.99998 | within 1 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A rise_power plus C V^2 at 0.01000000000 ns, 1.381540000 pF | 4.528149e0 | C V^2 | 4.476190e0 | pJ | 1.01161 | within 3 % | pass |
@@ -16,12 +17,14 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 | sky130_fd_sc_hd__clkinv_8 | Y from A fall_power at 0.01000000000 ns, 0.0005000000000 pF | -2.379407e-2 | meas over the edge | -2.378704e-2 | pJ | 1.00030 | within 2 % | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 2.379407e-2 | input charge times supply | 5.826143e-2 | pJ | 0.40840 | below 1 | pass |
 | sky130_fd_sc_hd__clkinv_8 | Y from A fall_power negated, nearest point 0.05313293000 ns, 0.0005000000000 pF | 2.681780e-2 | rise_power there | 4.591468e-2 | pJ | 0.58408 | below 1 | pass |
-| sky130_fd_sc_hd__nand2_1 | A rise_capacitance | 1.630058e-3 | meas over the ramp | 1.629760e-3 | pF | 1.00018 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | A fall_capacitance | 1.655259e-3 | meas over the ramp | 1.654976e-3 | pF | 1.00017 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | A rise from meas | 1.629760e-3 | fall from meas | 1.654976e-3 | pF | 0.98476 | apart by over 4 % | too close to show a swap |
-| sky130_fd_sc_hd__nand2_1 | B rise_capacitance | 1.793777e-3 | meas over the ramp | 1.793965e-3 | pF | 0.99990 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | B fall_capacitance | 1.671284e-3 | meas over the ramp | 1.670942e-3 | pF | 1.00020 | within 2 % | pass |
-| sky130_fd_sc_hd__nand2_1 | B rise from meas | 1.793965e-3 | fall from meas | 1.670942e-3 | pF | 1.07362 | apart by over 4 % | pass |
+| sky130_fd_sc_hd__nand2_1 | A rise_capacitance | 2.057351e-3 | meas over the whole event | 2.056465e-3 | pF | 1.00043 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | A fall_capacitance | 2.057332e-3 | meas over the whole event | 2.056316e-3 | pF | 1.00049 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | A rise_capacitance when B at 0.2823110000 ns, 0.0005000000000 pF | 2.057351e-3 | meas over the whole event | 2.056407e-3 | pF | 1.00046 | within 5 % | pass |
+| sky130_fd_sc_hd__nand2_1 | A fall_capacitance when B at 0.2823110000 ns, 0.0005000000000 pF | 2.057332e-3 | meas over the whole event | 2.056398e-3 | pF | 1.00045 | within 5 % | pass |
+| sky130_fd_sc_hd__nand2_1 | B rise_capacitance | 2.022056e-3 | meas over the whole event | 2.022148e-3 | pF | 0.99995 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | B fall_capacitance | 1.991361e-3 | meas over the whole event | 1.997854e-3 | pF | 0.99675 | within 2 % | pass |
+| sky130_fd_sc_hd__nand2_1 | B rise_capacitance when A at 0.3744190000 ns, 0.0005000000000 pF | 2.022056e-3 | meas over the whole event | 2.021727e-3 | pF | 1.00016 | within 5 % | pass |
+| sky130_fd_sc_hd__nand2_1 | B fall_capacitance when A at 0.3744190000 ns, 0.0005000000000 pF | 1.991361e-3 | meas over the whole event | 2.002597e-3 | pF | 0.99439 | within 5 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power !A&!B | 5.867806e-5 | ground return | 5.868734e-5 | nW | 0.99984 | within 1 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power !A&B | 2.217476e-4 | ground return | 2.217415e-4 | nW | 1.00003 | within 1 % | pass |
 | sky130_fd_sc_hd__nand2_1 | leakage_power A&!B | 2.083583e-4 | ground return | 2.083263e-4 | nW | 1.00015 | within 1 % | pass |
@@ -36,9 +39,10 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 | sky130_fd_sc_hd__nand2_1 | Y from B fall_power at 0.01000000000 ns, 0.0005000000000 pF | -1.039692e-3 | meas over the edge | -1.039250e-3 | pJ | 1.00043 | within 2 % | pass |
 | sky130_fd_sc_hd__nand2_1 | Y from B fall_power negated at 0.01000000000 ns, 0.0005000000000 pF | 1.039692e-3 | input charge times supply | 6.551761e-3 | pJ | 0.15869 | below 1 | pass |
 | sky130_fd_sc_hd__nand2_1 | Y from B fall_power negated, nearest point 0.1224745000 ns, 0.0005000000000 pF | 1.577368e-3 | rise_power there | 7.219720e-3 | pJ | 0.21848 | below 1 | pass |
-| sky130_fd_sc_hd__buf_1 | A rise_capacitance | 1.401208e-3 | meas over the ramp | 1.401296e-3 | pF | 0.99994 | within 2 % | pass |
-| sky130_fd_sc_hd__buf_1 | A fall_capacitance | 1.332723e-3 | meas over the ramp | 1.332357e-3 | pF | 1.00027 | within 2 % | pass |
-| sky130_fd_sc_hd__buf_1 | A rise from meas | 1.401296e-3 | fall from meas | 1.332357e-3 | pF | 1.05174 | apart by over 4 % | pass |
+| sky130_fd_sc_hd__buf_1 | A rise_capacitance | 1.640736e-3 | meas over the whole event | 1.640986e-3 | pF | 0.99985 | within 2 % | pass |
+| sky130_fd_sc_hd__buf_1 | A fall_capacitance | 1.640131e-3 | meas over the whole event | 1.640076e-3 | pF | 1.00003 | within 2 % | pass |
+| sky130_fd_sc_hd__buf_1 | A rise_capacitance at 0.5586350000 ns, 0.0005000000000 pF | 1.640736e-3 | meas over the whole event | 1.640572e-3 | pF | 1.00010 | within 5 % | pass |
+| sky130_fd_sc_hd__buf_1 | A fall_capacitance at 0.5586350000 ns, 0.0005000000000 pF | 1.640131e-3 | meas over the whole event | 1.640544e-3 | pF | 0.99975 | within 5 % | pass |
 | sky130_fd_sc_hd__buf_1 | leakage_power !A | 2.784387e-3 | ground return | 2.784369e-3 | nW | 1.00001 | within 1 % | pass |
 | sky130_fd_sc_hd__buf_1 | leakage_power A | 2.784295e-3 | ground return | 2.784369e-3 | nW | 0.99997 | within 1 % | pass |
 | sky130_fd_sc_hd__buf_1 | X from A rise_power plus C V^2 at 0.01000000000 ns, 0.1300148000 pF | 4.243968e-1 | C V^2 | 4.212480e-1 | pJ | 1.00748 | within 3 % | pass |
@@ -50,7 +54,8 @@ The worst line takes 68 % of its bound: sky130_fd_sc_hd__nand2_1 Y from B rise_p
 
 ## Bounds
 
-- rise_capacitance and fall_capacitance within 2 % of `meas` over the same ramp. Rise and fall from `meas` must lie more than 4 % apart on one pin at least, or a library with the two swapped would pass. Pins where they lie closer are listed and can't show a swap.
+- rise_capacitance and fall_capacitance within 2 % of the charge per volt that the pin takes over the whole switching event, from the start of the input's ramp until the output has settled, the greatest over its sensitising side states at the first point of the arc's table, where the library takes it.
+- rise_capacitance and fall_capacitance within 5 % of the same charge in each sensitising side state at the middle slew of the arc's index and the smallest load. Over the whole event a pin's rise and fall charge are the difference of the same two DC states, so they come out nearly equal and the check can't show a swap of the two.
 - Leakage of every state within 1 % of the current returned through VGND and VNB.
 - rise_power and fall_power at the smallest slew and load within 2 % of `meas` over the same edge windows, which also needs equal signs.
 - rise_power plus C V^2 at the smallest slew and the largest load within 3 % of C V^2.

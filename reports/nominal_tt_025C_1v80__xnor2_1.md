@@ -6,12 +6,18 @@ Made by `upkeep-sigma check nominal --corner tt_025C_1v80 --cell sky130_fd_sc_hd
 
 | cell | figure | value | against | reference | unit | ratio | bound | result |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance | 3.587660e-3 | meas over the ramp | 3.586519e-3 | pF | 1.00032 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.388252e-3 | meas over the ramp | 3.384108e-3 | pF | 1.00122 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | A rise from meas | 3.586519e-3 | fall from meas | 3.384108e-3 | pF | 1.05981 | apart by over 4 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance | 3.236358e-3 | meas over the ramp | 3.235458e-3 | pF | 1.00028 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.219996e-3 | meas over the ramp | 3.216236e-3 | pF | 1.00117 | within 2 % | pass |
-| sky130_fd_sc_hd__xnor2_1 | B rise from meas | 3.235458e-3 | fall from meas | 3.216236e-3 | pF | 1.00598 | apart by over 4 % | too close to show a swap |
+| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance | 3.811636e-3 | meas over the whole event | 3.814469e-3 | pF | 0.99926 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance | 3.771694e-3 | meas over the whole event | 3.791481e-3 | pF | 0.99478 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance when B at 0.6507430000 ns, 0.0005000000000 pF | 3.811636e-3 | meas over the whole event | 3.829187e-3 | pF | 0.99542 | within 5 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance when B at 0.6507430000 ns, 0.0005000000000 pF | 3.771694e-3 | meas over the whole event | 3.810982e-3 | pF | 0.98969 | within 5 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A rise_capacitance when !B at 0.4665270000 ns, 0.0005000000000 pF | 3.811636e-3 | meas over the whole event | 3.815466e-3 | pF | 0.99900 | within 5 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | A fall_capacitance when !B at 0.4665270000 ns, 0.0005000000000 pF | 3.771694e-3 | meas over the whole event | 3.774103e-3 | pF | 0.99936 | within 5 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance | 3.442654e-3 | meas over the whole event | 3.433534e-3 | pF | 1.00266 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance | 3.459136e-3 | meas over the whole event | 3.461054e-3 | pF | 0.99945 | within 2 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance when A at 0.4665270000 ns, 0.0005000000000 pF | 3.442654e-3 | meas over the whole event | 3.271737e-3 | pF | 1.05224 | within 5 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance when A at 0.4665270000 ns, 0.0005000000000 pF | 3.459136e-3 | meas over the whole event | 3.290066e-3 | pF | 1.05139 | within 5 % | FAIL |
+| sky130_fd_sc_hd__xnor2_1 | B rise_capacitance when !A at 0.4665270000 ns, 0.0005000000000 pF | 3.442654e-3 | meas over the whole event | 3.428717e-3 | pF | 1.00406 | within 5 % | pass |
+| sky130_fd_sc_hd__xnor2_1 | B fall_capacitance when !A at 0.4665270000 ns, 0.0005000000000 pF | 3.459136e-3 | meas over the whole event | 3.464433e-3 | pF | 0.99847 | within 5 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&!B | 4.333908e-4 | ground return | 4.340735e-4 | nW | 0.99843 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power !A&B | 5.656800e-3 | ground return | 5.657473e-3 | nW | 0.99988 | within 1 % | pass |
 | sky130_fd_sc_hd__xnor2_1 | leakage_power A&!B | 3.117519e-3 | ground return | 3.117770e-3 | nW | 0.99992 | within 1 % | pass |
@@ -39,7 +45,8 @@ The worst line takes 495 % of its bound: sky130_fd_sc_hd__xnor2_1 Y from A when 
 
 ## Bounds
 
-- rise_capacitance and fall_capacitance within 2 % of `meas` over the same ramp. Rise and fall from `meas` must lie more than 4 % apart on one pin at least, or a library with the two swapped would pass. Pins where they lie closer are listed and can't show a swap.
+- rise_capacitance and fall_capacitance within 2 % of the charge per volt that the pin takes over the whole switching event, from the start of the input's ramp until the output has settled, the greatest over its sensitising side states at the first point of the arc's table, where the library takes it.
+- rise_capacitance and fall_capacitance within 5 % of the same charge in each sensitising side state at the middle slew of the arc's index and the smallest load. Over the whole event a pin's rise and fall charge are the difference of the same two DC states, so they come out nearly equal and the check can't show a swap of the two.
 - Leakage of every state within 1 % of the current returned through VGND and VNB.
 - rise_power and fall_power at the smallest slew and load within 2 % of `meas` over the same edge windows, which also needs equal signs.
 - rise_power plus C V^2 at the smallest slew and the largest load within 3 % of C V^2.
