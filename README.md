@@ -68,21 +68,21 @@ A `miss:` row whose check runs in CI makes that check a listed step. Its command
 
 ## CI
 
-`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` with an empty `HOME` on a fresh clone of commit 790eb15, pinned to two cores with `taskset -c 0,1` on this machine, 1784 s in all. It ended in SIGNOFF PASS with the early and late swap fault caught.
+`.ci/run` installs what it uses, runs the tests and then the CI set below, and prints each step's time beside the core count. The times below come from one run of `bash .ci/run` with an empty `HOME` on a fresh clone of commit 30edd18, pinned to two cores with `taskset -c 0,1` on this machine, 2264 s in all. It ended in SIGNOFF PASS with the early and late swap fault caught.
 
 | step | what it runs | time on 2 cores |
 |---|---|---|
-| tests | `cargo test --release` | 453 s |
-| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 77 s and 124 s |
-| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 47 s and 73 s |
-| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 83 s |
-| sample-library | listed step: clkinv_8, nand2_1 and buf_1 rebuilt at tt_025C_1v80 with 25,856 cell runs, and xnor2_1 copied from `lib/sample` | 777 s |
-| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library, the second of them a listed step | 5 s, 9 s and 2 s |
-| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 132 s |
+| tests | `cargo test --release` | 647 s |
+| solve-global, device-proof-global | global solve and its proof at tt_025C_1v80 | 86 s and 206 s |
+| solve-local, device-proof-local | local solve and its proof at tt_025C_1v80 | 80 s and 91 s |
+| check-plan | `check plan` on clkinv_8 and nand2_1, all 18 of their points, into `build/plan_tt_025C_1v80.md` | 84 s |
+| sample-library | listed step: clkinv_8, nand2_1 and buf_1 rebuilt at tt_025C_1v80 with 25,856 cell runs, and xnor2_1 copied from `lib/sample` | 886 s |
+| check-nominal, check-nominal-listed, check-sigma | second simulations of the sample library, the second of them a listed step | 12 s, 16 s and 2 s |
+| signoff-sample | `signoff run signoff/sample.toml` with the early and late swap fault | 151 s |
 
 The two listed steps run through `listed_miss` in `.ci/listed`. Each passes only where its command exits 3 and `upkeep-sigma listed` finds its misses in agreement with its row (see Sign-off), so a usage error, a crash, a check that passes, a miss that the row does not name or one larger than the row's figure fails CI. `tests/ci.rs` runs `listed_miss` on each of these cases.
 
-With sigma at every index point the four sample cells don't fit. In one run of all four on two cores (`taskset -c 0,1`, `--jobs 2`, commit a9ed167, whose table code this issue leaves unchanged) they took 2754 s, and the other steps above took 1007 s, about 63 minutes in all before the 6 minutes that the cell-sigma proof will need. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`), and the written header names the copied cell and its source. The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The architecture has CI rebuild all four, which waits on the issues that cut the cost of the sigma tables. The three rebuilt cells took 777 s, 57 s over the sample step's 12 minutes.
+With sigma at every index point the four sample cells don't fit. In one run of all four on two cores (`taskset -c 0,1`, `--jobs 2`, commit a9ed167, whose tables differ from today's only in pin capacitance, a change that adds no run) they took 2754 s. The other steps took 1007 s in a run of 790eb15 and 1378 s in the run above, so all four would come to 63 to 69 minutes before the 6 minutes that the cell-sigma proof will need. The sample step therefore rebuilds clkinv_8, nand2_1 and buf_1 and copies the group of xnor2_1 from `lib/sample` (`cells --copied`), and the written header names the copied cell and its source. The `[[rebuilt]]` check then holds three of the four cells to the code. xnor2_1 is held to it only by the offline run of all four, which rewrites `lib/sample` whenever the sources change it, and `signoff/pending` lists this as `miss:ci:two-core-budget`. The architecture has CI rebuild all four, which waits on the issues that cut the cost of the sigma tables. The three rebuilt cells took 886 s, 166 s over the sample step's 12 minutes.
 
 The plan check's other 30 points (xnor2_1 and buf_1) and its CPU benchmark run offline into `reports/plan_tt_025C_1v80.md`. The local solve and proof at one ss and one ff corner, the cell-sigma proof, the nine-corner library's sigma points, the bench proofs, mapping and paths are not built yet, so they are not in the set.
 
