@@ -316,7 +316,7 @@ Later findings
      - fix
      - state
    * - L-1
-     - Pin capacitance took the ramp's charge at 0.01 ns, which ends before the output moves, so it lay up to 21 % low.
+     - Pin capacitance took the ramp's charge at 0.01 ns, before the output moves, up to 21 % low in ``check nominal`` at 63156e1.
      - high
-     - Charge over the whole edge window, checked per side state at the middle slew.
-     - Built, checked by ``check nominal`` in CI.
+     - Charge over the whole edge window, checked per side state.
+     - Built, in ``check nominal``.

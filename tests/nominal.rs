@@ -125,7 +125,7 @@ fn built_library_passes_and_planted_faults_fail() {
     assert!(rise.describe().contains("signs differ"), "{}", rise.describe());
 
     // Swapped rise and fall capacitance, and the load's C V^2 left in each rise_power entry. Over
-    // the whole event rise and fall lie within 1 % of each other, so the swap passes.
+    // the whole event clkinv_8's rise and fall lie within 1 % of each other, so the swap passes.
     let mut faulty = library.clone();
     let input = faulty.cells[0].pins.iter_mut().find(|pin| pin.name == "A").unwrap();
     let (rise, fall) = (input.rise_capacitance.unwrap(), input.fall_capacitance.unwrap());
